@@ -1,0 +1,242 @@
+"""Characterisation: netlists per corner, one arc-table deck per (corner, cell, arc, output edge, side state),
+the slowest side state per grid point, pin capacitance by charge over swing (architecture section 6)."""
+from __future__ import annotations
+
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from . import kit
+from .spice import Job, SpiceError, render, run_jobs
+
+ROOT = Path(__file__).resolve().parent.parent
+PARAMS = ROOT / "params" / "characterise.toml"
+
+
+def load_params(path: Path = PARAMS) -> dict:
+    if not Path(path).is_file():
+        raise FileNotFoundError(f"parameters missing: {path}")
+    return tomllib.loads(Path(path).read_text())
+
+
+def cell_set(name: str) -> list[str]:
+    """The cells of a set, from the signoff configuration signoff/cells-SET.toml (one list for both)."""
+    p = ROOT / "signoff" / f"cells-{name}.toml"
+    if not p.is_file():
+        raise FileNotFoundError(f"no cell set {name!r} ({p})")
+    cells = tomllib.loads(p.read_text())["library"]["cells"]
+    if not cells:
+        raise ValueError(f"cell set {name!r} is empty")
+    return list(cells)
+
+
+def corner(params: dict, name: str) -> dict:
+    for c in params["corner"]:
+        if c["name"] == name:
+            return c
+    raise KeyError(f"corner {name!r} not in params/characterise.toml")
+
+
+# --------------------------------------------------------------------------------------------------
+# Netlists and models
+# --------------------------------------------------------------------------------------------------
+
+def write_models(build: Path, cells: dict[str, kit.Cell]) -> Path:
+    devices = sorted({d for c in cells.values() for d in kit.device_types(c.subckt)})
+    path = build.resolve() / "models" / "tt.spice"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    text = kit.trimmed_models(devices)
+    if not path.is_file() or path.read_text() != text:
+        path.write_text(text)
+    return path
+
+
+def write_netlist(build: Path, corner_name: str, cell: kit.Cell) -> Path:
+    """Fresh corner: the kit's .subckt copied unchanged (architecture section 5; design review R7)."""
+    path = build.resolve() / "netlists" / corner_name / f"{cell.name}.sp"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    if not path.is_file() or path.read_text() != cell.subckt:
+        path.write_text(cell.subckt)
+    return path
+
+
+# --------------------------------------------------------------------------------------------------
+# Decks
+# --------------------------------------------------------------------------------------------------
+
+@dataclass
+class TableTask:
+    corner: str
+    cell: str
+    arc: kit.Arc
+    out_edge: str              # rise / fall (output)
+    state: dict[str, int]
+    window_scale: float = 1.0
+
+    @property
+    def in_edge(self) -> str:
+        pos = self.arc.sense == "positive_unate"
+        return self.out_edge if pos else ("fall" if self.out_edge == "rise" else "rise")
+
+    @property
+    def state_label(self) -> str:
+        return ",".join(f"{k}={v}" for k, v in sorted(self.state.items())) or "none"
+
+    @property
+    def name(self) -> str:
+        return f"{self.corner}/{self.cell}/{self.arc.key}/{self.out_edge}/{self.state_label}"
+
+
+def _fmt(x: float) -> str:
+    return f"{x:.6g}"
+
+
+def table_job(task: TableTask, hdr: kit.Header, cell: kit.Cell, params: dict, models: Path, netlist: Path) -> Job:
+    c = corner(params, task.corner)
+    sim = params["sim"]
+    vdd = float(c["vdd_V"])
+    th = hdr.thresholds
+    e_in, e_out = task.in_edge, task.out_edge
+    lo_pct, hi_pct = th[f"slew_lower_threshold_pct_{e_out}"], th[f"slew_upper_threshold_pct_{e_out}"]
+    in_lo, in_hi = th[f"slew_lower_threshold_pct_{e_in}"], th[f"slew_upper_threshold_pct_{e_in}"]
+    span = (in_hi - in_lo) / 100.0
+    in_th = th[f"input_threshold_pct_{e_in}"] / 100.0
+    out_th = th[f"output_threshold_pct_{e_out}"] / 100.0
+    grid = task.arc.rise if e_out == "rise" else task.arc.fall
+    cmax = cell.pins[task.arc.pin].max_capacitance or float(grid.index_2[-1])
+    tstart = sim["tstart_ps"] * 1e-12
+    points, spec_points = [], []
+    i = 0
+    for s in grid.index_1:
+        for ld in grid.index_2:
+            slew_s = float(s) * hdr.time_s
+            load_f = float(ld) * hdr.cap_f
+            tramp = slew_s * hdr.slew_derate / span
+            tau = sim["tau_at_max_capacitance_ps"] * 1e-12 * (load_f + sim["cap_offset_fF"] * 1e-15) / \
+                (cmax * hdr.cap_f)
+            tstop = tstart + tramp + task.window_scale * (sim["window_factor"] * tau + sim["margin_ps"] * 1e-12)
+            tmax = max(max(tramp, tau) / sim["steps_per_event"], sim["tmax_floor_ps"] * 1e-12)
+            # slew thresholds in time order along the output edge
+            v_first = (lo_pct if e_out == "rise" else hi_pct) / 100.0 * vdd
+            v_second = (hi_pct if e_out == "rise" else lo_pct) / 100.0 * vdd
+            points.append(render("arc_point.sp", i=i, slew_lib=_fmt(s), load_lib=_fmt(ld), tramp_s=_fmt(tramp),
+                                 cload_f=_fmt(load_f), tstep_s=_fmt(tmax), tstop_s=_fmt(tstop), tmax_s=_fmt(tmax),
+                                 pin=task.arc.related_pin, out=task.arc.pin, vin_th=_fmt(in_th * vdd),
+                                 vout_th=_fmt(out_th * vdd), in_edge=e_in, out_edge=e_out,
+                                 vslew_from=_fmt(v_first), vslew_to=_fmt(v_second)))
+            spec_points.append({"i": i, "slew_s": slew_s, "load_F": load_f, "tramp_s": tramp})
+            i += 1
+    side = "\n".join(f"V{p} {p} 0 {_fmt(vdd if v else 0.0)}" for p, v in sorted(task.state.items()))
+    v_from, v_to = (0.0, vdd) if e_in == "rise" else (vdd, 0.0)
+    ports = " ".join(cell.ports)
+    deck = render("arc.sp", cell=cell.name, arc=task.arc.key, out_edge_word=f"{e_out} ({task.arc.pin})",
+                  in_edge_word=e_in, pin=task.arc.related_pin, side=task.state_label, corner=task.corner,
+                  temp_C=_fmt(c["temp_C"]), vdd_V=_fmt(vdd), slew_lo_pct=_fmt(in_lo), slew_hi_pct=_fmt(in_hi),
+                  slew_span=_fmt(span), models=models, netlist=netlist, options=sim["options"],
+                  tstart_s=_fmt(tstart), side_sources=side, v_from=_fmt(v_from), v_to=_fmt(v_to),
+                  ports=ports, out=task.arc.pin, points="\n".join(points))
+    spec = {"vdd_V": vdd, "out_edge": e_out, "in_edge": e_in, "pin": task.arc.related_pin, "out": task.arc.pin,
+            "points": spec_points, "tstart_s": tstart, "in_th_frac": in_th, "current": params["current"],
+            "shape": [len(grid.index_1), len(grid.index_2)]}
+    return Job(task.name, deck, "overtime.measure:reduce_arc_table", spec, [f"p{k}.raw" for k in range(i)])
+
+
+# --------------------------------------------------------------------------------------------------
+# Slowest side state
+# --------------------------------------------------------------------------------------------------
+
+def pick_slowest(delays: list[np.ndarray]) -> np.ndarray:
+    """Per grid point, the index of the state with the largest delay (the first of equal ones).
+    A NaN delay is an error, never a fast or slow value."""
+    if not delays:
+        raise ValueError("no side state to pick from")
+    stack = np.stack([np.asarray(d, dtype=float) for d in delays])
+    if not np.all(np.isfinite(stack)):
+        raise ValueError("a side state's delay is not finite")
+    return np.argmax(stack, axis=0)
+
+
+# --------------------------------------------------------------------------------------------------
+# A whole corner
+# --------------------------------------------------------------------------------------------------
+
+def characterise(corner_name: str, cell_names: list[str], build: Path, workers: int | None = None,
+                 params: dict | None = None) -> dict:
+    """Characterise the cells at a corner. Returns {"header", "cells": {name: kit.Cell}, "results": {...}}."""
+    params = params or load_params()
+    c = corner(params, corner_name)
+    if c["kind"] != "fresh":
+        raise SpiceError(f"corner {corner_name}: kind {c['kind']!r} is not built yet")
+    hdr, cells = kit.load_cells(cell_names)
+    models = write_models(build, cells)
+    tasks: list[TableTask] = []
+    for cn in cell_names:
+        cell = cells[cn]
+        for arc in cell.arcs:
+            for st in kit.side_states(cell, arc):
+                for e in ("rise", "fall"):
+                    tasks.append(TableTask(corner_name, cn, arc, e, st))
+    netlists = {cn: write_netlist(build, corner_name, cells[cn]) for cn in cell_names}
+    results: list[dict | None] = [None] * len(tasks)
+    todo = list(range(len(tasks)))
+    for attempt in range(int(params["sim"]["window_retries"]) + 1):
+        jobs = [table_job(tasks[k], hdr, cells[tasks[k].cell], params, models, netlists[tasks[k].cell])
+                for k in todo]
+        out = run_jobs(jobs, build, workers, tolerate=("WindowShort",))
+        again = []
+        for k, r in zip(todo, out):
+            if "_error" in r:
+                again.append(k)
+                tasks[k].window_scale *= params["sim"]["window_retry_factor"]
+            else:
+                results[k] = r
+        todo = again
+        if not todo:
+            break
+    if todo:
+        raise SpiceError("window still too short after retries: " + ", ".join(tasks[k].name for k in todo))
+
+    per_cell: dict[str, dict] = {cn: {"arcs": {}, "q_in": {}} for cn in cell_names}
+    grouped: dict[tuple, list[tuple[TableTask, dict]]] = {}
+    for t, r in zip(tasks, results):
+        grouped.setdefault((t.cell, t.arc.key, t.out_edge), []).append((t, r))
+    for (cn, akey, edge), items in grouped.items():
+        arc = items[0][0].arc
+        grid = arc.rise if edge == "rise" else arc.fall
+        shape = (len(grid.index_1), len(grid.index_2))
+        delays = [np.array([p["delay_s"] for p in r["points"]]).reshape(shape) for _, r in items]
+        pick = pick_slowest(delays)
+        pts = []
+        for n, _ in enumerate(items[0][1]["points"]):
+            k = int(pick.ravel()[n])
+            p = dict(items[k][1]["points"][n])
+            p["state"] = items[k][0].state_label
+            pts.append(p)
+        table = {"index_1": grid.index_1, "index_2": grid.index_2, "in_edge": items[0][0].in_edge,
+                 "delay_s": np.array([p["delay_s"] for p in pts]).reshape(shape),
+                 "trans_s": np.array([p["trans_s"] / hdr.slew_derate for p in pts]).reshape(shape),
+                 "points": pts, "states": sorted({t.state_label for t, _ in items})}
+        per_cell[cn]["arcs"].setdefault(akey, {"arc": arc})[edge] = table
+        # input-pin charge of every state's run, kept for the pin capacitance
+        for t, r in items:
+            per_cell[cn]["q_in"].setdefault((arc.related_pin, t.in_edge), []).append(
+                np.array([p["q_in_C"] for p in r["points"]]).reshape(shape))
+    cap_cfg = params["capacitance"]
+    for cn in cell_names:
+        caps = {}
+        for pin in cells[cn].inputs:
+            pc = {}
+            for e in ("rise", "fall"):
+                qs = per_cell[cn]["q_in"].get((pin, e))
+                if not qs:
+                    raise SpiceError(f"{cn}/{pin}: no {e} run to take its capacitance from")
+                q = np.mean([abs(qq[cap_cfg["slew_index"], cap_cfg["load_index"]]) for qq in qs])
+                pc[f"{e}_capacitance_F"] = q / float(c["vdd_V"])
+            pc["capacitance_F"] = 0.5 * (pc["rise_capacitance_F"] + pc["fall_capacitance_F"])
+            caps[pin] = pc
+        per_cell[cn]["pins"] = caps
+        del per_cell[cn]["q_in"]
+    return {"header": hdr, "cells": cells, "corner": c, "results": per_cell,
+            "cache": {"hits": sum(1 for r in results if r and r.get("_cache") == "hit"), "runs": len(results)}}

@@ -1,0 +1,209 @@
+"""Liberty writer (NLDM beside CCS) and the reader that the project's checks use (on liberty-parser)."""
+from __future__ import annotations
+
+import re
+from pathlib import Path
+
+import numpy as np
+
+from . import kit
+
+CCS_TEMPLATE = "ccs_template"
+
+
+def _n(x: float) -> str:
+    return f"{float(x):.7g}"
+
+
+def _row(xs) -> str:
+    return ", ".join(_n(x) for x in xs)
+
+
+def template_name(t: kit.Table) -> str:
+    return f"delay_template_{len(t.index_1)}x{len(t.index_2)}"
+
+
+def header_text(libname: str, hdr: kit.Header, corner: dict, templates: dict[str, kit.Table],
+                comment: str) -> str:
+    th = hdr.thresholds
+    vdd = float(corner["vdd_V"])
+    lines = [f"/* {comment} */", f'library ("{libname}") {{',
+             '  technology ("cmos");', '  delay_model : "table_lookup";', '  bus_naming_style : "%s[%d]";',
+             f'  time_unit : "{hdr.time_unit}";', f'  voltage_unit : "{hdr.voltage_unit}";',
+             f'  current_unit : "{hdr.current_unit}";', f'  leakage_power_unit : "{hdr.leakage_power_unit}";',
+             f'  pulling_resistance_unit : "{hdr.pulling_resistance_unit}";',
+             f"  capacitive_load_unit ({_n(hdr.cap_unit[0])}, {hdr.cap_unit[1]});"]
+    for k in ("input_threshold_pct_rise", "input_threshold_pct_fall", "output_threshold_pct_rise",
+              "output_threshold_pct_fall", "slew_lower_threshold_pct_rise", "slew_lower_threshold_pct_fall",
+              "slew_upper_threshold_pct_rise", "slew_upper_threshold_pct_fall"):
+        lines.append(f"  {k} : {_n(th[k])};")
+    lines += [f"  slew_derate_from_library : {_n(hdr.slew_derate)};",
+              "  default_max_transition : 1.5;", "  default_fanout_load : 1;",
+              "  default_input_pin_cap : 0;", "  default_output_pin_cap : 0;",
+              "  default_inout_pin_cap : 0;", "  default_cell_leakage_power : 0;",
+              "  default_leakage_power_density : 0;",
+              "  nom_process : 1;", f"  nom_temperature : {_n(corner['temp_C'])};", f"  nom_voltage : {_n(vdd)};",
+              f'  operating_conditions ("{corner["name"]}") {{', "    process : 1;",
+              f"    temperature : {_n(corner['temp_C'])};", f"    voltage : {_n(vdd)};",
+              '    tree_type : "balanced_tree";', "  }",
+              f'  default_operating_conditions : "{corner["name"]}";']
+    for name, v in (("VPWR", vdd), ("VGND", 0.0), ("VPB", vdd), ("VNB", 0.0), ("VDD", vdd)):
+        lines.append(f"  voltage_map ({name}, {_n(v)});")
+    for name, t in sorted(templates.items()):
+        lines += [f'  lu_table_template ("{name}") {{', '    variable_1 : "input_net_transition";',
+                  '    variable_2 : "total_output_net_capacitance";',
+                  f'    index_1 ("{_row(t.index_1)}");', f'    index_2 ("{_row(t.index_2)}");', "  }"]
+    lines += [f'  output_current_template ("{CCS_TEMPLATE}") {{', '    variable_1 : "input_net_transition";',
+              '    variable_2 : "total_output_net_capacitance";', '    variable_3 : "time";', "  }"]
+    return "\n".join(lines) + "\n"
+
+
+def _table(kind: str, tmpl: str, i1, i2, values: np.ndarray, scale: float, ind: str) -> list[str]:
+    out = [f'{ind}{kind} ("{tmpl}") {{', f'{ind}  index_1 ("{_row(i1)}");', f'{ind}  index_2 ("{_row(i2)}");',
+           f"{ind}  values ( \\"]
+    rows = [f'{ind}    "{_row(np.asarray(r) * scale)}"' for r in values]
+    out.append(", \\\n".join(rows) + " );")
+    out.append(f"{ind}}}")
+    return out
+
+
+def _vectors(kind: str, table: dict, hdr: kit.Header, ind: str) -> list[str]:
+    t_s, c_f, i_a = hdr.time_s, hdr.cap_f, hdr.current_a
+    out = [f"{ind}{kind} () {{"]
+    for p in table["points"]:
+        out += [f'{ind}  vector ("{CCS_TEMPLATE}") {{',
+                f"{ind}    reference_time : {_n(p['reference_time_s'] / t_s)};",
+                f'{ind}    index_1 ("{_n(p["slew_s"] / t_s)}");',
+                f'{ind}    index_2 ("{_n(p["load_F"] / c_f)}");',
+                f'{ind}    index_3 ("{_row(np.asarray(p["i_t"]) / t_s)}");',
+                f'{ind}    values ("{_row(np.asarray(p["i_a"]) / i_a)}");', f"{ind}  }}"]
+    out.append(f"{ind}}}")
+    return out
+
+
+def cell_text(cell: kit.Cell, res: dict, hdr: kit.Header) -> str:
+    ind = "  "
+    L = [f'{ind}cell ("{cell.name}") {{', f"{ind}  area : {_n(cell.area)};"]
+    for pg in cell.pg_pins:
+        L.append(f'{ind}  pg_pin ("{pg["name"]}") {{')
+        for k in ("pg_type", "voltage_name", "related_bias_pin", "physical_connection"):
+            if k in pg:
+                L.append(f'{ind}    {k} : "{pg[k]}";')
+        L.append(f"{ind}  }}")
+    for pin in cell.pins.values():
+        L.append(f'{ind}  pin ("{pin.name}") {{')
+        L.append(f'{ind}    direction : "{pin.direction}";')
+        L.append(f'{ind}    related_power_pin : "{pin.related_power_pin}";')
+        L.append(f'{ind}    related_ground_pin : "{pin.related_ground_pin}";')
+        if pin.direction == "input":
+            caps = res["pins"][pin.name]
+            for k in ("capacitance", "rise_capacitance", "fall_capacitance"):
+                L.append(f"{ind}    {k} : {_n(caps[k + '_F'] / hdr.cap_f)};")
+            if pin.max_transition:
+                L.append(f"{ind}    max_transition : {_n(pin.max_transition)};")
+        else:
+            if pin.function:
+                L.append(f'{ind}    function : "{pin.function}";')
+            if pin.max_capacitance:
+                L.append(f"{ind}    max_capacitance : {_n(pin.max_capacitance)};")
+            for akey, ar in res["arcs"].items():
+                arc = ar["arc"]
+                if arc.pin != pin.name:
+                    continue
+                i2 = ind + "    "
+                L.append(f"{ind}    timing () {{")
+                L.append(f'{i2}related_pin : "{arc.related_pin}";')
+                L.append(f'{i2}timing_sense : "{arc.sense}";')
+                L.append(f'{i2}timing_type : "{arc.timing_type}";')
+                if arc.when:
+                    L.append(f'{i2}when : "{arc.when}";')
+                for edge in ("rise", "fall"):
+                    tb = ar[edge]
+                    grid = arc.rise if edge == "rise" else arc.fall
+                    tm = template_name(grid)
+                    L += _table(f"cell_{edge}", tm, tb["index_1"], tb["index_2"], tb["delay_s"],
+                                1 / hdr.time_s, i2)
+                    L += _table(f"{edge}_transition", tm, tb["index_1"], tb["index_2"], tb["trans_s"],
+                                1 / hdr.time_s, i2)
+                    L += _vectors(f"output_current_{edge}", tb, hdr, i2)
+                L.append(f"{ind}    }}")
+        L.append(f"{ind}  }}")
+    L.append(f"{ind}}}")
+    return "\n".join(L) + "\n"
+
+
+def templates_of(cells: list[kit.Cell]) -> dict[str, kit.Table]:
+    out: dict[str, kit.Table] = {}
+    for c in cells:
+        for a in c.arcs:
+            for t in (a.rise, a.fall):
+                out.setdefault(template_name(t), t)
+    return out
+
+
+def write_library(path: Path, libname: str, hdr: kit.Header, corner: dict, cells: list[kit.Cell],
+                  results: dict[str, dict], comment: str) -> Path:
+    text = header_text(libname, hdr, corner, templates_of(cells), comment)
+    for c in cells:
+        text += cell_text(c, results[c.name], hdr)
+    text += "}\n"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text)
+    return path
+
+
+def library_name(corner: str, cell: str | None = None) -> str:
+    return f"overtime_{corner}" + (f"__{cell}" if cell else "")
+
+
+# --------------------------------------------------------------------------------------------------
+# Reader for the checks
+# --------------------------------------------------------------------------------------------------
+
+class LibertyReadError(RuntimeError):
+    pass
+
+
+def read(path: Path):
+    from liberty.parser import parse_liberty
+
+    p = Path(path)
+    if not p.is_file():
+        raise LibertyReadError(f"Liberty file missing: {p}")
+    try:
+        return parse_liberty(p.read_text())
+    except Exception as e:
+        raise LibertyReadError(f"{p}: cannot parse: {e}") from e
+
+
+def units(lib) -> dict[str, float]:
+    def s(name):
+        v = lib.get(name)
+        if v is None:
+            raise LibertyReadError(f"library lacks {name}")
+        return str(v).strip('"')
+    cu = lib.get("capacitive_load_unit")
+    if cu is None:
+        raise LibertyReadError("library lacks capacitive_load_unit")
+    cap = float(cu[0]) * {"ff": 1e-15, "pf": 1e-12}[str(cu[1]).strip('"').lower()]
+    vdd = None
+    for a in lib.attributes:
+        if a.name == "voltage_map" and str(a.value[0]).strip('"') == "VDD":
+            vdd = float(a.value[1])
+    if vdd is None:
+        raise LibertyReadError("library lacks voltage_map (VDD, ...)")
+    return {"time_s": kit.unit_seconds(s("time_unit")), "current_A": kit.unit_value(s("current_unit"), "A"),
+            "cap_F": cap, "vdd_V": vdd}
+
+
+def floats(value) -> np.ndarray:
+    """Numbers of a Liberty complex attribute as liberty-parser gives it (a list of quoted strings or a string)."""
+    if value is None:
+        raise LibertyReadError("attribute missing")
+    items = value if isinstance(value, (list, tuple)) else [value]
+    s = ",".join(str(x).strip().strip('"') for x in items)
+    parts = [x for x in re.split(r"[,\s\"]+", s) if x]
+    try:
+        return np.array([float(x) for x in parts])
+    except ValueError as e:
+        raise LibertyReadError(f"not a number list: {s[:60]!r}") from e
