@@ -107,6 +107,7 @@ def table_job(task: TableTask, hdr: kit.Header, cell: kit.Cell, params: dict, mo
     grid = task.arc.rise if e_out == "rise" else task.arc.fall
     cmax = cell.pins[task.arc.pin].max_capacitance or float(grid.index_2[-1])
     tstart = sim["tstart_ps"] * 1e-12
+    v_from, v_to = (0.0, vdd) if e_in == "rise" else (vdd, 0.0)
     points, spec_points = [], []
     i = 0
     for s in grid.index_1:
@@ -121,7 +122,9 @@ def table_job(task: TableTask, hdr: kit.Header, cell: kit.Cell, params: dict, mo
             # slew thresholds in time order along the output edge
             v_first = (lo_pct if e_out == "rise" else hi_pct) / 100.0 * vdd
             v_second = (hi_pct if e_out == "rise" else lo_pct) / 100.0 * vdd
-            points.append(render("arc_point.sp", i=i, slew_lib=_fmt(s), load_lib=_fmt(ld), tramp_s=_fmt(tramp),
+            points.append(render("arc_point.sp", i=i, slew_lib=_fmt(s), load_lib=_fmt(ld),
+                                 tstart_s=_fmt(tstart), tramp_end_s=_fmt(tstart + tramp),
+                                 v_from=_fmt(v_from), v_to=_fmt(v_to),
                                  cload_f=_fmt(load_f), tstep_s=_fmt(tmax), tstop_s=_fmt(tstop), tmax_s=_fmt(tmax),
                                  pin=task.arc.related_pin, out=task.arc.pin, vin_th=_fmt(in_th * vdd),
                                  vout_th=_fmt(out_th * vdd), in_edge=e_in, out_edge=e_out,
@@ -129,13 +132,13 @@ def table_job(task: TableTask, hdr: kit.Header, cell: kit.Cell, params: dict, mo
             spec_points.append({"i": i, "slew_s": slew_s, "load_F": load_f, "tramp_s": tramp})
             i += 1
     side = "\n".join(f"V{p} {p} 0 {_fmt(vdd if v else 0.0)}" for p, v in sorted(task.state.items()))
-    v_from, v_to = (0.0, vdd) if e_in == "rise" else (vdd, 0.0)
     ports = " ".join(cell.ports)
     deck = render("arc.sp", cell=cell.name, arc=task.arc.key, out_edge_word=f"{e_out} ({task.arc.pin})",
                   in_edge_word=e_in, pin=task.arc.related_pin, side=task.state_label, corner=task.corner,
                   temp_C=_fmt(c["temp_C"]), vdd_V=_fmt(vdd), slew_lo_pct=_fmt(in_lo), slew_hi_pct=_fmt(in_hi),
                   slew_span=_fmt(span), models=models, netlist=netlist, options=sim["options"],
                   tstart_s=_fmt(tstart), side_sources=side, v_from=_fmt(v_from), v_to=_fmt(v_to),
+                  tramp0_end_s=_fmt(tstart + spec_points[0]["tramp_s"]), cload0_f=_fmt(spec_points[0]["load_F"]),
                   ports=ports, out=task.arc.pin, points="\n".join(points))
     spec = {"vdd_V": vdd, "out_edge": e_out, "in_edge": e_in, "pin": task.arc.related_pin, "out": task.arc.pin,
             "points": spec_points, "tstart_s": tstart, "in_th_frac": in_th, "current": params["current"],

@@ -114,8 +114,13 @@ def reduce_arc_table(spec: dict, meas: dict, run_dir: Path) -> dict:
         t_ref = t_start + 0.5 * p["tramp_s"] if spec["in_th_frac"] == 0.5 else \
             t_start + spec["in_th_frac"] * p["tramp_s"]
         cv = current_vector(t, v_out, i_out, vdd, rising_out, t_start, spec["current"])
-        # charge into the input pin over the whole window (the source's current flows out of the pin: minus)
-        q_in = -float(np.trapezoid(i_in, t))
+        # charge into the input pin over its full swing, from the ramp's start to its end (the source's current
+        # flows out of the pin: minus); charge that flows after the ramp is not the edge's
+        t_ramp_end = t_start + p["tramp_s"]
+        inside = (t > t_start) & (t < t_ramp_end)
+        tq = np.concatenate([[t_start], t[inside], [t_ramp_end]])
+        iq = np.concatenate([[interp_at(t, i_in, t_start)], i_in[inside], [interp_at(t, i_in, t_ramp_end)]])
+        q_in = -float(np.trapezoid(iq, tq))
         # the input ramp as simulated, checked against the intended one at its delay threshold
         t_in_half = crossing(t, v_in, spec["in_th_frac"] * vdd, rising_in, after=0)
         points.append({"i": i, "slew_s": p["slew_s"], "load_F": p["load_F"], "delay_s": meas[f"delay{i}"],

@@ -152,9 +152,10 @@ def parse_measures(stdout: str) -> dict[str, float]:
 
 
 def _failed(stdout: str, stderr: str, rc: int) -> str | None:
-    if rc != 0:
-        return f"ngspice exit {rc}"
     text = stdout + "\n" + stderr
+    if rc != 0:
+        first = re.search(r"^.*\berror\b.*$", text, re.M | re.I)
+        return f"ngspice exit {rc}" + (f": {first.group(0).strip()}" if first else "")
     for pat in (r"^\s*Error\b.*", r".*\bfailed!?\s*$", r".*timestep too small.*", r".*singular matrix.*",
                 r".*doAnalyses: .*", r".*no such vector.*", r".*could not find.*"):
         m = re.search(pat, text, re.M | re.I)

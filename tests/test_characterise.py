@@ -1,0 +1,99 @@
+"""Slowest side state, deck rendering, and the Liberty writer read back."""
+import numpy as np
+import pytest
+
+from overtime import characterise as ch
+from overtime import kit, liberty
+
+
+def test_pick_slowest_both_orders():
+    a = np.array([[1.0, 5.0], [3.0, 2.0]])
+    b = np.array([[2.0, 4.0], [3.5, 1.0]])
+    np.testing.assert_array_equal(ch.pick_slowest([a, b]), [[1, 0], [1, 0]])
+    np.testing.assert_array_equal(ch.pick_slowest([b, a]), [[0, 1], [0, 1]])
+
+
+def test_pick_slowest_rejects_nan_and_empty():
+    with pytest.raises(ValueError):
+        ch.pick_slowest([np.array([1.0, np.nan]), np.array([1.0, 2.0])])
+    with pytest.raises(ValueError):
+        ch.pick_slowest([])
+
+
+def test_unknown_set_and_corner_fail():
+    with pytest.raises(FileNotFoundError):
+        ch.cell_set("nokit")
+    with pytest.raises(KeyError):
+        ch.corner(ch.load_params(), "nokit_025C_1v80")
+
+
+def test_deck_for_negative_unate_fall(tmp_path):
+    hdr, cells = kit.load_cells(["sky130_fd_sc_hd__xnor2_1"])
+    c = cells["sky130_fd_sc_hd__xnor2_1"]
+    arc = next(a for a in c.arcs if a.related_pin == "A" and a.sense == "negative_unate")
+    params = ch.load_params()
+    models = ch.write_models(tmp_path, cells)
+    net = ch.write_netlist(tmp_path, "tt_025C_1v80", c)
+    assert net.read_text() == c.subckt                      # the kit's subckt, unchanged
+    job = ch.table_job(ch.TableTask("tt_025C_1v80", c.name, arc, "fall", {"B": 0}), hdr, c, params, models, net)
+    d = job.deck
+    assert "Vin A 0 PWL(0 0 2e-11 0 3.66667e-11 1.8)" in d      # output falls: input rises
+    assert "VB B 0 0\n" in d
+    assert "trig v(A) val=0.9 rise=1 targ v(Y) val=0.9 fall=1" in d
+    assert "trig v(Y) val=1.44 fall=1 targ v(Y) val=0.36 fall=1" in d  # 80 % then 20 % on a fall
+    assert d.count("alter @vin[pwl]") == 49
+    # the full ramp of the slowest slew: 1.5 ns / 0.6 = 2.5 ns
+    assert "alter @vin[pwl] = [ 0 0 2e-11 0 2.52e-09 1.8 ]" in d
+    assert job.spec["in_edge"] == "rise" and job.spec["out_edge"] == "fall"
+
+
+def _fake_results(cell: kit.Cell, hdr: kit.Header):
+    out = {"arcs": {}, "pins": {}}
+    for p in cell.inputs:
+        out["pins"][p] = {"capacitance_F": 2e-15, "rise_capacitance_F": 2.1e-15, "fall_capacitance_F": 1.9e-15}
+    for arc in cell.arcs:
+        ar = {"arc": arc}
+        for e, sign in (("rise", 1), ("fall", -1)):
+            g = arc.rise if e == "rise" else arc.fall
+            pts = []
+            for s in g.index_1:
+                for ld in g.index_2:
+                    pts.append({"slew_s": s * 1e-9, "load_F": ld * 1e-12, "reference_time_s": 2e-11 + s * 1e-9 / 1.2,
+                                "i_t": np.array([2e-11, 5e-11, 8e-11]), "i_a": sign * np.array([0.0, 1e-4, 0.0])})
+            shape = (len(g.index_1), len(g.index_2))
+            d = np.add.outer(g.index_1, g.index_2) * 1e-9 + (1e-12 if e == "rise" else 0)
+            ar[e] = {"index_1": g.index_1, "index_2": g.index_2, "delay_s": d, "trans_s": 2 * d,
+                     "points": pts, "states": ["B=0"]}
+            assert d.shape == shape
+        out["arcs"][arc.key] = ar
+    return out
+
+
+def test_liberty_written_and_read_back(tmp_path):
+    hdr, cells = kit.load_cells(["sky130_fd_sc_hd__xnor2_1"])
+    c = cells["sky130_fd_sc_hd__xnor2_1"]
+    res = {c.name: _fake_results(c, hdr)}
+    corner = {"name": "tt_125C_1v80", "temp_C": 125.0, "vdd_V": 1.8}
+    p = liberty.write_library(tmp_path / "x.lib", "overtime_test", hdr, corner, [c], res, "test library")
+    lib = liberty.read(p)
+    u = liberty.units(lib)
+    assert u == {"time_s": 1e-9, "current_A": 1e-3, "cap_F": 1e-12, "vdd_V": 1.8}
+    assert float(lib["nom_temperature"]) == 125.0
+    cell = lib.get_groups("cell")[0]
+    pa = [g for g in cell.get_groups("pin") if str(g.args[0]).strip('"') == "A"][0]
+    assert float(pa["rise_capacitance"]) == pytest.approx(0.0021)      # pF
+    y = [g for g in cell.get_groups("pin") if str(g.args[0]).strip('"') == "Y"][0]
+    tgs = y.get_groups("timing")
+    assert len(tgs) == 4
+    t0 = tgs[0]
+    cr = t0.get_group("cell_rise")
+    vals = np.asarray(cr.get_array("values"))
+    g = c.arcs[0].rise
+    # values in ns: index_1[2] + index_2[5] (+ 1 ps on rise)
+    assert vals[2, 5] == pytest.approx(g.index_1[2] + g.index_2[5] + 1e-3, rel=1e-6)
+    vec = t0.get_groups("output_current_fall")[0].get_groups("vector")[0]
+    assert liberty.floats(vec["values"])[1] == pytest.approx(-0.1)       # -1e-4 A in mA
+    assert liberty.floats(vec["index_3"])[1] == pytest.approx(0.05)      # 50 ps in ns
+    assert float(vec["reference_time"]) == pytest.approx(0.02 + 0.01 / 1.2)
+    text = p.read_text()
+    assert "voltage_map (VDD, 1.8);" in text and 'default_operating_conditions : "tt_125C_1v80";' in text

@@ -1,0 +1,104 @@
+"""Runner: raw reader, measures, cache (corrupt entry removed and rerun), failed runs never cached."""
+import re
+
+import numpy as np
+import pytest
+
+from overtime import spice
+
+DECK = """* RC step, for the runner's tests
+.option reltol=1e-4
+V1 in 0 PWL(0 0 10p 0 11p 1)
+R1 in out 1k
+C1 out 0 1p
+.control
+tran 1p 5n
+meas tran tau trig v(in) val=0.5 rise=1 targ v(out) val=0.632 rise=1
+write p0.raw v(in) v(out) i(v1)
+quit
+.endc
+.end
+"""
+
+
+def reduce_rc(spec, meas, run_dir):
+    raw = spice.read_raw(run_dir / "p0.raw")
+    return {"tau": meas["tau"], "v_end": float(raw["v(out)"][-1]), "t": raw["time"]}
+
+
+def job(deck=DECK):
+    return spice.Job("rc", deck, "tests.test_spice:reduce_rc", {}, ["p0.raw"])
+
+
+def test_run_and_raw_reader(tmp_path):
+    r = spice.run_job(job(), tmp_path / "run", tmp_path / "cache")
+    # tau = R C = 1 ns (the 0.5 ns ramp-to-threshold offset of the input is 0.5 ps here)
+    assert r["tau"] == pytest.approx(1e-9, rel=5e-3)
+    assert r["v_end"] == pytest.approx(1 - np.exp(-4.989), rel=1e-3)
+    assert r["_cache"] == "miss"
+    assert not (tmp_path / "run" / "p0.raw").exists()          # the raw file is deleted after reading
+    again = spice.run_job(job(), tmp_path / "run", tmp_path / "cache")
+    assert again["_cache"] == "hit" and again["tau"] == r["tau"]
+    np.testing.assert_array_equal(again["t"], r["t"])
+
+
+def test_corrupt_cache_entry_is_removed_and_rerun(tmp_path):
+    spice.run_job(job(), tmp_path / "run", tmp_path / "cache")
+    entry = next((tmp_path / "cache").iterdir())
+    (entry / "arrays.npz").write_bytes(b"garbage")
+    r = spice.run_job(job(), tmp_path / "run", tmp_path / "cache")
+    assert r["_cache"] == "miss" and r["tau"] == pytest.approx(1e-9, rel=5e-3)
+    (entry / "DONE").unlink()
+    assert spice.run_job(job(), tmp_path / "run", tmp_path / "cache")["_cache"] == "miss"
+
+
+def test_failed_run_is_an_error_and_never_cached(tmp_path):
+    bad = DECK.replace("targ v(out) val=0.632", "targ v(out) val=1.5")     # never reached: measure fails
+    with pytest.raises(spice.SpiceError):
+        spice.run_job(job(bad), tmp_path / "run", tmp_path / "cache")
+    assert not any((tmp_path / "cache").glob("*/DONE"))
+
+
+def test_broken_deck_is_retried_then_fails(tmp_path):
+    bad = DECK.replace("R1 in out 1k", "X1 in out nosuch_subckt")
+    with pytest.raises(spice.SpiceError, match="every try failed") as e:
+        spice.run_job(job(bad), tmp_path / "run", None)
+    assert len(re.findall(r"try \d", str(e.value))) == 1 + len(spice.RETRY_OPTIONS)
+
+
+def test_key_follows_included_content_and_reducer(tmp_path):
+    inc = tmp_path / "m.sp"
+    inc.write_text("* a\n")
+    deck = f".include {inc}\n" + DECK
+    k1 = spice.cache_key(deck)
+    inc.write_text("* b\n")
+    assert spice.cache_key(deck) != k1
+    assert spice.cache_key(deck, "x") != spice.cache_key(deck, "y")
+    assert all(s in ("overtime/spice.py", "overtime/measure.py") for s in spice.REDUCER_SOURCES)
+
+
+def test_missing_include_is_an_error(tmp_path):
+    with pytest.raises(spice.SpiceError, match="included file missing"):
+        spice.cache_key(f".include {tmp_path}/absent.sp\n" + DECK)
+
+
+def test_truncated_raw_is_an_error(tmp_path):
+    raw = tmp_path / "t.raw"
+    raw.write_bytes(b"Title: x\nFlags: real\nNo. Variables: 2\nNo. Points: 3\nVariables:\n"
+                    b"\t0\ttime\ttime\n\t1\tv(a)\tvoltage\nBinary:\n" + b"\0" * 20)
+    with pytest.raises(spice.SpiceError, match="truncated"):
+        spice.read_raw(raw)
+
+
+def test_pool_keeps_order_and_reports_failures(tmp_path):
+    decks = [DECK.replace("R1 in out 1k", f"R1 in out {r}k") for r in (1, 2)]
+    res = spice.run_jobs([job(d) for d in decks], tmp_path, workers=2, progress=False)
+    assert res[0]["tau"] < res[1]["tau"]
+    bad = DECK.replace("targ v(out) val=0.632", "targ v(out) val=1.5")
+    with pytest.raises(spice.SpiceError, match="1 of 2 runs failed"):
+        spice.run_jobs([job(decks[0]), job(bad)], tmp_path, workers=2, progress=False)
+
+
+def test_parse_measures():
+    m = spice.parse_measures("tau                 =  1.000e-09 targ=  1.01e-09 trig=  1.0e-11\nx = -2.5\n")
+    assert m == {"tau": 1e-9, "x": -2.5}
