@@ -93,7 +93,9 @@ def _fmt(x: float) -> str:
     return f"{x:.6g}"
 
 
-def table_job(task: TableTask, hdr: kit.Header, cell: kit.Cell, params: dict, models: Path, netlist: Path) -> Job:
+def table_job(task: TableTask, hdr: kit.Header, cell: kit.Cell, params: dict, models: Path, netlist: Path,
+              only: list[tuple[int, int]] | None = None) -> Job:
+    """The deck of one table; `only` restricts it to some (slew index, load index) points (convergence study)."""
     c = corner(params, task.corner)
     sim = params["sim"]
     vdd = float(c["vdd_V"])
@@ -110,8 +112,10 @@ def table_job(task: TableTask, hdr: kit.Header, cell: kit.Cell, params: dict, mo
     v_from, v_to = (0.0, vdd) if e_in == "rise" else (vdd, 0.0)
     points, spec_points = [], []
     i = 0
-    for s in grid.index_1:
-        for ld in grid.index_2:
+    for si, s in enumerate(grid.index_1):
+        for li, ld in enumerate(grid.index_2):
+            if only is not None and (si, li) not in only:
+                continue
             slew_s = float(s) * hdr.time_s
             load_f = float(ld) * hdr.cap_f
             tramp = slew_s * hdr.slew_derate / span
@@ -129,7 +133,7 @@ def table_job(task: TableTask, hdr: kit.Header, cell: kit.Cell, params: dict, mo
                                  pin=task.arc.related_pin, out=task.arc.pin, vin_th=_fmt(in_th * vdd),
                                  vout_th=_fmt(out_th * vdd), in_edge=e_in, out_edge=e_out,
                                  vslew_from=_fmt(v_first), vslew_to=_fmt(v_second)))
-            spec_points.append({"i": i, "slew_s": slew_s, "load_F": load_f, "tramp_s": tramp})
+            spec_points.append({"i": i, "slew_s": slew_s, "load_F": load_f, "tramp_s": tramp, "at": [si, li]})
             i += 1
     side = "\n".join(f"V{p} {p} 0 {_fmt(vdd if v else 0.0)}" for p, v in sorted(task.state.items()))
     ports = " ".join(cell.ports)

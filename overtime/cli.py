@@ -73,6 +73,17 @@ def cmd_bench(a) -> int:
     return 0
 
 
+def cmd_converge(a) -> int:
+    from . import characterise as ch
+    from . import converge
+
+    table, worst = converge.study(a.corner, ch.cell_set(a.set), Path(a.build), a.jobs)
+    print(table)
+    ok = worst < converge.LIMIT_PS
+    print(f"\nlargest move {worst:.3f} ps (limit < {converge.LIMIT_PS} ps): {'PASS' if ok else 'FAIL'}")
+    return 0 if ok else 1
+
+
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="overtime", description=__doc__)
     sub = ap.add_subparsers(dest="cmd", required=True)
@@ -93,6 +104,12 @@ def main(argv=None) -> int:
     p.add_argument("--corner", default="tt_025C_1v80")
     p.add_argument("--build", default=str(ROOT / "build" / "bench"))
     p.set_defaults(fn=cmd_bench)
+    p = sub.add_parser("converge", help="convergence study of the simulation settings (architecture 9.1)")
+    p.add_argument("--set", default="sample")
+    p.add_argument("--corner", default="tt_125C_1v80")
+    p.add_argument("-j", "--jobs", type=int, default=None)
+    p.add_argument("--build", default=str(ROOT / "build"))
+    p.set_defaults(fn=cmd_converge)
     a = ap.parse_args(argv)
     return a.fn(a)
 

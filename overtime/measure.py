@@ -123,7 +123,8 @@ def reduce_arc_table(spec: dict, meas: dict, run_dir: Path) -> dict:
         q_in = -float(np.trapezoid(iq, tq))
         # the input ramp as simulated, checked against the intended one at its delay threshold
         t_in_half = crossing(t, v_in, spec["in_th_frac"] * vdd, rising_in, after=0)
-        points.append({"i": i, "slew_s": p["slew_s"], "load_F": p["load_F"], "delay_s": meas[f"delay{i}"],
+        points.append({"i": i, "at": p.get("at"), "slew_s": p["slew_s"], "load_F": p["load_F"],
+                       "delay_s": meas[f"delay{i}"],
                        "trans_s": meas[f"trans{i}"], "reference_time_s": t_ref, "t_in_threshold_s": t_in_half,
                        "q_in_C": q_in, "i_t": cv["t"], "i_a": cv["i"], "peak_A": cv["peak_A"],
                        "thin_error_of_peak": cv["thin_error_of_peak"], "q_raw_C": cv["q_raw_C"],

@@ -102,3 +102,16 @@ def test_pool_keeps_order_and_reports_failures(tmp_path):
 def test_parse_measures():
     m = spice.parse_measures("tau                 =  1.000e-09 targ=  1.01e-09 trig=  1.0e-11\nx = -2.5\n")
     assert m == {"tau": 1e-9, "x": -2.5}
+
+
+def test_key_changes_when_the_reducing_code_changes(tmp_path, monkeypatch):
+    """Second design review, case 4: a fix in the code that reads and reduces raw files invalidates the cache."""
+    before = spice.cache_key(DECK)
+    for src in spice.REDUCER_SOURCES:
+        (tmp_path / src).parent.mkdir(parents=True, exist_ok=True)
+        (tmp_path / src).write_bytes((spice.ROOT / src).read_bytes())
+    monkeypatch.setattr(spice, "ROOT", tmp_path)
+    assert spice.cache_key(DECK) == before
+    p = tmp_path / "overtime" / "measure.py"
+    p.write_text(p.read_text() + "\n# changed extraction\n")
+    assert spice.cache_key(DECK) != before

@@ -1,0 +1,57 @@
+"""Convergence study of the simulation settings (architecture 9.1): at three grid points per cell (first and last
+corner of the grid and its centre), both output edges of the cell's first arc, the deck's settings against
+tighter ones (a 4x smaller largest step and a 10x smaller reltol). Tightening must move delay and transition by less
+than 0.2 ps. A study, run by `overtime converge`; its output is kept in reports/convergence.md."""
+from __future__ import annotations
+
+import copy
+from pathlib import Path
+
+from . import characterise as ch
+from . import kit
+from .spice import run_jobs
+
+LIMIT_PS = 0.2
+
+
+def tighter(params: dict) -> dict:
+    p = copy.deepcopy(params)
+    p["sim"]["steps_per_event"] = params["sim"]["steps_per_event"] * 4
+    p["sim"]["tmax_floor_ps"] = params["sim"]["tmax_floor_ps"] / 4
+    p["sim"]["options"] = params["sim"]["options"].replace("reltol=1e-4", "reltol=1e-5")
+    if p["sim"]["options"] == params["sim"]["options"]:
+        raise ValueError("deck options hold no reltol=1e-4 to tighten")
+    return p
+
+
+def study(corner: str, cells: list[str], build: Path, workers: int | None = None) -> tuple[str, float]:
+    base = ch.load_params()
+    tight = tighter(base)
+    hdr, cl = kit.load_cells(cells)
+    models = ch.write_models(build, cl)
+    jobs, names = [], []
+    for cn in cells:
+        c = cl[cn]
+        arc = c.arcs[0]
+        net = ch.write_netlist(build, corner, c)
+        for e in ("rise", "fall"):
+            g = arc.rise if e == "rise" else arc.fall
+            n1, n2 = len(g.index_1), len(g.index_2)
+            only = [(0, 0), (n1 // 2, n2 // 2), (n1 - 1, n2 - 1)]
+            task = ch.TableTask(corner, cn, arc, e, kit.side_states(c, arc)[0], window_scale=2.0)
+            for p in (base, tight):
+                jobs.append(ch.table_job(task, hdr, c, p, models, net, only))
+            names.append(f"{cn} {arc.key} {e}")
+    res = run_jobs(jobs, build, workers)
+    lines = ["| cell, arc, output edge | point (slew, load index) | delay ps | moved ps | transition ps | moved ps |",
+             "|---|---|---|---|---|---|"]
+    worst = 0.0
+    for k, name in enumerate(names):
+        a, b = res[2 * k], res[2 * k + 1]
+        for pa, pb in zip(a["points"], b["points"]):
+            dd = abs(pa["delay_s"] - pb["delay_s"]) * 1e12
+            dt = abs(pa["trans_s"] - pb["trans_s"]) * 1e12
+            worst = max(worst, dd, dt)
+            lines.append(f"| {name} | {tuple(pa['at'])} | {pa['delay_s'] * 1e12:.3f} | {dd:.3f} | "
+                         f"{pa['trans_s'] * 1e12:.3f} | {dt:.3f} |")
+    return "\n".join(lines), worst
