@@ -58,6 +58,11 @@ def cmd_check(a) -> int:
         rep = charge.check_files(files, expected_cells=len(ch.cell_set(a.set)) * len(corners))
         print(rep.text())
         rc |= 0 if rep.ok else 1
+    if a.what == "pending":
+        from .checks import pending
+        rep = pending.check(ROOT / "signoff" / "pending", ch.cell_set(a.set))
+        print(rep.text())
+        return 0 if rep.ok else 1
     if a.what in ("map", "all"):
         from .checks import map as cmap
         rep = cmap.check(build / "lib" / a.set / "merged", corners, sorted((ROOT / "tests/cases/map").glob("*.v")),
@@ -94,7 +99,7 @@ def main(argv=None) -> int:
     p.add_argument("--build", default=str(ROOT / "build"))
     p.set_defaults(fn=cmd_characterise)
     p = sub.add_parser("check", help="the project's own checks on written Liberty")
-    p.add_argument("what", choices=["charge", "map", "all"])
+    p.add_argument("what", choices=["charge", "map", "all", "pending"])
     p.add_argument("--set", default="sample")
     p.add_argument("--corner", action="append")
     p.add_argument("--build", default=str(ROOT / "build"))

@@ -293,6 +293,14 @@ def run_job(job: Job, run_dir: Path, cache_dir: Path | None, timeout_s: float = 
     raise SpiceError(f"{job.name}: every try failed: " + "; ".join(errors) + f" (deck in {run_dir})")
 
 
+def default_workers() -> int:
+    """The cores this process may run on (taskset and cgroup-pinned CI included)."""
+    try:
+        return max(1, len(os.sched_getaffinity(0)))
+    except AttributeError:
+        return os.cpu_count() or 1
+
+
 _WORKER_DIR: Path | None = None
 
 
@@ -319,7 +327,7 @@ def run_jobs(jobs: list[Job], build: Path, workers: int | None = None, progress:
     come back as {"_error": ..., "_error_type": ...} for the caller to handle (never as a value)."""
     import multiprocessing as mp
 
-    workers = workers or os.cpu_count() or 1
+    workers = workers or default_workers()
     cache_dir = build / "cache"
     run_base = build / "run"
     cache_dir.mkdir(parents=True, exist_ok=True)

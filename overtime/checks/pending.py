@@ -1,0 +1,42 @@
+"""Screen of signoff/pending (architecture section 7; design review R5): a row names a cell, arc or corner, never
+a gate, and the kit-median corner tt_025C_1v80 keeps every cell of the set. Every row has a reason."""
+from __future__ import annotations
+
+import re
+from pathlib import Path
+
+from . import Report
+
+GATES = {"reference", "ccs_sta", "paths", "idvg", "charge", "receiver"}
+REFERENCE_CORNER = "tt_025C_1v80"
+
+
+def check(path: Path, cells: list[str]) -> Report:
+    rep = Report("pending")
+    p = Path(path)
+    if not p.is_file():
+        rep.errors.append(f"{p} missing")
+        return rep
+    rows = 0
+    for n, line in enumerate(p.read_text().splitlines(), 1):
+        if not line.strip() or line.lstrip().startswith("#"):
+            continue
+        rows += 1
+        fields = line.split(None, 1)
+        key = fields[0]
+        parts = re.split(r"[:/]", key)
+        problems = []
+        if len(fields) < 2 or not fields[1].strip():
+            problems.append("no reason")
+        if len(parts) < 2 or not parts[0]:
+            problems.append("not a NAME:CHECK[:ITEM] key")
+        named = sorted(set(parts[1:]) & GATES)
+        if named:
+            problems.append(f"names a gate ({', '.join(named)})")
+        if REFERENCE_CORNER in parts or (parts[0] == "ageing" and "*" in key):
+            if "present" in parts or any(c in parts for c in cells) or "*" in key:
+                problems.append(f"leaves a cell or the whole of {REFERENCE_CORNER} out")
+        rep.add(f"line {n}: {key}", not problems, "; ".join(problems) or "a cell, arc, corner or project row")
+    if rows == 0:
+        rep.add("rows", True, "no pending row")
+    return rep
