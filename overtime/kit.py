@@ -214,10 +214,17 @@ def read_kit_liberty(cells: list[str], path: Path | None = None) -> tuple[Header
                            _s(pg.get("related_power_pin", "VPWR")), _s(pg.get("related_ground_pin", "VGND")))
             for tg in pg.get_groups("timing"):
                 tables = {}
-                for kind in ("cell_rise", "cell_fall"):
+                for kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
                     t = tg.get_group(kind)
                     tables[kind] = Table(np.asarray(t.get_array("index_1")).ravel().astype(float),
                                          np.asarray(t.get_array("index_2")).ravel().astype(float))
+                # one grid per output edge: the transition table must share its delay table's axes
+                for d, tr in (("cell_rise", "rise_transition"), ("cell_fall", "fall_transition")):
+                    a, b = tables[d], tables[tr]
+                    if a.index_1.shape != b.index_1.shape or a.index_2.shape != b.index_2.shape or \
+                            not (np.allclose(a.index_1, b.index_1, rtol=1e-5)
+                                 and np.allclose(a.index_2, b.index_2, rtol=1e-5)):
+                        raise KitError(f"{_s(cg.args[0])}/{pn}: {tr} and {d} have different axes")
                 when = tg.get("when")
                 arcs.append(Arc(_s(tg["related_pin"]), pn, _s(tg["timing_sense"]),
                                 _s(tg.get("timing_type", "combinational")), _s(when) if when is not None else None,

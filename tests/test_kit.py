@@ -101,3 +101,19 @@ def test_trimmed_include_matches_full_section(tmp_path):
         res[name] = line[0].split("=")[1].split()[0]
     # the same delay to ngspice's printed precision
     assert res["trim"] == res["full"], res
+
+
+def test_transition_grid_unlike_delay_grid_is_an_error(tmp_path):
+    src = kit.kit_liberty_path().read_text()
+    head = src[: src.index("\n    cell (")]
+    start = src.index('\n    cell ("sky130_fd_sc_hd__inv_1")')
+    end = src.index("\n    cell (", start + 10)
+    cell = src[start:end]
+    k = cell.index("rise_transition")
+    j = cell.index("index_1(", k)
+    bad = cell[:j] + 'index_1("0.0100000000, 0.0200000000, 0.0531329300, 0.1224745000, 0.2823108000, ' \
+        '0.6507428000, 1.5000000000");' + cell[cell.index("\n", j):]
+    p = tmp_path / "bad.lib"
+    p.write_text(head + bad + "\n}\n")
+    with pytest.raises(kit.KitError, match="different axes"):
+        kit.read_kit_liberty(["sky130_fd_sc_hd__inv_1"], p)
