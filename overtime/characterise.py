@@ -77,8 +77,11 @@ class TableTask:
 
     @property
     def in_edge(self) -> str:
-        pos = self.arc.sense == "positive_unate"
-        return self.out_edge if pos else ("fall" if self.out_edge == "rise" else "rise")
+        if self.arc.sense == "positive_unate":
+            return self.out_edge
+        if self.arc.sense == "negative_unate":
+            return "fall" if self.out_edge == "rise" else "rise"
+        raise SpiceError(f"{self.name}: {self.arc.sense} arcs are not built (no input edge follows from the sense)")
 
     @property
     def state_label(self) -> str:

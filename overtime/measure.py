@@ -68,25 +68,40 @@ def _vec(raw: dict, *names: str) -> np.ndarray:
     raise SpiceError(f"raw file lacks {names[0]} (has {sorted(raw)})")
 
 
+def vector_start(t: np.ndarray, moved: np.ndarray, t_start: float, t_half: float) -> float:
+    """Where the output-current vector starts: the last time before the output's 50 % crossing at which the
+    output comes back up through its level at the input ramp's start, i.e. where the dip that the input's
+    feed-through (Miller) charge pushes it into ends; the ramp's start when there is no such dip.
+    From there the charge into the load only grows towards the swing, as an STA tool that integrates the
+    current from 0 V at the first point assumes, and the output has moved 0 % of the swing (design review R6)."""
+    m = moved - interp_at(t, moved, t_start)
+    idx = np.nonzero((t[:-1] >= t_start) & (t[1:] <= t_half) & (m[:-1] < 0) & (m[1:] >= 0))[0]
+    if idx.size == 0:
+        return float(t_start)
+    k = idx[-1]
+    return float(t[k] - m[k] * (t[k + 1] - t[k]) / (m[k + 1] - m[k]))
+
+
 def current_vector(t, v_out, i_out, vdd, rising, t_start, cfg) -> dict:
-    """The output-current vector from the input ramp's start to where the output has moved end_moved_frac of
-    the swing, thinned (architecture section 6)."""
+    """The output-current vector from where the output leaves its starting level for good (vector_start) to
+    where it has moved end_moved_frac of the swing, thinned (architecture section 6)."""
     moved = v_out / vdd if rising else (vdd - v_out) / vdd
     m0 = interp_at(t, moved, t_start)
     if abs(m0) >= cfg["start_moved_frac"]:
         raise SpiceError(f"output had moved {m0:.2%} of the swing at the input ramp's start")
     t_half = crossing(t, moved, 0.5, True, after=t_start)
     t_end = crossing(t, moved, cfg["end_moved_frac"], True, after=t_half)
-    inside = (t > t_start) & (t < t_end)
-    tt = np.concatenate([[t_start], t[inside], [t_end]])
-    ii = np.concatenate([[interp_at(t, i_out, t_start)], i_out[inside], [interp_at(t, i_out, t_end)]])
+    t0 = vector_start(t, moved, t_start, t_half)
+    inside = (t > t0) & (t < t_end)
+    tt = np.concatenate([[t0], t[inside], [t_end]])
+    ii = np.concatenate([[interp_at(t, i_out, t0)], i_out[inside], [interp_at(t, i_out, t_end)]])
     peak = float(np.max(np.abs(ii)))
     if peak <= 0:
         raise SpiceError("output current vector is zero")
     tk, ik, dev = thin(tt, ii, cfg["tolerance_of_peak"] * peak, int(cfg["max_points"]), cfg["area_tolerance"])
     q_raw = float(np.trapezoid(ii, tt))
     return {"t": tk, "i": ik, "peak_A": peak, "thin_error_of_peak": dev / peak, "q_raw_C": q_raw,
-            "moved_at_end": cfg["end_moved_frac"], "t_end_s": t_end}
+            "moved_at_end": cfg["end_moved_frac"], "t_end_s": t_end, "t_begin_s": t0}
 
 
 def reduce_arc_table(spec: dict, meas: dict, run_dir: Path) -> dict:
@@ -128,5 +143,5 @@ def reduce_arc_table(spec: dict, meas: dict, run_dir: Path) -> dict:
                        "trans_s": meas[f"trans{i}"], "reference_time_s": t_ref, "t_in_threshold_s": t_in_half,
                        "q_in_C": q_in, "i_t": cv["t"], "i_a": cv["i"], "peak_A": cv["peak_A"],
                        "thin_error_of_peak": cv["thin_error_of_peak"], "q_raw_C": cv["q_raw_C"],
-                       "t_end_s": cv["t_end_s"]})
+                       "t_end_s": cv["t_end_s"], "t_begin_s": cv["t_begin_s"]})
     return {"points": points}

@@ -97,3 +97,12 @@ def test_liberty_written_and_read_back(tmp_path):
     assert float(vec["reference_time"]) == pytest.approx(0.02 + 0.01 / 1.2)
     text = p.read_text()
     assert "voltage_map (VDD, 1.8);" in text and 'default_operating_conditions : "tt_125C_1v80";' in text
+
+
+def test_non_unate_arc_is_refused():
+    from dataclasses import replace
+    from overtime.spice import SpiceError
+    _, cells = kit.load_cells(["sky130_fd_sc_hd__inv_1"])
+    arc = replace(cells["sky130_fd_sc_hd__inv_1"].arcs[0], sense="non_unate")
+    with pytest.raises(SpiceError, match="non_unate"):
+        ch.TableTask("tt_025C_1v80", "sky130_fd_sc_hd__inv_1", arc, "rise", {}).in_edge

@@ -55,9 +55,16 @@ How a table is made: one ngspice process per (corner, cell, arc, output edge, si
 input ramp and the load with `alter`. The input is a straight ramp whose 20-80 % time is the index slew (full ramp
 = slew / 0.6 x slew_derate); the load hangs on the output through a zero-volt source, whose current is the output
 current. `.meas` gives delay (50 % to 50 %) and transition (20 % to 80 %, divided by `slew_derate_from_library`).
-Each `output_current` vector starts at the input ramp's start and ends where the output has moved 99.9 % of the
-swing, thinned to at most 48 points so that the running charge stays within 0.2 % of the whole and the current
-within 1 % of its peak where the point budget allows; `reference_time` is the input's 50 % crossing.
+Each `output_current` vector starts where the output comes back through its starting level after the dip that the
+input's feed-through (Miller) charge pushes it into (at the input ramp's start when there is none), and ends where
+the output has moved 99.9 % of the swing, thinned to at most 48 points so that the running charge stays within 0.2 % of the whole and the current
+within 1 % of its peak where the point budget allows; `reference_time` is the input's 50 % crossing. Starting
+after the dip, not at the ramp's start as the architecture first had it, keeps the output at 0 % moved at the
+first point (design review R6) and makes the charge, so the voltage that OpenSTA integrates from 0 V, rise from
+there: with vectors from the ramp's start, OpenSTA 3.1.0's `prima` calculator gave negative delays (-214 % to
+-87 % against ngspice over 24 points of a driver + pi-net probe); with this start, -8.1 % to +1.8 %, and
+`ccs_ceff` -0.7 % to +3.4 % (probe runs on the tt_025C_1v80 library of this commit's settings; not a gate yet,
+see `signoff/pending`).
 Pin `capacitance`, `rise_capacitance`, `fall_capacitance` are the charge into the pin over the input's full swing
 divided by VDD, at the grid point (slew index 3, load index 0), averaged over the arcs of that pin; since the
 charge between two settled states does not depend on the direction of travel, rise and fall come out nearly
