@@ -1,10 +1,11 @@
 # Convergence study of the simulation settings
 
 Architecture 9.1: tightening the settings further must move delay and transition by less than 0.2 ps.
-Run: `overtime converge --set sample --corner tt_125C_1v80` on 2026-12-19, ngspice-45, params/characterise.toml with
-`steps_per_event = 240`, `reltol=1e-4`, method gear; the tighter run has a 4x smaller largest step (and floor) and reltol=1e-5.
-Three grid points per cell (first corner, centre, last corner of the kit grid), both output edges of each cell's first arc.
-The same study with `steps_per_event = 60` moved transitions by up to 1.95 ps (nor2_1 fall at the last grid point), so the step was tightened 4x.
+Run: `overtime converge --set sample --corner tt_125C_1v80` at commit 30ed7bd on 2026-12-19, ngspice-45, with
+params/characterise.toml's `steps_per_event = 240`, `reltol=1e-4`, method gear; the tighter run has a 4x smaller largest
+step (and floor) and reltol=1e-5. Three grid points per cell (first corner, centre, last corner of the kit grid),
+both output edges of each cell's first arc. The same study with `steps_per_event = 60` (the first setting) moved
+transitions by up to 1.95 ps (nor2_1 fall at the last grid point), so the step was made 4x smaller.
 
 | cell, arc, output edge | point (slew, load index) | delay ps | moved ps | transition ps | moved ps |
 |---|---|---|---|---|---|
