@@ -56,18 +56,18 @@ def cmd_check(a) -> int:
     if a.what in ("charge", "all"):
         files = [f for cn in corners for f in sorted((build / "lib" / a.set / cn).glob("*.lib"))]
         rep = charge.check_files(files, expected_cells=len(ch.cell_set(a.set)) * len(corners))
-        print(rep.text())
+        print(rep.text(a.verbose))
         rc |= 0 if rep.ok else 1
     if a.what == "pending":
         from .checks import pending
         rep = pending.check(ROOT / "signoff" / "pending", ch.cell_set(a.set))
-        print(rep.text())
+        print(rep.text(a.verbose))
         return 0 if rep.ok else 1
     if a.what in ("map", "all"):
         from .checks import map as cmap
         rep = cmap.check(build / "lib" / a.set / "merged", corners, sorted((ROOT / "tests/cases/map").glob("*.v")),
                          build / "map" / a.set)
-        print(rep.text())
+        print(rep.text(a.verbose))
         rc |= 0 if rep.ok else 1
     return rc
 
@@ -100,6 +100,7 @@ def main(argv=None) -> int:
     p.set_defaults(fn=cmd_characterise)
     p = sub.add_parser("check", help="the project's own checks on written Liberty")
     p.add_argument("what", choices=["charge", "map", "all", "pending"])
+    p.add_argument("-v", "--verbose", action="store_true", help="print passed items too")
     p.add_argument("--set", default="sample")
     p.add_argument("--corner", action="append")
     p.add_argument("--build", default=str(ROOT / "build"))

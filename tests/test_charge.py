@@ -113,3 +113,15 @@ def test_missing_file_and_no_files_fail(tmp_path):
 def test_wrong_file_count_fails(tmp_path):
     rep = charge.check_files([write(tmp_path, "0.18", "-0.18")], expected_cells=2)
     assert not rep.ok
+
+
+def test_note_names_least_and_greatest_in_both_orders(tmp_path):
+    for rise, fall in (("0.1818", "-0.1773"), ("0.1773", "-0.1818")):
+        rep = charge.check_files([write(tmp_path, rise, fall)])
+        errs = sorted(round(charge.vector_error(np.array([0, 1e-13, 1e-10, 1.001e-10]),
+                                                np.array([0, float(x) * 1e-3, float(x) * 1e-3, 0]) * s, C, VDD,
+                                                s > 0), 4) for x, s in ((rise, 1), (fall.lstrip("-"), -1)))
+        assert rep.ok and len(rep.notes) == 1
+        note = rep.notes[0]
+        assert f"{errs[0]:+.3%}" in note and f"{errs[1]:+.3%}" in note
+        assert note.index(f"{errs[0]:+.3%}") < note.index(f"{errs[1]:+.3%}")

@@ -31,11 +31,11 @@ def vector_error(times: np.ndarray, currents: np.ndarray, load: float, vdd: floa
     return (q - want) / abs(want)
 
 
-def check_library(path: Path, rep: Report) -> int:
-    """Add one item per output_current vector of the file; returns the number of vectors seen."""
+def check_library(path: Path, rep: Report) -> list[tuple[float, str]]:
+    """Add one item per output_current vector of the file; returns (error, item) of each vector seen."""
     lib = liberty.read(path)
     u = liberty.units(lib)
-    n = 0
+    seen: list[tuple[float, str]] = []
     for cell in lib.get_groups("cell"):
         cname = str(cell.args[0]).strip('"')
         for pin in cell.get_groups("pin"):
@@ -54,11 +54,11 @@ def check_library(path: Path, rep: Report) -> int:
                             raise liberty.LibertyReadError(f"{cname}: vector index_1/index_2 not single values")
                         err = vector_error(t * u["time_s"], i * u["current_A"], c[0] * u["cap_F"], u["vdd_V"],
                                            edge == "rise")
-                        item = f"{path.name}:{cname}:{rel}->{str(pin.args[0]).strip(chr(34))}:{edge}:" \
+                        item = f"{path.parent.name}/{path.name}:{cname}:{rel}->{str(pin.args[0]).strip(chr(34))}:{edge}:" \
                                f"slew={s[0]:g}:load={c[0]:g}"
                         rep.add(item, abs(err) <= BOUND, f"charge error {err:+.3%} (bound {BOUND:.0%})")
-                        n += 1
-    return n
+                        seen.append((err, item))
+    return seen
 
 
 def check_files(files: list[Path], expected_cells: int | None = None) -> Report:
@@ -68,10 +68,16 @@ def check_files(files: list[Path], expected_cells: int | None = None) -> Report:
         return rep
     if expected_cells is not None and len(files) != expected_cells:
         rep.errors.append(f"{len(files)} Liberty files found, {expected_cells} expected")
+    seen: list[tuple[float, str]] = []
     for f in files:
         try:
-            if check_library(Path(f), rep) == 0:
+            got = check_library(Path(f), rep)
+            if not got:
                 rep.errors.append(f"{f}: no output_current vector")
+            seen += got
         except (liberty.LibertyReadError, ValueError, KeyError) as e:
             rep.errors.append(f"{f}: {e}")
+    if seen:
+        lo, hi = min(seen), max(seen)
+        rep.notes.append(f"charge error from {lo[0]:+.3%} ({lo[1]}) to {hi[0]:+.3%} ({hi[1]})")
     return rep

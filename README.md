@@ -84,17 +84,17 @@ All on this machine (8 cores), ngspice-45, 2026-12-19.
 
 | figure | value | run |
 |---|---|---|
-| kit median error at tt_025C_1v80 (signoff `reference`, plain netlist, bound 25 %) | 12.06 % (1960 delays and slews of 5 cells) | `signoff run signoff/ageing.toml` inside `.ci/run` on a clean clone of commit 9991668 |
-| signoff | `SIGNOFF OPEN`: logic (10 of 10), arcs (176 of 176), reference pass; open: the six aged corners (not built). Lock N/A there only because that clone had no shared lock beside it; in the working tree `lock` passes | same run |
-| charge check | 1960 vectors; largest error 0.74 %, median 0.07 % of C_load x VDD (bound 2 %); 36 points per vector (median), 48 at most | `overtime check charge` in the same run |
+| kit median error at tt_025C_1v80 (signoff `reference`, plain netlist, bound 25 %) | 12.06 % (1960 delays and slews of 5 cells) | `signoff run signoff/ageing.toml` inside `.ci/run` on a clean clone of commit b94460a |
+| signoff | `SIGNOFF OPEN`: lock, logic (10 of 10), arcs (176 of 176), reference pass; open: the six aged corners (not built) | same run |
+| charge check | 1960 vectors; errors from -0.40 % to +0.59 % of C_load x VDD (bound 2 %); 24 points per vector (median), 48 at most | `overtime check charge` in the same run |
 | convergence | largest move 0.172 ps for a 4x smaller step and 10x smaller reltol (limit 0.2 ps) | `overtime converge`, `reports/convergence.md` |
 | CI on 2 cores | see below | `taskset -c 0,1 bash .ci/run` on a clean clone with an empty HOME |
 | overhead | see below | `overtime bench` |
 
-CI time on 2 cores: 237 s wall (5 min 42 s user CPU) for the whole `.ci/run` (venv and packages, 79 tests,
-sample characterisation at both fresh corners, charge and map checks, `signoff run`), with
-`git clone . /tmp/ci1 && cd /tmp/ci1 && HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run`, commit 9991668.
-Each fresh corner took about 75 s of it.
+CI time on 2 cores: 237 s wall (5 min 45 s user CPU) for the whole `.ci/run` (venv and packages, 93 tests,
+sample characterisation at both fresh corners, charge, map and pending checks, `signoff run`), with
+`git clone . /tmp/ci2 && cd /tmp/ci2 && HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run`, commit b94460a.
+Each fresh corner took 75 to 80 s of it.
 
 Overhead (architecture section 12, a benchmark, not a timed test), `taskset -c 5 overtime bench` at commit 9991668,
 one table of xnor2_1 (A to Y negative_unate, output fall, B=0, 49 points) at tt_025C_1v80, uncached:
