@@ -209,9 +209,12 @@ def read_kit_liberty(cells: list[str], path: Path | None = None) -> tuple[Header
             mc = pg.get("max_capacitance")
             mt = pg.get("max_transition")
             fn = pg.get("function")
+            rp, rg = pg.get("related_power_pin"), pg.get("related_ground_pin")
+            if rp is None or rg is None:
+                raise KitError(f"{_s(cg.args[0])}/{pn}: no related_power_pin or related_ground_pin")
             pins[pn] = Pin(pn, _s(pg["direction"]), _s(fn) if fn is not None else None,
                            float(mc) if mc is not None else None, float(mt) if mt is not None else None,
-                           _s(pg.get("related_power_pin", "VPWR")), _s(pg.get("related_ground_pin", "VGND")))
+                           _s(rp), _s(rg))
             for tg in pg.get_groups("timing"):
                 tables = {}
                 for kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
