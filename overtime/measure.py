@@ -12,6 +12,11 @@ import numpy as np
 from .spice import SpiceError, WindowShort, read_raw
 
 
+# The simulated input's delay-threshold crossing may differ from the intended ramp's by the deck's number
+# printing (6 significant digits of the ramp's end) and interpolation: 0.01 ps.
+INPUT_CROSSING_TOL_S = 0.01e-12
+
+
 def crossing(t: np.ndarray, v: np.ndarray, level: float, rising: bool, after: float = -np.inf) -> float:
     """First time after `after` at which v crosses `level` in the given direction (linear interpolation)."""
     s = v - level
@@ -126,8 +131,7 @@ def reduce_arc_table(spec: dict, meas: dict, run_dir: Path) -> dict:
         if moved_end < spec["current"]["end_moved_frac"]:
             raise WindowShort(f"point {i}: output moved only {moved_end:.4%} of the swing by {t[-1]:.4g} s")
         t_start = spec["tstart_s"]
-        t_ref = t_start + 0.5 * p["tramp_s"] if spec["in_th_frac"] == 0.5 else \
-            t_start + spec["in_th_frac"] * p["tramp_s"]
+        t_ref = t_start + spec["in_th_frac"] * p["tramp_s"]      # the input's delay-threshold crossing
         cv = current_vector(t, v_out, i_out, vdd, rising_out, t_start, spec["current"])
         # charge into the input pin over its full swing, from the ramp's start to its end (the source's current
         # flows out of the pin: minus); charge that flows after the ramp is not the edge's
@@ -136,8 +140,12 @@ def reduce_arc_table(spec: dict, meas: dict, run_dir: Path) -> dict:
         tq = np.concatenate([[t_start], t[inside], [t_ramp_end]])
         iq = np.concatenate([[interp_at(t, i_in, t_start)], i_in[inside], [interp_at(t, i_in, t_ramp_end)]])
         q_in = -float(np.trapezoid(iq, tq))
-        # the input ramp as simulated, checked against the intended one at its delay threshold
+        # the input ramp as simulated, checked against the intended one at its delay threshold: a point whose
+        # `alter` of the ramp did not take effect would carry another point's edge
         t_in_half = crossing(t, v_in, spec["in_th_frac"] * vdd, rising_in, after=0)
+        if abs(t_in_half - t_ref) > INPUT_CROSSING_TOL_S:
+            raise SpiceError(f"point {i}: input crossed its threshold at {t_in_half:.6g} s, "
+                             f"the ramp asks for {t_ref:.6g} s")
         points.append({"i": i, "at": p.get("at"), "slew_s": p["slew_s"], "load_F": p["load_F"],
                        "delay_s": meas[f"delay{i}"],
                        "trans_s": meas[f"trans{i}"], "reference_time_s": t_ref, "t_in_threshold_s": t_in_half,

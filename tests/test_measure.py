@@ -70,3 +70,20 @@ def test_thin_keeps_ends_and_meets_tolerances():
     # the point budget caps the count even when the tolerance cannot be met
     tk2, _, dev2 = measure.thin(t, y, 1e-9, 5, 0.0)
     assert len(tk2) == 5 and dev2 > 1e-9
+
+
+def test_input_ramp_not_as_asked_is_an_error(tmp_path, monkeypatch):
+    """A point whose input ramp is not the one the deck asked for fails instead of yielding a table value."""
+    t, v, i = rising_output(dip=0.0)
+    v_in = np.interp(t, [0, 20e-12, 120e-12], [0, 0, VDD])          # crosses 0.9 V at 70 ps
+    raw = {"time": t, "v(a)": v_in, "v(y)": v, "i(vout)": i, "i(vin)": np.zeros_like(t)}
+    monkeypatch.setattr(measure, "read_raw", lambda path: raw)
+    spec = {"vdd_V": VDD, "out_edge": "rise", "in_edge": "rise", "pin": "A", "out": "Y", "tstart_s": 20e-12,
+            "in_th_frac": 0.5, "current": CFG,
+            "points": [{"i": 0, "slew_s": 60e-12, "load_F": C, "tramp_s": 100e-12}]}
+    meas = {"delay0": 80e-12, "trans0": 20e-12}
+    out = measure.reduce_arc_table(spec, meas, tmp_path)
+    assert out["points"][0]["reference_time_s"] == pytest.approx(70e-12)
+    spec["points"][0]["tramp_s"] = 101e-12                            # the deck asked for another ramp
+    with pytest.raises(measure.SpiceError, match="input crossed its threshold"):
+        measure.reduce_arc_table(spec, meas, tmp_path)
