@@ -13,12 +13,12 @@ import datetime
 import os
 import re
 import resource
-import subprocess
 from pathlib import Path
 
 from . import characterise as ch
 from . import kit
-from .spice import SpiceError, _failed, ngspice_version, parse_measures, run_job
+from .cli import _commit
+from .spice import Job, SpiceError, ngspice_version, run_job
 
 DELAY_MATCH_TOL_PS = 0.1          # (b) against (a): same model, same circuit
 BUDGET_RATIO = 1.3                # architecture section 12
@@ -74,35 +74,26 @@ def point_deck(deck: str, i: int, models: Path, lib: Path) -> str:
     return head + "\n" + lines[0] + "\n" + "\n".join(sim) + "\n.end\n"
 
 
-# (b): the project's .spiceinit without ngbehavior=ps (which reads `.lib FILE SECTION` as an include of FILE).
-POINT_SPICEINIT = "set num_threads=1\n"
-
-
-def run_point(deck: str, i: int, run_dir: Path) -> dict:
-    run_dir.mkdir(parents=True, exist_ok=True)
-    (run_dir / ".spiceinit").write_text(POINT_SPICEINIT)
-    (run_dir / "deck.sp").write_text(deck)
-    p = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=run_dir, capture_output=True, text=True, timeout=1800,
-                       env=dict(os.environ, OMP_NUM_THREADS="1"))
-    (run_dir / "ngspice.out").write_text(p.stdout + "\n--- stderr ---\n" + p.stderr)
-    why = _failed(p.stdout, p.stderr, p.returncode)
-    if why:
-        raise SpiceError(f"point {i} with the full model library: {why} (deck in {run_dir})")
-    meas = parse_measures(p.stdout)
+def reduce_point(spec: dict, meas: dict, run_dir: Path) -> dict:
+    """(b)'s result: the point's delay and transition from ngspice's measures; a missing one is an error."""
+    i = spec["i"]
     for k in (f"delay{i}", f"trans{i}"):
         if k not in meas:
             raise SpiceError(f"point {i}: measure {k} missing from ngspice output (deck in {run_dir})")
     return {"delay_s": meas[f"delay{i}"], "trans_s": meas[f"trans{i}"]}
 
 
+def run_point(deck: str, i: int, run_dir: Path) -> dict:
+    """One (b) point through the project's runner, uncached; a retry would distort its CPU, so it is an error."""
+    res = run_job(Job(f"bench point {i}", deck, "overtime.bench:reduce_point", {"i": i}), run_dir, None)
+    if res["_retries"]:
+        raise SpiceError(f"(b) point {i} needed {res['_retries']} retries: its CPU figure covers more than one run")
+    return res
+
+
 def _cpu() -> tuple[float, float]:
     s, c = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
     return s.ru_utime + s.ru_stime, c.ru_utime + c.ru_stime
-
-
-def _commit() -> str:
-    p = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ch.ROOT, capture_output=True, text=True)
-    return p.stdout.strip() if p.returncode == 0 and p.stdout.strip() else "uncommitted"
 
 
 def run(build: Path, cell: str, corner: str) -> str:

@@ -29,6 +29,9 @@ RETRY_OPTIONS = ["itl4=100 gminsteps=20", "itl4=100 gminsteps=20 srcsteps=20 chg
 # Source files that read and reduce raw files: their text is part of every cache key, so that a fix in the
 # extraction invalidates cached results (second design review, case 4).
 REDUCER_SOURCES = ["overtime/spice.py", "overtime/measure.py"]
+# The .spiceinit of every run folder: one thread per ngspice run. It changes how ngspice runs, so its text is
+# part of every cache key too.
+SPICEINIT = "set num_threads=1\n"
 
 
 class SpiceError(RuntimeError):
@@ -81,6 +84,7 @@ def cache_key(deck: str, extra: str = "") -> str:
         h.update(str(f).encode())
         h.update(hashlib.sha256(f.read_bytes()).digest())
     h.update(ngspice_version().encode())
+    h.update(SPICEINIT.encode())
     for src in REDUCER_SOURCES:
         h.update((ROOT / src).read_bytes())
     h.update(extra.encode())
@@ -258,7 +262,7 @@ def run_job(job: Job, run_dir: Path, cache_dir: Path | None, timeout_s: float = 
             hit["_cache"] = "hit"
             return hit
     run_dir.mkdir(parents=True, exist_ok=True)
-    (run_dir / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=ps\n")
+    (run_dir / ".spiceinit").write_text(SPICEINIT)
     errors = []
     for attempt, extra in enumerate([""] + RETRY_OPTIONS):
         for f in list(run_dir.glob("*.raw")):

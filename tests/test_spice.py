@@ -115,3 +115,9 @@ def test_key_changes_when_the_reducing_code_changes(tmp_path, monkeypatch):
     p = tmp_path / "overtime" / "measure.py"
     p.write_text(p.read_text() + "\n# changed extraction\n")
     assert spice.cache_key(DECK) != before
+
+
+def test_key_follows_the_spiceinit(monkeypatch):
+    before = spice.cache_key(DECK)
+    monkeypatch.setattr(spice, "SPICEINIT", spice.SPICEINIT + "set ngbehavior=ps\n")
+    assert spice.cache_key(DECK) != before
