@@ -72,7 +72,8 @@ equal (inv_1 A: 2.054 and 2.038 fF at tt_025C_1v80). An arc without `when` takes
 the side states that sensitise it with its sense, and that state's current.
 
 Runner: a cache in `build/cache/KEY/` keyed by the SHA-256 of the rendered deck, the content of every included
-file, the ngspice version and the source of the code that reduces raw files; raw files are deleted after
+file, the ngspice version, the run folder's `.spiceinit` (one thread per run) and the source of the code that
+reduces raw files; raw files are deleted after
 reading. A failed run is retried at most twice with the option changes listed in `overtime/spice.py`
 (`RETRY_OPTIONS`), then it is an error; a table whose output has not finished its edge inside the window is re-run
 with a 4x longer window at most twice. A failed run is never cached and never yields a number. The pool has one
@@ -96,13 +97,13 @@ sample characterisation at both fresh corners, charge, map and pending checks, `
 `git clone . /tmp/ci2 && cd /tmp/ci2 && HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run`, commit b94460a.
 Each fresh corner took 75 to 80 s of it.
 
-Overhead (architecture section 12, a benchmark, not a timed test), `taskset -c 5 overtime bench` at commit 9991668,
+Overhead (architecture section 12, a benchmark, not a timed test), `taskset -c 5 overtime bench` at commit 874746a,
 one table of xnor2_1 (A to Y negative_unate, output fall, B=0, 49 points) at tt_025C_1v80, uncached:
 
 | way | CPU | against ngspice's own analysis time |
 |---|---|---|
-| one process per table, trimmed models, `alter` per point | 6.60 s (0.135 s a point; Python's reduction 0.17 s) | 1.05x (ngspice printed 6.27 s of analysis; budget 1.3x) |
-| one process per point, full `.lib sky130.lib.spice tt` | 270 s, extrapolated from 5 of the 49 points (4.2 to 6.3 s each) | 40.8x the way above |
+| one process per table, trimmed models, `alter` per point | 7.07 s (0.144 s a point; Python's reduction 0.17 s) | 1.05x (ngspice printed 6.74 s of analysis; budget 1.3x) |
+| one process per point, full `.lib sky130.lib.spice tt` | 266 s, extrapolated from 5 of the 49 points (4.8 to 6.4 s each) | 37.7x the way above |
 
 The delays and transitions of both ways agree to 0.0001 ps at the five points. ngspice prints its analysis time as
 elapsed time, so on a loaded machine the ratio reads low; the figure above was taken on one pinned core while

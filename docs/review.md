@@ -6,7 +6,7 @@ cases are in `doc/design_review.rst`.
 
 | # | Finding (short) | Status | Shown by |
 |---|---|---|---|
-| R1 | One ngspice process per transient breaks every time budget | fixed | One process fills one table: `decks/arc.sp` holds all 49 points of a 7x7 table, each set with `alter` (no re-parse); `tests/test_characterise.py::test_deck_for_negative_unate_fall` (49 points in one deck). `overtime bench` (README, figures): CPU 1.05x ngspice's analysis time; the per-point full-model-load way takes about 41x more CPU. |
+| R1 | One ngspice process per transient breaks every time budget | fixed | One process fills one table: `decks/arc.sp` holds all 49 points of a 7x7 table, each set with `alter` (no re-parse); `tests/test_characterise.py::test_deck_for_negative_unate_fall` (49 points in one deck). `overtime bench` (README, figures): CPU 1.05x ngspice's analysis time; the per-point full-model-load way takes about 38x more CPU. |
 | R2 | OpenSTA's `ccs_ceff` falls back to NLDM on the check's own nets | not built yet | issue 5 (`ccs_sta` with pi nets from a SPEF, calculator recorded per point) |
 | R3 | Receiver playback not mirrored for falling inputs | not built yet | issue 5 (`receiver` check, C1 first in time on both edges) |
 | R4 | The Yosys mapping check cannot pass on the CI sample | fixed | inv_1, nand2_1, nor2_1 are in `signoff/cells-sample.toml`; `build/lib/sample/merged/CORNER.lib` is written beside the per-cell files; `overtime check map` maps `tests/cases/map/adder4.v` and `mux4.v` at both fresh corners in every CI run; `tests/test_map.py`. |
