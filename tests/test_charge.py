@@ -1,4 +1,7 @@
-"""Check `charge`: just past 2 % both ways, a garbled and a missing vector (all fail), and a written library."""
+"""Check `charge`: just past 2 % both ways, a garbled and a missing vector (all fail), a written library; one vector
+per point of the sibling cell_rise / cell_fall grid; the thinning figures of thinning.csv and its faults."""
+import csv
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -45,7 +48,11 @@ def test_garbled_vectors_raise(t, i):
         charge.vector_error(np.array(t, float), np.array(i, float), C, VDD, True)
 
 
-LIB = """library ("t") {
+# --------------------------------------------------------------------------------------------------
+# Liberty files in tmp_path, with a thinning.csv beside
+# --------------------------------------------------------------------------------------------------
+
+HEAD = """library ("t") {
   delay_model : "table_lookup";
   time_unit : "1ns";
   current_unit : "1mA";
@@ -54,36 +61,101 @@ LIB = """library ("t") {
   cell ("c") {
     pin ("Y") {
       direction : "output";
-      timing () {
-        related_pin : "A";
 %s
-      }
     }
   }
 }
 """
-VEC = """        output_current_%s () {
-          vector ("ccs_template") {
-            reference_time : 0.01;
-            index_1 ("0.01");
-            index_2 ("0.01");
-            index_3 ("0, 0.0001, 0.1, 0.1001");
-            values ("0, %s, %s, 0");
-          }
-        }"""
 
 
-def write(tmp_path: Path, rise_ma: str, fall_ma: str, drop_fall: bool = False) -> Path:
-    body = VEC % ("rise", rise_ma, rise_ma) + ("" if drop_fall else "\n" + VEC % ("fall", fall_ma, fall_ma))
-    p = tmp_path / "t.lib"
-    p.write_text(LIB % body)
+def vec_text(edge: str, i1: str, i2: str, amp: str | None = None, n: int = 4) -> str:
+    """A flat-topped pulse of n time points holding the charge index_2 x 1.8 V (ns, mA, pF) unless amp is given."""
+    if amp is None:
+        amp = f"{18 * float(i2) * (1 if edge == 'rise' else -1):.7g}"
+    times = [0.0] + list(np.linspace(0.0001, 0.1, n - 2)) + [0.1001]
+    vals = ["0"] + [amp] * (n - 2) + ["0"]
+    return (f'          vector ("ccs_template") {{\n            reference_time : 0.01;\n'
+            f'            index_1 ("{i1}");\n            index_2 ("{i2}");\n'
+            f'            index_3 ("{", ".join(f"{x:.7g}" for x in times)}");\n'
+            f'            values ("{", ".join(vals)}");\n          }}')
+
+
+def table_text(kind: str, i1: list[str], i2: list[str]) -> str:
+    rows = ", ".join('"' + ", ".join(["0.1"] * len(i2)) + '"' for _ in i1)
+    return (f'        {kind} ("tmpl") {{\n          index_1 ("{", ".join(i1)}");\n'
+            f'          index_2 ("{", ".join(i2)}");\n          values ({rows});\n        }}')
+
+
+G1, G2 = ["0.01", "0.1"], ["0.005", "0.01"]
+
+
+def arc(sense="positive_unate", rel="A", when=None, grid=(G1, G2), tables=("rise", "fall"), vectors=None):
+    """A timing group: its cell_{edge} tables on grid and its vectors, {edge: [(index_1, index_2, amp, n)]},
+    by default one per grid point."""
+    if vectors is None:
+        vectors = {e: [(a, b, None, 4) for a in grid[0] for b in grid[1]] for e in ("rise", "fall")}
+    return {"sense": sense, "rel": rel, "when": when, "grid": grid, "tables": tables, "vectors": vectors}
+
+
+def lib_text(arcs: list[dict]) -> str:
+    body = []
+    for a in arcs:
+        body += ["      timing () {", f'        related_pin : "{a["rel"]}";', f'        timing_sense : "{a["sense"]}";']
+        if a["when"]:
+            body.append(f'        when : "{a["when"]}";')
+        for e in ("rise", "fall"):
+            if e in a["tables"]:
+                body.append(table_text(f"cell_{e}", *a["grid"]))
+            if a["vectors"].get(e) is not None:
+                body.append(f"        output_current_{e} () {{")
+                body += [vec_text(e, i1, i2, amp, n) for i1, i2, amp, n in a["vectors"][e]]
+                body.append("        }")
+        body.append("      }")
+    return HEAD % "\n".join(body)
+
+
+def rows_of(arcs: list[dict], cur=0.004, chg=0.0005) -> list[dict]:
+    """One thinning.csv row per written vector."""
+    out = []
+    for a in arcs:
+        for e in ("rise", "fall"):
+            for i1, i2, _, n in a["vectors"].get(e) or []:
+                out.append({"cell": "c", "pin": "Y", "related_pin": a["rel"], "timing_sense": a["sense"],
+                            "when": a["when"] or "", "edge": e, "index_1": i1, "index_2": i2, "points": n,
+                            "thin_current_of_peak": cur, "thin_charge_of_total": chg})
+    return out
+
+
+def write_thinning(folder: Path, rows: list[dict], columns=charge.THIN_COLUMNS) -> Path:
+    p = folder / "thinning.csv"
+    with p.open("w", newline="") as fh:
+        w = csv.writer(fh)
+        w.writerow(columns)
+        for r in rows:
+            w.writerow([r[k] for k in columns])
     return p
 
 
+def write_lib(tmp_path: Path, arcs: list[dict], rows: list[dict] | None = None) -> Path:
+    p = tmp_path / "t.lib"
+    p.write_text(lib_text(arcs))
+    write_thinning(tmp_path, rows_of(arcs) if rows is None else rows)
+    return p
+
+
+def write(tmp_path: Path, rise_ma: str, fall_ma: str, drop_fall: bool = False) -> Path:
+    """One timing group on a 1 x 1 grid (0.01 ns, 0.01 pF): 0.18 mA over 0.1 ns is 10 fF x 1.8 V."""
+    vectors = {"rise": [("0.01", "0.01", rise_ma, 4)], "fall": None if drop_fall else [("0.01", "0.01", fall_ma, 4)]}
+    return write_lib(tmp_path, [arc(grid=(["0.01"], ["0.01"]), vectors=vectors)])
+
+
+def charge_items(rep):
+    return [it for it in rep.items if not it[0].endswith(":grid")]
+
+
 def test_library_passes_and_fails(tmp_path):
-    # 10 fF x 1.8 V over 0.1 ns = 0.18 mA
     rep = charge.check_files([write(tmp_path, "0.18", "-0.18")])
-    assert rep.ok and len(rep.items) == 2, rep.text()
+    assert rep.ok and len(charge_items(rep)) == 2, rep.text()
     rep = charge.check_files([write(tmp_path, "0.18", "-0.2")])
     assert not rep.ok
 
@@ -121,7 +193,232 @@ def test_note_names_least_and_greatest_in_both_orders(tmp_path):
         errs = sorted(round(charge.vector_error(np.array([0, 1e-13, 1e-10, 1.001e-10]),
                                                 np.array([0, float(x) * 1e-3, float(x) * 1e-3, 0]) * s, C, VDD,
                                                 s > 0), 4) for x, s in ((rise, 1), (fall.lstrip("-"), -1)))
-        assert rep.ok and len(rep.notes) == 1
-        note = rep.notes[0]
+        notes = [n for n in rep.notes if n.startswith("charge error")]
+        assert rep.ok and len(notes) == 1
+        note = notes[0]
         assert f"{errs[0]:+.3%}" in note and f"{errs[1]:+.3%}" in note
         assert note.index(f"{errs[0]:+.3%}") < note.index(f"{errs[1]:+.3%}")
+
+
+# --------------------------------------------------------------------------------------------------
+# One vector per point of the sibling cell_rise / cell_fall grid
+# --------------------------------------------------------------------------------------------------
+
+def two_arcs(**neg):
+    """xnor2-like: two timing groups from pin A, positive_unate and negative_unate, on a 2 x 2 grid."""
+    return [arc("positive_unate"), arc("negative_unate", **neg)]
+
+
+def failed(rep):
+    return [(it, d) for it, ok, d in rep.items if not ok]
+
+
+def test_complete_grid_passes_and_names_the_sense(tmp_path):
+    rep = charge.check_files([write_lib(tmp_path, two_arcs())])
+    assert rep.ok, rep.text()
+    grid = sorted(it for it, ok, _ in rep.items if it.endswith(":grid"))
+    assert grid == sorted(f"{tmp_path.name}/t.lib:c:A->Y:{s}:{e}:grid"
+                          for s in ("positive_unate", "negative_unate") for e in ("rise", "fall"))
+    assert len(charge_items(rep)) == 16
+
+
+def vectors_but(edge: str, change) -> dict:
+    v = {e: [(a, b, None, 4) for a in G1 for b in G2] for e in ("rise", "fall")}
+    v[edge] = change(v[edge])
+    return v
+
+
+def test_empty_group_fails(tmp_path):
+    rep = charge.check_files([write_lib(tmp_path, two_arcs(vectors=vectors_but("fall", lambda v: [])))])
+    f = failed(rep)
+    assert not rep.ok and len(f) == 4, rep.text()
+    assert all(":negative_unate:fall:" in it and "0 vectors" in d for it, d in f)
+
+
+def test_one_vector_missing_fails(tmp_path):
+    rep = charge.check_files([write_lib(tmp_path, two_arcs(vectors=vectors_but("rise", lambda v: v[:-1])))])
+    assert [it for it, _ in failed(rep)] == [f"{tmp_path.name}/t.lib:c:A->Y:negative_unate:rise:slew=0.1:load=0.01:grid"]
+    assert not rep.ok
+
+
+def test_one_vector_extra_fails(tmp_path):
+    extra = vectors_but("fall", lambda v: v + [("0.05", "0.01", None, 4)])
+    rep = charge.check_files([write_lib(tmp_path, two_arcs(vectors=extra))])
+    f = failed(rep)
+    assert not rep.ok and len(f) == 1 and ":negative_unate:fall:slew=0.05:load=0.01:grid" in f[0][0], rep.text()
+    assert "not on a point of cell_fall" in f[0][1]
+
+
+def test_one_vector_duplicated_fails(tmp_path):
+    dup = vectors_but("rise", lambda v: v + [v[0]])
+    rep = charge.check_files([write_lib(tmp_path, two_arcs(vectors=dup))])
+    f = failed(rep)
+    assert not rep.ok and len(f) == 1 and ":negative_unate:rise:slew=0.01:load=0.005:grid" in f[0][0], rep.text()
+    assert "2 vectors" in f[0][1]
+
+
+def test_two_timing_groups_of_one_arc_fail(tmp_path):
+    rep = charge.check_files([write_lib(tmp_path, [arc("negative_unate"), arc("negative_unate")])])
+    assert not rep.ok and any("two timing groups" in e for e in rep.errors), rep.text()
+    # the same related pin with another sense or another when is another arc
+    assert charge.check_files([write_lib(tmp_path, [arc("negative_unate"), arc("negative_unate", when="B")])]).ok
+
+
+def test_no_cell_rise_fails(tmp_path):
+    rep = charge.check_files([write_lib(tmp_path, two_arcs(tables=("fall",)))])
+    assert not rep.ok and len(rep.errors) == 1 and "negative_unate" in rep.errors[0] and "cell_rise" in rep.errors[0]
+
+
+@pytest.mark.parametrize("value,ok", [("0.010000005", True), ("0.00999998", False), ("0.0100001", False)])
+def test_index_match_just_inside_and_past_the_tolerance(tmp_path, value, ok):
+    # 5e-7 relative matches the grid's 0.01; 2e-6 and 1e-5 do not
+    moved = vectors_but("fall", lambda v: [(value, v[0][1], None, 4)] + v[1:])
+    rep = charge.check_files([write_lib(tmp_path, two_arcs(vectors=moved))])
+    assert rep.ok == ok, rep.text()
+
+
+# --------------------------------------------------------------------------------------------------
+# thinning.csv
+# --------------------------------------------------------------------------------------------------
+
+def one_arc_lib(tmp_path, rows_change=None, points=(4, 4, 4, 4)):
+    """One timing group, 2 x 1 grid: rise and fall vectors at slews 0.01 and 0.1 with the given point counts."""
+    vectors = {"rise": [("0.01", "0.01", None, points[0]), ("0.1", "0.01", None, points[1])],
+               "fall": [("0.01", "0.01", None, points[2]), ("0.1", "0.01", None, points[3])]}
+    arcs = [arc("negative_unate", grid=(G1, ["0.01"]), vectors=vectors)]
+    rows = rows_of(arcs)
+    if rows_change:
+        rows = rows_change(rows)
+    return write_lib(tmp_path, arcs, rows)
+
+
+def set_vals(rows, vals):
+    for r, (c, q) in zip(rows, vals):
+        r["thin_current_of_peak"], r["thin_charge_of_total"] = c, q
+    return rows
+
+
+def test_largest_thinning_errors_in_both_orders(tmp_path):
+    name = f"{tmp_path.name}/t.lib:c:A->Y:negative_unate"
+    for vals, cur_at, chg_at in (([(0.003, 0.0009), (0.008, 0.0001), (0.001, 0.0002), (0.002, 0.0004)],
+                                  "rise:slew=0.1", "rise:slew=0.01"),
+                                 ([(0.008, 0.0001), (0.003, 0.0009), (0.002, 0.0004), (0.001, 0.0002)],
+                                  "rise:slew=0.01", "rise:slew=0.1")):
+        rep = charge.check_files([one_arc_lib(tmp_path, lambda r: set_vals(r, vals))])
+        assert rep.ok, rep.text()
+        cur = next(n for n in rep.notes if "largest current deviation" in n)
+        chg = next(n for n in rep.notes if "largest running-charge deviation" in n)
+        assert "0.800% of peak" in cur and f"({name}:{cur_at}:load=0.01)" in cur, cur
+        assert "0.090% of the whole charge" in chg and f"({name}:{chg_at}:load=0.01)" in chg, chg
+
+
+def test_point_count_and_targets_just_past(tmp_path):
+    cur = tomllib.loads((Path(__file__).resolve().parent.parent / "params" / "characterise.toml").read_text())["current"]
+    tol_peak, tol_q = cur["tolerance_of_peak"], cur["area_tolerance"]
+    assert tol_peak != tol_q
+    vals = [(tol_peak, tol_q), (tol_peak * 1.001, tol_q * 0.999), (tol_peak * 0.999, tol_q * 1.001),
+            (tol_peak * 1.5, tol_q * 2)]
+    rep = charge.check_files([one_arc_lib(tmp_path, lambda r: set_vals(r, vals), points=(48, 6, 48, 5))])
+    assert rep.ok, rep.text()
+    assert any("2 of 4 vectors at 48 points" in n for n in rep.notes), rep.notes
+    assert any(f"2 of 4 vectors exceed {tol_peak * 100:g} % of peak in current, 2 exceed {tol_q * 100:g} %" in n
+               for n in rep.notes), rep.notes
+    # the other way round: the largest count is held by one vector
+    rep = charge.check_files([one_arc_lib(tmp_path, points=(5, 6, 7, 4))])
+    assert any("1 of 4 vectors at 7 points" in n for n in rep.notes), rep.notes
+
+
+def test_missing_thinning_csv_fails(tmp_path):
+    p = one_arc_lib(tmp_path)
+    (tmp_path / "thinning.csv").unlink()
+    rep = charge.check_files([p])
+    assert not rep.ok and any("thinning.csv missing" in e for e in rep.errors)
+
+
+@pytest.mark.parametrize("field,value", [("thin_current_of_peak", "0.0x1"), ("thin_charge_of_total", ""),
+                                         ("points", "4.5"), ("edge", "up"), ("index_2", "nan"),
+                                         ("thin_current_of_peak", "-0.001")])
+def test_garbled_row_fails(tmp_path, field, value):
+    def change(rows):
+        rows[2][field] = value
+        return rows
+    rep = charge.check_files([one_arc_lib(tmp_path, change)])
+    assert not rep.ok and any(e.endswith(f"line 4: bad {field}") for e in rep.errors), rep.text()
+
+
+def test_wrong_header_and_missing_column_fail(tmp_path):
+    p = one_arc_lib(tmp_path)
+    f = tmp_path / "thinning.csv"
+    good = f.read_text()
+    cols = list(charge.THIN_COLUMNS)
+    rows = rows_of([arc("negative_unate", grid=(G1, ["0.01"]))])
+    write_thinning(tmp_path, rows, columns=cols[:-1])                    # thin_charge_of_total missing
+    rep = charge.check_files([p])
+    assert not rep.ok and any("header" in e for e in rep.errors), rep.text()
+    # every field present, one column renamed; two columns in another order
+    for text in (good.replace("thin_current_of_peak", "thin_current", 1),
+                 good.replace("index_1,index_2", "index_2,index_1", 1), ""):
+        f.write_text(text)
+        rep = charge.check_files([p])
+        assert not rep.ok and rep.errors, text[:80]
+    f.write_text(good)
+    assert charge.check_files([p]).ok
+
+
+def test_unreadable_csv_fails(tmp_path):
+    p = one_arc_lib(tmp_path)
+    (tmp_path / "thinning.csv").write_bytes(b"\xff\xfe\x00garbage")
+    rep = charge.check_files([p])
+    assert not rep.ok and any("thinning.csv" in e for e in rep.errors), rep.text()
+
+
+def test_short_row_fails(tmp_path):
+    p = one_arc_lib(tmp_path)
+    f = tmp_path / "thinning.csv"
+    f.write_text(f.read_text() + "c,Y,A,negative_unate,,rise,0.01\n")
+    rep = charge.check_files([p])
+    assert not rep.ok and any("line 6" in e for e in rep.errors), rep.text()
+
+
+def test_missing_row_fails(tmp_path):
+    rep = charge.check_files([one_arc_lib(tmp_path, lambda r: r[:1] + r[2:])])
+    assert not rep.ok and rep.errors == [f"{tmp_path.name}/t.lib:c:A->Y:negative_unate:rise:slew=0.1:load=0.01: "
+                                         f"0 rows in {tmp_path / 'thinning.csv'} (one wanted)"]
+
+
+def test_extra_row_fails_and_other_cells_rows_are_not_ours(tmp_path):
+    def extra(rows):
+        return rows + [dict(rows[0], index_1="0.05")]
+    rep = charge.check_files([one_arc_lib(tmp_path, extra)])
+    assert not rep.ok and len(rep.errors) == 1 and "line 6: no written vector" in rep.errors[0], rep.text()
+
+    def wrong_sense(rows):
+        return rows + [dict(rows[0], timing_sense="positive_unate")]
+    assert not charge.check_files([one_arc_lib(tmp_path, wrong_sense)]).ok
+
+    def duplicate(rows):
+        return rows + [dict(rows[0])]
+    rep = charge.check_files([one_arc_lib(tmp_path, duplicate)])
+    assert not rep.ok and any(e.endswith("2 rows in " + str(tmp_path / "thinning.csv") + " (one wanted)")
+                              for e in rep.errors), rep.text()
+
+    def other_cell(rows):
+        return rows + [dict(rows[0], cell="d")]
+    rep = charge.check_files([one_arc_lib(tmp_path, other_cell)])
+    assert rep.ok, rep.text()
+
+
+def test_row_with_wrong_point_count_fails(tmp_path):
+    def change(rows):
+        rows[1]["points"] = 5
+        return rows
+    rep = charge.check_files([one_arc_lib(tmp_path, change)])
+    assert not rep.ok and any("gives 5 points, the vector has 4" in e for e in rep.errors), rep.text()
+
+
+def test_missing_targets_fail(tmp_path):
+    rep = charge.check_files([one_arc_lib(tmp_path)], params=tmp_path / "absent.toml")
+    assert not rep.ok and any("thinning targets" in e for e in rep.errors)
+    (tmp_path / "p.toml").write_text("[current]\ntolerance_of_peak = 0.01\n")
+    rep = charge.check_files([one_arc_lib(tmp_path)], params=tmp_path / "p.toml")
+    assert not rep.ok and any("area_tolerance" in e for e in rep.errors)

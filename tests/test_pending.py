@@ -18,8 +18,18 @@ def test_corner_and_project_rows_pass(tmp_path):
 
 def test_a_gate_row_fails(tmp_path):
     for key in ("ageing:reference", "ageing:charge:x", "overtime:ccs_sta", "ageing:arcs:idvg/y", "x:paths",
-                "x:receiver"):
+                "x:receiver", "overtime:formulas", "overtime:map", "overtime:formulas:alpha",
+                "ageing:map:tt_025C_1v80/x"):
         assert not run(tmp_path, f"{key}   some reason\n").ok, key
+
+
+def test_every_gate_of_the_architecture_is_refused(tmp_path):
+    # architecture section 7: the eight gates, each alone as the CHECK field of a project row
+    for gate in ("reference", "ccs_sta", "paths", "idvg", "charge", "receiver", "map", "formulas"):
+        rep = run(tmp_path, f"overtime:{gate}   some reason\n")
+        assert not rep.ok and "names a gate" in rep.items[0][2], gate
+    # a row that only resembles a gate name is not one
+    assert run(tmp_path, "overtime:mapping   some reason\n").ok
 
 
 def test_reference_corner_rows_fail(tmp_path):

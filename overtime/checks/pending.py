@@ -7,7 +7,7 @@ from pathlib import Path
 
 from . import Report
 
-GATES = {"reference", "ccs_sta", "paths", "idvg", "charge", "receiver"}
+GATES = {"reference", "ccs_sta", "paths", "idvg", "charge", "receiver", "map", "formulas"}
 REFERENCE_CORNER = "tt_025C_1v80"
 
 
