@@ -1,10 +1,13 @@
 """Kit reader: the kit Liberty (header, grids, arcs, pins), the cell subckts and the trimmed model include.
 
 The kit Liberty is read only for its header values, index grids, arc list, pin directions, functions, areas and
-max_capacitance; no timing value of it is ever written to an output library.
+max_capacitance; no timing value of it is ever written to an output library. A value the project needs that the
+kit does not give (the header's default_max_transition, an output pin's max_capacitance) is an error when the kit
+is read, never a stand-in.
 """
 from __future__ import annotations
 
+import math
 import os
 import re
 from dataclasses import dataclass, field
@@ -70,6 +73,7 @@ class Header:
     thresholds: dict[str, float]          # input_threshold_pct_rise ... slew_upper_threshold_pct_fall
     slew_derate: float
     nom_voltage: float
+    default_max_transition: float         # library time unit
 
     @property
     def time_s(self) -> float:
@@ -112,7 +116,7 @@ class Pin:
     name: str
     direction: str
     function: str | None = None
-    max_capacitance: float | None = None
+    max_capacitance: float | None = None     # library cap unit; every output pin has one (read_kit_liberty)
     max_transition: float | None = None
     related_power_pin: str | None = None
     related_ground_pin: str | None = None
@@ -173,6 +177,28 @@ def _s(v) -> str:
     return str(v).strip('"')
 
 
+def _positive(where: str, name: str, v) -> float:
+    """A Liberty number that must be finite and > 0; anything else is a KitError naming it."""
+    try:
+        x = float(v)
+    except (TypeError, ValueError):
+        raise KitError(f"{where}: {name} is not a number: {v!r}") from None
+    if not (math.isfinite(x) and x > 0):
+        raise KitError(f"{where}: {name} must be a positive number, not {v!r}")
+    return x
+
+
+def max_capacitance(cell: Cell, pin: str) -> float:
+    """max_capacitance of an output pin (library cap unit). A pin without one is an error: no stand-in (such as
+    the last load of the grid) takes its place."""
+    if pin not in cell.pins:
+        raise KitError(f"{cell.name} has no pin {pin}")
+    v = cell.pins[pin].max_capacitance
+    if v is None:
+        raise KitError(f"{cell.name}/{pin}: no max_capacitance in the kit Liberty")
+    return _positive(f"{cell.name}/{pin}", "max_capacitance", v)
+
+
 def read_kit_liberty(cells: list[str], path: Path | None = None) -> tuple[Header, dict[str, Cell]]:
     from liberty.parser import parse_liberty
 
@@ -197,7 +223,9 @@ def read_kit_liberty(cells: list[str], path: Path | None = None) -> tuple[Header
                  current_unit=_s(attr("current_unit")), leakage_power_unit=_s(attr("leakage_power_unit")),
                  pulling_resistance_unit=_s(attr("pulling_resistance_unit")),
                  cap_unit=(float(cu[0]), _s(cu[1])), thresholds=thr,
-                 slew_derate=float(attr("slew_derate_from_library")), nom_voltage=float(attr("nom_voltage")))
+                 slew_derate=float(attr("slew_derate_from_library")), nom_voltage=float(attr("nom_voltage")),
+                 default_max_transition=_positive("kit Liberty header", "default_max_transition",
+                                                  attr("default_max_transition")))
 
     out: dict[str, Cell] = {}
     for cg in lib.get_groups("cell"):
@@ -212,9 +240,12 @@ def read_kit_liberty(cells: list[str], path: Path | None = None) -> tuple[Header
             rp, rg = pg.get("related_power_pin"), pg.get("related_ground_pin")
             if rp is None or rg is None:
                 raise KitError(f"{_s(cg.args[0])}/{pn}: no related_power_pin or related_ground_pin")
-            pins[pn] = Pin(pn, _s(pg["direction"]), _s(fn) if fn is not None else None,
-                           float(mc) if mc is not None else None, float(mt) if mt is not None else None,
-                           _s(rp), _s(rg))
+            direction = _s(pg["direction"])
+            if direction == "output" and mc is None:
+                raise KitError(f"{_s(cg.args[0])}/{pn}: output pin without max_capacitance in the kit Liberty")
+            pins[pn] = Pin(pn, direction, _s(fn) if fn is not None else None,
+                           _positive(f"{_s(cg.args[0])}/{pn}", "max_capacitance", mc) if mc is not None else None,
+                           float(mt) if mt is not None else None, _s(rp), _s(rg))
             for tg in pg.get_groups("timing"):
                 tables = {}
                 for kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):

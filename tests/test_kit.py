@@ -1,4 +1,5 @@
-"""Kit reader: clear errors on a missing kit or file, functions, side states, trimmed model include."""
+"""Kit reader: clear errors on a missing kit or file, functions, side states, trimmed model include (the kit copies
+of tests/cases/kit/ are read in test_kit_cases.py)."""
 import subprocess
 
 import pytest
@@ -33,6 +34,7 @@ def test_header_and_arcs_of_xnor2():
     hdr, cells = kit.load_cells([XNOR])
     assert hdr.time_unit == "1ns" and hdr.cap_unit == (1.0, "pf") and hdr.current_unit == "1mA"
     assert hdr.thresholds["slew_lower_threshold_pct_rise"] == 20 and hdr.slew_derate == 1.0
+    assert hdr.default_max_transition == 1.5
     c = cells[XNOR]
     assert c.ports == ["A", "B", "VGND", "VNB", "VPB", "VPWR", "Y"]
     assert sorted((a.related_pin, a.sense) for a in c.arcs) == [
