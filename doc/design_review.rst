@@ -3,7 +3,7 @@ Second design review: cases and what became of them
 
 The cases below came from a reading of the plan and the specification (nothing was simulated for them). Each
 is put here in short, with what the project did about it. The first review's findings are in
-``docs/review.md``.
+``doc/review.md``.
 
 1. Four of the six specified cells are never signed off
    CI builds and checks only the sample set; a221oi_1, mux2i_2, fa_1 and o21ai_4 exist only in the release set,

@@ -17,7 +17,7 @@ from pathlib import Path
 
 from . import characterise as ch
 from . import kit
-from .cli import _commit
+from .provenance import commit
 from .spice import Job, SpiceError, ngspice_version, run_job
 
 DELAY_MATCH_TOL_PS = 0.1          # (b) against (a): same model, same circuit
@@ -149,6 +149,6 @@ def run(build: Path, cell: str, corner: str) -> str:
         f"  ratio (b) / (a)      {total_b / cpu_a:8.3f}",
         f"  |delay (b) - (a)|    max {d_ps[worst]:.4f} ps at p{worst} (limit {DELAY_MATCH_TOL_PS} ps: {match}); "
         f"|transition| max {max(t_ps.values()):.4f} ps",
-        f"ngspice   {ngspice_version()}", f"date      {now}", f"commit    {_commit()}",
+        f"ngspice   {ngspice_version()}", f"date      {now}", f"commit    {commit()}",
         f"load avg  {load1:.2f} (1 min, at start)",
     ])

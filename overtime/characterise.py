@@ -96,6 +96,15 @@ def _fmt(x: float) -> str:
     return f"{x:.6g}"
 
 
+def max_step(tramp_s: float, tau_s: float, sim: dict) -> float:
+    """The largest internal step of a point: the output edge's time scale over steps_per_event, floored at
+    tmax_floor_ps. The output edge lasts about the output time constant tau when the input is fast, and about
+    step_ramp_fraction of the input ramp when a slow input drags it; it is never slower than the larger of the two.
+    The step follows that edge, not the ramp: a slow ramp into a light load gives a fast output edge."""
+    edge = max(tau_s, sim["step_ramp_fraction"] * tramp_s)
+    return max(edge / sim["steps_per_event"], sim["tmax_floor_ps"] * 1e-12)
+
+
 def table_job(task: TableTask, hdr: kit.Header, cell: kit.Cell, params: dict, models: Path, netlist: Path,
               only: list[tuple[int, int]] | None = None) -> Job:
     """The deck of one table; `only` restricts it to some (slew index, load index) points (convergence study)."""
@@ -110,7 +119,7 @@ def table_job(task: TableTask, hdr: kit.Header, cell: kit.Cell, params: dict, mo
     in_th = th[f"input_threshold_pct_{e_in}"] / 100.0
     out_th = th[f"output_threshold_pct_{e_out}"] / 100.0
     grid = task.arc.rise if e_out == "rise" else task.arc.fall
-    cmax = cell.pins[task.arc.pin].max_capacitance or float(grid.index_2[-1])
+    cmax = kit.max_capacitance(cell, task.arc.pin)
     tstart = sim["tstart_ps"] * 1e-12
     v_from, v_to = (0.0, vdd) if e_in == "rise" else (vdd, 0.0)
     points, spec_points = [], []
@@ -125,7 +134,7 @@ def table_job(task: TableTask, hdr: kit.Header, cell: kit.Cell, params: dict, mo
             tau = sim["tau_at_max_capacitance_ps"] * 1e-12 * (load_f + sim["cap_offset_fF"] * 1e-15) / \
                 (cmax * hdr.cap_f)
             tstop = tstart + tramp + task.window_scale * (sim["window_factor"] * tau + sim["margin_ps"] * 1e-12)
-            tmax = max(max(tramp, tau) / sim["steps_per_event"], sim["tmax_floor_ps"] * 1e-12)
+            tmax = max_step(tramp, tau, sim)
             # slew thresholds in time order along the output edge
             v_first = (lo_pct if e_out == "rise" else hi_pct) / 100.0 * vdd
             v_second = (hi_pct if e_out == "rise" else lo_pct) / 100.0 * vdd
@@ -149,6 +158,9 @@ def table_job(task: TableTask, hdr: kit.Header, cell: kit.Cell, params: dict, mo
                   ports=ports, out=task.arc.pin, points="\n".join(points))
     spec = {"vdd_V": vdd, "out_edge": e_out, "in_edge": e_in, "pin": task.arc.related_pin, "out": task.arc.pin,
             "points": spec_points, "tstart_s": tstart, "in_th_frac": in_th, "current": params["current"],
+            "pin_charge_tail_frac": params["capacitance"]["tail_fraction"],
+            "settle_at": [params["capacitance"]["slew_index"], params["capacitance"]["load_index"]],
+            "settled_tolerance": params["capacitance"]["settled_tolerance"],
             "shape": [len(grid.index_1), len(grid.index_2)]}
     return Job(task.name, deck, "overtime.measure:reduce_arc_table", spec, [f"p{k}.raw" for k in range(i)])
 
@@ -166,6 +178,97 @@ def pick_slowest(delays: list[np.ndarray]) -> np.ndarray:
     if not np.all(np.isfinite(stack)):
         raise ValueError("a side state's delay is not finite")
     return np.argmax(stack, axis=0)
+
+
+# --------------------------------------------------------------------------------------------------
+# Tables from results
+# --------------------------------------------------------------------------------------------------
+
+def assemble(tasks: list[TableTask], results: list[dict], hdr: kit.Header, cells: dict[str, kit.Cell],
+             cell_names: list[str], vdd: float, cap_cfg: dict) -> dict[str, dict]:
+    """The tables of each arc and output edge (the slowest side state per grid point, with its current) and the
+    input pins' capacitances, from the reduced results of the table runs (tasks[k] gave results[k])."""
+    if len(tasks) != len(results):
+        raise ValueError(f"{len(tasks)} tasks but {len(results)} results")
+    per_cell: dict[str, dict] = {cn: {"arcs": {}, "q_in": {}} for cn in cell_names}
+    grouped: dict[tuple, list[tuple[TableTask, dict]]] = {}
+    for t, r in zip(tasks, results):
+        grouped.setdefault((t.cell, t.arc.key, t.out_edge), []).append((t, r))
+    for (cn, akey, edge), items in grouped.items():
+        arc = items[0][0].arc
+        grid = arc.rise if edge == "rise" else arc.fall
+        shape = (len(grid.index_1), len(grid.index_2))
+        delays = [np.array([p["delay_s"] for p in r["points"]]).reshape(shape) for _, r in items]
+        pick = pick_slowest(delays)
+        pts = []
+        for n, _ in enumerate(items[0][1]["points"]):
+            k = int(pick.ravel()[n])
+            p = dict(items[k][1]["points"][n])
+            p["state"] = items[k][0].state_label
+            pts.append(p)
+        table = {"index_1": grid.index_1, "index_2": grid.index_2, "in_edge": items[0][0].in_edge,
+                 "delay_s": np.array([p["delay_s"] for p in pts]).reshape(shape),
+                 "trans_s": np.array([p["trans_s"] / hdr.slew_derate for p in pts]).reshape(shape),
+                 "points": pts, "states": sorted({t.state_label for t, _ in items})}
+        per_cell[cn]["arcs"].setdefault(akey, {"arc": arc})[edge] = table
+        # input-pin charge of every state's run at the capacitance point, kept for the pin capacitance; the run
+        # must have settled there: the last tail_fraction of its time after the ramp carries at most
+        # settled_tolerance of the charge
+        for t, r in items:
+            n = cap_cfg["slew_index"] * shape[1] + cap_cfg["load_index"]
+            p = r["points"][n]
+            if list(p["at"]) != [cap_cfg["slew_index"], cap_cfg["load_index"]]:
+                raise SpiceError(f"{t.name}: point {n} is {p['at']}, not the capacitance point")
+            if abs(p["q_in_tail_C"]) > cap_cfg["settled_tolerance"] * abs(p["q_in_C"]):
+                raise SpiceError(f"{t.name}: the input pin still drew {p['q_in_tail_C']:.4g} C of "
+                                 f"{p['q_in_C']:.4g} C at the end of the run: not settled")
+            per_cell[cn]["q_in"].setdefault((arc.related_pin, t.in_edge), []).append(p["q_in_C"])
+    for cn in cell_names:
+        caps = {}
+        for pin in cells[cn].inputs:
+            pc = {}
+            for e in ("rise", "fall"):
+                qs = per_cell[cn]["q_in"].get((pin, e))
+                if not qs:
+                    raise SpiceError(f"{cn}/{pin}: no {e} run to take its capacitance from")
+                q = np.mean([abs(qq) for qq in qs])
+                pc[f"{e}_capacitance_F"] = q / vdd
+            pc["capacitance_F"] = 0.5 * (pc["rise_capacitance_F"] + pc["fall_capacitance_F"])
+            caps[pin] = pc
+        per_cell[cn]["pins"] = caps
+        del per_cell[cn]["q_in"]
+    return per_cell
+
+
+# --------------------------------------------------------------------------------------------------
+# Running the tables
+# --------------------------------------------------------------------------------------------------
+
+def run_tables(tasks: list[TableTask], hdr: kit.Header, cells: dict[str, kit.Cell], params: dict, models: Path,
+               netlists: dict[str, Path], build: Path, workers: int | None = None,
+               only: list[tuple[int, int]] | None = None) -> list[dict]:
+    """Run the table decks of the tasks; a table whose output did not finish its edge, or whose input pin had not
+    settled at the capacitance point, inside the window (WindowShort) is run again with a window
+    window_retry_factor times longer, at most window_retries times; then it is an error."""
+    results: list[dict | None] = [None] * len(tasks)
+    todo = list(range(len(tasks)))
+    for _ in range(int(params["sim"]["window_retries"]) + 1):
+        jobs = [table_job(tasks[k], hdr, cells[tasks[k].cell], params, models, netlists[tasks[k].cell], only)
+                for k in todo]
+        out = run_jobs(jobs, build, workers, tolerate=("WindowShort",))
+        again = []
+        for k, r in zip(todo, out):
+            if "_error" in r:
+                again.append(k)
+                tasks[k].window_scale *= params["sim"]["window_retry_factor"]
+            else:
+                results[k] = r
+        todo = again
+        if not todo:
+            break
+    if todo:
+        raise SpiceError("window still too short after retries: " + ", ".join(tasks[k].name for k in todo))
+    return results
 
 
 # --------------------------------------------------------------------------------------------------
@@ -189,64 +292,7 @@ def characterise(corner_name: str, cell_names: list[str], build: Path, workers: 
                 for e in ("rise", "fall"):
                     tasks.append(TableTask(corner_name, cn, arc, e, st))
     netlists = {cn: write_netlist(build, corner_name, cells[cn]) for cn in cell_names}
-    results: list[dict | None] = [None] * len(tasks)
-    todo = list(range(len(tasks)))
-    for attempt in range(int(params["sim"]["window_retries"]) + 1):
-        jobs = [table_job(tasks[k], hdr, cells[tasks[k].cell], params, models, netlists[tasks[k].cell])
-                for k in todo]
-        out = run_jobs(jobs, build, workers, tolerate=("WindowShort",))
-        again = []
-        for k, r in zip(todo, out):
-            if "_error" in r:
-                again.append(k)
-                tasks[k].window_scale *= params["sim"]["window_retry_factor"]
-            else:
-                results[k] = r
-        todo = again
-        if not todo:
-            break
-    if todo:
-        raise SpiceError("window still too short after retries: " + ", ".join(tasks[k].name for k in todo))
-
-    per_cell: dict[str, dict] = {cn: {"arcs": {}, "q_in": {}} for cn in cell_names}
-    grouped: dict[tuple, list[tuple[TableTask, dict]]] = {}
-    for t, r in zip(tasks, results):
-        grouped.setdefault((t.cell, t.arc.key, t.out_edge), []).append((t, r))
-    for (cn, akey, edge), items in grouped.items():
-        arc = items[0][0].arc
-        grid = arc.rise if edge == "rise" else arc.fall
-        shape = (len(grid.index_1), len(grid.index_2))
-        delays = [np.array([p["delay_s"] for p in r["points"]]).reshape(shape) for _, r in items]
-        pick = pick_slowest(delays)
-        pts = []
-        for n, _ in enumerate(items[0][1]["points"]):
-            k = int(pick.ravel()[n])
-            p = dict(items[k][1]["points"][n])
-            p["state"] = items[k][0].state_label
-            pts.append(p)
-        table = {"index_1": grid.index_1, "index_2": grid.index_2, "in_edge": items[0][0].in_edge,
-                 "delay_s": np.array([p["delay_s"] for p in pts]).reshape(shape),
-                 "trans_s": np.array([p["trans_s"] / hdr.slew_derate for p in pts]).reshape(shape),
-                 "points": pts, "states": sorted({t.state_label for t, _ in items})}
-        per_cell[cn]["arcs"].setdefault(akey, {"arc": arc})[edge] = table
-        # input-pin charge of every state's run, kept for the pin capacitance
-        for t, r in items:
-            per_cell[cn]["q_in"].setdefault((arc.related_pin, t.in_edge), []).append(
-                np.array([p["q_in_C"] for p in r["points"]]).reshape(shape))
-    cap_cfg = params["capacitance"]
-    for cn in cell_names:
-        caps = {}
-        for pin in cells[cn].inputs:
-            pc = {}
-            for e in ("rise", "fall"):
-                qs = per_cell[cn]["q_in"].get((pin, e))
-                if not qs:
-                    raise SpiceError(f"{cn}/{pin}: no {e} run to take its capacitance from")
-                q = np.mean([abs(qq[cap_cfg["slew_index"], cap_cfg["load_index"]]) for qq in qs])
-                pc[f"{e}_capacitance_F"] = q / float(c["vdd_V"])
-            pc["capacitance_F"] = 0.5 * (pc["rise_capacitance_F"] + pc["fall_capacitance_F"])
-            caps[pin] = pc
-        per_cell[cn]["pins"] = caps
-        del per_cell[cn]["q_in"]
+    results = run_tables(tasks, hdr, cells, params, models, netlists, build, workers)
+    per_cell = assemble(tasks, results, hdr, cells, cell_names, float(c["vdd_V"]), params["capacitance"])
     return {"header": hdr, "cells": cells, "corner": c, "results": per_cell,
             "cache": {"hits": sum(1 for r in results if r and r.get("_cache") == "hit"), "runs": len(results)}}

@@ -2,7 +2,6 @@
 from __future__ import annotations
 
 import argparse
-import subprocess
 import sys
 import time
 from pathlib import Path
@@ -10,17 +9,9 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 
 
-def _commit() -> str:
-    try:
-        return subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
-                              text=True, timeout=30).stdout.strip() or "uncommitted"
-    except Exception:
-        return "unknown"
-
-
 def cmd_characterise(a) -> int:
     from . import characterise as ch
-    from . import liberty
+    from . import liberty, provenance
 
     params = ch.load_params()
     corners = a.corner or [c["name"] for c in params["corner"]]
@@ -29,7 +20,7 @@ def cmd_characterise(a) -> int:
     for cn in corners:
         t0 = time.time()
         out = ch.characterise(cn, cells, build, a.jobs, params)
-        comment = (f"Written by overtime characterise --set {a.set} --corner {cn} (commit {_commit()}); "
+        comment = (f"Written by overtime characterise --set {a.set} --corner {cn} (commit {provenance.commit()}); "
                    f"every value from this project's ngspice runs")
         libdir = build / "lib" / a.set / cn
         for f in libdir.glob("*.lib") if libdir.is_dir() else []:
@@ -38,6 +29,8 @@ def cmd_characterise(a) -> int:
         for name in cells:
             liberty.write_library(libdir / f"{name}.lib", liberty.library_name(cn, name), out["header"], cobj,
                                   [out["cells"][name]], out["results"], comment)
+        liberty.write_thinning(libdir / "thinning.csv", [out["cells"][n] for n in cells], out["results"],
+                               out["header"])
         liberty.write_library(build / "lib" / a.set / "merged" / f"{cn}.lib", liberty.library_name(cn),
                               out["header"], cobj, [out["cells"][n] for n in cells], out["results"], comment)
         print(f"[characterise] {cn}: {len(cells)} cells, {out['cache']['runs']} tables "
@@ -82,7 +75,8 @@ def cmd_converge(a) -> int:
     from . import characterise as ch
     from . import converge
 
-    table, worst = converge.study(a.corner, ch.cell_set(a.set), Path(a.build), a.jobs)
+    corners = a.corner or [c["name"] for c in ch.load_params()["corner"]]
+    table, worst = converge.study(corners, ch.cell_set(a.set), Path(a.build), a.jobs)
     print(table)
     ok = worst < converge.LIMIT_PS
     print(f"\nlargest move {worst:.3f} ps (limit < {converge.LIMIT_PS} ps): {'PASS' if ok else 'FAIL'}")
@@ -112,7 +106,7 @@ def main(argv=None) -> int:
     p.set_defaults(fn=cmd_bench)
     p = sub.add_parser("converge", help="convergence study of the simulation settings (architecture 9.1)")
     p.add_argument("--set", default="sample")
-    p.add_argument("--corner", default="tt_125C_1v80")
+    p.add_argument("--corner", action="append", help="a corner (repeat; default: every corner built)")
     p.add_argument("-j", "--jobs", type=int, default=None)
     p.add_argument("--build", default=str(ROOT / "build"))
     p.set_defaults(fn=cmd_converge)

@@ -1,6 +1,6 @@
-"""Convergence study of the simulation settings (architecture 9.1): at three grid points per cell (first and last
-corner of the grid and its centre), both output edges of the cell's first arc, the deck's settings against
-tighter ones (a 4x smaller largest step and a 10x smaller reltol). Tightening must move delay and transition by less
+"""Convergence study of the simulation settings (architecture 9.1): at the four corners and the centre of the grid
+of each cell's first arc, both output edges, at each corner asked for, the deck's settings against tighter ones (a
+4x smaller largest step and floor, and a 10x smaller reltol). Tightening must move delay and transition by less
 than 0.2 ps. A study, run by `overtime converge`; its output is kept in reports/convergence.md."""
 from __future__ import annotations
 
@@ -24,31 +24,43 @@ def tighter(params: dict) -> dict:
     return p
 
 
-def study(corner: str, cells: list[str], build: Path, workers: int | None = None) -> tuple[str, float]:
-    base = ch.load_params()
+def study_points(n1: int, n2: int) -> list[tuple[int, int]]:
+    """The four corners of an n1 x n2 grid and its centre, in that order (0-based slew and load indices)."""
+    if n1 < 2 or n2 < 2:
+        raise ValueError(f"a {n1} x {n2} grid has no four corners")
+    return [(0, 0), (n1 - 1, 0), (0, n2 - 1), (n1 - 1, n2 - 1), (n1 // 2, n2 // 2)]
+
+
+def study(corners: list[str], cells: list[str], build: Path, workers: int | None = None,
+          base: dict | None = None) -> tuple[str, float]:
+    base = base or ch.load_params()
     tight = tighter(base)
     hdr, cl = kit.load_cells(cells)
     models = ch.write_models(build, cl)
     jobs, names = [], []
-    for cn in cells:
-        c = cl[cn]
-        arc = c.arcs[0]
-        net = ch.write_netlist(build, corner, c)
-        for e in ("rise", "fall"):
-            g = arc.rise if e == "rise" else arc.fall
-            n1, n2 = len(g.index_1), len(g.index_2)
-            only = [(0, 0), (n1 // 2, n2 // 2), (n1 - 1, n2 - 1)]
-            task = ch.TableTask(corner, cn, arc, e, kit.side_states(c, arc)[0], window_scale=2.0)
-            for p in (base, tight):
-                jobs.append(ch.table_job(task, hdr, c, p, models, net, only))
-            names.append(f"{cn} {arc.key} {e}")
+    for corner in corners:
+        for cn in cells:
+            c = cl[cn]
+            arc = c.arcs[0]
+            net = ch.write_netlist(build, corner, c)
+            for e in ("rise", "fall"):
+                g = arc.rise if e == "rise" else arc.fall
+                only = study_points(len(g.index_1), len(g.index_2))
+                task = ch.TableTask(corner, cn, arc, e, kit.side_states(c, arc)[0], window_scale=2.0)
+                for p in (base, tight):
+                    jobs.append(ch.table_job(task, hdr, c, p, models, net, only))
+                names.append(f"{corner} {cn.removeprefix(kit.LIBRARY + '__')} {arc.key} {e}")
     res = run_jobs(jobs, build, workers)
-    lines = ["| cell, arc, output edge | point (slew, load index) | delay ps | moved ps | transition ps | moved ps |",
-             "|---|---|---|---|---|---|"]
+    lines = ["| corner, cell, arc, output edge | point (slew, load index) | delay ps | moved ps | transition ps "
+             "| moved ps |", "|---|---|---|---|---|---|"]
     worst = 0.0
     for k, name in enumerate(names):
         a, b = res[2 * k], res[2 * k + 1]
+        if len(a["points"]) != len(b["points"]) or not a["points"]:
+            raise ValueError(f"{name}: the two runs have {len(a['points'])} and {len(b['points'])} points")
         for pa, pb in zip(a["points"], b["points"]):
+            if pa["at"] != pb["at"]:
+                raise ValueError(f"{name}: points {pa['at']} and {pb['at']} compared")
             dd = abs(pa["delay_s"] - pb["delay_s"]) * 1e12
             dt = abs(pa["trans_s"] - pb["trans_s"]) * 1e12
             worst = max(worst, dd, dt)

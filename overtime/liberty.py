@@ -38,7 +38,7 @@ def header_text(libname: str, hdr: kit.Header, corner: dict, templates: dict[str
               "slew_upper_threshold_pct_rise", "slew_upper_threshold_pct_fall"):
         lines.append(f"  {k} : {_n(th[k])};")
     lines += [f"  slew_derate_from_library : {_n(hdr.slew_derate)};",
-              "  default_max_transition : 1.5;", "  default_fanout_load : 1;",
+              f"  default_max_transition : {_n(hdr.default_max_transition)};", "  default_fanout_load : 1;",
               "  default_input_pin_cap : 0;", "  default_output_pin_cap : 0;",
               "  default_inout_pin_cap : 0;", "  default_cell_leakage_power : 0;",
               "  default_leakage_power_density : 0;",
@@ -207,3 +207,31 @@ def floats(value) -> np.ndarray:
         return np.array([float(x) for x in parts])
     except ValueError as e:
         raise LibertyReadError(f"not a number list: {s[:60]!r}") from e
+
+
+# --------------------------------------------------------------------------------------------------
+# Thinning figures beside the Liberty files (read by the charge check)
+# --------------------------------------------------------------------------------------------------
+
+THINNING_COLUMNS = ["cell", "pin", "related_pin", "timing_sense", "when", "edge", "index_1", "index_2", "points",
+                    "thin_current_of_peak", "thin_charge_of_total"]
+
+
+def write_thinning(path: Path, cells: list[kit.Cell], results: dict[str, dict], hdr: kit.Header) -> Path:
+    """One row per written output_current vector: its points and the thinning errors of its current (of the
+    vector's peak) and of its running charge (of the whole charge), against the full-resolution run."""
+    import csv
+
+    path.parent.mkdir(parents=True, exist_ok=True)
+    with open(path, "w", newline="") as f:
+        w = csv.writer(f, lineterminator="\n")
+        w.writerow(THINNING_COLUMNS)
+        for c in cells:
+            for ar in results[c.name]["arcs"].values():
+                arc = ar["arc"]
+                for edge in ("rise", "fall"):
+                    for p in ar[edge]["points"]:
+                        w.writerow([c.name, arc.pin, arc.related_pin, arc.sense, arc.when or "", edge,
+                                    _n(p["slew_s"] / hdr.time_s), _n(p["load_F"] / hdr.cap_f), len(p["i_t"]),
+                                    f"{p['thin_error_of_peak']:.6g}", f"{p['thin_error_of_charge']:.6g}"])
+    return path

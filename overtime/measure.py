@@ -33,37 +33,41 @@ def interp_at(t: np.ndarray, y: np.ndarray, tq: float) -> float:
 
 
 def thin(t: np.ndarray, y: np.ndarray, tol: float, max_points: int,
-         area_tol: float = 0.0) -> tuple[np.ndarray, np.ndarray, float]:
+         area_tol: float = 0.0) -> tuple[np.ndarray, np.ndarray, float, float]:
     """Pick points of (t, y), keeping both ends, until (1) the running integral of the piecewise-linear curve
     through the kept points stays within area_tol x the whole integral (the charge) of the running trapezoid
     integral of all points, everywhere, and (2) the curve deviates from y by <= tol at every point; or until
     max_points are kept. (1) bounds the output-voltage error that an STA tool gets by integrating the current;
-    it is served first: the segment holding the largest share of charge error is split at its point of largest
-    deviation. Returns the kept times, values and the largest remaining deviation."""
+    it is served first: while it is not met, each step splits the segment inside which the running integral's
+    error swings furthest (inside, not only between the segment's ends: a chord across a sharp bend leaves
+    errors of both signs that cancel at its ends), at its point of largest deviation; then the segment with the
+    largest deviation. Returns the kept times, values, the largest remaining deviation of the curve and the
+    largest remaining error of the running integral divided by the whole integral."""
     n = len(t)
     if n <= 2:
-        return t.copy(), y.copy(), 0.0
+        return t.copy(), y.copy(), 0.0, 0.0
     total = abs(float(np.trapezoid(y, t)))
+    if total <= 0:
+        raise ValueError("the curve to thin has no area")
     keep = {0, n - 1}
     while True:
         ks = np.array(sorted(keep))
-        yi = np.interp(t, t[ks], y[ks])
-        dev = np.abs(y - yi)
-        d = y - yi
+        d = y - np.interp(t, t[ks], y[ks])
+        dev = np.abs(d)
         cum = np.concatenate([[0.0], np.cumsum((d[1:] + d[:-1]) / 2 * np.diff(t))])
-        q_ok = np.max(np.abs(cum)) <= area_tol * total
-        if (q_ok and dev.max() <= tol) or len(keep) >= max_points:
-            return t[ks].copy(), y[ks].copy(), float(dev.max())
-        if not q_ok:
-            seg_err = np.abs(cum[ks[1:]] - cum[ks[:-1]])
-            m = int(np.argmax(seg_err))
-            lo, hi = ks[m], ks[m + 1]
-            if hi - lo < 2:                       # nothing to split there: take the largest deviation
-                keep.add(int(np.argmax(dev)))
+        q_err = float(np.max(np.abs(cum)))
+        if (q_err <= area_tol * total and dev.max() <= tol) or len(keep) >= max_points:
+            return t[ks].copy(), y[ks].copy(), float(dev.max()), q_err / total
+        q_first = q_err > area_tol * total
+        best, split = -1.0, -1
+        for lo, hi in zip(ks[:-1], ks[1:]):
+            if hi - lo < 2:
                 continue
-            keep.add(int(lo + 1 + np.argmax(dev[lo + 1:hi])))
-        else:
-            keep.add(int(np.argmax(dev)))
+            swing = float(np.max(np.abs(cum[lo:hi + 1] - cum[lo])))
+            score = swing if q_first else float(dev[lo + 1:hi].max())
+            if score > best:
+                best, split = score, int(lo + 1 + np.argmax(dev[lo + 1:hi]))
+        keep.add(split)
 
 
 def _vec(raw: dict, *names: str) -> np.ndarray:
@@ -103,10 +107,29 @@ def current_vector(t, v_out, i_out, vdd, rising, t_start, cfg) -> dict:
     peak = float(np.max(np.abs(ii)))
     if peak <= 0:
         raise SpiceError("output current vector is zero")
-    tk, ik, dev = thin(tt, ii, cfg["tolerance_of_peak"] * peak, int(cfg["max_points"]), cfg["area_tolerance"])
-    q_raw = float(np.trapezoid(ii, tt))
-    return {"t": tk, "i": ik, "peak_A": peak, "thin_error_of_peak": dev / peak, "q_raw_C": q_raw,
-            "moved_at_end": cfg["end_moved_frac"], "t_end_s": t_end, "t_begin_s": t0}
+    tk, ik, dev, q_err = thin(tt, ii, cfg["tolerance_of_peak"] * peak, int(cfg["max_points"]),
+                              cfg["area_tolerance"])
+    return {"t": tk, "i": ik, "thin_error_of_peak": dev / peak, "thin_error_of_charge": q_err, "t_begin_s": t0}
+
+
+def pin_charge(t: np.ndarray, i_src: np.ndarray, t_start: float, t_ramp_end: float,
+               tail_frac: float) -> tuple[float, float]:
+    """Charge into the input pin over its whole edge: from the ramp's start to the end of the run, by which the
+    circuit has settled, so that charge the pin still draws after the ramp (the Miller charge of a stage whose
+    output moves after the ramp has ended) is counted. The source's current flows out of the pin: minus.
+    Returns (charge, tail): tail is the part of the charge that flowed in the last tail_frac of the time after
+    the ramp's end, for the caller to judge whether the run had settled."""
+    if not (t[0] <= t_start < t_ramp_end < t[-1]):
+        raise SpiceError(f"pin charge window {t_start:.4g} to {t_ramp_end:.4g} s is not inside the run "
+                         f"({t[0]:.4g} to {t[-1]:.4g} s)")
+    if not 0 < tail_frac < 1:
+        raise ValueError(f"tail fraction {tail_frac} is not inside (0, 1)")
+    t_tail = t[-1] - tail_frac * (t[-1] - t_ramp_end)
+    inside = t > t_start
+    tq = np.concatenate([[t_start], t[inside]])
+    iq = np.concatenate([[interp_at(t, i_src, t_start)], i_src[inside]])
+    q = -np.concatenate([[0.0], np.cumsum((iq[1:] + iq[:-1]) / 2 * np.diff(tq))])
+    return float(q[-1]), float(q[-1] - np.interp(t_tail, tq, q))
 
 
 def reduce_arc_table(spec: dict, meas: dict, run_dir: Path) -> dict:
@@ -133,13 +156,11 @@ def reduce_arc_table(spec: dict, meas: dict, run_dir: Path) -> dict:
         t_start = spec["tstart_s"]
         t_ref = t_start + spec["in_th_frac"] * p["tramp_s"]      # the input's delay-threshold crossing
         cv = current_vector(t, v_out, i_out, vdd, rising_out, t_start, spec["current"])
-        # charge into the input pin over its full swing, from the ramp's start to its end (the source's current
-        # flows out of the pin: minus); charge that flows after the ramp is not the edge's
-        t_ramp_end = t_start + p["tramp_s"]
-        inside = (t > t_start) & (t < t_ramp_end)
-        tq = np.concatenate([[t_start], t[inside], [t_ramp_end]])
-        iq = np.concatenate([[interp_at(t, i_in, t_start)], i_in[inside], [interp_at(t, i_in, t_ramp_end)]])
-        q_in = -float(np.trapezoid(iq, tq))
+        q_in, q_tail = pin_charge(t, i_in, t_start, t_start + p["tramp_s"], spec["pin_charge_tail_frac"])
+        # at the capacitance point the pin must have settled inside the window, or the window is too short
+        if list(p["at"]) == list(spec["settle_at"]) and abs(q_tail) > spec["settled_tolerance"] * abs(q_in):
+            raise WindowShort(f"point {i}: the input pin still drew {q_tail:.4g} C of {q_in:.4g} C in the last "
+                              f"{spec['pin_charge_tail_frac']:.0%} of the time after the ramp")
         # the input ramp as simulated, checked against the intended one at its delay threshold: a point whose
         # `alter` of the ramp did not take effect would carry another point's edge
         t_in_half = crossing(t, v_in, spec["in_th_frac"] * vdd, rising_in, after=0)
@@ -149,7 +170,7 @@ def reduce_arc_table(spec: dict, meas: dict, run_dir: Path) -> dict:
         points.append({"i": i, "at": p.get("at"), "slew_s": p["slew_s"], "load_F": p["load_F"],
                        "delay_s": meas[f"delay{i}"],
                        "trans_s": meas[f"trans{i}"], "reference_time_s": t_ref, "t_in_threshold_s": t_in_half,
-                       "q_in_C": q_in, "i_t": cv["t"], "i_a": cv["i"], "peak_A": cv["peak_A"],
-                       "thin_error_of_peak": cv["thin_error_of_peak"], "q_raw_C": cv["q_raw_C"],
-                       "t_end_s": cv["t_end_s"], "t_begin_s": cv["t_begin_s"]})
+                       "q_in_C": q_in, "q_in_tail_C": q_tail, "i_t": cv["t"], "i_a": cv["i"],
+                       "thin_error_of_peak": cv["thin_error_of_peak"],
+                       "thin_error_of_charge": cv["thin_error_of_charge"], "t_begin_s": cv["t_begin_s"]})
     return {"points": points}

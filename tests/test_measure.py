@@ -56,19 +56,19 @@ def test_fall_mirrors_rise():
     t, v, i = rising_output(dip=0.2)
     cr = measure.current_vector(t, v, i, VDD, True, 0.0, CFG)
     cf = measure.current_vector(t, VDD - v, -i, VDD, False, 0.0, CFG)
-    assert cf["t_begin_s"] == pytest.approx(cr["t_begin_s"])
+    assert cf["t_begin_s"] == pytest.approx(cr["t_begin_s"], rel=1e-9, abs=0)
     np.testing.assert_allclose(cf["i"], -cr["i"])
 
 
 def test_thin_keeps_ends_and_meets_tolerances():
     t = np.linspace(0, 1, 1001)
     y = np.sin(np.pi * t) ** 3
-    tk, yk, dev = measure.thin(t, y, 0.01, 40, 0.002)
+    tk, yk, dev, qerr = measure.thin(t, y, 0.01, 40, 0.002)
     assert tk[0] == 0 and tk[-1] == 1 and len(tk) <= 40
-    assert dev <= 0.01
+    assert dev <= 0.01 and qerr <= 0.002
     assert abs(np.trapezoid(yk, tk) - np.trapezoid(y, t)) <= 0.002 * np.trapezoid(y, t)
     # the point budget caps the count even when the tolerance cannot be met
-    tk2, _, dev2 = measure.thin(t, y, 1e-9, 5, 0.0)
+    tk2, _, dev2, _ = measure.thin(t, y, 1e-9, 5, 0.0)
     assert len(tk2) == 5 and dev2 > 1e-9
 
 
@@ -79,11 +79,136 @@ def test_input_ramp_not_as_asked_is_an_error(tmp_path, monkeypatch):
     raw = {"time": t, "v(a)": v_in, "v(y)": v, "i(vout)": i, "i(vin)": np.zeros_like(t)}
     monkeypatch.setattr(measure, "read_raw", lambda path: raw)
     spec = {"vdd_V": VDD, "out_edge": "rise", "in_edge": "rise", "pin": "A", "out": "Y", "tstart_s": 20e-12,
-            "in_th_frac": 0.5, "current": CFG,
-            "points": [{"i": 0, "slew_s": 60e-12, "load_F": C, "tramp_s": 100e-12}]}
+            "in_th_frac": 0.5, "current": CFG, "pin_charge_tail_frac": 0.1, "settle_at": [0, 0],
+            "settled_tolerance": 0.001,
+            "points": [{"i": 0, "slew_s": 60e-12, "load_F": C, "tramp_s": 100e-12, "at": [0, 0]}]}
     meas = {"delay0": 80e-12, "trans0": 20e-12}
     out = measure.reduce_arc_table(spec, meas, tmp_path)
-    assert out["points"][0]["reference_time_s"] == pytest.approx(70e-12)
+    assert out["points"][0]["reference_time_s"] == pytest.approx(70e-12, rel=1e-9, abs=0)
     spec["points"][0]["tramp_s"] = 101e-12                            # the deck asked for another ramp
     with pytest.raises(measure.SpiceError, match="input crossed its threshold"):
         measure.reduce_arc_table(spec, meas, tmp_path)
+
+
+# --------------------------------------------------------------------------------------------------
+# Boundaries: a sample exactly on a level, a window starting exactly on a sample, a tolerance met exactly
+# --------------------------------------------------------------------------------------------------
+
+def test_crossing_on_a_sample_is_found_both_directions():
+    t = np.array([0.0, 1.0, 2.0, 3.0])
+    assert measure.crossing(t, np.array([0.0, 0.5, 1.0, 1.5]), 1.0, True) == 2.0
+    assert measure.crossing(t, np.array([1.5, 1.0, 0.5, 0.0]), 0.5, False) == 2.0
+
+
+def test_vector_times_strictly_increase_when_it_starts_on_a_sample():
+    # no dip: the vector starts at the ramp's start, here the first saved time point (as ngspice saves the PWL
+    # corner); the start must not be taken twice
+    t, v, i = rising_output(dip=0.0)
+    cv = measure.current_vector(t, v, i, VDD, True, float(t[0]), CFG)
+    assert cv["t"][0] == t[0]
+    assert np.all(np.diff(cv["t"]) > 0)
+
+
+def test_thin_stops_when_the_deviation_equals_the_tolerance():
+    t = np.array([0.0, 1.0, 2.0])
+    y = np.array([0.0, 1.0, 0.0])
+    # ends only: the chord is 0, the deviation at the middle is exactly 1, the running-charge error 1 of 1
+    tk, _, dev, qerr = measure.thin(t, y, 1.0, 10, 1.0)
+    assert len(tk) == 2 and dev == 1.0 and qerr == 1.0
+    tk, _, dev, qerr = measure.thin(t, y, 0.999, 10, 1.0)
+    assert len(tk) == 3 and dev == 0.0 and qerr == 0.0
+    tk, _, _, _ = measure.thin(t, y, 5.0, 10, 0.999)
+    assert len(tk) == 3
+
+
+def test_thin_reports_the_running_charge_error_by_hand():
+    # y = [0, 2, 0, 0] on t = 0..3, kept at (0, 1, 3) (the point budget): the chord from t = 1 to 3 goes 2 -> 0,
+    # so it is 1 at t = 2 where y is 0: deviation 1. y - chord = [0, 0, -1, 0]; its running trapezoid integral is
+    # [0, 0, -0.5, -1.0], largest 1.0 in size; the whole integral of y is 2: running-charge error 1.0 / 2
+    t = np.array([0.0, 1.0, 2.0, 3.0])
+    y = np.array([0.0, 2.0, 0.0, 0.0])
+    tk, _, dev, qerr = measure.thin(t, y, 1.5, 3, 0.0)
+    assert list(tk) == [0.0, 1.0, 3.0]
+    assert dev == pytest.approx(1.0) and qerr == pytest.approx(1.0 / 2.0)
+
+
+def test_thin_of_a_curve_without_area_is_an_error():
+    with pytest.raises(ValueError):
+        measure.thin(np.array([0.0, 1.0, 2.0]), np.array([1.0, 0.0, -1.0]), 0.1, 10, 0.01)
+
+
+# --------------------------------------------------------------------------------------------------
+# Pin charge: the whole edge until settled, not only the ramp
+# --------------------------------------------------------------------------------------------------
+
+def test_pin_charge_counts_what_flows_after_the_ramp_by_hand():
+    # source current (out of the pin: negative) of -1 uA from 10 to 20 ps (the ramp) and -0.5 uA from 30 to 40 ps
+    # (after the ramp): 10 fC + 5 fC = 15 fC into the pin; nothing flows in the last 10 % of the time after the ramp
+    t = np.array([0.0, 10e-12, 10e-12 + 1e-18, 20e-12, 20e-12 + 1e-18, 30e-12, 30e-12 + 1e-18, 40e-12,
+                  40e-12 + 1e-18, 200e-12])
+    i = -np.array([0.0, 0.0, 1e-6, 1e-6, 0.0, 0.0, 0.5e-6, 0.5e-6, 0.0, 0.0])
+    q, tail = measure.pin_charge(t, i, 10e-12, 20e-12, 0.1)
+    assert q == pytest.approx(15e-18, rel=1e-6, abs=0)
+    assert tail == 0.0
+
+
+def test_pin_charge_tail_is_the_charge_of_the_last_part():
+    # a constant 1 uA into the pin from 0 to 100 ps, ramp from 0 to 10 ps: 1e-6 A x 100e-12 s = 1e-16 C in all;
+    # the last 10 % of the 90 ps after the ramp (91 to 100 ps) carries 1e-6 A x 9e-12 s = 9e-18 C
+    t = np.linspace(0, 100e-12, 101)
+    q, tail = measure.pin_charge(t, -1e-6 * np.ones_like(t), 0.0, 10e-12, 0.1)
+    assert q == pytest.approx(1e-16, rel=1e-9, abs=0)
+    assert tail == pytest.approx(9e-18, rel=1e-9, abs=0)
+
+
+@pytest.mark.parametrize("start,end,frac", [(-1e-12, 10e-12, 0.1), (0.0, 100e-12, 0.1), (20e-12, 10e-12, 0.1),
+                                            (0.0, 10e-12, 0.0), (0.0, 10e-12, 1.0)])
+def test_pin_charge_window_outside_the_run_fails(start, end, frac):
+    t = np.linspace(0, 100e-12, 101)
+    with pytest.raises((measure.SpiceError, ValueError)):
+        measure.pin_charge(t, np.ones_like(t), start, end, frac)
+
+
+def _settle_spec(at):
+    return {"vdd_V": VDD, "out_edge": "rise", "in_edge": "rise", "pin": "A", "out": "Y", "tstart_s": 20e-12,
+            "in_th_frac": 0.5, "current": CFG, "pin_charge_tail_frac": 0.1, "settle_at": [3, 0],
+            "settled_tolerance": 0.001,
+            "points": [{"i": 0, "slew_s": 60e-12, "load_F": C, "tramp_s": 100e-12, "at": at}]}
+
+
+@pytest.mark.parametrize("late_A,short", [(0.0, False), (3.5e-9, False), (3.7e-9, True)])
+def test_pin_not_settled_at_the_capacitance_point_is_a_short_window(tmp_path, monkeypatch, late_A, short):
+    """The pin draws 1 uA during the ramp (20 to 120 ps: 1e-16 C) and late_A from 120 ps to the run's end at 400 ps
+    (late_A x 280 ps). The last 10 % of the 280 ps after the ramp carries late_A x 28 ps. By hand, against the
+    bound of 0.1 % of the whole charge: 3.5 nA gives 9.8e-20 of 1.0098e-16 C (0.0971 %), inside; 3.7 nA gives
+    1.036e-19 of 1.01036e-16 C (0.1025 %), past it (the charge also counts the ramp's point at 120 ps, which
+    moves these by < 0.01 % of themselves)."""
+    t, v, i = rising_output(dip=0.0)
+    v_in = np.interp(t, [0, 20e-12, 120e-12], [0, 0, VDD])
+    i_in = -np.where((t > 20e-12) & (t < 120e-12), 1e-6, late_A)
+    raw = {"time": t, "v(a)": v_in, "v(y)": v, "i(vout)": i, "i(vin)": i_in}
+    monkeypatch.setattr(measure, "read_raw", lambda path: raw)
+    meas = {"delay0": 80e-12, "trans0": 20e-12}
+    if short:
+        with pytest.raises(measure.WindowShort, match="still drew"):
+            measure.reduce_arc_table(_settle_spec([3, 0]), meas, tmp_path)
+    else:
+        measure.reduce_arc_table(_settle_spec([3, 0]), meas, tmp_path)
+    # at another grid point the pin's settling is not judged
+    measure.reduce_arc_table(_settle_spec([2, 0]), meas, tmp_path)
+
+
+def test_thin_splits_where_the_running_charge_error_swings_inside_a_segment():
+    """y = [0, 3, 2, 6, 7, 6, 4, 1, 0] on t = 0..8 (whole integral 29), four points, running-charge bound 5 % (1.45).
+    Ends only: the error is y itself; split at the largest deviation, t = 4. Kept (0, 4, 8): the chords are
+    0 -> 7 and 7 -> 0, y - chord = [0, 1.25, -1.5, 0.75, 0, 0.75, 0.5, -0.75, 0], running error
+    [0, .625, .5, .125, .5, .875, 1.5, 1.375, 1.0]: 1.5 > 1.45. Both segments' errors differ by 0.5 between their
+    ends, but inside (4, 8) the error swings by 1.0 from its start value (inside (0, 4) by 0.625): split (4, 8) at
+    its largest deviation, t = 5 (0.75, the first of two). Kept (0, 4, 5, 8): y - chord = [0, 1.25, -1.5, 0.75, 0,
+    0, 0, -1, 0], running error [0, .625, .5, .125, .5, .5, .5, 0, -.5]: 0.625 of 29. Splitting (0, 4) instead
+    (at t = 2) leaves 4.5 of 29."""
+    t = np.arange(9.0)
+    y = np.array([0.0, 3.0, 2.0, 6.0, 7.0, 6.0, 4.0, 1.0, 0.0])
+    tk, yk, dev, qerr = measure.thin(t, y, 100.0, 4, 0.05)
+    assert list(tk) == [0.0, 4.0, 5.0, 8.0]
+    assert qerr == pytest.approx(0.625 / 29, rel=1e-12) and dev == pytest.approx(1.5, rel=1e-12)

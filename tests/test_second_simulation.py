@@ -6,15 +6,19 @@
    output-rise table at the same point must differ, so that a swapped edge cannot pass.
 2. Output-current vector: its charge at the same point against C x VDD written out by hand, with the sign of
    the output edge.
-3. Pin capacitance of sky130_fd_sc_hd__inv_1 pin A (charge over swing in the arc tables) against C = t_RC / R
-   from a second simulation: pin A driven through a resistor from a 1 ps step, output loaded with the load of
-   the capacitance grid point.
+3. Pin capacitance of sky130_fd_sc_hd__inv_1 pin A (one stage; the whole characterisation at the corner) and of
+   sky130_fd_sc_hd__clkbuf_8 pin A (two stages; the capacitance grid point of its arc table), both input edges:
+   the charge into the pin over its whole edge in the arc tables, against a second simulation in which pin A is
+   driven through a resistor from a 1 ps step and the charge is the resistor's current integrated until the
+   circuit has settled. The bound, 2 %, catches a window that ends with the input ramp: it cuts 5 % (rise) and
+   13 % (fall) of clkbuf_8's charge. The same deck drives a linear capacitor of the written value through the
+   same resistor; the pin's 50 % and 80 % crossing times with the cell and with that capacitor are printed (the
+   README quotes them), not judged.
 
 The tolerances are tight enough to catch a factor of 2 or a swapped edge; they are not to be widened.
 """
 from __future__ import annotations
 
-import math
 import os
 import re
 import subprocess
@@ -75,11 +79,12 @@ Cload Y_load 0 {cload_ff}f
 """
 
 RC_DECK = """\
-* Input capacitance of sky130_fd_sc_hd__inv_1 pin A, input {edge}, by RC time constant; tt, 25 C, VDD 1.8 V.
-* Pin A is driven through Rdrv = {r_kohm:g} kohm from a 1 ps step; Y is loaded with {cload_ff:g} fF.
-* t_RC = time from the step's midpoint to the input node's 63.2 % crossing; C = t_RC / Rdrv.
+* Input charge of {cell} pin A over a whole {edge} edge, driven through a resistor; tt, 25 C, VDD 1.8 V.
+* Pin A is driven through Rdrv = {r_kohm:g} kohm from a 1 ps step; the output is loaded with {cload_ff:g} fF.
+* q = integral of the current through Vsense (into Rdrv) until the circuit has settled; C = |q| / VDD.
+* Beside it, a linear capacitor of {clin_ff:.6g} fF (the written {edge}_capacitance) through the same resistor.
 * Run: ngspice -b rc_{edge}.sp
-.title inv_1 pin A capacitance by t_RC, input {edge}
+.title {cell} pin A charge through a resistor, input {edge}
 .include {models}
 .include {netlist}
 .option {options}
@@ -90,13 +95,21 @@ VPB VPB 0 1.8
 VGND VGND 0 0
 VNB VNB 0 0
 Vstep S 0 PWL(0 {v0} 20p {v0} 21p {v1})
-Rdrv S A {r_kohm:g}k
-XDUT A VGND VNB VPB VPWR Y sky130_fd_sc_hd__inv_1
-Cload Y 0 {cload_ff:g}f
+Vsense S S1 0
+Rdrv S1 A {r_kohm:g}k
+XDUT A VGND VNB VPB VPWR Z {cell}
+Cload Z 0 {cload_ff:g}f
+Vsense2 S S2 0
+Rdrv2 S2 L {r_kohm:g}k
+Clin L 0 {clin_ff:.6g}f
 
-.tran 0.1p 3n 0 0.2p
-.meas tran trc trig v(S) val=0.9 {edge}=1 targ v(A) val={v63:.6f} {edge}=1
-.meas tran tin2080 trig v(A) val={v_first} {edge}=1 targ v(A) val={v_second} {edge}=1
+.tran 0.05p 3n 0 0.1p
+.meas tran q integ i(vsense) from=0 to=3n
+.meas tran qlate integ i(vsense) from=2.7n to=3n
+.meas tran t50 trig v(S) val=0.9 {edge}=1 targ v(A) val=0.9 {edge}=1
+.meas tran t50lin trig v(S) val=0.9 {edge}=1 targ v(L) val=0.9 {edge}=1
+.meas tran t80 trig v(S) val=0.9 {edge}=1 targ v(A) val={v80} {edge}=1
+.meas tran t80lin trig v(S) val=0.9 {edge}=1 targ v(L) val={v80} {edge}=1
 .end
 """
 
@@ -164,8 +177,8 @@ def xnor(tmp_path_factory):
     n = SLEW_INDEX * len(arc.fall.index_2) + LOAD_INDEX
     points = {e: tables[e]["points"][n] for e in tables}
     for e, p in points.items():
-        assert p["slew_s"] == pytest.approx(SLEW_NS * 1e-9, rel=1e-6), e
-        assert p["load_F"] == pytest.approx(LOAD_PF * 1e-12, rel=1e-6), e
+        assert p["slew_s"] == pytest.approx(SLEW_NS * 1e-9, rel=1e-6, abs=0), e
+        assert p["load_F"] == pytest.approx(LOAD_PF * 1e-12, rel=1e-6, abs=0), e
 
     deck = SINGLE_POINT_DECK.format(models=models, netlist=netlist, options=REF_OPTIONS, tstart_ps=f"{TSTART_PS:g}",
                                     tend_ps=f"{TSTART_PS + TRAMP_PS:.4f}", cload_ff=f"{LOAD_PF * 1e3:g}")
@@ -214,40 +227,70 @@ def test_current_vector_charge_is_c_times_vdd(xnor, edge, sign):
 
 
 # --------------------------------------------------------------------------------------------------
-# inv_1: pin capacitance, charge over swing vs t_RC / R
+# inv_1 and clkbuf_8: pin capacitance, charge over the whole edge vs the charge through a resistor
 # --------------------------------------------------------------------------------------------------
 
+CLKBUF = "sky130_fd_sc_hd__clkbuf_8"
+CAP_BOUND = 0.02
+
+
 @pytest.fixture(scope="module")
-def inv(tmp_path_factory):
-    build = tmp_path_factory.mktemp("inv_1")
+def pins(tmp_path_factory):
+    """The written capacitances: inv_1 from the whole characterisation at the corner, clkbuf_8 from the
+    capacitance grid point of its arc table (both output edges; positive unate, so the input edge is the same)."""
+    build = tmp_path_factory.mktemp("pins")
     params = ch.load_params()
-    assert params["capacitance"]["slew_index"] == 3 and params["capacitance"]["load_index"] == 0
+    cap = params["capacitance"]
+    assert (cap["slew_index"], cap["load_index"]) == (3, 0)
     out = ch.characterise(CORNER, [INV], build, workers=2)
-    cell = out["cells"][INV]
-    for arc in cell.arcs:
-        for grid in (arc.rise, arc.fall):
-            assert grid.index_1[3] == pytest.approx(0.122474, rel=1e-6)
-            assert grid.index_2[0] == pytest.approx(CAP_LOAD_PF, rel=1e-6)
-    models = ch.write_models(build, out["cells"])
-    netlist = ch.write_netlist(build, CORNER, cell)
-    assert subckt_ports(netlist) == ["A", "VGND", "VNB", "VPB", "VPWR", "Y"]
-    return {"build": build, "pins": out["results"][INV]["pins"], "models": models, "netlist": netlist}
+    hdr, cells = kit.load_cells([INV, CLKBUF])
+    for c in cells.values():
+        for arc in c.arcs:
+            for grid in (arc.rise, arc.fall):
+                assert grid.index_1[3] == pytest.approx(0.122474, rel=1e-6)
+                assert grid.index_2[0] == pytest.approx(CAP_LOAD_PF, rel=1e-6)
+    models = ch.write_models(build, cells)
+    found = {INV: {e: float(out["results"][INV]["pins"]["A"][f"{e}_capacitance_F"]) for e in ("rise", "fall")}}
+    cb = cells[CLKBUF]
+    (arc,) = cb.arcs
+    assert arc.sense == "positive_unate"
+    net = ch.write_netlist(build, CORNER, cb)
+    found[CLKBUF] = {}
+    tasks = [ch.TableTask(CORNER, CLKBUF, arc, e, {}) for e in ("rise", "fall")]
+    runs = ch.run_tables(tasks, hdr, {CLKBUF: cb}, params, models, {CLKBUF: net}, build, workers=2, only=[(3, 0)])
+    for t, r in zip(tasks, runs):
+        e = t.out_edge
+        assert t.in_edge == e
+        (p,) = r["points"]
+        assert list(p["at"]) == [3, 0]
+        assert abs(p["q_in_tail_C"]) <= cap["settled_tolerance"] * abs(p["q_in_C"])
+        found[CLKBUF][e] = abs(p["q_in_C"]) / 1.8
+    nets = {c: ch.write_netlist(build, CORNER, cells[c]) for c in (INV, CLKBUF)}
+    for c in (INV, CLKBUF):
+        assert subckt_ports(nets[c])[:5] == ["A", "VGND", "VNB", "VPB", "VPWR"] and len(subckt_ports(nets[c])) == 6
+    return {"build": build, "caps": found, "models": models, "netlists": nets}
 
 
+@pytest.mark.parametrize("cell", [INV, CLKBUF])
 @pytest.mark.parametrize("edge", ["rise", "fall"])
-def test_pin_capacitance_matches_rc_time_constant(inv, edge):
+def test_pin_capacitance_matches_charge_through_a_resistor(pins, cell, edge):
     vdd = 1.8
     v0, v1 = (0.0, vdd) if edge == "rise" else (vdd, 0.0)
-    v63 = v0 + (1.0 - math.exp(-1.0)) * (v1 - v0)
-    v_first, v_second = (0.36, 1.44) if edge == "rise" else (1.44, 0.36)
-    deck = RC_DECK.format(edge=edge, models=inv["models"], netlist=inv["netlist"], options=REF_OPTIONS,
-                          v0=f"{v0:g}", v1=f"{v1:g}", v63=v63, v_first=v_first, v_second=v_second,
-                          r_kohm=R_DRIVE_OHM / 1e3, cload_ff=CAP_LOAD_PF * 1e3)
-    m = run_deck(deck, inv["build"] / f"rc_{edge}", f"rc_{edge}.sp")
-    assert "trc" in m and "tin2080" in m, f"measures missing from the RC run: {m}"
-    c_rc = m["trc"] / R_DRIVE_OHM
-    c_char = float(inv["pins"]["A"][f"{edge}_capacitance_F"])
-    msg = (f"inv_1 A {edge}_capacitance: charge over swing {c_char * 1e15:.4f} fF, t_RC / R {c_rc * 1e15:.4f} fF "
-           f"(t_RC {m['trc'] * 1e12:.3f} ps, R {R_DRIVE_OHM / 1e3:g} kohm, input 20-80 % {abs(m['tin2080']) * 1e12:.2f} ps)")
+    c_char = pins["caps"][cell][edge]
+    deck = RC_DECK.format(cell=cell, edge=edge, models=pins["models"], netlist=pins["netlists"][cell],
+                          options=REF_OPTIONS, v0=f"{v0:g}", v1=f"{v1:g}", v80=f"{0.8 * v1 + 0.2 * v0:g}",
+                          r_kohm=R_DRIVE_OHM / 1e3, cload_ff=CAP_LOAD_PF * 1e3, clin_ff=c_char * 1e15)
+    short = cell.removeprefix("sky130_fd_sc_hd__")
+    m = run_deck(deck, pins["build"] / f"rc_{short}_{edge}", f"rc_{edge}.sp")
+    for k in ("q", "qlate", "t50", "t50lin", "t80", "t80lin"):
+        assert k in m, f"measure {k} missing from the resistor run: {m}"
+    # the resistor's current flows into the pin on a rise and out of it on a fall
+    assert np.sign(m["q"]) == (1 if edge == "rise" else -1), f"charge {m['q']:.4g} C has the wrong sign"
+    assert abs(m["qlate"]) <= 1e-3 * abs(m["q"]), f"not settled: {m['qlate']:.4g} C in the last 0.3 ns"
+    c_r = abs(m["q"]) / vdd
+    msg = (f"{short} A {edge}_capacitance: written {c_char * 1e15:.4f} fF, charge through {R_DRIVE_OHM / 1e3:g} "
+           f"kohm {c_r * 1e15:.4f} fF ({c_char / c_r - 1:+.2%}); pin 50 % at {m['t50'] * 1e12:.2f} ps, with the "
+           f"written capacitor {m['t50lin'] * 1e12:.2f} ps; 80 % at {m['t80'] * 1e12:.2f} ps vs "
+           f"{m['t80lin'] * 1e12:.2f} ps")
     print("\n" + msg)
-    assert 1 / 1.3 <= c_char / c_rc <= 1.3, msg
+    assert abs(c_char / c_r - 1) <= CAP_BOUND, msg

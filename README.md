@@ -8,7 +8,7 @@ arc list, pin directions, functions, areas and `max_capacitance`.
 
 The method, its budgets and its checks are described in the architecture (*overtime-ccs: architecture*) and its
 review (*Design review of the architecture, first round*); the project's answers to both reviews are in
-`docs/review.md` and `doc/design_review.rst`.
+`doc/review.md` and `doc/design_review.rst`.
 
 ## Set-up: two commands
 
