@@ -38,16 +38,17 @@ the kit-median corner `tt_025C_1v80`.
 
 | command | step | writes |
 |---|---|---|
-| `overtime characterise [--set S] [--corner C] [-j N]` | kit reading, netlists, one deck per table, Liberty | `build/models/tt.spice`, `build/netlists/CORNER/CELL.sp`, `build/lib/S/CORNER/CELL.lib`, `build/lib/S/merged/CORNER.lib` |
+| `overtime characterise [--set S] [--corner C] [-j N]` | kit reading, netlists, one deck per table, Liberty | `build/models/tt.spice`, `build/netlists/CORNER/CELL.sp`, `build/lib/S/CORNER/CELL.lib`, `build/lib/S/CORNER/thinning.csv`, `build/lib/S/merged/CORNER.lib` |
 | `overtime check charge\|map\|pending\|all` | the project's own checks | reports on stdout; `build/map/` |
-| `overtime converge` | convergence study of the simulation settings | table on stdout (kept in `reports/convergence.md`) |
+| `overtime converge [--corner C]` | convergence study of the simulation settings (default: every built corner) | table on stdout (kept in `reports/convergence.md`) |
 | `overtime bench` | overhead benchmark on one table (not a timed test) | figures on stdout |
 
 Modules by step: `overtime/kit.py` (kit Liberty header, grids, arcs, functions; cell subckts; trimmed model
 include), `overtime/spice.py` (deck rendering, ngspice runs, raw reader, cache, pool), `overtime/measure.py`
-(delay, transition, output-current vector, input-pin charge), `overtime/characterise.py` (tables, side states,
-pin capacitance), `overtime/liberty.py` (writer and reader), `overtime/interp.py` (bilinear interpolation),
-`overtime/checks/` (charge, map, pending). Deck templates are in `decks/` (`arc.sp` with one `arc_point.sp`
+(delay, transition, output-current vector and its thinning, input-pin charge), `overtime/characterise.py` (step
+rule, tables, side states, pin capacitance), `overtime/liberty.py` (writer and reader, `thinning.csv`), `overtime/interp.py` (bilinear interpolation),
+`overtime/checks/` (charge, map, pending), `overtime/converge.py`, `overtime/bench.py`, `overtime/provenance.py`
+(the commit a written file or figure names). Deck templates are in `decks/` (`arc.sp` with one `arc_point.sp`
 block per point); settings with units in their names in `params/characterise.toml`.
 
 How a table is made: one ngspice process per (corner, cell, arc, output edge, side state) runs every
@@ -57,19 +58,47 @@ input ramp and the load with `alter`. The input is a straight ramp whose 20-80 %
 current. `.meas` gives delay (50 % to 50 %) and transition (20 % to 80 %, divided by `slew_derate_from_library`).
 Each `output_current` vector starts where the output comes back through its starting level after the dip that the
 input's feed-through (Miller) charge pushes it into (at the input ramp's start when there is none), and ends where
-the output has moved 99.9 % of the swing, thinned to at most 48 points so that the running charge stays within 0.2 % of the whole and the current
-within 1 % of its peak where the point budget allows; `reference_time` is the input's 50 % crossing. Starting
-after the dip, not at the ramp's start as the architecture first had it, keeps the output at 0 % moved at the
-first point (design review R6) and makes the charge, so the voltage that OpenSTA integrates from 0 V, rise from
-there: with vectors from the ramp's start, OpenSTA 3.1.0's `prima` calculator gave negative delays (-214 % to
--87 % against ngspice over 24 points of a driver + pi-net probe); with this start, -8.1 % to +1.8 %, and
-`ccs_ceff` -0.7 % to +3.4 % (probe runs on the tt_025C_1v80 library of this commit's settings; not a gate yet,
-see `signoff/pending`).
-Pin `capacitance`, `rise_capacitance`, `fall_capacitance` are the charge into the pin over the input's full swing
-divided by VDD, at the grid point (slew index 3, load index 0), averaged over the arcs of that pin; since the
-charge between two settled states does not depend on the direction of travel, rise and fall come out nearly
-equal (inv_1 A: 2.054 and 2.038 fF at tt_025C_1v80). An arc without `when` takes, per grid point, the slowest of
-the side states that sensitise it with its sense, and that state's current.
+the output has moved 99.9 % of the swing; `reference_time` is the input's 50 % crossing. It is thinned to at most
+48 points: while the running charge of the thinned current is more than 0.2 % of the whole away from that of the
+full run anywhere, the segment inside which that error swings furthest is split at its point of largest deviation;
+then the segment with the largest current deviation, until the current is within 1 % of its peak. Where 48 points
+do not meet both, the vector is written as it stands and counted (figures below; `overtime check charge` prints
+them from `build/lib/SET/CORNER/thinning.csv`). Starting after the dip, not at the ramp's start as the
+architecture first had it, keeps the output at 0 % moved at the first point (design review R6) and makes the
+charge, so the voltage that OpenSTA integrates from 0 V, rise from there: with vectors from the ramp's start,
+OpenSTA 3.1.0's `prima` calculator gave negative delays (-214 % to -87 % against ngspice over 24 points of a
+driver + pi-net probe); with this start, -8.1 % to +1.8 %, and `ccs_ceff` -0.7 % to +3.4 % (probe runs on the
+tt_025C_1v80 library built at commit 30ed7bd; the probe is not committed and was not rerun on the step rule and
+thinning of this issue; not a gate yet, see `signoff/pending`).
+
+The largest internal step of a point follows the output edge: its time scale is the larger of the output time
+constant estimate tau (from the load and the pin's `max_capacitance`) and 0.2 x the full input ramp, over 240
+steps (`params/characterise.toml`). The earlier rule, the larger of ramp and tau over 240, let a slow ramp into a
+light load take 10 ps steps across a 130 ps output edge, and moved transitions by up to 0.573 ps at the grid
+corner (last slew, first load) against a 4x tighter run (`overtime converge` with commit f411690's rule); the convergence study now takes the four corners and
+the centre of every sample cell's grid, both edges, at both fresh corners (`reports/convergence.md`).
+
+**Pin capacitance.** `capacitance`, `rise_capacitance` and `fall_capacitance` are the charge into the pin over its
+whole edge, from the input ramp's start until the circuit has settled, divided by VDD, at the grid point (slew
+index 3, load index 0), averaged over the arcs of that pin. Why not the charge while the ramp moves: the stage
+that drives the pin is a real driver, not an ideal ramp, and it delivers every bit of that charge through its
+output while its output is still approaching the rail; the charge that a second stage's Miller capacitance draws
+after an ideal ramp has ended (clkbuf_8: the internal node moves late) is charge that the driver must still
+deliver, and cutting it made clkbuf_8's A pin 5 % (rise) and 13 % (fall) light. The charge between two settled
+states does not depend on the direction of travel, so rise and fall come out equal to within the run's accuracy.
+Second simulation (`tests/test_second_simulation.py`): pin A driven from a 1 ps step through 40 kohm, the
+resistor's current integrated until settled; inv_1 2.0564 fF both edges, written 2.0564 fF; clkbuf_8 3.4173 fF,
+written 3.4172 (rise) and 3.4173 fF (fall), all within 0.01 % (bound 2 %). What a single NLDM number cannot carry
+is when in the edge the charge is drawn: in the same run, the pin's 50 % crossing behind 40 kohm is 56.08 ps
+(inv_1, rise) and 94.60 ps (clkbuf_8, rise) with the cell against 57.02 and 94.74 ps with a linear capacitor of
+the written value, but 45.77 and 73.15 ps on a falling input against 57.02 and 94.75 ps: a falling input sees
+less charge before its 50 % point. That split in time is what `receiver_capacitance1_*` and
+`receiver_capacitance2_*` carry (not built yet, see `signoff/pending`); OpenSTA's NLDM delay calculators use the
+pin capacitance. A run whose pin still draws more than 0.1 % of its charge in the last 10 % of the time after the
+ramp has not settled; its table is run again with a 4x longer window (at most twice), then it is an error.
+
+An arc without `when` takes, per grid point, the slowest of the side states that sensitise it with its sense, and
+that state's current.
 
 Runner: a cache in `build/cache/KEY/` keyed by the SHA-256 of the rendered deck, the content of every included
 file, the ngspice version, the run folder's `.spiceinit` (one thread per run) and the source of the code that

@@ -11,9 +11,26 @@ cases are in `doc/design_review.rst`.
 | R3 | Receiver playback not mirrored for falling inputs | not built yet | issue 5 (`receiver` check, C1 first in time on both edges) |
 | R4 | The Yosys mapping check cannot pass on the CI sample | fixed | inv_1, nand2_1, nor2_1 are in `signoff/cells-sample.toml`; `build/lib/sample/merged/CORNER.lib` is written beside the per-cell files; `overtime check map` maps `tests/cases/map/adder4.v` and `mux4.v` at both fresh corners in every CI run; `tests/test_map.py`. |
 | R5 | An accuracy miss could turn CI green through pending rows | fixed for the rows | `overtime check pending` in `.ci/run` fails on a row naming a gate or leaving a cell (or the corner) out of tt_025C_1v80; `tests/test_pending.py`. The gates themselves (`ccs_sta`, `paths`, `idvg`, `receiver`) are not built yet (issues 3, 5, 7). |
-| R6 | CCS vectors that start at 1 % of the swing bias every OpenSTA delay | fixed | `overtime/measure.py::current_vector` starts each vector where the output, after the input's feed-through dip, is back at its level at the ramp's start (0 % moved; at the ramp's start, where the output must have moved < 0.1 %, when there is no dip) and ends it at >= 99.9 %; `tests/test_measure.py`; `overtime check charge` compares every vector with C_load x VDD (2 %) in CI (1960 vectors, largest error 0.74 % in the run quoted in the README); `tests/test_charge.py`, `tests/test_second_simulation.py` (charge by hand). |
+| R6 | CCS vectors that start at 1 % of the swing bias every OpenSTA delay | fixed | `overtime/measure.py::current_vector` starts each vector where the output, after the input's feed-through dip, is back at its level at the ramp's start (0 % moved; at the ramp's start, where the output must have moved < 0.1 %, when there is no dip) and ends it at >= 99.9 %; `tests/test_measure.py`; `overtime check charge` compares every vector with C_load x VDD (2 %) in CI (every vector, bound 2 %; extremes in the README's figures table); `tests/test_charge.py`, `tests/test_second_simulation.py` (charge by hand). |
 | R7 | Fresh corners had no netlist at the path signoff simulates | fixed | `build/netlists/CORNER/CELL.sp` is the kit's subckt copied unchanged and is the file the decks include; `tests/test_characterise.py::test_deck_for_negative_unate_fall` asserts it equals the kit's text; `signoff/ageing.toml` sets `netlist = "build/netlists/{corner}/{cell}.sp"`, and signoff's logic and arcs checks pass on it. |
 | R8 | The alpha hand check at 1e-9 cannot pass on a simulated duty cycle | not built yet | issue 3 (profile step) |
 | R9 | The release run cannot fit 2 h on 8 cores with every side state on the full grid | not built yet | issue 6 (side-state screening); today every sensitising state fills the whole grid, and the sample cells have one state per arc |
 | R10 | Grid refinement and fault rebuilds in CI cost more than the CI budget | not built yet | issue 5 (refinement with the release build, `params/axes.toml`); fault builds with issues 3 and 5 |
 | R11 | Committed samples over budget | not built yet | issue 3 (`samples/` with one cell at two corners under `[[rebuilt]]`) |
+
+## Review of the landed fresh engine (commit f411690)
+
+One row per finding of that review, with the change made and the test or run that shows it.
+
+| # | Finding (short) | Status | Shown by |
+|---|---|---|---|
+| F1 | Pin capacitance: code cut the charge at the ramp's end, README said settled | fixed | Liberty's `capacitance`, `rise_capacitance`, `fall_capacitance` carry the charge into the pin over its whole edge, from the ramp's start until the circuit has settled, over VDD (README, "Pin capacitance", for the reason); `overtime/measure.py::pin_charge`; a table whose pin has not settled at the capacitance point is run again with a longer window. Second simulation: `tests/test_second_simulation.py::test_pin_capacitance_matches_charge_through_a_resistor` on inv_1 (one stage) and clkbuf_8 (two stages), both edges, bound 2 % (the ramp-end window was 5 % and 13 % low on clkbuf_8); `tests/test_measure.py` (hand values, settling just inside and just past its tolerance). |
+| F2 | The step followed the slower of ramp and output; the study never looked at (last slew, first load) | fixed | `overtime/characterise.py::max_step`: the step follows the output edge, the larger of tau and `step_ramp_fraction` x the ramp; `overtime converge` takes the four grid corners and the centre of every sample cell, both edges, both fresh corners (`reports/convergence.md`). The old rule moved (6, 0) by up to 0.573 ps; rules tried are listed in `params/characterise.toml`. |
+| F3 | Interpolation tests could not fail | fixed | `tests/test_interp.py` on a 5 x 4 table bilinear in no cell, points in the first, a middle and the last interval and past each end, hand values from the four corners; the mutations "always the last interval", "always the first", `side="left"`, axes swapped, fractions swapped each fail a test. |
+| F4 | The charge check passed with vectors missing | fixed | `overtime/checks/charge.py`: one vector per (index_1, index_2) of the sibling `cell_rise`/`cell_fall`; `tests/test_charge.py` (empty group, missing, extra, duplicated vector, no `cell_rise`). |
+| F5 | The pending screen let `formulas` and `map` rows through | fixed | `overtime/checks/pending.py::GATES`; `tests/test_pending.py` (a row for each of the eight gates). |
+| F6 | Stale and contradicting figures | fixed | every figure in the README names its run; R6 above now points to the README's figure instead of quoting its own. |
+| F7 | Values stood in for kit data | fixed | `default_max_transition` and `max_capacitance` from the kit or a `KitError`; `tests/test_kit_cases.py` on the garbled copies in `tests/cases/kit/` (generated by `tests/cases/kit/make_cases.py`). |
+| F8 | The thinning budget was not reported | fixed (figures); target not met for every vector | `overtime check charge` prints the largest current and running-charge thinning errors with their vectors and the counts past the targets, from `build/lib/SET/CORNER/thinning.csv`; the thinning itself now splits where the running-charge error swings inside a segment (`tests/test_measure.py::test_thin_splits_where_the_running_charge_error_swings_inside_a_segment`). Vectors still past 0.2 % stand on `signoff/pending` (`overtime:vectors:thinning`). `peak_A`, `q_raw_C`, `t_end_s` are gone. |
+| F9 | `cli` and `bench` imported each other; two document folders | fixed | `overtime/provenance.py::commit`; both review tables in `doc/`. |
+| F10 | Survivors of a one-token fault draw | fixed or named | grid swap: `tests/test_kit_cases.py` on a kit copy whose fall axes differ in values and count (`table_job` and `assemble`); `>=` to `>` in the crossing search: `tests/test_measure.py::test_crossing_on_a_sample_is_found_both_directions`; `<= tol` to `< tol` in the thinning stop: `test_thin_stops_when_the_deviation_equals_the_tolerance`; `t > t0` to `t >= t0`: changes no result in either window (a sample equal to the window's start is taken twice with zero width, and the thinning never keeps the copy), see the README's tests paragraph. |
