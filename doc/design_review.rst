@@ -9,7 +9,7 @@ is put here in short, with what the project did about it. The first review's fin
    CI builds and checks only the sample set; a221oi_1, mux2i_2, fa_1 and o21ai_4 exist only in the release set,
    on which no step runs ``signoff run`` or the project's checks. A bad arc of one of them would ship unseen,
    and refinement, which looks only at interval midpoints, would not see it either.
-   Rule for the release run (issue 6): it runs ``signoff run -D set=release`` and every project check on all
+   Rule for the release run (architecture section 14, step 6): it runs ``signoff run -D set=release`` and every project check on all
    nine cells at all corners, and writes no release library unless both pass. Status: not built yet; listed as
    ``overtime:release:signoff-release-set`` in ``signoff/pending``, and the four cells as ``overtime:cells:*``.
 
@@ -23,7 +23,7 @@ is put here in short, with what the project did about it. The first review's fin
 
 3. The receiver check can pass with the pin capacitance badly wrong
    Comparing absolute crossing times within 2 % or 1 ps lets a zero or a three-times capacitance pass behind a
-   small source resistance. Rule for the ``receiver`` check (issue 5): the 2 % applies to the lag that the pin
+   small source resistance. Rule for the ``receiver`` check (issue 11): the 2 % applies to the lag that the pin
    adds (crossing with the pin minus crossing without it), and the source resistance is chosen per pin so that
    this lag is at least 20 ps. Status: not built yet; listed as ``overtime:liberty:receiver_capacitance``.
 
@@ -36,6 +36,6 @@ is put here in short, with what the project did about it. The first review's fin
 5. The card-against-source comparison can compare two different side states
    For an arc without ``when``, each corner keeps its own slowest state per point, so the report could subtract
    one state's current from another's and call it the injection method's effect. Rule for the report
-   (issue 8): both methods are compared in the same side state at each point (the fresh corner's slowest,
+   (architecture section 14, step 8): both methods are compared in the same side state at each point (the fresh corner's slowest,
    simulated where missing); the Liberty tables keep each corner's slowest state. Status: not built yet;
    listed as ``overtime:report``.

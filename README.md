@@ -110,47 +110,66 @@ run folder per worker and returns results in the jobs' order.
 
 ## Figures and the runs that made them
 
-All on this machine (8 cores), ngspice-45, 2026-12-19.
+All on this machine (8 cores), ngspice-45, 2026-12-19. The code, decks and parameters are those of commit 8996315;
+the commits after it change only README.md, doc/, reports/ and reasons in signoff/pending.
 
 | figure | value | run |
 |---|---|---|
-| kit median error at tt_025C_1v80 (signoff `reference`, plain netlist, bound 25 %) | 12.06 % (1960 delays and slews of 5 cells) | `signoff run signoff/ageing.toml` inside `.ci/run` on a clean clone of commit b94460a |
+| kit median error at tt_025C_1v80 (signoff `reference`, plain netlist, bound 25 %) | 12.11 % (delays and slews of 5 cells) | `signoff run signoff/ageing.toml` inside `.ci/run` on a clean clone of commit 8996315 |
 | signoff | `SIGNOFF OPEN`: lock, logic (10 of 10), arcs (176 of 176), reference pass; open: the six aged corners (not built) | same run |
-| charge check | 1960 vectors; errors from -0.40 % to +0.59 % of C_load x VDD (bound 2 %); 24 points per vector (median), 48 at most | `overtime check charge` in the same run |
-| convergence | largest move 0.172 ps for a 4x smaller step and 10x smaller reltol (limit 0.2 ps) | `overtime converge`, `reports/convergence.md` |
+| charge check | 1960 vectors; errors from -0.375 % to +0.220 % of C_load x VDD (bound 2 %); 23 points per vector (median), 48 at most | `overtime check charge` in the same run |
+| thinning | largest current error 12.1 % of peak (xnor2_1 B->Y positive_unate fall, slew 0.01 ns, load 0.0005 pF, tt_125C_1v80); largest running-charge error 0.478 % of the whole charge (the same arc at slew 0.0531329 ns, tt_025C_1v80); 37 vectors at 48 points, 27 past 1 % in current, 20 past 0.2 % in running charge (listed in `signoff/pending`) | same command |
+| pin capacitance against a second simulation | inv_1 A 2.0564 fF, clkbuf_8 A 3.4172 / 3.4173 fF (rise / fall) against the charge through a resistor, within 0.01 % (bound 2 %) | `pytest -s tests/test_second_simulation.py` at commit 8996315 |
+| convergence | largest move 0.064 ps over 100 points (four grid corners and the centre, 5 cells, 2 edges, 2 corners) for a 4x smaller step and 10x smaller reltol (limit 0.2 ps) | `overtime converge` at commit 8996315, `reports/convergence.md` |
 | CI on 2 cores | see below | `taskset -c 0,1 bash .ci/run` on a clean clone with an empty HOME |
 | overhead | see below | `overtime bench` |
 
-CI time on 2 cores: 237 s wall (5 min 45 s user CPU) for the whole `.ci/run` (venv and packages, 93 tests,
+CI time on 2 cores: 653 s wall (16 min 54 s user CPU) for the whole `.ci/run` (venv and packages, 179 tests,
 sample characterisation at both fresh corners, charge, map and pending checks, `signoff run`), with
-`git clone . /tmp/ci2 && cd /tmp/ci2 && HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run`, commit b94460a.
-Each fresh corner took 75 to 80 s of it.
+`git clone . ../cifinal && cd ../cifinal && HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run` at commit
+8996315 on a quiet machine. The fresh corners took 233 s and 252 s of it, mostly for the smaller steps: commit
+f411690's characterisation of tt_025C_1v80 took 151 s on the same two cores just after (`taskset -c 0,1 overtime
+characterise --corner tt_025C_1v80 -j 2` from a clone of f411690), so this commit's characterisation costs 1.54x as much. (The 75 to 80 s
+per corner that this README quoted before came from commit b94460a on an earlier day; f411690's code takes 151 s
+today, so only figures taken side by side are compared here.)
 
-Overhead (architecture section 12, a benchmark, not a timed test), `taskset -c 5 overtime bench` at commit 874746a,
-one table of xnor2_1 (A to Y negative_unate, output fall, B=0, 49 points) at tt_025C_1v80, uncached:
+Overhead (architecture section 12, a benchmark, not a timed test): `taskset -c 5 overtime bench` on one table of
+xnor2_1 (A to Y negative_unate, output fall, B=0, 49 points) at tt_025C_1v80, uncached, at commit 8996315 from the
+clean clone of the CI run above, and at commit f411690 from its clone, one after the other on the same core:
 
-| way | CPU | against ngspice's own analysis time |
-|---|---|---|
-| one process per table, trimmed models, `alter` per point | 7.07 s (0.144 s a point; Python's reduction 0.17 s) | 1.05x (ngspice printed 6.74 s of analysis; budget 1.3x) |
-| one process per point, full `.lib sky130.lib.spice tt` | 266 s, extrapolated from 5 of the 49 points (4.8 to 6.4 s each) | 37.7x the way above |
+| way | commit | CPU | against ngspice's own analysis time |
+|---|---|---|---|
+| one process per table, trimmed models, `alter` per point | 8996315 | 17.34 s (0.354 s a point; Python's reduction 0.76 s) | 1.059x (ngspice printed 16.38 s of analysis; budget 1.3x) |
+| the same | f411690 | 12.66 s (0.258 s a point; Python's reduction 0.34 s) | 1.048x (12.09 s) |
+| one process per point, full `.lib sky130.lib.spice tt` | 8996315 | 450 s, extrapolated from 5 of the 49 points (8.4 to 10.3 s each) | 25.9x the first row |
 
-The delays and transitions of both ways agree to 0.0001 ps at the five points. ngspice prints its analysis time as
-elapsed time, so on a loaded machine the ratio reads low; the figure above was taken on one pinned core while
-other work ran on other cores. With a `reset` per point instead of `alter`, the same table took 1.97x (the
-circuit is expanded again at each reset, about 60 ms a point).
+The overhead ratio moves from 1.048x to 1.059x: the smaller steps add ngspice time (12.09 to 16.38 s of analysis,
+1.36x, for this table), and the thinning, which now scores every segment at every step, doubles Python's share.
+The delays and transitions of the per-table and per-point ways agree to 0.0001 ps at the five points. ngspice prints
+its analysis time as elapsed time, so on a loaded machine the ratio reads low. With a `reset` per point instead of
+`alter`, the same table took 1.97x (the circuit is expanded again at each reset, about 60 ms a point; an earlier
+measurement, not rerun at this commit).
 
 ## Tests
 
-`make test` runs pytest on `tests/` (kit reader and its errors with the made-up kit `nokit`, functions and side
-states, the trimmed model include against the full `.lib tt` section, interpolation off the grid and in the last
-interval, the charge check just past 2 % both ways and on garbled and missing vectors, the cache and its corrupt
-entries, the runner's failures and retries, the slowest-state pick in both orders, the Liberty writer read back,
-the map check, the pending screen, and second simulations: a delay and a transition against a single-point deck
-without the loop, a vector's charge against C x VDD by hand, a pin capacitance against an RC-delay measurement),
-then characterises the sample and runs `overtime check all`.
+`make test` runs pytest on `tests/` (kit reader and its errors with the made-up kit `nokit`, and on kit copies in
+`tests/cases/kit/` with rise and fall axes that differ and with `default_max_transition` or `max_capacitance`
+missing; functions and side states; the trimmed model include against the full `.lib tt` section; interpolation on
+a table bilinear in no cell, in the first, a middle and the last interval and past each end; the charge check
+just past 2 % both ways, on garbled and missing vectors and on a grid with a vector missing, extra or twice; its
+thinning figures and `thinning.csv` errors; the cache and its corrupt entries; the runner's failures and retries;
+the slowest-state pick in both orders; the Liberty writer read back; the map check; the pending screen with a row
+for each gate; measurements on synthetic waveforms, with the boundaries of the crossing search, the thinning stop
+and the pin's settling; and second simulations: a delay and a transition against a single-point deck without the
+loop, a vector's charge against C x VDD by hand, and the pin capacitance of inv_1 and clkbuf_8, both edges,
+against the charge through a resistor), then characterises the sample and runs `overtime check all`. Two one-token
+changes change no result and so have no test: `t > t0` to `t >= t0` where the output-current vector and the pin
+charge take their window's samples (a sample equal to the window's start is then taken twice with zero width; the
+pin charge's sum is the same, and the thinning never keeps the copy because its deviation is zero).
 
 ## Not built yet
 
 See `signoff/pending` for the specification's rows; the checks `idvg`, `ccs_sta`, `paths`, `receiver` and
-`formulas` of the architecture are not built yet (issues 3, 5 and 7) and so cannot stand on the pending list as
+`formulas` of the architecture are not built yet (`idvg` and `formulas` with issue 3, `ccs_sta` with issue 10,
+`receiver` with issue 11, `paths` with step 7 of the architecture's order of work) and so cannot stand on the pending list as
 rows: they are gates, which never stand there.
