@@ -211,17 +211,13 @@ def assemble(tasks: list[TableTask], results: list[dict], hdr: kit.Header, cells
                  "trans_s": np.array([p["trans_s"] / hdr.slew_derate for p in pts]).reshape(shape),
                  "points": pts, "states": sorted({t.state_label for t, _ in items})}
         per_cell[cn]["arcs"].setdefault(akey, {"arc": arc})[edge] = table
-        # input-pin charge of every state's run at the capacitance point, kept for the pin capacitance; the run
-        # must have settled there: the last tail_fraction of its time after the ramp carries at most
-        # settled_tolerance of the charge
+        # input-pin charge of every state's run at the capacitance point, kept for the pin capacitance (the
+        # reduction has made sure that the pin had settled there: see overtime.measure.reduce_arc_table)
         for t, r in items:
             n = cap_cfg["slew_index"] * shape[1] + cap_cfg["load_index"]
             p = r["points"][n]
             if list(p["at"]) != [cap_cfg["slew_index"], cap_cfg["load_index"]]:
                 raise SpiceError(f"{t.name}: point {n} is {p['at']}, not the capacitance point")
-            if abs(p["q_in_tail_C"]) > cap_cfg["settled_tolerance"] * abs(p["q_in_C"]):
-                raise SpiceError(f"{t.name}: the input pin still drew {p['q_in_tail_C']:.4g} C of "
-                                 f"{p['q_in_C']:.4g} C at the end of the run: not settled")
             per_cell[cn]["q_in"].setdefault((arc.related_pin, t.in_edge), []).append(p["q_in_C"])
     for cn in cell_names:
         caps = {}

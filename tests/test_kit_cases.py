@@ -241,3 +241,25 @@ def test_written_library_keeps_each_edge_on_its_grid(tmp_path):
     vec = tg.get_groups("output_current_fall")[0].get_groups("vector")
     np.testing.assert_allclose([(liberty.floats(v["index_1"])[0], liberty.floats(v["index_2"])[0]) for v in vec],
                                [(s, ld) for s in arc.fall.index_1 for ld in arc.fall.index_2], rtol=1e-6)
+
+
+def test_assemble_takes_the_charge_at_the_capacitance_point(tmp_path):
+    """Each point's input charge tells its grid point apart: q = (10 + 7 x slew index + load index) fC x sign. The
+    capacitance point is (3, 0): 31 fC, so C = 31 fC / 1.8 V on both edges (a falling input's charge is negative)."""
+    hdr, c, params, tasks, results = _runs(tmp_path)
+    assert (params["capacitance"]["slew_index"], params["capacitance"]["load_index"]) == (3, 0)
+    for t, r in zip(tasks, results):
+        sign = 1 if t.in_edge == "rise" else -1
+        for p in r["points"]:
+            p["q_in_C"] = sign * (10 + 7 * p["at"][0] + p["at"][1]) * 1e-15
+    out = ch.assemble(tasks, results, hdr, {INV: c}, [INV], 1.8, params["capacitance"])
+    caps = out[INV]["pins"]["A"]
+    for k in ("rise_capacitance_F", "fall_capacitance_F", "capacitance_F"):
+        assert caps[k] == pytest.approx(31e-15 / 1.8, rel=1e-12, abs=0), k
+
+
+def test_assemble_refuses_results_out_of_the_deck_s_order(tmp_path):
+    hdr, c, params, tasks, results = _runs(tmp_path)
+    results[1]["points"].reverse()
+    with pytest.raises(ch.SpiceError, match="not the capacitance point"):
+        ch.assemble(tasks, results, hdr, {INV: c}, [INV], 1.8, params["capacitance"])
