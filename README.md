@@ -110,12 +110,14 @@ run folder per worker and returns results in the jobs' order.
 
 ## Figures and the runs that made them
 
-All on this machine (8 cores), ngspice-45, 2026-12-19. The code, decks and parameters are those of commit 8996315;
-the commits after it change only README.md, doc/, reports/ and reasons in signoff/pending.
+All on this machine (8 cores), ngspice-45, 2026-12-19. Decks, parameters and measurement code are the same at
+commits 8996315 and 11bab06 (11bab06 drops a repeated check from `characterise.assemble` and adds tests; its
+clean-clone CI wrote libraries equal to 8996315's but for the commit in their header comment); the commits after
+11bab06 change only README.md.
 
 | figure | value | run |
 |---|---|---|
-| kit median error at tt_025C_1v80 (signoff `reference`, plain netlist, bound 25 %) | 12.11 % (delays and slews of 5 cells) | `signoff run signoff/ageing.toml` inside `.ci/run` on a clean clone of commit 8996315 |
+| kit median error at tt_025C_1v80 (signoff `reference`, plain netlist, bound 25 %) | 12.11 % (delays and slews of 5 cells) | `signoff run signoff/ageing.toml` inside `.ci/run` on a clean clone of commit 11bab06 |
 | signoff | `SIGNOFF OPEN`: lock, logic (10 of 10), arcs (176 of 176), reference pass; open: the six aged corners (not built) | same run |
 | charge check | 1960 vectors; errors from -0.375 % to +0.220 % of C_load x VDD (bound 2 %); 23 points per vector (median), 48 at most | `overtime check charge` in the same run |
 | thinning | largest current error 12.1 % of peak (xnor2_1 B->Y positive_unate fall, slew 0.01 ns, load 0.0005 pF, tt_125C_1v80); largest running-charge error 0.478 % of the whole charge (the same arc at slew 0.0531329 ns, tt_025C_1v80); 37 vectors at 48 points, 27 past 1 % in current, 20 past 0.2 % in running charge (listed in `signoff/pending`) | same command |
@@ -124,12 +126,13 @@ the commits after it change only README.md, doc/, reports/ and reasons in signof
 | CI on 2 cores | see below | `taskset -c 0,1 bash .ci/run` on a clean clone with an empty HOME |
 | overhead | see below | `overtime bench` |
 
-CI time on 2 cores: 653 s wall (16 min 54 s user CPU) for the whole `.ci/run` (venv and packages, 179 tests,
+CI time on 2 cores: 560 s wall (14 min 35 s user CPU) for the whole `.ci/run` (venv and packages, 181 tests,
 sample characterisation at both fresh corners, charge, map and pending checks, `signoff run`), with
-`git clone . ../cifinal && cd ../cifinal && HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run` at commit
-8996315 on a quiet machine. The fresh corners took 233 s and 252 s of it, mostly for the smaller steps: commit
-f411690's characterisation of tt_025C_1v80 took 151 s on the same two cores just after (`taskset -c 0,1 overtime
-characterise --corner tt_025C_1v80 -j 2` from a clone of f411690), so this commit's characterisation costs 1.54x as much. (The 75 to 80 s
+`git clone . ../cifinal3 && cd ../cifinal3 && HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run` at commit
+11bab06 on a quiet machine; the fresh corners took 219 s and 206 s of it. The same run at commit 8996315 took
+653 s, its fresh corners 233 s and 252 s, mostly for the smaller steps: commit f411690's characterisation of
+tt_025C_1v80 took 151 s on the same two cores just after (`taskset -c 0,1 overtime
+characterise --corner tt_025C_1v80 -j 2` from a clone of f411690), so 8996315's characterisation costs 1.54x as much as f411690's. (The 75 to 80 s
 per corner that this README quoted before came from commit b94460a on an earlier day; f411690's code takes 151 s
 today, so only figures taken side by side are compared here.)
 
