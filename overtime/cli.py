@@ -29,7 +29,7 @@ def cmd_characterise(a) -> int:
         for name in cells:
             liberty.write_library(libdir / f"{name}.lib", liberty.library_name(cn, name), out["header"], cobj,
                                   [out["cells"][name]], out["results"], comment)
-        liberty.write_thinning(libdir / "thinning.csv", [out["cells"][n] for n in cells], out["results"],
+        liberty.write_thinning(libdir / liberty.THINNING_FILE, [out["cells"][n] for n in cells], out["results"],
                                out["header"])
         liberty.write_library(build / "lib" / a.set / "merged" / f"{cn}.lib", liberty.library_name(cn),
                               out["header"], cobj, [out["cells"][n] for n in cells], out["results"], comment)

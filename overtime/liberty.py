@@ -213,6 +213,7 @@ def floats(value) -> np.ndarray:
 # Thinning figures beside the Liberty files (read by the charge check)
 # --------------------------------------------------------------------------------------------------
 
+THINNING_FILE = "thinning.csv"          # beside each corner's per-cell Liberty files
 THINNING_COLUMNS = ["cell", "pin", "related_pin", "timing_sense", "when", "edge", "index_1", "index_2", "points",
                     "thin_current_of_peak", "thin_charge_of_total"]
 

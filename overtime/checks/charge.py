@@ -15,18 +15,16 @@ from pathlib import Path
 
 import numpy as np
 
-from .. import liberty
+from .. import characterise, liberty
 from . import Report
 
 BOUND = 0.02
 # index values of a vector and of the sibling cell_rise / cell_fall table are the same number written twice
 INDEX_RTOL = 1e-6
 
-ROOT = Path(__file__).resolve().parents[2]
-PARAMS = ROOT / "params" / "characterise.toml"
-THIN_FILE = "thinning.csv"
-THIN_COLUMNS = ("cell", "pin", "related_pin", "timing_sense", "when", "edge", "index_1", "index_2", "points",
-                "thin_current_of_peak", "thin_charge_of_total")
+PARAMS = characterise.PARAMS
+THIN_FILE = liberty.THINNING_FILE
+THIN_COLUMNS = tuple(liberty.THINNING_COLUMNS)      # the writer's columns, in its order
 
 
 def vector_error(times: np.ndarray, currents: np.ndarray, load: float, vdd: float, rising: bool) -> float:
@@ -151,9 +149,7 @@ def check_library(path: Path, rep: Report) -> list[dict]:
 def thinning_targets(path: Path = PARAMS) -> tuple[float, float]:
     """The characteriser's thinning targets: ([current] tolerance_of_peak, [current] area_tolerance)."""
     p = Path(path)
-    if not p.is_file():
-        raise FileNotFoundError(f"parameters missing: {p}")
-    cur = tomllib.loads(p.read_text()).get("current", {})
+    cur = characterise.load_params(p).get("current", {})
     out = []
     for k in ("tolerance_of_peak", "area_tolerance"):
         if k not in cur:
