@@ -113,7 +113,8 @@ run folder per worker and returns results in the jobs' order.
 All on this machine (8 cores), ngspice-45, 2026-12-19. Decks, parameters and measurement code are the same at
 commits 8996315 and 11bab06 (11bab06 drops a repeated check from `characterise.assemble` and adds tests; its
 clean-clone CI wrote libraries equal to 8996315's but for the commit in their header comment); the commits after
-11bab06 change only README.md.
+11bab06 change README.md and where the thinning file's name, columns and targets are defined (one place each
+instead of two); the clean-clone CI of the final commit gave the same figures.
 
 | figure | value | run |
 |---|---|---|
