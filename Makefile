@@ -1,13 +1,17 @@
 # overtime-ccs: the two set-up commands of the README.
 #   make            characterise the sample set at every corner built so far (build/lib/sample/)
 #   make test       unit tests, then the sample build and the project's own checks (.ci/run calls it)
+#   make samples    copy xnor2_1 at tt_125C_1v80 and at one aged corner from the sample build into samples/
 PY ?= $(shell command -v python3.11 || command -v python3)
 VENV := .venv
 BIN := $(VENV)/bin
 SET ?= sample
 JOBS ?=
 
-.PHONY: all venv characterise test checks clean
+SAMPLE_CELL := sky130_fd_sc_hd__xnor2_1
+SAMPLE_CORNERS := tt_125C_1v80 tt_125C_1v80_10y_logtime_source
+
+.PHONY: all venv characterise test checks samples clean
 all: characterise
 
 $(BIN)/overtime: pyproject.toml
@@ -27,6 +31,14 @@ checks: characterise
 test: venv
 	$(BIN)/python -m pytest -q tests
 	$(MAKE) checks
+
+# The committed samples (architecture section 6): signoff's [[rebuilt]] entries compare them with the build.
+samples: characterise
+	for c in $(SAMPLE_CORNERS); do \
+	  mkdir -p samples/$$c; \
+	  { echo "/* Copied from build/lib/$(SET)/$$c/$(SAMPLE_CELL).lib by make samples (Makefile); the line below names the build */"; \
+	    cat build/lib/$(SET)/$$c/$(SAMPLE_CELL).lib; } > samples/$$c/$(SAMPLE_CELL).lib; \
+	done
 
 clean:
 	rm -rf build

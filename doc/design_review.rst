@@ -37,5 +37,9 @@ is put here in short, with what the project did about it. The first review's fin
    For an arc without ``when``, each corner keeps its own slowest state per point, so the report could subtract
    one state's current from another's and call it the injection method's effect. Rule for the report
    (architecture section 14, step 8): both methods are compared in the same side state at each point (the fresh corner's slowest,
-   simulated where missing); the Liberty tables keep each corner's slowest state. Status: not built yet;
-   listed as ``overtime:report``.
+   simulated where missing); the Liberty tables keep each corner's slowest state. Status: partly built. The
+   first comparison (``overtime report methods``, ``reports/methods_logtime.md``) subtracts delays only at
+   points where both corners took the same side state and counts the others (none on the sample set, whose
+   arcs each have one sensitising state); simulating the fresh corner's state where they differ, the currents
+   and the report's histograms are not built yet, listed as ``overtime:report``
+   (``tests/test_report.py::test_points_of_different_side_states_are_not_compared``).

@@ -54,12 +54,71 @@ def write_models(build: Path, cells: dict[str, kit.Cell]) -> Path:
 
 
 def write_netlist(build: Path, corner_name: str, cell: kit.Cell) -> Path:
-    """Fresh corner: the kit's .subckt copied unchanged (architecture section 5; design review R7)."""
+    """Fresh corner: the kit's .subckt copied unchanged (architecture section 5; design review R7). An aged
+    corner's netlist is written by overtime.ageing, never by this function."""
+    if corner(load_params(), corner_name)["kind"] != "fresh":
+        raise SpiceError(f"corner {corner_name} is not fresh: its netlist comes from the ageing flow")
     path = build.resolve() / "netlists" / corner_name / f"{cell.name}.sp"
     path.parent.mkdir(parents=True, exist_ok=True)
     if not path.is_file() or path.read_text() != cell.subckt:
         path.write_text(cell.subckt)
     return path
+
+
+# --------------------------------------------------------------------------------------------------
+# Index axes: the kit's, or the refined ones of params/axes.toml
+# --------------------------------------------------------------------------------------------------
+
+AXES = ROOT / "params" / "axes.toml"
+
+
+def load_axes(path: Path = AXES) -> dict[tuple[str, str, str], kit.Table]:
+    """The refined axes {(cell, arc key, edge): Table} (architecture 9.3); no file means none. A table listed twice,
+    an axis that does not strictly increase, or an unknown edge is an error."""
+    path = Path(path)
+    if not path.is_file():
+        return {}
+    out = {}
+    for t in tomllib.loads(path.read_text()).get("table", []):
+        key = (t["cell"], t["arc"], t["edge"])
+        if t["edge"] not in ("rise", "fall"):
+            raise ValueError(f"{path}: edge {t['edge']!r} of {key} is neither rise nor fall")
+        if key in out:
+            raise ValueError(f"{path}: {key} listed twice")
+        i1, i2 = np.array(t["index_1"], dtype=float), np.array(t["index_2"], dtype=float)
+        for ax in (i1, i2):
+            if ax.size < 2 or np.any(np.diff(ax) <= 0):
+                raise ValueError(f"{path}: an axis of {key} does not strictly increase")
+        out[key] = kit.Table(i1, i2)
+    return out
+
+
+def apply_axes(cells: dict[str, kit.Cell], axes: dict[tuple[str, str, str], kit.Table]) -> None:
+    """Put the refined axes on the cells' arcs. A refined axis keeps every kit point (refinement only adds
+    interval midpoints); one that does not, or an entry that names no table of the cells, is an error."""
+    used = set()
+    for c in cells.values():
+        for arc in c.arcs:
+            for edge in ("rise", "fall"):
+                key = (c.name, arc.key, edge)
+                if key not in axes:
+                    continue
+                old, new = getattr(arc, edge), axes[key]
+                for a, b in ((old.index_1, new.index_1), (old.index_2, new.index_2)):
+                    if not all(np.any(np.isclose(x, b, rtol=1e-9, atol=0)) for x in a):
+                        raise ValueError(f"refined axes of {key} drop a kit point")
+                setattr(arc, edge, new)
+                used.add(key)
+    extra = [k for k in axes if k[0] in cells and k not in used]
+    if extra:
+        raise ValueError(f"refined axes name no table of the cells: {extra[:3]}")
+
+
+def load_cells(names: list[str], axes_path: Path = AXES) -> tuple[kit.Header, dict[str, kit.Cell]]:
+    """The kit's cells with the refined axes of params/axes.toml where it has them."""
+    hdr, cells = kit.load_cells(names)
+    apply_axes(cells, load_axes(axes_path))
+    return hdr, cells
 
 
 # --------------------------------------------------------------------------------------------------
@@ -74,6 +133,7 @@ class TableTask:
     out_edge: str              # rise / fall (output)
     state: dict[str, int]
     window_scale: float = 1.0
+    only: list[tuple[int, int]] | None = None      # some (slew index, load index) points only (refinement)
 
     @property
     def in_edge(self) -> str:
@@ -92,6 +152,29 @@ class TableTask:
         return f"{self.corner}/{self.cell}/{self.arc.key}/{self.out_edge}/{self.state_label}"
 
 
+def capacitance_point(grid: kit.Table, hdr: kit.Header, cap_cfg: dict) -> tuple[int, int]:
+    """The (slew index, load index) of the pin-capacitance point ([capacitance] slew_ns, load_pF) in a table's
+    grid; a grid without that point is an error."""
+    at = []
+    for axis, value in ((grid.index_1, cap_cfg["slew_ns"] * 1e-9 / hdr.time_s),
+                        (grid.index_2, cap_cfg["load_pF"] * 1e-12 / hdr.cap_f)):
+        hit = np.flatnonzero(np.isclose(np.asarray(axis, dtype=float), value, rtol=1e-6, atol=0))
+        if hit.size != 1:
+            raise SpiceError(f"the capacitance point {value:g} is not on the axis {list(axis)}")
+        at.append(int(hit[0]))
+    return at[0], at[1]
+
+
+def _settle_at(grid: kit.Table, hdr: kit.Header, cap_cfg: dict) -> list[int]:
+    """The capacitance point of a deck's grid, where the reduction checks that the pin has settled; a partial grid
+    without it (refinement's between points) gets [-1, -1], which no point matches: no capacitance is taken from
+    such a run (assemble, which takes it, refuses a grid without the point)."""
+    try:
+        return list(capacitance_point(grid, hdr, cap_cfg))
+    except SpiceError:
+        return [-1, -1]
+
+
 def _fmt(x: float) -> str:
     return f"{x:.6g}"
 
@@ -107,7 +190,9 @@ def max_step(tramp_s: float, tau_s: float, sim: dict) -> float:
 
 def table_job(task: TableTask, hdr: kit.Header, cell: kit.Cell, params: dict, models: Path, netlist: Path,
               only: list[tuple[int, int]] | None = None) -> Job:
-    """The deck of one table; `only` restricts it to some (slew index, load index) points (convergence study)."""
+    """The deck of one table; `only` (or the task's own) restricts it to some (slew index, load index) points
+    (convergence study, grid refinement)."""
+    only = only if only is not None else task.only
     c = corner(params, task.corner)
     sim = params["sim"]
     vdd = float(c["vdd_V"])
@@ -159,7 +244,7 @@ def table_job(task: TableTask, hdr: kit.Header, cell: kit.Cell, params: dict, mo
     spec = {"vdd_V": vdd, "out_edge": e_out, "in_edge": e_in, "pin": task.arc.related_pin, "out": task.arc.pin,
             "points": spec_points, "tstart_s": tstart, "in_th_frac": in_th, "current": params["current"],
             "pin_charge_tail_frac": params["capacitance"]["tail_fraction"],
-            "settle_at": [params["capacitance"]["slew_index"], params["capacitance"]["load_index"]],
+            "settle_at": _settle_at(grid, hdr, params["capacitance"]),
             "settled_tolerance": params["capacitance"]["settled_tolerance"],
             "shape": [len(grid.index_1), len(grid.index_2)]}
     return Job(task.name, deck, "overtime.measure:reduce_arc_table", spec, [f"p{k}.raw" for k in range(i)])
@@ -214,9 +299,10 @@ def assemble(tasks: list[TableTask], results: list[dict], hdr: kit.Header, cells
         # input-pin charge of every state's run at the capacitance point, kept for the pin capacitance (the
         # reduction has made sure that the pin had settled there: see overtime.measure.reduce_arc_table)
         for t, r in items:
-            n = cap_cfg["slew_index"] * shape[1] + cap_cfg["load_index"]
+            si, li = capacitance_point(grid, hdr, cap_cfg)
+            n = si * shape[1] + li
             p = r["points"][n]
-            if list(p["at"]) != [cap_cfg["slew_index"], cap_cfg["load_index"]]:
+            if list(p["at"]) != [si, li]:
                 raise SpiceError(f"{t.name}: point {n} is {p['at']}, not the capacitance point")
             per_cell[cn]["q_in"].setdefault((arc.related_pin, t.in_edge), []).append(p["q_in_C"])
     for cn in cell_names:
@@ -276,9 +362,9 @@ def characterise(corner_name: str, cell_names: list[str], build: Path, workers: 
     """Characterise the cells at a corner. Returns {"header", "cells": {name: kit.Cell}, "results": {...}}."""
     params = params or load_params()
     c = corner(params, corner_name)
-    if c["kind"] != "fresh":
-        raise SpiceError(f"corner {corner_name}: kind {c['kind']!r} is not built yet")
-    hdr, cells = kit.load_cells(cell_names)
+    if c["kind"] not in ("fresh", "aged"):
+        raise SpiceError(f"corner {corner_name}: kind {c['kind']!r} is not built")
+    hdr, cells = load_cells(cell_names)
     models = write_models(build, cells)
     tasks: list[TableTask] = []
     for cn in cell_names:
@@ -287,7 +373,11 @@ def characterise(corner_name: str, cell_names: list[str], build: Path, workers: 
             for st in kit.side_states(cell, arc):
                 for e in ("rise", "fall"):
                     tasks.append(TableTask(corner_name, cn, arc, e, st))
-    netlists = {cn: write_netlist(build, corner_name, cells[cn]) for cn in cell_names}
+    if c["kind"] == "fresh":
+        netlists = {cn: write_netlist(build, corner_name, cells[cn]) for cn in cell_names}
+    else:
+        from . import ageing
+        netlists = ageing.prepare(c, cell_names, build, workers)
     results = run_tables(tasks, hdr, cells, params, models, netlists, build, workers)
     per_cell = assemble(tasks, results, hdr, cells, cell_names, float(c["vdd_V"]), params["capacitance"])
     return {"header": hdr, "cells": cells, "corner": c, "results": per_cell,

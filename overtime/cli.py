@@ -31,10 +31,83 @@ def cmd_characterise(a) -> int:
                                   [out["cells"][name]], out["results"], comment)
         liberty.write_thinning(libdir / liberty.THINNING_FILE, [out["cells"][n] for n in cells], out["results"],
                                out["header"])
+        liberty.write_points(libdir / liberty.POINTS_FILE, [out["cells"][n] for n in cells], out["results"],
+                             out["header"])
         liberty.write_library(build / "lib" / a.set / "merged" / f"{cn}.lib", liberty.library_name(cn),
                               out["header"], cobj, [out["cells"][n] for n in cells], out["results"], comment)
         print(f"[characterise] {cn}: {len(cells)} cells, {out['cache']['runs']} tables "
               f"({out['cache']['hits']} from cache) in {time.time() - t0:.1f} s -> {libdir}", file=sys.stderr)
+    return 0
+
+
+def cmd_age(a) -> int:
+    """Steps 1 to 3 of the ageing flow for aged corners: profile, stress, injection -> build/netlists/CORNER/."""
+    from . import ageing
+    from . import characterise as ch
+
+    params = ch.load_params()
+    aged = [c["name"] for c in params["corner"] if c["kind"] == "aged"]
+    corners = a.corner or aged
+    cells = ch.cell_set(a.set)
+    for cn in corners:
+        c = ch.corner(params, cn)
+        t0 = time.time()
+        nets = ageing.prepare(c, cells, Path(a.build), a.jobs)
+        print(f"[age] {cn}: {len(nets)} aged netlists in {time.time() - t0:.1f} s -> "
+              f"{Path(a.build) / 'netlists' / cn}; requests {ageing.requests_path(Path(a.build), cn)}",
+              file=sys.stderr)
+    return 0
+
+
+def cmd_report(a) -> int:
+    from . import characterise as ch
+    from . import liberty, report
+
+    build = Path(a.build)
+    cells = ch.cell_set(a.set)
+    model = a.model
+    src, crd = f"tt_125C_1v80_10y_{model}_source", f"tt_125C_1v80_10y_{model}_card"
+    if a.what == "devices":
+        text = report.device_table(build, src, crd, cells, f"overtime report devices --set {a.set} --model {model}")
+        out = ROOT / "reports" / f"devices_{model}.md"
+    else:
+        lib = build / "lib" / a.set
+        pts = {cn: report.read_points(lib / cn / liberty.POINTS_FILE) for cn in (src, crd, "tt_125C_1v80")}
+        stats = report.method_difference(pts[crd], pts[src], pts["tt_125C_1v80"])
+        per_cell = {}
+        for cell in cells:
+            sub = {k: {kk: v for kk, v in pts[cn].items() if kk[0] == cell} for k, cn in
+                   (("card", crd), ("source", src), ("fresh", "tt_125C_1v80"))}
+            per_cell[cell] = report.method_difference(sub["card"], sub["source"], sub["fresh"])
+        text = report.methods_text(stats, per_cell, crd, src, "tt_125C_1v80",
+                                   f"overtime report methods --set {a.set} --model {model}")
+        out = ROOT / "reports" / f"methods_{model}.md"
+    if a.print_only:
+        print(text)
+    else:
+        out.write_text(text)
+        print(f"[report] {out}", file=sys.stderr)
+    return 0
+
+
+def cmd_refine(a) -> int:
+    """Grid refinement (architecture 9.3) -> params/axes.toml."""
+    from . import characterise as ch
+    from . import refine
+
+    params = ch.load_params()
+    corners = a.corner or [c["name"] for c in params["corner"]]
+    cells = ch.cell_set(a.set)
+    t0 = time.time()
+    tables, rounds = refine.refine(corners, cells, Path(a.build), a.jobs,
+                                   log=lambda m: print(m, file=sys.stderr))
+    cmd = f"overtime refine --set {a.set}" + "".join(f" --corner {c}" for c in (a.corner or []))
+    text = refine.axes_text(tables, corners, cmd, rounds)
+    out = Path(a.out)
+    out.write_text(text)
+    left = [t for t in tables.values() if t.missed]
+    print(f"[refine] {len(tables)} tables, {sum(1 for t in tables.values() if len(t.i1) > 7 or len(t.i2) > 7)} "
+          f"refined, {len(left)} still past half the bound, in {time.time() - t0:.0f} s -> {out}", file=sys.stderr)
     return 0
 
 
@@ -51,6 +124,13 @@ def cmd_check(a) -> int:
         rep = charge.check_files(files, expected_cells=len(ch.cell_set(a.set)) * len(corners))
         print(rep.text(a.verbose))
         rc |= 0 if rep.ok else 1
+    if a.what in ("idvg", "all"):
+        from .checks import idvg
+        aged = [cn for cn in corners if ch.corner(params, cn)["kind"] == "aged"]
+        if aged or a.what == "idvg":
+            rep = idvg.check(aged, ch.cell_set(a.set), build)
+            print(rep.text(a.verbose))
+            rc |= 0 if rep.ok else 1
     if a.what == "pending":
         from .checks import pending
         rep = pending.check(ROOT / "signoff" / "pending", ch.cell_set(a.set))
@@ -75,7 +155,9 @@ def cmd_converge(a) -> int:
     from . import characterise as ch
     from . import converge
 
-    corners = a.corner or [c["name"] for c in ch.load_params()["corner"]]
+    # the settings are studied at the fresh corners: an aged netlist is the same kit devices with shifted
+    # thresholds, simulated with the same settings
+    corners = a.corner or [c["name"] for c in ch.load_params()["corner"] if c["kind"] == "fresh"]
     table, worst = converge.study(corners, ch.cell_set(a.set), Path(a.build), a.jobs)
     print(table)
     ok = worst < converge.LIMIT_PS
@@ -92,8 +174,28 @@ def main(argv=None) -> int:
     p.add_argument("-j", "--jobs", type=int, default=None, help="workers (default: the cores)")
     p.add_argument("--build", default=str(ROOT / "build"))
     p.set_defaults(fn=cmd_characterise)
+    p = sub.add_parser("age", help="ageing flow steps 1-3 (profile, stress, injection) for aged corners")
+    p.add_argument("--set", default="sample")
+    p.add_argument("--corner", action="append", help="an aged corner (repeat; default: every aged corner)")
+    p.add_argument("-j", "--jobs", type=int, default=None)
+    p.add_argument("--build", default=str(ROOT / "build"))
+    p.set_defaults(fn=cmd_age)
+    p = sub.add_parser("refine", help="grid refinement of the set's tables -> params/axes.toml (architecture 9.3)")
+    p.add_argument("--set", default="sample")
+    p.add_argument("--corner", action="append", help="a corner (repeat; default: every corner built)")
+    p.add_argument("-j", "--jobs", type=int, default=None)
+    p.add_argument("--out", default=str(ROOT / "params" / "axes.toml"))
+    p.add_argument("--build", default=str(ROOT / "build"))
+    p.set_defaults(fn=cmd_refine)
+    p = sub.add_parser("report", help="reports/devices_MODEL.md or reports/methods_MODEL.md from the build")
+    p.add_argument("what", choices=["devices", "methods"])
+    p.add_argument("--set", default="sample")
+    p.add_argument("--model", default="logtime")
+    p.add_argument("--print-only", action="store_true", help="print instead of writing under reports/")
+    p.add_argument("--build", default=str(ROOT / "build"))
+    p.set_defaults(fn=cmd_report)
     p = sub.add_parser("check", help="the project's own checks on written Liberty")
-    p.add_argument("what", choices=["charge", "map", "all", "pending"])
+    p.add_argument("what", choices=["charge", "map", "idvg", "all", "pending"])
     p.add_argument("-v", "--verbose", action="store_true", help="print passed items too")
     p.add_argument("--set", default="sample")
     p.add_argument("--corner", action="append")

@@ -317,14 +317,20 @@ def trimmed_models(devices: list[str], kit: str = KIT_NAME, section: str = MODEL
         if name.startswith("parameters_") or name == "models_global.spice":
             out.append(f"* ---- {inc}")
             out.append((base / inc).read_text())
-    fet = (base / "continuous/models_fet.spice").read_text()
     for d in devices:
-        mm = re.search(r"^\.subckt\s+%s\s.*?^\.ends %s\s*$" % (re.escape(d), re.escape(d)), fet, re.M | re.S)
-        if not mm:
-            raise KitError(f"device {d} not in models_fet.spice")
         out.append(f"* ---- {d} from continuous/models_fet.spice")
-        out.append(mm.group(0))
+        out.append(device_subckt(d, kit))
     return "\n".join(out) + "\n"
+
+
+def device_subckt(name: str, kit: str = KIT_NAME) -> str:
+    """The .subckt ... .ends block of one device type, cut from the kit's continuous/models_fet.spice as it is
+    (the text trimmed_models writes for that device)."""
+    fet = (combined_lib_path(kit).parent / "continuous/models_fet.spice").read_text()
+    mm = re.search(r"^\.subckt\s+%s\s.*?^\.ends %s\s*$" % (re.escape(name), re.escape(name)), fet, re.M | re.S)
+    if not mm:
+        raise KitError(f"device {name} not in models_fet.spice")
+    return mm.group(0)
 
 
 # --------------------------------------------------------------------------------------------------

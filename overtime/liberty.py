@@ -12,7 +12,9 @@ CCS_TEMPLATE = "ccs_template"
 
 
 def _n(x: float) -> str:
-    return f"{float(x):.7g}"
+    """A Liberty number: six significant digits, as the kit writes its axes (a vector's time to 0.1 fs at 1 ns,
+    its current to 1 ppm); the committed samples stay under their 1 MB budget with it."""
+    return f"{float(x):.6g}"
 
 
 def _row(xs) -> str:
@@ -235,4 +237,32 @@ def write_thinning(path: Path, cells: list[kit.Cell], results: dict[str, dict], 
                         w.writerow([c.name, arc.pin, arc.related_pin, arc.sense, arc.when or "", edge,
                                     _n(p["slew_s"] / hdr.time_s), _n(p["load_F"] / hdr.cap_f), len(p["i_t"]),
                                     f"{p['thin_error_of_peak']:.6g}", f"{p['thin_error_of_charge']:.6g}"])
+    return path
+
+
+POINTS_FILE = "points.csv"              # beside each corner's per-cell Liberty files
+POINTS_COLUMNS = ["cell", "pin", "related_pin", "timing_sense", "when", "edge", "index_1", "index_2", "state",
+                  "delay_s", "transition_s"]
+
+
+def write_points(path: Path, cells: list[kit.Cell], results: dict[str, dict], hdr: kit.Header) -> Path:
+    """One row per written table point: the side state that gave it (the slowest) and its delay and transition
+    (the cell_rise/cell_fall and rise/fall_transition values, in seconds). The method comparison reads it, so that
+    two corners are compared only where the same side state made the point (second design review, case 5)."""
+    import csv
+
+    path.parent.mkdir(parents=True, exist_ok=True)
+    with open(path, "w", newline="") as f:
+        w = csv.writer(f, lineterminator="\n")
+        w.writerow(POINTS_COLUMNS)
+        for c in cells:
+            for ar in results[c.name]["arcs"].values():
+                arc = ar["arc"]
+                for edge in ("rise", "fall"):
+                    t = ar[edge]
+                    for p in t["points"]:
+                        i, j = (int(x) for x in p["at"])
+                        w.writerow([c.name, arc.pin, arc.related_pin, arc.sense, arc.when or "", edge,
+                                    _n(t["index_1"][i]), _n(t["index_2"][j]), p["state"],
+                                    f"{float(t['delay_s'][i, j]):.9g}", f"{float(t['trans_s'][i, j]):.9g}"])
     return path

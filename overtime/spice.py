@@ -168,6 +168,23 @@ def _failed(stdout: str, stderr: str, rc: int) -> str | None:
     return None
 
 
+def reduce_vectors(spec: dict, meas: dict, run_dir: Path) -> dict:
+    """Generic reduction: the named vectors of each raw file, as ngspice wrote them (names in lower case), and the
+    measures. spec = {"vectors": {"file.raw": ["time", "v(a)", ...]}}. Whatever is computed from them is computed
+    by the caller, outside the cache. A missing file or vector raises SpiceError."""
+    files = {}
+    for fname, names in spec["vectors"].items():
+        path = Path(run_dir) / fname
+        if not path.is_file():
+            raise SpiceError(f"raw file {fname} not written")
+        raw = read_raw(path)
+        missing = [n for n in names if n.lower() not in raw]
+        if missing:
+            raise SpiceError(f"{fname}: no such vector(s) {missing[:5]}")
+        files[fname] = {n.lower(): raw[n.lower()] for n in names}
+    return {"files": files, "measures": dict(meas)}
+
+
 # --------------------------------------------------------------------------------------------------
 # Jobs, cache, pool
 # --------------------------------------------------------------------------------------------------

@@ -94,7 +94,7 @@ def test_liberty_written_and_read_back(tmp_path):
     vec = t0.get_groups("output_current_fall")[0].get_groups("vector")[0]
     assert liberty.floats(vec["values"])[1] == pytest.approx(-0.1)       # -1e-4 A in mA
     assert liberty.floats(vec["index_3"])[1] == pytest.approx(0.05)      # 50 ps in ns
-    assert float(vec["reference_time"]) == pytest.approx(0.02 + 0.01 / 1.2)
+    assert float(vec["reference_time"]) == pytest.approx(0.02 + 0.01 / 1.2, rel=1e-5)      # six digits
     text = p.read_text()
     assert "voltage_map (VDD, 1.8);" in text and 'default_operating_conditions : "tt_125C_1v80";' in text
 

@@ -143,9 +143,10 @@ def test_axes_differ_case_gives_two_grids():
     a = c.arcs[0]
     assert a.rise.index_1.shape == (7,) and a.rise.index_2.shape == (7,)
     assert a.fall.index_1.shape == (7,) and a.fall.index_2.shape == (6,)
-    assert not np.isin(a.fall.index_1, a.rise.index_1).any()
-    assert not np.isin(a.fall.index_2, a.rise.index_2).any()
-    np.testing.assert_allclose(a.fall.index_2, [0.0007, 0.002, 0.006, 0.018, 0.05, 0.15])
+    # every value differs but the pin-capacitance point's (0.122474 ns, 0.0005 pF), which every grid holds
+    assert a.fall.index_1[np.isin(a.fall.index_1, a.rise.index_1)].tolist() == [0.122474]
+    assert a.fall.index_2[np.isin(a.fall.index_2, a.rise.index_2)].tolist() == [0.0005]
+    np.testing.assert_allclose(a.fall.index_2, [0.0005, 0.002, 0.006, 0.018, 0.05, 0.15])
 
 
 @pytest.mark.parametrize("edge", ["rise", "fall"])
@@ -247,7 +248,7 @@ def test_assemble_takes_the_charge_at_the_capacitance_point(tmp_path):
     """Each point's input charge tells its grid point apart: q = (10 + 7 x slew index + load index) fC x sign. The
     capacitance point is (3, 0): 31 fC, so C = 31 fC / 1.8 V on both edges (a falling input's charge is negative)."""
     hdr, c, params, tasks, results = _runs(tmp_path)
-    assert (params["capacitance"]["slew_index"], params["capacitance"]["load_index"]) == (3, 0)
+    assert (params["capacitance"]["slew_ns"], params["capacitance"]["load_pF"]) == (0.122474, 0.0005)
     for t, r in zip(tasks, results):
         sign = 1 if t.in_edge == "rise" else -1
         for p in r["points"]:

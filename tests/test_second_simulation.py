@@ -241,7 +241,7 @@ def pins(tmp_path_factory):
     build = tmp_path_factory.mktemp("pins")
     params = ch.load_params()
     cap = params["capacitance"]
-    assert (cap["slew_index"], cap["load_index"]) == (3, 0)
+    assert (cap["slew_ns"], cap["load_pF"]) == (0.122474, CAP_LOAD_PF)
     out = ch.characterise(CORNER, [INV], build, workers=2)
     hdr, cells = kit.load_cells([INV, CLKBUF])
     for c in cells.values():

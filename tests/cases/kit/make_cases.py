@@ -28,9 +28,11 @@ from overtime import kit  # noqa: E402
 CELL = "sky130_fd_sc_hd__inv_1"
 COMMAND = "python tests/cases/kit/make_cases.py"
 
-# Fall axes of inv_1_axes_differ.lib: every value differs from the kit's rise axes, and index_2 has 6 points.
-FALL_INDEX_1 = [0.015, 0.035, 0.08, 0.18, 0.4, 0.9, 1.4]
-FALL_INDEX_2 = [0.0007, 0.002, 0.006, 0.018, 0.05, 0.15]
+# Fall axes of inv_1_axes_differ.lib: every value differs from the kit's rise axes but those of the pin-capacitance
+# point (0.122474 ns, 0.0005 pF; params/characterise.toml [capacitance]), which every grid must hold, and index_2
+# has 6 points.
+FALL_INDEX_1 = [0.015, 0.035, 0.08, 0.122474, 0.4, 0.9, 1.4]
+FALL_INDEX_2 = [0.0005, 0.002, 0.006, 0.018, 0.05, 0.15]
 FALL_TEMPLATE = "del_1_7_6"
 
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")

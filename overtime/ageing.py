@@ -1,0 +1,88 @@
+"""The three steps of circuit-level ageing for one aged corner (architecture sections 3, 4, 5; the white paper
+*Circuit Level Aging Simulations Predict the Long-Term Behavior of ICs*, "Principles of aging simulation"):
+the mission profile's fresh transient gives each device's stress (step 1), a degradation model turns it into a
+ten-year threshold shift (step 2), and one of two injection methods writes the aged netlist (step 3) that the
+characteriser and `signoff` simulate.
+
+Writes build/netlists/CORNER/CELL.sp and build/ageing/CORNER/shifts.json (the requested shift of every device,
+with the figures it came from; the `idvg` check reads it)."""
+from __future__ import annotations
+
+import json
+from pathlib import Path
+
+from . import kit, profile
+from .stress import logtime
+
+MODELS = {"logtime": logtime}
+METHODS = ("source", "card")
+SECONDS_PER_YEAR = 365.25 * 86400
+
+
+def requests_path(build: Path, corner_name: str) -> Path:
+    return Path(build).resolve() / "ageing" / corner_name / "shifts.json"
+
+
+def netlist_path(build: Path, corner_name: str, cell: str) -> Path:
+    return Path(build).resolve() / "netlists" / corner_name / f"{cell}.sp"
+
+
+def _write(path: Path, text: str) -> Path:
+    path.parent.mkdir(parents=True, exist_ok=True)
+    if not path.is_file() or path.read_text() != text:
+        path.write_text(text)
+    return path
+
+
+def shifts(corner: dict, prof: dict[str, dict], prof_params: dict) -> dict[str, dict[str, dict]]:
+    """Step 2: every device's ten-year shift under the corner's stress model, with the figures it came from."""
+    model = corner.get("model")
+    if model not in MODELS:
+        raise ValueError(f"corner {corner['name']}: stress model {model!r} is not built (known: {sorted(MODELS)})")
+    coeffs = MODELS[model].load()
+    t_life = float(prof_params["lifetime_years"]) * SECONDS_PER_YEAR
+    temp_K = float(corner["temp_C"]) + 273.15
+    out: dict[str, dict[str, dict]] = {}
+    for cell, pr in prof.items():
+        rows = {}
+        for d in pr["devices"]:
+            s = MODELS[model].shift(d.polarity, pr["alpha"][d.name], temp_K, t_life, coeffs)
+            rows[d.name] = {"polarity": d.polarity, "model": d.model, "w_um": d.w_um, "l_um": d.l_um,
+                            "alpha": pr["alpha"][d.name], **s}
+        out[cell] = rows
+    return out
+
+
+def prepare(corner: dict, cell_names: list[str], build: Path, workers: int | None = None) -> dict[str, Path]:
+    """Steps 1 to 3 for an aged corner (its dict from params/characterise.toml: kind "aged", `model`, `method`).
+    Returns the aged netlist of every cell. Every ngspice run goes through the cache."""
+    from .inject import card, source
+
+    if corner.get("kind") != "aged":
+        raise ValueError(f"corner {corner['name']} is not an aged corner")
+    method = corner.get("method")
+    if method not in METHODS:
+        raise ValueError(f"corner {corner['name']}: injection method {method!r} is not one of {METHODS}")
+    prof_params = profile.load()
+    prof = profile.run(cell_names, build, workers, prof_params)
+    req = shifts(corner, prof, prof_params)
+    subckts = {cn: kit.read_subckt(cn)[0] for cn in cell_names}
+    devs = {cn: prof[cn]["devices"] for cn in cell_names}
+    dvth = {cn: {d: r["dvth_V"] for d, r in req[cn].items()} for cn in cell_names}
+    out = {}
+    if method == "source":
+        for cn in cell_names:
+            out[cn] = _write(netlist_path(build, corner["name"], cn), source.aged_netlist(subckts[cn], devs[cn], dvth[cn]))
+    else:
+        dvto = card.find_dvto(corner, devs, dvth, build, workers)
+        for cn in cell_names:
+            for d, v in dvto[cn].items():
+                req[cn][d]["dvto_V"] = v
+            out[cn] = _write(netlist_path(build, corner["name"], cn), card.aged_netlist(subckts[cn], devs[cn], dvto[cn]))
+    doc = {"corner": corner["name"], "model": corner["model"], "method": method, "temp_C": float(corner["temp_C"]),
+           "vdd_V": float(corner["vdd_V"]), "profile_corner": prof_params["corner"],
+           "lifetime_years": float(prof_params["lifetime_years"]),
+           "note": f"stress coefficients are assumed and not calibrated to sky130 ({corner['model']} model)",
+           "cells": req}
+    _write(requests_path(build, corner["name"]), json.dumps(doc, indent=1, sort_keys=True) + "\n")
+    return out

@@ -1,0 +1,488 @@
+"""Check `idvg`: the threshold shift that each injected device of an aged netlist really shows, against the
+requested one (architecture sections 5 and 7). Bound: 1 mV (the specification's), every device, both methods.
+
+The threshold is the constant-current one: Vth = |Vgs| where |Id| = 100 nA x W/L, at |Vds| = 50 mV and the corner
+temperature, on a gate sweep from 0 to VDD in 0.5 mV steps, interpolated between the two sweep points around the
+crossing (linear in log|Id|). The shift is |Vth_aged| - |Vth_fresh| (positive = degradation in both polarities),
+where the fresh device is the kit's own line for the same model, W and L, swept in the same ngspice run. The same
+sweep at |Vds| = VDD is reported beside it, not judged.
+
+A bench is one ngspice run (deck `idvg.sp`) holding several "units": each a `.subckt unit_<k> d g s b` with the
+lines of one device, cut from the aged netlist (the X line and, for the controlled-source method, its V..._age and
+E..._dvth lines), the nodes that meet the outside replaced by the unit's ports by position. The sweeps go through
+the cache (overtime.spice.reduce_vectors); the thresholds are computed here, from the returned vectors.
+
+The same benches serve overtime.inject.card.find_dvto, with units that carry candidate dvto values."""
+from __future__ import annotations
+
+import json
+import math
+import os
+import re
+import tempfile
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from .. import characterise, kit, profile
+from ..spice import Job, SpiceError, render, run_jobs
+from . import Report
+
+BOUND_V = 1e-3                     # |extracted shift - requested shift|, the specification's bound
+VDS_LIN_V = 0.05                   # |Vds| of the judged sweep
+STEP_V = 0.5e-3                    # gate step
+I_CRIT_PER_SQUARE_A = 100e-9       # constant-current criterion: 100 nA x W/L
+OPTIONS = "reltol=1e-6 abstol=1e-15 vntol=1e-9"
+REDUCE = "overtime.spice:reduce_vectors"
+METHODS = ("source", "card")
+
+
+# --------------------------------------------------------------------------------------------------
+# Threshold from a sweep
+# --------------------------------------------------------------------------------------------------
+
+def crit_current(w_um: float, l_um: float) -> float:
+    if not (w_um > 0 and l_um > 0 and math.isfinite(w_um) and math.isfinite(l_um)):
+        raise ValueError(f"W and L must be positive: W={w_um!r} L={l_um!r}")
+    return I_CRIT_PER_SQUARE_A * w_um / l_um
+
+
+def vth(vgs: np.ndarray, i_d: np.ndarray, i_crit: float) -> float:
+    """|Vgs| where |Id| first reaches i_crit on a rising |Vgs| sweep, interpolated linearly in log|Id| between the
+    two sweep points around the crossing. No crossing inside the sweep (never reached, or already above at the
+    first point) is a ValueError, as is a sweep that is not rising or holds a non-finite number."""
+    v = np.abs(np.asarray(vgs, dtype=float))
+    a = np.abs(np.asarray(i_d, dtype=float))
+    if v.ndim != 1 or v.size < 2 or v.size != a.size:
+        raise ValueError(f"sweep has {v.size} gate and {a.size} current points")
+    if not (np.all(np.isfinite(v)) and np.all(np.isfinite(a))):
+        raise ValueError("sweep holds a non-finite number")
+    if np.any(np.diff(v) <= 0):
+        raise ValueError("gate sweep does not rise")
+    if not (i_crit > 0 and math.isfinite(i_crit)):
+        raise ValueError(f"criterion current must be positive, not {i_crit!r}")
+    above = a >= i_crit
+    if above[0]:
+        raise ValueError(f"|Id| = {a[0]:.4g} A is already above {i_crit:.4g} A at |Vgs| = {v[0]:.4g} V: no crossing")
+    if not above.any():
+        raise ValueError(f"|Id| never reaches {i_crit:.4g} A (largest {a.max():.4g} A): no crossing")
+    j = int(np.argmax(above))
+    if a[j - 1] <= 0:
+        raise ValueError(f"|Id| is zero just below the crossing at |Vgs| = {v[j - 1]:.4g} V")
+    l0, l1, lc = math.log(a[j - 1]), math.log(a[j]), math.log(i_crit)
+    return float(v[j - 1] + (lc - l0) * (v[j] - v[j - 1]) / (l1 - l0))
+
+
+# --------------------------------------------------------------------------------------------------
+# Benches
+# --------------------------------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Unit:
+    """One device to sweep: its lines, with the nodes that meet the outside named d g s b."""
+    label: str
+    polarity: str
+    model: str          # the kit's device type (the fresh reference's)
+    w_um: float
+    l_um: float
+    lines: tuple[str, ...]
+    params: str         # the kit line's parameters as the kit writes them (w=650000u l=150000u): the reference's
+
+
+@dataclass
+class Bench:
+    job: Job
+    units: list[Unit]                                     # the judged units, unit_<k> for k < len(units)
+    refs: dict[tuple[str, float, float], int] = field(default_factory=dict)   # (model, W, L) -> k of its reference
+    corner: str = ""
+
+
+def _num(x: float) -> str:
+    return f"{x:.9g}"
+
+
+def reference_line(model: str, params: str) -> str:
+    return f"Xref d g s b {model} {params}"
+
+
+def bench(name: str, corner: dict, units: list[Unit], models: Path, includes: list[Path] = ()) -> Bench:
+    """One ngspice run: the units, then one fresh reference unit per (model, W, L) with the kit's plain device
+    line. `corner`: name, temp_C, vdd_V."""
+    if not units:
+        raise ValueError(f"{name}: no unit to sweep")
+    labels = [u.label for u in units]
+    if len(set(labels)) != len(labels):
+        raise ValueError(f"{name}: unit labels repeat")
+    vdd = float(corner["vdd_V"])
+    if not (vdd > VDS_LIN_V and math.isfinite(vdd)):
+        raise ValueError(f"{name}: VDD {vdd!r} V")
+    all_units = list(units)
+    refs: dict[tuple[str, float, float], int] = {}
+    ref_params: dict[tuple[str, float, float], str] = {}
+    for u in units:
+        if u.polarity not in ("nmos", "pmos"):
+            raise ValueError(f"{u.label}: polarity {u.polarity!r}")
+        key = (u.model, u.w_um, u.l_um)
+        p = u.params
+        if not p.strip():
+            raise ValueError(f"{u.label}: no device parameters for the fresh reference")
+        if key in ref_params and ref_params[key] != p:
+            raise ValueError(f"{u.label}: {u.model} W={u.w_um} L={u.l_um} with two parameter texts "
+                             f"({ref_params[key]!r}, {p!r})")
+        ref_params[key] = p
+        if key not in refs:
+            refs[key] = len(all_units)
+            all_units.append(Unit(f"fresh {u.model} W={u.w_um:g} L={u.l_um:g}", u.polarity, u.model, u.w_um,
+                                  u.l_um, (reference_line(u.model, p),), p))
+    sub, inst, vec = [], [], ["v(gn)"]
+    for k, u in enumerate(all_units):
+        sub.append(f"* {u.label}")
+        sub.append(f".subckt unit_{k} d g s b")
+        sub += list(u.lines)
+        sub.append(f".ends unit_{k}")
+        if u.polarity == "nmos":
+            inst += [f"Vd{k} dn d{k} 0", f"Xu{k} d{k} gn 0 0 unit_{k}"]
+        else:
+            inst += [f"Vd{k} d{k} dp 0", f"Xu{k} d{k} gp vdd vdd unit_{k}"]
+        vec.append(f"i(vd{k})")
+    deck = render("idvg.sp", title=name, corner=corner["name"], temp_C=_num(float(corner["temp_C"])),
+                  vdd_V=_num(vdd), vds_lin_V=_num(VDS_LIN_V), step_V=_num(STEP_V), models=Path(models).resolve(),
+                  includes="\n".join(f".include {Path(p).resolve()}" for p in includes), options=OPTIONS,
+                  vdn_lin_V=_num(VDS_LIN_V), vdp_lin_V=_num(vdd - VDS_LIN_V), vdn_sat_V=_num(vdd),
+                  vdp_sat_V=_num(0.0), units="\n".join(sub), instances="\n".join(inst), vectors=" ".join(vec))
+    spec = {"vectors": {"lin.raw": vec, "sat.raw": vec}}
+    return Bench(Job(name, deck, REDUCE, spec, ["lin.raw", "sat.raw"]), list(units), refs, corner["name"])
+
+
+def shifts(b: Bench, result: dict) -> dict[str, dict[str, float]]:
+    """Per judged unit: the thresholds of the unit and of its fresh reference at both |Vds| and the shifts
+    (lin_V at |Vds| = 50 mV, sat_V at |Vds| = VDD). A unit whose current flows the wrong way at full gate drive,
+    or whose threshold cannot be extracted, is a ValueError naming it."""
+    th: dict[int, dict[str, float]] = {}
+    n_all = len(b.units) + len(b.refs)
+    labels = {k: u.label for k, u in enumerate(b.units)}
+    labels.update({k: f"fresh {m} W={w:g} L={l:g}" for (m, w, l), k in b.refs.items()})
+    wl = {k: (u.w_um, u.l_um) for k, u in enumerate(b.units)}
+    wl.update({k: (w, l) for (m, w, l), k in b.refs.items()})
+    for k in range(n_all):
+        th[k] = {}
+        for reg, f in (("lin", "lin.raw"), ("sat", "sat.raw")):
+            vecs = result["files"][f]
+            i_d = np.asarray(vecs[f"i(vd{k})"], dtype=float)
+            if not i_d[-1] > 0:
+                raise ValueError(f"{b.job.name}: {labels[k]}: drain current {i_d[-1]:.4g} A at full gate drive "
+                                 f"({reg}): it flows the wrong way or not at all")
+            try:
+                th[k][reg] = vth(vecs["v(gn)"], i_d, crit_current(*wl[k]))
+            except ValueError as e:
+                raise ValueError(f"{b.job.name}: {labels[k]} ({reg}): {e}") from None
+    out = {}
+    for k, u in enumerate(b.units):
+        r = b.refs[(u.model, u.w_um, u.l_um)]
+        out[u.label] = {"vth_lin_V": th[k]["lin"], "vth_sat_V": th[k]["sat"], "fresh_lin_V": th[r]["lin"],
+                        "fresh_sat_V": th[r]["sat"], "lin_V": th[k]["lin"] - th[r]["lin"],
+                        "sat_V": th[k]["sat"] - th[r]["sat"]}
+    return out
+
+
+def run_benches(benches: list[Bench], build: Path, workers: int | None = None) -> list[dict[str, dict[str, float]]]:
+    """Run the benches (cached) and extract every unit's shifts; any failure raises."""
+    results = run_jobs([b.job for b in benches], Path(build), workers, progress=False)
+    return [shifts(b, r) for b, r in zip(benches, results)]
+
+
+def models_include(build: Path, models: list[str]) -> Path:
+    """The trimmed model include the decks use (build/models/tt.spice, overtime.kit.trimmed_models). When it is
+    missing or lacks a device type, it is written with the types it had and the ones asked for."""
+    path = Path(build).resolve() / "models" / "tt.spice"
+    have: list[str] = []
+    if path.is_file():
+        m = re.search(r"^\* Devices: (.*)$", path.read_text(), re.M)
+        if m:
+            have = m.group(1).split()
+    need = sorted(set(have) | set(models))
+    if path.is_file() and set(models) <= set(have):
+        return path
+    path.parent.mkdir(parents=True, exist_ok=True)
+    fd, tmp = tempfile.mkstemp(dir=path.parent, prefix=".tt.", suffix=".tmp")
+    with os.fdopen(fd, "w") as fh:
+        fh.write(kit.trimmed_models(need))
+    os.replace(tmp, path)
+    return path
+
+
+# --------------------------------------------------------------------------------------------------
+# Aged netlists: the devices and their units
+# --------------------------------------------------------------------------------------------------
+
+@dataclass
+class Injected:
+    """One device of an aged netlist."""
+    device: profile.Device          # as parsed from the aged X line (for the source method, g is <dev>_gi)
+    model: str                      # the kit's device type
+    params: str                     # the kit line's parameters (without dvto)
+    unit_lines: list[str]
+    value: float                    # dVth of V<dev>_age (source) or dvto (card)
+
+
+_V = re.compile(r"V(\S+)_age\s+(\S+)\s+0\s+DC\s+(\S+)", re.I)
+_E = re.compile(r"E(\S+)_dvth\s+(\S+)\s+(\S+)\s+(\S+)\s+0\s+(\S+)", re.I)
+
+
+def _float(text: str, where: str) -> float:
+    try:
+        x = float(text)
+    except ValueError:
+        raise ValueError(f"{where}: {text!r} is not a number") from None
+    if not math.isfinite(x):
+        raise ValueError(f"{where}: {text!r} is not finite")
+    return x
+
+
+def cell_block(text: str, cell: str) -> list[str]:
+    """The lines of the cell's .subckt block (between its .subckt and the next .ends) in an aged netlist."""
+    m = re.search(r"^\.subckt\s+%s\s[^\n]*\n(.*?)^\.ends\b[^\n]*$" % re.escape(cell), text, re.M | re.S | re.I)
+    if not m:
+        raise ValueError(f"no .subckt {cell} ... .ends in the netlist")
+    if len(re.findall(r"^\.subckt\s+%s\s" % re.escape(cell), text, re.M | re.I)) != 1:
+        raise ValueError(f"more than one .subckt {cell} in the netlist")
+    return m.group(1).split("\n")
+
+
+def parse_netlist(text: str, cell: str, method: str) -> dict[str, Injected]:
+    """Every device of the cell in an aged netlist, with the lines of its unit. A line that is none of the
+    method's (comment, blank, X line, and for the source method V<dev>_age and E<dev>_dvth), a device with a line
+    missing or repeated, or an X line of the other method is a ValueError."""
+    if method not in METHODS:
+        raise ValueError(f"injection method {method!r} is not one of {METHODS}")
+    xs: dict[str, str] = {}
+    vs: dict[str, tuple[str, float]] = {}
+    es: dict[str, str] = {}
+    for ln in cell_block(text, cell):
+        s = ln.strip()
+        if not s or s.startswith("*"):
+            continue
+        c = s[0].upper()
+        if c == "X":
+            name = s.split()[0]
+            if name in xs:
+                raise ValueError(f"{cell}: device {name} twice")
+            xs[name] = s
+        elif c == "V" and method == "source" and (m := _V.fullmatch(s)):
+            if m.group(2) != f"{m.group(1)}_age":
+                raise ValueError(f"{cell}: control source on node {m.group(2)}, not {m.group(1)}_age: {s!r}")
+            if m.group(1) in vs:
+                raise ValueError(f"{cell}: two control sources for {m.group(1)}")
+            vs[m.group(1)] = (s, _float(m.group(3), f"{cell}: {s!r}"))
+        elif c == "E" and method == "source" and (m := _E.fullmatch(s)):
+            dev = m.group(1)
+            if m.group(3) != f"{dev}_gi" or m.group(4) != f"{dev}_age":
+                raise ValueError(f"{cell}: E source of {dev} not between its gate, {dev}_gi and {dev}_age: {s!r}")
+            _float(m.group(5), f"{cell}: gain in {s!r}")
+            if dev in es:
+                raise ValueError(f"{cell}: two E sources for {dev}")
+            es[dev] = s
+        else:
+            raise ValueError(f"{cell}: line not understood for the {method} method: {s!r}")
+    if not xs:
+        raise ValueError(f"{cell}: no device in the netlist")
+    out: dict[str, Injected] = {}
+    for name, s in xs.items():
+        (d,) = profile.devices(s)
+        tok = s.split()
+        if method == "source":
+            if d.model.endswith("__aged"):
+                raise ValueError(f"{cell}: {name} is on an aged model copy in a controlled-source netlist")
+            if d.g != f"{name}_gi":
+                raise ValueError(f"{cell}: {name}'s gate is {d.g}, not {name}_gi: no controlled source drives it")
+            if name not in vs or name not in es:
+                raise ValueError(f"{cell}: {name} lacks its V{name}_age or E{name}_dvth line")
+            e = es[name].split()
+            e[1] = "g"
+            x = tok[:]
+            x[1], x[3], x[4] = "d", "s", "b"
+            out[name] = Injected(d, d.model, d.params, [vs[name][0], " ".join(e), " ".join(x)], vs[name][1])
+        else:
+            if not d.model.endswith("__aged"):
+                raise ValueError(f"{cell}: {name} is on {d.model}, not an aged copy, in a model-card netlist")
+            dv = [t for t in tok[6:] if t.lower().startswith("dvto=")]
+            if len(dv) != 1:
+                raise ValueError(f"{cell}: {name} has {len(dv)} dvto parameters (one wanted)")
+            value = _float(dv[0].split("=", 1)[1], f"{cell}: {name} dvto")
+            params = " ".join(t for t in tok[6:] if not t.lower().startswith("dvto="))
+            x = tok[:]
+            x[1], x[2], x[3], x[4] = "d", "g", "s", "b"
+            out[name] = Injected(d, d.model[: -len("__aged")], params, [" ".join(x)], value)
+    extra = sorted((set(vs) | set(es)) - set(xs))
+    if extra:
+        raise ValueError(f"{cell}: control lines for device(s) {extra} that the netlist does not hold")
+    return out
+
+
+# --------------------------------------------------------------------------------------------------
+# Judging
+# --------------------------------------------------------------------------------------------------
+
+def worst(rows: list[dict]) -> dict:
+    """The row with the largest |error| (the first of equal ones)."""
+    if not rows:
+        raise ValueError("no device to pick from")
+    best = rows[0]
+    for r in rows[1:]:
+        if abs(r["error_V"]) > abs(best["error_V"]):
+            best = r
+    return best
+
+
+def judge(rep: Report, corner_name: str, rows: list[dict]) -> None:
+    """One item per device (|lin_V - request_V| <= BOUND_V) and the corner's worst device as a note, with its
+    |Vds| = VDD shift beside it. rows: cell, device, request_V, lin_V, sat_V."""
+    judged = []
+    for r in rows:
+        err = r["lin_V"] - r["request_V"]
+        r = dict(r, error_V=err)
+        judged.append(r)
+        rep.add(f"{corner_name}:{r['cell']}:{r['device']}", abs(err) <= BOUND_V,
+                f"shift {r['lin_V'] * 1e3:+.4f} mV at |Vds| = {VDS_LIN_V * 1e3:g} mV, requested "
+                f"{r['request_V'] * 1e3:+.4f} mV, error {err * 1e3:+.4f} mV (bound {BOUND_V * 1e3:g} mV); "
+                f"at |Vds| = VDD {r['sat_V'] * 1e3:+.4f} mV")
+    if judged:
+        w = worst(judged)
+        rep.notes.append(f"{corner_name}: worst device {w['cell']}/{w['device']}: error {w['error_V'] * 1e3:+.4f} mV "
+                         f"(shift {w['lin_V'] * 1e3:+.4f} mV for {w['request_V'] * 1e3:+.4f} mV requested; at "
+                         f"|Vds| = VDD {w['sat_V'] * 1e3:+.4f} mV) over {len(judged)} devices")
+
+
+def _requests(path: Path, corner: dict) -> dict:
+    if not path.is_file():
+        raise ValueError(f"requests file missing: {path}")
+    try:
+        doc = json.loads(path.read_text())
+    except (OSError, json.JSONDecodeError, UnicodeDecodeError) as e:
+        raise ValueError(f"{path}: cannot read: {e}") from None
+    if not isinstance(doc, dict) or not isinstance(doc.get("cells"), dict):
+        raise ValueError(f"{path}: no cells")
+    for k, want in (("corner", corner.get("name")), ("method", corner.get("method"))):
+        if doc.get(k) != want:
+            raise ValueError(f"{path}: {k} {doc.get(k)!r}, the corner's is {want!r}")
+    for k in ("temp_C", "vdd_V"):
+        if not isinstance(doc.get(k), (int, float)) or float(doc[k]) != float(corner[k]):
+            raise ValueError(f"{path}: {k} {doc.get(k)!r}, the corner's is {corner[k]!r}")
+    return doc
+
+
+def _match(cell: str, inj: dict[str, Injected], req: dict, method: str) -> None:
+    """The requests and the netlist name the same devices, with the same model, polarity, W and L."""
+    if not isinstance(req, dict):
+        raise ValueError(f"{cell}: requests not a table")
+    miss_net = sorted(set(req) - set(inj))
+    miss_req = sorted(set(inj) - set(req))
+    if miss_net or miss_req:
+        raise ValueError(f"{cell}: device(s) {miss_net} requested but not in the netlist, {miss_req} in the netlist "
+                         f"but not requested")
+    for name, it in inj.items():
+        r = req[name]
+        dv = r.get("dvth_V") if isinstance(r, dict) else None
+        if isinstance(dv, bool) or not isinstance(dv, (int, float)) or not math.isfinite(dv):
+            raise ValueError(f"{cell}/{name}: requested dvth_V {dv!r} is not a finite number")
+        d = it.device
+        if (r.get("model"), r.get("polarity")) != (it.model, d.polarity) or \
+                not (isinstance(r.get("w_um"), (int, float)) and isinstance(r.get("l_um"), (int, float))) or \
+                not (math.isclose(r["w_um"], d.w_um, rel_tol=1e-9) and math.isclose(r["l_um"], d.l_um, rel_tol=1e-9)):
+            raise ValueError(f"{cell}/{name}: requests say {r.get('polarity')} {r.get('model')} W={r.get('w_um')} "
+                             f"L={r.get('l_um')}, the netlist {d.polarity} {it.model} W={d.w_um:g} L={d.l_um:g}")
+        if method == "card":
+            dvto = r.get("dvto_V")
+            if not isinstance(dvto, (int, float)) or not math.isclose(dvto, it.value, rel_tol=1e-6, abs_tol=1e-12):
+                raise ValueError(f"{cell}/{name}: requests give dvto_V {dvto!r}, the netlist dvto={it.value!r}")
+
+
+def check(corners: list[str], cell_names: list[str], build: Path, workers: int | None = None,
+          params: dict | None = None) -> Report:
+    """Every device of every cell's aged netlist at every aged corner given: extracted shift against the request
+    (build/ageing/CORNER/shifts.json), within BOUND_V. A fresh corner has nothing injected and is noted."""
+    rep = Report("idvg")
+    build = Path(build)
+    try:
+        params = params if params is not None else characterise.load_params()
+    except (OSError, ValueError) as e:
+        rep.errors.append(f"parameters: {e}")
+        return rep
+    if not cell_names:
+        rep.errors.append("no cell given")
+    todo: list[tuple[dict, str, Path, list[Unit], dict[str, tuple[str, str, float]]]] = []
+    rows_by_corner: dict[str, list[dict]] = {}
+    aged = 0
+    for cname in corners:
+        try:
+            corner = characterise.corner(params, cname)
+        except KeyError as e:
+            rep.errors.append(str(e.args[0]) if e.args else repr(e))
+            continue
+        if corner.get("kind") != "aged":
+            rep.notes.append(f"{cname}: kind {corner.get('kind')!r}, nothing injected")
+            continue
+        aged += 1
+        rows_by_corner[cname] = []
+        method = corner.get("method")
+        try:
+            doc = _requests(build / "ageing" / cname / "shifts.json", corner)
+        except ValueError as e:
+            rep.errors.append(f"{cname}: {e}")
+            continue
+        left = sorted(set(doc["cells"]) - set(cell_names))
+        if left:
+            rep.notes.append(f"{cname}: requests for {len(left)} cell(s) not checked here: {', '.join(left)}")
+        for cell in cell_names:
+            path = build / "netlists" / cname / f"{cell}.sp"
+            try:
+                if not path.is_file():
+                    raise ValueError(f"aged netlist missing: {path}")
+                if cell not in doc["cells"]:
+                    raise ValueError(f"no requests for {cell}")
+                inj = parse_netlist(path.read_text(), cell, method)
+                _match(cell, inj, doc["cells"][cell], method)
+            except (ValueError, OSError) as e:
+                rep.errors.append(f"{cname}: {cell}: {e}")
+                continue
+            units, who = [], {}
+            for name, it in inj.items():
+                label = f"{cell}/{name}"
+                units.append(Unit(label, it.device.polarity, it.model, it.device.w_um, it.device.l_um,
+                                  tuple(it.unit_lines), it.params))
+                who[label] = (cell, name, float(doc["cells"][cell][name]["dvth_V"]))
+            todo.append((corner, cell, path, units, who))
+    benches: list[tuple[Bench, dict[str, tuple[str, str, float]]]] = []
+    if todo:
+        try:
+            models = models_include(build, sorted({u.model for t in todo for u in t[3]}))
+            for corner, cell, path, units, who in todo:
+                benches.append((bench(f"{corner['name']}/{cell}/idvg", corner, units, models, [path]), who))
+        except (ValueError, OSError, kit.KitError, SpiceError) as e:
+            rep.errors.append(f"benches: {e}")
+            benches = []
+    if not aged:
+        rep.errors.append("no aged corner given: nothing to check")
+    if benches:
+        try:
+            results = run_jobs([b.job for b, _ in benches], build, workers, progress=False, tolerate=("SpiceError",))
+        except SpiceError as e:
+            rep.errors.append(str(e))
+            results = []
+        for (b, who), res in zip(benches, results):
+            if "_error" in res:
+                rep.errors.append(f"{b.job.name}: {res['_error']}")
+                continue
+            try:
+                got = shifts(b, res)
+            except (ValueError, KeyError) as e:
+                rep.errors.append(f"{b.job.name}: {e}")
+                continue
+            for label, (cell, name, req) in who.items():
+                s = got[label]
+                rows_by_corner[b.corner].append({"cell": cell, "device": name, "request_V": req,
+                                                 "lin_V": s["lin_V"], "sat_V": s["sat_V"]})
+    for cname, rows in rows_by_corner.items():
+        judge(rep, cname, rows)
+    return rep

@@ -1,0 +1,256 @@
+"""Grid refinement (architecture 9.3): where bilinear interpolation of a table between its grid points misses the
+delay and slew bound, the interval is split at its midpoint.
+
+For each table (cell, arc, output edge) at each corner asked for, the points between the grid points are simulated
+with the same deck as the table (every side state, the slowest per point, as the table takes it):
+  * the midpoint of every slew interval at every grid load, and of every load interval at every grid slew;
+  * the centre of every grid cell (the midpoint in both axes).
+Each is compared with bilinear interpolation of the table's delay (cell_rise / cell_fall) and transition. An error
+beyond half the bound (the bound: 5 % or 2 ps, whichever is larger, of the simulated value) splits the interval:
+a slew midpoint splits its slew interval, a load midpoint its load interval, a centre both intervals unless one of
+them is split already. A split adds the midpoint, which is a point already simulated. At most MAX_ROUNDS rounds
+and MAX_POINTS points per axis (an axis that would pass it is not split; the other still is); a table still missing
+after that is a miss, listed in the axes file and printed.
+Only interval midpoints are ever added, and the unseen points of the checks are never used.
+
+The result is params/axes.toml (generated; its header names the command, commit and date); every build
+characterises on it (overtime.characterise.load_cells)."""
+from __future__ import annotations
+
+import dataclasses
+import datetime as dt
+from pathlib import Path
+
+import numpy as np
+
+from . import characterise as ch
+from . import interp, kit, provenance
+from .spice import SpiceError
+
+BOUND_FRAC = 0.05            # the delay and slew bound: 5 % ...
+BOUND_S = 2e-12              # ... or 2 ps, whichever is larger
+SPLIT_FRACTION = 0.5         # an interval is split when a point between misses half the bound
+MAX_ROUNDS = 3
+MAX_POINTS = 14
+DIGITS = 6                   # significant digits of an added axis value (the kit writes 6)
+
+
+def bound(sim: float) -> float:
+    return max(BOUND_FRAC * abs(sim), BOUND_S)
+
+
+def midpoint(a: float, b: float) -> float:
+    return float(f"{0.5 * (a + b):.{DIGITS}g}")
+
+
+def between_points(i1: list[float], i2: list[float]) -> list[tuple[float, float, tuple]]:
+    """(slew, load, what) of every point between the grid points: ("slew", k) the midpoint of slew interval k at a
+    grid load, ("load", k) of load interval k at a grid slew, ("both", k1, k2) the centre of grid cell (k1, k2)."""
+    m1 = [midpoint(a, b) for a, b in zip(i1, i1[1:])]
+    m2 = [midpoint(a, b) for a, b in zip(i2, i2[1:])]
+    pts = [(m, x, ("slew", k)) for k, m in enumerate(m1) for x in i2]
+    pts += [(x, m, ("load", k)) for k, m in enumerate(m2) for x in i1]
+    pts += [(a, b, ("both", k1, k2)) for k1, a in enumerate(m1) for k2, b in enumerate(m2)]
+    return pts
+
+
+def misses(i1: list[float], i2: list[float], grid_values: np.ndarray, sims: list[tuple[float, float, tuple, float]],
+           fraction: float = SPLIT_FRACTION) -> list[tuple[float, float, tuple, float, float]]:
+    """The between points whose simulated value misses fraction x the bound against bilinear interpolation of
+    grid_values (shape len(i1) x len(i2)): (slew, load, what, simulated, interpolated)."""
+    out = []
+    for x1, x2, what, sim in sims:
+        ip = interp.bilinear(i1, i2, grid_values, x1, x2)
+        if abs(ip - sim) > fraction * bound(sim):
+            out.append((x1, x2, what, sim, ip))
+    return out
+
+
+def splits(missed: list[tuple], n1: int, n2: int) -> tuple[set[int], set[int]]:
+    """Intervals to split from the missed points (see the module's text)."""
+    s1, s2 = set(), set()
+    for m in missed:
+        what = m[2]
+        if what[0] == "slew":
+            s1.add(what[1])
+        elif what[0] == "load":
+            s2.add(what[1])
+    for m in missed:
+        what = m[2]
+        if what[0] == "both" and what[1] not in s1 and what[2] not in s2:
+            s1.add(what[1])
+            s2.add(what[2])
+    if any(k < 0 or k >= n1 - 1 for k in s1) or any(k < 0 or k >= n2 - 1 for k in s2):
+        raise ValueError("an interval to split is outside the axis")
+    return s1, s2
+
+
+def split_axis(axis: list[float], intervals: set[int]) -> list[float]:
+    out = []
+    for k, a in enumerate(axis):
+        out.append(a)
+        if k in intervals:
+            out.append(midpoint(a, axis[k + 1]))
+    return out
+
+
+@dataclasses.dataclass
+class TableState:
+    cell: str
+    arc: kit.Arc
+    edge: str
+    i1: list[float]
+    i2: list[float]
+    # (slew, load) -> {corner: (delay_s, trans_s)}: the grid's and every between point simulated so far
+    values: dict = dataclasses.field(default_factory=dict)
+    done: bool = False
+    missed: list = dataclasses.field(default_factory=list)
+
+    @property
+    def key(self) -> tuple[str, str, str]:
+        return (self.cell, self.arc.key, self.edge)
+
+
+def judge(ts: TableState, corners: list[str]) -> list[tuple]:
+    """The between points of a table's current grid that miss half the bound, delay and transition, at every corner
+    (each as misses() gives it, with the corner and the quantity appended). Every point must have been simulated."""
+    out = []
+    for cn in corners:
+        for q, name in ((0, "delay"), (1, "transition")):
+            grid = np.array([[ts.values[(a, b)][cn][q] for b in ts.i2] for a in ts.i1])
+            sims = [(a, b, what, ts.values[(a, b)][cn][q]) for a, b, what in between_points(ts.i1, ts.i2)]
+            out += [(*m, cn, name) for m in misses(ts.i1, ts.i2, grid, sims)]
+    return out
+
+
+def _simulate(points: dict[tuple, list[tuple[float, float]]], tables: dict[tuple, TableState], corner: str,
+              hdr: kit.Header, cells: dict[str, kit.Cell], params: dict, models: Path, netlists: dict[str, Path],
+              build: Path, workers: int | None) -> dict[tuple, dict[tuple[float, float], tuple[float, float]]]:
+    """Simulate the given (slew, load) points of each table, every side state; the slowest state's delay and its
+    transition per point."""
+    tasks, owners = [], []
+    for key, pts in points.items():
+        if not pts:
+            continue
+        ts = tables[key]
+        u1 = sorted({p[0] for p in pts})
+        u2 = sorted({p[1] for p in pts})
+        grid = kit.Table(np.array(u1), np.array(u2))
+        arc = dataclasses.replace(ts.arc, **{ts.edge: grid})
+        only = [(u1.index(p[0]), u2.index(p[1])) for p in pts]
+        for st in kit.side_states(cells[ts.cell], ts.arc):
+            tasks.append(ch.TableTask(corner, ts.cell, arc, ts.edge, st, only=only))
+            owners.append(key)
+    results = ch.run_tables(tasks, hdr, cells, params, models, netlists, build, workers) if tasks else []
+    out: dict[tuple, dict] = {}
+    for key, t, r in zip(owners, tasks, results):
+        g = getattr(t.arc, t.out_edge)
+        for p in r["points"]:
+            xy = (float(g.index_1[p["at"][0]]), float(g.index_2[p["at"][1]]))
+            d, tr = float(p["delay_s"]), float(p["trans_s"]) / hdr.slew_derate
+            if not (np.isfinite(d) and np.isfinite(tr)):
+                raise SpiceError(f"{t.name}: a non-finite delay or transition at {xy}")
+            cur = out.setdefault(key, {}).get(xy)
+            if cur is None or d > cur[0]:
+                out[key][xy] = (d, tr)
+    return out
+
+
+def refine(corners: list[str], cell_names: list[str], build: Path, workers: int | None = None,
+           log=print) -> tuple[dict[tuple, TableState], list[str]]:
+    """Refine every table of the cells over the corners (a split at any corner splits the shared axes). Starts
+    from the kit's axes. Returns the tables and the text of the rounds."""
+    params = ch.load_params()
+    hdr, cells = kit.load_cells(cell_names)
+    models = ch.write_models(build, cells)
+    nets = {}
+    for cn in corners:
+        c = ch.corner(params, cn)
+        if c["kind"] == "fresh":
+            nets[cn] = {name: ch.write_netlist(build, cn, cells[name]) for name in cell_names}
+        else:
+            from . import ageing
+            nets[cn] = ageing.prepare(c, cell_names, build, workers)
+    tables: dict[tuple, TableState] = {}
+    for name in cell_names:
+        for arc in cells[name].arcs:
+            for edge in ("rise", "fall"):
+                g = getattr(arc, edge)
+                ts = TableState(name, arc, edge, [float(x) for x in g.index_1], [float(x) for x in g.index_2])
+                tables[ts.key] = ts
+    # the grid values: the tables as built (from the cache when the corner was characterised on the kit's axes)
+    for cn in corners:
+        grid_pts = {k: [(a, b) for a in ts.i1 for b in ts.i2] for k, ts in tables.items()}
+        got = _simulate(grid_pts, tables, cn, hdr, cells, params, models, nets[cn], build, workers)
+        for k, vals in got.items():
+            for xy, v in vals.items():
+                tables[k].values.setdefault(xy, {})[cn] = v
+    text = []
+    for rnd in range(1, MAX_ROUNDS + 1):
+        open_tables = [ts for ts in tables.values() if not ts.done]
+        if not open_tables:
+            break
+        want = {}
+        for ts in open_tables:
+            pts = [(a, b) for a, b, _ in between_points(ts.i1, ts.i2)]
+            want[ts.key] = [p for p in dict.fromkeys(pts) if set(corners) - set(ts.values.get(p, {}))]
+        for cn in corners:
+            need = {k: [p for p in v if cn not in tables[k].values.get(p, {})] for k, v in want.items()}
+            got = _simulate(need, tables, cn, hdr, cells, params, models, nets[cn], build, workers)
+            for k, vals in got.items():
+                for xy, v in vals.items():
+                    tables[k].values.setdefault(xy, {})[cn] = v
+        n_split = 0
+        for ts in open_tables:
+            missed_all = judge(ts, corners)
+            s1, s2 = splits(missed_all, len(ts.i1), len(ts.i2))
+            if not s1 and not s2:
+                ts.done, ts.missed = True, []
+                continue
+            n1, n2 = split_axis(ts.i1, s1), split_axis(ts.i2, s2)
+            # an axis that would pass MAX_POINTS is not split; the other still is
+            n1 = n1 if len(n1) <= MAX_POINTS else ts.i1
+            n2 = n2 if len(n2) <= MAX_POINTS else ts.i2
+            if n1 == ts.i1 and n2 == ts.i2:
+                ts.done, ts.missed = True, missed_all
+                continue
+            ts.i1, ts.i2, ts.missed = n1, n2, missed_all
+            n_split += 1
+        line = (f"round {rnd}: {len(open_tables)} tables judged, {n_split} refined, "
+                f"{sum(1 for t in tables.values() if t.done and not t.missed)} settled")
+        text.append(line)
+        log(f"[refine] {line}")
+    # a table still open after the last round: judge its final grid once more (its points are all simulated)
+    for ts in tables.values():
+        if ts.done:
+            continue
+        pts = [(a, b) for a, b, _ in between_points(ts.i1, ts.i2)]
+        for cn in corners:
+            need = {ts.key: [p for p in dict.fromkeys(pts) if cn not in ts.values.get(p, {})]}
+            got = _simulate(need, tables, cn, hdr, cells, params, models, nets[cn], build, workers)
+            for xy, v in got.get(ts.key, {}).items():
+                ts.values.setdefault(xy, {})[cn] = v
+        ts.done, ts.missed = True, judge(ts, corners)
+    return tables, text
+
+
+def axes_text(tables: dict[tuple, TableState], corners: list[str], command: str, rounds: list[str]) -> str:
+    lines = [f"# Generated by `{command}` at commit {provenance.commit()} on {dt.date.today().isoformat()}; do not "
+             "edit by hand.",
+             "# Refined index axes (architecture 9.3, overtime/refine.py): the kit's axes with interval midpoints "
+             "added where",
+             f"# bilinear interpolation missed half the delay and slew bound (max(5 %, 2 ps)) at corners "
+             f"{', '.join(corners)}.", "# " + "; ".join(rounds)]
+    left = [ts for ts in tables.values() if ts.missed]
+    lines.append(f"# Tables still past half the bound after refinement: {len(left)}" + (":" if left else "."))
+    for ts in left:
+        worst = max(ts.missed, key=lambda m: abs(m[3] - m[4]) / bound(m[3]))
+        lines.append(f"#   {ts.cell} {ts.arc.key} {ts.edge}: {len(ts.missed)} points; worst {worst[6]} at "
+                     f"{worst[5]} (slew {worst[0]:g}, load {worst[1]:g}): interpolated {worst[4] * 1e12:.2f} ps, "
+                     f"simulated {worst[3] * 1e12:.2f} ps")
+    lines.append("")
+    for ts in sorted(tables.values(), key=lambda t: t.key):
+        lines += ["[[table]]", f'cell = "{ts.cell}"', f'arc = "{ts.arc.key}"', f'edge = "{ts.edge}"',
+                  "index_1 = [" + ", ".join(f"{x:.{DIGITS}g}" for x in ts.i1) + "]",
+                  "index_2 = [" + ", ".join(f"{x:.{DIGITS}g}" for x in ts.i2) + "]", ""]
+    return "\n".join(lines)

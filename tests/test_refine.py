@@ -1,0 +1,120 @@
+"""Grid refinement (architecture 9.3): the points between the grid points, the half-bound test, the splits, and
+the refined axes as the characteriser reads them."""
+import numpy as np
+import pytest
+
+from overtime import characterise as ch
+from overtime import kit, refine
+
+I1 = [0.1, 0.3, 0.7]            # two slew intervals
+I2 = [1.0, 2.0, 5.0]            # two load intervals
+
+
+def test_between_points_are_interval_midpoints_and_cell_centres():
+    pts = refine.between_points(I1, I2)
+    assert (0.2, 1.0, ("slew", 0)) in pts and (0.5, 5.0, ("slew", 1)) in pts
+    assert (0.1, 1.5, ("load", 0)) in pts and (0.7, 3.5, ("load", 1)) in pts
+    assert (0.5, 3.5, ("both", 1, 1)) in pts
+    assert len(pts) == 2 * 3 + 2 * 3 + 2 * 2
+    # added values keep the kit's six significant digits
+    assert refine.midpoint(0.650743, 1.5) == 1.07537
+
+
+def test_the_bound_is_5_percent_or_2_ps_whichever_is_larger():
+    assert refine.bound(100e-12) == pytest.approx(5e-12, rel=1e-12, abs=0)
+    assert refine.bound(10e-12) == pytest.approx(2e-12, rel=1e-12, abs=0)
+    assert refine.bound(-100e-12) == pytest.approx(5e-12, rel=1e-12, abs=0)
+
+
+def _grid():
+    # every corner differs and the table is bilinear: v = 10 ps x (1 + slew) x load + 3 ps x slew
+    return np.array([[1e-11 * (1 + a) * b + 3e-12 * a for b in I2] for a in I1])
+
+
+def test_a_point_just_past_half_the_bound_misses_and_one_just_inside_does_not():
+    g = _grid()
+    # at the centre (0.5, 3.5): interpolation gives 10 x 1.5 x 3.5 + 1.5 = 54 ps; half the bound is 1 ps (2 ps / 2,
+    # as 5 % of 54 ps is 2.7 ps: half of that is 1.35 ps)
+    ip = refine.interp.bilinear(I1, I2, g, 0.5, 3.5)
+    assert ip == pytest.approx(54e-12, rel=1e-12, abs=0)
+    half = 0.5 * 0.05 * 54e-12
+    inside = [(0.5, 3.5, ("both", 1, 1), 54e-12 * 1.0249)]      # 2.49 % off: inside half the 5 %
+    assert refine.misses(I1, I2, g, inside) == []
+    past = [(0.5, 3.5, ("both", 1, 1), 54e-12 * 1.0262)]        # 2.62 % off (of the simulated value): past it
+    (m,) = refine.misses(I1, I2, g, past)
+    assert m[2] == ("both", 1, 1) and abs(m[3] - m[4]) > half
+    below = [(0.5, 3.5, ("both", 1, 1), 54e-12 * 0.974)]        # and below the interpolation
+    assert len(refine.misses(I1, I2, g, below)) == 1
+
+
+def test_splits_follow_the_kind_of_point_that_missed_in_either_order():
+    slew = (0.2, 1.0, ("slew", 0), 1.0, 2.0)
+    load = (0.7, 3.5, ("load", 1), 1.0, 2.0)
+    centre_other = (0.5, 1.5, ("both", 1, 0), 1.0, 2.0)      # neither of its intervals split: both are
+    centre_covered = (0.2, 3.5, ("both", 0, 1), 1.0, 2.0)    # slew 0 and load 1 already split: nothing more
+    for order in ([slew, load, centre_other, centre_covered], [centre_covered, centre_other, load, slew]):
+        assert refine.splits(order, 3, 3) == ({0, 1}, {1, 0})
+    assert refine.splits([centre_covered, slew], 3, 3) == ({0}, set())
+    assert refine.splits([], 3, 3) == (set(), set())
+    with pytest.raises(ValueError):
+        refine.splits([(0.9, 1.0, ("slew", 2), 1.0, 2.0)], 3, 3)       # no third interval on a 3-point axis
+
+
+def test_split_axis_adds_the_midpoints_of_the_chosen_intervals_only():
+    assert refine.split_axis([0.1, 0.3, 0.7], {1}) == [0.1, 0.3, 0.5, 0.7]
+    assert refine.split_axis([0.1, 0.3, 0.7], {0, 1}) == [0.1, 0.2, 0.3, 0.5, 0.7]
+    assert refine.split_axis([0.1, 0.3, 0.7], set()) == [0.1, 0.3, 0.7]
+
+
+# --------------------------------------------------------------------------------------------------
+# The axes file as the characteriser reads it
+# --------------------------------------------------------------------------------------------------
+
+INV = "sky130_fd_sc_hd__inv_1"
+
+
+def _axes(tmp_path, i1, i2, edge="fall", twice=False, arc="A_Y_negative_unate"):
+    def row(xs):
+        return "[" + ", ".join(repr(float(x)) for x in xs) + "]"
+    block = (f'[[table]]\ncell = "{INV}"\narc = "{arc}"\nedge = "{edge}"\n'
+             f"index_1 = {row(i1)}\nindex_2 = {row(i2)}\n")
+    p = tmp_path / "axes.toml"
+    p.write_text("# test axes\n" + block * (2 if twice else 1))
+    return p
+
+
+def test_refined_axes_replace_the_kit_grid_of_that_table_only(tmp_path):
+    _, cells = kit.load_cells([INV])
+    g = cells[INV].arcs[0].fall
+    i1 = sorted(list(g.index_1) + [1.07537])
+    p = _axes(tmp_path, i1, list(g.index_2))
+    hdr, got = ch.load_cells([INV], p)
+    arc = got[INV].arcs[0]
+    assert list(arc.fall.index_1) == pytest.approx(i1, rel=1e-12) and len(arc.fall.index_1) == 8
+    assert len(arc.rise.index_1) == 7                       # the rise table keeps the kit's axes
+    # the capacitance point is found by value on the refined axis (the kit's fourth slew, first load)
+    assert ch.capacitance_point(arc.fall, hdr, ch.load_params()["capacitance"]) == (3, 0)
+    no_cap = kit.Table(np.array([0.01, 0.2]), np.array([0.0005, 0.01]))
+    with pytest.raises(ch.SpiceError):
+        ch.capacitance_point(no_cap, hdr, ch.load_params()["capacitance"])
+
+
+def test_axes_that_drop_a_kit_point_or_are_garbled_are_errors(tmp_path):
+    _, cells = kit.load_cells([INV])
+    g = cells[INV].arcs[0].fall
+    drop = list(g.index_1)[:-1] + [1.4]
+    with pytest.raises(ValueError, match="drop a kit point"):
+        ch.load_cells([INV], _axes(tmp_path, drop, list(g.index_2)))
+    with pytest.raises(ValueError, match="twice"):
+        ch.load_axes(_axes(tmp_path, list(g.index_1), list(g.index_2), twice=True))
+    with pytest.raises(ValueError, match="increase"):
+        ch.load_axes(_axes(tmp_path, list(g.index_1)[::-1], list(g.index_2)))
+    with pytest.raises(ValueError, match="neither rise nor fall"):
+        ch.load_axes(_axes(tmp_path, list(g.index_1), list(g.index_2), edge="up"))
+    with pytest.raises(ValueError, match="name no table"):
+        ch.load_cells([INV], _axes(tmp_path, list(g.index_1), list(g.index_2), arc="B_Y_negative_unate"))
+    assert ch.load_axes(tmp_path / "absent.toml") == {}
+    garbled = tmp_path / "garbled.toml"
+    garbled.write_text("[[table]]\ncell = \n")
+    with pytest.raises(ValueError):
+        ch.load_axes(garbled)

@@ -2,9 +2,11 @@
 
 Ageing-aware CCS characterisation of sky130_fd_sc_hd cells with ngspice 45: Liberty files with NLDM tables
 (`cell_rise`, `cell_fall`, `rise_transition`, `fall_transition`) beside CCS driver models (`output_current_rise`,
-`output_current_fall`), for fresh and, in later issues, ten-year-aged corners. Every number in a written library
-comes from this project's own ngspice runs; the kit's Liberty is read only for its header values, index grids,
-arc list, pin directions, functions, areas and `max_capacitance`.
+`output_current_fall`), for fresh corners and for ten-year-aged corners built from a mission profile, a stress
+model and one of two ways of injecting the threshold drift (so far: the log-time model through a controlled source
+and through the model card). Every number in a written library comes from this project's own ngspice runs; the
+kit's Liberty is read only for its header values, index grids, arc list, pin directions, functions, areas and
+`max_capacitance`.
 
 The method, its budgets and its checks are described in the architecture (*overtime-ccs: architecture*) and its
 review (*Design review of the architecture, first round*); the project's answers to both reviews are in
@@ -15,11 +17,12 @@ review (*Design review of the architecture, first round*); the project's answers
 On a fresh machine with the chip tools (ngspice, OpenSTA's `sta`, Yosys, `signoff`, the sky130A kit in
 `$PDK_ROOT`, default `/opt/pdk`):
 
-    make          # the main job: characterise the sample set at every corner built so far -> build/lib/sample/
+    make          # the main job: age and characterise the sample set at every corner built so far -> build/lib/sample/
     make test     # the tests: unit tests, then the sample build and the project's own checks (.ci/run calls it)
 
 Both create `.venv` (Python >= 3.11; numpy, scipy, pandas, matplotlib, liberty-parser 0.0.29 and pytest from
-PyPI) on first use. `make SET=release` characterises all nine cells (not signed off yet: see `signoff/pending`).
+PyPI) on first use. `make SET=release` characterises all nine cells (not signed off yet: see `signoff/pending`;
+the four release-only cells on the kit's grids, not refined yet).
 
 ## Sign-off
 
@@ -38,21 +41,31 @@ the kit-median corner `tt_025C_1v80`.
 
 | command | step | writes |
 |---|---|---|
-| `overtime characterise [--set S] [--corner C] [-j N]` | kit reading, netlists, one deck per table, Liberty | `build/models/tt.spice`, `build/netlists/CORNER/CELL.sp`, `build/lib/S/CORNER/CELL.lib`, `build/lib/S/CORNER/thinning.csv`, `build/lib/S/merged/CORNER.lib` |
-| `overtime check charge\|map\|pending\|all` | the project's own checks | reports on stdout; `build/map/` |
-| `overtime converge [--corner C]` | convergence study of the simulation settings (default: every built corner) | table on stdout (kept in `reports/convergence.md`) |
+| `overtime age [--set S] [--corner C] [-j N]` | ageing steps 1-3 for aged corners: mission-profile transient and duty cycles, stress model, injection (for the model card, the Id-Vg secant search) | `build/netlists/CORNER/CELL.sp` (aged), `build/ageing/CORNER/shifts.json` (requested shift of every device, with alpha, E_F,eff, phi) |
+| `overtime characterise [--set S] [--corner C] [-j N]` | kit reading, netlists (aged ones through `age`), one deck per table, Liberty | `build/models/tt.spice`, `build/netlists/CORNER/CELL.sp`, `build/lib/S/CORNER/CELL.lib`, `build/lib/S/CORNER/thinning.csv`, `build/lib/S/CORNER/points.csv`, `build/lib/S/merged/CORNER.lib` |
+| `overtime check charge\|idvg\|map\|pending\|all` | the project's own checks | reports on stdout; `build/map/` |
+| `overtime refine [--set S] [--corner C]` | grid refinement (not in CI) | `params/axes.toml` |
+| `overtime report devices\|methods [--model M]` | the per-device table; card minus source delays | `reports/devices_logtime.md`, `reports/methods_logtime.md` |
+| `overtime converge [--corner C]` | convergence study of the simulation settings (default: every fresh corner) | table on stdout (kept in `reports/convergence.md`) |
+| `make samples` | copies xnor2_1 at tt_125C_1v80 and at tt_125C_1v80_10y_logtime_source into `samples/` | `samples/CORNER/sky130_fd_sc_hd__xnor2_1.lib` |
 | `overtime bench` | overhead benchmark on one table (not a timed test) | figures on stdout |
 
 Modules by step: `overtime/kit.py` (kit Liberty header, grids, arcs, functions; cell subckts; trimmed model
 include), `overtime/spice.py` (deck rendering, ngspice runs, raw reader, cache, pool), `overtime/measure.py`
 (delay, transition, output-current vector and its thinning, input-pin charge), `overtime/characterise.py` (step
 rule, tables, side states, pin capacitance), `overtime/liberty.py` (writer and reader, `thinning.csv`), `overtime/interp.py` (bilinear interpolation),
-`overtime/checks/` (charge, map, pending), `overtime/converge.py`, `overtime/bench.py`, `overtime/provenance.py`
-(the commit a written file or figure names). Deck templates are in `decks/` (`arc.sp` with one `arc_point.sp`
-block per point); settings with units in their names in `params/characterise.toml`.
+`overtime/checks/` (charge, idvg, map, pending), `overtime/converge.py`, `overtime/bench.py`, `overtime/provenance.py`
+(the commit a written file or figure names); the ageing flow: `overtime/profile.py` (step 1: stimulus, profile
+transient, Vgs/Vds, duty cycle), `overtime/stress/logtime.py` (step 2), `overtime/inject/source.py` and
+`overtime/inject/card.py` (step 3), `overtime/ageing.py` (the three steps for one aged corner),
+`overtime/refine.py` (grid refinement), `overtime/report.py` (device table, method comparison). Deck templates
+are in `decks/` (`arc.sp` with one `arc_point.sp` block per point, `profile.sp`, `idvg.sp`); settings with units in
+their names in `params/characterise.toml` (corners, simulation), `params/profile.toml` (mission profile),
+`params/logtime.toml` (assumed model coefficients) and `params/axes.toml` (refined axes, generated).
 
 How a table is made: one ngspice process per (corner, cell, arc, output edge, side state) runs every
-(input_net_transition, total_output_net_capacitance) point of the kit's grid in its `.control` block, changing the
+(input_net_transition, total_output_net_capacitance) point of the table's grid (the kit's, refined where
+`params/axes.toml` says, see "Grids" below) in its `.control` block, changing the
 input ramp and the load with `alter`. The input is a straight ramp whose 20-80 % time is the index slew (full ramp
 = slew / 0.6 x slew_derate); the load hangs on the output through a zero-volt source, whose current is the output
 current. `.meas` gives delay (50 % to 50 %) and transition (20 % to 80 %, divided by `slew_derate_from_library`).
@@ -80,7 +93,8 @@ the centre of every sample cell's grid, both edges, at both fresh corners (`repo
 
 **Pin capacitance.** `capacitance`, `rise_capacitance` and `fall_capacitance` are the charge into the pin over its
 whole edge, from the input ramp's start until the circuit has settled, divided by VDD, at the grid point (slew
-index 3, load index 0), averaged over the arcs of that pin. Why not the charge while the ramp moves: the stage
+0.122474 ns, load 0.0005 pF: the kit grid's fourth slew and first load, which every refined axis keeps), averaged
+over the arcs of that pin. Why not the charge while the ramp moves: the stage
 that drives the pin is a real driver, not an ideal ramp, and it delivers every bit of that charge through its
 output while its output is still approaching the rail; the charge that a second stage's Miller capacitance draws
 after an ideal ramp has ended (clkbuf_8: the internal node moves late) is charge that the driver must still
@@ -107,6 +121,71 @@ reading. A failed run is retried at most twice with the option changes listed in
 (`RETRY_OPTIONS`), then it is an error; a table whose output has not finished its edge inside the window is re-run
 with a 4x longer window at most twice. A failed run is never cached and never yields a number. The pool has one
 run folder per worker and returns results in the jobs' order.
+
+## The ageing flow
+
+Three steps (the white paper *Circuit Level Aging Simulations Predict the Long-Term Behavior of ICs*, "Principles
+of aging simulation"), run by `overtime age` for each aged corner of `params/characterise.toml` (`kind = "aged"`,
+`model`, `method`); `overtime characterise` runs them first when it builds an aged corner.
+
+1. **Mission profile** (`params/profile.toml`, `overtime/profile.py`, `decks/profile.sp`). Per cell: 40 vectors of
+   2 ns, a seed, an output load and each input's signal probability (pin A at 0.2 in every sample cell, B at 0.5).
+   Each pin gets exactly round(p N) ones, shuffled with the seed and rotated so that the last vector equals the
+   first (the stimulus is periodic); edges are straight ramps of the kit grid's middle slew (0.122474 ns, 20-80 %).
+   One fresh transient of one period at tt_125C_1v80 with every node saved; per transistor, Vgs(t) and Vds(t)
+   (source: the lower of drain and source for nMOS, the higher for pMOS) and the duty cycle alpha: the share of the
+   period with Vgs > `V_stress_V` (nMOS) or -Vgs > `V_stress_V` (pMOS), 0.5 V, crossings interpolated between the
+   saved points.
+2. **Log-time model** (`params/logtime.toml`, `overtime/stress/logtime.py`; the dissertation on NBTI and
+   gate-oxide-breakdown parameter extraction, Chapter 2, section 2.1, Eqs. (3), (5), (6)):
+   E_F,eff = alpha E_F,on + (1 - alpha) E_F,off, phi = phi0 (1 + ((E - E_min)/E_w)^2) exp(-(Ea/k)(1/T - 1/T_ref)),
+   dVth = delta phi (A + B log10(t/t0)), t = 10 years. **The coefficients are assumed and not calibrated to
+   sky130**: they give about 40 mV for a pMOS and 10 mV for an nMOS under DC stress at 125 C, and the shift grows
+   with alpha.
+3. **Injection**, the same requested dVth per device two ways (architecture section 5). Controlled source
+   (`overtime/inject/source.py`): the kit's transistor unchanged, its gate driven through `E<dev>_dvth` from the
+   gate node, controlled by the state node `<dev>_age` that `V<dev>_age` holds at dVth (nMOS gate - dVth, pMOS
+   gate + dVth). Model card (`overtime/inject/card.py`): an aged copy of each kit device subcircuit used
+   (`sky130_fd_pr__nfet_01v8__aged`, `..._pfet_01v8_hvt__aged`, cut from the kit at run time into the aged
+   netlist, which is not committed) with an instance parameter `dvto` added to `delvto`; each device's `dvto` is
+   found by a secant search on its own Id-Vg sweep until the extracted shift is within 0.1 mV of the request (at
+   most 6 sweeps, else an error). BSIM4's `delvto` does not move the constant-current threshold one for one:
+   the pfet_01v8_hvt devices need a `dvto` about 1.14 times the request (`reports/devices_logtime.md`).
+
+**Id-Vg check** (`overtime check idvg`, `overtime/checks/idvg.py`, `decks/idvg.sp`): every device of every aged
+netlist, cut from the written netlist with its injection lines, swept beside a fresh device of the same type and
+size: constant-current threshold at 100 nA x W/L, |Vds| = 50 mV, gate in 0.5 mV steps, 125 C; |extracted -
+requested| <= 1 mV, CI fails otherwise. The |Vds| = VDD shift is printed beside it, not gated.
+
+**Planted faults** (`[[fault]]` in `signoff/ageing.toml`, run by `signoff run`): `tests/faults/pmos_shift_sign.patch`
+applies the pMOS shift with the wrong sign in the controlled-source netlist (its build redoes `overtime age` for
+that corner from the cache; `overtime check idvg` must fail), and `tests/faults/alpha_complement.patch` returns
+1 - alpha from the duty cycle (the alpha hand check on inv_1's pMOS at the 0.2 pin must fail).
+
+**Per-device table and method comparison** (generated, committed, each names its run): `reports/devices_logtime.md`
+(every device's polarity, W/L, alpha, E_F,eff, phi, dVth and the card's dvto) and `reports/methods_logtime.md`
+(card minus source delay at every table point where both corners took the same side state, and the ageing shift
+against tt_125C_1v80).
+
+## Grids
+
+The kit's 7 x 7 grids are too coarse for a delay and slew bound of 5 % or 2 ps between points: at the cell
+centre (slew 1.075 ns, load 2.45 fF) of inv_1's A->Y fall table, bilinear interpolation gives 43.72 ps against
+48.67 ps simulated at tt_125C_1v80 (-10.2 %), and nor2_1's A and B fall tables miss by 5.3 to 5.5 % at slew
+1.075 ns, at both fresh and both aged corners (a probe with this project's decks, not committed; signoff's `arcs`
+check found the same three at tt_125C_1v80_10y_logtime_source). `overtime refine` (architecture 9.3) simulates
+every interval midpoint of every table, along each axis at the grid points of the other and at every cell centre,
+every side state, at every corner built; an interval is split where bilinear interpolation of the delay or the
+transition misses half the bound (max(2.5 %, 1 ps)), at most 3 rounds and 14 points per axis. The refined axes
+are committed in `params/axes.toml` (generated; its header names the command, the commit and the tables still
+past half the bound), and every build, CI's included, characterises on them. Only interval midpoints are added.
+The pin-capacitance point is named by value (0.122474 ns, 0.0005 pF), which every refined axis keeps.
+The committed axes come from `overtime refine --set sample` on the four built corners (2030 s on 8 cores, on the
+working tree of this commit before it was committed; its header says so): 17 of the 20 sample tables refined, to
+7 to 14 points per axis, 2252 grid points against the kit's 980 (2.3x the characterisation cost). One table stays
+past half the bound after three rounds: inv_1 A->Y fall at tt_025C_1v80, slew 1.39384 ns, load 0.00189271 pF,
+2.73 ps interpolated against 4.03 ps simulated (1.3 ps, inside the 2 ps bound itself); it is named in the axes
+file and in `signoff/pending`. The four release-only cells keep the kit's grids (not refined yet).
 
 ## Figures and the runs that made them
 
@@ -166,14 +245,25 @@ the slowest-state pick in both orders; the Liberty writer read back; the map che
 for each gate; measurements on synthetic waveforms, with the boundaries of the crossing search, the thinning stop
 and the pin's settling; and second simulations: a delay and a transition against a single-point deck without the
 loop, a vector's charge against C x VDD by hand, and the pin capacitance of inv_1 and clkbuf_8, both edges,
-against the charge through a resistor), then characterises the sample and runs `overtime check all`. Two one-token
+against the charge through a resistor; the ageing flow: the log-time model's E_F,eff, phi and dVth at alpha 0.2 and
+0.8 for a pMOS and an nMOS by hand to 1e-9, t <= t0, alpha outside [0, 1] and missing coefficients refused; the
+stimulus's exact counts and periodicity, the duty cycle on synthetic waveforms by hand, the alpha hand check on
+inv_1's pMOS at the 0.2 pin (ngspice) against the closed form from the stimulus's ramps to 1e-4, profile files
+with a probability of 1.2, a missing or extra pin, or no pin at 0.2 refused; the controlled-source shift's sign on
+an nMOS and a pMOS by Id-Vg sweeps, the aged model copy and netlists, the secant search on a case that converges
+and on a flat and an oscillating one that cannot, `find_dvto` on inv_1 with ngspice, the Id-Vg extraction by
+hand, the `idvg` bound just past 1 mV both ways, the worst-device pick in both orders, and missing or garbled
+netlists and requests; the method comparison by hand and its refusal of points of different side states; grid
+refinement's midpoints, half-bound test and splits, and the refined axes as the characteriser reads them), then
+characterises the sample and runs `overtime check all` (charge, idvg, map). Two one-token
 changes change no result and so have no test: `t > t0` to `t >= t0` where the output-current vector and the pin
 charge take their window's samples (a sample equal to the window's start is then taken twice with zero width; the
 pin charge's sum is the same, and the thinning never keeps the copy because its deviation is zero).
 
 ## Not built yet
 
-See `signoff/pending` for the specification's rows; the checks `idvg`, `ccs_sta`, `paths`, `receiver` and
-`formulas` of the architecture are not built yet (`idvg` and `formulas` with issue 3, `ccs_sta` with issue 10,
-`receiver` with issue 11, `paths` with step 7 of the architecture's order of work) and so cannot stand on the pending list as
-rows: they are gates, which never stand there.
+See `signoff/pending` for the specification's rows; the checks `ccs_sta`, `paths` and `receiver` of the
+architecture are not built yet (`ccs_sta` with issue 10, `receiver` with issue 11, `paths` with step 7 of the
+architecture's order of work) and so cannot stand on the pending list as rows: they are gates, which never stand
+there. `formulas` is built as tests (`tests/test_logtime.py`, `tests/test_profile.py`) that `make test` runs; the
+DC power law's damage accumulation comes with issue 4.
