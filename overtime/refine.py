@@ -94,6 +94,13 @@ def split_axis(axis: list[float], intervals: set[int]) -> list[float]:
     return out
 
 
+def next_axes(i1: list[float], i2: list[float], s1: set[int], s2: set[int]) -> tuple[list[float], list[float]]:
+    """Both axes with their chosen intervals split; an axis that would pass MAX_POINTS is not split (the other
+    still is)."""
+    n1, n2 = split_axis(i1, s1), split_axis(i2, s2)
+    return (n1 if len(n1) <= MAX_POINTS else list(i1)), (n2 if len(n2) <= MAX_POINTS else list(i2))
+
+
 @dataclasses.dataclass
 class TableState:
     cell: str
@@ -207,10 +214,7 @@ def refine(corners: list[str], cell_names: list[str], build: Path, workers: int 
             if not s1 and not s2:
                 ts.done, ts.missed = True, []
                 continue
-            n1, n2 = split_axis(ts.i1, s1), split_axis(ts.i2, s2)
-            # an axis that would pass MAX_POINTS is not split; the other still is
-            n1 = n1 if len(n1) <= MAX_POINTS else ts.i1
-            n2 = n2 if len(n2) <= MAX_POINTS else ts.i2
+            n1, n2 = next_axes(ts.i1, ts.i2, s1, s2)
             if n1 == ts.i1 and n2 == ts.i2:
                 ts.done, ts.missed = True, missed_all
                 continue

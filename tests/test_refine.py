@@ -66,6 +66,17 @@ def test_split_axis_adds_the_midpoints_of_the_chosen_intervals_only():
     assert refine.split_axis([0.1, 0.3, 0.7], set()) == [0.1, 0.3, 0.7]
 
 
+def test_an_axis_is_split_up_to_the_most_points_and_not_past_them():
+    a13 = [float(k) for k in range(13)]
+    a14 = [float(k) for k in range(14)]
+    n1, n2 = refine.next_axes(a13, I2, {0}, {1})          # 13 + 1 = 14 points: allowed
+    assert len(n1) == 14 and n1[1] == 0.5 and n2 == [1.0, 2.0, 3.5, 5.0]
+    n1, n2 = refine.next_axes(a14, I2, {0}, {1})          # 14 + 1 = 15: that axis stays, the other is split
+    assert n1 == a14 and n2 == [1.0, 2.0, 3.5, 5.0]
+    n1, n2 = refine.next_axes(I1, a14, {1}, {0, 1})
+    assert n1 == [0.1, 0.3, 0.5, 0.7] and n2 == a14
+
+
 # --------------------------------------------------------------------------------------------------
 # The axes file as the characteriser reads it
 # --------------------------------------------------------------------------------------------------

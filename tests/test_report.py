@@ -87,7 +87,10 @@ def test_points_written_by_the_characteriser_read_back_at_their_grid_point(tmp_p
     from overtime import kit
     hdr, cells = kit.load_cells(["sky130_fd_sc_hd__inv_1"])
     c = cells["sky130_fd_sc_hd__inv_1"]
-    arc = c.arcs[0]
+    import dataclasses
+    # a fall grid of 4 slews by 3 loads (not square), so that index_1 and index_2 cannot stand for each other
+    arc = dataclasses.replace(c.arcs[0], fall=kit.Table(np.array([0.01, 0.05, 0.2, 1.5]),
+                                                        np.array([0.0005, 0.003, 0.02])))
     ar = {"arc": arc}
     for e in ("rise", "fall"):
         g = arc.rise if e == "rise" else arc.fall
@@ -99,11 +102,11 @@ def test_points_written_by_the_characteriser_read_back_at_their_grid_point(tmp_p
     res = {c.name: {"arcs": {arc.key: ar}}}
     pts = report.read_points(liberty.write_points(tmp_path / liberty.POINTS_FILE, [c], res, hdr))
     g = arc.fall
-    key = (c.name, arc.pin, arc.related_pin, arc.sense, arc.when or "", "fall", liberty._n(g.index_1[5]),
-           liberty._n(g.index_2[2]))
-    assert pts[key]["delay_s"] == pytest.approx((500.0 + 52.0) * 1e-12, rel=1e-9, abs=0)
-    assert pts[key]["transition_s"] == pytest.approx(2 * (500.0 + 52.0) * 1e-12, rel=1e-9, abs=0)
-    assert len(pts) == 2 * len(g.index_1) * len(g.index_2)
+    key = (c.name, arc.pin, arc.related_pin, arc.sense, arc.when or "", "fall", liberty._n(g.index_1[3]),
+           liberty._n(g.index_2[1]))
+    assert pts[key]["delay_s"] == pytest.approx((500.0 + 31.0) * 1e-12, rel=1e-9, abs=0)
+    assert pts[key]["transition_s"] == pytest.approx(2 * (500.0 + 31.0) * 1e-12, rel=1e-9, abs=0)
+    assert len(pts) == 7 * 7 + 4 * 3
 
 
 def test_per_cent_figures_leave_out_delays_under_the_floor(tmp_path):

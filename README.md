@@ -189,32 +189,40 @@ file and in `signoff/pending`. The four release-only cells keep the kit's grids 
 
 ## Figures and the runs that made them
 
-All on this machine (8 cores), ngspice-45, 2026-12-19. Decks, parameters and measurement code are the same at
-commits 8996315 and 11bab06 (11bab06 drops a repeated check from `characterise.assemble` and adds tests; its
-clean-clone CI wrote libraries equal to 8996315's but for the commit in their header comment); the commits after
-11bab06 change README.md and where the thinning file's name, columns and targets are defined (one place each
-instead of two); the clean-clone CI of the final commit gave the same figures.
+All on this machine (8 cores), ngspice-45. The CI figures come from the clean-clone CI of commit 21ee3e6
+(2026-12-20), whose libraries, `reports/devices_logtime.md`, `reports/methods_logtime.md` and `samples/` equal the
+committed ones (the reports' tables and the samples' Liberty compared line by line); the commits after it add tests
+and move one step of `overtime/refine.py` into a function, and their own clean-clone CI is named below the
+table. Older rows name their own runs.
 
 | figure | value | run |
 |---|---|---|
-| kit median error at tt_025C_1v80 (signoff `reference`, plain netlist, bound 25 %) | 12.11 % (delays and slews of 5 cells) | `signoff run signoff/ageing.toml` inside `.ci/run` on a clean clone of commit 11bab06 |
-| signoff | `SIGNOFF OPEN`: lock, logic (10 of 10), arcs (176 of 176), reference pass; open: the six aged corners (not built) | same run |
-| charge check | 1960 vectors; errors from -0.375 % to +0.220 % of C_load x VDD (bound 2 %); 23 points per vector (median), 48 at most | `overtime check charge` in the same run |
-| thinning | largest current error 12.1 % of peak (xnor2_1 B->Y positive_unate fall, slew 0.01 ns, load 0.0005 pF, tt_125C_1v80); largest running-charge error 0.478 % of the whole charge (the same arc at slew 0.0531329 ns, tt_025C_1v80); 37 vectors at 48 points, 27 past 1 % in current, 20 past 0.2 % in running charge (listed in `signoff/pending`) | same command |
+| kit median error at tt_025C_1v80 (signoff `reference`, plain netlist, bound 25 %) | 9.36 % (delays and slews of 5 cells; 12.11 % on the kit's 7 x 7 grids at commit 11bab06) | `signoff run signoff/ageing.toml` inside `.ci/run` on a clean clone of commit 21ee3e6 |
+| signoff | `SIGNOFF OPEN`: lock, rebuilt (2 of 2), logic (20 of 20), reference, arcs (352 of 352, both log-time aged corners included), faults (2 of 2: `pmos_shift_sign`, `alpha_complement`) pass; open: the four power-law and baseline corners (not built) | same run |
+| idvg | 80 devices (40 a method); worst: controlled source 0.0001 mV (xnor2_1 X2, 13.7507 mV for 13.7506 mV requested), model card 0.0957 mV (clkbuf_8 X5, 3.8527 mV for 3.7570 mV; the secant search stops within 0.1 mV); bound 1 mV | `overtime check idvg` in the same run |
+| requested shifts (log-time model, assumed coefficients) | pMOS 13.8 to 31.2 mV, nMOS 3.7 to 9.0 mV over the sample's 40 devices; the card's pfet_01v8_hvt `dvto` is -1.138 to -1.140 times the request (negative: vth0 is negative), the nfet_01v8's 0.974 to 1.000 | `reports/devices_logtime.md` (`overtime report devices`), from the same build |
+| card minus source, aged delay | median +0.211 ps (+0.127 %), from -2.666 to +12.650 ps over 2252 table points in the same side state; -0.92 % to +1.70 % where the source delay is at least 40 ps (2036 points); ageing shift against tt_125C_1v80: median +2.05 ps (source) and +2.38 ps (card), largest +64.8 and +70.1 ps | `reports/methods_logtime.md` (`overtime report methods`), from the same build |
+| charge check | 9008 vectors at four corners; errors from -0.376 % to +0.242 % of C_load x VDD (bound 2 %) | `overtime check charge` in the same run |
+| thinning | largest current error 12.1 % of peak (xnor2_1 B->Y positive_unate fall, slew 0.01 ns, load 0.0005 pF, tt_125C_1v80); largest running-charge error 0.478 % of the whole charge (the same arc at slew 0.0531329 ns, tt_025C_1v80); 138 vectors at 48 points, 75 past 1 % in current, 96 past 0.2 % in running charge (listed in `signoff/pending`) | same command |
+| grid refinement | 17 of 20 sample tables refined, 2252 grid points against 980; one table past half the bound (see "Grids") | `overtime refine --set sample`, 2030 s on 8 cores, header of `params/axes.toml` |
 | pin capacitance against a second simulation | inv_1 A 2.0564 fF, clkbuf_8 A 3.4172 / 3.4173 fF (rise / fall) against the charge through a resistor, within 0.01 % (bound 2 %) | `pytest -s tests/test_second_simulation.py` at commit 8996315 |
 | convergence | largest move 0.064 ps over 100 points (four grid corners and the centre, 5 cells, 2 edges, 2 corners) for a 4x smaller step and 10x smaller reltol (limit 0.2 ps) | `overtime converge` at commit 8996315, `reports/convergence.md` |
 | CI on 2 cores | see below | `taskset -c 0,1 bash .ci/run` on a clean clone with an empty HOME |
 | overhead | see below | `overtime bench` |
 
-CI time on 2 cores: 560 s wall (14 min 35 s user CPU) for the whole `.ci/run` (venv and packages, 181 tests,
-sample characterisation at both fresh corners, charge, map and pending checks, `signoff run`), with
-`git clone . ../cifinal3 && cd ../cifinal3 && HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run` at commit
-11bab06 on a quiet machine; the fresh corners took 219 s and 206 s of it. The same run at commit 8996315 took
-653 s, its fresh corners 233 s and 252 s, mostly for the smaller steps: commit f411690's characterisation of
-tt_025C_1v80 took 151 s on the same two cores just after (`taskset -c 0,1 overtime
-characterise --corner tt_025C_1v80 -j 2` from a clone of f411690), so 8996315's characterisation costs 1.54x as much as f411690's. (The 75 to 80 s
-per corner that this README quoted before came from commit b94460a on an earlier day; f411690's code takes 151 s
-today, so only figures taken side by side are compared here.)
+CI time on 2 cores: 2100 s wall (35 min; budget 60 min) for the whole `.ci/run` (venv and packages, 293 tests in
+89 s, the sample at four corners on the refined axes: tt_025C_1v80 411 s, tt_125C_1v80 444 s,
+tt_125C_1v80_10y_logtime_source 465 s, tt_125C_1v80_10y_logtime_card 537 s, each with its ageing steps; charge,
+idvg, map and pending checks; `signoff run` with its two fault copies), with `git clone . ../ci3 && cd ../ci3 &&
+HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run` at commit 21ee3e6. The step that added the two aged corners
+and the refined axes took CI from 560 s (commit 11bab06: two corners on the kit's grids, 219 s and 206 s) to
+2100 s: the refined axes hold 2.3x the points, and the card corner's netlists carry their own copies of the device
+models (about 580 kB each), which every table's ngspice run parses. Adding the four power-law and baseline
+corners at the same cost (about 480 s each) would bring CI near 64 minutes, over the budget: issue 4 has to
+measure it and cut (for example the baseline corners at the card method only, or the refined axes thinned
+where their points are closest).
+(The 75 to 80 s per corner of an older README came from commit b94460a on an earlier day; only figures taken side
+by side are compared here.)
 
 Overhead (architecture section 12, a benchmark, not a timed test): `taskset -c 5 overtime bench` on one table of
 xnor2_1 (A to Y negative_unate, output fall, B=0, 49 points) at tt_025C_1v80, uncached, at commit 8996315 from the
