@@ -220,24 +220,31 @@ THINNING_COLUMNS = ["cell", "pin", "related_pin", "timing_sense", "when", "edge"
                     "thin_current_of_peak", "thin_charge_of_total"]
 
 
-def write_thinning(path: Path, cells: list[kit.Cell], results: dict[str, dict], hdr: kit.Header) -> Path:
-    """One row per written output_current vector: its points and the thinning errors of its current (of the
-    vector's peak) and of its running charge (of the whole charge), against the full-resolution run."""
+def _write_rows(path: Path, columns: list[str], cells: list[kit.Cell], results: dict[str, dict], row) -> Path:
+    """A CSV with one row per (cell, arc, output edge, table point): the arc's own columns (cell, pin, related_pin,
+    timing_sense, when, edge) followed by row(table, point)."""
     import csv
 
     path.parent.mkdir(parents=True, exist_ok=True)
     with open(path, "w", newline="") as f:
         w = csv.writer(f, lineterminator="\n")
-        w.writerow(THINNING_COLUMNS)
+        w.writerow(columns)
         for c in cells:
             for ar in results[c.name]["arcs"].values():
                 arc = ar["arc"]
                 for edge in ("rise", "fall"):
                     for p in ar[edge]["points"]:
-                        w.writerow([c.name, arc.pin, arc.related_pin, arc.sense, arc.when or "", edge,
-                                    _n(p["slew_s"] / hdr.time_s), _n(p["load_F"] / hdr.cap_f), len(p["i_t"]),
-                                    f"{p['thin_error_of_peak']:.6g}", f"{p['thin_error_of_charge']:.6g}"])
+                        w.writerow([c.name, arc.pin, arc.related_pin, arc.sense, arc.when or "", edge]
+                                   + row(ar[edge], p))
     return path
+
+
+def write_thinning(path: Path, cells: list[kit.Cell], results: dict[str, dict], hdr: kit.Header) -> Path:
+    """One row per written output_current vector: its points and the thinning errors of its current (of the
+    vector's peak) and of its running charge (of the whole charge), against the full-resolution run."""
+    return _write_rows(path, THINNING_COLUMNS, cells, results, lambda t, p: [
+        _n(p["slew_s"] / hdr.time_s), _n(p["load_F"] / hdr.cap_f), len(p["i_t"]),
+        f"{p['thin_error_of_peak']:.6g}", f"{p['thin_error_of_charge']:.6g}"])
 
 
 POINTS_FILE = "points.csv"              # beside each corner's per-cell Liberty files
@@ -249,20 +256,8 @@ def write_points(path: Path, cells: list[kit.Cell], results: dict[str, dict], hd
     """One row per written table point: the side state that gave it (the slowest) and its delay and transition
     (the cell_rise/cell_fall and rise/fall_transition values, in seconds). The method comparison reads it, so that
     two corners are compared only where the same side state made the point (second design review, case 5)."""
-    import csv
-
-    path.parent.mkdir(parents=True, exist_ok=True)
-    with open(path, "w", newline="") as f:
-        w = csv.writer(f, lineterminator="\n")
-        w.writerow(POINTS_COLUMNS)
-        for c in cells:
-            for ar in results[c.name]["arcs"].values():
-                arc = ar["arc"]
-                for edge in ("rise", "fall"):
-                    t = ar[edge]
-                    for p in t["points"]:
-                        i, j = (int(x) for x in p["at"])
-                        w.writerow([c.name, arc.pin, arc.related_pin, arc.sense, arc.when or "", edge,
-                                    _n(t["index_1"][i]), _n(t["index_2"][j]), p["state"],
-                                    f"{float(t['delay_s'][i, j]):.9g}", f"{float(t['trans_s'][i, j]):.9g}"])
-    return path
+    def row(t, p):
+        i, j = (int(x) for x in p["at"])
+        return [_n(t["index_1"][i]), _n(t["index_2"][j]), p["state"], f"{float(t['delay_s'][i, j]):.9g}",
+                f"{float(t['trans_s'][i, j]):.9g}"]
+    return _write_rows(path, POINTS_COLUMNS, cells, results, row)
