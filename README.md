@@ -191,9 +191,10 @@ file and in `signoff/pending`. The four release-only cells keep the kit's grids 
 
 All on this machine (8 cores), ngspice-45. The CI figures come from the clean-clone CI of commit 21ee3e6
 (2026-12-20), whose libraries, `reports/devices_logtime.md`, `reports/methods_logtime.md` and `samples/` equal the
-committed ones (the reports' tables and the samples' Liberty compared line by line); the commits after it add tests
-and move one step of `overtime/refine.py` into a function, and their own clean-clone CI is named below the
-table. Older rows name their own runs.
+committed ones (the reports' tables and the samples' Liberty compared line by line); the commits after it add tests,
+move one step of `overtime/refine.py` into a function and let `thinning.csv` and `points.csv` share one writer
+loop (the files byte-identical), and their clean-clone CI at commit 325a142 gave the same checks, items and
+verdict (below the table). Older rows name their own runs.
 
 | figure | value | run |
 |---|---|---|
@@ -214,13 +215,13 @@ CI time on 2 cores: 2100 s wall (35 min; budget 60 min) for the whole `.ci/run` 
 89 s, the sample at four corners on the refined axes: tt_025C_1v80 411 s, tt_125C_1v80 444 s,
 tt_125C_1v80_10y_logtime_source 465 s, tt_125C_1v80_10y_logtime_card 537 s, each with its ageing steps; charge,
 idvg, map and pending checks; `signoff run` with its two fault copies), with `git clone . ../ci3 && cd ../ci3 &&
-HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run` at commit 21ee3e6. The step that added the two aged corners
-and the refined axes took CI from 560 s (commit 11bab06: two corners on the kit's grids, 219 s and 206 s) to
-2100 s: the refined axes hold 2.3x the points, and the card corner's netlists carry their own copies of the device
-models (about 580 kB each), which every table's ngspice run parses. Adding the four power-law and baseline
-corners at the same cost (about 480 s each) would bring CI near 64 minutes, over the budget: issue 4 has to
-measure it and cut (for example the baseline corners at the card method only, or the refined axes thinned
-where their points are closest).
+HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run` at commit 21ee3e6; the same at commit 325a142 took 2127 s
+(294 tests in 85 s; corners 455, 472, 531 and 447 s: a corner's time moved by up to 20 % between the two runs on
+the otherwise idle machine). The step that added the two aged corners and the refined axes took CI from 560 s
+(commit 11bab06: two corners on the kit's grids, 219 s and 206 s) to about 2100 s: the refined axes hold 2.3x the
+points, and the aged corners add two more. Adding the four power-law and baseline corners at the same cost (about
+480 s each) would bring CI near 64 minutes, over the budget: issue 4 has to measure it and cut (for example the
+baseline corners at one injection method only, or the refined axes thinned where their points are closest).
 (The 75 to 80 s per corner of an older README came from commit b94460a on an earlier day; only figures taken side
 by side are compared here.)
 
