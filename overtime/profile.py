@@ -104,18 +104,23 @@ def _integer(where: str, key: str, v, low: int) -> int:
     return v
 
 
+def _keys(where: str, table: dict, keys) -> None:
+    """Every key of `keys` present and no other; a ValueError names the first missing or unknown one."""
+    for k in keys:
+        if k not in table:
+            raise ValueError(f"{where}: missing key {k!r}")
+    for k in table:
+        if k not in keys:
+            raise ValueError(f"{where}: unknown key {k!r}")
+
+
 def validate(params: dict, cells: dict[str, kit.Cell] | None = None) -> dict:
     """Check a profile (as read from params/profile.toml) and return it. With `cells`, every one of them must have
     a table whose probability pins are exactly the cell's input pins. Every fault is a ValueError that names the
     key, the cell and the pin."""
     if not isinstance(params, dict):
         raise ValueError("profile: not a table")
-    for k in TOP_KEYS:
-        if k not in params:
-            raise ValueError(f"profile: missing key {k!r}")
-    for k in params:
-        if k not in TOP_KEYS:
-            raise ValueError(f"profile: unknown key {k!r}")
+    _keys("profile", params, TOP_KEYS)
     if not isinstance(params["corner"], str) or not params["corner"]:
         raise ValueError(f"profile: corner must be a corner name, not {params['corner']!r}")
     _number("profile", "V_stress_V", params["V_stress_V"])
@@ -127,12 +132,7 @@ def validate(params: dict, cells: dict[str, kit.Cell] | None = None) -> dict:
     for name, prof in table.items():
         if not isinstance(prof, dict):
             raise ValueError(f"{name}: not a table")
-        for k in CELL_KEYS:
-            if k not in prof:
-                raise ValueError(f"{name}: missing key {k!r}")
-        for k in prof:
-            if k not in CELL_KEYS:
-                raise ValueError(f"{name}: unknown key {k!r}")
+        _keys(name, prof, CELL_KEYS)
         _number(name, "vector_ns", prof["vector_ns"])
         _integer(name, "vectors", prof["vectors"], 2)
         _integer(name, "seed", prof["seed"], 0)
