@@ -12,9 +12,11 @@ import json
 from pathlib import Path
 
 from . import kit, profile
-from .stress import logtime
+from .stress import logtime, powerlaw
 
-MODELS = {"logtime": logtime}
+# Stress models (architecture section 4): the log-time model, the DC power law with linear damage accumulation, and
+# the all-DC baseline (the power law with every device at Vg_stress = VDD, Vds = 0, alpha = 1).
+MODELS = {"logtime": logtime, "powerlaw": powerlaw, "dcworst": powerlaw}
 METHODS = ("source", "card")
 SECONDS_PER_YEAR = 365.25 * 86400
 
@@ -35,7 +37,10 @@ def _write(path: Path, text: str) -> Path:
 
 
 def shifts(corner: dict, prof: dict[str, dict], prof_params: dict) -> dict[str, dict[str, dict]]:
-    """Step 2: every device's ten-year shift under the corner's stress model, with the figures it came from."""
+    """Step 2: every device's ten-year shift under the corner's stress model, with the figures it came from.
+    logtime reads each device's duty cycle alpha; powerlaw its Vgs(t) and Vds(t) over the profile's period
+    (prof[cell]["t"], ["vgs"], ["vds"]); dcworst neither: every device at Vg_stress = the corner's VDD, Vds = 0,
+    alpha = 1, at the corner's temperature."""
     model = corner.get("model")
     if model not in MODELS:
         raise ValueError(f"corner {corner['name']}: stress model {model!r} is not built (known: {sorted(MODELS)})")
@@ -46,11 +51,33 @@ def shifts(corner: dict, prof: dict[str, dict], prof_params: dict) -> dict[str, 
     for cell, pr in prof.items():
         rows = {}
         for d in pr["devices"]:
-            s = MODELS[model].shift(d.polarity, pr["alpha"][d.name], temp_K, t_life, coeffs)
+            if model == "logtime":
+                alpha = pr["alpha"][d.name]
+                s = logtime.shift(d.polarity, alpha, temp_K, t_life, coeffs)
+            elif model == "powerlaw":
+                alpha = pr["alpha"][d.name]
+                s = powerlaw.shift(d.polarity, pr["t"], pr["vgs"][d.name], pr["vds"][d.name], temp_K, t_life, coeffs)
+            else:
+                alpha = 1.0
+                s = powerlaw.dc_shift(d.polarity, float(corner["vdd_V"]), 0.0, temp_K, t_life, coeffs)
             rows[d.name] = {"polarity": d.polarity, "model": d.model, "w_um": d.w_um, "l_um": d.l_um,
-                            "alpha": pr["alpha"][d.name], **s}
+                            "alpha": alpha, **s}
         out[cell] = rows
     return out
+
+
+def largest(shifts: dict[str, float]) -> str:
+    """The model with the largest shift of one device ({model: dVth_V}); a tie, a NaN or no shift is an error."""
+    if not shifts:
+        raise ValueError("no shift to compare")
+    for m, v in shifts.items():
+        if not isinstance(v, (int, float)) or v != v:
+            raise ValueError(f"{m}: shift {v!r} is not a number")
+    top = max(shifts.values())
+    best = [m for m, v in shifts.items() if v == top]
+    if len(best) > 1:
+        raise ValueError(f"a tie between {', '.join(best)} at {top} V")
+    return best[0]
 
 
 def prepare(corner: dict, cell_names: list[str], build: Path, workers: int | None = None) -> dict[str, Path]:

@@ -16,7 +16,7 @@ import resource
 from pathlib import Path
 
 from . import characterise as ch
-from . import kit
+from . import kit, measure
 from .provenance import commit
 from .spice import Job, SpiceError, ngspice_version, run_job
 
@@ -112,7 +112,7 @@ def run(build: Path, cell: str, corner: str) -> str:
     # (a) the project's way, uncached
     job.deck = with_analysis_time(deck_a)
     s0, c0 = _cpu()
-    res_a = run_job(job, build / "run" / "a", None)
+    res_a = measure.complete(run_job(job, build / "run" / "a", None), job.name)
     s1, c1 = _cpu()
     if res_a["_retries"]:
         raise SpiceError(f"(a) needed {res_a['_retries']} retries: its analysis figures cover only the last try")

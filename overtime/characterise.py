@@ -3,7 +3,7 @@ the slowest side state per grid point, pin capacitance by charge over swing (arc
 from __future__ import annotations
 
 import tomllib
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 import numpy as np
@@ -207,7 +207,7 @@ def table_job(task: TableTask, hdr: kit.Header, cell: kit.Cell, params: dict, mo
     cmax = kit.max_capacitance(cell, task.arc.pin)
     tstart = sim["tstart_ps"] * 1e-12
     v_from, v_to = (0.0, vdd) if e_in == "rise" else (vdd, 0.0)
-    points, spec_points = [], []
+    points, spec_points, steps = [], [], []
     i = 0
     for si, s in enumerate(grid.index_1):
         for li, ld in enumerate(grid.index_2):
@@ -220,6 +220,7 @@ def table_job(task: TableTask, hdr: kit.Header, cell: kit.Cell, params: dict, mo
                 (cmax * hdr.cap_f)
             tstop = tstart + tramp + task.window_scale * (sim["window_factor"] * tau + sim["margin_ps"] * 1e-12)
             tmax = max_step(tramp, tau, sim)
+            steps.append((tstop, tmax))
             # slew thresholds in time order along the output edge
             v_first = (lo_pct if e_out == "rise" else hi_pct) / 100.0 * vdd
             v_second = (hi_pct if e_out == "rise" else lo_pct) / 100.0 * vdd
@@ -247,7 +248,9 @@ def table_job(task: TableTask, hdr: kit.Header, cell: kit.Cell, params: dict, mo
             "settle_at": _settle_at(grid, hdr, params["capacitance"]),
             "settled_tolerance": params["capacitance"]["settled_tolerance"],
             "shape": [len(grid.index_1), len(grid.index_2)]}
-    return Job(task.name, deck, "overtime.measure:reduce_arc_table", spec, [f"p{k}.raw" for k in range(i)])
+    # the work: about one internal step of at most tmax per point and per tmax of simulated time
+    cost = sum(float(tstop_s) / float(tmax_s) for tstop_s, tmax_s in steps)
+    return Job(task.name, deck, "overtime.measure:reduce_arc_table", spec, [f"p{k}.raw" for k in range(i)], cost)
 
 
 # --------------------------------------------------------------------------------------------------
@@ -326,31 +329,69 @@ def assemble(tasks: list[TableTask], results: list[dict], hdr: kit.Header, cells
 # Running the tables
 # --------------------------------------------------------------------------------------------------
 
+def _netlist(netlists: dict, task: TableTask) -> Path:
+    """The netlist of a task's corner and cell: `netlists` is keyed by (corner, cell), or by cell when every task
+    is of one corner."""
+    if (task.corner, task.cell) in netlists:
+        return netlists[(task.corner, task.cell)]
+    if task.cell in netlists:
+        return netlists[task.cell]
+    raise KeyError(f"{task.name}: no netlist for cell {task.cell} at corner {task.corner}")
+
+
 def run_tables(tasks: list[TableTask], hdr: kit.Header, cells: dict[str, kit.Cell], params: dict, models: Path,
-               netlists: dict[str, Path], build: Path, workers: int | None = None,
+               netlists: dict, build: Path, workers: int | None = None,
                only: list[tuple[int, int]] | None = None) -> list[dict]:
-    """Run the table decks of the tasks; a table whose output did not finish its edge, or whose input pin had not
-    settled at the capacitance point, inside the window (WindowShort) is run again with a window
-    window_retry_factor times longer, at most window_retries times; then it is an error."""
+    """Run the table decks of the tasks (netlists by (corner, cell), or by cell for tasks of one corner). A point whose window was too short (its output had not finished the edge,
+    or its input pin had not settled at the capacitance point: measure.reduce_arc_table lists it as short) is run
+    again alone with a window window_retry_factor times longer, at most window_retries times, and merged into its
+    table; a table that ngspice itself found short (a measure out of interval: which point is not known) is run
+    again whole in the same way. What is still short after the last try is an error. The retries of every table
+    run in one pool."""
+    factor = float(params["sim"]["window_retry_factor"])
     results: list[dict | None] = [None] * len(tasks)
-    todo = list(range(len(tasks)))
-    for _ in range(int(params["sim"]["window_retries"]) + 1):
-        jobs = [table_job(tasks[k], hdr, cells[tasks[k].cell], params, models, netlists[tasks[k].cell], only)
-                for k in todo]
+    # (task index, the points to run or None for the whole table (within `only`), window scale)
+    todo: list[tuple[int, list[tuple[int, int]] | None, float]] = [(k, None, tasks[k].window_scale)
+                                                                    for k in range(len(tasks))]
+    for attempt in range(int(params["sim"]["window_retries"]) + 1):
+        jobs = []
+        for k, pts, scale in todo:
+            t = replace(tasks[k], window_scale=scale)
+            jobs.append(table_job(t, hdr, cells[t.cell], params, models, _netlist(netlists, t),
+                                  pts if pts is not None else only))
         out = run_jobs(jobs, build, workers, tolerate=("WindowShort",))
         again = []
-        for k, r in zip(todo, out):
+        for (k, pts, scale), r in zip(todo, out):
             if "_error" in r:
-                again.append(k)
-                tasks[k].window_scale *= params["sim"]["window_retry_factor"]
-            else:
+                again.append((k, pts, scale * factor))
+                continue
+            if results[k] is None:
                 results[k] = r
+            else:
+                _merge(results[k], r)
+            if r["short"]:
+                again.append((k, [tuple(x["at"]) for x in r["short"]], scale * factor))
         todo = again
         if not todo:
             break
     if todo:
-        raise SpiceError("window still too short after retries: " + ", ".join(tasks[k].name for k in todo))
+        raise SpiceError("window still too short after retries: "
+                         + ", ".join(f"{tasks[k].name}" + (f" at {pts}" if pts else "") for k, pts, _ in todo))
+    for r in results:
+        r["short"] = []
     return results
+
+
+def _merge(table: dict, retry: dict) -> None:
+    """Put a retry's points into its table's result in place of the short ones, in grid order (row-major, as the
+    deck runs them), and renumber them."""
+    ats = {tuple(p["at"]) for p in retry["points"]}
+    if ats & {tuple(p["at"]) for p in table["points"]}:
+        raise SpiceError(f"a retried point was already in its table: {sorted(ats)}")
+    table["points"] = sorted(table["points"] + retry["points"], key=lambda p: tuple(p["at"]))
+    for n, p in enumerate(table["points"]):
+        p["i"] = n
+    table["_window_retried_points"] = table.get("_window_retried_points", 0) + len(retry["points"])
 
 
 # --------------------------------------------------------------------------------------------------
@@ -360,25 +401,45 @@ def run_tables(tasks: list[TableTask], hdr: kit.Header, cells: dict[str, kit.Cel
 def characterise(corner_name: str, cell_names: list[str], build: Path, workers: int | None = None,
                  params: dict | None = None) -> dict:
     """Characterise the cells at a corner. Returns {"header", "cells": {name: kit.Cell}, "results": {...}}."""
+    return characterise_corners([corner_name], cell_names, build, workers, params)[corner_name]
+
+
+def characterise_corners(corner_names: list[str], cell_names: list[str], build: Path, workers: int | None = None,
+                         params: dict | None = None) -> dict[str, dict]:
+    """Characterise the cells at each corner: first every corner's netlists (the ageing flow's steps for an aged
+    corner), then the tables of all corners in one pool (so that no corner's last long table runs alone), then
+    each corner's tables and pin capacitances. Returns {corner: {"header", "cells", "corner", "results",
+    "cache"}}."""
     params = params or load_params()
-    c = corner(params, corner_name)
-    if c["kind"] not in ("fresh", "aged"):
-        raise SpiceError(f"corner {corner_name}: kind {c['kind']!r} is not built")
+    corners = [corner(params, cn) for cn in corner_names]
+    for c in corners:
+        if c["kind"] not in ("fresh", "aged"):
+            raise SpiceError(f"corner {c['name']}: kind {c['kind']!r} is not built")
     hdr, cells = load_cells(cell_names)
     models = write_models(build, cells)
     tasks: list[TableTask] = []
-    for cn in cell_names:
-        cell = cells[cn]
-        for arc in cell.arcs:
-            for st in kit.side_states(cell, arc):
-                for e in ("rise", "fall"):
-                    tasks.append(TableTask(corner_name, cn, arc, e, st))
-    if c["kind"] == "fresh":
-        netlists = {cn: write_netlist(build, corner_name, cells[cn]) for cn in cell_names}
-    else:
-        from . import ageing
-        netlists = ageing.prepare(c, cell_names, build, workers)
-    results = run_tables(tasks, hdr, cells, params, models, netlists, build, workers)
-    per_cell = assemble(tasks, results, hdr, cells, cell_names, float(c["vdd_V"]), params["capacitance"])
-    return {"header": hdr, "cells": cells, "corner": c, "results": per_cell,
-            "cache": {"hits": sum(1 for r in results if r and r.get("_cache") == "hit"), "runs": len(results)}}
+    netlists: dict[str, dict[str, Path]] = {}
+    for c in corners:
+        if c["kind"] == "fresh":
+            netlists[c["name"]] = {cn: write_netlist(build, c["name"], cells[cn]) for cn in cell_names}
+        else:
+            from . import ageing
+            netlists[c["name"]] = ageing.prepare(c, cell_names, build, workers)
+        for cn in cell_names:
+            cell = cells[cn]
+            for arc in cell.arcs:
+                for st in kit.side_states(cell, arc):
+                    for e in ("rise", "fall"):
+                        tasks.append(TableTask(c["name"], cn, arc, e, st))
+    results = run_tables(tasks, hdr, cells, params, models,
+                         {(cn, cell): p for cn, by_cell in netlists.items() for cell, p in by_cell.items()},
+                         build, workers)
+    out = {}
+    for c in corners:
+        ks = [k for k, t in enumerate(tasks) if t.corner == c["name"]]
+        res = [results[k] for k in ks]
+        per_cell = assemble([tasks[k] for k in ks], res, hdr, cells, cell_names, float(c["vdd_V"]),
+                            params["capacitance"])
+        out[c["name"]] = {"header": hdr, "cells": cells, "corner": c, "results": per_cell,
+                          "cache": {"hits": sum(1 for r in res if r and r.get("_cache") == "hit"), "runs": len(res)}}
+    return out

@@ -17,9 +17,11 @@ def cmd_characterise(a) -> int:
     corners = a.corner or [c["name"] for c in params["corner"]]
     cells = ch.cell_set(a.set)
     build = Path(a.build)
+    t0 = time.time()
+    outs = ch.characterise_corners(corners, cells, build, a.jobs, params)
+    print(f"[characterise] {len(corners)} corner(s) in {time.time() - t0:.1f} s", file=sys.stderr)
     for cn in corners:
-        t0 = time.time()
-        out = ch.characterise(cn, cells, build, a.jobs, params)
+        out = outs[cn]
         comment = (f"Written by overtime characterise --set {a.set} --corner {cn} (commit {provenance.commit()}); "
                    f"every value from this project's ngspice runs")
         libdir = build / "lib" / a.set / cn
@@ -36,7 +38,7 @@ def cmd_characterise(a) -> int:
         liberty.write_library(build / "lib" / a.set / "merged" / f"{cn}.lib", liberty.library_name(cn),
                               out["header"], cobj, [out["cells"][n] for n in cells], out["results"], comment)
         print(f"[characterise] {cn}: {len(cells)} cells, {out['cache']['runs']} tables "
-              f"({out['cache']['hits']} from cache) in {time.time() - t0:.1f} s -> {libdir}", file=sys.stderr)
+              f"({out['cache']['hits']} from cache) -> {libdir}", file=sys.stderr)
     return 0
 
 
@@ -68,8 +70,8 @@ def cmd_report(a) -> int:
     model = a.model
     src, crd = f"tt_125C_1v80_10y_{model}_source", f"tt_125C_1v80_10y_{model}_card"
     if a.what == "devices":
-        text = report.device_table(build, src, crd, cells, f"overtime report devices --set {a.set} --model {model}")
-        out = ROOT / "reports" / f"devices_{model}.md"
+        text = report.device_table(build, cells, f"overtime report devices --set {a.set}")
+        out = ROOT / "reports" / "devices.md"
     else:
         lib = build / "lib" / a.set
         pts = {cn: report.read_points(lib / cn / liberty.POINTS_FILE) for cn in (src, crd, "tt_125C_1v80")}
@@ -187,10 +189,11 @@ def main(argv=None) -> int:
     p.add_argument("--out", default=str(ROOT / "params" / "axes.toml"))
     p.add_argument("--build", default=str(ROOT / "build"))
     p.set_defaults(fn=cmd_refine)
-    p = sub.add_parser("report", help="reports/devices_MODEL.md or reports/methods_MODEL.md from the build")
+    p = sub.add_parser("report", help="reports/devices.md (every stress model) or reports/methods_MODEL.md from the build")
     p.add_argument("what", choices=["devices", "methods"])
     p.add_argument("--set", default="sample")
-    p.add_argument("--model", default="logtime")
+    p.add_argument("--model", default="logtime", choices=["logtime", "powerlaw", "dcworst"],
+                   help="the stress model of `methods`")
     p.add_argument("--print-only", action="store_true", help="print instead of writing under reports/")
     p.add_argument("--build", default=str(ROOT / "build"))
     p.set_defaults(fn=cmd_report)

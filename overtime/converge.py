@@ -8,7 +8,7 @@ import copy
 from pathlib import Path
 
 from . import characterise as ch
-from . import kit
+from . import kit, measure
 from .spice import run_jobs
 
 LIMIT_PS = 0.2
@@ -55,7 +55,7 @@ def study(corners: list[str], cells: list[str], build: Path, workers: int | None
              "| moved ps |", "|---|---|---|---|---|---|"]
     worst = 0.0
     for k, name in enumerate(names):
-        a, b = res[2 * k], res[2 * k + 1]
+        a, b = (measure.complete(r, name) for r in (res[2 * k], res[2 * k + 1]))
         if len(a["points"]) != len(b["points"]) or not a["points"]:
             raise ValueError(f"{name}: the two runs have {len(a['points'])} and {len(b['points'])} points")
         for pa, pb in zip(a["points"], b["points"]):

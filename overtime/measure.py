@@ -133,11 +133,15 @@ def pin_charge(t: np.ndarray, i_src: np.ndarray, t_start: float, t_ramp_end: flo
 
 
 def reduce_arc_table(spec: dict, meas: dict, run_dir: Path) -> dict:
-    """Reduce the raw files of one arc table run. Raises on any missing measure or raw vector."""
+    """Reduce the raw files of one arc table run: {"points": [...], "short": [...]}. A point whose window was too
+    short (the output had not moved end_moved_frac of its swing, or the input pin had not settled at the
+    capacitance point) is not reduced: it is listed under "short" with its grid index ("at") and the reason, for
+    the caller to run again with a longer window (characterise.run_tables) or to refuse (`complete`). Raises on any
+    missing measure or raw vector."""
     vdd = spec["vdd_V"]
     rising_out = spec["out_edge"] == "rise"
     rising_in = spec["in_edge"] == "rise"
-    points = []
+    points, short = [], []
     for p in spec["points"]:
         i = p["i"]
         for k in (f"delay{i}", f"trans{i}"):
@@ -152,15 +156,18 @@ def reduce_arc_table(spec: dict, meas: dict, run_dir: Path) -> dict:
         # window check: the output must have moved end_moved_frac of the swing before the window ends
         moved_end = (v_out[-1] / vdd) if rising_out else (vdd - v_out[-1]) / vdd
         if moved_end < spec["current"]["end_moved_frac"]:
-            raise WindowShort(f"point {i}: output moved only {moved_end:.4%} of the swing by {t[-1]:.4g} s")
+            short.append({"at": p.get("at"), "why": f"point {i}: output moved only {moved_end:.4%} of the swing by "
+                                                    f"{t[-1]:.4g} s"})
+            continue
         t_start = spec["tstart_s"]
         t_ref = t_start + spec["in_th_frac"] * p["tramp_s"]      # the input's delay-threshold crossing
         cv = current_vector(t, v_out, i_out, vdd, rising_out, t_start, spec["current"])
         q_in, q_tail = pin_charge(t, i_in, t_start, t_start + p["tramp_s"], spec["pin_charge_tail_frac"])
         # at the capacitance point the pin must have settled inside the window, or the window is too short
         if list(p["at"]) == list(spec["settle_at"]) and abs(q_tail) > spec["settled_tolerance"] * abs(q_in):
-            raise WindowShort(f"point {i}: the input pin still drew {q_tail:.4g} C of {q_in:.4g} C in the last "
-                              f"{spec['pin_charge_tail_frac']:.0%} of the time after the ramp")
+            short.append({"at": p.get("at"), "why": f"point {i}: the input pin still drew {q_tail:.4g} C of "
+                          f"{q_in:.4g} C in the last {spec['pin_charge_tail_frac']:.0%} of the time after the ramp"})
+            continue
         # the input ramp as simulated, checked against the intended one at its delay threshold: a point whose
         # `alter` of the ramp did not take effect would carry another point's edge
         t_in_half = crossing(t, v_in, spec["in_th_frac"] * vdd, rising_in, after=0)
@@ -173,4 +180,12 @@ def reduce_arc_table(spec: dict, meas: dict, run_dir: Path) -> dict:
                        "q_in_C": q_in, "q_in_tail_C": q_tail, "i_t": cv["t"], "i_a": cv["i"],
                        "thin_error_of_peak": cv["thin_error_of_peak"],
                        "thin_error_of_charge": cv["thin_error_of_charge"], "t_begin_s": cv["t_begin_s"]})
-    return {"points": points}
+    return {"points": points, "short": short}
+
+
+def complete(result: dict, name: str = "table") -> dict:
+    """The result of reduce_arc_table when no point was short; else WindowShort naming every short point."""
+    if result.get("short"):
+        raise WindowShort(f"{name}: window too short at {len(result['short'])} point(s): "
+                          + "; ".join(s["why"] for s in result["short"]))
+    return result

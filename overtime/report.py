@@ -1,6 +1,6 @@
-"""Report (architecture section 11), the parts built so far: the per-device table of the ageing flow and the first
-card-minus-source comparison of aged delays. Every output names the run that made it and says that the stress
-coefficients are assumed and not calibrated to sky130."""
+"""Report (architecture section 11), the parts built so far: the per-device table of the ageing flow (three stress
+models) and the card-minus-source comparison of aged delays per model. Every output names the run that made it
+and says that the stress coefficients are assumed and not calibrated to sky130."""
 from __future__ import annotations
 
 import csv
@@ -30,34 +30,64 @@ def load_requests(build: Path, corner_name: str) -> dict:
     return json.loads(p.read_text())
 
 
-def device_table(build: Path, source_corner: str, card_corner: str, cells: list[str], command: str) -> str:
-    """For each cell and device: polarity, W/L, alpha, E_F,eff, phi, the requested dVth (the same for both methods)
-    and the card's dvto beside it. The two corners must request the same shift of every device."""
-    src = load_requests(build, source_corner)
-    crd = load_requests(build, card_corner)
-    lines = [f"# Devices of the aged sample cells ({src['model']} model)", "",
-             _stamp(command), NOTE, "",
-             f"Corners `{source_corner}` (controlled source) and `{card_corner}` (model card): "
-             f"{src['lifetime_years']:g} years of the mission profile (params/profile.toml, fresh transient at "
-             f"{src['profile_corner']}), {src['temp_C']:g} C. alpha: share of the period under BTI stress; "
-             "E_F,eff: effective Fermi level (eV from the valence band edge); phi: trap-density factor; dVth: the "
-             "requested shift (positive = |Vth| grows); dvto: the card's `delvto` addition that gives it "
-             "(found by the Id-Vg secant search; negative for pMOS).", "",
-             "| cell | device | polarity | W/L um | alpha | E_F,eff eV | phi | dVth mV | card dvto mV | dvto/dVth |",
-             "|---|---|---|---|---|---|---|---|---|---|"]
+def _model_requests(build: Path, model: str, cells: list[str]) -> tuple[dict, dict]:
+    """The source and card requests of one stress model; both corners must request the same shift of every
+    device of the cells."""
+    src = load_requests(build, f"tt_125C_1v80_10y_{model}_source")
+    crd = load_requests(build, f"tt_125C_1v80_10y_{model}_card")
     for cell in cells:
         if cell not in src["cells"] or cell not in crd["cells"]:
-            raise KeyError(f"{cell}: not in the requests of both corners")
+            raise KeyError(f"{cell}: not in the {model} requests of both corners")
         s_rows, c_rows = src["cells"][cell], crd["cells"][cell]
         if set(s_rows) != set(c_rows):
-            raise ValueError(f"{cell}: the two corners list different devices")
-        for dev in sorted(s_rows, key=lambda n: (len(n), n)):
-            r, c = s_rows[dev], c_rows[dev]
-            if not math.isclose(r["dvth_V"], c["dvth_V"], rel_tol=1e-12, abs_tol=0.0):
-                raise ValueError(f"{cell} {dev}: the two corners request different shifts")
-            lines.append(f"| {cell.removeprefix('sky130_fd_sc_hd__')} | {dev} | {r['polarity']} | "
-                         f"{r['w_um']:g}/{r['l_um']:g} | {r['alpha']:.4f} | {r['E_F_eff_eV']:.4f} | {r['phi']:.4f} | "
-                         f"{1e3 * r['dvth_V']:.3f} | {1e3 * c['dvto_V']:.3f} | {c['dvto_V'] / r['dvth_V']:+.4f} |")
+            raise ValueError(f"{cell}: the two {model} corners list different devices")
+        for dev in s_rows:
+            if not math.isclose(s_rows[dev]["dvth_V"], c_rows[dev]["dvth_V"], rel_tol=1e-12, abs_tol=0.0):
+                raise ValueError(f"{cell} {dev}: the two {model} corners request different shifts")
+    return src, crd
+
+
+DEVICE_MODELS = ("logtime", "powerlaw", "dcworst")
+
+
+def device_table(build: Path, cells: list[str], command: str) -> str:
+    """For each cell and device: polarity, W/L, the profile's alpha; the log-time model's E_F,eff, phi and dVth;
+    the power law's share of DC stress and dVth; the all-DC baseline's dVth; the model with the largest shift
+    (ageing.largest); and the card's dvto over dVth for each model. Each model's two corners (controlled source,
+    model card) must request the same shift of every device, and each model must list the same devices."""
+    req = {m: _model_requests(build, m, cells) for m in DEVICE_MODELS}
+    src = req["logtime"][0]
+    lines = ["# Devices of the aged sample cells: requested threshold shifts of the three stress models", "",
+             _stamp(command), NOTE, "",
+             f"Corners `tt_125C_1v80_10y_MODEL_source` (controlled source) and `tt_125C_1v80_10y_MODEL_card` (model "
+             f"card): {src['lifetime_years']:g} years of the mission profile (params/profile.toml, one fresh "
+             f"transient at {src['profile_corner']}), {src['temp_C']:g} C. alpha: share of the period under BTI "
+             "stress (the profile's, read by the log-time model). Log-time model (params/logtime.toml): E_F,eff, "
+             "the effective Fermi level (eV from the valence band edge), and phi, the trap-density factor. DC power "
+             "law with linear damage accumulation (params/powerlaw.toml): DC share, the share of the period that "
+             "does the same damage as DC stress at Vg_stress = V_ref = 1.8 V and Vds = 0. Baseline (dcworst): the "
+             "power law with every device at Vg_stress = VDD, Vds = 0, alpha = 1. dVth: the requested shift "
+             "(positive = |Vth| grows), the same for both methods. largest: the model with the largest shift. "
+             "dvto/dVth: the card's `delvto` addition (found by the Id-Vg secant search; negative for pMOS) over "
+             "the request, per model.", "",
+             "| cell | device | polarity | W/L um | alpha | E_F,eff eV | phi | logtime dVth mV | DC share | "
+             "powerlaw dVth mV | dcworst dVth mV | largest | dvto/dVth logtime / powerlaw / dcworst |",
+             "|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
+    for cell in cells:
+        devs = set(src["cells"][cell])
+        for m in DEVICE_MODELS[1:]:
+            if set(req[m][0]["cells"][cell]) != devs:
+                raise ValueError(f"{cell}: the logtime and {m} requests list different devices")
+        for dev in sorted(devs, key=lambda n: (len(n), n)):
+            r = {m: req[m][0]["cells"][cell][dev] for m in DEVICE_MODELS}
+            card = {m: req[m][1]["cells"][cell][dev] for m in DEVICE_MODELS}
+            top = ageing.largest({m: r[m]["dvth_V"] for m in DEVICE_MODELS})
+            lt, pl, dc = r["logtime"], r["powerlaw"], r["dcworst"]
+            ratios = " / ".join(f"{card[m]['dvto_V'] / r[m]['dvth_V']:+.4f}" for m in DEVICE_MODELS)
+            lines.append(f"| {cell.removeprefix('sky130_fd_sc_hd__')} | {dev} | {lt['polarity']} | "
+                         f"{lt['w_um']:g}/{lt['l_um']:g} | {lt['alpha']:.4f} | {lt['E_F_eff_eV']:.4f} | "
+                         f"{lt['phi']:.4f} | {1e3 * lt['dvth_V']:.3f} | {pl['dc_share']:.4f} | "
+                         f"{1e3 * pl['dvth_V']:.3f} | {1e3 * dc['dvth_V']:.3f} | {top} | {ratios} |")
     return "\n".join(lines) + "\n"
 
 

@@ -12,6 +12,7 @@ import re
 import shutil
 import subprocess
 import sys
+import time
 from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -198,6 +199,8 @@ class Job:
     reduce: str
     spec: dict = field(default_factory=dict)
     raw_files: list[str] = field(default_factory=list)
+    # an estimate of the run's work, for the pool's order only (the largest start first); not part of the key
+    cost: float = 0.0
 
 
 def _with_options(deck: str, extra: str) -> str:
@@ -207,6 +210,39 @@ def _with_options(deck: str, extra: str) -> str:
     if n != 1:
         raise SpiceError("deck has no .option line to extend on retry")
     return new
+
+
+MAX_FINAL_STEP_NUDGES = 3
+_FINAL_STEP = re.compile(r"timestep too small; time = ([-+0-9.eE]+)", re.I)
+_TRAN = re.compile(r"^(\s*tran\s+)(\S+)(\s+)(\S+)(\s+0\s+)(\S+)(\s*)$", re.M | re.I)
+
+
+def _nudge_final_step(deck: str, why: str) -> str | None:
+    """ngspice 45 can abort a transient on its very last step: the time left to the stop time is a rounding
+    remainder (seen: 1.2e-25 s at a stop time of 4.35669e-10 s) below its least step, and it reports "Timestep too
+    small" at the stop time itself. For such a failure, the deck with that `tran TSTEP TSTOP 0 TMAX` line's stop
+    time moved later by half its largest step (a window longer by a fraction of a step, after the edge has been
+    measured); None for any other failure, or when no tran line stops at that time."""
+    m = _FINAL_STEP.search(why)
+    if not m:
+        return None
+    t_fail = float(m.group(1))
+    hit = False
+
+    def move(mm: re.Match) -> str:
+        nonlocal hit
+        try:
+            tstop, tmax = float(mm.group(4)), float(mm.group(6))
+        except ValueError:
+            return mm.group(0)
+        if not (tstop > 0 and tmax > 0) or abs(t_fail - tstop) > 1e-5 * tstop:
+            return mm.group(0)
+        hit = True
+        return (mm.group(1) + mm.group(2) + mm.group(3) + f"{tstop + 0.5 * tmax:.9g}" + mm.group(5) + mm.group(6)
+                + mm.group(7))
+
+    new = _TRAN.sub(move, deck)
+    return new if hit else None
 
 
 def _call(name: str):
@@ -281,17 +317,22 @@ def run_job(job: Job, run_dir: Path, cache_dir: Path | None, timeout_s: float = 
     run_dir.mkdir(parents=True, exist_ok=True)
     (run_dir / ".spiceinit").write_text(SPICEINIT)
     errors = []
-    for attempt, extra in enumerate([""] + RETRY_OPTIONS):
+    tries = [""] + RETRY_OPTIONS
+    attempt, nudges, base = 0, 0, job.deck
+    while attempt < len(tries):
+        extra = tries[attempt]
         for f in list(run_dir.glob("*.raw")):
             f.unlink()
-        deck = _with_options(job.deck, extra)
+        deck = _with_options(base, extra)
         (run_dir / "deck.sp").write_text(deck)
         env = dict(os.environ, OMP_NUM_THREADS="1")
+        t0 = time.monotonic()
         try:
             p = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=run_dir, capture_output=True, text=True,
                                timeout=timeout_s, env=env)
         except subprocess.TimeoutExpired:
             errors.append(f"try {attempt}: time-out after {timeout_s} s")
+            attempt += 1
             continue
         (run_dir / "ngspice.out").write_text(p.stdout + "\n--- stderr ---\n" + p.stderr)
         why = _failed(p.stdout, p.stderr, p.returncode)
@@ -302,9 +343,17 @@ def run_job(job: Job, run_dir: Path, cache_dir: Path | None, timeout_s: float = 
             raise WindowShort(f"{job.name}: {why}")
         if why is not None:
             errors.append(f"try {attempt} ({extra or 'deck options'}): {why}")
+            nudged = _nudge_final_step(base, why) if nudges < MAX_FINAL_STEP_NUDGES else None
+            if nudged is not None:
+                base, nudges = nudged, nudges + 1          # the same try again, with that stop time moved
+            else:
+                attempt += 1
             continue
         result = _call(job.reduce)(job.spec, parse_measures(p.stdout), run_dir)
         result["_retries"] = attempt
+        result["_final_step_nudges"] = nudges
+        # wall time of the successful try (ngspice and the reduction): for scheduling and the CI budget, not a key
+        result["_seconds"] = round(time.monotonic() - t0, 3)
         for f in job.raw_files:
             (run_dir / f).unlink(missing_ok=True)
         if cdir is not None:
@@ -352,17 +401,19 @@ def run_jobs(jobs: list[Job], build: Path, workers: int | None = None, progress:
     cache_dir = build / "cache"
     run_base = build / "run"
     cache_dir.mkdir(parents=True, exist_ok=True)
-    results: list[dict] = []
     failures = []
     counter = mp.Value("i", 0)
+    # the costliest jobs start first, so that no long run is left alone at the end; results in the jobs' order
+    order = sorted(range(len(jobs)), key=lambda k: -jobs[k].cost)
+    results: list[dict | None] = [None] * len(jobs)
     with ProcessPoolExecutor(max_workers=workers, initializer=_init_worker,
                              initargs=(str(run_base), counter)) as ex:
-        for i, res in enumerate(ex.map(_pool_run, [(j, str(cache_dir)) for j in jobs])):
+        for n, (k, res) in enumerate(zip(order, ex.map(_pool_run, [(jobs[k], str(cache_dir)) for k in order]))):
             if "_error" in res and res["_error_type"] not in tolerate:
-                failures.append(f"{jobs[i].name}: {res['_error']}")
-            results.append(res)
+                failures.append(f"{jobs[k].name}: {res['_error']}")
+            results[k] = res
             if progress:
-                print(f"\r[spice] {i + 1}/{len(jobs)} done, {len(failures)} failed", end="", file=sys.stderr)
+                print(f"\r[spice] {n + 1}/{len(jobs)} done, {len(failures)} failed", end="", file=sys.stderr)
     if progress:
         print(file=sys.stderr)
     if failures:

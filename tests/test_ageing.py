@@ -30,6 +30,29 @@ def test_shifts_use_each_devices_own_alpha_polarity_and_the_lifetime():
     assert req[INV]["X0"]["w_um"] == pytest.approx(0.65, rel=1e-12)
 
 
+def test_powerlaw_and_baseline_through_the_flow_function():
+    import numpy as np
+    pr = _prof()
+    t = np.array([0.0, 0.25e-6, 0.25e-6, 1e-6])
+    # X1 (pMOS) with its gate low (Vgs = -1.8 V, Vds = 0) for a quarter of the period; X0 (nMOS) always off
+    pr[INV].update(t=t, vgs={"X1": np.array([-1.8, -1.8, 0.0, 0.0]), "X0": np.zeros(4)}, vds={"X1": np.zeros(4),
+                   "X0": np.full(4, 1.8)})
+    life = {"lifetime_years": 10.0}
+    tl = 10 * 365.25 * 86400
+    pl = ageing.shifts({"name": "p", "temp_C": 125.0, "vdd_V": 1.8, "model": "powerlaw"}, pr, life)[INV]
+    # K (t/4)^n with K = 1e-3 V s^-0.2 at 125 C (T_ref), the profile's alpha kept for the table
+    assert abs(pl["X1"]["dvth_V"] / (1e-3 * (tl / 4) ** 0.2) - 1) < 1e-12 and pl["X1"]["alpha"] == 0.8
+    assert pl["X0"]["dvth_V"] == 0.0
+    dc = ageing.shifts({"name": "d", "temp_C": 125.0, "vdd_V": 1.8, "model": "dcworst"}, pr, life)[INV]
+    # every device at VDD, Vds = 0, alpha = 1: K t^n, nMOS with its own A (0.3e-3)
+    assert abs(dc["X1"]["dvth_V"] / (1e-3 * tl ** 0.2) - 1) < 1e-12
+    assert abs(dc["X0"]["dvth_V"] / (0.3e-3 * tl ** 0.2) - 1) < 1e-12
+    assert dc["X0"]["alpha"] == 1.0 and dc["X1"]["alpha"] == 1.0
+    # the baseline at 25 C is smaller than at 125 C (Arrhenius: exp(-(0.1 / k)(1/298.15 - 1/398.15)) = 0.37623)
+    cold = ageing.shifts({"name": "d", "temp_C": 25.0, "vdd_V": 1.8, "model": "dcworst"}, pr, life)[INV]
+    assert abs(cold["X1"]["dvth_V"] / dc["X1"]["dvth_V"] - 0.37623) < 1e-5
+
+
 def test_unknown_stress_model_or_method_is_an_error(tmp_path):
     with pytest.raises(ValueError, match="stress model"):
         ageing.shifts({"name": "x", "temp_C": 125.0, "model": "nokit"}, _prof(), {"lifetime_years": 10.0})
@@ -39,25 +62,47 @@ def test_unknown_stress_model_or_method_is_an_error(tmp_path):
         ageing.prepare({"name": "x", "kind": "aged", "model": "logtime", "method": "nokit"}, [INV], tmp_path)
 
 
-def _requests(build, corner, method, dvth, dvto=None):
-    row = {"polarity": "nmos", "model": "sky130_fd_pr__nfet_01v8", "w_um": 0.65, "l_um": 0.15, "alpha": 0.2,
-           "E_F_eff_eV": 0.36, "phi": 0.39, "dvth_V": dvth}
+ROW = {"logtime": {"alpha": 0.2, "E_F_eff_eV": 0.36, "phi": 0.39},
+       "powerlaw": {"alpha": 0.2, "a": 1.0, "K_eq_V": 1e-4, "dc_share": 0.25},
+       "dcworst": {"alpha": 1.0, "K_V": 3e-4}}
+
+
+def _requests(build, model, method, dvth, dvto=None):
+    corner = f"tt_125C_1v80_10y_{model}_{method}"
+    row = {"polarity": "nmos", "model": "sky130_fd_pr__nfet_01v8", "w_um": 0.65, "l_um": 0.15, **ROW[model],
+           "dvth_V": dvth}
     if dvto is not None:
         row["dvto_V"] = dvto
-    doc = {"corner": corner, "model": "logtime", "method": method, "temp_C": 125.0, "vdd_V": 1.8,
+    doc = {"corner": corner, "model": model, "method": method, "temp_C": 125.0, "vdd_V": 1.8,
            "profile_corner": "tt_125C_1v80", "lifetime_years": 10.0, "cells": {INV: {"X0": row}}}
     p = ageing.requests_path(build, corner)
     p.parent.mkdir(parents=True, exist_ok=True)
     p.write_text(json.dumps(doc))
 
 
+def _all(build, shifts=None):
+    shifts = shifts or {"logtime": 3.0e-3, "powerlaw": 5.0e-3, "dcworst": 15.0e-3}
+    for m, v in shifts.items():
+        _requests(build, m, "source", v)
+        _requests(build, m, "card", v, 1.1 * v)
+
+
+def test_device_table_by_hand_and_its_largest_column(tmp_path):
+    _all(tmp_path)
+    text = report.device_table(tmp_path, [INV], "test")
+    assert ("| inv_1 | X0 | nmos | 0.65/0.15 | 0.2000 | 0.3600 | 0.3900 | 3.000 | 0.2500 | 5.000 | 15.000 | dcworst | "
+            "+1.1000 / +1.1000 / +1.1000 |") in text
+    # the largest column reads the values, not the order of the models
+    _all(tmp_path, {"logtime": 16.0e-3, "powerlaw": 5.0e-3, "dcworst": 15.0e-3})
+    assert "| 16.000 | 0.2500 | 5.000 | 15.000 | logtime |" in report.device_table(tmp_path, [INV], "test")
+
+
 def test_device_table_refuses_corners_that_request_different_shifts(tmp_path):
-    _requests(tmp_path, "s", "source", 3.0e-3)
-    _requests(tmp_path, "c", "card", 3.0e-3, 3.1e-3)
-    text = report.device_table(tmp_path, "s", "c", [INV], "test")
-    assert "| inv_1 | X0 | nmos | 0.65/0.15 | 0.2000 |" in text and "| 3.000 | 3.100 | +1.0333 |" in text
-    _requests(tmp_path, "c", "card", 3.2e-3, 3.1e-3)
+    _all(tmp_path)
+    _requests(tmp_path, "powerlaw", "card", 5.2e-3, 5.1e-3)
     with pytest.raises(ValueError, match="different shifts"):
-        report.device_table(tmp_path, "s", "c", [INV], "test")
+        report.device_table(tmp_path, [INV], "test")
+    _all(tmp_path)
+    ageing.requests_path(tmp_path, "tt_125C_1v80_10y_dcworst_card").unlink()
     with pytest.raises(FileNotFoundError):
-        report.device_table(tmp_path, "s", "absent", [INV], "test")
+        report.device_table(tmp_path, [INV], "test")

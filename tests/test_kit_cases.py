@@ -264,3 +264,86 @@ def test_assemble_refuses_results_out_of_the_deck_s_order(tmp_path):
     results[1]["points"].reverse()
     with pytest.raises(ch.SpiceError, match="not the capacitance point"):
         ch.assemble(tasks, results, hdr, {INV: c}, [INV], 1.8, params["capacitance"])
+
+
+# --------------------------------------------------------------------------------------------------
+# Window retries: a short point runs again alone with a longer window; a table ngspice found short runs again whole
+# --------------------------------------------------------------------------------------------------
+
+def _fake_runs(monkeypatch, tmp_path, short_tries: dict, whole_error_tries: int = 0):
+    """run_tables on inv_1's tasks with ngspice replaced: a point (task index, at) listed in short_tries is short on
+    its first short_tries[...] runs; task 0 fails whole (a measure out of interval) on its first whole_error_tries
+    runs. Returns (the call, the table_job calls as (task index, window scale, points asked))."""
+    hdr, c, params, tasks, _ = _runs(tmp_path)
+    names = {t.name: k for k, t in enumerate(tasks)}
+    seen: dict = {}
+    calls = []
+    real_table_job = ch.table_job
+
+    def table_job(task, hdr_, cell, params_, models, netlist, only=None):
+        calls.append((names[task.name], task.window_scale, None if only is None else list(only)))
+        return real_table_job(task, hdr_, cell, params_, models, netlist, only)
+
+    def run_jobs(jobs, build, workers=None, tolerate=()):
+        assert tolerate == ("WindowShort",)
+        out = []
+        for job in jobs:
+            k = names[job.name]
+            n = seen[("whole", k)] = seen.get(("whole", k), 0) + 1
+            if k == 0 and n <= whole_error_tries:
+                out.append({"_error": "WindowShort: measure out of interval"})
+                continue
+            pts, short = [], []
+            for p in job.spec["points"]:
+                key = (k, tuple(p["at"]))
+                seen[key] = seen.get(key, 0) + 1
+                if seen[key] <= short_tries.get(key, 0):
+                    short.append({"at": p["at"], "why": f"point {p['i']}: output moved only 99.8 %"})
+                else:
+                    pts.append({"i": p["i"], "at": p["at"], "delay_s": 1e-12 * (1 + p["at"][0] + 10 * p["at"][1]),
+                                "tries": seen[key]})
+            out.append({"points": pts, "short": short})
+        return out
+
+    monkeypatch.setattr(ch, "table_job", table_job)
+    monkeypatch.setattr(ch, "run_jobs", run_jobs)
+
+    def call():
+        return ch.run_tables(tasks, hdr, {INV: c}, params, tmp_path / "tt.spice", {INV: tmp_path / "inv.sp"},
+                             tmp_path)
+    return call, calls, tasks
+
+
+def test_a_short_point_runs_again_alone_and_joins_its_table_in_grid_order(monkeypatch, tmp_path):
+    call, calls, tasks = _fake_runs(monkeypatch, tmp_path, {(1, (0, 0)): 1, (1, (2, 3)): 2})
+    res = call()
+    factor = ch.load_params()["sim"]["window_retry_factor"]
+    # first round: every table whole at scale 1; then task 1's two points at factor; then (2, 3) alone at factor^2
+    first = [(k, 1.0, None) for k in range(len(tasks))]
+    assert calls[:len(tasks)] == first
+    assert calls[len(tasks):] == [(1, factor, [(0, 0), (2, 3)]), (1, factor ** 2, [(2, 3)])]
+    ats = [tuple(p["at"]) for p in res[1]["points"]]
+    g = tasks[1].arc.fall if tasks[1].out_edge == "fall" else tasks[1].arc.rise
+    assert ats == [(i, j) for i in range(len(g.index_1)) for j in range(len(g.index_2))]
+    assert [p["i"] for p in res[1]["points"]] == list(range(len(ats)))
+    by_at = {tuple(p["at"]): p for p in res[1]["points"]}
+    assert by_at[(0, 0)]["tries"] == 2 and by_at[(2, 3)]["tries"] == 3 and by_at[(1, 1)]["tries"] == 1
+    assert all(r["short"] == [] for r in res)
+
+
+def test_a_point_short_after_the_last_retry_is_an_error(monkeypatch, tmp_path):
+    retries = ch.load_params()["sim"]["window_retries"]
+    call, _, _ = _fake_runs(monkeypatch, tmp_path, {(1, (2, 3)): retries + 1})
+    with pytest.raises(ch.SpiceError, match=r"still too short.*at \[\(2, 3\)\]"):
+        call()
+    # one try fewer is met by the last retry
+    call, _, _ = _fake_runs(monkeypatch, tmp_path, {(1, (2, 3)): retries})
+    assert (2, 3) in [tuple(p["at"]) for p in call()[1]["points"]]
+
+
+def test_a_table_ngspice_found_short_runs_again_whole(monkeypatch, tmp_path):
+    call, calls, tasks = _fake_runs(monkeypatch, tmp_path, {}, whole_error_tries=1)
+    res = call()
+    factor = ch.load_params()["sim"]["window_retry_factor"]
+    assert calls[len(tasks):] == [(0, factor, None)]
+    assert len(res[0]["points"]) == len(tasks[0].arc.rise.index_1) * len(tasks[0].arc.rise.index_2)

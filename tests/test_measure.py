@@ -189,13 +189,39 @@ def test_pin_not_settled_at_the_capacitance_point_is_a_short_window(tmp_path, mo
     raw = {"time": t, "v(a)": v_in, "v(y)": v, "i(vout)": i, "i(vin)": i_in}
     monkeypatch.setattr(measure, "read_raw", lambda path: raw)
     meas = {"delay0": 80e-12, "trans0": 20e-12}
+    out = measure.reduce_arc_table(_settle_spec([3, 0]), meas, tmp_path)
     if short:
+        assert out["points"] == [] and [s["at"] for s in out["short"]] == [[3, 0]]
+        assert "still drew" in out["short"][0]["why"]
         with pytest.raises(measure.WindowShort, match="still drew"):
-            measure.reduce_arc_table(_settle_spec([3, 0]), meas, tmp_path)
+            measure.complete(out)
     else:
-        measure.reduce_arc_table(_settle_spec([3, 0]), meas, tmp_path)
+        assert len(out["points"]) == 1 and out["short"] == []
+        assert measure.complete(out) is out
     # at another grid point the pin's settling is not judged
-    measure.reduce_arc_table(_settle_spec([2, 0]), meas, tmp_path)
+    out = measure.reduce_arc_table(_settle_spec([2, 0]), meas, tmp_path)
+    assert len(out["points"]) == 1 and out["short"] == []
+
+
+@pytest.mark.parametrize("end_V, short", [(0.9991 * VDD, False), (0.9989 * VDD, True)])
+def test_output_not_finished_by_the_window_end_is_a_short_point(tmp_path, monkeypatch, end_V, short):
+    """end_moved_frac is 0.999: an output that has moved 99.91 % of its rise by the window's end is kept, one at
+    99.89 % is listed as short (and the other points of the table are still reduced)."""
+    t, v, i = rising_output(dip=0.0)
+    v = v * end_V / v[-1]
+    v_in = np.interp(t, [0, 20e-12, 120e-12], [0, 0, VDD])
+    raw_short = {"time": t, "v(a)": v_in, "v(y)": v, "i(vout)": i, "i(vin)": np.zeros_like(t)}
+    raw_ok = dict(raw_short, **{"v(y)": rising_output(dip=0.0)[1]})
+    monkeypatch.setattr(measure, "read_raw", lambda path: raw_short if path.name == "p1.raw" else raw_ok)
+    spec = _settle_spec([0, 0])
+    spec["points"].append(dict(spec["points"][0], i=1, at=[0, 1]))
+    meas = {"delay0": 80e-12, "trans0": 20e-12, "delay1": 80e-12, "trans1": 20e-12}
+    out = measure.reduce_arc_table(spec, meas, tmp_path)
+    if short:
+        assert [p["at"] for p in out["points"]] == [[0, 0]] and [s["at"] for s in out["short"]] == [[0, 1]]
+        assert "point 1: output moved only 99.89" in out["short"][0]["why"]
+    else:
+        assert [p["at"] for p in out["points"]] == [[0, 0], [0, 1]] and out["short"] == []
 
 
 def test_thin_splits_where_the_running_charge_error_swings_inside_a_segment():

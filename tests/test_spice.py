@@ -121,3 +121,56 @@ def test_key_follows_the_spiceinit(monkeypatch):
     before = spice.cache_key(DECK)
     monkeypatch.setattr(spice, "SPICEINIT", spice.SPICEINIT + "set ngbehavior=ps\n")
     assert spice.cache_key(DECK) != before
+
+
+# --------------------------------------------------------------------------------------------------
+# ngspice's abort on the very last step: the run again with that stop time half a largest step later
+# --------------------------------------------------------------------------------------------------
+
+FINAL = "doAnalyses: TRAN:  Timestep too small; time = {t}, timestep = 1.20335e-25: trouble with node \"e.x#branch\""
+TWO_TRAN = "tran 1e-13 4.35669e-10 0 9.62677e-14\nmeas tran d0\ntran 1e-13 8e-10 0 2e-13\n"
+
+
+def test_nudge_moves_only_the_tran_line_that_stopped_there():
+    new = spice._nudge_final_step(TWO_TRAN, FINAL.format(t="4.35669e-10"))
+    # 4.35669e-10 + 0.5 x 9.62677e-14 = 4.357171339e-10
+    assert new == "tran 1e-13 4.35717134e-10 0 9.62677e-14\nmeas tran d0\ntran 1e-13 8e-10 0 2e-13\n"
+    assert spice._nudge_final_step(TWO_TRAN, FINAL.format(t="8e-10")).endswith("tran 1e-13 8.001e-10 0 2e-13\n")
+    # a step too small anywhere else, or another failure, is not this case
+    assert spice._nudge_final_step(TWO_TRAN, FINAL.format(t="3e-10")) is None
+    assert spice._nudge_final_step(TWO_TRAN, "singular matrix") is None
+
+
+def _fake_final_step(monkeypatch, fail_while):
+    """ngspice as it is, but reporting the last-step abort whenever the deck's tran stop time satisfies
+    fail_while(tstop)."""
+    real = spice.subprocess.run
+
+    def run(cmd, cwd, **kw):
+        p = real(cmd, cwd=cwd, **kw)
+        tstop = float(re.search(r"^tran \S+ (\S+) 0 \S+$", (cwd / "deck.sp").read_text(), re.M).group(1))
+        if fail_while(tstop):
+            p.stderr += "\n" + FINAL.format(t=f"{tstop:g}") + "\n"
+        return p
+    monkeypatch.setattr(spice.subprocess, "run", run)
+
+
+def test_a_run_that_stops_on_its_last_step_is_run_again_a_little_longer(tmp_path, monkeypatch):
+    deck = DECK.replace("tran 1p 5n", "tran 1e-12 5e-09 0 1e-12")
+    _fake_final_step(monkeypatch, lambda tstop: tstop == 5e-09)
+    r = spice.run_job(job(deck), tmp_path / "run", tmp_path / "cache")
+    assert r["_final_step_nudges"] == 1 and r["_retries"] == 0
+    assert r["tau"] == pytest.approx(1e-9, rel=5e-3)
+    assert "tran 1e-12 5.0005e-09 0 1e-12" in (tmp_path / "run" / "deck.sp").read_text()
+    # cached under the deck as asked
+    assert spice.run_job(job(deck), tmp_path / "run", tmp_path / "cache")["_cache"] == "hit"
+
+
+def test_a_run_that_keeps_stopping_on_its_last_step_fails(tmp_path, monkeypatch):
+    deck = DECK.replace("tran 1p 5n", "tran 1e-12 5e-09 0 1e-12")
+    _fake_final_step(monkeypatch, lambda tstop: True)
+    with pytest.raises(spice.SpiceError, match="every try failed") as e:
+        spice.run_job(job(deck), tmp_path / "run", tmp_path / "cache")
+    # the first try and its three runs with the stop time moved (the cap), then each set of retry options once
+    assert len(re.findall(r"try \d", str(e.value))) == 1 + spice.MAX_FINAL_STEP_NUDGES + len(spice.RETRY_OPTIONS)
+    assert not any((tmp_path / "cache").glob("*/DONE"))

@@ -3,8 +3,9 @@
 Ageing-aware CCS characterisation of sky130_fd_sc_hd cells with ngspice 45: Liberty files with NLDM tables
 (`cell_rise`, `cell_fall`, `rise_transition`, `fall_transition`) beside CCS driver models (`output_current_rise`,
 `output_current_fall`), for fresh corners and for ten-year-aged corners built from a mission profile, a stress
-model and one of two ways of injecting the threshold drift (so far: the log-time model through a controlled source
-and through the model card). Every number in a written library comes from this project's own ngspice runs; the
+model and one of two ways of injecting the threshold drift (three stress models: the log-time model, the DC power
+law with linear damage accumulation and the all-DC worst-case baseline, each through a controlled source and through
+the model card). Every number in a written library comes from this project's own ngspice runs; the
 kit's Liberty is read only for its header values, index grids, arc list, pin directions, functions, areas and
 `max_capacitance`.
 
@@ -45,7 +46,7 @@ the kit-median corner `tt_025C_1v80`.
 | `overtime characterise [--set S] [--corner C] [-j N]` | kit reading, netlists (aged ones through `age`), one deck per table, Liberty | `build/models/tt.spice`, `build/netlists/CORNER/CELL.sp`, `build/lib/S/CORNER/CELL.lib`, `build/lib/S/CORNER/thinning.csv`, `build/lib/S/CORNER/points.csv`, `build/lib/S/merged/CORNER.lib` |
 | `overtime check charge\|idvg\|map\|pending\|all` | the project's own checks | reports on stdout; `build/map/` |
 | `overtime refine [--set S] [--corner C]` | grid refinement (not in CI) | `params/axes.toml` |
-| `overtime report devices\|methods [--model M]` | the per-device table; card minus source delays | `reports/devices_logtime.md`, `reports/methods_logtime.md` |
+| `overtime report devices` / `overtime report methods --model M` | the per-device table of the three stress models; card minus source delays of one model | `reports/devices.md`; `reports/methods_M.md` (M = logtime, powerlaw, dcworst) |
 | `overtime converge [--corner C]` | convergence study of the simulation settings (default: every fresh corner) | table on stdout (kept in `reports/convergence.md`) |
 | `make samples` | copies xnor2_1 at tt_125C_1v80 and at tt_125C_1v80_10y_logtime_source into `samples/` | `samples/CORNER/sky130_fd_sc_hd__xnor2_1.lib` |
 | `overtime bench` | overhead benchmark on one table (not a timed test) | figures on stdout |
@@ -56,12 +57,14 @@ include), `overtime/spice.py` (deck rendering, ngspice runs, raw reader, cache, 
 rule, tables, side states, pin capacitance), `overtime/liberty.py` (writer and reader, `thinning.csv`), `overtime/interp.py` (bilinear interpolation),
 `overtime/checks/` (charge, idvg, map, pending), `overtime/converge.py`, `overtime/bench.py`, `overtime/provenance.py`
 (the commit a written file or figure names); the ageing flow: `overtime/profile.py` (step 1: stimulus, profile
-transient, Vgs/Vds, duty cycle), `overtime/stress/logtime.py` (step 2), `overtime/inject/source.py` and
+transient, Vgs/Vds, duty cycle), `overtime/stress/logtime.py` and `overtime/stress/powerlaw.py` (step 2; the
+baseline is the power law under DC stress), `overtime/inject/source.py` and
 `overtime/inject/card.py` (step 3), `overtime/ageing.py` (the three steps for one aged corner),
 `overtime/refine.py` (grid refinement), `overtime/report.py` (device table, method comparison). Deck templates
 are in `decks/` (`arc.sp` with one `arc_point.sp` block per point, `profile.sp`, `idvg.sp`); settings with units in
 their names in `params/characterise.toml` (corners, simulation), `params/profile.toml` (mission profile),
-`params/logtime.toml` (assumed model coefficients) and `params/axes.toml` (refined axes, generated).
+`params/logtime.toml` and `params/powerlaw.toml` (assumed model coefficients) and `params/axes.toml` (refined axes,
+generated).
 
 How a table is made: one ngspice process per (corner, cell, arc, output edge, side state) runs every
 (input_net_transition, total_output_net_capacitance) point of the table's grid (the kit's, refined where
@@ -109,7 +112,8 @@ the written value, but 45.77 and 73.15 ps on a falling input against 57.02 and 9
 less charge before its 50 % point. That split in time is what `receiver_capacitance1_*` and
 `receiver_capacitance2_*` carry (not built yet, see `signoff/pending`); OpenSTA's NLDM delay calculators use the
 pin capacitance. A run whose pin still draws more than 0.1 % of its charge in the last 10 % of the time after the
-ramp has not settled; its table is run again with a 4x longer window (at most twice), then it is an error.
+ramp has not settled; that point is run again alone with a 4x longer window (at most twice), then it is an
+error.
 
 An arc without `when` takes, per grid point, the slowest of the side states that sensitise it with its sense, and
 that state's current.
@@ -118,9 +122,16 @@ Runner: a cache in `build/cache/KEY/` keyed by the SHA-256 of the rendered deck,
 file, the ngspice version, the run folder's `.spiceinit` (one thread per run) and the source of the code that
 reduces raw files; raw files are deleted after
 reading. A failed run is retried at most twice with the option changes listed in `overtime/spice.py`
-(`RETRY_OPTIONS`), then it is an error; a table whose output has not finished its edge inside the window is re-run
-with a 4x longer window at most twice. A failed run is never cached and never yields a number. The pool has one
-run folder per worker and returns results in the jobs' order.
+(`RETRY_OPTIONS`), then it is an error. A point whose output has not finished its edge inside the window (or
+whose pin has not settled at the capacitance point) is listed by the reduction as short and run again alone with a
+4x longer window, at most twice, and joins its table in grid order; a table in which ngspice itself found a measure
+out of interval (which point is not known) is run again whole the same way; what is still short is an error. (Until
+this change the whole table ran again: at tt_025C_1v80, clkbuf_8's A->X fall table, 90 points, ran a second
+time with the longer window for its first point alone, 79 s of one worker in an 8-worker build, after every other
+table of the corner had ended.) A failed run is never cached and never yields a number. The pool
+has one run folder per worker, starts the costliest decks first (an estimate from the steps each point takes) and
+returns results in the jobs' order; `overtime characterise` runs the tables of every corner in one pool, after
+every corner's netlists are written.
 
 ## The ageing flow
 
@@ -142,6 +153,17 @@ of aging simulation"), run by `overtime age` for each aged corner of `params/cha
    dVth = delta phi (A + B log10(t/t0)), t = 10 years. **The coefficients are assumed and not calibrated to
    sky130**: they give about 40 mV for a pMOS and 10 mV for an nMOS under DC stress at 125 C, and the shift grows
    with alpha.
+   **DC power law with linear damage accumulation** (`params/powerlaw.toml`, `overtime/stress/powerlaw.py`; the
+   white paper, sections "Wafer level reliability investigation" and "Empirical device degradation models based on
+   DC WLR data"): dVth_DC = K t^n with the product ansatz K = A (Vg_stress/V_ref)^gamma exp(-beta |Vds|)
+   exp(-(Ea/k)(1/T - 1/T_ref)), Vg_stress = max(0, -Vgs) for pMOS and max(0, Vgs) for nMOS; over one period of
+   the same fresh transient, the equivalent stress a = integral of K(t)^(1/n) dt (trapezoid over the saved points),
+   extrapolated to ten years as (a t_life/T_p)^n. **All-DC baseline** (`dcworst`): the same law with every device at
+   Vg_stress = VDD, Vds = 0, alpha = 1, 125 C, ten years, the flat margin the project replaces. **The coefficients
+   are assumed and not calibrated to sky130**: n = 0.2, gamma = 3, beta = 0.5 /V, Ea = 0.1 eV; A gives the baseline
+   50.1 mV (pMOS) and 15.0 mV (nMOS), above the log-time model's shift at alpha = 1, so that the baseline is the
+   largest of the three models for every device (a test on inv_1's simulated profile; the device table's
+   `largest` column for the sample).
 3. **Injection**, the same requested dVth per device two ways (architecture section 5). Controlled source
    (`overtime/inject/source.py`): the kit's transistor unchanged, its gate driven through `E<dev>_dvth` from the
    gate node, controlled by the state node `<dev>_age` that `V<dev>_age` holds at dVth (nMOS gate - dVth, pMOS
@@ -150,7 +172,7 @@ of aging simulation"), run by `overtime age` for each aged corner of `params/cha
    netlist, which is not committed) with an instance parameter `dvto` added to `delvto`; each device's `dvto` is
    found by a secant search on its own Id-Vg sweep until the extracted shift is within 0.1 mV of the request (at
    most 6 sweeps, else an error). BSIM4's `delvto` does not move the constant-current threshold one for one:
-   the pfet_01v8_hvt devices need a `dvto` about 1.14 times the request (`reports/devices_logtime.md`).
+   the pfet_01v8_hvt devices need a `dvto` about 1.14 times the request (`reports/devices.md`).
 
 **Id-Vg check** (`overtime check idvg`, `overtime/checks/idvg.py`, `decks/idvg.sp`): every device of every aged
 netlist, cut from the written netlist with its injection lines, swept beside a fresh device of the same type and
@@ -160,12 +182,15 @@ requested| <= 1 mV, CI fails otherwise. The |Vds| = VDD shift is printed beside 
 **Planted faults** (`[[fault]]` in `signoff/ageing.toml`, run by `signoff run`): `tests/faults/pmos_shift_sign.patch`
 applies the pMOS shift with the wrong sign in the controlled-source netlist (its build redoes `overtime age` for
 that corner from the cache; `overtime check idvg` must fail), and `tests/faults/alpha_complement.patch` returns
-1 - alpha from the duty cycle (the alpha hand check on inv_1's pMOS at the 0.2 pin must fail).
+1 - alpha from the duty cycle (the alpha hand check on inv_1's pMOS at the 0.2 pin must fail), and
+`tests/faults/powerlaw_damage_exponent.patch` accumulates K^n in place of K^(1/n) (the duty-0.5 square-wave hand
+check, K (t/2)^n, must fail).
 
-**Per-device table and method comparison** (generated, committed, each names its run): `reports/devices_logtime.md`
-(every device's polarity, W/L, alpha, E_F,eff, phi, dVth and the card's dvto) and `reports/methods_logtime.md`
-(card minus source delay at every table point where both corners took the same side state, and the ageing shift
-against tt_125C_1v80).
+**Per-device table and method comparison** (generated, committed, each names its run): `reports/devices.md`
+(every device's polarity, W/L, alpha; the log-time model's E_F,eff, phi and dVth; the power law's share of DC
+stress and dVth; the baseline's dVth; which of the three is largest; the card's dvto over dVth for each) and
+`reports/methods_MODEL.md` for each stress model (card minus source delay at every table point where both corners
+took the same side state, and the ageing shift against tt_125C_1v80).
 
 ## Grids
 
