@@ -9,6 +9,7 @@ with the figures it came from; the `idvg` check reads it)."""
 from __future__ import annotations
 
 import json
+import numbers
 from pathlib import Path
 
 from . import kit, profile
@@ -67,17 +68,16 @@ def shifts(corner: dict, prof: dict[str, dict], prof_params: dict) -> dict[str, 
 
 
 def largest(shifts: dict[str, float]) -> str:
-    """The model with the largest shift of one device ({model: dVth_V}); a tie, a NaN or no shift is an error."""
+    """The model with the largest shift of one device ({model: dVth_V}); models that tie for it are named together,
+    joined by " = " in the order given. A value that is not a real number (a bool, a string, a NaN) or no shift at
+    all is an error."""
     if not shifts:
         raise ValueError("no shift to compare")
     for m, v in shifts.items():
-        if not isinstance(v, (int, float)) or v != v:
+        if isinstance(v, bool) or not isinstance(v, numbers.Real) or v != v:
             raise ValueError(f"{m}: shift {v!r} is not a number")
     top = max(shifts.values())
-    best = [m for m, v in shifts.items() if v == top]
-    if len(best) > 1:
-        raise ValueError(f"a tie between {', '.join(best)} at {top} V")
-    return best[0]
+    return " = ".join(m for m, v in shifts.items() if v == top)
 
 
 def prepare(corner: dict, cell_names: list[str], build: Path, workers: int | None = None) -> dict[str, Path]:
@@ -99,13 +99,15 @@ def prepare(corner: dict, cell_names: list[str], build: Path, workers: int | Non
     out = {}
     if method == "source":
         for cn in cell_names:
-            out[cn] = _write(netlist_path(build, corner["name"], cn), source.aged_netlist(subckts[cn], devs[cn], dvth[cn]))
+            out[cn] = _write(netlist_path(build, corner["name"], cn),
+                             source.aged_netlist(subckts[cn], devs[cn], dvth[cn]))
     else:
         dvto = card.find_dvto(corner, devs, dvth, build, workers)
         for cn in cell_names:
             for d, v in dvto[cn].items():
                 req[cn][d]["dvto_V"] = v
-            out[cn] = _write(netlist_path(build, corner["name"], cn), card.aged_netlist(subckts[cn], devs[cn], dvto[cn]))
+            out[cn] = _write(netlist_path(build, corner["name"], cn),
+                             card.aged_netlist(subckts[cn], devs[cn], dvto[cn]))
     doc = {"corner": corner["name"], "model": corner["model"], "method": method, "temp_C": float(corner["temp_C"]),
            "vdd_V": float(corner["vdd_V"]), "profile_corner": prof_params["corner"],
            "lifetime_years": float(prof_params["lifetime_years"]),

@@ -342,12 +342,12 @@ def _netlist(netlists: dict, task: TableTask) -> Path:
 def run_tables(tasks: list[TableTask], hdr: kit.Header, cells: dict[str, kit.Cell], params: dict, models: Path,
                netlists: dict, build: Path, workers: int | None = None,
                only: list[tuple[int, int]] | None = None) -> list[dict]:
-    """Run the table decks of the tasks (netlists by (corner, cell), or by cell for tasks of one corner). A point whose window was too short (its output had not finished the edge,
-    or its input pin had not settled at the capacitance point: measure.reduce_arc_table lists it as short) is run
-    again alone with a window window_retry_factor times longer, at most window_retries times, and merged into its
-    table; a table that ngspice itself found short (a measure out of interval: which point is not known) is run
-    again whole in the same way. What is still short after the last try is an error. The retries of every table
-    run in one pool."""
+    """Run the table decks of the tasks (netlists by (corner, cell), or by cell for tasks of one corner). A point
+    whose window was too short (its output had not finished the edge, or its input pin had not settled at the
+    capacitance point: measure.reduce_arc_table lists it as short) is run again alone with a window
+    window_retry_factor times longer, at most window_retries times, and merged into its table; a table that ngspice
+    itself found short (a measure out of interval: which point is not known) is run again whole in the same way.
+    What is still short after the last try is an error. The retries of every table run in one pool."""
     factor = float(params["sim"]["window_retry_factor"])
     results: list[dict | None] = [None] * len(tasks)
     # (task index, the points to run or None for the whole table (within `only`), window scale)
@@ -391,7 +391,6 @@ def _merge(table: dict, retry: dict) -> None:
     table["points"] = sorted(table["points"] + retry["points"], key=lambda p: tuple(p["at"]))
     for n, p in enumerate(table["points"]):
         p["i"] = n
-    table["_window_retried_points"] = table.get("_window_retried_points", 0) + len(retry["points"])
 
 
 # --------------------------------------------------------------------------------------------------

@@ -189,7 +189,8 @@ def main(argv=None) -> int:
     p.add_argument("--out", default=str(ROOT / "params" / "axes.toml"))
     p.add_argument("--build", default=str(ROOT / "build"))
     p.set_defaults(fn=cmd_refine)
-    p = sub.add_parser("report", help="reports/devices.md (every stress model) or reports/methods_MODEL.md from the build")
+    p = sub.add_parser("report",
+                       help="reports/devices.md (every stress model) or reports/methods_MODEL.md from the build")
     p.add_argument("what", choices=["devices", "methods"])
     p.add_argument("--set", default="sample")
     p.add_argument("--model", default="logtime", choices=["logtime", "powerlaw", "dcworst"],

@@ -156,7 +156,7 @@ def reduce_arc_table(spec: dict, meas: dict, run_dir: Path) -> dict:
         # window check: the output must have moved end_moved_frac of the swing before the window ends
         moved_end = (v_out[-1] / vdd) if rising_out else (vdd - v_out[-1]) / vdd
         if moved_end < spec["current"]["end_moved_frac"]:
-            short.append({"at": p.get("at"), "why": f"point {i}: output moved only {moved_end:.4%} of the swing by "
+            short.append({"at": p["at"], "why": f"point {i}: output moved only {moved_end:.4%} of the swing by "
                                                     f"{t[-1]:.4g} s"})
             continue
         t_start = spec["tstart_s"]
@@ -165,7 +165,7 @@ def reduce_arc_table(spec: dict, meas: dict, run_dir: Path) -> dict:
         q_in, q_tail = pin_charge(t, i_in, t_start, t_start + p["tramp_s"], spec["pin_charge_tail_frac"])
         # at the capacitance point the pin must have settled inside the window, or the window is too short
         if list(p["at"]) == list(spec["settle_at"]) and abs(q_tail) > spec["settled_tolerance"] * abs(q_in):
-            short.append({"at": p.get("at"), "why": f"point {i}: the input pin still drew {q_tail:.4g} C of "
+            short.append({"at": p["at"], "why": f"point {i}: the input pin still drew {q_tail:.4g} C of "
                           f"{q_in:.4g} C in the last {spec['pin_charge_tail_frac']:.0%} of the time after the ramp"})
             continue
         # the input ramp as simulated, checked against the intended one at its delay threshold: a point whose

@@ -83,7 +83,8 @@ def device_table(build: Path, cells: list[str], command: str) -> str:
             card = {m: req[m][1]["cells"][cell][dev] for m in DEVICE_MODELS}
             top = ageing.largest({m: r[m]["dvth_V"] for m in DEVICE_MODELS})
             lt, pl, dc = r["logtime"], r["powerlaw"], r["dcworst"]
-            ratios = " / ".join(f"{card[m]['dvto_V'] / r[m]['dvth_V']:+.4f}" for m in DEVICE_MODELS)
+            ratios = " / ".join(f"{card[m]['dvto_V'] / r[m]['dvth_V']:+.4f}" if r[m]["dvth_V"] else
+                                f"{1e3 * card[m]['dvto_V']:+.3f} mV for 0" for m in DEVICE_MODELS)
             lines.append(f"| {cell.removeprefix('sky130_fd_sc_hd__')} | {dev} | {lt['polarity']} | "
                          f"{lt['w_um']:g}/{lt['l_um']:g} | {lt['alpha']:.4f} | {lt['E_F_eff_eV']:.4f} | "
                          f"{lt['phi']:.4f} | {1e3 * lt['dvth_V']:.3f} | {pl['dc_share']:.4f} | "
@@ -161,8 +162,8 @@ def methods_text(stats: dict, per_cell: dict[str, dict], card_corner: str, sourc
              f"Per cent of the source delay at the points where it is at least {REL_FLOOR_S * 1e12:g} ps (above "
              "that the 5 % part of the delay bound governs). "
              f"Ageing shift: aged minus `{fresh_corner}`.", "",
-             f"| cells | points | card - source median ps | min ps | max ps | points >= {REL_FLOOR_S * 1e12:g} ps | median % | min % | "
-             "max % | ageing shift median ps (source / card) | largest ps (source / card) |",
+             f"| cells | points | card - source median ps | min ps | max ps | points >= {REL_FLOOR_S * 1e12:g} ps | "
+             "median % | min % | max % | ageing shift median ps (source / card) | largest ps (source / card) |",
              "|---|---|---|---|---|---|---|---|---|---|---|"]
     for name, s in [("all", stats)] + sorted(per_cell.items()):
         lines.append(f"| {name.removeprefix('sky130_fd_sc_hd__')} | {s['points']} | {s['median_ps']:+.3f} | "

@@ -106,3 +106,44 @@ def test_device_table_refuses_corners_that_request_different_shifts(tmp_path):
     ageing.requests_path(tmp_path, "tt_125C_1v80_10y_dcworst_card").unlink()
     with pytest.raises(FileNotFoundError):
         report.device_table(tmp_path, [INV], "test")
+
+
+def _edit(build, corner, fn):
+    p = ageing.requests_path(build, corner)
+    doc = json.loads(p.read_text())
+    fn(doc["cells"][INV])
+    p.write_text(json.dumps(doc))
+
+
+def test_device_table_refuses_a_shift_off_by_one_in_a_million(tmp_path):
+    _all(tmp_path)
+    # powerlaw: source requests 5e-3 V, card 5.000005e-3 V (relative 1e-6, beyond the 1e-12 of two equal requests)
+    _edit(tmp_path, "tt_125C_1v80_10y_powerlaw_card", lambda rows: rows["X0"].update(dvth_V=5.000005e-3))
+    with pytest.raises(ValueError, match="different shifts"):
+        report.device_table(tmp_path, [INV], "test")
+
+
+def test_device_table_refuses_a_device_only_one_corner_lists(tmp_path):
+    _all(tmp_path)
+    _edit(tmp_path, "tt_125C_1v80_10y_powerlaw_card", lambda rows: rows.update(X9=dict(rows["X0"])))
+    with pytest.raises(ValueError, match="two powerlaw corners list different devices"):
+        report.device_table(tmp_path, [INV], "test")
+
+
+def test_device_table_refuses_a_model_that_lists_other_devices(tmp_path):
+    _all(tmp_path)
+    # both powerlaw corners list X9 (they agree with each other), the logtime corners do not
+    for method in ("source", "card"):
+        _edit(tmp_path, f"tt_125C_1v80_10y_powerlaw_{method}", lambda rows: rows.update(X9=dict(rows["X0"])))
+    with pytest.raises(ValueError, match="logtime and powerlaw requests list different devices"):
+        report.device_table(tmp_path, [INV], "test")
+
+
+def test_device_table_with_a_zero_shift_and_a_tie(tmp_path):
+    # a device the power law never stresses (dVth = 0): its ratio column gives the card's dvto for 0, not a
+    # division by zero; logtime and powerlaw at 0 both, the baseline above them
+    _all(tmp_path, {"logtime": 0.0, "powerlaw": 0.0, "dcworst": 15.0e-3})
+    text = report.device_table(tmp_path, [INV], "test")
+    assert "| 0.000 | 0.2500 | 0.000 | 15.000 | dcworst | +0.000 mV for 0 / +0.000 mV for 0 / +1.1000 |" in text
+    _all(tmp_path, {"logtime": 15.0e-3, "powerlaw": 5.0e-3, "dcworst": 15.0e-3})
+    assert "| logtime = dcworst |" in report.device_table(tmp_path, [INV], "test")

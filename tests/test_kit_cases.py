@@ -347,3 +347,85 @@ def test_a_table_ngspice_found_short_runs_again_whole(monkeypatch, tmp_path):
     factor = ch.load_params()["sim"]["window_retry_factor"]
     assert calls[len(tasks):] == [(0, factor, None)]
     assert len(res[0]["points"]) == len(tasks[0].arc.rise.index_1) * len(tasks[0].arc.rise.index_2)
+
+
+def _tasks():
+    hdr, c = axes_differ()
+    params = ch.load_params()
+    tasks = [ch.TableTask(CORNER, INV, arc, e, st) for arc in c.arcs for st in kit.side_states(c, arc)
+             for e in ("rise", "fall")]
+    return hdr, c, params, tasks
+
+
+def test_a_retried_point_that_ngspice_finds_short_runs_again_alone(monkeypatch, tmp_path):
+    """Task 1's point (2, 3) is short in the whole table; its run alone is aborted by ngspice once (a measure out
+    of interval); the next run of that point alone meets it. The table is never run whole again."""
+    hdr, c, params, tasks = _tasks()
+    names = {t.name: k for k, t in enumerate(tasks)}
+    calls, runs = [], {}
+    real_table_job = ch.table_job
+
+    def table_job(task, hdr_, cell, params_, models, netlist, only=None):
+        calls.append((names[task.name], task.window_scale, None if only is None else list(only)))
+        return real_table_job(task, hdr_, cell, params_, models, netlist, only)
+
+    def run_jobs(jobs, build, workers=None, tolerate=()):
+        out = []
+        for job in jobs:
+            k = names[job.name]
+            ats = tuple(tuple(p["at"]) for p in job.spec["points"])
+            n = runs[(k, ats)] = runs.get((k, ats), 0) + 1
+            if k == 1 and ats == ((2, 3),) and n == 1:
+                out.append({"_error": "WindowShort: measure out of interval", "_error_type": "WindowShort"})
+                continue
+            short = [p for p in job.spec["points"] if k == 1 and len(ats) > 1 and tuple(p["at"]) == (2, 3)]
+            out.append({"points": [{"i": p["i"], "at": p["at"]} for p in job.spec["points"] if p not in short],
+                        "short": [{"at": p["at"], "why": f"point {p['i']}: output moved only 99.8 %"}
+                                  for p in short]})
+        return out
+
+    monkeypatch.setattr(ch, "table_job", table_job)
+    monkeypatch.setattr(ch, "run_jobs", run_jobs)
+    res = ch.run_tables(tasks, hdr, {INV: c}, params, tmp_path / "tt.spice", {INV: tmp_path / "inv.sp"}, tmp_path)
+    f = params["sim"]["window_retry_factor"]
+    assert calls[len(tasks):] == [(1, f, [(2, 3)]), (1, f * f, [(2, 3)])]
+    g = tasks[1].arc.fall if tasks[1].out_edge == "fall" else tasks[1].arc.rise
+    assert [tuple(p["at"]) for p in res[1]["points"]] == [(i, j) for i in range(len(g.index_1))
+                                                          for j in range(len(g.index_2))]
+
+
+def test_merge_refuses_a_point_already_in_its_table():
+    table = {"points": [{"i": 0, "at": [0, 0]}, {"i": 1, "at": [0, 3]}]}
+    ch._merge(table, {"points": [{"i": 0, "at": [0, 1]}]})
+    ch._merge(table, {"points": [{"i": 0, "at": [0, 2]}, {"i": 1, "at": [1, 0]}]})
+    assert [(p["i"], tuple(p["at"])) for p in table["points"]] == [(0, (0, 0)), (1, (0, 1)), (2, (0, 2)),
+                                                                    (3, (0, 3)), (4, (1, 0))]
+    with pytest.raises(ch.SpiceError, match="already in its table"):
+        ch._merge(table, {"points": [{"i": 0, "at": [0, 1]}]})
+
+
+def test_netlists_by_corner_and_cell():
+    _, _, _, tasks = _tasks()
+    t = tasks[0]
+    other = ch.TableTask("tt_125C_1v80", t.cell, t.arc, t.out_edge, t.state)
+    by_corner = {(CORNER, INV): "fresh.sp", ("tt_125C_1v80", INV): "hot.sp"}
+    assert ch._netlist(by_corner, t) == "fresh.sp" and ch._netlist(by_corner, other) == "hot.sp"
+    assert ch._netlist({INV: "one.sp"}, other) == "one.sp"
+    with pytest.raises(KeyError, match="no netlist"):
+        ch._netlist({("tt_100C_1v80", INV): "x.sp"}, t)
+
+
+def test_the_cost_of_a_table_is_the_sum_of_its_points_stop_time_over_largest_step(tmp_path):
+    hdr, c, params, tasks = _tasks()
+    t = tasks[0]
+    g = t.arc.rise if t.out_edge == "rise" else t.arc.fall
+    whole = ch.table_job(t, hdr, c, params, tmp_path / "tt.spice", tmp_path / "inv.sp")
+    costs = []
+    for si in range(len(g.index_1)):
+        for li in range(len(g.index_2)):
+            job = ch.table_job(t, hdr, c, params, tmp_path / "tt.spice", tmp_path / "inv.sp", [(si, li)])
+            tstop, tmax = (float(x) for x in re.search(r"^tran \S+ (\S+) 0 (\S+)$", job.deck, re.M).groups())
+            # the deck's TSTOP and TMAX are each rounded to 6 significant digits (at most 5e-6 relative each)
+            assert abs(job.cost / (tstop / tmax) - 1) < 1e-5
+            costs.append(job.cost)
+    assert len(costs) > 1 and abs(whole.cost / sum(costs) - 1) < 1e-12

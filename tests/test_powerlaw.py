@@ -176,14 +176,27 @@ def test_equivalent_stress_of_the_0_2_pin_pmos_by_hand(inv_profile):
     assert 0.0 < 1.0 - got["a"] / got0["a"] < 0.01
 
 
-def test_the_baseline_is_the_largest_shift_for_every_device_of_the_profile(inv_profile):
+@pytest.fixture(scope="module")
+def sample_profile(tmp_path_factory):
+    from overtime import characterise as ch
+    return profile.run(ch.cell_set("sample"), tmp_path_factory.mktemp("powerlaw_sample"), workers=2)
+
+
+def test_the_baseline_is_the_largest_shift_for_every_device_of_the_sample(sample_profile):
+    """The three models at the aged corners' 125 C over the sample set's simulated profiles (40 devices): the
+    all-DC baseline is the largest for every device, and the power law's is below it (it cannot pass it while no
+    gate is driven past VDD: K(t) <= K(VDD, 0, T) then)."""
     prof_params = {"lifetime_years": 10.0}
     corner = {"name": "x", "temp_C": 125.0, "vdd_V": 1.8}
-    req = {m: ageing.shifts(dict(corner, model=m), inv_profile, prof_params) for m in ageing.MODELS}
-    for dev, row in req["dcworst"][INV].items():
-        shifts = {m: req[m][INV][dev]["dvth_V"] for m in req}
-        assert ageing.largest(shifts) == "dcworst", (dev, shifts)
-        assert row["alpha"] == 1.0
+    req = {m: ageing.shifts(dict(corner, model=m), sample_profile, prof_params) for m in ageing.MODELS}
+    n = 0
+    for cell, rows in req["dcworst"].items():
+        for dev, row in rows.items():
+            shifts = {m: req[m][cell][dev]["dvth_V"] for m in req}
+            assert ageing.largest(shifts) == "dcworst", (cell, dev, shifts)
+            assert row["alpha"] == 1.0 and req["powerlaw"][cell][dev]["dc_share"] < 1.0
+            n += 1
+    assert n == 40
 
 
 @pytest.mark.parametrize("shifts, name", [
@@ -196,10 +209,58 @@ def test_largest_picks_the_greatest_in_any_order(shifts, name):
     assert ageing.largest(shifts) == name
 
 
-def test_largest_refuses_ties_nan_and_nothing():
-    with pytest.raises(ValueError, match="tie"):
-        ageing.largest({"logtime": 0.05, "dcworst": 0.05})
+def test_largest_names_a_tie_and_refuses_nan_bool_and_nothing():
+    assert ageing.largest({"logtime": 0.05, "dcworst": 0.05, "powerlaw": 0.01}) == "logtime = dcworst"
+    assert ageing.largest({"dcworst": np.float64(0.05), "logtime": np.float32(0.01)}) == "dcworst"
     with pytest.raises(ValueError, match="not a number"):
         ageing.largest({"logtime": float("nan"), "dcworst": 0.05})
+    with pytest.raises(ValueError, match="not a number"):
+        ageing.largest({"logtime": True, "dcworst": 0.5})
     with pytest.raises(ValueError, match="no shift"):
         ageing.largest({})
+
+# --------------------------------------------------------------------------------------------------
+# Cases found by one-token mutants that the tests above let through
+# --------------------------------------------------------------------------------------------------
+
+def test_dc_share_is_taken_at_the_device_temperature():
+    # a pMOS held at Vgs = -V_ref = -1.8 V, Vds = 0 for the whole period at 85 C (358.15 K, not T_ref): its K is
+    # K_ref at that temperature, so dc_share = 1 and dVth = 1e-3 x 0.7221530 x t^0.2 (Arrhenius factor as in
+    # test_one_devices_k_by_hand: exp(-(0.10 / k)(1/358.15 - 1/398.15)) = 0.7221530)
+    t = np.linspace(0.0, 1e-6, 11)
+    s = P.shift("pmos", t, np.full(t.size, -1.8), np.zeros(t.size), 358.15, TEN_YEARS_S, P.load())
+    assert rel(s["dc_share"], 1.0) < 1e-12
+    assert rel(s["dvth_V"], 1e-3 * 0.7221530 * TEN_YEARS_S ** 0.2) < 1e-6
+
+
+def test_a_period_that_does_not_start_at_zero():
+    # the square wave of duty 0.5 over [1 us, 2 us]: T_p = 1 us (not t[-1] = 2 us), so K (t/2)^n, dc_share 0.5
+    c = P.load()
+    t = np.array([1e-6, 1.5e-6, 1.5e-6, 2e-6])
+    s = P.shift("pmos", t, np.array([-1.8, -1.8, 0.0, 0.0]), np.zeros(4), 398.15, TEN_YEARS_S, c)
+    assert rel(s["dvth_V"], 1e-3 * (TEN_YEARS_S / 2) ** 0.2) < 1e-12 and rel(s["dc_share"], 0.5) < 1e-12
+
+
+def test_an_infinite_k_is_an_error():
+    with pytest.raises(ValueError, match="not finite"):
+        P.equivalent_stress(np.array([0.0, 1e-9]), np.array([1e-3, np.inf]), 0.2)
+
+
+def test_zero_kelvin_is_an_error():
+    with pytest.raises(ValueError, match="not positive"):
+        P.k_factor(1.8, 0.0, 0.0, P.load()["pmos"])
+
+
+def test_zero_drain_and_activation_terms_are_allowed_and_a_boolean_is_not_a_number():
+    c = P.load()["pmos"]
+    # beta = 0 and Ea = 0 are "not negative": no drain relief, no temperature dependence
+    z = P.coefficients(dict(c, beta_per_V=0.0, Ea_eV=0.0))
+    assert z["beta_per_V"] == 0.0 and z["Ea_eV"] == 0.0
+    # TOML `n = true` is not the exponent 1
+    with pytest.raises(ValueError, match="finite number"):
+        P.coefficients(dict(c, n=True))
+
+
+def test_largest_refuses_a_shift_that_is_not_a_number():
+    with pytest.raises(ValueError, match="not a number"):
+        ageing.largest({"logtime": "0.05", "dcworst": 0.03})

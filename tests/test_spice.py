@@ -1,5 +1,6 @@
 """Runner: raw reader, measures, cache (corrupt entry removed and rerun), failed runs never cached."""
 import re
+import subprocess
 
 import numpy as np
 import pytest
@@ -174,3 +175,58 @@ def test_a_run_that_keeps_stopping_on_its_last_step_fails(tmp_path, monkeypatch)
     # the first try and its three runs with the stop time moved (the cap), then each set of retry options once
     assert len(re.findall(r"try \d", str(e.value))) == 1 + spice.MAX_FINAL_STEP_NUDGES + len(spice.RETRY_OPTIONS)
     assert not any((tmp_path / "cache").glob("*/DONE"))
+
+
+def test_nudge_reads_the_stop_time_as_ngspice_prints_it_and_only_at_the_stop():
+    # after one nudge the stop time has 9 digits (4.35717134e-10); ngspice prints %g: "4.35717e-10"
+    # (3.1e-7 relative). Moved again by 0.5 x 9.62677e-14: 4.357652679e-10
+    deck = "tran 1e-13 4.35717134e-10 0 9.62677e-14\n"
+    assert spice._nudge_final_step(deck, "Timestep too small; time = 4.35717e-10, timestep = 1e-25") == \
+        "tran 1e-13 4.35765268e-10 0 9.62677e-14\n"
+    # a step too small two largest steps before the stop: 4.35669e-10 - 2 x 9.62677e-14 = 4.35476e-10
+    # (4.4e-4 relative) is a failure inside the window, not on its last step
+    assert spice._nudge_final_step("tran 1e-13 4.35669e-10 0 9.62677e-14\n",
+                                   "Timestep too small; time = 4.35476e-10, timestep = 1e-25") is None
+
+
+def test_a_run_that_times_out_on_every_try_fails(tmp_path, monkeypatch):
+    calls = []
+    real = spice.subprocess.run
+
+    def run(cmd, **kw):
+        if cmd[1:] != ["-b", "deck.sp"]:                 # `ngspice --version` for the cache key
+            return real(cmd, **kw)
+        calls.append(cmd)
+        if len(calls) > 10:
+            raise RuntimeError("the same try again and again")
+        raise subprocess.TimeoutExpired(cmd, kw["timeout"])
+    monkeypatch.setattr(spice.subprocess, "run", run)
+    job = spice.Job("rc", "tran 1e-12 5e-09 0 1e-12\n.option reltol=1e-4\n", "tests.test_spice:reduce_rc")
+    with pytest.raises(spice.SpiceError, match="every try failed"):
+        spice.run_job(job, tmp_path / "run", None, timeout_s=1.0)
+    # the first try and each set of retry options once
+    assert len(calls) == 1 + len(spice.RETRY_OPTIONS)
+
+
+def test_the_pool_starts_the_costliest_job_first_and_returns_the_jobs_order(tmp_path, monkeypatch):
+    started = []
+
+    class Pool:
+        def __init__(self, max_workers, initializer, initargs):
+            pass
+
+        def __enter__(self):
+            return self
+
+        def __exit__(self, *exc):
+            return False
+
+        def map(self, fn, items):
+            items = list(items)
+            started.extend(j.name for j, _ in items)
+            return [{"name": j.name} for j, _ in items]
+    monkeypatch.setattr(spice, "ProcessPoolExecutor", Pool)
+    jobs = [spice.Job(n, "", "x:y", cost=cost) for n, cost in (("a", 1.0), ("b", 3.0), ("c", 2.0))]
+    res = spice.run_jobs(jobs, tmp_path, workers=1, progress=False)
+    assert started == ["b", "c", "a"]
+    assert [r["name"] for r in res] == ["a", "b", "c"]

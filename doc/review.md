@@ -24,7 +24,7 @@ One row per finding of that review, with the change made and the test or run tha
 
 | # | Finding (short) | Status | Shown by |
 |---|---|---|---|
-| F1 | Pin capacitance: code cut the charge at the ramp's end, README said settled | fixed | Liberty's `capacitance`, `rise_capacitance`, `fall_capacitance` carry the charge into the pin over its whole edge, from the ramp's start until the circuit has settled, over VDD (README, "Pin capacitance", for the reason); `overtime/measure.py::pin_charge`; a table whose pin has not settled at the capacitance point is run again with a longer window. Second simulation: `tests/test_second_simulation.py::test_pin_capacitance_matches_charge_through_a_resistor` on inv_1 (one stage) and clkbuf_8 (two stages), both edges, bound 2 % (the ramp-end window was 5 % and 13 % low on clkbuf_8); `tests/test_measure.py` (hand values, settling just inside and just past its tolerance). |
+| F1 | Pin capacitance: code cut the charge at the ramp's end, README said settled | fixed | Liberty's `capacitance`, `rise_capacitance`, `fall_capacitance` carry the charge into the pin over its whole edge, from the ramp's start until the circuit has settled, over VDD (README, "Pin capacitance", for the reason); `overtime/measure.py::pin_charge`; a point whose pin has not settled at the capacitance point is run again alone with a longer window (before commit b3fe935, its whole table was). Second simulation: `tests/test_second_simulation.py::test_pin_capacitance_matches_charge_through_a_resistor` on inv_1 (one stage) and clkbuf_8 (two stages), both edges, bound 2 % (the ramp-end window was 5 % and 13 % low on clkbuf_8); `tests/test_measure.py` (hand values, settling just inside and just past its tolerance). |
 | F2 | The step followed the slower of ramp and output; the study never looked at (last slew, first load) | fixed | `overtime/characterise.py::max_step`: the step follows the output edge, the larger of tau and `step_ramp_fraction` x the ramp; `overtime converge` takes the four grid corners and the centre of every sample cell, both edges, both fresh corners (`reports/convergence.md`). The old rule moved (6, 0) by up to 0.573 ps; rules tried are listed in `params/characterise.toml`. |
 | F3 | Interpolation tests could not fail | fixed | `tests/test_interp.py` on a 5 x 4 table bilinear in no cell, points in the first, a middle and the last interval and past each end, hand values from the four corners; the mutations "always the last interval", "always the first", `side="left"`, axes swapped, fractions swapped each fail a test. |
 | F4 | The charge check passed with vectors missing | fixed | `overtime/checks/charge.py`: one vector per (index_1, index_2) of the sibling `cell_rise`/`cell_fall`; `tests/test_charge.py` (empty group, missing, extra, duplicated vector, no `cell_rise`). |
