@@ -205,7 +205,7 @@ transition misses half the bound (max(2.5 %, 1 ps)), at most 3 rounds and 14 poi
 are committed in `params/axes.toml` (generated; its header names the command, the commit and the tables still
 past half the bound), and every build, CI's included, characterises on them. Only interval midpoints are added.
 The pin-capacitance point is named by value (0.122474 ns, 0.0005 pF), which every refined axis keeps.
-The committed axes come from `overtime refine --set sample` on the four built corners (2030 s on 8 cores, on the
+The committed axes come from `overtime refine --set sample` on the four corners built then (2030 s on 8 cores, on the
 working tree of this commit before it was committed; its header says so): 17 of the 20 sample tables refined, to
 7 to 14 points per axis, 2252 grid points against the kit's 980 (2.3x the characterisation cost). One table stays
 past half the bound after three rounds: inv_1 A->Y fall at tt_025C_1v80, slew 1.39384 ns, load 0.00189271 pF,
@@ -214,41 +214,46 @@ file and in `signoff/pending`. The four release-only cells keep the kit's grids 
 
 ## Figures and the runs that made them
 
-All on this machine (8 cores), ngspice-45. The CI figures come from the clean-clone CI of commit 21ee3e6
-(2026-12-20), whose libraries, `reports/devices_logtime.md`, `reports/methods_logtime.md` and `samples/` equal the
-committed ones (the reports' tables and the samples' Liberty compared line by line); the commits after it add tests,
-move one step of `overtime/refine.py` into a function and let `thinning.csv` and `points.csv` share one writer
-loop (the files byte-identical), and their clean-clone CI at commit 325a142 gave the same checks, items and
-verdict (below the table). Older rows name their own runs.
+All on this machine (8 cores), ngspice-45. The CI figures come from the clean-clone CI of commit b3fe935
+(2026-12-20): `git clone -q . ../ci1 && cd ../ci1 && HOME=$(mktemp -d) CI=true taskset -c 0,1 bash
+.ci/run`. The committed `reports/devices.md` and `reports/methods_*.md` were written by `overtime report` in that
+clone from its build (`reports/methods_logtime.md` equals the one from commit 21ee3e6's build but for its stamp),
+and `samples/` equals its build (signoff's `rebuilt` items). The commits after b3fe935 add tests, let the device
+table show a zero shift and a tie, and update the documents; no figure here comes from them. Older rows name their
+own runs.
 
 | figure | value | run |
 |---|---|---|
-| kit median error at tt_025C_1v80 (signoff `reference`, plain netlist, bound 25 %) | 9.36 % (delays and slews of 5 cells; 12.11 % on the kit's 7 x 7 grids at commit 11bab06) | `signoff run signoff/ageing.toml` inside `.ci/run` on a clean clone of commit 21ee3e6 |
-| signoff | `SIGNOFF OPEN`: lock, rebuilt (2 of 2), logic (20 of 20), reference, arcs (352 of 352, both log-time aged corners included), faults (2 of 2: `pmos_shift_sign`, `alpha_complement`) pass; open: the four power-law and baseline corners (not built) | same run |
-| idvg | 80 devices (40 a method); worst: controlled source 0.0001 mV (xnor2_1 X2, 13.7507 mV for 13.7506 mV requested), model card 0.0957 mV (clkbuf_8 X5, 3.8527 mV for 3.7570 mV; the secant search stops within 0.1 mV); bound 1 mV | `overtime check idvg` in the same run |
-| requested shifts (log-time model, assumed coefficients) | pMOS 13.8 to 31.2 mV, nMOS 3.7 to 9.0 mV over the sample's 40 devices; the card's pfet_01v8_hvt `dvto` is -1.138 to -1.140 times the request (negative: vth0 is negative), the nfet_01v8's 0.974 to 1.000 | `reports/devices_logtime.md` (`overtime report devices`), from the same build |
-| card minus source, aged delay | median +0.211 ps (+0.127 %), from -2.666 to +12.650 ps over 2252 table points in the same side state; -0.92 % to +1.70 % where the source delay is at least 40 ps (2036 points); ageing shift against tt_125C_1v80: median +2.05 ps (source) and +2.38 ps (card), largest +64.8 and +70.1 ps | `reports/methods_logtime.md` (`overtime report methods`), from the same build |
-| charge check | 9008 vectors at four corners; errors from -0.376 % to +0.242 % of C_load x VDD (bound 2 %) | `overtime check charge` in the same run |
-| thinning | largest current error 12.1 % of peak (xnor2_1 B->Y positive_unate fall, slew 0.01 ns, load 0.0005 pF, tt_125C_1v80); largest running-charge error 0.478 % of the whole charge (the same arc at slew 0.0531329 ns, tt_025C_1v80); 138 vectors at 48 points, 75 past 1 % in current, 96 past 0.2 % in running charge (listed in `signoff/pending`) | same command |
+| kit median error at tt_025C_1v80 (signoff `reference`, plain netlist, bound 25 %) | 9.36 % (delays and slews of 5 cells; 12.11 % on the kit's 7 x 7 grids at commit 11bab06) | `signoff run signoff/ageing.toml` inside `.ci/run` on a clean clone of commit b3fe935 |
+| signoff | `SIGNOFF PASS`: lock, rebuilt (2 of 2), liberty (152 of 152), reference, logic (40 of 40), arcs (704 of 704: all eight corners, the power-law and baseline ones included), faults (3 of 3: `pmos_shift_sign`, `alpha_complement`, `powerlaw_damage_exponent`); `signoff/pending` still holds the project's own rows, so no release is cut | same run |
+| idvg | 240 devices (40 a corner, six aged corners); worst of the controlled source 0.0001 mV at every model; worst of the model card 0.0957 mV (log-time, clkbuf_8 X5, 3.8527 mV for 3.7570 mV), -0.0098 mV (power law, clkbuf_8 X19) and -0.0103 mV (baseline, clkbuf_8 X2); bound 1 mV | `overtime check idvg` in the same run |
+| requested shifts (assumed coefficients) | log-time: pMOS 13.8 to 31.2 mV, nMOS 3.7 to 9.0 mV; power law: pMOS 29.5 to 47.8 mV, nMOS 8.1 to 14.3 mV; baseline: 50.1 mV every pMOS, 15.0 mV every nMOS, the largest of the three for all 40 devices; the card's pfet_01v8_hvt `dvto` is -1.1355 to -1.1404 times the request, the nfet_01v8's +0.9741 to +1.0000 | `reports/devices.md`, from the same build |
+| card minus source, aged delay, per stress model | log-time median +0.211 ps (-2.666 to +12.650 ps); power law +0.383 ps (-3.894 to +19.956 ps); baseline +0.463 ps (-4.084 to +21.069 ps), over the 2252 table points (all in the same side state); where the source delay is at least 40 ps: -0.92 to +1.70 %, -1.26 to +2.62 %, -1.35 to +2.60 % | `reports/methods_logtime.md`, `methods_powerlaw.md`, `methods_dcworst.md`, same build |
+| ageing shift of delay against tt_125C_1v80 (median, source / card) | log-time +2.05 / +2.38 ps; power law +4.71 / +5.36 ps; baseline +6.26 / +6.94 ps (largest +64.8 / +70.1, +109.3 / +114.4 and +121.7 / +127.7 ps) | same reports |
+| charge check | 18016 vectors at eight corners; errors from -0.376 % to +0.243 % of C_load x VDD (bound 2 %) | `overtime check charge` in the same run |
+| thinning | largest current error 12.1 % of peak (xnor2_1 B->Y positive_unate fall, slew 0.01 ns, load 0.0005 pF, tt_125C_1v80); largest running-charge error 0.478 % of the whole charge (the same arc at slew 0.0531329 ns, tt_025C_1v80); 284 vectors at 48 points, 159 past 1 % in current, 185 past 0.2 % in running charge (listed in `signoff/pending`) | same command |
 | grid refinement | 17 of 20 sample tables refined, 2252 grid points against 980; one table past half the bound (see "Grids") | `overtime refine --set sample`, 2030 s on 8 cores, header of `params/axes.toml` |
 | pin capacitance against a second simulation | inv_1 A 2.0564 fF, clkbuf_8 A 3.4172 / 3.4173 fF (rise / fall) against the charge through a resistor, within 0.01 % (bound 2 %) | `pytest -s tests/test_second_simulation.py` at commit 8996315 |
 | convergence | largest move 0.064 ps over 100 points (four grid corners and the centre, 5 cells, 2 edges, 2 corners) for a 4x smaller step and 10x smaller reltol (limit 0.2 ps) | `overtime converge` at commit 8996315, `reports/convergence.md` |
 | CI on 2 cores | see below | `taskset -c 0,1 bash .ci/run` on a clean clone with an empty HOME |
 | overhead | see below | `overtime bench` |
 
-CI time on 2 cores: 2100 s wall (35 min; budget 60 min) for the whole `.ci/run` (venv and packages, 293 tests in
-89 s, the sample at four corners on the refined axes: tt_025C_1v80 411 s, tt_125C_1v80 444 s,
-tt_125C_1v80_10y_logtime_source 465 s, tt_125C_1v80_10y_logtime_card 537 s, each with its ageing steps; charge,
-idvg, map and pending checks; `signoff run` with its two fault copies), with `git clone . ../ci3 && cd ../ci3 &&
-HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run` at commit 21ee3e6; the same at commit 325a142 took 2127 s
-(294 tests in 85 s; corners 455, 472, 531 and 447 s: a corner's time moved by up to 20 % between the two runs on
-the otherwise idle machine). The step that added the two aged corners and the refined axes took CI from 560 s
-(commit 11bab06: two corners on the kit's grids, 219 s and 206 s) to about 2100 s: the refined axes hold 2.3x the
-points, and the aged corners add two more. Adding the four power-law and baseline corners at the same cost (about
-480 s each) would bring CI near 64 minutes, over the budget: issue 4 has to measure it and cut (for example the
-baseline corners at one injection method only, or the refined axes thinned where their points are closest).
-(The 75 to 80 s per corner of an older README came from commit b94460a on an earlier day; only figures taken side
-by side are compared here.)
+CI time on 2 cores: 1543 s wall (26 min; budget 60 min) for the whole `.ci/run` at commit b3fe935, with the sample
+at all eight corners: venv and packages, 327 tests in 48 s, the sample build (the ageing steps of the six aged
+corners, then the 160 tables of the eight corners in one pool) in 1395 s, the charge, idvg, map and pending checks,
+and `signoff run` with its three fault copies. Before it, four corners took 2100 s (commit 21ee3e6) and 2127 s
+(commit 325a142), with each corner run on its own (411 to 537 s a corner). Three runner changes came with the four
+new corners; `reports/methods_logtime.md` (to its last printed digit) and `samples/` came out as before them. A short
+point runs again alone instead of its whole table (with the code of commit 4b27635, in an 8-worker build,
+clkbuf_8's 90-point A->X fall table at tt_025C_1v80 ran a second time, 79 s, for its first point alone, and that
+second run was the only job of its round; the other corners were not looked at); the tables of every
+corner share one pool, so that a corner's last long table no longer leaves a core idle; and the costliest decks
+start first. How much each of the three saved was not measured apart. One more change keeps a run from failing
+for nothing: ngspice 45 aborted the dcworst_source nand2_1 A->Y rise table (side state B=1, slew 0.0230506 ns,
+load 0.0005 pF) on the last step of its transient, "Timestep too small" at the stop time itself (a 1.2e-25 s
+remainder); such a run is now run again with that point's stop time half a largest step later (`run_job`, at most
+three times), the other failures as before. (The 75 to 80 s per corner of an older README came from commit b94460a
+on an earlier day; only figures taken side by side are compared here.)
 
 Overhead (architecture section 12, a benchmark, not a timed test): `taskset -c 5 overtime bench` on one table of
 xnor2_1 (A to Y negative_unate, output fall, B=0, 49 points) at tt_025C_1v80, uncached, at commit 8996315 from the
@@ -288,16 +293,27 @@ an nMOS and a pMOS by Id-Vg sweeps, the aged model copy and netlists, the secant
 and on a flat and an oscillating one that cannot, `find_dvto` on inv_1 with ngspice, the Id-Vg extraction by
 hand, the `idvg` bound just past 1 mV both ways, the worst-device pick in both orders, and missing or garbled
 netlists and requests; the method comparison by hand and its refusal of points of different side states; grid
-refinement's midpoints, half-bound test and splits, and the refined axes as the characteriser reads them), then
+refinement's midpoints, half-bound test and splits, and the refined axes as the characteriser reads them; the DC
+power law by hand: one device's K at a stated Vgs, Vds and T, DC stress giving K t^n, a square wave at duty 0.5
+giving K (t/2)^n (and at duty 0.25), the baseline's shift, the trapezoid rule, a period that does not start at 0,
+and inv_1's pMOS on the 0.2 pin (ngspice) against the closed form from the stimulus's ramps; a waveform of one
+sample, a time axis that goes back, n <= 0, a missing or unknown coefficient refused; the baseline the largest
+shift for all 40 sample devices (ngspice profiles) and the pick of the largest with unequal values in four orders;
+the window retries of single points, the stop-time nudge of a run that ngspice aborts on its last step, and the
+pool's order), then
 characterises the sample and runs `overtime check all` (charge, idvg, map). Two one-token
 changes change no result and so have no test: `t > t0` to `t >= t0` where the output-current vector and the pin
 charge take their window's samples (a sample equal to the window's start is then taken twice with zero width; the
-pin charge's sum is the same, and the thinning never keeps the copy because its deviation is zero).
+pin charge's sum is the same, and the thinning never keeps the copy because its deviation is zero). Two more
+found with the power-law commit: `<` to `<=` where a point's output has moved less than `end_moved_frac` (they
+differ only at exact equality; the test brackets it at 99.89 % and 99.91 %), and the order in which a retried
+point's table and its retry are joined (the sort by grid index is stable and the indices are unique, which the
+merge checks).
 
 ## Not built yet
 
 See `signoff/pending` for the specification's rows; the checks `ccs_sta`, `paths` and `receiver` of the
 architecture are not built yet (`ccs_sta` with issue 10, `receiver` with issue 11, `paths` with step 7 of the
 architecture's order of work) and so cannot stand on the pending list as rows: they are gates, which never stand
-there. `formulas` is built as tests (`tests/test_logtime.py`, `tests/test_profile.py`) that `make test` runs; the
-DC power law's damage accumulation comes with issue 4.
+there. `formulas` is built as tests (`tests/test_logtime.py`, `tests/test_powerlaw.py`, `tests/test_profile.py`)
+that `make test` runs.
