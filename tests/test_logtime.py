@@ -109,5 +109,9 @@ def test_missing_coefficient_set_or_file_is_an_error(tmp_path):
         L.load(no_nmos)
     with pytest.raises(FileNotFoundError):
         L.load(tmp_path / "absent.toml")
+    typo = tmp_path / "typo.toml"
+    typo.write_text(text + "\n[nmos_extra]\nA = 1.0\n")
+    with pytest.raises(KeyError, match="unknown table"):
+        L.load(typo)
     with pytest.raises(ValueError):
         L.shift("nokit", 0.5, 398.15, TEN_YEARS_S, L.load())

@@ -11,8 +11,9 @@ for degradation in both polarities.
 from __future__ import annotations
 
 import math
-import tomllib
 from pathlib import Path
+
+from . import check_keys, load_sets
 
 ROOT = Path(__file__).resolve().parent.parent.parent
 PARAMS = ROOT / "params" / "logtime.toml"
@@ -24,25 +25,11 @@ NOTE = "log-time model coefficients are assumed and not calibrated to sky130"
 
 def load(path: Path = PARAMS) -> dict[str, dict[str, float]]:
     """The coefficient sets {"pmos": {...}, "nmos": {...}}; a missing file, set or coefficient is an error."""
-    path = Path(path)
-    if not path.is_file():
-        raise FileNotFoundError(f"log-time coefficients missing: {path}")
-    data = tomllib.loads(path.read_text())
-    out = {}
-    for pol in ("pmos", "nmos"):
-        if pol not in data:
-            raise KeyError(f"{path}: no [{pol}] coefficient set")
-        out[pol] = coefficients(data[pol], f"{path} [{pol}]")
-    return out
+    return load_sets(path, "log-time", coefficients)
 
 
 def coefficients(c: dict, where: str = "coefficients") -> dict[str, float]:
-    missing = [k for k in KEYS if k not in c]
-    if missing:
-        raise KeyError(f"{where}: missing coefficient(s) {', '.join(missing)}")
-    unknown = sorted(set(c) - set(KEYS))
-    if unknown:
-        raise KeyError(f"{where}: unknown key(s) {', '.join(unknown)}")
+    check_keys(c, KEYS, where)
     out = {k: float(c[k]) for k in KEYS}
     for k in ("E_w_eV", "T_ref_K", "t0_s", "phi0", "delta_V"):
         if not out[k] > 0:

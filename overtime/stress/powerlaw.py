@@ -14,11 +14,11 @@ degradation in both polarities.
 from __future__ import annotations
 
 import math
-import tomllib
 from pathlib import Path
 
 import numpy as np
 
+from . import check_keys, load_sets
 from .logtime import K_B_EV_PER_K
 
 ROOT = Path(__file__).resolve().parent.parent.parent
@@ -29,31 +29,14 @@ NOTE = "power-law model coefficients are assumed and not calibrated to sky130"
 
 def load(path: Path = PARAMS) -> dict[str, dict[str, float]]:
     """The coefficient sets {"pmos": {...}, "nmos": {...}}; a missing file, set or coefficient is an error."""
-    path = Path(path)
-    if not path.is_file():
-        raise FileNotFoundError(f"power-law coefficients missing: {path}")
-    data = tomllib.loads(path.read_text())
-    unknown = sorted(set(data) - {"pmos", "nmos"})
-    if unknown:
-        raise KeyError(f"{path}: unknown table(s) {', '.join(unknown)}")
-    out = {}
-    for pol in ("pmos", "nmos"):
-        if pol not in data:
-            raise KeyError(f"{path}: no [{pol}] coefficient set")
-        out[pol] = coefficients(data[pol], f"{path} [{pol}]")
-    return out
+    return load_sets(path, "power-law", coefficients)
 
 
 def coefficients(c: dict, where: str = "coefficients") -> dict[str, float]:
     """One polarity's set, checked: every key of KEYS and no other, finite numbers; A, n, gamma, V_ref and T_ref
     positive (n <= 0 has no damage accumulation; gamma <= 0 would stress a device whose gate is off); beta and Ea
     not negative."""
-    missing = [k for k in KEYS if k not in c]
-    if missing:
-        raise KeyError(f"{where}: missing coefficient(s) {', '.join(missing)}")
-    unknown = sorted(set(c) - set(KEYS))
-    if unknown:
-        raise KeyError(f"{where}: unknown key(s) {', '.join(unknown)}")
+    check_keys(c, KEYS, where)
     out = {}
     for k in KEYS:
         v = c[k]
