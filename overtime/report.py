@@ -47,7 +47,7 @@ def _model_requests(build: Path, model: str, cells: list[str]) -> tuple[dict, di
     return src, crd
 
 
-DEVICE_MODELS = ("logtime", "powerlaw", "dcworst")
+DEVICE_MODELS = tuple(ageing.MODELS)          # logtime, powerlaw, dcworst
 
 
 def device_table(build: Path, cells: list[str], command: str) -> str:

@@ -352,7 +352,8 @@ def run_job(job: Job, run_dir: Path, cache_dir: Path | None, timeout_s: float = 
         result = _call(job.reduce)(job.spec, parse_measures(p.stdout), run_dir)
         result["_retries"] = attempt
         result["_final_step_nudges"] = nudges
-        # wall time of the successful try (ngspice and the reduction): for scheduling and the CI budget, not a key
+        # wall time of the successful try (ngspice and the reduction), kept in the cache entry to see where build
+        # time goes; nothing reads it, and it is not part of the key
         result["_seconds"] = round(time.monotonic() - t0, 3)
         for f in job.raw_files:
             (run_dir / f).unlink(missing_ok=True)
