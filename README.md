@@ -162,8 +162,8 @@ of aging simulation"), run by `overtime age` for each aged corner of `params/cha
    Vg_stress = VDD, Vds = 0, alpha = 1, 125 C, ten years, the flat margin the project replaces. **The coefficients
    are assumed and not calibrated to sky130**: n = 0.2, gamma = 3, beta = 0.5 /V, Ea = 0.1 eV; A gives the baseline
    50.1 mV (pMOS) and 15.0 mV (nMOS), above the log-time model's shift at alpha = 1, so that the baseline is the
-   largest of the three models for every device (a test on inv_1's simulated profile; the device table's
-   `largest` column for the sample).
+   largest of the three models for every device (a test on the sample's five simulated profiles, 40 devices; the
+   device table's `largest` column).
 3. **Injection**, the same requested dVth per device two ways (architecture section 5). Controlled source
    (`overtime/inject/source.py`): the kit's transistor unchanged, its gate driven through `E<dev>_dvth` from the
    gate node, controlled by the state node `<dev>_age` that `V<dev>_age` holds at dVth (nMOS gate - dVth, pMOS
@@ -181,8 +181,8 @@ requested| <= 1 mV, CI fails otherwise. The |Vds| = VDD shift is printed beside 
 
 **Planted faults** (`[[fault]]` in `signoff/ageing.toml`, run by `signoff run`): `tests/faults/pmos_shift_sign.patch`
 applies the pMOS shift with the wrong sign in the controlled-source netlist (its build redoes `overtime age` for
-that corner from the cache; `overtime check idvg` must fail), and `tests/faults/alpha_complement.patch` returns
-1 - alpha from the duty cycle (the alpha hand check on inv_1's pMOS at the 0.2 pin must fail), and
+that corner from the cache; `overtime check idvg` must fail); `tests/faults/alpha_complement.patch` returns
+1 - alpha from the duty cycle (the alpha hand check on inv_1's pMOS at the 0.2 pin must fail); and
 `tests/faults/powerlaw_damage_exponent.patch` accumulates K^n in place of K^(1/n) (the duty-0.5 square-wave hand
 check, K (t/2)^n, must fail).
 
