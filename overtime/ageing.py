@@ -80,9 +80,17 @@ def largest(shifts: dict[str, float]) -> str:
     return " = ".join(m for m, v in shifts.items() if v == top)
 
 
-def prepare(corner: dict, cell_names: list[str], build: Path, workers: int | None = None) -> dict[str, Path]:
+def mission(cell_names: list[str], build: Path, workers: int | None = None) -> tuple[dict, dict[str, dict]]:
+    """Step 1, once for every aged corner of a build: (the profile parameters, profile.run of the cells)."""
+    prof_params = profile.load()
+    return prof_params, profile.run(cell_names, build, workers, prof_params)
+
+
+def prepare(corner: dict, cell_names: list[str], build: Path, workers: int | None = None,
+            step1: tuple[dict, dict[str, dict]] | None = None) -> dict[str, Path]:
     """Steps 1 to 3 for an aged corner (its dict from params/characterise.toml: kind "aged", `model`, `method`).
-    Returns the aged netlist of every cell. Every ngspice run goes through the cache."""
+    `step1` is what `mission` returned for these cells, when the caller prepares several corners; without it,
+    step 1 runs here. Returns the aged netlist of every cell. Every ngspice run goes through the cache."""
     from .inject import card, source
 
     if corner.get("kind") != "aged":
@@ -90,9 +98,11 @@ def prepare(corner: dict, cell_names: list[str], build: Path, workers: int | Non
     method = corner.get("method")
     if method not in METHODS:
         raise ValueError(f"corner {corner['name']}: injection method {method!r} is not one of {METHODS}")
-    prof_params = profile.load()
-    prof = profile.run(cell_names, build, workers, prof_params)
-    req = shifts(corner, prof, prof_params)
+    prof_params, prof = step1 if step1 is not None else mission(cell_names, build, workers)
+    missing = [cn for cn in cell_names if cn not in prof]
+    if missing:
+        raise ValueError(f"corner {corner['name']}: no mission profile of {', '.join(missing)}")
+    req = shifts(corner, {cn: prof[cn] for cn in cell_names}, prof_params)
     subckts = {cn: kit.read_subckt(cn)[0] for cn in cell_names}
     devs = {cn: prof[cn]["devices"] for cn in cell_names}
     dvth = {cn: {d: r["dvth_V"] for d, r in req[cn].items()} for cn in cell_names}

@@ -418,12 +418,14 @@ def characterise_corners(corner_names: list[str], cell_names: list[str], build: 
     models = write_models(build, cells)
     tasks: list[TableTask] = []
     netlists: dict[str, dict[str, Path]] = {}
+    step1 = None
     for c in corners:
         if c["kind"] == "fresh":
             netlists[c["name"]] = {cn: write_netlist(build, c["name"], cells[cn]) for cn in cell_names}
         else:
             from . import ageing
-            netlists[c["name"]] = ageing.prepare(c, cell_names, build, workers)
+            step1 = step1 or ageing.mission(cell_names, build, workers)       # step 1 once for every aged corner
+            netlists[c["name"]] = ageing.prepare(c, cell_names, build, workers, step1)
         for cn in cell_names:
             cell = cells[cn]
             for arc in cell.arcs:

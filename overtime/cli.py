@@ -51,10 +51,11 @@ def cmd_age(a) -> int:
     aged = [c["name"] for c in params["corner"] if c["kind"] == "aged"]
     corners = a.corner or aged
     cells = ch.cell_set(a.set)
+    step1 = ageing.mission(cells, Path(a.build), a.jobs)
     for cn in corners:
         c = ch.corner(params, cn)
         t0 = time.time()
-        nets = ageing.prepare(c, cells, Path(a.build), a.jobs)
+        nets = ageing.prepare(c, cells, Path(a.build), a.jobs, step1)
         print(f"[age] {cn}: {len(nets)} aged netlists in {time.time() - t0:.1f} s -> "
               f"{Path(a.build) / 'netlists' / cn}; requests {ageing.requests_path(Path(a.build), cn)}",
               file=sys.stderr)

@@ -171,13 +171,15 @@ def refine(corners: list[str], cell_names: list[str], build: Path, workers: int 
     hdr, cells = kit.load_cells(cell_names)
     models = ch.write_models(build, cells)
     nets = {}
+    step1 = None
     for cn in corners:
         c = ch.corner(params, cn)
         if c["kind"] == "fresh":
             nets[cn] = {name: ch.write_netlist(build, cn, cells[name]) for name in cell_names}
         else:
             from . import ageing
-            nets[cn] = ageing.prepare(c, cell_names, build, workers)
+            step1 = step1 or ageing.mission(cell_names, build, workers)
+            nets[cn] = ageing.prepare(c, cell_names, build, workers, step1)
     tables: dict[tuple, TableState] = {}
     for name in cell_names:
         for arc in cells[name].arcs:

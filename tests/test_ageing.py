@@ -58,6 +58,9 @@ def test_unknown_stress_model_or_method_is_an_error(tmp_path):
         ageing.shifts({"name": "x", "temp_C": 125.0, "model": "nokit"}, _prof(), {"lifetime_years": 10.0})
     with pytest.raises(ValueError, match="not an aged corner"):
         ageing.prepare({"name": "tt_125C_1v80", "kind": "fresh"}, [INV], tmp_path)
+    with pytest.raises(ValueError, match="no mission profile of " + INV):
+        ageing.prepare({"name": "x", "kind": "aged", "model": "logtime", "method": "source"}, [INV], tmp_path,
+                       step1=({"lifetime_years": 10.0}, {"sky130_fd_sc_hd__nand2_1": {}}))
     with pytest.raises(ValueError, match="injection method"):
         ageing.prepare({"name": "x", "kind": "aged", "model": "logtime", "method": "nokit"}, [INV], tmp_path)
 
