@@ -7,6 +7,7 @@ import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+CHECK_ALL = ("charge", "idvg", "map")          # what `overtime check all` runs
 
 
 def cmd_characterise(a) -> int:
@@ -71,7 +72,16 @@ def cmd_report(a) -> int:
     model = a.model
     src, crd = f"tt_125C_1v80_10y_{model}_source", f"tt_125C_1v80_10y_{model}_card"
     if a.what == "devices":
-        text = report.device_table(build, cells, f"overtime report devices --set {a.set}")
+        from . import ageing, profile
+
+        prof_params, prof = ageing.mission(cells, build)
+        alphas = {cn: {} for cn in cells}
+        for level in report.ALPHA_LEVELS_V:
+            for cn in cells:
+                for dev, alpha in profile.alphas_at(prof[cn], level).items():
+                    alphas[cn].setdefault(dev, {})[level] = alpha
+        text = report.device_table(build, cells, f"overtime report devices --set {a.set}", alphas,
+                                   float(prof_params["V_stress_V"]))
         out = ROOT / "reports" / "devices.md"
     else:
         lib = build / "lib" / a.set
@@ -122,12 +132,16 @@ def cmd_check(a) -> int:
     corners = a.corner or [c["name"] for c in params["corner"]]
     build = Path(a.build)
     rc = 0
-    if a.what in ("charge", "all"):
+    wanted = CHECK_ALL if a.what == "all" else (a.what,)
+    ran = set()
+    if "charge" in wanted:
+        ran.add("charge")
         files = [f for cn in corners for f in sorted((build / "lib" / a.set / cn).glob("*.lib"))]
         rep = charge.check_files(files, expected_cells=len(ch.cell_set(a.set)) * len(corners))
         print(rep.text(a.verbose))
         rc |= 0 if rep.ok else 1
-    if a.what in ("idvg", "all"):
+    if "idvg" in wanted:
+        ran.add("idvg")
         from .checks import idvg
         aged = [cn for cn in corners if ch.corner(params, cn)["kind"] == "aged"]
         if aged or a.what == "idvg":
@@ -138,13 +152,28 @@ def cmd_check(a) -> int:
         from .checks import pending
         rep = pending.check(ROOT / "signoff" / "pending", ch.cell_set(a.set))
         print(rep.text(a.verbose))
+
+        # gates with no check yet
+        try:
+            gates = pending.gates_text(CHECK_ALL)
+        except ValueError as e:
+            print(f"ERROR {e}")
+            return 1
+        print()
+        print(gates)
         return 0 if rep.ok else 1
-    if a.what in ("map", "all"):
+    if "map" in wanted:
+        ran.add("map")
         from .checks import map as cmap
         rep = cmap.check(build / "lib" / a.set / "merged", corners, sorted((ROOT / "tests/cases/map").glob("*.v")),
                          build / "map" / a.set)
         print(rep.text(a.verbose))
         rc |= 0 if rep.ok else 1
+
+    # a name in CHECK_ALL with no branch above would drop off the printed list of unbuilt gates
+    if set(wanted) - ran:
+        print(f"ERROR no check runs for {', '.join(sorted(set(wanted) - ran))}")
+        rc = 1
     return rc
 
 

@@ -55,15 +55,24 @@ def study(corners: list[str], cells: list[str], build: Path, workers: int | None
              "| moved ps |", "|---|---|---|---|---|---|"]
     worst = 0.0
     for k, name in enumerate(names):
-        a, b = (measure.complete(r, name) for r in (res[2 * k], res[2 * k + 1]))
-        if len(a["points"]) != len(b["points"]) or not a["points"]:
-            raise ValueError(f"{name}: the two runs have {len(a['points'])} and {len(b['points'])} points")
-        for pa, pb in zip(a["points"], b["points"]):
-            if pa["at"] != pb["at"]:
-                raise ValueError(f"{name}: points {pa['at']} and {pb['at']} compared")
-            dd = abs(pa["delay_s"] - pb["delay_s"]) * 1e12
-            dt = abs(pa["trans_s"] - pb["trans_s"]) * 1e12
-            worst = max(worst, dd, dt)
-            lines.append(f"| {name} | {tuple(pa['at'])} | {pa['delay_s'] * 1e12:.3f} | {dd:.3f} | "
-                         f"{pa['trans_s'] * 1e12:.3f} | {dt:.3f} |")
+        rows, moved = compare(name, *(measure.complete(r, name) for r in (res[2 * k], res[2 * k + 1])))
+        lines += rows
+        worst = max(worst, moved)
     return "\n".join(lines), worst
+
+
+def compare(name: str, base: dict, tight: dict) -> tuple[list[str], float]:
+    """Table rows of one arc table's base and tighter runs, point by point, and the largest move of delay or
+    transition in ps. Runs whose points do not pair up are refused."""
+    if len(base["points"]) != len(tight["points"]) or not base["points"]:
+        raise ValueError(f"{name}: the two runs have {len(base['points'])} and {len(tight['points'])} points")
+    rows, worst = [], 0.0
+    for pa, pb in zip(base["points"], tight["points"]):
+        if pa["at"] != pb["at"]:
+            raise ValueError(f"{name}: points {pa['at']} and {pb['at']} compared")
+        dd = abs(pa["delay_s"] - pb["delay_s"]) * 1e12
+        dt = abs(pa["trans_s"] - pb["trans_s"]) * 1e12
+        worst = max(worst, dd, dt)
+        rows.append(f"| {name} | {tuple(pa['at'])} | {pa['delay_s'] * 1e12:.3f} | {dd:.3f} | "
+                    f"{pa['trans_s'] * 1e12:.3f} | {dt:.3f} |")
+    return rows, worst

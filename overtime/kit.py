@@ -1,9 +1,9 @@
 """Kit reader: the kit Liberty (header, grids, arcs, pins), the cell subckts and the trimmed model include.
 
-The kit Liberty is read only for its header values, index grids, arc list, pin directions, functions, areas and
-max_capacitance; no timing value of it is ever written to an output library. A value the project needs that the
-kit does not give (the header's default_max_transition, an output pin's max_capacitance) is an error when the kit
-is read, never a stand-in.
+The kit Liberty is read only for its header values, index grids, arc list, pin directions, functions, areas,
+max_capacitance and max_transition; no timing value of it is ever written to an output library. A value the project
+needs that the kit does not give (the header's default_max_transition, an output pin's max_capacitance or
+max_transition) is an error when the kit is read, never a stand-in.
 """
 from __future__ import annotations
 
@@ -117,7 +117,7 @@ class Pin:
     direction: str
     function: str | None = None
     max_capacitance: float | None = None     # library cap unit; every output pin has one (read_kit_liberty)
-    max_transition: float | None = None
+    max_transition: float | None = None      # library time unit; every output pin has one (read_kit_liberty)
     related_power_pin: str | None = None
     related_ground_pin: str | None = None
 
@@ -188,15 +188,25 @@ def _positive(where: str, name: str, v) -> float:
     return x
 
 
+def _pin_limit(cell: Cell, pin: str, limit: str) -> float:
+    if pin not in cell.pins:
+        raise KitError(f"{cell.name} has no pin {pin}")
+    v = getattr(cell.pins[pin], limit)
+    if v is None:
+        raise KitError(f"{cell.name}/{pin}: no {limit} in the kit Liberty")
+    return _positive(f"{cell.name}/{pin}", limit, v)
+
+
 def max_capacitance(cell: Cell, pin: str) -> float:
     """max_capacitance of an output pin (library cap unit). A pin without one is an error: no stand-in (such as
     the last load of the grid) takes its place."""
-    if pin not in cell.pins:
-        raise KitError(f"{cell.name} has no pin {pin}")
-    v = cell.pins[pin].max_capacitance
-    if v is None:
-        raise KitError(f"{cell.name}/{pin}: no max_capacitance in the kit Liberty")
-    return _positive(f"{cell.name}/{pin}", "max_capacitance", v)
+    return _pin_limit(cell, pin, "max_capacitance")
+
+
+def max_transition(cell: Cell, pin: str) -> float:
+    """max_transition of an output pin (library time unit). A pin without one is an error: the header's
+    default_max_transition does not take its place."""
+    return _pin_limit(cell, pin, "max_transition")
 
 
 def read_kit_liberty(cells: list[str], path: Path | None = None) -> tuple[Header, dict[str, Cell]]:
@@ -241,11 +251,13 @@ def read_kit_liberty(cells: list[str], path: Path | None = None) -> tuple[Header
             if rp is None or rg is None:
                 raise KitError(f"{_s(cg.args[0])}/{pn}: no related_power_pin or related_ground_pin")
             direction = _s(pg["direction"])
-            if direction == "output" and mc is None:
-                raise KitError(f"{_s(cg.args[0])}/{pn}: output pin without max_capacitance in the kit Liberty")
+            where = f"{_s(cg.args[0])}/{pn}"
+            for limit, v in (("max_capacitance", mc), ("max_transition", mt)):
+                if direction == "output" and v is None:
+                    raise KitError(f"{where}: output pin without {limit} in the kit Liberty")
             pins[pn] = Pin(pn, direction, _s(fn) if fn is not None else None,
-                           _positive(f"{_s(cg.args[0])}/{pn}", "max_capacitance", mc) if mc is not None else None,
-                           float(mt) if mt is not None else None, _s(rp), _s(rg))
+                           _positive(where, "max_capacitance", mc) if mc is not None else None,
+                           _positive(where, "max_transition", mt) if mt is not None else None, _s(rp), _s(rg))
             for tg in pg.get_groups("timing"):
                 tables = {}
                 for kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):

@@ -106,8 +106,8 @@ def cell_text(cell: kit.Cell, res: dict, hdr: kit.Header) -> str:
         else:
             if pin.function:
                 L.append(f'{ind}    function : "{pin.function}";')
-            if pin.max_capacitance:
-                L.append(f"{ind}    max_capacitance : {_n(pin.max_capacitance)};")
+            L.append(f"{ind}    max_capacitance : {_n(kit.max_capacitance(cell, pin.name))};")
+            L.append(f"{ind}    max_transition : {_n(kit.max_transition(cell, pin.name))};")
             for akey, ar in res["arcs"].items():
                 arc = ar["arc"]
                 if arc.pin != pin.name:

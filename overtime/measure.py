@@ -20,12 +20,15 @@ INPUT_CROSSING_TOL_S = 0.01e-12
 def crossing(t: np.ndarray, v: np.ndarray, level: float, rising: bool, after: float = -np.inf) -> float:
     """First time after `after` at which v crosses `level` in the given direction (linear interpolation)."""
     s = v - level
-    ok = t >= after
-    idx = np.nonzero(ok[1:] & ((s[:-1] < 0) & (s[1:] >= 0) if rising else (s[:-1] > 0) & (s[1:] <= 0)))[0]
-    if idx.size == 0:
+    hit = (s[:-1] < 0) & (s[1:] >= 0) if rising else (s[:-1] > 0) & (s[1:] <= 0)
+    idx = np.nonzero(hit & (t[1:] >= after))[0]
+    at = t[idx] + (level - v[idx]) * (t[idx + 1] - t[idx]) / (v[idx + 1] - v[idx])
+
+    # a segment that ends after `after` can cross before it
+    at = at[at >= after]
+    if at.size == 0:
         raise WindowShort(f"no {'rising' if rising else 'falling'} crossing of {level:.4g} V")
-    k = idx[0]
-    return float(t[k] + (level - v[k]) * (t[k + 1] - t[k]) / (v[k + 1] - v[k]))
+    return float(at[0])
 
 
 def interp_at(t: np.ndarray, y: np.ndarray, tq: float) -> float:
@@ -160,7 +163,9 @@ def reduce_arc_table(spec: dict, meas: dict, run_dir: Path) -> dict:
                                                     f"{t[-1]:.4g} s"})
             continue
         t_start = spec["tstart_s"]
-        t_ref = t_start + spec["in_th_frac"] * p["tramp_s"]      # the input's delay-threshold crossing
+        # the input's delay-threshold crossing: a falling ramp reaches in_th x VDD after (1 - in_th) of its length
+        reached = spec["in_th_frac"] if rising_in else 1.0 - spec["in_th_frac"]
+        t_ref = t_start + reached * p["tramp_s"]
         cv = current_vector(t, v_out, i_out, vdd, rising_out, t_start, spec["current"])
         q_in, q_tail = pin_charge(t, i_in, t_start, t_start + p["tramp_s"], spec["pin_charge_tail_frac"])
         # at the capacitance point the pin must have settled inside the window, or the window is too short

@@ -304,6 +304,12 @@ def duty_cycle(t: np.ndarray, stress_v: np.ndarray, v_stress: float) -> float:
     return alpha
 
 
+def alphas_at(result: dict, v_level: float) -> dict[str, float]:
+    """Every device's duty cycle at another stress level, from one cell's profile result (as `run` returns it)."""
+    return {d.name: duty_cycle(result["t"], stress_voltage(d, result["vgs"][d.name]), v_level)
+            for d in result["devices"]}
+
+
 # --------------------------------------------------------------------------------------------------
 # The profile deck and the run
 # --------------------------------------------------------------------------------------------------

@@ -130,6 +130,18 @@ def judge(ts: TableState, corners: list[str]) -> list[tuple]:
     return out
 
 
+def start_tables(cells: list[kit.Cell]) -> dict[tuple, TableState]:
+    """A table per arc and output edge of the cells, on that edge's own axes, with nothing simulated yet."""
+    tables: dict[tuple, TableState] = {}
+    for cell in cells:
+        for arc in cell.arcs:
+            for edge in ("rise", "fall"):
+                g = getattr(arc, edge)
+                ts = TableState(cell.name, arc, edge, [float(x) for x in g.index_1], [float(x) for x in g.index_2])
+                tables[ts.key] = ts
+    return tables
+
+
 def _simulate(points: dict[tuple, list[tuple[float, float]]], tables: dict[tuple, TableState], corner: str,
               hdr: kit.Header, cells: dict[str, kit.Cell], params: dict, models: Path, netlists: dict[str, Path],
               build: Path, workers: int | None) -> dict[tuple, dict[tuple[float, float], tuple[float, float]]]:
@@ -180,13 +192,7 @@ def refine(corners: list[str], cell_names: list[str], build: Path, workers: int 
             from . import ageing
             step1 = step1 or ageing.mission(cell_names, build, workers)
             nets[cn] = ageing.prepare(c, cell_names, build, workers, step1)
-    tables: dict[tuple, TableState] = {}
-    for name in cell_names:
-        for arc in cells[name].arcs:
-            for edge in ("rise", "fall"):
-                g = getattr(arc, edge)
-                ts = TableState(name, arc, edge, [float(x) for x in g.index_1], [float(x) for x in g.index_2])
-                tables[ts.key] = ts
+    tables = start_tables([cells[name] for name in cell_names])
     # the grid values: the tables as built (from the cache when the corner was characterised on the kit's axes)
     for cn in corners:
         grid_pts = {k: [(a, b) for a in ts.i1 for b in ts.i2] for k, ts in tables.items()}

@@ -50,13 +50,35 @@ def _model_requests(build: Path, model: str, cells: list[str]) -> tuple[dict, di
 DEVICE_MODELS = tuple(ageing.MODELS)          # logtime, powerlaw, dcworst
 
 
-def device_table(build: Path, cells: list[str], command: str) -> str:
+# Stress levels at which the device table shows each duty cycle beside the profile's own
+ALPHA_LEVELS_V = (0.7, 0.9, 1.1)
+
+
+def level_alphas(alphas: dict, v_stress_V: float, cell: str, dev: str, alpha: float) -> str:
+    """The table cell of one device's duty cycles at ALPHA_LEVELS_V. The profile's own level, when it is one of
+    them, must give the alpha the requests were made from."""
+    row = alphas[cell][dev]
+    if set(row) != set(ALPHA_LEVELS_V):
+        raise ValueError(f"{cell} {dev}: duty cycles at {sorted(row)} V, not at {list(ALPHA_LEVELS_V)} V")
+    if v_stress_V in row and not math.isclose(row[v_stress_V], alpha, rel_tol=1e-12, abs_tol=1e-15):
+        raise ValueError(f"{cell} {dev}: alpha {row[v_stress_V]!r} at the profile's level {v_stress_V} V, "
+                         f"the requests were made from {alpha!r}")
+    return " / ".join(f"{row[v]:.4f}" for v in ALPHA_LEVELS_V)
+
+
+def device_table(build: Path, cells: list[str], command: str, alphas: dict | None = None,
+                 v_stress_V: float | None = None) -> str:
     """For each cell and device: polarity, W/L, the profile's alpha; the log-time model's E_F,eff, phi and dVth;
     the power law's share of DC stress and dVth; the all-DC baseline's dVth; the model with the largest shift
     (ageing.largest); and the card's dvto over dVth for each model. Each model's two corners (controlled source,
-    model card) must request the same shift of every device, and each model must list the same devices."""
+    model card) must request the same shift of every device, and each model must list the same devices.
+    With `alphas` ({cell: {device: {level_V: alpha}}}, from the same profile transient) a column shows each
+    device's duty cycle at ALPHA_LEVELS_V; `v_stress_V` is the profile's level."""
+    if (alphas is None) != (v_stress_V is None):
+        raise ValueError("duty cycles at other levels need the profile's level, and the other way round")
     req = {m: _model_requests(build, m, cells) for m in DEVICE_MODELS}
     src = req["logtime"][0]
+    levels = " / ".join(f"{v:g}" for v in ALPHA_LEVELS_V)
     lines = ["# Devices of the aged sample cells: requested threshold shifts of the three stress models", "",
              _stamp(command), NOTE, "",
              f"Corners `tt_125C_1v80_10y_MODEL_source` (controlled source) and `tt_125C_1v80_10y_MODEL_card` (model "
@@ -69,10 +91,18 @@ def device_table(build: Path, cells: list[str], command: str) -> str:
              "power law with every device at Vg_stress = VDD, Vds = 0, alpha = 1. dVth: the requested shift "
              "(positive = |Vth| grows), the same for both methods. largest: the model with the largest shift. "
              "dvto/dVth: the card's `delvto` addition (found by the Id-Vg secant search; negative for pMOS) over "
-             "the request, per model.", "",
-             "| cell | device | polarity | W/L um | alpha | E_F,eff eV | phi | logtime dVth mV | DC share | "
-             "powerlaw dVth mV | dcworst dVth mV | largest | dvto/dVth logtime / powerlaw / dcworst |",
-             "|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
+             "the request, per model.", ""]
+    if alphas is not None:
+        lines += [f"alpha is taken at the profile's stress level, {v_stress_V:g} V (params/profile.toml). The column "
+                  f"alpha at {levels} V shows the same transient's duty cycle at those levels: a device whose "
+                  "alpha moves much between them (a stacked device whose source floats one threshold below its "
+                  "gate) would count as stressed or not by a few tens of millivolts of body-biased threshold "
+                  "near the lowest level.", ""]
+    head = ["cell", "device", "polarity", "W/L um", "alpha"] + \
+        ([f"alpha at {levels} V"] if alphas is not None else []) + \
+        ["E_F,eff eV", "phi", "logtime dVth mV", "DC share", "powerlaw dVth mV", "dcworst dVth mV", "largest",
+         "dvto/dVth logtime / powerlaw / dcworst"]
+    lines += ["| " + " | ".join(head) + " |", "|" + "---|" * len(head)]
     for cell in cells:
         devs = set(src["cells"][cell])
         for m in DEVICE_MODELS[1:]:
@@ -85,8 +115,9 @@ def device_table(build: Path, cells: list[str], command: str) -> str:
             lt, pl, dc = r["logtime"], r["powerlaw"], r["dcworst"]
             ratios = " / ".join(f"{card[m]['dvto_V'] / r[m]['dvth_V']:+.4f}" if r[m]["dvth_V"] else
                                 f"{1e3 * card[m]['dvto_V']:+.3f} mV for 0" for m in DEVICE_MODELS)
+            at = f" {level_alphas(alphas, v_stress_V, cell, dev, lt['alpha'])} |" if alphas is not None else ""
             lines.append(f"| {cell.removeprefix('sky130_fd_sc_hd__')} | {dev} | {lt['polarity']} | "
-                         f"{lt['w_um']:g}/{lt['l_um']:g} | {lt['alpha']:.4f} | {lt['E_F_eff_eV']:.4f} | "
+                         f"{lt['w_um']:g}/{lt['l_um']:g} | {lt['alpha']:.4f} |{at} {lt['E_F_eff_eV']:.4f} | "
                          f"{lt['phi']:.4f} | {1e3 * lt['dvth_V']:.3f} | {pl['dc_share']:.4f} | "
                          f"{1e3 * pl['dvth_V']:.3f} | {1e3 * dc['dvth_V']:.3f} | {top} | {ratios} |")
     return "\n".join(lines) + "\n"

@@ -150,3 +150,29 @@ def test_device_table_with_a_zero_shift_and_a_tie(tmp_path):
     assert "| 0.000 | 0.2500 | 0.000 | 15.000 | dcworst | +0.000 mV for 0 / +0.000 mV for 0 / +1.1000 |" in text
     _all(tmp_path, {"logtime": 15.0e-3, "powerlaw": 5.0e-3, "dcworst": 15.0e-3})
     assert "| logtime = dcworst |" in report.device_table(tmp_path, [INV], "test")
+
+
+def test_device_table_shows_each_alpha_at_the_three_levels(tmp_path):
+    _all(tmp_path)
+    # the requests were made from alpha 0.2 (ROW) at the profile's 0.9 V
+    alphas = {INV: {"X0": {0.7: 0.25, 0.9: 0.2, 1.1: 0.1875}}}
+    text = report.device_table(tmp_path, [INV], "test", alphas, 0.9)
+    assert "| alpha at 0.7 / 0.9 / 1.1 V |" in text
+    assert "| inv_1 | X0 | nmos | 0.65/0.15 | 0.2000 | 0.2500 / 0.2000 / 0.1875 | 0.3600 |" in text
+    assert "stress level, 0.9 V" in text
+
+
+def test_device_table_refuses_alphas_that_do_not_match_the_requests(tmp_path):
+    _all(tmp_path)
+    # the profile's level gives another alpha than the one the shifts were made from
+    with pytest.raises(ValueError, match="requests were made from"):
+        report.device_table(tmp_path, [INV], "test", {INV: {"X0": {0.7: 0.25, 0.9: 0.21, 1.1: 0.19}}}, 0.9)
+    # the same duty cycles read at another profile level
+    with pytest.raises(ValueError, match="requests were made from"):
+        report.device_table(tmp_path, [INV], "test", {INV: {"X0": {0.7: 0.25, 0.9: 0.2, 1.1: 0.19}}}, 0.7)
+    with pytest.raises(ValueError, match="not at"):
+        report.device_table(tmp_path, [INV], "test", {INV: {"X0": {0.7: 0.25, 0.9: 0.2}}}, 0.9)
+    with pytest.raises(ValueError, match="profile's level"):
+        report.device_table(tmp_path, [INV], "test", {INV: {"X0": {0.7: 0.25, 0.9: 0.2, 1.1: 0.19}}})
+    with pytest.raises(KeyError):
+        report.device_table(tmp_path, [INV], "test", {INV: {}}, 0.9)

@@ -160,6 +160,34 @@ def test_library_passes_and_fails(tmp_path):
     assert not rep.ok
 
 
+# 0.18 mA x (1 + e) holds a rise error e, -0.18 mA x (1 - e) a fall error e (Liberty's sign)
+@pytest.mark.parametrize("rise_ma,rise_error,fall_ma,fall_error", [
+    ("0.183582", "+1.990%", "-0.183618", "-2.010%"),
+    ("0.176418", "-1.990%", "-0.176382", "+2.010%"),
+    ("0.183618", "+2.010%", "-0.183582", "-1.990%"),
+    ("0.176382", "-2.010%", "-0.176418", "+1.990%")])
+def test_library_just_inside_and_past_the_bound(tmp_path, rise_ma, rise_error, fall_ma, fall_error):
+    rep = charge.check_files([write(tmp_path, rise_ma, fall_ma)])
+    item = f"{tmp_path.name}/t.lib:c:A->Y:positive_unate:%s:slew=0.01:load=0.01"
+    got = {it: (ok, detail) for it, ok, detail in charge_items(rep)}
+    for edge, error in (("rise", rise_error), ("fall", fall_error)):
+        assert got[item % edge] == (error.endswith("1.990%"), f"charge error {error} (bound 2%)"), rep.text()
+    assert not rep.ok and not rep.errors
+    low, high = sorted(((rise_error, "rise"), (fall_error, "fall")), key=lambda e: float(e[0][:-1]))
+    assert f"charge error from {low[0]} ({item % low[1]}) to {high[0]} ({item % high[1]})" in rep.notes
+
+
+@pytest.mark.parametrize("rise,fall", [(charge.BOUND, -charge.BOUND), (-charge.BOUND, charge.BOUND)])
+def test_library_error_of_exactly_the_bound_passes(tmp_path, monkeypatch, rise, fall):
+    # a written 2 % lands a few ulps to either side of the bound, so the errors are set here
+    path = write(tmp_path, "0.18", "-0.18")
+    past = {rise: np.nextafter(rise, 2 * rise), fall: np.nextafter(fall, 2 * fall)}
+    for errors, ok in (((rise, fall), True), ((past[rise], fall), False), ((rise, past[fall]), False)):
+        monkeypatch.setattr(charge, "vector_error", lambda t, i, load, vdd, rising: errors[0 if rising else 1])
+        rep = charge.check_files([path])
+        assert rep.ok == ok and not rep.errors, rep.text()
+
+
 def test_missing_vector_group_fails(tmp_path):
     rep = charge.check_files([write(tmp_path, "0.18", "-0.18", drop_fall=True)])
     assert not rep.ok and rep.errors

@@ -1,6 +1,7 @@
 """Kit reader and characterisation on the kit copies of tests/cases/kit/ (written by its make_cases.py):
-values the kit must give (default_max_transition, an output pin's max_capacitance), and fall axes unlike the
-rise axes, so that a table built on the other edge's grid fails."""
+values the kit must give (default_max_transition, an output pin's max_capacitance and max_transition), fall axes
+unlike the rise axes, so that a table built on the other edge's grid fails, and thresholds and a slew derate that
+tell every level and edge apart."""
 import re
 from dataclasses import replace
 from pathlib import Path
@@ -14,7 +15,8 @@ from overtime import kit, liberty
 CASES = Path(__file__).resolve().parent / "cases" / "kit"
 INV = "sky130_fd_sc_hd__inv_1"
 CORNER = "tt_025C_1v80"
-NAMES = ("inv_1_axes_differ.lib", "no_default_max_transition.lib", "no_max_capacitance.lib")
+NAMES = ("inv_1_axes_differ.lib", "no_default_max_transition.lib", "no_max_capacitance.lib", "no_max_transition.lib",
+         "inv_1_thresholds_differ.lib")
 
 
 def case(name: str) -> Path:
@@ -32,11 +34,15 @@ def variant(tmp_path, name: str, old: str, new: str) -> Path:
     return p
 
 
-def axes_differ():
-    hdr, cells = kit.read_kit_liberty([INV], case("inv_1_axes_differ.lib"))
+def kit_copy(name: str):
+    hdr, cells = kit.read_kit_liberty([INV], case(name))
     c = cells[INV]
     c.subckt, c.ports = kit.read_subckt(INV)
     return hdr, c
+
+
+def axes_differ():
+    return kit_copy("inv_1_axes_differ.lib")
 
 
 # --------------------------------------------------------------------------------------------------
@@ -125,6 +131,61 @@ def test_max_capacitance_must_be_a_positive_number(tmp_path, value, ok):
             kit.read_kit_liberty([INV], p)
 
 
+# --------------------------------------------------------------------------------------------------
+# max_transition (output pins)
+# --------------------------------------------------------------------------------------------------
+
+def test_output_pin_max_transition_is_read_from_the_kit():
+    _, cells = kit.read_kit_liberty([INV], case("inv_1_axes_differ.lib"))
+    assert cells[INV].pins["Y"].max_transition == 1.49835
+    assert kit.max_transition(cells[INV], "Y") == 1.49835
+
+
+def test_output_pin_without_max_transition_is_an_error_when_the_kit_is_read():
+    with pytest.raises(kit.KitError, match=f"{INV}/Y: output pin without max_transition"):
+        kit.read_kit_liberty([INV], case("no_max_transition.lib"))
+
+
+def test_the_missing_max_transition_is_the_only_fault_of_its_case(tmp_path):
+    p = variant(tmp_path, "no_max_transition.lib", "            max_capacitance : 0.1812840000;",
+                "            max_capacitance : 0.1812840000;\n            max_transition : 1.25;")
+    _, cells = kit.read_kit_liberty([INV], p)
+    assert cells[INV].pins["Y"].max_transition == 1.25
+
+
+@pytest.mark.parametrize("value,ok", [("0", False), ("-1.5", False), ("abc", False), ("1e-06", True)])
+def test_max_transition_must_be_a_positive_number(tmp_path, value, ok):
+    p = variant(tmp_path, "inv_1_axes_differ.lib", "max_transition : 1.4983500000;", f"max_transition : {value};")
+    if ok:
+        assert kit.read_kit_liberty([INV], p)[1][INV].pins["Y"].max_transition == pytest.approx(1e-6)
+    else:
+        with pytest.raises(kit.KitError, match=f"{INV}/Y: max_transition"):
+            kit.read_kit_liberty([INV], p)
+
+
+def test_written_output_pin_takes_max_transition_from_the_kit(tmp_path):
+    """Y's max_transition (1.49835 ns) differs from A's and from the header's default (both 1.5 ns), and a changed
+    value must follow into the written file."""
+    hdr, c, params, tasks, results = _runs(tmp_path)
+    out = ch.assemble(tasks, results, hdr, {INV: c}, [INV], 1.8, params["capacitance"])
+    corner = {"name": CORNER, "temp_C": 25.0, "vdd_V": 1.8}
+    for v in (1.49835, 1.25):
+        c.pins["Y"] = replace(c.pins["Y"], max_transition=v)
+        p = liberty.write_library(tmp_path / f"inv_{v:g}.lib", "overtime_test", hdr, corner, [c], out, "test")
+        pins = {str(g.args[0]).strip('"'): g for g in liberty.read(p).get_groups("cell")[0].get_groups("pin")}
+        assert float(pins["Y"]["max_transition"]) == v
+        assert float(pins["Y"]["max_capacitance"]) == 0.181284
+
+
+@pytest.mark.parametrize("limit", ["max_transition", "max_capacitance"])
+def test_writer_refuses_an_output_pin_without_its_limit(tmp_path, limit):
+    hdr, c, params, tasks, results = _runs(tmp_path)
+    out = ch.assemble(tasks, results, hdr, {INV: c}, [INV], 1.8, params["capacitance"])
+    c.pins["Y"] = replace(c.pins["Y"], **{limit: None})
+    with pytest.raises(kit.KitError, match=f"{INV}/Y: no {limit}"):
+        liberty.cell_text(c, out[INV], hdr)
+
+
 def test_table_job_refuses_an_output_pin_without_max_capacitance(tmp_path):
     """A cell not read from the kit (or changed after) still gets no stand-in for max_capacitance."""
     hdr, c = axes_differ()
@@ -175,10 +236,10 @@ def _delay(edge: str, slew_s: float, load_F: float) -> float:
     return (2e-12 if edge == "fall" else 1e-12) + 0.25 * slew_s + 3e3 * load_F
 
 
-def _runs(tmp_path):
+def _runs(tmp_path, name: str = "inv_1_axes_differ.lib"):
     """Tasks of inv_1's one arc and results shaped as overtime.measure.reduce_arc_table returns them, one point per
     point of the deck table_job writes, in its order."""
-    hdr, c = axes_differ()
+    hdr, c = kit_copy(name)
     params = ch.load_params()
     tasks, results = [], []
     for arc in c.arcs:
@@ -429,3 +490,92 @@ def test_the_cost_of_a_table_is_the_sum_of_its_points_stop_time_over_largest_ste
             assert abs(job.cost / (tstop / tmax) - 1) < 1e-5
             costs.append(job.cost)
     assert len(costs) > 1 and abs(whole.cost / sum(costs) - 1) < 1e-12
+
+
+# --------------------------------------------------------------------------------------------------
+# Thresholds and slew derate that tell every level and edge apart
+# --------------------------------------------------------------------------------------------------
+
+def _point(deck: str, i: int) -> dict[str, str]:
+    """The ramp and the two measures of point i of an arc deck, as ngspice runs them."""
+    ramp = re.search(r"^alter @vin\[pwl\] = \[ 0 (\S+) (\S+) (\S+) (\S+) (\S+) \]\n"
+                     r"tran \S+ \S+ 0 \S+\n"
+                     r"meas tran delay%d trig v\(A\) val=(\S+) (\w+)=1 targ v\(Y\) val=(\S+) (\w+)=1\n"
+                     r"meas tran trans%d trig v\(Y\) val=(\S+) (\w+)=1 targ v\(Y\) val=(\S+) (\w+)=1$" % (i, i),
+                     deck, re.M)
+    assert ramp, f"point {i} not found in the deck"
+    keys = ("v_from", "tstart", "v_hold", "ramp_end", "v_to", "in_level", "in_edge", "out_level", "out_edge",
+            "slew_first", "slew_first_edge", "slew_second", "slew_second_edge")
+    return dict(zip(keys, ramp.groups()))
+
+
+@pytest.mark.parametrize("out_edge", ["rise", "fall"])
+def test_deck_levels_and_ramp_follow_the_thresholds_of_each_edge(tmp_path, out_edge):
+    """inv_1 is negative_unate, so its output rise comes from an input fall. We check the slowest slew (index_1[6],
+    1.5 ns) at load index 0, at VDD 1.8 V and tstart 20 ps. The full ramp is the slew times the derate (0.5) over the
+    input edge's slew span, which gives 1.875 ns for a falling input (30 % to 70 %) and 0.9375 ns for a rising one
+    (10 % to 90 %). The output slew levels come in time order, lower first on a rise and upper first on a fall."""
+    hdr, c = kit_copy("inv_1_thresholds_differ.lib")
+    params = ch.load_params()
+    assert params["sim"]["tstart_ps"] == 20.0
+    assert ch.corner(params, CORNER)["vdd_V"] == 1.8
+    want = {"rise": {"in_edge": "fall", "in_level": 0.60 * 1.8, "out_level": 0.45 * 1.8,
+                     "slew_first": 0.10 * 1.8, "slew_second": 0.90 * 1.8, "v_from": 1.8, "v_to": 0.0,
+                     "ramp_end": 20e-12 + 1.5e-9 * 0.5 / (0.70 - 0.30)},
+            "fall": {"in_edge": "rise", "in_level": 0.40 * 1.8, "out_level": 0.55 * 1.8,
+                     "slew_first": 0.70 * 1.8, "slew_second": 0.30 * 1.8, "v_from": 0.0, "v_to": 1.8,
+                     "ramp_end": 20e-12 + 1.5e-9 * 0.5 / (0.90 - 0.10)}}[out_edge]
+    arc = c.arcs[0]
+    assert arc.sense == "negative_unate"
+    job = ch.table_job(ch.TableTask(CORNER, INV, arc, out_edge, {}), hdr, c, params, tmp_path / "tt.spice",
+                       tmp_path / "inv.sp")
+    spec = next(p for p in job.spec["points"] if p["at"] == [6, 0])
+    assert spec["slew_s"] == pytest.approx(1.5e-9, rel=1e-12)
+    got = _point(job.deck, spec["i"])
+    assert (got["in_edge"], got["out_edge"]) == (want["in_edge"], out_edge)
+    assert got["slew_first_edge"] == got["slew_second_edge"] == out_edge
+    assert float(got["tstart"]) == 20e-12
+    assert got["v_hold"] == got["v_from"]
+    for k in ("in_level", "out_level", "slew_first", "slew_second", "v_from", "v_to", "ramp_end"):
+        assert float(got[k]) == pytest.approx(want[k], rel=1e-6, abs=0), k
+    assert job.spec["in_th_frac"] == pytest.approx(want["in_level"] / 1.8, rel=1e-12)
+
+
+def test_written_transition_is_the_measured_one_over_the_slew_derate(tmp_path):
+    """A measured 10 % to 90 % rise of 150 ps is written as rise_transition 300 ps (150 ps / 0.5), because the table
+    slew times slew_derate_from_library is the time between the slew thresholds."""
+    hdr, c, params, tasks, results = _runs(tmp_path, "inv_1_thresholds_differ.lib")
+    assert hdr.slew_derate == 0.5
+    k = next(n for n, t in enumerate(tasks) if t.out_edge == "rise")
+    p = next(p for p in results[k]["points"] if p["at"] == [6, 0])
+    p["trans_s"] = 150e-12
+    out = ch.assemble(tasks, results, hdr, {INV: c}, [INV], 1.8, params["capacitance"])
+    arc = c.arcs[0]
+    assert out[INV]["arcs"][arc.key]["rise"]["trans_s"][6, 0] == pytest.approx(300e-12, rel=1e-12, abs=0)
+    corner = {"name": CORNER, "temp_C": 25.0, "vdd_V": 1.8}
+    lib = liberty.read(liberty.write_library(tmp_path / "inv.lib", "overtime_test", hdr, corner, [c], out, "test"))
+    y = [g for g in lib.get_groups("cell")[0].get_groups("pin") if str(g.args[0]).strip('"') == "Y"][0]
+    values = np.asarray(y.get_groups("timing")[0].get_group("rise_transition").get_array("values"))
+    assert values[6, 0] == pytest.approx(0.3, rel=1e-6)                # ns
+    assert float(lib["slew_derate_from_library"]) == 0.5
+
+
+@pytest.mark.parametrize("out_edge,reached", [("rise", 1 - 0.60), ("fall", 0.40)])
+def test_reference_time_is_where_the_simulated_input_crosses_its_own_threshold(tmp_path, out_edge, reached):
+    """One ngspice point per edge on the case with 40 % (rise) and 60 % (fall) input thresholds. A rising input
+    reaches 40 % of VDD after 0.40 of its ramp, a falling one reaches 60 % after 1 - 0.60 of it. The reduction also
+    compares the simulated crossing with this time and refuses the point when they differ by more than 0.01 ps."""
+    from overtime import measure
+    from overtime.spice import run_jobs
+
+    hdr, c = kit_copy("inv_1_thresholds_differ.lib")
+    params = ch.load_params()
+    models = ch.write_models(tmp_path, {INV: c})
+    net = ch.write_netlist(tmp_path, CORNER, c)
+    job = ch.table_job(ch.TableTask(CORNER, INV, c.arcs[0], out_edge, {}), hdr, c, params, models, net, [(3, 0)])
+    (spec,) = job.spec["points"]
+    (res,) = run_jobs([job], tmp_path, 1, progress=False)
+    (point,) = measure.complete(res)["points"]
+    want = 20e-12 + reached * spec["tramp_s"]
+    assert point["reference_time_s"] == pytest.approx(want, rel=1e-12)
+    assert point["t_in_threshold_s"] == pytest.approx(want, abs=measure.INPUT_CROSSING_TOL_S)

@@ -27,6 +27,26 @@ def test_crossing_interpolates_and_fails_when_absent():
         measure.crossing(t, np.array([0.0, 1.0, 2.0]), 1.5, False)
 
 
+# 0.25 is crossed rising at 0.25 and 2.25, falling at 1.75 and 3.75
+@pytest.mark.parametrize("rising,first,after,next_one", [(True, 0.25, 1.2, 2.25), (False, 1.75, 2.2, 3.75)])
+def test_crossing_is_the_first_in_the_asked_direction(rising, first, after, next_one):
+    t = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    v = np.array([0.0, 1.0, 0.0, 1.0, 0.0])
+    assert measure.crossing(t, v, 0.25, rising) == first
+    assert measure.crossing(t, v, 0.25, rising, after=after) == next_one
+
+
+# `after` inside the segment that holds a crossing: the crossing before `after` is not taken, the one after is
+@pytest.mark.parametrize("rising,after,want", [(True, 1.0, 2.25), (True, 0.25, 0.25), (False, 1.8, 3.75),
+                                                (False, 1.75, 1.75)])
+def test_crossing_before_after_inside_its_segment_is_skipped(rising, after, want):
+    t = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    v = np.array([0.0, 1.0, 0.0, 1.0, 0.0])
+    assert measure.crossing(t, v, 0.25, rising, after=after) == want
+    with pytest.raises(measure.WindowShort):
+        measure.crossing(t, v, 0.25, rising, after=3.8)
+
+
 def test_vector_starts_where_the_feed_through_dip_ends():
     t, v, i = rising_output(dip=0.2)
     cv = measure.current_vector(t, v, i, VDD, True, 0.0, CFG)
@@ -37,6 +57,31 @@ def test_vector_starts_where_the_feed_through_dip_ends():
     q = np.concatenate([[0], np.cumsum((cv["i"][1:] + cv["i"][:-1]) / 2 * np.diff(cv["t"]))])
     assert q.min() >= -0.002 * C * VDD
     assert q[-1] == pytest.approx(0.999 * C * VDD, rel=0.003)
+
+
+def twice_dipping_output():
+    """Moved fraction of an output that dips below its start level twice before 50 %: back through it at 1.5 and
+    at 3.25, across 50 % at 5 and 99.9 % at 5.998 (times in ps, binary-exact values)."""
+    t = np.arange(7.0)
+    moved = np.array([0.0, -0.03125, 0.03125, -0.015625, 0.046875, 0.5, 1.0])
+    return t, moved
+
+
+def test_vector_starts_after_the_last_of_two_dips():
+    t, moved = twice_dipping_output()
+    assert measure.vector_start(t, moved, 0.0, 5.0) == 3.25
+    # a dip that ends after the 50 % crossing is not the start
+    assert measure.vector_start(t, moved, 0.0, 3.0) == 1.5
+
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_vector_of_a_twice_dipping_output_starts_after_the_second_dip(rising):
+    t, moved = twice_dipping_output()
+    v = moved * VDD if rising else VDD - moved * VDD
+    i = np.gradient(moved, t) * (1 if rising else -1)
+    cv = measure.current_vector(t, v, i, VDD, rising, 0.0, CFG)
+    assert cv["t_begin_s"] == pytest.approx(3.25, rel=1e-12)
+    assert cv["t"][0] == cv["t_begin_s"] and cv["t"][-1] == pytest.approx(5.998, rel=1e-12)
 
 
 def test_vector_without_dip_starts_at_the_ramp_start():

@@ -1,4 +1,6 @@
 """The pending-list screen of .ci/run: gates and the kit-median corner."""
+import pytest
+
 from overtime.checks import pending
 
 CELLS = ["sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__xnor2_1"]
@@ -54,3 +56,88 @@ def test_the_committed_list_passes():
     from overtime import characterise as ch
     root = Path(__file__).resolve().parent.parent
     assert pending.check(root / "signoff" / "pending", ch.cell_set("sample")).ok
+
+
+def test_the_gates_with_no_check_yet_are_ccs_sta_paths_and_receiver():
+    from overtime import cli
+    assert pending.unbuilt(cli.CHECK_ALL) == ["ccs_sta", "paths", "receiver"]
+
+
+def test_a_gate_run_by_check_all_or_built_elsewhere_is_not_listed_and_any_other_is(monkeypatch):
+    from overtime import cli
+    assert pending.unbuilt(cli.CHECK_ALL + ("paths",)) == ["ccs_sta", "receiver"]
+    assert pending.unbuilt(("charge", "idvg")) == ["ccs_sta", "map", "paths", "receiver"]
+    monkeypatch.setattr(pending, "BUILT_ELSEWHERE", {"reference": "signoff"})
+    assert pending.unbuilt(cli.CHECK_ALL) == ["ccs_sta", "formulas", "paths", "receiver"]
+
+
+def test_a_name_that_is_not_a_gate_is_an_error(monkeypatch):
+    from overtime import cli
+    with pytest.raises(ValueError, match="maps"):
+        pending.unbuilt(("charge", "idvg", "maps"))
+    monkeypatch.setattr(pending, "BUILT_ELSEWHERE", {"reference": "signoff", "formula": "hand checks"})
+    with pytest.raises(ValueError, match="formula,"):
+        pending.unbuilt(cli.CHECK_ALL)
+
+
+def _printed_gates(out):
+    lines = out.splitlines()
+    start = lines.index("== gates of the specification with no check yet") + 1
+    end = lines.index("== gates checked outside `overtime check all`")
+    return lines[:start], lines[start:end], lines[end + 1:]
+
+
+def test_check_pending_prints_the_gates_with_no_check_yet_after_its_rows(capsys, monkeypatch):
+    from overtime import cli
+    assert cli.main(["check", "pending"]) == 0
+    rows, gates, elsewhere = _printed_gates(capsys.readouterr().out)
+    assert rows[0] == "== check pending" and any(line.startswith("pending: PASS") for line in rows)
+    assert gates == ["ccs_sta", "paths", "receiver"]
+    assert elsewhere[0] == "reference: signoff's own kit-median check, not the project's"
+    assert elsewhere[1].startswith("formulas: ") and len(elsewhere) == 2
+
+    # a check added to `check all` leaves the list with no second edit
+    monkeypatch.setattr(cli, "CHECK_ALL", cli.CHECK_ALL + ("receiver",))
+    assert cli.main(["check", "pending"]) == 0
+    assert _printed_gates(capsys.readouterr().out)[1] == ["ccs_sta", "paths"]
+
+    monkeypatch.setattr(cli, "CHECK_ALL", ("charge", "idvg", "maps"))
+    assert cli.main(["check", "pending"]) == 1
+    assert "ERROR `overtime check all` names maps, which is not a gate" in capsys.readouterr().out
+
+
+def test_check_all_runs_the_checks_of_check_all_and_no_other(tmp_path, monkeypatch, capsys):
+    from overtime import cli
+    from overtime.checks import Report, charge, idvg
+    from overtime.checks import map as cmap
+
+    ran = []
+
+    def passing(name):
+        def run(*args, **kwargs):
+            ran.append(name)
+            rep = Report(name)
+            rep.add("stub", True, "")
+            return rep
+        return run
+
+    monkeypatch.setattr(charge, "check_files", passing("charge"))
+    monkeypatch.setattr(idvg, "check", passing("idvg"))
+    monkeypatch.setattr(cmap, "check", passing("map"))
+    assert cli.main(["check", "all", "--build", str(tmp_path)]) == 0
+    assert ran == ["charge", "idvg", "map"]
+    ran.clear()
+    for name in ("charge", "idvg", "map"):
+        assert cli.main(["check", name, "--build", str(tmp_path)]) == 0
+        assert ran == [name]
+        ran.clear()
+    monkeypatch.setattr(cli, "CHECK_ALL", ("charge", "map"))
+    assert cli.main(["check", "all", "--build", str(tmp_path)]) == 0
+    assert ran == ["charge", "map"]
+    ran.clear()
+
+    # a gate in CHECK_ALL that no branch runs fails `check all` instead of dropping off the unbuilt list
+    monkeypatch.setattr(cli, "CHECK_ALL", ("charge", "idvg", "map", "receiver"))
+    assert cli.main(["check", "all", "--build", str(tmp_path)]) == 1
+    assert ran == ["charge", "idvg", "map"]
+    assert "ERROR no check runs for receiver" in capsys.readouterr().out

@@ -1,5 +1,7 @@
 """Step 1 of the ageing flow: the mission profile file, the stimulus, the duty cycle, and the alpha hand check on
 the 0.2 pin (architecture section 3; design review R8)."""
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -168,6 +170,52 @@ def test_alpha_of_the_nmos_on_the_0_2_pin(inv_profile):
     assert r["alpha"]["X0"] == pytest.approx(hand, rel=1e-4)
     assert r["t"][0] == 0.0 and r["t"][-1] == pytest.approx(r["period_s"], rel=1e-12)
     assert np.all(r["vds"]["X0"] >= 0) and np.all(r["vds"]["X1"] <= 0)
+
+
+# --------------------------------------------------------------------------------------------------
+# The stress level against a stacked device (one ngspice run of xnor2_1)
+# --------------------------------------------------------------------------------------------------
+
+XNOR = "sky130_fd_sc_hd__xnor2_1"
+CASES = Path(__file__).resolve().parent / "cases" / "profile"
+
+
+@pytest.fixture(scope="module")
+def xnor_profile(tmp_path_factory):
+    params = pr.load(CASES / "xnor2_1_mission.toml")
+    params["V_stress_V"] = pr.load()["V_stress_V"]
+    return pr.run([XNOR], tmp_path_factory.mktemp("xnor_build"), workers=1, params=params)[XNOR]
+
+
+def test_the_stacked_nmos_alpha_does_not_hang_on_its_threshold(xnor_profile):
+    r = xnor_profile
+    x9 = next(d for d in r["devices"] if d.name == "X9")
+    # the premise: X9 is the upper nMOS of a stack, its source on the output and its drain on a node that only
+    # the parallel pair X4/X8 ties to VGND, so that node floats about one threshold below X9's gate
+    assert x9.polarity == "nmos" and x9.s == "Y" and x9.d == "a_285_47#"
+    level = r["V_stress_V"]
+    at_level = r["alpha"]["X9"]
+    assert at_level == pytest.approx(pr.alphas_at(r, level)["X9"], rel=1e-12)
+    high = pr.alphas_at(r, 1.5)["X9"]
+    low = pr.alphas_at(r, 0.5)["X9"]
+    # flat from the level to 1.5 V, while 0.5 V counts the floating stack as stressed
+    assert abs(at_level - high) < 0.05, (at_level, high)
+    assert low - at_level > 0.2, (low, at_level)
+
+
+def test_alphas_at_another_level_by_hand():
+    devs = pr.devices(".subckt c A Y VGND VNB VPB VPWR\n"
+                      "X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u\n"
+                      "X1 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u\n.ends")
+    t = np.array([0.0, 1.0, 2.0, 4.0])
+    # nMOS Vgs rises 0 -> 1.8 V over [0, 1] and holds; pMOS Vgs = Vg - VDD
+    r = {"devices": devs, "t": t, "vgs": {"X0": np.array([0.0, 1.8, 1.8, 1.8]),
+                                          "X1": np.array([-1.8, 0.0, 0.0, 0.0])}}
+    # 0.45 V: X0 above from t = 0.25 (3.75 of 4); X1's -Vgs above 0.45 V until t = 0.75 (0.75 of 4)
+    got = pr.alphas_at(r, 0.45)
+    assert got["X0"] == pytest.approx(3.75 / 4, rel=1e-12)
+    assert got["X1"] == pytest.approx(0.75 / 4, rel=1e-12)
+    assert pr.alphas_at(r, 1.35) == pytest.approx({"X0": 3.25 / 4, "X1": 0.25 / 4}, rel=1e-12)
 
 
 # --------------------------------------------------------------------------------------------------

@@ -82,15 +82,19 @@ def test_an_axis_is_split_up_to_the_most_points_and_not_past_them():
 # --------------------------------------------------------------------------------------------------
 
 INV = "sky130_fd_sc_hd__inv_1"
+NAND = "sky130_fd_sc_hd__nand2_1"
+
+
+def _block(cell, arc, edge, i1, i2):
+    def row(xs):
+        return "[" + ", ".join(repr(float(x)) for x in xs) + "]"
+    return (f'[[table]]\ncell = "{cell}"\narc = "{arc}"\nedge = "{edge}"\n'
+            f"index_1 = {row(i1)}\nindex_2 = {row(i2)}\n")
 
 
 def _axes(tmp_path, i1, i2, edge="fall", twice=False, arc="A_Y_negative_unate"):
-    def row(xs):
-        return "[" + ", ".join(repr(float(x)) for x in xs) + "]"
-    block = (f'[[table]]\ncell = "{INV}"\narc = "{arc}"\nedge = "{edge}"\n'
-             f"index_1 = {row(i1)}\nindex_2 = {row(i2)}\n")
     p = tmp_path / "axes.toml"
-    p.write_text("# test axes\n" + block * (2 if twice else 1))
+    p.write_text("# test axes\n" + _block(INV, arc, edge, i1, i2) * (2 if twice else 1))
     return p
 
 
@@ -129,3 +133,32 @@ def test_axes_that_drop_a_kit_point_or_are_garbled_are_errors(tmp_path):
     garbled.write_text("[[table]]\ncell = \n")
     with pytest.raises(ValueError):
         ch.load_axes(garbled)
+
+
+def test_refinement_starts_from_both_edges_of_every_arc_on_their_own_axes(tmp_path):
+    # the inverter's fall and the nand's B rise refined, so that each edge's axes differ from the other edge's
+    _, kit_cells = kit.load_cells([INV, NAND])
+    inv = kit_cells[INV].arcs[0].fall
+    nand_b = next(arc for arc in kit_cells[NAND].arcs if arc.related_pin == "B").rise
+    inv_slews = sorted(list(inv.index_1) + [refine.midpoint(0.650743, 1.5)])
+    nand_loads = sorted(list(nand_b.index_2) + [refine.midpoint(0.0632852, 0.166636)])
+    axes = tmp_path / "axes.toml"
+    axes.write_text(_block(INV, "A_Y_negative_unate", "fall", inv_slews, inv.index_2)
+                    + _block(NAND, "B_Y_negative_unate", "rise", nand_b.index_1, nand_loads))
+    _, cells = ch.load_cells([INV, NAND], axes)
+
+    tables = refine.start_tables([cells[INV], cells[NAND]])
+    arcs = [(INV, "A_Y_negative_unate"), (NAND, "A_Y_negative_unate"), (NAND, "B_Y_negative_unate")]
+    assert sorted(tables) == sorted((cell, arc, edge) for cell, arc in arcs for edge in ("rise", "fall"))
+    for (cell, arc, edge), ts in tables.items():
+        assert (ts.cell, ts.arc.key, ts.edge) == (cell, arc, edge)
+        own = getattr(ts.arc, edge)
+        assert ts.i1 == pytest.approx(list(own.index_1), rel=1e-12, abs=0)
+        assert ts.i2 == pytest.approx(list(own.index_2), rel=1e-12, abs=0)
+        assert ts.values == {} and not ts.done and ts.missed == []
+
+    # each edge on its own axes, the refined one and the kit's
+    assert len(tables[(INV, "A_Y_negative_unate", "fall")].i1) == 8
+    assert len(tables[(INV, "A_Y_negative_unate", "rise")].i1) == 7
+    assert len(tables[(NAND, "B_Y_negative_unate", "rise")].i2) == 8
+    assert len(tables[(NAND, "B_Y_negative_unate", "fall")].i2) == 7

@@ -12,6 +12,11 @@ lines of one device, cut from the aged netlist (the X line and, for the controll
 E..._dvth lines), the nodes that meet the outside replaced by the unit's ports by position. The sweeps go through
 the cache (overtime.spice.reduce_vectors); the thresholds are computed here, from the returned vectors.
 
+Before any sweep, each aged netlist is compared with the kit's .subckt of its cell (`wiring`). The ports and the
+devices must be the kit's, and so must each device's drain, source and bulk nets, the net driving its gate, its
+device type, W, L and other parameters. We need this because the sweeps cut each device out of its cell and
+cannot see a gate moved to another net. A miswired cell is an error and is not swept.
+
 The same benches serve overtime.inject.card.find_dvto, with units that carry candidate dvto values."""
 from __future__ import annotations
 
@@ -224,6 +229,7 @@ class Injected:
     params: str                     # the kit line's parameters (without dvto)
     unit_lines: list[str]
     value: float                    # dVth of V<dev>_age (source) or dvto (card)
+    gate: str                       # the net driving the gate: E<dev>_dvth's first node (source), else the X line's
 
 
 _V = re.compile(r"V(\S+)_age\s+(\S+)\s+0\s+DC\s+(\S+)", re.I)
@@ -299,10 +305,11 @@ def parse_netlist(text: str, cell: str, method: str) -> dict[str, Injected]:
             if name not in vs or name not in es:
                 raise ValueError(f"{cell}: {name} lacks its V{name}_age or E{name}_dvth line")
             e = es[name].split()
+            gate = e[1]
             e[1] = "g"
             x = tok[:]
             x[1], x[3], x[4] = "d", "s", "b"
-            out[name] = Injected(d, d.model, d.params, [vs[name][0], " ".join(e), " ".join(x)], vs[name][1])
+            out[name] = Injected(d, d.model, d.params, [vs[name][0], " ".join(e), " ".join(x)], vs[name][1], gate)
         else:
             if not d.model.endswith("__aged"):
                 raise ValueError(f"{cell}: {name} is on {d.model}, not an aged copy, in a model-card netlist")
@@ -313,10 +320,55 @@ def parse_netlist(text: str, cell: str, method: str) -> dict[str, Injected]:
             params = " ".join(t for t in tok[6:] if not t.lower().startswith("dvto="))
             x = tok[:]
             x[1], x[2], x[3], x[4] = "d", "g", "s", "b"
-            out[name] = Injected(d, d.model[: -len("__aged")], params, [" ".join(x)], value)
+            out[name] = Injected(d, d.model[: -len("__aged")], params, [" ".join(x)], value, d.g)
     extra = sorted((set(vs) | set(es)) - set(xs))
     if extra:
         raise ValueError(f"{cell}: control lines for device(s) {extra} that the netlist does not hold")
+    return out
+
+
+def _parameters(text: str) -> dict[str, str]:
+    return {k.lower(): v for k, _, v in (t.partition("=") for t in text.split())}
+
+
+def wiring(text: str, subckt: str, cell: str, method: str) -> list[str]:
+    """Every way in which the cell in an aged netlist departs from the kit's .subckt `subckt`, one message per
+    device and field: the ports, the set of devices, and per device its drain, source and bulk nets, the net that
+    drives its gate, its device type, W, L and other parameters (dvto aside on a model card). An empty list when
+    they agree; a netlist that parse_netlist refuses is a ValueError."""
+    inj = parse_netlist(text, cell, method)
+    head = re.match(r"\.subckt\s+(\S+)([^\n]*)", subckt, re.I)
+    if not head or head.group(1) != cell:
+        raise ValueError(f"the kit text is not the .subckt of {cell}")
+    kit_devices = {d.name: d for d in profile.devices(subckt)}
+    out = []
+
+    # ports and devices
+    ports = re.search(r"^\.subckt\s+%s\s([^\n]*)$" % re.escape(cell), text, re.M | re.I).group(1).split()
+    if ports != head.group(2).split():
+        out.append(f"ports {' '.join(ports)}, the kit's {head.group(2).strip()}")
+    out += [f"{name}: in the kit but not in the netlist" for name in sorted(set(kit_devices) - set(inj))]
+    out += [f"{name}: in the netlist but not in the kit" for name in sorted(set(inj) - set(kit_devices))]
+
+    # each device against its kit line
+    for name, want in kit_devices.items():
+        if name not in inj:
+            continue
+        it = inj[name]
+        x = it.device
+        for what, seen, expected in (("drain net", x.d, want.d), ("gate net", it.gate, want.g),
+                                     ("source net", x.s, want.s), ("bulk net", x.b, want.b),
+                                     ("model", it.model, want.model)):
+            if seen != expected:
+                out.append(f"{name}: {what} {seen}, the kit's {expected}")
+        for what, seen, expected in (("W", x.w_um, want.w_um), ("L", x.l_um, want.l_um)):
+            if not math.isclose(seen, expected, rel_tol=1e-9):
+                out.append(f"{name}: {what} {seen:g} um, the kit's {expected:g} um")
+        given, kit_given = _parameters(it.params), _parameters(want.params)
+        for key in sorted((set(given) | set(kit_given)) - {"w", "l"}):
+            if given.get(key) != kit_given.get(key):
+                out.append(f"{name}: parameter {key} {given.get(key, 'absent')}, "
+                           f"the kit's {kit_given.get(key, 'absent')}")
     return out
 
 
@@ -401,7 +453,8 @@ def _match(cell: str, inj: dict[str, Injected], req: dict, method: str) -> None:
 def check(corners: list[str], cell_names: list[str], build: Path, workers: int | None = None,
           params: dict | None = None) -> Report:
     """Every device of every cell's aged netlist at every aged corner given: extracted shift against the request
-    (build/ageing/CORNER/shifts.json), within BOUND_V. A fresh corner has nothing injected and is noted."""
+    (build/ageing/CORNER/shifts.json), within BOUND_V. A cell whose netlist is wired otherwise than the kit's
+    subckt is an error per difference and gets no bench. A fresh corner has nothing injected and is noted."""
     rep = Report("idvg")
     build = Path(build)
     try:
@@ -412,6 +465,7 @@ def check(corners: list[str], cell_names: list[str], build: Path, workers: int |
     if not cell_names:
         rep.errors.append("no cell given")
     todo: list[tuple[dict, str, Path, list[Unit], dict[str, tuple[str, str, float]]]] = []
+    kit_subckts: dict[str, str] = {}
     rows_by_corner: dict[str, list[dict]] = {}
     aged = 0
     for cname in corners:
@@ -441,9 +495,16 @@ def check(corners: list[str], cell_names: list[str], build: Path, workers: int |
                     raise ValueError(f"aged netlist missing: {path}")
                 if cell not in doc["cells"]:
                     raise ValueError(f"no requests for {cell}")
-                inj = parse_netlist(path.read_text(), cell, method)
+                text = path.read_text()
+                if cell not in kit_subckts:
+                    kit_subckts[cell] = kit.read_subckt(cell)[0]
+                miswired = wiring(text, kit_subckts[cell], cell, method)
+                if miswired:
+                    rep.errors += [f"{cname}: {cell}: wiring: {m}" for m in miswired]
+                    continue
+                inj = parse_netlist(text, cell, method)
                 _match(cell, inj, doc["cells"][cell], method)
-            except (ValueError, OSError) as e:
+            except (ValueError, OSError, kit.KitError) as e:
                 rep.errors.append(f"{cname}: {cell}: {e}")
                 continue
             units, who = [], {}

@@ -10,6 +10,31 @@ from . import Report
 GATES = {"reference", "ccs_sta", "paths", "idvg", "charge", "receiver", "map", "formulas"}
 REFERENCE_CORNER = "tt_025C_1v80"
 
+# gates checked outside `overtime check all`
+BUILT_ELSEWHERE = {
+    "reference": "signoff's own kit-median check, not the project's",
+    "formulas": "the hand-calculation tests of tests/test_logtime.py, tests/test_powerlaw.py and tests/test_profile.py "
+                "that `make test` runs",
+}
+
+
+def unbuilt(check_all: tuple[str, ...] | list[str]) -> list[str]:
+    """The gates with no check yet: neither run by `overtime check all` (check_all) nor built elsewhere. A name that
+    is not a gate is an error, so a misspelt check cannot hide one."""
+    for names, where in ((check_all, "`overtime check all`"), (BUILT_ELSEWHERE, "the gates built elsewhere")):
+        strays = sorted(set(names) - GATES)
+        if strays:
+            raise ValueError(f"{where} names {', '.join(strays)}, which is not a gate")
+    return sorted(GATES - set(check_all) - set(BUILT_ELSEWHERE))
+
+
+def gates_text(check_all: tuple[str, ...] | list[str]) -> str:
+    lines = ["== gates of the specification with no check yet"]
+    lines += unbuilt(check_all) or ["none"]
+    lines.append("== gates checked outside `overtime check all`")
+    lines += [f"{gate}: {reason}" for gate, reason in BUILT_ELSEWHERE.items() if gate not in check_all]
+    return "\n".join(lines)
+
 
 def check(path: Path, cells: list[str]) -> Report:
     rep = Report("pending")

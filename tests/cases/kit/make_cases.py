@@ -10,6 +10,9 @@ leakage and internal power, pin capacitances). Then:
                                   against the 7 of cell_rise and rise_transition), under a 7x6 template
   no_default_max_transition.lib   the header's default_max_transition line removed
   no_max_capacitance.lib          the max_capacitance line of output pin Y removed
+  no_max_transition.lib           the max_transition line of output pin Y removed (input pin A keeps its own)
+  inv_1_thresholds_differ.lib     slew_derate_from_library 0.5 and delay and slew thresholds that differ by edge
+                                  and between input and output (THRESHOLDS below)
 
 The cases are committed; the tests read them, never this script.
 """
@@ -34,6 +37,20 @@ COMMAND = "python tests/cases/kit/make_cases.py"
 FALL_INDEX_1 = [0.015, 0.035, 0.08, 0.122474, 0.4, 0.9, 1.4]
 FALL_INDEX_2 = [0.0005, 0.002, 0.006, 0.018, 0.05, 0.15]
 FALL_TEMPLATE = "del_1_7_6"
+
+# Header values of inv_1_thresholds_differ.lib. No two input, output and slew levels of an edge coincide, the rise
+# and fall slew spans differ (0.8 against 0.4), and the derate is not 1.
+THRESHOLDS = {
+    "slew_derate_from_library": 0.5,
+    "input_threshold_pct_rise": 40.0,
+    "input_threshold_pct_fall": 60.0,
+    "output_threshold_pct_rise": 45.0,
+    "output_threshold_pct_fall": 55.0,
+    "slew_lower_threshold_pct_rise": 10.0,
+    "slew_upper_threshold_pct_rise": 90.0,
+    "slew_lower_threshold_pct_fall": 30.0,
+    "slew_upper_threshold_pct_fall": 70.0,
+}
 
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 
@@ -65,6 +82,23 @@ def drop_lines(text: str, pattern: str, want: int) -> str:
     text, n = re.subn(r"\n[ \t]*" + pattern + r"[^\n]*", "", text)
     if n != want:
         raise SystemExit(f"{n} lines {pattern!r} dropped, expected {want}")
+    return text
+
+
+def drop_pin_line(text: str, pin: str, attribute: str) -> str:
+    """Remove the `attribute` line of one pin group, among the simple attributes ahead of its first subgroup."""
+    text, n = re.subn(r'(\n( +)pin \("%s"\) \{\n(?:\2    [^\n{}]*\n)*?)\2    %s :[^\n]*\n' % (pin, attribute),
+                      r"\1", text)
+    if n != 1:
+        raise SystemExit(f"{n} {attribute} lines of pin {pin} dropped, expected 1")
+    return text
+
+
+def set_header(text: str, values: dict[str, float]) -> str:
+    for name, value in values.items():
+        text, n = re.subn(r"(\n    %s :)[^\n]*" % name, r"\g<1> %.10f;" % value, text)
+        if n != 1:
+            raise SystemExit(f"{n} header lines {name!r} set, expected 1")
     return text
 
 
@@ -160,6 +194,12 @@ def main() -> None:
         "no_max_capacitance.lib": (
             "the max_capacitance line of output pin Y removed.",
             drop_lines(plain, r"max_capacitance :", 1)),
+        "no_max_transition.lib": (
+            "the max_transition line of output pin Y removed.",
+            drop_pin_line(plain, "Y", "max_transition")),
+        "inv_1_thresholds_differ.lib": (
+            "the header's %s." % ", ".join(f"{k} {v:g}" for k, v in THRESHOLDS.items()),
+            set_header(plain, THRESHOLDS)),
     }
     for name, (what, text) in cases.items():
         (HERE / name).write_text(comment(what) + text)
