@@ -7,7 +7,7 @@ model and one of two ways of injecting the threshold drift (three stress models:
 law with linear damage accumulation and the all-DC worst-case baseline, each through a controlled source and through
 the model card). Every number in a written library comes from this project's own ngspice runs; the
 kit's Liberty is read only for its header values, index grids, arc list, pin directions, functions, areas and
-`max_capacitance`.
+each output pin's `max_capacitance` and `max_transition`.
 
 The method, its budgets and its checks are described in the architecture (*overtime-ccs: architecture*) and its
 review (*Design review of the architecture, first round*); the project's answers to both reviews are in
@@ -145,8 +145,12 @@ of aging simulation"), run by `overtime age` for each aged corner of `params/cha
    first (the stimulus is periodic); edges are straight ramps of the kit grid's middle slew (0.122474 ns, 20-80 %).
    One fresh transient of one period at tt_125C_1v80 with every node saved; per transistor, Vgs(t) and Vds(t)
    (source: the lower of drain and source for nMOS, the higher for pMOS) and the duty cycle alpha: the share of the
-   period with Vgs > `V_stress_V` (nMOS) or -Vgs > `V_stress_V` (pMOS), 0.5 V, crossings interpolated between the
-   saved points.
+   period with Vgs > `V_stress_V` (nMOS) or -Vgs > `V_stress_V` (pMOS), 0.9 V (VDD/2), crossings interpolated
+   between the saved points. The level keeps clear of both ends of its usable range (the reason and its figures
+   are in `params/profile.toml`). Below about 0.7 V a stacked device whose source floats one threshold below its
+   gate counts as stressed for whole vectors (xnor2_1 X9: 0.9185 at 0.5 V, 0.5698 at 0.9 V). Above about 1.0 V
+   an output that overshoots the rail moves the crossings of the alpha hand check past its 1e-4 (inv_1 X1: 4.4e-4
+   at 1.1 V). `reports/devices.md` shows each device's alpha at 0.7, 0.9 and 1.1 V.
 2. **Log-time model** (`params/logtime.toml`, `overtime/stress/logtime.py`; the dissertation on NBTI and
    gate-oxide-breakdown parameter extraction, Chapter 2, section 2.1, Eqs. (3), (5), (6)):
    E_F,eff = alpha E_F,on + (1 - alpha) E_F,off, phi = phi0 (1 + ((E - E_min)/E_w)^2) exp(-(Ea/k)(1/T - 1/T_ref)),
@@ -177,7 +181,11 @@ of aging simulation"), run by `overtime age` for each aged corner of `params/cha
 **Id-Vg check** (`overtime check idvg`, `overtime/checks/idvg.py`, `decks/idvg.sp`): every device of every aged
 netlist, cut from the written netlist with its injection lines, swept beside a fresh device of the same type and
 size: constant-current threshold at 100 nA x W/L, |Vds| = 50 mV, gate in 0.5 mV steps, 125 C; |extracted -
-requested| <= 1 mV, CI fails otherwise. The |Vds| = VDD shift is printed beside it, not gated.
+requested| <= 1 mV, CI fails otherwise. The |Vds| = VDD shift is printed beside it, not gated. Before any sweep,
+each aged netlist is compared with the kit's subckt of its cell: the ports, the devices, and per device the drain,
+source and bulk nets, the net that drives its gate (for the controlled source, the first node of `E<dev>_dvth`),
+the device type, W, L and the other parameters must be the kit's, else the cell is an error and is not swept (a
+sweep cuts each device out of its cell and cannot see a gate moved to another net).
 
 **Planted faults** (`[[fault]]` in `signoff/ageing.toml`, run by `signoff run`): `tests/faults/pmos_shift_sign.patch`
 applies the pMOS shift with the wrong sign in the controlled-source netlist (its build redoes `overtime age` for
@@ -214,24 +222,22 @@ file and in `signoff/pending`. The four release-only cells keep the kit's grids 
 
 ## Figures and the runs that made them
 
-All on this machine (8 cores), ngspice-45. The CI figures come from the clean-clone CI of commit b3fe935
-(2026-12-20): `git clone -q . ../ci1 && cd ../ci1 && HOME=$(mktemp -d) CI=true taskset -c 0,1 bash
-.ci/run`. The committed `reports/devices.md` and `reports/methods_*.md` were written by `overtime report` in that
-clone from its build (`reports/methods_logtime.md` equals the one from commit 21ee3e6's build but for its stamp),
-and `samples/` equals its build (signoff's `rebuilt` items). The commits after b3fe935 add tests, let the device
-table show a zero shift and a tie, and update the documents; no figure here comes from them. Older rows name their
-own runs.
+All on this machine (8 cores), ngspice-45. The build figures come from the sample build of commit 0259815 (`make`,
+then `overtime check all --set sample` and `signoff run signoff/ageing.toml`, 8 workers, 2026-12-20); commit
+f425c1e adds the samples of that build and wrote the reports from it; the commits after 0259815 change no code,
+deck or parameter. The CI figures come from the clean-clone CI named below the table. Older rows name their own
+runs.
 
 | figure | value | run |
 |---|---|---|
-| kit median error at tt_025C_1v80 (signoff `reference`, plain netlist, bound 25 %) | 9.36 % (delays and slews of 5 cells; 12.11 % on the kit's 7 x 7 grids at commit 11bab06) | `signoff run signoff/ageing.toml` inside `.ci/run` on a clean clone of commit b3fe935 |
-| signoff | `SIGNOFF PASS`: lock, rebuilt (2 of 2), liberty (152 of 152), reference, logic (40 of 40), arcs (704 of 704: all eight corners, the power-law and baseline ones included), faults (3 of 3: `pmos_shift_sign`, `alpha_complement`, `powerlaw_damage_exponent`); `signoff/pending` still holds the project's own rows, so no release is cut | same run |
-| idvg | 240 devices (40 a corner, six aged corners); worst of the controlled source 0.0001 mV at every model; worst of the model card 0.0957 mV (log-time, clkbuf_8 X5, 3.8527 mV for 3.7570 mV), -0.0098 mV (power law, clkbuf_8 X19) and -0.0103 mV (baseline, clkbuf_8 X2); bound 1 mV | `overtime check idvg` in the same run |
-| requested shifts (assumed coefficients) | log-time: pMOS 13.8 to 31.2 mV, nMOS 3.7 to 9.0 mV; power law: pMOS 29.5 to 47.8 mV, nMOS 8.1 to 14.3 mV; baseline: 50.1 mV every pMOS, 15.0 mV every nMOS, the largest of the three for all 40 devices; the card's pfet_01v8_hvt `dvto` is -1.1355 to -1.1404 times the request, the nfet_01v8's +0.9741 to +1.0000 | `reports/devices.md`, from the same build |
-| card minus source, aged delay, per stress model | log-time median +0.211 ps (-2.666 to +12.650 ps); power law +0.383 ps (-3.894 to +19.956 ps); baseline +0.463 ps (-4.084 to +21.069 ps), over the 2252 table points (all in the same side state); where the source delay is at least 40 ps: -0.92 to +1.70 %, -1.26 to +2.62 %, -1.35 to +2.60 % | `reports/methods_logtime.md`, `methods_powerlaw.md`, `methods_dcworst.md`, same build |
-| ageing shift of delay against tt_125C_1v80 (median, source / card) | log-time +2.05 / +2.38 ps; power law +4.71 / +5.36 ps; baseline +6.26 / +6.94 ps (largest +64.8 / +70.1, +109.3 / +114.4 and +121.7 / +127.7 ps) | same reports |
-| charge check | 18016 vectors at eight corners; errors from -0.376 % to +0.243 % of C_load x VDD (bound 2 %) | `overtime check charge` in the same run |
-| thinning | largest current error 12.1 % of peak (xnor2_1 B->Y positive_unate fall, slew 0.01 ns, load 0.0005 pF, tt_125C_1v80); largest running-charge error 0.478 % of the whole charge (the same arc at slew 0.0531329 ns, tt_025C_1v80); 284 vectors at 48 points, 159 past 1 % in current, 185 past 0.2 % in running charge (listed in `signoff/pending`) | same command |
+| kit median error at tt_025C_1v80 (signoff `reference`, plain netlist, bound 25 %) | 9.36 % (delays and slews of 5 cells; 12.11 % on the kit's 7 x 7 grids at commit 11bab06) | `signoff run signoff/ageing.toml` on the build of commit 0259815 |
+| signoff | `SIGNOFF PASS`: lock, rebuilt (2 of 2), liberty (152 of 152), reference, logic (40 of 40), arcs (704 of 704: all eight corners), faults (3 of 3: `pmos_shift_sign`, `alpha_complement`, `powerlaw_damage_exponent`); `signoff/pending` still holds the project's own rows, so no release is cut | same run |
+| idvg | 240 devices (40 a corner, six aged corners), each netlist's wiring equal to the kit's; worst of the controlled source 0.0001 mV at every model; worst of the model card 0.0951 mV (log-time, clkbuf_8 X5, 3.8271 mV for 3.7320 mV), -0.0098 mV (power law, clkbuf_8 X19) and -0.0103 mV (baseline, clkbuf_8 X2); bound 1 mV | `overtime check idvg` on the same build |
+| requested shifts (assumed coefficients), stress level 0.9 V | log-time: pMOS 13.7 to 30.9 mV, nMOS 3.4 to 7.7 mV (at the old 0.5 V level, commit b3fe935: 13.8 to 31.2 and 3.7 to 9.0 mV; xnor2_1 X9 went from 9.013 to 5.688 mV, its alpha from 0.9185 to 0.5698); power law: pMOS 29.5 to 47.8 mV, nMOS 8.1 to 14.3 mV (the power law reads Vgs(t), not alpha, so the level does not move it); baseline: 50.1 mV every pMOS, 15.0 mV every nMOS, the largest of the three for all 40 devices; the card's pfet_01v8_hvt `dvto` is -1.1355 to -1.1404 times the request, the nfet_01v8's +0.9741 to +1.0000 | `reports/devices.md`, from the same build |
+| card minus source, aged delay, per stress model | log-time median +0.202 ps (-2.643 to +12.510 ps); power law +0.383 ps (-3.894 to +19.956 ps); baseline +0.463 ps (-4.084 to +21.069 ps), over the 2252 table points (all in the same side state); where the source delay is at least 40 ps: -0.91 to +1.68 %, -1.26 to +2.62 %, -1.35 to +2.60 % | `reports/methods_logtime.md`, `methods_powerlaw.md`, `methods_dcworst.md`, same build |
+| ageing shift of delay against tt_125C_1v80 (median, source / card) | log-time +1.95 / +2.25 ps; power law +4.71 / +5.36 ps; baseline +6.26 / +6.94 ps (largest +62.46 / +69.35, +109.25 / +114.43 and +121.69 / +127.73 ps) | same reports |
+| charge check | 18016 vectors at eight corners; errors from -0.376 % to +0.243 % of C_load x VDD (bound 2 %) | `overtime check charge` on the same build |
+| thinning | largest current error 12.1 % of peak (xnor2_1 B->Y positive_unate fall, slew 0.01 ns, load 0.0005 pF, tt_125C_1v80); largest running-charge error 0.478 % of the whole charge (the same arc at slew 0.0531329 ns, tt_025C_1v80); 282 vectors at 48 points, 163 past 1 % in current, 180 past 0.2 % in running charge (listed in `signoff/pending`) | same command |
 | grid refinement | 17 of 20 sample tables refined, 2252 grid points against 980; one table past half the bound (see "Grids") | `overtime refine --set sample`, 2030 s on 8 cores, header of `params/axes.toml` |
 | pin capacitance against a second simulation | inv_1 A 2.0564 fF, clkbuf_8 A 3.4172 / 3.4173 fF (rise / fall) against the charge through a resistor, within 0.01 % (bound 2 %) | `pytest -s tests/test_second_simulation.py` at commit 8996315 |
 | convergence | largest move 0.064 ps over 100 points (four grid corners and the centre, 5 cells, 2 edges, 2 corners) for a 4x smaller step and 10x smaller reltol (limit 0.2 ps) | `overtime converge` at commit 8996315, `reports/convergence.md` |
@@ -300,19 +306,29 @@ and inv_1's pMOS on the 0.2 pin (ngspice) against the closed form from the stimu
 sample, a time axis that goes back, n <= 0, a missing or unknown coefficient refused; the baseline the largest
 shift for all 40 sample devices (ngspice profiles) and the pick of the largest with unequal values in four orders;
 the window retries of single points, the stop-time nudge of a run that ngspice aborts on its last step, and the
-pool's order), then
-characterises the sample and runs `overtime check all` (charge, idvg, map). Two one-token
+pool's order; the stress level against xnor2_1's stacked nMOS X9 (ngspice, the committed mission case
+`tests/cases/profile/xnor2_1_mission.toml`); the Id-Vg check's wiring comparison on netlists generated by
+`tests/cases/idvg/make_cases.py` (a gate moved to the output or to the other input, drain and source swapped, bulk
+moved, a device missing or added, another W or L) and the rendered drain biases of both polarities; the charge
+check on libraries at +-1.99 % and +-2.01 %; a kit copy with derate 0.5 and thresholds that differ by edge
+(`tests/cases/kit/inv_1_thresholds_differ.lib`: deck levels, ramp end, written transition, and one ngspice point
+per edge for the reference time); the output pin's `max_transition`; a vector start after two dips; the
+convergence study's comparison; refinement's tables of both edges; the gates the pending screen prints as not
+built), then characterises the sample and runs `overtime check all` (charge, idvg, map). Two one-token
 changes change no result and so have no test: `t > t0` to `t >= t0` where the output-current vector and the pin
 charge take their window's samples (a sample equal to the window's start is then taken twice with zero width; the
 pin charge's sum is the same, and the thinning never keeps the copy because its deviation is zero). Two more
 found with the power-law commit: `<` to `<=` where a point's output has moved less than `end_moved_frac` (they
 differ only at exact equality; the test brackets it at 99.89 % and 99.91 %), and the order in which a retried
 point's table and its retry are joined (the sort by grid index is stable and the indices are unique, which the
-merge checks).
+merge checks). Two more found at the review of commit 6150f9e: `req[m][0]` to `req[m][-1]` in the device
+table (the source and card requests of a model have already been refused unless they list the same devices) and
+`hi > lo` to `hi >= lo` in a side state's sense (the line is reached only when the two differ).
 
 ## Not built yet
 
-See `signoff/pending` for the specification's rows; the checks `ccs_sta`, `paths` and `receiver` of the
+See `signoff/pending` for the specification's rows; `overtime check pending` (run by `.ci/run`) prints after
+them the gates of the specification that have no check yet. The checks `ccs_sta`, `paths` and `receiver` of the
 architecture are not built yet (`ccs_sta` with issue 10, `receiver` with issue 11, `paths` with step 7 of the
 architecture's order of work) and so cannot stand on the pending list as rows: they are gates, which never stand
 there. `formulas` is built as tests (`tests/test_logtime.py`, `tests/test_powerlaw.py`, `tests/test_profile.py`)

@@ -10,7 +10,7 @@ cases are in `doc/design_review.rst`.
 | R2 | OpenSTA's `ccs_ceff` falls back to NLDM on the check's own nets | not built yet | issue 10 (`ccs_sta` with pi nets from a SPEF, calculator recorded per point) |
 | R3 | Receiver playback not mirrored for falling inputs | not built yet | issue 11 (`receiver` check, C1 first in time on both edges) |
 | R4 | The Yosys mapping check cannot pass on the CI sample | fixed | inv_1, nand2_1, nor2_1 are in `signoff/cells-sample.toml`; `build/lib/sample/merged/CORNER.lib` is written beside the per-cell files; `overtime check map` maps `tests/cases/map/adder4.v` and `mux4.v` at both fresh corners in every CI run; `tests/test_map.py`. |
-| R5 | An accuracy miss could turn CI green through pending rows | fixed for the rows | `overtime check pending` in `.ci/run` fails on a row naming a gate or leaving a cell (or the corner) out of tt_025C_1v80; `tests/test_pending.py`. Of the gates, `idvg` (`overtime check idvg` in `make test`) and `formulas` (the hand-calculation tests of `tests/test_logtime.py` and `tests/test_profile.py`, in `make test`) are built; `ccs_sta`, `paths` and `receiver` are not (issues 10, 11; `paths` with step 7 of the architecture's order of work); `tests/test_pending.py` refuses a row naming any of the eight gates. |
+| R5 | An accuracy miss could turn CI green through pending rows | fixed for the rows | `overtime check pending` in `.ci/run` fails on a row naming a gate or leaving a cell (or the corner) out of tt_025C_1v80; `tests/test_pending.py`. Of the gates, `idvg` (`overtime check idvg` in `make test`) and `formulas` (the hand-calculation tests of `tests/test_logtime.py`, `tests/test_powerlaw.py` and `tests/test_profile.py`, in `make test`) are built; `ccs_sta`, `paths` and `receiver` are not (issues 10, 11; `paths` with step 7 of the architecture's order of work); `tests/test_pending.py` refuses a row naming any of the eight gates, and `overtime check pending` prints the gates with no check yet under their own heading after the rows (`overtime/checks/pending.py::unbuilt`). |
 | R6 | CCS vectors that start at 1 % of the swing bias every OpenSTA delay | fixed | `overtime/measure.py::current_vector` starts each vector where the output, after the input's feed-through dip, is back at its level at the ramp's start (0 % moved; at the ramp's start, where the output must have moved < 0.1 %, when there is no dip) and ends it at >= 99.9 %; `tests/test_measure.py`; `overtime check charge` compares every vector with C_load x VDD (2 %) in CI (every vector, bound 2 %; extremes in the README's figures table); `tests/test_charge.py`, `tests/test_second_simulation.py` (charge by hand). |
 | R7 | Fresh corners had no netlist at the path signoff simulates | fixed | `build/netlists/CORNER/CELL.sp` is the kit's subckt copied unchanged and is the file the decks include; `tests/test_characterise.py::test_deck_for_negative_unate_fall` asserts it equals the kit's text; `signoff/ageing.toml` sets `netlist = "build/netlists/{corner}/{cell}.sp"`, and signoff's logic and arcs checks pass on it. |
 | R8 | The alpha hand check at 1e-9 cannot pass on a simulated duty cycle | fixed | The hand value is built from the stimulus's own ramps (`overtime/profile.py::ramp_alpha`, each ramp's crossing of VDD - V_stress in closed form) on the periodic stimulus, and the simulated alpha of inv_1's pMOS X1 (gate A, the 0.2 pin, source VPWR) is compared with it to 1e-4: `tests/test_profile.py::test_alpha_hand_check_on_the_0_2_pin` (and the nMOS X0 against 1 - ramp_alpha in `test_alpha_of_the_nmos_on_the_0_2_pin`); the pure formulas at 1e-9: `tests/test_profile.py::test_duty_cycle_trapezoid_by_hand`, `test_ramp_alpha_by_hand`, `tests/test_logtime.py::test_pmos_by_hand`, `test_nmos_by_hand`. The planted fault `tests/faults/alpha_complement.patch` (alpha replaced by 1 - alpha) fails that hand check in `signoff run`'s `faults` group. |
@@ -34,3 +34,21 @@ One row per finding of that review, with the change made and the test or run tha
 | F8 | The thinning budget was not reported | fixed (figures); target not met for every vector | `overtime check charge` prints the largest current and running-charge thinning errors with their vectors and the counts past the targets, from `build/lib/SET/CORNER/thinning.csv`; the thinning itself now splits where the running-charge error swings inside a segment (`tests/test_measure.py::test_thin_splits_where_the_running_charge_error_swings_inside_a_segment`). Vectors still past 0.2 % stand on `signoff/pending` (`overtime:vectors:thinning`). `peak_A`, `q_raw_C`, `t_end_s` are gone. |
 | F9 | `cli` and `bench` imported each other; two document folders | fixed | `overtime/provenance.py::commit`; both review tables in `doc/`. |
 | F10 | Survivors of a one-token fault draw | fixed or named | grid swap: `tests/test_kit_cases.py` on a kit copy whose fall axes differ in values and count (`table_job` and `assemble`); `>=` to `>` in the crossing search: `tests/test_measure.py::test_crossing_on_a_sample_is_found_both_directions`; `<= tol` to `< tol` in the thinning stop: `test_thin_stops_when_the_deviation_equals_the_tolerance`; `t > t0` to `t >= t0`: changes no result in either window (a sample equal to the window's start is taken twice with zero width, and the thinning never keeps the copy), see the README's tests paragraph. |
+
+## Review of the landed ageing flow (commit 6150f9e), first part
+
+One row per finding of the review that asked for the stress level, the Id-Vg check's wiring and tests that let
+one-token changes through, with the change made and the test or run that shows it.
+
+| # | Finding (short) | Status | Shown by |
+|---|---|---|---|
+| A1 | The duty cycle's stress level sat on the edge of conduction (0.5 V) | fixed | `V_stress_V = 0.9` (VDD/2) in `params/profile.toml`, with its bracket as the reason. `tests/test_profile.py::test_the_stacked_nmos_alpha_does_not_hang_on_its_threshold` runs the committed mission case `tests/cases/profile/xnor2_1_mission.toml` at the level of `params/profile.toml`: X9's alpha there and at 1.5 V differ by less than 0.05, at 0.5 V by more than 0.2 (fails with the level set back to 0.5 V). `reports/devices.md` shows every device's alpha at 0.7, 0.9 and 1.1 V (`overtime/report.py::ALPHA_LEVELS_V`). The hand checks at alpha 0.2 and 0.8 (`tests/test_logtime.py`) and the alpha hand check on inv_1's 0.2 pin hold at the new level. The aged corners were rebuilt; their shifts are in the README's figures table. |
+| A2 | The Id-Vg check could not see how the shifted device is wired | fixed | `overtime/checks/idvg.py::wiring` compares every aged netlist with the kit's subckt of its cell (ports, devices, drain, source and bulk nets, the net driving the gate, device type, W, L, other parameters) before any sweep; a difference is an error of the check. Cases `tests/cases/idvg/inv_1_source_gate_Y.sp` and `nand2_1_card_X3_gate_B.sp` (generated by `tests/cases/idvg/make_cases.py` with the project's injection code) fail it, the unmodified netlists beside them pass; `tests/test_idvg.py::test_miswired_netlist_fails_the_check_before_any_bench` runs `check()` on them. |
+| A3 | The charge check's 2 % bound was never tested where the check applies it | fixed | `tests/test_charge.py::test_library_just_inside_and_past_the_bound` (library cases at +1.99, -1.99, +2.01 and -2.01 % on both edges) and `test_library_error_of_exactly_the_bound_passes`; `abs(err) <= 5 * BOUND` fails both. |
+| A4 | Thresholds and slew derate were never tested with values that tell them apart | fixed | `tests/cases/kit/inv_1_thresholds_differ.lib` (derate 0.5, input thresholds 40 / 60 %, output 45 / 55 %, slew thresholds 10-90 % on rise and 30-70 % on fall); `tests/test_kit_cases.py::test_deck_levels_and_ramp_follow_the_thresholds_of_each_edge` (hand values of the rendered point deck, both edges) and `test_written_transition_is_the_measured_one_over_the_slew_derate`. Each of the four one-token changes of the finding fails one of them. The case also showed a defect: the reference time of a falling input was taken at in_th of the ramp, not 1 - in_th (hidden by the kit's 50 %). Fixed in `overtime/measure.py::reduce_arc_table`; `test_reference_time_is_where_the_simulated_input_crosses_its_own_threshold` runs one ngspice point per edge. |
+| A5 | The pMOS Id-Vg bias was never checked | fixed | `tests/test_idvg.py::test_bench_drain_biases_of_both_polarities` asserts the rendered bias lines of both polarities in both sweeps. |
+| A6 | The vector start's "last re-crossing" was tested with one dip only | fixed | `tests/test_measure.py::test_vector_starts_after_the_last_of_two_dips` and `test_vector_of_a_twice_dipping_output_starts_after_the_second_dip` (hand values; `idx[0]` fails both). |
+| A7 | The convergence study's judgement had no test | fixed | `overtime/converge.py::compare`, called by `study`; `tests/test_converge.py` (0.21 / 0.05 ps and 0.05 / 0.21 ps, 0.19 ps inside, runs whose points do not pair refused). |
+| A8 | Five survivors of a random one-token draw | fixed or named | refinement's edge loop: `overtime/refine.py::start_tables` and `tests/test_refine.py::test_refinement_starts_from_both_edges_of_every_arc_on_their_own_axes`; the crossing search's `[0]`: `tests/test_measure.py::test_crossing_is_the_first_in_the_asked_direction` (and `crossing` no longer takes a crossing that lies before `after` inside the segment that ends after it, `test_crossing_before_after_inside_its_segment_is_skipped`); `np.diff(v) <= 0`: `tests/test_idvg.py::test_vth_on_a_sweep_that_holds_a_gate_voltage_twice_is_an_error`. Two are equivalent: `req[m][0]` to `req[m][-1]` in the device table (`_model_requests` has already refused a model whose source and card corners list different devices, so both name the same set) and `hi > lo` to `hi >= lo` in a side state's sense (the line is reached only when `lo != hi`). |
+| A9 | An output pin's `max_transition` was not written | fixed | `overtime/kit.py::max_transition` (a `KitError` when the kit gives none), written beside `max_capacitance`, which now comes through `kit.max_capacitance` in the writer too; `tests/test_kit_cases.py` (the `no_max_transition.lib` case, the value read and written back, the writer's refusal of either limit). |
+| A10 | Gates not built yet were printed nowhere | fixed | `overtime check pending` prints, after its rows, the gates with no check yet (`overtime/checks/pending.py::unbuilt`: the gates less `overtime.cli.CHECK_ALL` less the two checked elsewhere); `tests/test_pending.py`. Today it prints `ccs_sta`, `paths` and `receiver`. |

@@ -1,6 +1,6 @@
 # Card minus source: aged delay
 
-Made by `overtime report methods --set sample --model dcworst` at commit b3fe935 on 2026-12-20.
+Made by `overtime report methods --set sample --model dcworst` at commit f425c1e on 2026-12-20.
 The stress coefficients are assumed and not calibrated to sky130.
 
 Delay (cell_rise / cell_fall, 50 % to 50 %) of `tt_125C_1v80_10y_dcworst_card` minus `tt_125C_1v80_10y_dcworst_source` at every table point of the sample set where both took the same side state (2252 points; 0 left out because the slowest state differs). Per cent of the source delay at the points where it is at least 40 ps (above that the 5 % part of the delay bound governs). Ageing shift: aged minus `tt_125C_1v80`.
