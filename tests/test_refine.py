@@ -162,3 +162,38 @@ def test_refinement_starts_from_both_edges_of_every_arc_on_their_own_axes(tmp_pa
     assert len(tables[(INV, "A_Y_negative_unate", "rise")].i1) == 7
     assert len(tables[(NAND, "B_Y_negative_unate", "rise")].i2) == 8
     assert len(tables[(NAND, "B_Y_negative_unate", "fall")].i2) == 7
+
+
+def test_refinement_loop_splits_only_the_table_that_misses_and_keeps_every_cell(tmp_path, monkeypatch):
+    """refine() with its simulation replaced by closed forms, no ngspice: delay 10 + 20 x slew + 100 x load ps
+    (bilinear, so interpolation is exact) in every table but inv_1's fall table, which adds 40 x slew^2 ps. Its
+    widest slew interval (0.650743 to 1.5 ns) then misses by 40 x 0.849^2 / 4 = 7.2 ps against half a 2 ps
+    bound, so that table, and only that one, gains slew points."""
+    inv, nand = "sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__nand2_1"
+    bent = (inv, "A_Y_negative_unate", "fall")
+
+    def simulate(points, tables, corner, *args):
+        out = {}
+        for key, pts in points.items():
+            bend = 40.0 if tables[key].key == bent else 0.0
+            out[key] = {(x, y): (1e-12 * (10 + 20 * x + 100 * y + bend * x * x), 1e-12 * (10 + 30 * x))
+                        for x, y in pts}
+        return out
+
+    monkeypatch.setattr(refine, "_simulate", simulate)
+    monkeypatch.setattr(ch, "write_models", lambda build, cells: build / "tt.spice")
+    monkeypatch.setattr(ch, "write_netlist", lambda build, corner, cell: build / f"{cell.name}.sp")
+    tables, rounds = refine.refine(["tt_025C_1v80"], [inv, nand], tmp_path, 1, log=lambda line: None)
+
+    kit_cells = kit.load_cells([inv, nand])[1]
+    assert set(tables) == set(refine.start_tables([kit_cells[inv], kit_cells[nand]]))
+    assert {key[0] for key in tables} == {inv, nand}
+    for key, ts in tables.items():
+        g = getattr(next(a for a in kit_cells[key[0]].arcs if a.key == key[1]), key[2])
+        assert ts.done and not ts.missed, key
+        assert ts.i2 == [float(x) for x in g.index_2], key
+        if key == bent:
+            assert len(ts.i1) > len(g.index_1) and set(map(float, g.index_1)) < set(ts.i1)
+        else:
+            assert ts.i1 == [float(x) for x in g.index_1], key
+    assert rounds[0].startswith("round 1: 6 tables judged, 1 refined")

@@ -239,8 +239,8 @@ runs.
 | charge check | 18016 vectors at eight corners; errors from -0.376 % to +0.243 % of C_load x VDD (bound 2 %) | `overtime check charge` on the same build |
 | thinning | largest current error 12.1 % of peak (xnor2_1 B->Y positive_unate fall, slew 0.01 ns, load 0.0005 pF, tt_125C_1v80); largest running-charge error 0.478 % of the whole charge (the same arc at slew 0.0531329 ns, tt_025C_1v80); 282 vectors at 48 points, 163 past 1 % in current, 180 past 0.2 % in running charge (listed in `signoff/pending`) | same command |
 | grid refinement | 17 of 20 sample tables refined, 2252 grid points against 980; one table past half the bound (see "Grids") | `overtime refine --set sample`, 2030 s on 8 cores, header of `params/axes.toml` |
-| pin capacitance against a second simulation | inv_1 A 2.0564 fF, clkbuf_8 A 3.4172 / 3.4173 fF (rise / fall) against the charge through a resistor, within 0.01 % (bound 2 %) | `pytest -s tests/test_second_simulation.py` at commit 8996315 |
-| convergence | largest move 0.064 ps over 100 points (four grid corners and the centre, 5 cells, 2 edges, 2 corners) for a 4x smaller step and 10x smaller reltol (limit 0.2 ps) | `overtime converge` at commit 8996315, `reports/convergence.md` |
+| pin capacitance against a second simulation | inv_1 A 2.0564 fF, clkbuf_8 A 3.4172 / 3.4173 fF (rise / fall) against the charge through a resistor, within 0.01 % (bound 2 %) | `pytest -s tests/test_second_simulation.py` at commit 8996315, rerun at commit 0259815 with the same printed figures |
+| convergence | largest move 0.064 ps over 100 points (four grid corners and the centre, 5 cells, 2 edges, 2 corners) for a 4x smaller step and 10x smaller reltol (limit 0.2 ps) | `overtime converge` at commit 8996315, `reports/convergence.md`; rerun at commit 0259815, every row the same to its printed digit |
 | CI on 2 cores | see below | `taskset -c 0,1 bash .ci/run` on a clean clone with an empty HOME |
 | overhead | see below | `overtime bench` |
 
@@ -269,6 +269,7 @@ clean clone of the CI run above, and at commit f411690 from its clone, one after
 |---|---|---|---|
 | one process per table, trimmed models, `alter` per point | 8996315 | 17.34 s (0.354 s a point; Python's reduction 0.76 s) | 1.059x (ngspice printed 16.38 s of analysis; budget 1.3x) |
 | the same | f411690 | 12.66 s (0.258 s a point; Python's reduction 0.34 s) | 1.048x (12.09 s) |
+| the same | 0259815 (run in the tree of d5ec668, whose code is 0259815's, while a CI run used two other cores) | 19.45 s (0.397 s a point; Python's reduction 0.76 s); one process per point in the same run: 519.7 s extrapolated from 5 points, 26.7x | 1.056x (18.41 s) |
 | one process per point, full `.lib sky130.lib.spice tt` | 8996315 | 450 s, extrapolated from 5 of the 49 points (8.4 to 10.3 s each) | 25.9x the first row |
 
 The overhead ratio moves from 1.048x to 1.059x: the smaller steps add ngspice time (12.09 to 16.38 s of analysis,
@@ -313,7 +314,8 @@ moved, a device missing or added, another W or L) and the rendered drain biases 
 check on libraries at +-1.99 % and +-2.01 %; a kit copy with derate 0.5 and thresholds that differ by edge
 (`tests/cases/kit/inv_1_thresholds_differ.lib`: deck levels, ramp end, written transition, and one ngspice point
 per edge for the reference time); the output pin's `max_transition`; a vector start after two dips; the
-convergence study's comparison; refinement's tables of both edges; the gates the pending screen prints as not
+convergence study's comparison; refinement's tables of both edges and its loop on closed-form delays (no
+ngspice: only the table whose delay bends gains points, every cell keeps its tables); the gates the pending screen prints as not
 built), then characterises the sample and runs `overtime check all` (charge, idvg, map). Two one-token
 changes change no result and so have no test: `t > t0` to `t >= t0` where the output-current vector and the pin
 charge take their window's samples (a sample equal to the window's start is then taken twice with zero width; the

@@ -49,6 +49,6 @@ one-token changes through, with the change made and the test or run that shows i
 | A5 | The pMOS Id-Vg bias was never checked | fixed | `tests/test_idvg.py::test_bench_drain_biases_of_both_polarities` asserts the rendered bias lines of both polarities in both sweeps. |
 | A6 | The vector start's "last re-crossing" was tested with one dip only | fixed | `tests/test_measure.py::test_vector_starts_after_the_last_of_two_dips` and `test_vector_of_a_twice_dipping_output_starts_after_the_second_dip` (hand values; `idx[0]` fails both). |
 | A7 | The convergence study's judgement had no test | fixed | `overtime/converge.py::compare`, called by `study`; `tests/test_converge.py` (0.21 / 0.05 ps and 0.05 / 0.21 ps, 0.19 ps inside, runs whose points do not pair refused). |
-| A8 | Five survivors of a random one-token draw | fixed or named | refinement's edge loop: `overtime/refine.py::start_tables` and `tests/test_refine.py::test_refinement_starts_from_both_edges_of_every_arc_on_their_own_axes`; the crossing search's `[0]`: `tests/test_measure.py::test_crossing_is_the_first_in_the_asked_direction` (and `crossing` no longer takes a crossing that lies before `after` inside the segment that ends after it, `test_crossing_before_after_inside_its_segment_is_skipped`); `np.diff(v) <= 0`: `tests/test_idvg.py::test_vth_on_a_sweep_that_holds_a_gate_voltage_twice_is_an_error`. Two are equivalent: `req[m][0]` to `req[m][-1]` in the device table (`_model_requests` has already refused a model whose source and card corners list different devices, so both name the same set) and `hi > lo` to `hi >= lo` in a side state's sense (the line is reached only when `lo != hi`). |
+| A8 | Five survivors of a random one-token draw | fixed or named | refinement's edge loop: `overtime/refine.py::start_tables` and `tests/test_refine.py::test_refinement_starts_from_both_edges_of_every_arc_on_their_own_axes`; the crossing search's `[0]`: `tests/test_measure.py::test_crossing_is_the_first_in_the_asked_direction` (and `crossing` no longer takes a crossing that lies before `after` inside the segment that ends after it, `test_crossing_before_after_inside_its_segment_is_skipped`); `np.diff(v) <= 0`: `tests/test_idvg.py::test_vth_on_a_sweep_that_holds_a_gate_voltage_twice_is_an_error`. A random draw of 30 one-token changes over the code this review changed (seed 16, the test files of each module) left one survivor, `cell_names` to `cell_names[1:]` where `refine` starts its tables (nothing ran `refine()` itself); `tests/test_refine.py::test_refinement_loop_splits_only_the_table_that_misses_and_keeps_every_cell` now runs the loop on closed-form delays and fails on it. Two of the review's are equivalent: `req[m][0]` to `req[m][-1]` in the device table (`_model_requests` has already refused a model whose source and card corners list different devices, so both name the same set) and `hi > lo` to `hi >= lo` in a side state's sense (the line is reached only when `lo != hi`). |
 | A9 | An output pin's `max_transition` was not written | fixed | `overtime/kit.py::max_transition` (a `KitError` when the kit gives none), written beside `max_capacitance`, which now comes through `kit.max_capacitance` in the writer too; `tests/test_kit_cases.py` (the `no_max_transition.lib` case, the value read and written back, the writer's refusal of either limit). |
 | A10 | Gates not built yet were printed nowhere | fixed | `overtime check pending` prints, after its rows, the gates with no check yet (`overtime/checks/pending.py::unbuilt`: the gates less `overtime.cli.CHECK_ALL` less the two checked elsewhere); `tests/test_pending.py`. Today it prints `ccs_sta`, `paths` and `receiver`. |

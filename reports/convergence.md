@@ -5,7 +5,8 @@ Run: `taskset -c 2,3,4,5 overtime converge -j 4` at commit 8996315 on 2026-12-19
 params/characterise.toml's step rule (largest step = max(tau, 0.2 x full input ramp) / 240, floored at 0.05 ps),
 `reltol=1e-4`, method gear; the tighter run has a 4x smaller largest step (and floor) and reltol=1e-5. Points:
 the four corners and the centre of the kit grid, both output edges of each sample cell's first arc, at both
-fresh corners (100 points).
+fresh corners (100 points). Rerun as `taskset -c 2,3,4,5,6,7 overtime converge -j 6` at commit 0259815 on
+2026-12-20: every row of the table below came out the same to its printed digit.
 
 Rules tried on the same points before this one (same study, same machine, during the issue that set the rule;
 largest move at any point, and where):
