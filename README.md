@@ -244,6 +244,13 @@ runs.
 | CI on 2 cores | see below | `taskset -c 0,1 bash .ci/run` on a clean clone with an empty HOME |
 | overhead | see below | `overtime bench` |
 
+CI time on 2 cores at commit d5ec668 (code of 0259815): 2814 s wall (47 min; budget 60 min), green, `SIGNOFF PASS`,
+from `git clone -q . ../ci_d5ec668 && cd ../ci_d5ec668 && HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run`:
+422 tests in 115 s, the sample build at eight corners in about 2500 s, then the checks and `signoff run`. During
+most of that build the other six cores ran a convergence study, a benchmark and test runs, so the figure is that
+of a busy machine and not comparable with the idle runs below; a run on an idle machine is quoted under the table
+of figures when there is one.
+
 CI time on 2 cores: 1543 s wall (26 min; budget 60 min) for the whole `.ci/run` at commit b3fe935, with the sample
 at all eight corners: venv and packages, 327 tests in 48 s, the sample build (the ageing steps of the six aged
 corners, then the 160 tables of the eight corners in one pool) in 1395 s, the charge, idvg, map and pending checks,
