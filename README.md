@@ -224,9 +224,10 @@ file and in `signoff/pending`. The four release-only cells keep the kit's grids 
 
 All on this machine (8 cores), ngspice-45. The build figures come from the sample build of commit 0259815 (`make`,
 then `overtime check all --set sample` and `signoff run signoff/ageing.toml`, 8 workers, 2026-12-20); commit
-f425c1e adds the samples of that build and wrote the reports from it; the commits after 0259815 change no code,
-deck or parameter. The CI figures come from the clean-clone CI named below the table. Older rows name their own
-runs.
+f425c1e adds the samples of that build and wrote the reports from it; the commits after 0259815 change no product
+code, deck or parameter (they add one test and the documents). The CI figures come from the clean-clone CI runs
+named below the table; the one of 6b53ccd also gave the kit median, the signoff items, the charge and the idvg
+figures below, equal to those of the 8-worker build. Older rows name their own runs.
 
 | figure | value | run |
 |---|---|---|
@@ -244,12 +245,19 @@ runs.
 | CI on 2 cores | see below | `taskset -c 0,1 bash .ci/run` on a clean clone with an empty HOME |
 | overhead | see below | `overtime bench` |
 
-CI time on 2 cores at commit d5ec668 (code of 0259815): 2814 s wall (47 min; budget 60 min), green, `SIGNOFF PASS`,
-from `git clone -q . ../ci_d5ec668 && cd ../ci_d5ec668 && HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run`:
-422 tests in 115 s, the sample build at eight corners in about 2500 s, then the checks and `signoff run`. During
-most of that build the other six cores ran a convergence study, a benchmark and test runs, so the figure is that
-of a busy machine and not comparable with the idle runs below; a run on an idle machine is quoted under the table
-of figures when there is one.
+CI time on 2 cores on this machine, each from `git clone -q . ../ci_REV && cd ../ci_REV && git checkout -q REV &&
+HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run`, all green with `SIGNOFF PASS`:
+
+| commit | wall | tests | what else ran |
+|---|---|---|---|
+| 6b53ccd (product code of 0259815) | 2918 s (49 min; budget 60 min) | 423 in 106 s | nothing |
+| d5ec668 (product code of 0259815) | 2814 s | 422 in 115 s | a convergence study, a benchmark and test runs on the six other cores |
+| 6150f9e (before this change) | 2789 s | 344 in 91 s | nothing |
+
+The sample build at eight corners takes about 2500 to 2630 s of each. Commit b3fe935, whose build differs from
+6150f9e's only in running step 1 once per corner, took 1543 s on an earlier day (below), so this machine, not the
+changes since, costs most of the extra 20 minutes; the changes after 6150f9e add about 100 s, within the spread of
+single runs.
 
 CI time on 2 cores: 1543 s wall (26 min; budget 60 min) for the whole `.ci/run` at commit b3fe935, with the sample
 at all eight corners: venv and packages, 327 tests in 48 s, the sample build (the ageing steps of the six aged
