@@ -419,10 +419,10 @@ def run(cell_names, build: Path, workers: int | None = None, params: dict | None
             raise ValueError(f"{job.name}: the transient covers [{t[0] if t.size else None}, "
                              f"{t[-1] if t.size else None}] s, not one period of {info['period_s']} s")
         v = {nd: np.asarray(raw[node_vector(nd, cells[cn].ports)], dtype=float) for nd in info["nodes"]}
-        alpha, vgs, vds = {}, {}, {}
+        vgs, vds = {}, {}
         for d in info["devices"]:
             vgs[d.name], vds[d.name] = vgs_vds(d, v)
-            alpha[d.name] = duty_cycle(t, stress_voltage(d, vgs[d.name]), v_stress)
+        alpha = alphas_at({"devices": info["devices"], "t": t, "vgs": vgs}, v_stress)
         out[cn] = {"devices": info["devices"], "alpha": alpha, "period_s": info["period_s"],
                    "corner": params["corner"], "stimulus": info["stimulus"], "t": t, "vgs": vgs, "vds": vds,
                    "vector_s": info["vector_s"], "slew_s": info["slew_s"], "tramp_s": info["tramp_s"],
