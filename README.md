@@ -224,8 +224,9 @@ file and in `signoff/pending`. The four release-only cells keep the kit's grids 
 
 All on this machine (8 cores), ngspice-45. The build figures come from the sample build of commit 0259815 (`make`,
 then `overtime check all --set sample` and `signoff run signoff/ageing.toml`, 8 workers, 2026-12-20); commit
-f425c1e adds the samples of that build and wrote the reports from it; the commits after 0259815 change no product
-code, deck or parameter (they add one test and the documents). The CI figures come from the clean-clone CI runs
+f425c1e adds the samples of that build and wrote the reports from it; the commits after 0259815 change no deck or
+parameter; they add one test and the documents, and commit 68c9437 lets `profile.run` take each alpha through
+`profile.alphas_at`, the same `duty_cycle` call as before (the clean-clone CI of the final commit is named below). The CI figures come from the clean-clone CI runs
 named below the table; the one of 6b53ccd also gave the kit median, the signoff items, the charge and the idvg
 figures below, equal to those of the 8-worker build. Older rows name their own runs.
 
