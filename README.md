@@ -226,7 +226,8 @@ All on this machine (8 cores), ngspice-45. The build figures come from the sampl
 then `overtime check all --set sample` and `signoff run signoff/ageing.toml`, 8 workers, 2026-12-20); commit
 f425c1e adds the samples of that build and wrote the reports from it; the commits after 0259815 change no deck or
 parameter; they add one test and the documents, and commit 68c9437 lets `profile.run` take each alpha through
-`profile.alphas_at`, the same `duty_cycle` call as before (the clean-clone CI of the final commit is named below). The CI figures come from the clean-clone CI runs
+`profile.alphas_at`, the same `duty_cycle` call as before (the clean-clone CI of commit 2c65857 on all 8 cores, 965 s, green with `SIGNOFF PASS`, wrote the same
+`shifts.json` of every aged corner as the build of 0259815). The CI figures come from the clean-clone CI runs
 named below the table; the one of 6b53ccd also gave the kit median, the signoff items, the charge and the idvg
 figures below, equal to those of the 8-worker build. Older rows name their own runs.
 
