@@ -4,7 +4,13 @@
 * Each point: the input is a straight ramp whose ${slew_lo_pct}-${slew_hi_pct} % time is the index slew (full ramp =
 * slew / ${slew_span} * slew_derate), starting at ${tstart_s} s; the load hangs on the output through Vout (0 V), whose
 * current is the output current (positive into the load). Points change the ramp and the load with `alter`, which
-* keeps the parsed circuit (a `reset` per point re-expands it, ~60 ms a point: see the README's benchmark).
+* keeps the parsed circuit (a `reset` per point re-expands it, about 60 ms a point).
+* A point ends at its `stop when` line, once its ramp has ended and the output has all but finished its edge; the
+* tran stop time is only the ceiling. A stop condition stays in force for every later tran of the process, so each
+* point deletes the one before it. The pin-capacitance point has no stop: its pin charge needs the whole window.
+* ngspice prints "pause requested" at each stop, and "breakpoint in the past, ignored" when a point's stop is set
+* while the previous point's run is paused later than this ramp's end; only the breakpoint is dropped, the
+* condition stands.
 .title ${cell} ${arc} ${out_edge_word} at ${corner}
 .include ${models}
 .include ${netlist}

@@ -5,7 +5,8 @@ sum of ngspice's own analysis times). A benchmark, not a timed test; it fails on
     `tran`; without a reset between points ngspice prints a running total, so the last figure is the sum.
     CPU = RUSAGE_CHILDREN + RUSAGE_SELF deltas.
 (b) One process per point loading the full model library (.lib combined/sky130.lib.spice tt), same circuit,
-    top-level .tran/.meas, run sequentially on the grid's corners and centre and extrapolated to the grid.
+    top-level .tran/.meas, run sequentially on the grid's corners and centre and extrapolated to the grid. A
+    top-level .tran has no stop condition, so (b) runs each point's whole window.
 """
 from __future__ import annotations
 
@@ -143,7 +144,7 @@ def run(build: Path, cell: str, corner: str) -> str:
         f"  ngspice analysis sum {ana:8.3f} s ({npts} figures; ngspice 45 clocks them as elapsed time)",
         f"  ratio CPU / analysis {cpu_a / ana:8.3f}   (section 12: <= {BUDGET_RATIO}, {budget})",
         f"  per-point CPU        {cpu_a / npts:8.3f} s",
-        f"(b) one process per point, .lib {lib} {kit.MODEL_SECTION}, sequential",
+        f"(b) one process per point, .lib {lib} {kit.MODEL_SECTION}, sequential, whole window (no stop)",
         "  per-point CPU s      " + "  ".join(f"p{i} {cpu_b[i]:.3f}" for i in picks),
         f"  {npts}-point total      {total_b:8.3f} s EXTRAPOLATED from {len(picks)} points (mean x {npts})",
         f"  ratio (b) / (a)      {total_b / cpu_a:8.3f}",

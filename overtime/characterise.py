@@ -207,6 +207,11 @@ def table_job(task: TableTask, hdr: kit.Header, cell: kit.Cell, params: dict, mo
     cmax = kit.max_capacitance(cell, task.arc.pin)
     tstart = sim["tstart_ps"] * 1e-12
     v_from, v_to = (0.0, vdd) if e_in == "rise" else (vdd, 0.0)
+    if not params["current"]["end_moved_frac"] < sim["stop_moved_frac"] < 1:
+        raise SpiceError(f"stop_moved_frac {sim['stop_moved_frac']} is not between the vector's end "
+                         f"({params['current']['end_moved_frac']}) and 1")
+    settle_at = _settle_at(grid, hdr, params["capacitance"])
+    v_stop = (sim["stop_moved_frac"] if e_out == "rise" else 1.0 - sim["stop_moved_frac"]) * vdd
     points, spec_points, steps = [], [], []
     i = 0
     for si, s in enumerate(grid.index_1):
@@ -221,6 +226,11 @@ def table_job(task: TableTask, hdr: kit.Header, cell: kit.Cell, params: dict, mo
             tstop = tstart + tramp + task.window_scale * (sim["window_factor"] * tau + sim["margin_ps"] * 1e-12)
             tmax = max_step(tramp, tau, sim)
             steps.append((tstop, tmax))
+            if [si, li] != settle_at:
+                stop = (f"stop when time > {_fmt(tstart + tramp)} when v({task.arc.pin}) "
+                        f"{'>' if e_out == 'rise' else '<'} {_fmt(v_stop)}")
+            else:
+                stop = "* the pin-capacitance point runs its whole window"
             # slew thresholds in time order along the output edge
             v_first = (lo_pct if e_out == "rise" else hi_pct) / 100.0 * vdd
             v_second = (hi_pct if e_out == "rise" else lo_pct) / 100.0 * vdd
@@ -230,8 +240,9 @@ def table_job(task: TableTask, hdr: kit.Header, cell: kit.Cell, params: dict, mo
                                  cload_f=_fmt(load_f), tstep_s=_fmt(tmax), tstop_s=_fmt(tstop), tmax_s=_fmt(tmax),
                                  pin=task.arc.related_pin, out=task.arc.pin, vin_th=_fmt(in_th * vdd),
                                  vout_th=_fmt(out_th * vdd), in_edge=e_in, out_edge=e_out,
-                                 vslew_from=_fmt(v_first), vslew_to=_fmt(v_second)))
-            spec_points.append({"i": i, "slew_s": slew_s, "load_F": load_f, "tramp_s": tramp, "at": [si, li]})
+                                 vslew_from=_fmt(v_first), vslew_to=_fmt(v_second), stop=stop))
+            spec_points.append({"i": i, "slew_s": slew_s, "load_F": load_f, "tramp_s": tramp, "at": [si, li],
+                                "tstop_s": float(_fmt(tstop))})
             i += 1
     side = "\n".join(f"V{p} {p} 0 {_fmt(vdd if v else 0.0)}" for p, v in sorted(task.state.items()))
     ports = " ".join(cell.ports)
@@ -245,7 +256,7 @@ def table_job(task: TableTask, hdr: kit.Header, cell: kit.Cell, params: dict, mo
     spec = {"vdd_V": vdd, "out_edge": e_out, "in_edge": e_in, "pin": task.arc.related_pin, "out": task.arc.pin,
             "points": spec_points, "tstart_s": tstart, "in_th_frac": in_th, "current": params["current"],
             "pin_charge_tail_frac": params["capacitance"]["tail_fraction"],
-            "settle_at": _settle_at(grid, hdr, params["capacitance"]),
+            "settle_at": settle_at,
             "settled_tolerance": params["capacitance"]["settled_tolerance"],
             "shape": [len(grid.index_1), len(grid.index_2)]}
     # the work: about one internal step of at most tmax per point and per tmax of simulated time

@@ -163,16 +163,30 @@ def reduce_arc_table(spec: dict, meas: dict, run_dir: Path) -> dict:
                                                     f"{t[-1]:.4g} s"})
             continue
         t_start = spec["tstart_s"]
+        t_ramp_end = t_start + p["tramp_s"]
+
+        # where the run ended: the capacitance point at its window's end, any other after its ramp
+        at_capacitance = list(p["at"]) == list(spec["settle_at"])
+        if at_capacitance and t[-1] < p["tstop_s"] * (1 - 1e-9):
+            raise SpiceError(f"point {i}: the capacitance point ended at {t[-1]:.6g} s, before its window's end at "
+                             f"{p['tstop_s']:.6g} s")
+        if not t[-1] > t_ramp_end:
+            raise SpiceError(f"point {i}: stopped at {t[-1]:.6g} s, before its ramp's end at {t_ramp_end:.6g} s")
+
         # the input's delay-threshold crossing: a falling ramp reaches in_th x VDD after (1 - in_th) of its length
         reached = spec["in_th_frac"] if rising_in else 1.0 - spec["in_th_frac"]
         t_ref = t_start + reached * p["tramp_s"]
         cv = current_vector(t, v_out, i_out, vdd, rising_out, t_start, spec["current"])
-        q_in, q_tail = pin_charge(t, i_in, t_start, t_start + p["tramp_s"], spec["pin_charge_tail_frac"])
-        # at the capacitance point the pin must have settled inside the window, or the window is too short
-        if list(p["at"]) == list(spec["settle_at"]) and abs(q_tail) > spec["settled_tolerance"] * abs(q_in):
-            short.append({"at": p["at"], "why": f"point {i}: the input pin still drew {q_tail:.4g} C of "
-                          f"{q_in:.4g} C in the last {spec['pin_charge_tail_frac']:.0%} of the time after the ramp"})
-            continue
+
+        # pin charge at the capacitance point only; it must have settled inside the window
+        q_in = q_tail = None
+        if at_capacitance:
+            q_in, q_tail = pin_charge(t, i_in, t_start, t_ramp_end, spec["pin_charge_tail_frac"])
+            if abs(q_tail) > spec["settled_tolerance"] * abs(q_in):
+                short.append({"at": p["at"], "why": f"point {i}: the input pin still drew {q_tail:.4g} C of "
+                              f"{q_in:.4g} C in the last {spec['pin_charge_tail_frac']:.0%} of the time after "
+                              f"the ramp"})
+                continue
         # the input ramp as simulated, checked against the intended one at its delay threshold: a point whose
         # `alter` of the ramp did not take effect would carry another point's edge
         t_in_half = crossing(t, v_in, spec["in_th_frac"] * vdd, rising_in, after=0)

@@ -156,11 +156,21 @@ def parse_measures(stdout: str) -> dict[str, float]:
     return {m.group(1).lower(): float(m.group(2)) for m in _MEAS.finditer(stdout)}
 
 
+_STOP_MET = re.compile(r"^\s*\d+\s*:\s*condition met: stop\b.*$", re.M)
+_PAUSE = re.compile(r"^doAnalyses: pause requested\s*$", re.M)
+
+
 def _failed(stdout: str, stderr: str, rc: int) -> str | None:
     text = stdout + "\n" + stderr
     if rc != 0:
         first = re.search(r"^.*\berror\b.*$", text, re.M | re.I)
         return f"ngspice exit {rc}" + (f": {first.group(0).strip()}" if first else "")
+
+    # a deck's own `stop when` pauses its run; any other pause is a failure
+    stops, pauses = len(_STOP_MET.findall(text)), len(_PAUSE.findall(text))
+    if pauses > stops:
+        return f"{pauses} pauses of a transient but {stops} stop conditions met"
+    text = _PAUSE.sub("", text)
     for pat in (r"^\s*Error\b.*", r".*\bfailed!?\s*$", r".*timestep too small.*", r".*singular matrix.*",
                 r".*doAnalyses: .*", r".*no such vector.*", r".*could not find.*"):
         m = re.search(pat, text, re.M | re.I)

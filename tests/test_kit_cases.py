@@ -497,15 +497,18 @@ def test_the_cost_of_a_table_is_the_sum_of_its_points_stop_time_over_largest_ste
 # --------------------------------------------------------------------------------------------------
 
 def _point(deck: str, i: int) -> dict[str, str]:
-    """The ramp and the two measures of point i of an arc deck, as ngspice runs them."""
+    """The ramp, the stop and the two measures of point i of an arc deck, as ngspice runs them."""
     ramp = re.search(r"^alter @vin\[pwl\] = \[ 0 (\S+) (\S+) (\S+) (\S+) (\S+) \]\n"
+                     r"delete all\n"
+                     r"stop when time > (\S+) when v\(Y\) ([<>]) (\S+)\n"
                      r"tran \S+ \S+ 0 \S+\n"
                      r"meas tran delay%d trig v\(A\) val=(\S+) (\w+)=1 targ v\(Y\) val=(\S+) (\w+)=1\n"
                      r"meas tran trans%d trig v\(Y\) val=(\S+) (\w+)=1 targ v\(Y\) val=(\S+) (\w+)=1$" % (i, i),
                      deck, re.M)
     assert ramp, f"point {i} not found in the deck"
-    keys = ("v_from", "tstart", "v_hold", "ramp_end", "v_to", "in_level", "in_edge", "out_level", "out_edge",
-            "slew_first", "slew_first_edge", "slew_second", "slew_second_edge")
+    keys = ("v_from", "tstart", "v_hold", "ramp_end", "v_to", "stop_after", "stop_relation", "stop_level",
+            "in_level", "in_edge", "out_level", "out_edge", "slew_first", "slew_first_edge", "slew_second",
+            "slew_second_edge")
     return dict(zip(keys, ramp.groups()))
 
 
@@ -514,17 +517,20 @@ def test_deck_levels_and_ramp_follow_the_thresholds_of_each_edge(tmp_path, out_e
     """inv_1 is negative_unate, so its output rise comes from an input fall. We check the slowest slew (index_1[6],
     1.5 ns) at load index 0, at VDD 1.8 V and tstart 20 ps. The full ramp is the slew times the derate (0.5) over the
     input edge's slew span, which gives 1.875 ns for a falling input (30 % to 70 %) and 0.9375 ns for a rising one
-    (10 % to 90 %). The output slew levels come in time order, lower first on a rise and upper first on a fall."""
+    (10 % to 90 %). The output slew levels come in time order, lower first on a rise and upper first on a fall.
+    The point stops after the ramp's end once the output has moved 99.95 % of its swing, whatever the thresholds."""
     hdr, c = kit_copy("inv_1_thresholds_differ.lib")
     params = ch.load_params()
     assert params["sim"]["tstart_ps"] == 20.0
     assert ch.corner(params, CORNER)["vdd_V"] == 1.8
     want = {"rise": {"in_edge": "fall", "in_level": 0.60 * 1.8, "out_level": 0.45 * 1.8,
                      "slew_first": 0.10 * 1.8, "slew_second": 0.90 * 1.8, "v_from": 1.8, "v_to": 0.0,
-                     "ramp_end": 20e-12 + 1.5e-9 * 0.5 / (0.70 - 0.30)},
+                     "ramp_end": 20e-12 + 1.5e-9 * 0.5 / (0.70 - 0.30), "stop_relation": ">",
+                     "stop_level": 0.9995 * 1.8},
             "fall": {"in_edge": "rise", "in_level": 0.40 * 1.8, "out_level": 0.55 * 1.8,
                      "slew_first": 0.70 * 1.8, "slew_second": 0.30 * 1.8, "v_from": 0.0, "v_to": 1.8,
-                     "ramp_end": 20e-12 + 1.5e-9 * 0.5 / (0.90 - 0.10)}}[out_edge]
+                     "ramp_end": 20e-12 + 1.5e-9 * 0.5 / (0.90 - 0.10), "stop_relation": "<",
+                     "stop_level": 0.0005 * 1.8}}[out_edge]
     arc = c.arcs[0]
     assert arc.sense == "negative_unate"
     job = ch.table_job(ch.TableTask(CORNER, INV, arc, out_edge, {}), hdr, c, params, tmp_path / "tt.spice",
@@ -536,8 +542,9 @@ def test_deck_levels_and_ramp_follow_the_thresholds_of_each_edge(tmp_path, out_e
     assert got["slew_first_edge"] == got["slew_second_edge"] == out_edge
     assert float(got["tstart"]) == 20e-12
     assert got["v_hold"] == got["v_from"]
-    for k in ("in_level", "out_level", "slew_first", "slew_second", "v_from", "v_to", "ramp_end"):
+    for k in ("in_level", "out_level", "slew_first", "slew_second", "v_from", "v_to", "ramp_end", "stop_level"):
         assert float(got[k]) == pytest.approx(want[k], rel=1e-6, abs=0), k
+    assert got["stop_after"] == got["ramp_end"] and got["stop_relation"] == want["stop_relation"]
     assert job.spec["in_th_frac"] == pytest.approx(want["in_level"] / 1.8, rel=1e-12)
 
 

@@ -126,7 +126,8 @@ def test_input_ramp_not_as_asked_is_an_error(tmp_path, monkeypatch):
     spec = {"vdd_V": VDD, "out_edge": "rise", "in_edge": "rise", "pin": "A", "out": "Y", "tstart_s": 20e-12,
             "in_th_frac": 0.5, "current": CFG, "pin_charge_tail_frac": 0.1, "settle_at": [0, 0],
             "settled_tolerance": 0.001,
-            "points": [{"i": 0, "slew_s": 60e-12, "load_F": C, "tramp_s": 100e-12, "at": [0, 0]}]}
+            "points": [{"i": 0, "slew_s": 60e-12, "load_F": C, "tramp_s": 100e-12, "at": [0, 0],
+                        "tstop_s": 400e-12}]}
     meas = {"delay0": 80e-12, "trans0": 20e-12}
     out = measure.reduce_arc_table(spec, meas, tmp_path)
     assert out["points"][0]["reference_time_s"] == pytest.approx(70e-12, rel=1e-9, abs=0)
@@ -215,10 +216,13 @@ def test_pin_charge_window_outside_the_run_fails(start, end, frac):
 
 
 def _settle_spec(at):
+    """One point of a rising ramp from 20 to 120 ps; the capacitance point is [3, 0], which runs to its window's
+    end at 400 ps; any other point stops."""
     return {"vdd_V": VDD, "out_edge": "rise", "in_edge": "rise", "pin": "A", "out": "Y", "tstart_s": 20e-12,
             "in_th_frac": 0.5, "current": CFG, "pin_charge_tail_frac": 0.1, "settle_at": [3, 0],
             "settled_tolerance": 0.001,
-            "points": [{"i": 0, "slew_s": 60e-12, "load_F": C, "tramp_s": 100e-12, "at": at}]}
+            "points": [{"i": 0, "slew_s": 60e-12, "load_F": C, "tramp_s": 100e-12, "at": at,
+                        "tstop_s": 400e-12}]}
 
 
 @pytest.mark.parametrize("late_A,short", [(0.0, False), (3.5e-9, False), (3.7e-9, True)])
@@ -283,3 +287,47 @@ def test_thin_splits_where_the_running_charge_error_swings_inside_a_segment():
     tk, yk, dev, qerr = measure.thin(t, y, 100.0, 4, 0.05)
     assert list(tk) == [0.0, 4.0, 5.0, 8.0]
     assert qerr == pytest.approx(0.625 / 29, rel=1e-12) and dev == pytest.approx(1.5, rel=1e-12)
+
+
+# --------------------------------------------------------------------------------------------------
+# Where a run ends: a stopped point after its ramp, the capacitance point at its window's end
+# --------------------------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("end_s, ok", [(121e-12, True), (120e-12, False), (100e-12, False)])
+def test_a_point_that_stopped_before_its_ramp_ended_is_an_error(tmp_path, monkeypatch, end_s, ok):
+    """The ramp ends at 120 ps; a stopped point whose run ends there or before is refused, one just after is kept
+    (the output has finished its edge by 121 ps in this synthetic run)."""
+    t = np.linspace(0, end_s, 2001)
+    v = VDD / (1 + np.exp(-(t - 60e-12) / 3e-12))
+    v = v - v[0]
+    i = C * np.gradient(v, t)
+    v_in = np.interp(t, [0, 20e-12, 120e-12], [0, 0, VDD])
+    raw = {"time": t, "v(a)": v_in, "v(y)": v, "i(vout)": i, "i(vin)": np.zeros_like(t)}
+    monkeypatch.setattr(measure, "read_raw", lambda path: raw)
+    meas = {"delay0": 40e-12, "trans0": 10e-12}
+    if ok:
+        out = measure.reduce_arc_table(_settle_spec([2, 0]), meas, tmp_path)
+        assert len(out["points"]) == 1 and out["points"][0]["q_in_C"] is None
+    else:
+        with pytest.raises(measure.SpiceError, match="before its ramp's end"):
+            measure.reduce_arc_table(_settle_spec([2, 0]), meas, tmp_path)
+
+
+@pytest.mark.parametrize("tstop_s, ok", [(400e-12, True), (400.001e-12, False), (399e-12, True)])
+def test_the_capacitance_point_must_run_its_whole_window(tmp_path, monkeypatch, tstop_s, ok):
+    """The run ends at 400 ps. The capacitance point's window ends at tstop_s: a run that ended 1 fs before it was
+    stopped by a condition that was not its own, and is refused; the pin charge is taken there and nowhere else."""
+    t, v, i = rising_output(dip=0.0)
+    v_in = np.interp(t, [0, 20e-12, 120e-12], [0, 0, VDD])
+    i_in = -np.where((t > 20e-12) & (t < 120e-12), 1e-6, 0.0)
+    raw = {"time": t, "v(a)": v_in, "v(y)": v, "i(vout)": i, "i(vin)": i_in}
+    monkeypatch.setattr(measure, "read_raw", lambda path: raw)
+    spec = _settle_spec([3, 0])
+    spec["points"][0]["tstop_s"] = tstop_s
+    meas = {"delay0": 80e-12, "trans0": 20e-12}
+    if ok:
+        out = measure.reduce_arc_table(spec, meas, tmp_path)
+        assert out["points"][0]["q_in_C"] == pytest.approx(1e-16, rel=0.02)
+    else:
+        with pytest.raises(measure.SpiceError, match="before its window's end"):
+            measure.reduce_arc_table(spec, meas, tmp_path)

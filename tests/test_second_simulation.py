@@ -13,7 +13,7 @@
    circuit has settled. The bound, 2 %, catches a window that ends with the input ramp: it cuts 5 % (rise) and
    13 % (fall) of clkbuf_8's charge. The same deck drives a linear capacitor of the written value through the
    same resistor; the pin's 50 % and 80 % crossing times with the cell and with that capacitor are printed (the
-   README quotes them), not judged.
+   method's "Pin capacitance" section quotes them), not judged.
 
 The tolerances are tight enough to catch a factor of 2 or a swapped edge; they are not to be widened.
 """
