@@ -1,0 +1,403 @@
+# overtime-ccs: method
+
+We characterise a cell by simulating it in ngspice at every point of each of its Liberty tables and writing what
+we measure there. One ngspice process fills one table. It loads the cell once and steps through the table's
+(input_net_transition, total_output_net_capacitance) points, and each point gives a delay, a transition, an
+output-current vector and the charge into the input pin. An aged corner differs from a fresh one only in its
+netlist, which the ageing flow writes before characterisation. The characteriser takes a folder of netlists and
+knows nothing of ageing.
+
+Every number in a written library comes from our own ngspice runs. A run that fails gives an error, never a
+default value. The stress coefficients of the ageing flow are assumed and not calibrated to sky130.
+
+## Corners and cells
+
+The corners are the `[[corner]]` entries of `params/characterise.toml`.
+
+| corner | kind | temperature | VDD | stress model | injection |
+|---|---|---|---|---|---|
+| `tt_025C_1v80` | fresh | 25 C | 1.8 V | | |
+| `tt_125C_1v80` | fresh (mission corner) | 125 C | 1.8 V | | |
+| `tt_125C_1v80_10y_logtime_source` | aged | 125 C | 1.8 V | log-time | controlled source |
+| `tt_125C_1v80_10y_logtime_card` | aged | 125 C | 1.8 V | log-time | model card |
+| `tt_125C_1v80_10y_powerlaw_source` | aged | 125 C | 1.8 V | DC power law | controlled source |
+| `tt_125C_1v80_10y_powerlaw_card` | aged | 125 C | 1.8 V | DC power law | model card |
+| `tt_125C_1v80_10y_dcworst_source` | aged | 125 C | 1.8 V | all-DC baseline | controlled source |
+| `tt_125C_1v80_10y_dcworst_card` | aged | 125 C | 1.8 V | all-DC baseline | model card |
+
+The aged corners are ten years of the mission profile at the mission corner. The kit ships tables only for
+tt_025C_1v80, which is why we build that corner too. It is where `signoff` compares our delays and slews with the
+kit's.
+
+The cell sets are listed in `signoff/cells-sample.toml` and `signoff/cells-release.toml`. The sample set, which CI
+builds, holds xnor2_1, clkbuf_8, inv_1, nand2_1 and nor2_1. The release set adds a221oi_1, mux2i_2, fa_1 and
+o21ai_4, the rest of the specification's list. inv_1, nand2_1 and nor2_1 are there so that Yosys's ABC can map a
+design with the written libraries alone.
+
+Each corner has its netlists in `build/netlists/CORNER/CELL.sp`. At a fresh corner this is the kit's `.subckt`
+copied unchanged, at an aged corner the netlist of the ageing flow. The decks include exactly these files, and
+`signoff` simulates the same ones. The device models come from a trimmed include, `build/models/tt.spice`, which is
+cut from the kit at run time. It holds the `.param` lines of the kit's `tt` section, its parameter files,
+`models_global.spice` and the subcircuits of the device types that the cells use. We do this to avoid loading the
+whole `tt` section in every process. A test compares one transient on the trimmed include with the same transient
+on the full section.
+
+## The arc deck
+
+One deck fills one table, that is one (corner, cell, arc, output edge, side state). `decks/arc.sp` holds the
+circuit and a `.control` block with one `decks/arc_point.sp` block per grid point. The cell's supplies are at VDD
+and 0 V, and its side inputs are held at the side state by DC sources. The related pin is driven by the PWL source
+`Vin`, and the output drives `Cload` through `Vout`, a 0 V source whose current is the output current (positive
+into the load). Each point changes the load and the ramp with `alter`, runs `tran`, measures delay and transition
+with `meas` and writes its raw file. A rendered deck can be run by hand with `ngspice -b deck.sp`.
+
+We use `alter` and not a `reset` per point. A reset expands the circuit again at every point, about 60 ms a
+point, and the benchmark table took 1.97x ngspice's analysis time that way (an earlier measurement, not rerun
+since). Each run uses one thread (`set num_threads=1` in the run folder's `.spiceinit`).
+
+**Input ramp.** The input is a straight ramp that starts at `tstart_ps`, after the DC operating point has settled.
+Its time between the kit's slew thresholds for the input edge equals the index slew, so the full ramp lasts
+slew / (upper - lower threshold) x `slew_derate_from_library`. With the kit's 20 and 80 % thresholds this is
+slew / 0.6 x derate.
+
+**Window and step.** Each point estimates its output time constant from its load as
+tau = `tau_at_max_capacitance_ps` x (load + `cap_offset_fF`) / `max_capacitance` of the output pin. The window ends
+`window_factor` x tau + `margin_ps` after the ramp's end. The largest internal step follows the output edge, whose
+time scale is the larger of tau and `step_ramp_fraction` of the full ramp. That time scale is divided by
+`steps_per_event` and floored at `tmax_floor_ps`. A slow ramp into a light load still gives an output edge much
+faster than the ramp, which is why the step does not follow the ramp alone. The values come from the convergence
+study, and `reports/convergence.md` lists the rules that were tried.
+
+**Early end.** Every point except the pin-capacitance point ends at an ngspice `stop when` condition, once the
+input ramp has ended and the output has moved `stop_moved_frac` of its swing. That is 99.95 %, beyond the 99.9 %
+where the output-current vector ends. The window above stays as the ceiling, and a retry of the point lengthens
+it. Note that a stop condition stays in force for every later `tran` of the process, so each point clears the
+previous point's condition (`delete all`) before setting its own. The pin-capacitance point runs its whole window
+with no stop, because a stop at 99.95 % of the output would cut the pin's charge short. clkbuf_8's A pin on a
+falling input at tt_025C_1v80 has drawn 6.115 fC at such a stop against 6.151 fC settled, 0.59 % short, which is
+more than the settle test allows (`pytest -s tests/test_stop.py -k cut`). The settle test of that point also needs
+the tail of the window. The early end moves no value: every file of the sample build (Liberty, `points.csv`,
+`thinning.csv`), every aged netlist and every `shifts.json` came out the same as without it, apart from the
+commit stamp.
+
+**Options.** We integrate with Gear, because trapezoidal integration rings on the smallest loads (alternating
++-1 uA on 0.5 fF after the edge).
+
+| parameter (`params/characterise.toml`) | value | use |
+|---|---|---|
+| `options` | `reltol=1e-4 abstol=1e-14 vntol=1e-7 chgtol=1e-17 method=gear` | `.option` line of every deck |
+| `tstart_ps` | 20 | start of the input ramp |
+| `tau_at_max_capacitance_ps` | 1100 | output time constant at the pin's `max_capacitance` |
+| `cap_offset_fF` | 3.0 | added to the load in the estimate of tau |
+| `window_factor` | 12 | window after the ramp's end, in units of tau |
+| `margin_ps` | 100 | added to the window |
+| `steps_per_event` | 240 | steps across the output edge's time scale |
+| `step_ramp_fraction` | 0.2 | share of the full ramp in that time scale |
+| `tmax_floor_ps` | 0.05 | smallest largest step |
+| `stop_moved_frac` | 0.9995 | output movement at which a point stops |
+| `window_retry_factor` | 4 | window lengthening of each retry |
+| `window_retries` | 2 | retries of a short point |
+
+## Delay, transition and reference time
+
+`meas` gives the delay from the input's crossing of `input_threshold_pct` to the output's crossing of
+`output_threshold_pct`, and the transition between the output edge's slew thresholds. The thresholds are the kit
+header's, taken for each edge. The transition is written divided by `slew_derate_from_library`.
+
+`reference_time` of an output-current vector is the time at which the input reaches its delay threshold. We take
+it from the ramp itself. A rising input reaches it after `input_threshold_pct` of the ramp, a falling input after
+100 % minus `input_threshold_pct`. The simulated input must cross its threshold within 0.01 ps of that time, or the
+point is an error. This catches a point whose `alter` of the ramp did not take effect and which would carry another
+point's edge.
+
+## Output-current vectors
+
+A vector starts where the output comes back through its level at the ramp's start, after the dip that the input's
+feed-through (Miller) charge pushes it into. When the output dips more than once before its 50 % crossing, the
+vector starts after the last dip. When there is no dip, it starts at the ramp's start, where the output must have
+moved less than `start_moved_frac` of the swing. The vector ends where the output has moved `end_moved_frac`. Its
+current is positive into the load on a rising output and negative on a falling one.
+
+We start after the dip because OpenSTA integrates the current over the load from 0 V at the first point and forces
+the last point to VDD. From the dip's end, the charge and so the voltage it rebuilds only grows from 0 % moved.
+With vectors from the ramp's start, OpenSTA 3.1.0's `prima` calculator gave negative delays, -214 % to -87 %
+against ngspice over 24 points of a driver and pi-net probe. With this start `prima` gave -8.1 % to +1.8 % and
+`ccs_ceff` -0.7 % to +3.4 %. These are probe runs on the tt_025C_1v80 library built at commit 30ed7bd. The probe is
+not committed and was not rerun since the step rule and the thinning changed.
+
+The vector is thinned to at most `max_points` time points. While the running charge of the thinned current is
+more than `area_tolerance` of the whole charge away from that of the full run anywhere, the segment inside which
+that error swings furthest is split at its point of largest deviation. We look inside the segment and not only at
+its ends, because a chord across a sharp bend leaves errors of both signs that cancel at its ends. Once the charge
+is within its target, the segment with the largest current deviation is split, until the current is within
+`tolerance_of_peak` of its peak everywhere. The running charge comes first because it is what an STA tool turns
+into the output voltage. A vector that reaches `max_points` without meeting both targets is written as it stands.
+`thinning.csv` records its points and both remaining errors, `overtime check charge` prints the largest errors
+and the counts, and `signoff/pending` lists the vectors that miss.
+
+| parameter (`params/characterise.toml`, `[current]`) | value | use |
+|---|---|---|
+| `start_moved_frac` | 0.001 | largest movement of the output at the ramp's start |
+| `end_moved_frac` | 0.999 | movement at which the vector ends |
+| `max_points` | 48 | time points of a vector |
+| `area_tolerance` | 0.002 | running-charge target, of the whole charge |
+| `tolerance_of_peak` | 0.01 | current target, of the peak current |
+
+## Pin capacitance
+
+The `capacitance`, `rise_capacitance` and `fall_capacitance` of an input pin are the charge into the pin over its
+whole edge, divided by VDD. The charge is the `Vin` current integrated from the ramp's start to the end of the run,
+by which the circuit has settled. It is taken at one grid point, slew 0.122474 ns and load 0.0005 pF, which are
+the kit grid's fourth slew and first load and which every refined axis keeps. Every run into that pin at that point
+counts, over all arcs and side states, and the charges are averaged. `rise_capacitance` comes from rising inputs
+and `fall_capacitance` from falling ones, and `capacitance` is their mean.
+
+We count the charge after the ramp as well. The stage that drives the pin is a real driver, not an ideal ramp, and
+it delivers all of that charge through its output while its output is still approaching the rail. In a two-stage
+cell such as clkbuf_8, the second stage's Miller charge is drawn late, after an ideal ramp has ended, and cutting
+the charge at the ramp's end made clkbuf_8's A pin 5 % (rise) and 13 % (fall) light. The charge between two
+settled states does not depend on the direction of travel, so rise and fall come out equal to within the run's
+accuracy.
+
+The pin has settled when the last `tail_fraction` (0.1) of the time after the ramp's end carries at most
+`settled_tolerance` (0.001) of its charge. A point that has not settled is short and is run again (see "Runner").
+
+A second simulation checks the method. `tests/test_second_simulation.py` drives pin A from a 1 ps step through
+40 kohm and integrates the resistor's current until the circuit has settled. inv_1 gives 2.0564 fF on both edges
+against 2.0564 fF written, and clkbuf_8 gives 3.4173 fF against 3.4172 fF (rise) and 3.4173 fF (fall) written.
+All agree within 0.01 %, and the test allows 2 %. These figures come from `pytest -s
+tests/test_second_simulation.py` at commit 8996315, rerun at commit 0259815 with the same printed figures.
+
+A single number cannot carry when in the edge the charge is drawn. In the same run, the pin's 50 % crossing behind
+40 kohm on a rising input is 56.08 ps (inv_1) and 94.60 ps (clkbuf_8) with the cell, against 57.02 and 94.74 ps
+with a linear capacitor of the written value. On a falling input it is 45.77 and 73.15 ps against 57.02 and
+94.75 ps, because a falling input sees less charge before its 50 % point. `receiver_capacitance1_*` and
+`receiver_capacitance2_*` carry that split and are not built yet. OpenSTA's NLDM delay calculators use the pin
+capacitance.
+
+## Side states
+
+An arc is simulated in every state of the other inputs that sensitises it with its `timing_sense` and, for an arc
+with `when`, satisfies the `when`. Each such state fills the whole grid. For each grid point we take the slowest
+state, the one with the largest delay (the first of equal ones), with its transition and its output current. A
+delay that is not a number is an error. `points.csv` records which state made each point. Arcs that are not unate
+are not built yet.
+
+## Written libraries
+
+The libraries are written per cell and corner to `build/lib/SET/CORNER/CELL.lib`, and all cells of a corner
+together to `build/lib/SET/merged/CORNER.lib`, because Yosys's ABC cannot use several one-cell libraries. The header
+takes the kit's units, thresholds, slew derate and `default_max_transition` and the corner's operating conditions.
+Beside VPWR, VGND, VPB and VNB, the `voltage_map` also names `VDD`, because OpenSTA's CCS delay calculators look
+the supply up by that name. Output pins carry the kit's `max_capacitance` and `max_transition`. Each corner's
+folder also holds `thinning.csv`, one row per output-current vector, and `points.csv`, one row per table point with
+the side state that made it, its delay and its transition.
+
+## Grid refinement
+
+Tables start on the kit's index axes, and `overtime refine` adds points where bilinear interpolation between them
+misses. The specification bounds the delay and the transition between grid points at 5 % or 2 ps of the simulated
+value, whichever is larger. For every table at every corner asked for, refinement simulates three kinds of points
+with the table's own deck, every side state and the slowest per point:
+
+- the midpoint of every slew interval at every grid load
+- the midpoint of every load interval at every grid slew
+- the centre of every grid cell
+
+A point whose delay or transition misses half the bound against interpolation splits its interval at the midpoint.
+A cell centre splits both of its intervals unless one is split already. A split at any corner splits the axes that
+all corners share. Refinement stops after 3 rounds or at 14 points per axis, and a table that still misses then is
+listed. Only interval midpoints are added, so every refined axis keeps the kit's points, the pin-capacitance point
+among them.
+
+The refined axes are committed in `params/axes.toml`, which is generated and names its command, its commit and the
+tables still past half the bound. Every build, CI's included, characterises on them. Refinement itself is not run in
+CI.
+
+The committed axes came from `overtime refine --set sample` on the four corners built then (tt_025C_1v80,
+tt_125C_1v80 and the two log-time corners), 2030 s on 8 cores, as the header of `params/axes.toml` records. 17 of the
+20 sample tables were refined, to 7 to 14 points per axis, which gives 2252 grid points against the kit's 980. One
+table stays past half the bound after three rounds. This is inv_1 A->Y fall at tt_025C_1v80, slew 1.39384 ns and
+load 0.00189271 pF, with 2.73 ps interpolated against 4.03 ps simulated (1.3 ps off, inside the bound itself). The
+power-law and baseline corners are characterised on the same axes without being refined at them, and the four
+release-only cells keep the kit's grids. Both stand on `signoff/pending`.
+
+## The ageing flow
+
+The flow has the three steps of the white paper *Circuit Level Aging Simulations Predict the Long-Term Behavior of
+ICs*, section "Principles of aging simulation". `overtime age` runs them for every aged corner, and
+`overtime characterise` runs them first when it builds an aged corner. Step 1 runs once per build for all aged
+corners.
+
+### Step 1: mission profile and duty cycle
+
+`params/profile.toml` gives each cell a mission profile. For the sample cells it is the following.
+
+| cell | vectors | vector length | seed | output load | signal probability |
+|---|---|---|---|---|---|
+| inv_1 | 40 | 2 ns | 1101 | 5 fF | A 0.2 |
+| nand2_1 | 40 | 2 ns | 1102 | 5 fF | A 0.2, B 0.5 |
+| nor2_1 | 40 | 2 ns | 1103 | 5 fF | A 0.2, B 0.5 |
+| xnor2_1 | 40 | 2 ns | 1104 | 5 fF | A 0.2, B 0.5 |
+| clkbuf_8 | 40 | 2 ns | 1105 | 20 fF | A 0.2 |
+
+A pin with probability p over N vectors is 1 in exactly round(p N) of them. Their order is shuffled with the seed
+and rotated so that the last vector equals the first, which makes the stimulus periodic. Edges are straight ramps
+of the kit grid's middle slew (0.122474 ns between the slew thresholds). Every cell has at least one input at 0.2.
+
+One fresh transient over one period runs at tt_125C_1v80 with every node saved (`decks/profile.sp`, largest step
+`tmax_ps` of 5 ps). For every transistor we take Vgs(t) and Vds(t), with the source as the lower of drain and
+source for an nMOS and the higher for a pMOS. The duty cycle alpha is the share of the period during which the
+device is under BTI stress, with Vgs > `V_stress_V` for an nMOS and -Vgs > `V_stress_V` for a pMOS. Each crossing
+is interpolated between the saved points.
+
+`V_stress_V` is 0.9 V (VDD/2), clear of both ends of its usable range. Below about 0.7 V, a stacked device whose
+source floats one threshold below its gate counts as stressed for whole vectors. Above about 1.0 V, an output that
+overshoots the rail moves the crossings of the alpha hand check past its tolerance. `params/profile.toml` gives the
+figures of both, and `reports/devices.md` shows each device's alpha at 0.7, 0.9 and 1.1 V. The lifetime is
+`lifetime_years` = 10, that is 315 576 000 s.
+
+### Step 2: stress models
+
+| model | corners | reads | coefficients |
+|---|---|---|---|
+| log-time | `*_logtime_*` | alpha | `params/logtime.toml` |
+| DC power law with linear damage accumulation | `*_powerlaw_*` | Vgs(t), Vds(t) | `params/powerlaw.toml` |
+| all-DC baseline | `*_dcworst_*` | nothing | `params/powerlaw.toml` |
+
+Each file has separate sets for the pMOS (NBTI) and the nMOS (PBTI). Shifts are in volts and positive for
+degradation in both polarities (|Vth| grows).
+
+The log-time model follows the dissertation *Extraction of NBTI and gate-oxide-breakdown model parameters from
+supply and ground signals*, Chapter 2, section 2.1, Eqs. (3), (5) and (6):
+
+    E_F,eff = alpha E_F,on + (1 - alpha) E_F,off
+    phi     = phi0 (1 + ((E_F,eff - E_min) / E_w)^2) exp(-(Ea_phi / k) (1/T - 1/T_ref))
+    dVth    = delta phi (A + B log10(t / t0)),   t = 10 years
+
+The DC power law follows the white paper, sections "Wafer level reliability investigation" and "Empirical device
+degradation models based on DC WLR data". Linear damage accumulation turns it into a transient stress through the
+equivalent stress time over one period T_p of the same fresh transient:
+
+    dVth_DC   = K t^n,   K = A (Vg_stress / V_ref)^gamma exp(-beta |Vds|) exp(-(Ea / k) (1/T - 1/T_ref))
+    Vg_stress = max(0, -Vgs) for a pMOS, max(0, Vgs) for an nMOS
+    a         = integral over one period of K(t)^(1/n) dt     (trapezoid over the saved points)
+    dVth      = (a t_life / T_p)^n
+
+The power law reads Vgs(t) and not alpha, so the stress level does not move it. The all-DC baseline is the same law
+with every device at Vg_stress = VDD, Vds = 0 and alpha = 1, at 125 C for ten years. It is the flat margin that the
+project replaces.
+
+The coefficients are assumed and not calibrated to sky130. The log-time ones give about 40 mV for a pMOS and 10 mV
+for an nMOS under DC stress at 125 C, and the shift grows with alpha. The power law's (n = 0.2, gamma = 3,
+beta = 0.5 /V, Ea = 0.1 eV) put the baseline at 50.1 mV for a pMOS and 15.0 mV for an nMOS, above the log-time
+model at alpha = 1. The baseline is then the largest of the three for every device, which a test checks on the 40
+devices of the sample's simulated profiles. Step 2 writes each device's requested shift, with the figures it came
+from, to `build/ageing/CORNER/shifts.json`.
+
+### Step 3: injection
+
+Both injections apply the same requested shift to each device and leave the kit's netlist otherwise unchanged.
+
+The controlled source (white paper, Figure 2(a)) keeps the kit's transistor and drives its gate through a
+voltage-controlled source, whose control node holds the shift:
+
+    V<dev>_age  <dev>_age 0         DC <dVth>
+    E<dev>_dvth <gate> <dev>_gi  <dev>_age 0  +1     nMOS, the device sees gate - dVth
+    E<dev>_dvth <gate> <dev>_gi  <dev>_age 0  -1     pMOS, the device sees gate + dVth
+
+The model card (white paper, Figure 2(b)) changes the threshold parameter of the compact model. For each device
+type used, the aged netlist holds a copy of the kit's device subcircuit, cut from the kit at run time and named
+`<model>__aged`, with an instance parameter `dvto` added to its `delvto`. BSIM4's threshold parameter does not move
+the constant-current threshold one for one, so each device's `dvto` is found by a secant search on its own Id-Vg
+sweep. The search stops when the extracted shift is within 0.1 mV of the request, after at most 6 sweeps, and a
+device that does not converge is an error. For a pMOS, `dvto` is negative for degradation. `reports/devices.md`
+gives every device's `dvto` over its request.
+
+### Id-Vg check
+
+`overtime check idvg` first compares each aged netlist with the kit's `.subckt` of its cell. The ports and the
+devices must be the kit's, and so must each device's drain, source and bulk nets, the net that drives its gate,
+its type, W, L and other parameters. We need this because the sweeps cut each device out of its cell and cannot
+see a gate moved to another net. A miswired cell is an error and is not swept.
+
+Then every device of every aged netlist is swept beside a fresh device of the same model, W and L in the same run
+(`decks/idvg.sp`). The threshold is the constant-current one at 100 nA x W/L and |Vds| = 50 mV, at the corner's
+temperature, on a gate sweep from 0 to VDD in 0.5 mV steps interpolated linearly in log|Id|. The extracted shift
+is |Vth aged| - |Vth fresh|, and it is judged against the request. The same sweep at |Vds| = VDD is printed beside
+it and not judged.
+
+### Reports
+
+`overtime report devices` writes `reports/devices.md`. It gives every device's polarity, W/L and alpha, the
+log-time model's E_F,eff, phi and dVth, the power law's share of DC stress and dVth, the baseline's dVth, the
+largest of the three and the card's `dvto` over the request. `overtime report methods --model M` writes
+`reports/methods_M.md` from `points.csv`. It gives the card-minus-source delay at every table point where both
+corners took the same side state, and the ageing shift against tt_125C_1v80. Each report names the run that made
+it.
+
+## Checks and budgets
+
+The project's own checks judge what `signoff` does not. A check that cannot run fails.
+
+| check | what it judges | bound | run by |
+|---|---|---|---|
+| `charge` | the integral of every `output_current` vector against C_load x VDD, and exactly one vector per point of the sibling `cell_rise` or `cell_fall` table | 2 % | `overtime check charge`, CI |
+| `idvg` | the extracted against the requested shift of every device of every aged netlist, both injections | 1 mV | `overtime check idvg`, CI |
+| `map` | Yosys `abc -liberty` maps `tests/cases/map/*.v` on each corner's merged library with no warning, and OpenSTA reads the library with no warning or error | pass or fail | `overtime check map`, CI |
+| `formulas` | E_F,eff, phi, dVth and the damage accumulation against hand calculations, and the simulated alpha of inv_1's pMOS on its 0.2 pin against the closed form from the stimulus's ramps | 1e-9 relative on formulas, 1e-4 on the simulated alpha | `make test` |
+| `pending` | every row of `signoff/pending` names a cell, arc or corner and never a gate, and `tt_025C_1v80` keeps every cell of the set | pass or fail | `overtime check pending`, CI |
+| convergence | a 4x smaller largest step and floor and a 10x smaller `reltol` must move every delay and transition by less than the limit | 0.2 ps | `overtime converge` (a study, not in CI) |
+
+The `charge` check also reads `thinning.csv` and reports the thinning errors without judging them. `overtime check
+pending` prints, after its rows, the gates of the specification that have no check yet. These are `ccs_sta`,
+`paths` and `receiver` today. The kit-median gate `reference` is `signoff`'s own.
+
+The convergence study runs at the fresh corners. It takes the four corners and the centre of the kit grid of each
+sample cell's first arc, both output edges, in the arc's first side state and with a doubled window.
+
+`signoff run` applies each planted fault of `tests/faults/` to a copy of the project, and the named check must
+fail there.
+
+| patch | fault | must fail |
+|---|---|---|
+| `pmos_shift_sign.patch` | the pMOS shift applied with the wrong sign in the controlled-source netlist | `overtime check idvg` |
+| `alpha_complement.patch` | the duty cycle returns 1 - alpha | the alpha hand check on inv_1's pMOS at the 0.2 pin |
+| `powerlaw_damage_exponent.patch` | the damage accumulates K^n in place of K^(1/n) | the square-wave hand check at duty 0.5, K (t/2)^n |
+
+| budget | limit |
+|---|---|
+| CI, `.ci/run` from a clean clone with an empty HOME on 2 cores (`taskset -c 0,1`) | 60 min |
+| CPU of the characterisation against ngspice's own analysis time (`overtime bench`, a benchmark, not a timed test) | 1.3x |
+| committed `samples/` | 1 MB |
+
+`overtime bench` runs one table uncached, by default the first arc of xnor2_1 with its output falling at
+tt_025C_1v80, with `rusage time` after each `tran`. It compares the CPU of the whole run, ngspice and Python
+together, with the analysis time that ngspice prints. ngspice prints that time as elapsed time, so on a loaded
+machine the ratio reads low. The benchmark also runs the grid's four corners and centre as one process per point
+on the full `.lib` section and extrapolates their time to the grid.
+
+## Runner
+
+The runner keeps a cache in `build/cache/KEY/`. The key is the SHA-256 of the rendered deck, the content of every
+file it includes, the ngspice version, the run folder's `.spiceinit`, the source of the code that reduces raw files
+(`overtime/spice.py`, `overtime/measure.py`) and the reduction's own inputs. Raw files are deleted after reading.
+An incomplete entry is removed and the run repeated.
+
+Runs go to a pool of workers, by default as many as the cores the process may use, with one run folder each. The
+costliest decks start first, by an estimate from the steps each point takes, and the results come back in the
+jobs' order whatever the number of workers. `overtime characterise` writes every corner's netlists first and then
+runs the tables of all corners in one pool.
+
+A failed run is never cached and never yields a number. Its retries are the following.
+
+| what went wrong | what is run again | at most |
+|---|---|---|
+| ngspice reported an error or did not finish | the same deck with `itl4=100 gminsteps=20` added to its `.option` line, then also `srcsteps=20 chgtol=1e-16` | 2 retries, then an error |
+| "Timestep too small" at the stop time itself (a rounding remainder below ngspice's least step) | the same try with that `tran`'s stop time half a largest step later | 3 times |
+| a point is short, because its output has not moved `end_moved_frac` of the swing by the window's end, or its pin has not settled at the capacitance point | that point alone, with a window `window_retry_factor` times longer, merged into its table in grid order | `window_retries`, then an error |
+| ngspice found a measure out of interval, so the short point is not known | the whole table with the longer window | `window_retries`, then an error |
+| a try ran longer than 1800 s | counted as a failed try | as the first row |
+
+A point that reaches its stop condition has moved 99.95 % of its swing and is never short. Only a point that
+reaches the ceiling of its window can be.
