@@ -61,16 +61,17 @@ def thin(t: np.ndarray, y: np.ndarray, tol: float, max_points: int,
         q_err = float(np.max(np.abs(cum)))
         if (q_err <= area_tol * total and dev.max() <= tol) or len(keep) >= max_points:
             return t[ks].copy(), y[ks].copy(), float(dev.max()), q_err / total
-        q_first = q_err > area_tol * total
-        best, split = -1.0, -1
-        for lo, hi in zip(ks[:-1], ks[1:]):
-            if hi - lo < 2:
-                continue
-            swing = float(np.max(np.abs(cum[lo:hi + 1] - cum[lo])))
-            score = swing if q_first else float(dev[lo + 1:hi].max())
-            if score > best:
-                best, split = score, int(lo + 1 + np.argmax(dev[lo + 1:hi]))
-        keep.add(split)
+        # score every segment at once over [lo, hi), adding the segment's end for the swing; the deviation is
+        # exactly 0 at a kept point, so taking lo in changes no segment's largest deviation
+        lo, hi = ks[:-1], ks[1:]
+        if q_err > area_tol * total:
+            swing = np.abs(cum[:-1] - np.repeat(cum[lo], hi - lo))
+            score = np.maximum(np.maximum.reduceat(swing, lo), np.abs(cum[hi] - cum[lo]))
+        else:
+            score = np.maximum.reduceat(dev[:-1], lo)
+        score = np.where(hi - lo >= 2, score, -np.inf)
+        k = int(np.argmax(score))
+        keep.add(int(lo[k] + 1 + np.argmax(dev[lo[k] + 1:hi[k]])))
 
 
 def _vec(raw: dict, *names: str) -> np.ndarray:

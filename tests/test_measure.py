@@ -331,3 +331,59 @@ def test_the_capacitance_point_must_run_its_whole_window(tmp_path, monkeypatch, 
     else:
         with pytest.raises(measure.SpiceError, match="before its window's end"):
             measure.reduce_arc_table(spec, meas, tmp_path)
+
+
+def _thin_by_loop(t, y, tol, max_points, area_tol):
+    """The thinning's split search written as a plain loop over the segments, to hold the vectorised one to."""
+    n = len(t)
+    total = abs(float(np.trapezoid(y, t)))
+    keep = {0, n - 1}
+    while True:
+        ks = np.array(sorted(keep))
+        d = y - np.interp(t, t[ks], y[ks])
+        dev = np.abs(d)
+        cum = np.concatenate([[0.0], np.cumsum((d[1:] + d[:-1]) / 2 * np.diff(t))])
+        q_err = float(np.max(np.abs(cum)))
+        if (q_err <= area_tol * total and dev.max() <= tol) or len(keep) >= max_points:
+            return t[ks], y[ks], float(dev.max()), q_err / total
+        best, split = -1.0, -1
+        for lo, hi in zip(ks[:-1], ks[1:]):
+            if hi - lo < 2:
+                continue
+            if q_err > area_tol * total:
+                score = float(np.max(np.abs(cum[lo:hi + 1] - cum[lo])))
+            else:
+                score = float(dev[lo + 1:hi].max())
+            if score > best:
+                best, split = score, int(lo + 1 + np.argmax(dev[lo + 1:hi]))
+        keep.add(split)
+
+
+@pytest.mark.parametrize("seed", range(6))
+def test_thin_splits_where_a_plain_loop_over_the_segments_would(seed):
+    """Random walks with flat stretches (ties inside a segment) and single-sample steps, thinned charge first and
+    by deviation alone: the same points, deviation and charge error, to the last bit."""
+    rng = np.random.default_rng(seed)
+    t = np.unique(np.concatenate([[0.0], rng.uniform(0, 1e-9, 400)]))
+    y = np.cumsum(rng.normal(size=t.size) * (rng.uniform(size=t.size) > 0.3)) + 3.0
+    for tol, max_points, area_tol in ((0.02, 48, 0.002), (0.005, 30, 0.0), (0.2, 8, 0.05)):
+        want = _thin_by_loop(t, y, tol, max_points, area_tol)
+        got = measure.thin(t, y, tol, max_points, area_tol)
+        np.testing.assert_array_equal(got[0], want[0])
+        np.testing.assert_array_equal(got[1], want[1])
+        assert got[2:] == want[2:]
+
+
+def test_thin_of_short_curves_splits_where_a_plain_loop_would():
+    """Curves of 5 to 9 samples, thinned to all but one of them, so that segments with a single inner sample come
+    up for the split."""
+    rng = np.random.default_rng(7)
+    for _ in range(200):
+        n = int(rng.integers(5, 10))
+        t = np.cumsum(rng.uniform(0.5, 1.5, n)) - 0.5
+        y = rng.normal(size=n) + 2.0
+        for area_tol in (0.0, 0.5):
+            want = _thin_by_loop(t, y, 0.0, n - 1, area_tol)
+            got = measure.thin(t, y, 0.0, n - 1, area_tol)
+            np.testing.assert_array_equal(got[0], want[0])
+            assert got[2:] == want[2:]
