@@ -16,7 +16,8 @@ import resource
 from pathlib import Path
 
 from . import characterise as ch
-from . import kit, measure
+from . import corners, kit, measure
+from .netlist import write_models, write_netlist
 from .provenance import commit
 from .spice import Job, SpiceError, ngspice_version, run_job
 
@@ -97,15 +98,15 @@ def _cpu() -> tuple[float, float]:
 
 
 def run(build: Path, cell: str, corner: str) -> str:
-    params = ch.load_params()
-    if ch.corner(params, corner)["kind"] != "fresh":
+    params = corners.load_params()
+    if corners.corner(params, corner)["kind"] != "fresh":
         raise SpiceError(f"corner {corner}: only fresh corners are built")
     load1, build = os.getloadavg()[0], build.resolve()
     hdr, cells = kit.load_cells([cell])
     c, arc = cells[cell], cells[cell].arcs[0]
     task = ch.TableTask(corner, cell, arc, "fall", kit.side_states(c, arc)[0])
-    models = ch.write_models(build, cells)
-    job = ch.table_job(task, hdr, c, params, models, ch.write_netlist(build, corner, c))
+    models = write_models(build, cells)
+    job = ch.table_job(task, hdr, c, params, models, write_netlist(build, corner, c))
     (n1, n2), deck_a = job.spec["shape"], job.deck
     npts = n1 * n2
 

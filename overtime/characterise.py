@@ -9,61 +9,11 @@ from pathlib import Path
 import numpy as np
 
 from . import kit
+from .corners import corner, load_params
+from .netlist import write_models, write_netlist
 from .spice import Job, SpiceError, render, run_jobs
 
 ROOT = Path(__file__).resolve().parent.parent
-PARAMS = ROOT / "params" / "characterise.toml"
-
-
-def load_params(path: Path = PARAMS) -> dict:
-    if not Path(path).is_file():
-        raise FileNotFoundError(f"parameters missing: {path}")
-    return tomllib.loads(Path(path).read_text())
-
-
-def cell_set(name: str) -> list[str]:
-    """The cells of a set, from the signoff configuration signoff/cells-SET.toml (one list for both)."""
-    p = ROOT / "signoff" / f"cells-{name}.toml"
-    if not p.is_file():
-        raise FileNotFoundError(f"no cell set {name!r} ({p})")
-    cells = tomllib.loads(p.read_text())["library"]["cells"]
-    if not cells:
-        raise ValueError(f"cell set {name!r} is empty")
-    return list(cells)
-
-
-def corner(params: dict, name: str) -> dict:
-    for c in params["corner"]:
-        if c["name"] == name:
-            return c
-    raise KeyError(f"corner {name!r} not in params/characterise.toml")
-
-
-# --------------------------------------------------------------------------------------------------
-# Netlists and models
-# --------------------------------------------------------------------------------------------------
-
-def write_models(build: Path, cells: dict[str, kit.Cell]) -> Path:
-    devices = sorted({d for c in cells.values() for d in kit.device_types(c.subckt)})
-    path = build.resolve() / "models" / "tt.spice"
-    path.parent.mkdir(parents=True, exist_ok=True)
-    text = kit.trimmed_models(devices)
-    if not path.is_file() or path.read_text() != text:
-        path.write_text(text)
-    return path
-
-
-def write_netlist(build: Path, corner_name: str, cell: kit.Cell) -> Path:
-    """Fresh corner: the kit's .subckt copied unchanged (architecture section 5; design review R7). An aged
-    corner's netlist is written by overtime.ageing, never by this function."""
-    if corner(load_params(), corner_name)["kind"] != "fresh":
-        raise SpiceError(f"corner {corner_name} is not fresh: its netlist comes from the ageing flow")
-    path = build.resolve() / "netlists" / corner_name / f"{cell.name}.sp"
-    path.parent.mkdir(parents=True, exist_ok=True)
-    if not path.is_file() or path.read_text() != cell.subckt:
-        path.write_text(cell.subckt)
-    return path
-
 
 # --------------------------------------------------------------------------------------------------
 # Index axes: the kit's, or the refined ones of params/axes.toml

@@ -13,10 +13,11 @@ CHECK_ALL = ("charge", "idvg", "map")          # what `overtime check all` runs
 def cmd_characterise(a) -> int:
     from . import characterise as ch
     from . import liberty, provenance
+    from .corners import cell_set, load_params
 
-    params = ch.load_params()
+    params = load_params()
     corners = a.corner or [c["name"] for c in params["corner"]]
-    cells = ch.cell_set(a.set)
+    cells = cell_set(a.set)
     build = Path(a.build)
     t0 = time.time()
     outs = ch.characterise_corners(corners, cells, build, a.jobs, params)
@@ -46,15 +47,15 @@ def cmd_characterise(a) -> int:
 def cmd_age(a) -> int:
     """Steps 1 to 3 of the ageing flow for aged corners: profile, stress, injection -> build/netlists/CORNER/."""
     from . import ageing
-    from . import characterise as ch
+    from .corners import cell_set, corner, load_params
 
-    params = ch.load_params()
+    params = load_params()
     aged = [c["name"] for c in params["corner"] if c["kind"] == "aged"]
     corners = a.corner or aged
-    cells = ch.cell_set(a.set)
+    cells = cell_set(a.set)
     step1 = ageing.mission(cells, Path(a.build), a.jobs)
     for cn in corners:
-        c = ch.corner(params, cn)
+        c = corner(params, cn)
         t0 = time.time()
         nets = ageing.prepare(c, cells, Path(a.build), a.jobs, step1)
         print(f"[age] {cn}: {len(nets)} aged netlists in {time.time() - t0:.1f} s -> "
@@ -64,11 +65,11 @@ def cmd_age(a) -> int:
 
 
 def cmd_report(a) -> int:
-    from . import characterise as ch
     from . import liberty, report
+    from .corners import cell_set
 
     build = Path(a.build)
-    cells = ch.cell_set(a.set)
+    cells = cell_set(a.set)
     model = a.model
     src, crd = f"tt_125C_1v80_10y_{model}_source", f"tt_125C_1v80_10y_{model}_card"
     if a.what == "devices":
@@ -105,12 +106,12 @@ def cmd_report(a) -> int:
 
 def cmd_refine(a) -> int:
     """Grid refinement (architecture 9.3) -> params/axes.toml."""
-    from . import characterise as ch
     from . import refine
+    from .corners import cell_set, load_params
 
-    params = ch.load_params()
+    params = load_params()
     corners = a.corner or [c["name"] for c in params["corner"]]
-    cells = ch.cell_set(a.set)
+    cells = cell_set(a.set)
     t0 = time.time()
     tables, rounds = refine.refine(corners, cells, Path(a.build), a.jobs,
                                    log=lambda m: print(m, file=sys.stderr))
@@ -125,10 +126,10 @@ def cmd_refine(a) -> int:
 
 
 def cmd_check(a) -> int:
-    from . import characterise as ch
     from .checks import charge
+    from .corners import cell_set, corner, load_params
 
-    params = ch.load_params()
+    params = load_params()
     corners = a.corner or [c["name"] for c in params["corner"]]
     build = Path(a.build)
     rc = 0
@@ -137,20 +138,20 @@ def cmd_check(a) -> int:
     if "charge" in wanted:
         ran.add("charge")
         files = [f for cn in corners for f in sorted((build / "lib" / a.set / cn).glob("*.lib"))]
-        rep = charge.check_files(files, expected_cells=len(ch.cell_set(a.set)) * len(corners))
+        rep = charge.check_files(files, expected_cells=len(cell_set(a.set)) * len(corners))
         print(rep.text(a.verbose))
         rc |= 0 if rep.ok else 1
     if "idvg" in wanted:
         ran.add("idvg")
         from .checks import idvg
-        aged = [cn for cn in corners if ch.corner(params, cn)["kind"] == "aged"]
+        aged = [cn for cn in corners if corner(params, cn)["kind"] == "aged"]
         if aged or a.what == "idvg":
-            rep = idvg.check(aged, ch.cell_set(a.set), build)
+            rep = idvg.check(aged, cell_set(a.set), build)
             print(rep.text(a.verbose))
             rc |= 0 if rep.ok else 1
     if a.what == "pending":
         from .checks import pending
-        rep = pending.check(ROOT / "signoff" / "pending", ch.cell_set(a.set))
+        rep = pending.check(ROOT / "signoff" / "pending", cell_set(a.set))
         print(rep.text(a.verbose))
 
         # gates with no check yet
@@ -184,13 +185,13 @@ def cmd_bench(a) -> int:
 
 
 def cmd_converge(a) -> int:
-    from . import characterise as ch
     from . import converge
+    from .corners import cell_set, load_params
 
     # the settings are studied at the fresh corners: an aged netlist is the same kit devices with shifted
     # thresholds, simulated with the same settings
-    corners = a.corner or [c["name"] for c in ch.load_params()["corner"] if c["kind"] == "fresh"]
-    table, worst = converge.study(corners, ch.cell_set(a.set), Path(a.build), a.jobs)
+    corners = a.corner or [c["name"] for c in load_params()["corner"] if c["kind"] == "fresh"]
+    table, worst = converge.study(corners, cell_set(a.set), Path(a.build), a.jobs)
     print(table)
     ok = worst < converge.LIMIT_PS
     print(f"\nlargest move {worst:.3f} ps (limit < {converge.LIMIT_PS} ps): {'PASS' if ok else 'FAIL'}")

@@ -9,6 +9,8 @@ from pathlib import Path
 
 from . import characterise as ch
 from . import kit, measure
+from .corners import load_params
+from .netlist import write_models, write_netlist
 from .spice import run_jobs
 
 LIMIT_PS = 0.2
@@ -33,16 +35,16 @@ def study_points(n1: int, n2: int) -> list[tuple[int, int]]:
 
 def study(corners: list[str], cells: list[str], build: Path, workers: int | None = None,
           base: dict | None = None) -> tuple[str, float]:
-    base = base or ch.load_params()
+    base = base or load_params()
     tight = tighter(base)
     hdr, cl = kit.load_cells(cells)
-    models = ch.write_models(build, cl)
+    models = write_models(build, cl)
     jobs, names = [], []
     for corner in corners:
         for cn in cells:
             c = cl[cn]
             arc = c.arcs[0]
-            net = ch.write_netlist(build, corner, c)
+            net = write_netlist(build, corner, c)
             for e in ("rise", "fall"):
                 g = arc.rise if e == "rise" else arc.fall
                 only = study_points(len(g.index_1), len(g.index_2))

@@ -10,7 +10,8 @@ from pathlib import Path
 
 import numpy as np
 
-from . import kit
+from . import corners, kit
+from .netlist import write_models, write_netlist
 from .spice import Job, render, run_jobs
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -388,25 +389,23 @@ def run(cell_names, build: Path, workers: int | None = None, params: dict | None
     then, outside the cache, every device's Vgs(t), Vds(t) and duty cycle alpha. Per cell:
     {"devices", "alpha": {dev: float}, "period_s", "corner", "stimulus": {pin: bits}, "t", "vgs": {dev: array},
     "vds": {dev: array}}, and beside them "vector_s", "slew_s", "tramp_s", "vdd_V", "temp_C", "V_stress_V"."""
-    from . import characterise as ch
-
     cell_names = list(cell_names)
     if not cell_names:
         raise ValueError("no cell to profile")
     build = Path(build)
     hdr, cells = kit.load_cells(cell_names)
     params = load(PARAMS, cells) if params is None else validate(params, cells)
-    ch_params = ch.load_params()
-    corner = ch.corner(ch_params, params["corner"])
+    ch_params = corners.load_params()
+    corner = corners.corner(ch_params, params["corner"])
     if corner.get("kind") != "fresh":
         raise ValueError(f"profile corner {params['corner']} is not a fresh corner (kind {corner.get('kind')!r})")
     v_stress = float(params["V_stress_V"])
     if not v_stress < float(corner["vdd_V"]):
         raise ValueError(f"V_stress_V {v_stress} is not below VDD {corner['vdd_V']} V of {params['corner']}")
-    models = ch.write_models(build, cells)
+    models = write_models(build, cells)
     jobs, infos = [], []
     for cn in cell_names:
-        netlist = ch.write_netlist(build, params["corner"], cells[cn])
+        netlist = write_netlist(build, params["corner"], cells[cn])
         job, info = profile_job(cells[cn], hdr, params, corner, ch_params["sim"]["options"], models, netlist)
         jobs.append(job)
         infos.append(info)

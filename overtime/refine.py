@@ -25,6 +25,8 @@ import numpy as np
 
 from . import characterise as ch
 from . import interp, kit, provenance
+from .corners import corner, load_params
+from .netlist import write_models, write_netlist
 from .spice import SpiceError
 
 BOUND_FRAC = 0.05            # the delay and slew bound: 5 % ...
@@ -179,15 +181,15 @@ def refine(corners: list[str], cell_names: list[str], build: Path, workers: int 
            log=print) -> tuple[dict[tuple, TableState], list[str]]:
     """Refine every table of the cells over the corners (a split at any corner splits the shared axes). Starts
     from the kit's axes. Returns the tables and the text of the rounds."""
-    params = ch.load_params()
+    params = load_params()
     hdr, cells = kit.load_cells(cell_names)
-    models = ch.write_models(build, cells)
+    models = write_models(build, cells)
     nets = {}
     step1 = None
     for cn in corners:
-        c = ch.corner(params, cn)
+        c = corner(params, cn)
         if c["kind"] == "fresh":
-            nets[cn] = {name: ch.write_netlist(build, cn, cells[name]) for name in cell_names}
+            nets[cn] = {name: write_netlist(build, cn, cells[name]) for name in cell_names}
         else:
             from . import ageing
             step1 = step1 or ageing.mission(cell_names, build, workers)

@@ -3,7 +3,7 @@ import numpy as np
 import pytest
 
 from overtime import characterise as ch
-from overtime import kit, liberty
+from overtime import corners, kit, liberty, netlist
 
 
 def test_pick_slowest_both_orders():
@@ -22,18 +22,18 @@ def test_pick_slowest_rejects_nan_and_empty():
 
 def test_unknown_set_and_corner_fail():
     with pytest.raises(FileNotFoundError):
-        ch.cell_set("nokit")
+        corners.cell_set("nokit")
     with pytest.raises(KeyError):
-        ch.corner(ch.load_params(), "nokit_025C_1v80")
+        corners.corner(corners.load_params(), "nokit_025C_1v80")
 
 
 def test_deck_for_negative_unate_fall(tmp_path):
     hdr, cells = kit.load_cells(["sky130_fd_sc_hd__xnor2_1"])
     c = cells["sky130_fd_sc_hd__xnor2_1"]
     arc = next(a for a in c.arcs if a.related_pin == "A" and a.sense == "negative_unate")
-    params = ch.load_params()
-    models = ch.write_models(tmp_path, cells)
-    net = ch.write_netlist(tmp_path, "tt_025C_1v80", c)
+    params = corners.load_params()
+    models = netlist.write_models(tmp_path, cells)
+    net = netlist.write_netlist(tmp_path, "tt_025C_1v80", c)
     assert net.read_text() == c.subckt                      # the kit's subckt, unchanged
     job = ch.table_job(ch.TableTask("tt_025C_1v80", c.name, arc, "fall", {"B": 0}), hdr, c, params, models, net)
     d = job.deck

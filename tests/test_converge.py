@@ -72,8 +72,8 @@ def test_study_joins_the_tables_and_keeps_the_worst(monkeypatch):
     cells = {f"{converge.kit.LIBRARY}__{n}": SimpleNamespace(arcs=[arc]) for n in ("inv_1", "inv_2")}
     monkeypatch.setattr(converge.kit, "load_cells", lambda names: (None, cells))
     monkeypatch.setattr(converge.kit, "side_states", lambda cell, arc: [{}])
-    monkeypatch.setattr(converge.ch, "write_models", lambda build, cl: build)
-    monkeypatch.setattr(converge.ch, "write_netlist", lambda build, corner, cell: build)
+    monkeypatch.setattr(converge, "write_models", lambda build, cl: build)
+    monkeypatch.setattr(converge, "write_netlist", lambda build, corner, cell: build)
     monkeypatch.setattr(converge.ch, "TableTask", lambda *args, **kwargs: None)
     monkeypatch.setattr(converge.ch, "table_job", lambda task, hdr, cell, params, models, net, only: only)
     base = {"sim": {"steps_per_event": 240, "tmax_floor_ps": 0.05, "options": "method=gear reltol=1e-4"}}

@@ -10,7 +10,7 @@ import numpy as np
 import pytest
 
 from overtime import characterise as ch
-from overtime import kit, liberty
+from overtime import corners, kit, liberty, netlist
 
 CASES = Path(__file__).resolve().parent / "cases" / "kit"
 INV = "sky130_fd_sc_hd__inv_1"
@@ -192,7 +192,7 @@ def test_table_job_refuses_an_output_pin_without_max_capacitance(tmp_path):
     c.pins["Y"] = replace(c.pins["Y"], max_capacitance=None)
     task = ch.TableTask(CORNER, INV, c.arcs[0], "fall", {})
     with pytest.raises(kit.KitError, match="no max_capacitance"):
-        ch.table_job(task, hdr, c, ch.load_params(), tmp_path / "tt.spice", tmp_path / "inv.sp")
+        ch.table_job(task, hdr, c, corners.load_params(), tmp_path / "tt.spice", tmp_path / "inv.sp")
 
 
 # --------------------------------------------------------------------------------------------------
@@ -215,7 +215,7 @@ def test_table_job_takes_the_grid_of_its_output_edge(tmp_path, edge):
     hdr, c = axes_differ()
     arc = c.arcs[0]
     grid = arc.rise if edge == "rise" else arc.fall
-    job = ch.table_job(ch.TableTask(CORNER, INV, arc, edge, {}), hdr, c, ch.load_params(), tmp_path / "tt.spice",
+    job = ch.table_job(ch.TableTask(CORNER, INV, arc, edge, {}), hdr, c, corners.load_params(), tmp_path / "tt.spice",
                        tmp_path / "inv.sp")
     assert job.spec["out_edge"] == edge
     assert job.spec["shape"] == [len(grid.index_1), len(grid.index_2)]
@@ -240,7 +240,7 @@ def _runs(tmp_path, name: str = "inv_1_axes_differ.lib"):
     """Tasks of inv_1's one arc and results shaped as overtime.measure.reduce_arc_table returns them, one point per
     point of the deck table_job writes, in its order."""
     hdr, c = kit_copy(name)
-    params = ch.load_params()
+    params = corners.load_params()
     tasks, results = [], []
     for arc in c.arcs:
         for st in kit.side_states(c, arc):
@@ -378,7 +378,7 @@ def _fake_runs(monkeypatch, tmp_path, short_tries: dict, whole_error_tries: int 
 def test_a_short_point_runs_again_alone_and_joins_its_table_in_grid_order(monkeypatch, tmp_path):
     call, calls, tasks = _fake_runs(monkeypatch, tmp_path, {(1, (0, 0)): 1, (1, (2, 3)): 2})
     res = call()
-    factor = ch.load_params()["sim"]["window_retry_factor"]
+    factor = corners.load_params()["sim"]["window_retry_factor"]
     # first round: every table whole at scale 1; then task 1's two points at factor; then (2, 3) alone at factor^2
     first = [(k, 1.0, None) for k in range(len(tasks))]
     assert calls[:len(tasks)] == first
@@ -393,7 +393,7 @@ def test_a_short_point_runs_again_alone_and_joins_its_table_in_grid_order(monkey
 
 
 def test_a_point_short_after_the_last_retry_is_an_error(monkeypatch, tmp_path):
-    retries = ch.load_params()["sim"]["window_retries"]
+    retries = corners.load_params()["sim"]["window_retries"]
     call, _, _ = _fake_runs(monkeypatch, tmp_path, {(1, (2, 3)): retries + 1})
     with pytest.raises(ch.SpiceError, match=r"still too short.*at \[\(2, 3\)\]"):
         call()
@@ -405,14 +405,14 @@ def test_a_point_short_after_the_last_retry_is_an_error(monkeypatch, tmp_path):
 def test_a_table_ngspice_found_short_runs_again_whole(monkeypatch, tmp_path):
     call, calls, tasks = _fake_runs(monkeypatch, tmp_path, {}, whole_error_tries=1)
     res = call()
-    factor = ch.load_params()["sim"]["window_retry_factor"]
+    factor = corners.load_params()["sim"]["window_retry_factor"]
     assert calls[len(tasks):] == [(0, factor, None)]
     assert len(res[0]["points"]) == len(tasks[0].arc.rise.index_1) * len(tasks[0].arc.rise.index_2)
 
 
 def _tasks():
     hdr, c = axes_differ()
-    params = ch.load_params()
+    params = corners.load_params()
     tasks = [ch.TableTask(CORNER, INV, arc, e, st) for arc in c.arcs for st in kit.side_states(c, arc)
              for e in ("rise", "fall")]
     return hdr, c, params, tasks
@@ -516,9 +516,9 @@ def test_deck_levels_and_ramp_follow_the_thresholds_of_each_edge(tmp_path, out_e
     input edge's slew span, which gives 1.875 ns for a falling input (30 % to 70 %) and 0.9375 ns for a rising one
     (10 % to 90 %). The output slew levels come in time order, lower first on a rise and upper first on a fall."""
     hdr, c = kit_copy("inv_1_thresholds_differ.lib")
-    params = ch.load_params()
+    params = corners.load_params()
     assert params["sim"]["tstart_ps"] == 20.0
-    assert ch.corner(params, CORNER)["vdd_V"] == 1.8
+    assert corners.corner(params, CORNER)["vdd_V"] == 1.8
     want = {"rise": {"in_edge": "fall", "in_level": 0.60 * 1.8, "out_level": 0.45 * 1.8,
                      "slew_first": 0.10 * 1.8, "slew_second": 0.90 * 1.8, "v_from": 1.8, "v_to": 0.0,
                      "ramp_end": 20e-12 + 1.5e-9 * 0.5 / (0.70 - 0.30)},
@@ -569,9 +569,9 @@ def test_reference_time_is_where_the_simulated_input_crosses_its_own_threshold(t
     from overtime.spice import run_jobs
 
     hdr, c = kit_copy("inv_1_thresholds_differ.lib")
-    params = ch.load_params()
-    models = ch.write_models(tmp_path, {INV: c})
-    net = ch.write_netlist(tmp_path, CORNER, c)
+    params = corners.load_params()
+    models = netlist.write_models(tmp_path, {INV: c})
+    net = netlist.write_netlist(tmp_path, CORNER, c)
     job = ch.table_job(ch.TableTask(CORNER, INV, c.arcs[0], out_edge, {}), hdr, c, params, models, net, [(3, 0)])
     (spec,) = job.spec["points"]
     (res,) = run_jobs([job], tmp_path, 1, progress=False)

@@ -53,9 +53,9 @@ def test_missing_file_fails(tmp_path):
 
 def test_the_committed_list_passes():
     from pathlib import Path
-    from overtime import characterise as ch
+    from overtime.corners import cell_set
     root = Path(__file__).resolve().parent.parent
-    assert pending.check(root / "signoff" / "pending", ch.cell_set("sample")).ok
+    assert pending.check(root / "signoff" / "pending", cell_set("sample")).ok
 
 
 def test_the_gates_with_no_check_yet_are_ccs_sta_paths_and_receiver():

@@ -178,8 +178,8 @@ def test_equivalent_stress_of_the_0_2_pin_pmos_by_hand(inv_profile):
 
 @pytest.fixture(scope="module")
 def sample_profile(tmp_path_factory):
-    from overtime import characterise as ch
-    return profile.run(ch.cell_set("sample"), tmp_path_factory.mktemp("powerlaw_sample"), workers=2)
+    from overtime.corners import cell_set
+    return profile.run(cell_set("sample"), tmp_path_factory.mktemp("powerlaw_sample"), workers=2)
 
 
 def test_the_baseline_is_the_largest_shift_for_every_device_of_the_sample(sample_profile):

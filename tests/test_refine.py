@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from overtime import characterise as ch
-from overtime import kit, refine
+from overtime import corners, kit, refine
 
 I1 = [0.1, 0.3, 0.7]            # two slew intervals
 I2 = [1.0, 2.0, 5.0]            # two load intervals
@@ -108,10 +108,10 @@ def test_refined_axes_replace_the_kit_grid_of_that_table_only(tmp_path):
     assert list(arc.fall.index_1) == pytest.approx(i1, rel=1e-12) and len(arc.fall.index_1) == 8
     assert len(arc.rise.index_1) == 7                       # the rise table keeps the kit's axes
     # the capacitance point is found by value on the refined axis (the kit's fourth slew, first load)
-    assert ch.capacitance_point(arc.fall, hdr, ch.load_params()["capacitance"]) == (3, 0)
+    assert ch.capacitance_point(arc.fall, hdr, corners.load_params()["capacitance"]) == (3, 0)
     no_cap = kit.Table(np.array([0.01, 0.2]), np.array([0.0005, 0.01]))
     with pytest.raises(ch.SpiceError):
-        ch.capacitance_point(no_cap, hdr, ch.load_params()["capacitance"])
+        ch.capacitance_point(no_cap, hdr, corners.load_params()["capacitance"])
 
 
 def test_axes_that_drop_a_kit_point_or_are_garbled_are_errors(tmp_path):
@@ -181,8 +181,8 @@ def test_refinement_loop_splits_only_the_table_that_misses_and_keeps_every_cell(
         return out
 
     monkeypatch.setattr(refine, "_simulate", simulate)
-    monkeypatch.setattr(ch, "write_models", lambda build, cells: build / "tt.spice")
-    monkeypatch.setattr(ch, "write_netlist", lambda build, corner, cell: build / f"{cell.name}.sp")
+    monkeypatch.setattr(refine, "write_models", lambda build, cells: build / "tt.spice")
+    monkeypatch.setattr(refine, "write_netlist", lambda build, corner, cell: build / f"{cell.name}.sp")
     tables, rounds = refine.refine(["tt_025C_1v80"], [inv, nand], tmp_path, 1, log=lambda line: None)
 
     kit_cells = kit.load_cells([inv, nand])[1]

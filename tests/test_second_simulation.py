@@ -28,7 +28,8 @@ import numpy as np
 import pytest
 
 from overtime import characterise as ch
-from overtime import kit, spice
+from overtime import corners, kit, spice
+from overtime.netlist import write_models, write_netlist
 
 CORNER = "tt_025C_1v80"
 XNOR = "sky130_fd_sc_hd__xnor2_1"
@@ -148,9 +149,9 @@ def xnor(tmp_path_factory):
     build = tmp_path_factory.mktemp("xnor2_1")
     hdr, cells = kit.load_cells([XNOR])
     cell = cells[XNOR]
-    params = ch.load_params()
-    models = ch.write_models(build, cells)
-    netlist = ch.write_netlist(build, CORNER, cell)
+    params = corners.load_params()
+    models = write_models(build, cells)
+    netlist = write_netlist(build, CORNER, cell)
     arc = next(a for a in cell.arcs if a.key == ARC_KEY)
     assert {"B": 0} in kit.side_states(cell, arc)
 
@@ -166,7 +167,7 @@ def xnor(tmp_path_factory):
         assert hdr.thresholds[f"slew_lower_threshold_pct_{e}"] == 20.0
         assert hdr.thresholds[f"slew_upper_threshold_pct_{e}"] == 80.0
     assert subckt_ports(netlist) == ["A", "B", "VGND", "VNB", "VPB", "VPWR", "Y"]
-    assert ch.corner(params, CORNER)["vdd_V"] == 1.8 and ch.corner(params, CORNER)["temp_C"] == 25.0
+    assert corners.corner(params, CORNER)["vdd_V"] == 1.8 and corners.corner(params, CORNER)["temp_C"] == 25.0
     assert params["sim"]["tstart_ps"] == TSTART_PS
 
     tables = {}
@@ -239,7 +240,7 @@ def pins(tmp_path_factory):
     """The written capacitances: inv_1 from the whole characterisation at the corner, clkbuf_8 from the
     capacitance grid point of its arc table (both output edges; positive unate, so the input edge is the same)."""
     build = tmp_path_factory.mktemp("pins")
-    params = ch.load_params()
+    params = corners.load_params()
     cap = params["capacitance"]
     assert (cap["slew_ns"], cap["load_pF"]) == (0.122474, CAP_LOAD_PF)
     out = ch.characterise(CORNER, [INV], build, workers=2)
@@ -249,12 +250,12 @@ def pins(tmp_path_factory):
             for grid in (arc.rise, arc.fall):
                 assert grid.index_1[3] == pytest.approx(0.122474, rel=1e-6)
                 assert grid.index_2[0] == pytest.approx(CAP_LOAD_PF, rel=1e-6)
-    models = ch.write_models(build, cells)
+    models = write_models(build, cells)
     found = {INV: {e: float(out["results"][INV]["pins"]["A"][f"{e}_capacitance_F"]) for e in ("rise", "fall")}}
     cb = cells[CLKBUF]
     (arc,) = cb.arcs
     assert arc.sense == "positive_unate"
-    net = ch.write_netlist(build, CORNER, cb)
+    net = write_netlist(build, CORNER, cb)
     found[CLKBUF] = {}
     tasks = [ch.TableTask(CORNER, CLKBUF, arc, e, {}) for e in ("rise", "fall")]
     runs = ch.run_tables(tasks, hdr, {CLKBUF: cb}, params, models, {CLKBUF: net}, build, workers=2, only=[(3, 0)])
@@ -265,7 +266,7 @@ def pins(tmp_path_factory):
         assert list(p["at"]) == [3, 0]
         assert abs(p["q_in_tail_C"]) <= cap["settled_tolerance"] * abs(p["q_in_C"])
         found[CLKBUF][e] = abs(p["q_in_C"]) / 1.8
-    nets = {c: ch.write_netlist(build, CORNER, cells[c]) for c in (INV, CLKBUF)}
+    nets = {c: write_netlist(build, CORNER, cells[c]) for c in (INV, CLKBUF)}
     for c in (INV, CLKBUF):
         assert subckt_ports(nets[c])[:5] == ["A", "VGND", "VNB", "VPB", "VPWR"] and len(subckt_ports(nets[c])) == 6
     return {"build": build, "caps": found, "models": models, "netlists": nets}

@@ -15,14 +15,14 @@ from pathlib import Path
 
 import numpy as np
 
-from .. import characterise, liberty
+from .. import liberty
+from ..corners import PARAMS, load_params
 from . import Report
 
 BOUND = 0.02
 # index values of a vector and of the sibling cell_rise / cell_fall table are the same number written twice
 INDEX_RTOL = 1e-6
 
-PARAMS = characterise.PARAMS
 THIN_FILE = liberty.THINNING_FILE
 THIN_COLUMNS = tuple(liberty.THINNING_COLUMNS)      # the writer's columns, in its order
 
@@ -149,7 +149,7 @@ def check_library(path: Path, rep: Report) -> list[dict]:
 def thinning_targets(path: Path = PARAMS) -> tuple[float, float]:
     """The characteriser's thinning targets: ([current] tolerance_of_peak, [current] area_tolerance)."""
     p = Path(path)
-    cur = characterise.load_params(p).get("current", {})
+    cur = load_params(p).get("current", {})
     out = []
     for k in ("tolerance_of_peak", "area_tolerance"):
         if k not in cur:

@@ -30,7 +30,8 @@ from pathlib import Path
 
 import numpy as np
 
-from .. import characterise, kit, profile
+from .. import corners as corner_table
+from .. import kit, profile
 from ..spice import Job, SpiceError, render, run_jobs
 from . import Report
 
@@ -458,7 +459,7 @@ def check(corners: list[str], cell_names: list[str], build: Path, workers: int |
     rep = Report("idvg")
     build = Path(build)
     try:
-        params = params if params is not None else characterise.load_params()
+        params = params if params is not None else corner_table.load_params()
     except (OSError, ValueError) as e:
         rep.errors.append(f"parameters: {e}")
         return rep
@@ -470,7 +471,7 @@ def check(corners: list[str], cell_names: list[str], build: Path, workers: int |
     aged = 0
     for cname in corners:
         try:
-            corner = characterise.corner(params, cname)
+            corner = corner_table.corner(params, cname)
         except KeyError as e:
             rep.errors.append(str(e.args[0]) if e.args else repr(e))
             continue
