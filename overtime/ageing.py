@@ -13,6 +13,7 @@ import numbers
 from pathlib import Path
 
 from . import kit, profile
+from .inject import card, source
 from .stress import logtime, powerlaw
 
 # Stress models (architecture section 4): the log-time model, the DC power law with linear damage accumulation, and
@@ -91,8 +92,6 @@ def prepare(corner: dict, cell_names: list[str], build: Path, workers: int | Non
     """Steps 1 to 3 for an aged corner (its dict from params/characterise.toml: kind "aged", `model`, `method`).
     `step1` is what `mission` returned for these cells, when the caller prepares several corners; without it,
     step 1 runs here. Returns the aged netlist of every cell. Every ngspice run goes through the cache."""
-    from .inject import card, source
-
     if corner.get("kind") != "aged":
         raise ValueError(f"corner {corner['name']} is not an aged corner")
     method = corner.get("method")

@@ -1,4 +1,4 @@
-"""Fresh netlists and the trimmed model include, out of the characteriser, which the ageing steps must not import."""
+"""Fresh netlists, the model include and netlist numbers: out of the characteriser, which ageing must not import."""
 from __future__ import annotations
 
 from pathlib import Path
@@ -6,6 +6,10 @@ from pathlib import Path
 from . import kit
 from .corners import corner, load_params
 from .spice import SpiceError
+
+
+def number_text(x: float) -> str:
+    return f"{x:.9g}"
 
 
 def write_models(build: Path, cells: dict[str, kit.Cell]) -> Path:

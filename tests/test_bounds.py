@@ -24,8 +24,9 @@ def test_signoff_configuration_widens_nothing():
 
 
 def test_idvg_bound_and_sweep_are_the_architecture_s():
-    from overtime.checks import idvg
-    assert idvg.BOUND_V == 1e-3 and idvg.VDS_LIN_V == 0.05 and idvg.STEP_V == 0.5e-3
+    from overtime import idvg
+    from overtime.checks import idvg as idvg_check
+    assert idvg_check.BOUND_V == 1e-3 and idvg.VDS_LIN_V == 0.05 and idvg.STEP_V == 0.5e-3
     assert idvg.I_CRIT_PER_SQUARE_A == 100e-9
 
 

@@ -9,8 +9,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from overtime import kit, profile
-from overtime.checks import Report, idvg
+from overtime import idvg, kit, profile
+from overtime.checks import Report
+from overtime.checks import idvg as idvg_check
 from overtime.inject import card, source
 
 INV = "sky130_fd_sc_hd__inv_1"
@@ -129,7 +130,7 @@ def test_bench_drain_biases_of_both_polarities(tmp_path):
 @pytest.mark.parametrize("lin, ok", [(0.030999, True), (0.031001, False), (0.029001, True), (0.028999, False)])
 def test_bound_just_inside_and_just_past_1_mV_both_ways(lin, ok):
     rep = Report("idvg")
-    idvg.judge(rep, CARD, [{"cell": INV, "device": "X0", "request_V": 0.03, "lin_V": lin, "sat_V": 0.05}])
+    idvg_check.judge(rep, CARD, [{"cell": INV, "device": "X0", "request_V": 0.03, "lin_V": lin, "sat_V": 0.05}])
     assert [it[1] for it in rep.items] == [ok]
     assert rep.ok is ok
 
@@ -138,13 +139,13 @@ def test_bound_just_inside_and_just_past_1_mV_both_ways(lin, ok):
 def test_worst_device_is_the_largest_error_in_either_order(order):
     rows = [{"cell": INV, "device": "X0", "error_V": -0.4e-3}, {"cell": INV, "device": "X1", "error_V": 0.3e-3}]
     rows = [rows[k] for k in order]
-    assert idvg.worst(rows)["device"] == "X0"                 # |-0.4| > |0.3|: the sign does not hide it
+    assert idvg_check.worst(rows)["device"] == "X0"                 # |-0.4| > |0.3|: the sign does not hide it
     rep = Report("idvg")
-    idvg.judge(rep, CARD, [{"cell": INV, "device": r["device"], "request_V": 0.03, "lin_V": 0.03 + r["error_V"],
+    idvg_check.judge(rep, CARD, [{"cell": INV, "device": r["device"], "request_V": 0.03, "lin_V": 0.03 + r["error_V"],
                             "sat_V": 0.031} for r in rows])
     assert "worst device sky130_fd_sc_hd__inv_1/X0: error -0.4000 mV" in rep.notes[0]
     with pytest.raises(ValueError):
-        idvg.worst([])
+        idvg_check.worst([])
 
 
 # --------------------------------------------------------------------------------------------------
@@ -161,7 +162,7 @@ X1 d A Y s sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u
 
 def test_source_units_replace_nodes_by_position():
     devs = profile.devices(ODD)
-    inj = idvg.parse_netlist(source.aged_netlist(ODD, devs, {"X0": 0.02, "X1": 0.01}), "odd", "source")
+    inj = idvg_check.parse_netlist(source.aged_netlist(ODD, devs, {"X0": 0.02, "X1": 0.01}), "odd", "source")
     assert inj["X0"].unit_lines == ["VX0_age X0_age 0 DC 0.02", "EX0_dvth g X0_gi X0_age 0 +1",
                                     "X0 d X0_gi s b sky130_fd_pr__nfet_01v8 w=650000u l=150000u"]
     assert inj["X1"].unit_lines == ["VX1_age X1_age 0 DC 0.01", "EX1_dvth g X1_gi X1_age 0 -1",
@@ -171,7 +172,7 @@ def test_source_units_replace_nodes_by_position():
 
 def test_card_units_replace_nodes_by_position():
     devs = profile.devices(ODD)
-    inj = idvg.parse_netlist(card.aged_netlist(ODD, devs, {"X0": 0.02, "X1": -0.01}), "odd", "card")
+    inj = idvg_check.parse_netlist(card.aged_netlist(ODD, devs, {"X0": 0.02, "X1": -0.01}), "odd", "card")
     assert inj["X0"].unit_lines == ["X0 d g s b sky130_fd_pr__nfet_01v8__aged w=650000u l=150000u dvto=0.02"]
     assert inj["X1"].unit_lines == ["X1 d g s b sky130_fd_pr__pfet_01v8_hvt__aged w=1e+06u l=150000u dvto=-0.01"]
     assert (inj["X1"].model, inj["X1"].params, inj["X1"].value) == \
@@ -188,19 +189,19 @@ def test_card_units_replace_nodes_by_position():
 def test_garbled_source_netlist_is_an_error(edit, what):
     text = source.aged_netlist(ODD, profile.devices(ODD), {"X0": 0.02, "X1": 0.01})
     with pytest.raises(ValueError, match=what):
-        idvg.parse_netlist(edit(text), "odd", "source")
+        idvg_check.parse_netlist(edit(text), "odd", "source")
 
 
 def test_netlist_of_the_other_method_is_an_error():
     devs = profile.devices(ODD)
     with pytest.raises(ValueError):
-        idvg.parse_netlist(source.aged_netlist(ODD, devs, {"X0": 0.02, "X1": 0.01}), "odd", "card")
+        idvg_check.parse_netlist(source.aged_netlist(ODD, devs, {"X0": 0.02, "X1": 0.01}), "odd", "card")
     with pytest.raises(ValueError):
-        idvg.parse_netlist(card.aged_netlist(ODD, devs, {"X0": 0.02, "X1": 0.01}), "odd", "source")
+        idvg_check.parse_netlist(card.aged_netlist(ODD, devs, {"X0": 0.02, "X1": 0.01}), "odd", "source")
     with pytest.raises(ValueError, match="not an aged copy"):
-        idvg.parse_netlist(ODD, "odd", "card")
+        idvg_check.parse_netlist(ODD, "odd", "card")
     with pytest.raises(ValueError, match="no controlled source drives it"):
-        idvg.parse_netlist(ODD, "odd", "source")
+        idvg_check.parse_netlist(ODD, "odd", "source")
 
 
 # --------------------------------------------------------------------------------------------------
@@ -221,7 +222,7 @@ def kit_subckt(cell):
 
 @pytest.mark.parametrize("name, cell, method", [("inv_1_source.sp", INV, "source"), ("nand2_1_card.sp", NAND, "card")])
 def test_netlists_as_written_match_the_kit(name, cell, method):
-    assert idvg.wiring(case(name), kit_subckt(cell), cell, method) == []
+    assert idvg_check.wiring(case(name), kit_subckt(cell), cell, method) == []
 
 
 @pytest.mark.parametrize("name, cell, method, want", [
@@ -229,7 +230,7 @@ def test_netlists_as_written_match_the_kit(name, cell, method):
     ("nand2_1_card_X3_gate_B.sp", NAND, "card", ["X3: gate net B, the kit's A"]),
 ], ids=["source", "card"])
 def test_gate_on_another_net_fails(name, cell, method, want):
-    assert idvg.wiring(case(name), kit_subckt(cell), cell, method) == want
+    assert idvg_check.wiring(case(name), kit_subckt(cell), cell, method) == want
 
 
 INV_X0 = "X0 VGND X0_gi Y VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u"
@@ -281,12 +282,12 @@ def test_miswired_device_fails(name, old, new, want):
     cell, method = (INV, "source") if name.startswith("inv_1") else (NAND, "card")
     text = case(name)
     assert text.count(old) == 1
-    assert idvg.wiring(text.replace(old, new), kit_subckt(cell), cell, method) == want
+    assert idvg_check.wiring(text.replace(old, new), kit_subckt(cell), cell, method) == want
 
 
 def test_wiring_against_another_cell_is_an_error():
     with pytest.raises(ValueError, match="not the .subckt of sky130_fd_sc_hd__inv_1"):
-        idvg.wiring(case("inv_1_source.sp"), kit_subckt(NAND), INV, "source")
+        idvg_check.wiring(case("inv_1_source.sp"), kit_subckt(NAND), INV, "source")
 
 
 # --------------------------------------------------------------------------------------------------
@@ -324,26 +325,26 @@ def failed_before_ngspice(rep, what):
 def test_missing_netlist_fails(tmp_path):
     net, _ = write_case(tmp_path, SRC, "source", 0.03)
     net.unlink()
-    failed_before_ngspice(idvg.check([SRC], [INV], tmp_path), "aged netlist missing")
+    failed_before_ngspice(idvg_check.check([SRC], [INV], tmp_path), "aged netlist missing")
 
 
 def test_missing_requests_file_fails(tmp_path):
     _, rq = write_case(tmp_path, SRC, "source", 0.03)
     rq.unlink()
-    failed_before_ngspice(idvg.check([SRC], [INV], tmp_path), "requests file missing")
+    failed_before_ngspice(idvg_check.check([SRC], [INV], tmp_path), "requests file missing")
 
 
 def test_garbled_requests_file_fails(tmp_path):
     _, rq = write_case(tmp_path, SRC, "source", 0.03)
     rq.write_text(rq.read_text()[:-5])
-    failed_before_ngspice(idvg.check([SRC], [INV], tmp_path), "cannot read")
+    failed_before_ngspice(idvg_check.check([SRC], [INV], tmp_path), "cannot read")
 
 
 @pytest.mark.parametrize("kw, what", [({"extra_dev": True}, "['X9'] requested but not in the netlist"),
                                       ({"drop_dev": "X1"}, "['X1'] in the netlist but not requested")])
 def test_device_mismatch_fails(tmp_path, kw, what):
     write_case(tmp_path, SRC, "source", 0.03, **kw)
-    failed_before_ngspice(idvg.check([SRC], [INV], tmp_path), what)
+    failed_before_ngspice(idvg_check.check([SRC], [INV], tmp_path), what)
 
 
 def test_requests_of_another_method_fail(tmp_path):
@@ -351,13 +352,13 @@ def test_requests_of_another_method_fail(tmp_path):
     doc = json.loads(rq.read_text())
     doc["method"] = "card"
     rq.write_text(json.dumps(doc))
-    failed_before_ngspice(idvg.check([SRC], [INV], tmp_path), "method 'card'")
+    failed_before_ngspice(idvg_check.check([SRC], [INV], tmp_path), "method 'card'")
 
 
 def test_unparsed_netlist_line_fails(tmp_path):
     net, _ = write_case(tmp_path, CARD, "card", 0.03)
     net.write_text(net.read_text().replace("\n.ends\n", "\nR0 A Y 1k\n.ends\n"))
-    failed_before_ngspice(idvg.check([CARD], [INV], tmp_path), "line not understood")
+    failed_before_ngspice(idvg_check.check([CARD], [INV], tmp_path), "line not understood")
 
 
 @pytest.mark.parametrize("corner, method, cell, old, new, want", [
@@ -369,20 +370,20 @@ def test_miswired_netlist_fails_the_check_before_any_bench(tmp_path, monkeypatch
     def no_ngspice(*args, **kwargs):
         raise AssertionError("a bench ran for a miswired netlist")
 
-    monkeypatch.setattr(idvg, "run_jobs", no_ngspice)
+    monkeypatch.setattr(idvg_check, "run_jobs", no_ngspice)
     net, _ = write_case(tmp_path, corner, method, 0.03, cells=(cell,))
     text = net.read_text()
     assert text.count(old) == 1
     net.write_text(text.replace(old, new))
-    rep = idvg.check([corner], [cell], tmp_path)
+    rep = idvg_check.check([corner], [cell], tmp_path)
     assert not rep.ok
     assert rep.errors == [f"{corner}: {cell}: wiring: {want}"], rep.text(True)
 
 
 def test_no_aged_corner_fails(tmp_path):
-    rep = idvg.check(["tt_125C_1v80"], [INV], tmp_path)
+    rep = idvg_check.check(["tt_125C_1v80"], [INV], tmp_path)
     assert not rep.ok and "no aged corner given" in rep.text()
-    rep = idvg.check(["tt_125C_1v80_nokit"], [INV], tmp_path)
+    rep = idvg_check.check(["tt_125C_1v80_nokit"], [INV], tmp_path)
     assert not rep.ok
 
 
@@ -390,11 +391,11 @@ def test_check_passes_a_matching_request_and_fails_one_2_mV_off(tmp_path):
     """ngspice: inv_1 and nand2_1 with 30 mV injected by the controlled source; requests of 30 mV pass, of 32 mV
     fail on every device."""
     write_case(tmp_path, SRC, "source", 0.03, cells=(INV, NAND))
-    rep = idvg.check([SRC], [INV, NAND], tmp_path, workers=2)
+    rep = idvg_check.check([SRC], [INV, NAND], tmp_path, workers=2)
     assert rep.ok, rep.text(True)
     assert len(rep.items) == 6
     write_case(tmp_path, SRC, "source", 0.03, cells=(INV, NAND), request=0.032)
-    rep = idvg.check([SRC], [INV, NAND], tmp_path, workers=2)
+    rep = idvg_check.check([SRC], [INV, NAND], tmp_path, workers=2)
     assert not rep.ok and not rep.errors
     assert sum(1 for _, ok, _ in rep.items if not ok) == 6
     assert "error -2.0000 mV" in rep.notes[-1]

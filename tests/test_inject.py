@@ -7,8 +7,8 @@ import re
 import numpy as np
 import pytest
 
-from overtime import kit, profile
-from overtime.checks import idvg
+from overtime import idvg, kit, profile
+from overtime.checks import idvg as idvg_check
 from overtime.inject import card, source
 
 INV = "sky130_fd_sc_hd__inv_1"
@@ -79,15 +79,15 @@ def test_source_shift_signs_by_idvg(inv, tmp_path):
     sub, devs = inv
     text = source.aged_netlist(sub, devs, {"X0": 0.03, "X1": 0.03})
     units = [idvg.Unit(n, i.device.polarity, i.model, i.device.w_um, i.device.l_um, tuple(i.unit_lines), i.params)
-             for n, i in idvg.parse_netlist(text, INV, "source").items()]
+             for n, i in idvg_check.parse_netlist(text, INV, "source").items()]
     models = idvg.models_include(tmp_path, [NFET, PFET])
     (got,) = idvg.run_benches([idvg.bench("inv_1 source +30 mV", HOT, units, models)], tmp_path, workers=1)
     assert {u.polarity for u in units} == {"nmos", "pmos"}
     for n in ("X0", "X1"):
         g = got[n]
         assert g["vth_lin_V"] > g["fresh_lin_V"]                # degradation: |Vth| up, both polarities
-        assert abs(g["lin_V"] - 0.03) <= idvg.BOUND_V
-        assert abs(g["sat_V"] - 0.03) <= idvg.BOUND_V            # the series source moves the whole curve
+        assert abs(g["lin_V"] - 0.03) <= idvg_check.BOUND_V
+        assert abs(g["sat_V"] - 0.03) <= idvg_check.BOUND_V            # the series source moves the whole curve
 
 
 # --------------------------------------------------------------------------------------------------
@@ -252,7 +252,7 @@ def test_card_method_on_inv_1_converges_and_passes_the_check(inv, tmp_path):
                               "vdd_V": 1.8, "cells": {INV: {d.name: {
                                   "polarity": d.polarity, "model": d.model, "w_um": d.w_um, "l_um": d.l_um,
                                   "dvth_V": req[d.name], "dvto_V": dvto[d.name]} for d in devs}}}))
-    rep = idvg.check([corner], [INV], tmp_path, workers=1)
+    rep = idvg_check.check([corner], [INV], tmp_path, workers=1)
     assert rep.ok, rep.text(True)
     assert len(rep.items) == 2
     # the check's sweep at |Vds| = 50 mV is the search's: its error is within the search's 0.1 mV

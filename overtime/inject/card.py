@@ -19,9 +19,10 @@ from typing import Callable
 
 import numpy as np
 
-from .. import kit
+from .. import idvg, kit
+from ..netlist import number_text
 from ..profile import Device
-from .source import _num, check_values, rewrite_body
+from .source import check_values, rewrite_body
 
 SUFFIX = "__aged"
 # Sign of dvto that degrades the device (|Vth| grows)
@@ -76,7 +77,7 @@ def device_line(dev: Device, dvto: float, d: str | None = None, g: str | None = 
                 b: str | None = None) -> str:
     """One transistor on its aged copy; the nodes default to the kit's."""
     return (f"{dev.name} {d or dev.d} {g or dev.g} {s or dev.s} {b or dev.b} {aged_name(dev.model)} {dev.params} "
-            f"dvto={_num(dvto)}")
+            f"dvto={number_text(dvto)}")
 
 
 def aged_netlist(subckt: str, devices: list[Device], dvto: dict[str, float]) -> str:
@@ -89,7 +90,7 @@ def aged_netlist(subckt: str, devices: list[Device], dvto: dict[str, float]) -> 
               "* subcircuits (cut from continuous/models_fet.spice, renamed <model>__aged, with dvto added to",
               "* delvto), then the cell with every transistor on its aged copy and its own dvto (nMOS dvto > 0 and",
               "* pMOS dvto < 0 raise |Vth|). Written by overtime.inject.card."]
-    header += [f"* {d.name} {d.polarity} {d.model} {d.params}: dvto = {_num(dvto[d.name])} V" for d in devices]
+    header += [f"* {d.name} {d.polarity} {d.model} {d.params}: dvto = {number_text(dvto[d.name])} V" for d in devices]
     parts = ["\n".join(header)]
     for m in models:
         parts.append(f"* ---- {aged_name(m)}: aged copy of {m}")
@@ -121,7 +122,7 @@ def secant(evaluate: Callable[[np.ndarray], np.ndarray], request, sign, tol_V: f
     n = req.size
     x_prev = np.full(n, np.nan)
     e_prev = np.full(n, np.nan)
-    x = np.array([float(_num(v)) for v in sgn * req])
+    x = np.array([float(number_text(v)) for v in sgn * req])
     done = np.zeros(n, dtype=bool)
     failed: dict[int, str] = {}
     last_err = np.full(n, np.nan)
@@ -153,7 +154,7 @@ def secant(evaluate: Callable[[np.ndarray], np.ndarray], request, sign, tol_V: f
                                       f"{x_prev[i]:.6g} and {x[i]:.6g} V)")
                     continue
                 x_new[i] = x[i] - e[i] * dx / de
-            x_new[i] = float(_num(x_new[i]))                  # the value written to a netlist, read back
+            x_new[i] = float(number_text(x_new[i]))          # the value written to a netlist, read back
         x_prev = np.where(step, x, x_prev)
         e_prev = np.where(step, e, e_prev)
         x = np.where(step, x_new, x)
@@ -189,8 +190,6 @@ def find_dvto(corner: dict, cells: dict[str, list[Device]], requests: dict[str, 
     """Each device's dvto such that its constant-current threshold at |Vds| = 50 mV, at the corner temperature,
     moves by the request (volts, positive = degradation) to within 0.1 mV. One Id-Vg bench (one ngspice process)
     per secant iteration holds every device still open. NoConvergence names the devices that did not converge."""
-    from ..checks import idvg
-
     build = Path(build)
     flat: list[tuple[str, Device]] = []
     for cn, devs in cells.items():

@@ -15,14 +15,11 @@ from __future__ import annotations
 import math
 import re
 
+from ..netlist import number_text
 from ..profile import Device
 
 # E source gain per polarity: V(gate) - V(<dev>_gi) = gain x dVth
 GAIN = {"nmos": +1, "pmos": -1}
-
-
-def _num(x: float) -> str:
-    return f"{x:.9g}"
 
 
 def check_values(devices: list[Device], values: dict[str, float], what: str) -> None:
@@ -55,7 +52,7 @@ def device_lines(dev: Device, dvth: float) -> list[str]:
     if dev.polarity not in GAIN:
         raise ValueError(f"{dev.name}: polarity {dev.polarity!r}")
     gi, age = f"{dev.name}_gi", f"{dev.name}_age"
-    return [f"V{dev.name}_age {age} 0 DC {_num(dvth)}",
+    return [f"V{dev.name}_age {age} 0 DC {number_text(dvth)}",
             f"E{dev.name}_dvth {dev.g} {gi} {age} 0 {GAIN[dev.polarity]:+d}",
             f"{dev.name} {dev.d} {gi} {dev.s} {dev.b} {dev.model} {dev.params}"]
 
@@ -95,5 +92,5 @@ def aged_netlist(subckt: str, devices: list[Device], dvth: dict[str, float]) -> 
     header = ["* Aged netlist, controlled-source method (architecture section 5): the kit's transistors, each gate",
               "* driven through E<dev>_dvth, whose control V<dev>_age holds the requested threshold shift dVth",
               "* (positive = |Vth| grows; nMOS gate - dVth, pMOS gate + dVth). Written by overtime.inject.source."]
-    header += [f"* {d.name} {d.polarity} {d.model} {d.params}: dVth = {_num(dvth[d.name])} V" for d in devices]
+    header += [f"* {d.name} {d.polarity} {d.model} {d.params}: dVth = {number_text(dvth[d.name])} V" for d in devices]
     return "\n".join(header + [head] + out_body + [tail]) + "\n"
