@@ -1,5 +1,5 @@
-"""Characterisation: netlists per corner, one arc-table deck per (corner, cell, arc, output edge, side state),
-the slowest side state per grid point, pin capacitance by charge over swing (architecture section 6)."""
+"""Characterisation on the netlists the caller gives: one arc-table deck per (corner, cell, arc, output edge, side
+state), the slowest side state per grid point, pin capacitance by charge over swing (architecture section 6)."""
 from __future__ import annotations
 
 import tomllib
@@ -10,7 +10,7 @@ import numpy as np
 
 from . import kit
 from .corners import corner, load_params
-from .netlist import write_models, write_netlist
+from .netlist import write_models
 from .spice import Job, SpiceError, render, run_jobs
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -347,16 +347,19 @@ def _merge(table: dict, retry: dict) -> None:
 # A whole corner
 # --------------------------------------------------------------------------------------------------
 
-def characterise(corner_name: str, cell_names: list[str], build: Path, workers: int | None = None,
-                 params: dict | None = None) -> dict:
-    """Characterise the cells at a corner. Returns {"header", "cells": {name: kit.Cell}, "results": {...}}."""
-    return characterise_corners([corner_name], cell_names, build, workers, params)[corner_name]
+def characterise(corner_name: str, cell_names: list[str], build: Path, netlists: dict[str, Path],
+                 workers: int | None = None, params: dict | None = None) -> dict:
+    """Characterise the cells at a corner on their netlists ({cell: path}). Returns {"header", "cells": {name:
+    kit.Cell}, "results": {...}}."""
+    return characterise_corners([corner_name], cell_names, build, {corner_name: netlists}, workers,
+                                params)[corner_name]
 
 
-def characterise_corners(corner_names: list[str], cell_names: list[str], build: Path, workers: int | None = None,
+def characterise_corners(corner_names: list[str], cell_names: list[str], build: Path,
+                         netlists: dict[str, dict[str, Path]], workers: int | None = None,
                          params: dict | None = None) -> dict[str, dict]:
-    """Characterise the cells at each corner: first every corner's netlists (the ageing flow's steps for an aged
-    corner), then the tables of all corners in one pool (so that no corner's last long table runs alone), then
+    """Characterise the cells at each corner on the netlists the caller wrote ({corner: {cell: path}}, every cell at
+    every corner): the tables of all corners in one pool (so that no corner's last long table runs alone), then
     each corner's tables and pin capacitances. Returns {corner: {"header", "cells", "corner", "results",
     "cache"}}."""
     params = params or load_params()
@@ -364,18 +367,13 @@ def characterise_corners(corner_names: list[str], cell_names: list[str], build: 
     for c in corners:
         if c["kind"] not in ("fresh", "aged"):
             raise SpiceError(f"corner {c['name']}: kind {c['kind']!r} is not built")
+    missing = [f"{cn}/{cell}" for cn in corner_names for cell in cell_names if cell not in netlists.get(cn, {})]
+    if missing:
+        raise ValueError(f"no netlist given for {', '.join(missing)}")
     hdr, cells = load_cells(cell_names)
     models = write_models(build, cells)
     tasks: list[TableTask] = []
-    netlists: dict[str, dict[str, Path]] = {}
-    step1 = None
     for c in corners:
-        if c["kind"] == "fresh":
-            netlists[c["name"]] = {cn: write_netlist(build, c["name"], cells[cn]) for cn in cell_names}
-        else:
-            from . import ageing
-            step1 = step1 or ageing.mission(cell_names, build, workers)       # step 1 once for every aged corner
-            netlists[c["name"]] = ageing.prepare(c, cell_names, build, workers, step1)
         for cn in cell_names:
             cell = cells[cn]
             for arc in cell.arcs:
@@ -383,7 +381,8 @@ def characterise_corners(corner_names: list[str], cell_names: list[str], build: 
                     for e in ("rise", "fall"):
                         tasks.append(TableTask(c["name"], cn, arc, e, st))
     results = run_tables(tasks, hdr, cells, params, models,
-                         {(cn, cell): p for cn, by_cell in netlists.items() for cell, p in by_cell.items()},
+                         {(cn, cell): Path(netlists[cn][cell]).resolve() for cn in corner_names
+                          for cell in cell_names},
                          build, workers)
     out = {}
     for c in corners:

@@ -10,6 +10,28 @@ ROOT = Path(__file__).resolve().parent.parent
 CHECK_ALL = ("charge", "idvg", "map")          # what `overtime check all` runs
 
 
+def corner_netlists(params: dict, corner_names: list[str], cells: list[str], build: Path,
+                    workers: int | None = None) -> dict[str, dict[str, Path]]:
+    """Every cell's netlist at every corner: the kit's subckt at a fresh corner, the ageing steps' aged netlist at
+    an aged one. A corner of another kind gets none (the characteriser refuses it)."""
+    from . import ageing, kit
+    from .corners import corner
+    from .netlist import write_netlist
+
+    entries = [corner(params, name) for name in corner_names]
+    out = {}
+    kit_cells = None
+    step1 = None
+    for c in entries:
+        if c["kind"] == "fresh":
+            kit_cells = kit_cells or kit.load_cells(cells)[1]
+            out[c["name"]] = {cn: write_netlist(build, c["name"], kit_cells[cn]) for cn in cells}
+        elif c["kind"] == "aged":
+            step1 = step1 or ageing.mission(cells, build, workers)       # step 1 once for every aged corner
+            out[c["name"]] = ageing.prepare(c, cells, build, workers, step1)
+    return out
+
+
 def cmd_characterise(a) -> int:
     from . import characterise as ch
     from . import liberty, provenance
@@ -20,7 +42,8 @@ def cmd_characterise(a) -> int:
     cells = cell_set(a.set)
     build = Path(a.build)
     t0 = time.time()
-    outs = ch.characterise_corners(corners, cells, build, a.jobs, params)
+    netlists = corner_netlists(params, corners, cells, build, a.jobs)
+    outs = ch.characterise_corners(corners, cells, build, netlists, a.jobs, params)
     print(f"[characterise] {len(corners)} corner(s) in {time.time() - t0:.1f} s", file=sys.stderr)
     for cn in corners:
         out = outs[cn]

@@ -27,6 +27,17 @@ def test_unknown_set_and_corner_fail():
         corners.corner(corners.load_params(), "nokit_025C_1v80")
 
 
+def test_a_cell_without_a_netlist_is_refused_before_anything_is_written(tmp_path):
+    inv, nand = "sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__nand2_1"
+    with pytest.raises(ValueError, match=f"no netlist given for tt_025C_1v80/{nand}$"):
+        ch.characterise_corners(["tt_025C_1v80"], [inv, nand], tmp_path, {"tt_025C_1v80": {inv: tmp_path / "a.sp"}})
+    with pytest.raises(ValueError, match=f"for tt_025C_1v80/{inv}, tt_025C_1v80/{nand}$"):
+        ch.characterise_corners(["tt_025C_1v80"], [inv, nand], tmp_path, {"tt_125C_1v80": {inv: tmp_path / "a.sp"}})
+    with pytest.raises(ValueError, match=f"no netlist given for tt_025C_1v80/{nand}$"):
+        ch.characterise("tt_025C_1v80", [inv, nand], tmp_path, {inv: tmp_path / "a.sp"})
+    assert list(tmp_path.iterdir()) == []
+
+
 def test_deck_for_negative_unate_fall(tmp_path):
     hdr, cells = kit.load_cells(["sky130_fd_sc_hd__xnor2_1"])
     c = cells["sky130_fd_sc_hd__xnor2_1"]

@@ -243,8 +243,8 @@ def pins(tmp_path_factory):
     params = corners.load_params()
     cap = params["capacitance"]
     assert (cap["slew_ns"], cap["load_pF"]) == (0.122474, CAP_LOAD_PF)
-    out = ch.characterise(CORNER, [INV], build, workers=2)
     hdr, cells = kit.load_cells([INV, CLKBUF])
+    out = ch.characterise(CORNER, [INV], build, {INV: write_netlist(build, CORNER, cells[INV])}, workers=2)
     for c in cells.values():
         for arc in c.arcs:
             for grid in (arc.rise, arc.fall):
