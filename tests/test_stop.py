@@ -9,7 +9,7 @@ import numpy as np
 import pytest
 
 from overtime import characterise as ch
-from overtime import kit, measure
+from overtime import corners, kit, measure, netlist
 from overtime.spice import SpiceError, _failed, run_job
 
 INV = "sky130_fd_sc_hd__inv_1"
@@ -20,12 +20,12 @@ FAST, SLOW, CAP = (0, 0), (6, 0), (3, 0)
 def _job(tmp_path, only, out_edge="rise"):
     hdr, cells = kit.load_cells([INV])
     c = cells[INV]
-    params = ch.load_params()
+    params = corners.load_params()
     grid = c.arcs[0].rise if out_edge == "rise" else c.arcs[0].fall
     assert grid.index_1[SLOW[0]] == 1.5 and len(grid.index_1) == SLOW[0] + 1
     assert ch.capacitance_point(grid, hdr, params["capacitance"]) == CAP
-    models = ch.write_models(tmp_path, cells)
-    net = ch.write_netlist(tmp_path, CORNER, c)
+    models = netlist.write_models(tmp_path, cells)
+    net = netlist.write_netlist(tmp_path, CORNER, c)
     task = ch.TableTask(CORNER, INV, c.arcs[0], out_edge, kit.side_states(c, c.arcs[0])[0])
     return ch.table_job(task, hdr, c, params, models, net, only)
 
@@ -78,7 +78,7 @@ def test_the_capacitance_point_after_a_fast_one_takes_its_whole_window(tmp_path)
 def test_a_stop_level_outside_the_vector_s_end_and_the_swing_is_an_error(tmp_path, stop_moved_frac):
     hdr, cells = kit.load_cells([INV])
     c = cells[INV]
-    params = ch.load_params()
+    params = corners.load_params()
     params["sim"]["stop_moved_frac"] = stop_moved_frac
     task = ch.TableTask(CORNER, INV, c.arcs[0], "rise", {})
     with pytest.raises(SpiceError, match="stop_moved_frac"):
@@ -107,13 +107,13 @@ def test_a_stop_at_99_95_percent_would_cut_the_capacitance_point_s_pin_charge_sh
     cell = "sky130_fd_sc_hd__clkbuf_8"
     hdr, cells = kit.load_cells([cell])
     c = cells[cell]
-    params = ch.load_params()
+    params = corners.load_params()
     grid = c.arcs[0].fall
     at = ch.capacitance_point(grid, hdr, params["capacitance"])
     # the window of the first retry, where this point settles
     task = ch.TableTask("tt_025C_1v80", cell, c.arcs[0], "fall", {}, window_scale=params["sim"]["window_retry_factor"])
-    job = ch.table_job(task, hdr, c, params, ch.write_models(tmp_path, cells),
-                       ch.write_netlist(tmp_path, "tt_025C_1v80", c), [at])
+    job = ch.table_job(task, hdr, c, params, netlist.write_models(tmp_path, cells),
+                       netlist.write_netlist(tmp_path, "tt_025C_1v80", c), [at])
     (point,) = measure.complete(run_job(job, tmp_path / "whole", None), job.name)["points"]
 
     (spec,) = job.spec["points"]
