@@ -1,6 +1,6 @@
 * idvg.sp: Id-Vg sweeps of single transistors ("units"), for the constant-current threshold (architecture section 5).
 * ${title}
-* corner ${corner}: ${temp_C} C, VDD ${vdd_V} V. Rendered by overtime.checks.idvg; run by hand: ngspice -b deck.sp
+* corner ${corner}: ${temp_C} C, VDD ${vdd_V} V. Rendered by overtime.idvg; run by hand: ngspice -b deck.sp
 * Each unit is a .subckt unit_<k> d g s b holding the lines of one device. nMOS units: source and bulk at 0, gate
 * at gn (swept 0 .. VDD), drain at dn; pMOS units: source and bulk at VDD, gate at gp = VDD - gn, drain at dp. Each
 * unit's drain current is the current of its own 0 V source Vd<k> (positive for a conducting device of either

@@ -136,7 +136,8 @@ def cmd_refine(a) -> int:
     corners = a.corner or [c["name"] for c in params["corner"]]
     cells = cell_set(a.set)
     t0 = time.time()
-    tables, rounds = refine.refine(corners, cells, Path(a.build), a.jobs,
+    nets = corner_netlists(params, corners, cells, Path(a.build), a.jobs)
+    tables, rounds = refine.refine(corners, cells, Path(a.build), nets, a.jobs,
                                    log=lambda m: print(m, file=sys.stderr))
     cmd = f"overtime refine --set {a.set}" + "".join(f" --corner {c}" for c in (a.corner or []))
     text = refine.axes_text(tables, corners, cmd, rounds)

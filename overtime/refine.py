@@ -25,8 +25,8 @@ import numpy as np
 
 from . import characterise as ch
 from . import interp, kit, provenance
-from .corners import corner, load_params
-from .netlist import write_models, write_netlist
+from .corners import load_params
+from .netlist import write_models
 from .spice import SpiceError
 
 BOUND_FRAC = 0.05            # the delay and slew bound: 5 % ...
@@ -177,23 +177,17 @@ def _simulate(points: dict[tuple, list[tuple[float, float]]], tables: dict[tuple
     return out
 
 
-def refine(corners: list[str], cell_names: list[str], build: Path, workers: int | None = None,
-           log=print) -> tuple[dict[tuple, TableState], list[str]]:
-    """Refine every table of the cells over the corners (a split at any corner splits the shared axes). Starts
-    from the kit's axes. Returns the tables and the text of the rounds."""
+def refine(corners: list[str], cell_names: list[str], build: Path, nets: dict[str, dict[str, Path]],
+           workers: int | None = None, log=print) -> tuple[dict[tuple, TableState], list[str]]:
+    """Refine every table of the cells over the corners (a split at any corner splits the shared axes), on the
+    netlists {corner: {cell: path}} that the caller wrote. Starts from the kit's axes. Returns the tables and the
+    text of the rounds."""
     params = load_params()
     hdr, cells = kit.load_cells(cell_names)
     models = write_models(build, cells)
-    nets = {}
-    step1 = None
-    for cn in corners:
-        c = corner(params, cn)
-        if c["kind"] == "fresh":
-            nets[cn] = {name: write_netlist(build, cn, cells[name]) for name in cell_names}
-        else:
-            from . import ageing
-            step1 = step1 or ageing.mission(cell_names, build, workers)
-            nets[cn] = ageing.prepare(c, cell_names, build, workers, step1)
+    missing = [(cn, name) for cn in corners for name in cell_names if name not in nets.get(cn, {})]
+    if missing:
+        raise ValueError(f"no netlist for {missing[:3]}")
     tables = start_tables([cells[name] for name in cell_names])
     # the grid values: the tables as built (from the cache when the corner was characterised on the kit's axes)
     for cn in corners:

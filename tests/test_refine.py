@@ -182,8 +182,8 @@ def test_refinement_loop_splits_only_the_table_that_misses_and_keeps_every_cell(
 
     monkeypatch.setattr(refine, "_simulate", simulate)
     monkeypatch.setattr(refine, "write_models", lambda build, cells: build / "tt.spice")
-    monkeypatch.setattr(refine, "write_netlist", lambda build, corner, cell: build / f"{cell.name}.sp")
-    tables, rounds = refine.refine(["tt_025C_1v80"], [inv, nand], tmp_path, 1, log=lambda line: None)
+    nets = {"tt_025C_1v80": {cell: tmp_path / f"{cell}.sp" for cell in (inv, nand)}}
+    tables, rounds = refine.refine(["tt_025C_1v80"], [inv, nand], tmp_path, nets, 1, log=lambda line: None)
 
     kit_cells = kit.load_cells([inv, nand])[1]
     assert set(tables) == set(refine.start_tables([kit_cells[inv], kit_cells[nand]]))
@@ -197,3 +197,11 @@ def test_refinement_loop_splits_only_the_table_that_misses_and_keeps_every_cell(
         else:
             assert ts.i1 == [float(x) for x in g.index_1], key
     assert rounds[0].startswith("round 1: 6 tables judged, 1 refined")
+
+
+def test_refinement_without_a_cell_s_netlist_is_refused(tmp_path, monkeypatch):
+    inv, nand = "sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__nand2_1"
+    monkeypatch.setattr(refine, "write_models", lambda build, cells: build / "tt.spice")
+    nets = {"tt_025C_1v80": {inv: tmp_path / f"{inv}.sp"}}
+    with pytest.raises(ValueError, match="no netlist"):
+        refine.refine(["tt_025C_1v80"], [inv, nand], tmp_path, nets, 1, log=lambda line: None)
