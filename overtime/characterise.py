@@ -173,10 +173,14 @@ def table_job(task: TableTask, hdr: kit.Header, cell: kit.Cell, params: dict, mo
             tramp = slew_s * hdr.slew_derate / span
             tau = sim["tau_at_max_capacitance_ps"] * 1e-12 * (load_f + sim["cap_offset_fF"] * 1e-15) / \
                 (cmax * hdr.cap_f)
-            tstop = tstart + tramp + task.window_scale * (sim["window_factor"] * tau + sim["margin_ps"] * 1e-12)
+            window = task.window_scale * (sim["window_factor"] * tau + sim["margin_ps"] * 1e-12)
+            stops = [si, li] != settle_at
+            tstop = tstart + tramp + window * (sim["stop_ceiling_windows"] if stops else 1.0)
             tmax = max_step(tramp, tau, sim)
-            steps.append((tstop, tmax))
-            if [si, li] != settle_at:
+
+            # pool order: a point that stops is costed to about 8 tau after its ramp
+            steps.append((tstart + tramp + 8 * tau if stops else tstop, tmax))
+            if stops:
                 stop = (f"stop when time > {_fmt(tstart + tramp)} when v({task.arc.pin}) "
                         f"{'>' if e_out == 'rise' else '<'} {_fmt(v_stop)}")
             else:

@@ -476,18 +476,32 @@ def test_netlists_by_corner_and_cell():
         ch._netlist({("tt_100C_1v80", INV): "x.sp"}, t)
 
 
-def test_the_cost_of_a_table_is_the_sum_of_its_points_stop_time_over_largest_step(tmp_path):
+def test_the_cost_of_a_table_is_the_sum_of_its_points_simulated_time_over_largest_step(tmp_path):
+    """A point that stops is costed to 8 tau after its ramp (tau = 1100 ps x (load + 3 fF) / max_capacitance), the
+    capacitance point to its window's end. The ceiling of a point that stops is four windows, the capacitance
+    point's one."""
     hdr, c, params, tasks = _tasks()
     t = tasks[0]
     g = t.arc.rise if t.out_edge == "rise" else t.arc.fall
+    cap_at = ch.capacitance_point(g, hdr, params["capacitance"])
+    cmax_f = kit.max_capacitance(c, t.arc.pin) * hdr.cap_f
     whole = ch.table_job(t, hdr, c, params, tmp_path / "tt.spice", tmp_path / "inv.sp")
     costs = []
     for si in range(len(g.index_1)):
         for li in range(len(g.index_2)):
             job = ch.table_job(t, hdr, c, params, tmp_path / "tt.spice", tmp_path / "inv.sp", [(si, li)])
             tstop, tmax = (float(x) for x in re.search(r"^tran \S+ (\S+) 0 (\S+)$", job.deck, re.M).groups())
+            (p,) = job.spec["points"]
+            tau = 1100e-12 * (p["load_F"] + 3e-15) / cmax_f
+            window = 12 * tau + 100e-12
+            if (si, li) == cap_at:
+                assert tstop == pytest.approx(20e-12 + p["tramp_s"] + window, rel=1e-5)
+                want = tstop / tmax
+            else:
+                assert tstop == pytest.approx(20e-12 + p["tramp_s"] + 4 * window, rel=1e-5)
+                want = (20e-12 + p["tramp_s"] + 8 * tau) / tmax
             # the deck's TSTOP and TMAX are each rounded to 6 significant digits (at most 5e-6 relative each)
-            assert abs(job.cost / (tstop / tmax) - 1) < 1e-5
+            assert abs(job.cost / want - 1) < 1e-5
             costs.append(job.cost)
     assert len(costs) > 1 and abs(whole.cost / sum(costs) - 1) < 1e-12
 

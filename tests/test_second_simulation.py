@@ -170,13 +170,14 @@ def xnor(tmp_path_factory):
     assert corners.corner(params, CORNER)["vdd_V"] == 1.8 and corners.corner(params, CORNER)["temp_C"] == 25.0
     assert params["sim"]["tstart_ps"] == TSTART_PS
 
+    # the point after the table's first one, so that it is set by `alter` as in a whole table
     tables = {}
     for edge in ("fall", "rise"):
         task = ch.TableTask(CORNER, XNOR, arc, edge, {"B": 0})
-        job = ch.table_job(task, hdr, cell, params, models, netlist)
+        job = ch.table_job(task, hdr, cell, params, models, netlist, [(0, 0), (SLEW_INDEX, LOAD_INDEX)])
         tables[edge] = spice.run_job(job, build / "run" / edge, cache_dir=None)
-    n = SLEW_INDEX * len(arc.fall.index_2) + LOAD_INDEX
-    points = {e: tables[e]["points"][n] for e in tables}
+    points = {e: tables[e]["points"][1] for e in tables}
+    assert all(list(p["at"]) == [SLEW_INDEX, LOAD_INDEX] for p in points.values())
     for e, p in points.items():
         assert p["slew_s"] == pytest.approx(SLEW_NS * 1e-9, rel=1e-6, abs=0), e
         assert p["load_F"] == pytest.approx(LOAD_PF * 1e-12, rel=1e-6, abs=0), e
