@@ -60,7 +60,8 @@ The `overtime` sub-commands, in flow order. Most take `--set`, `--corner` and `-
 
 | what | where |
 |---|---|
-| kit reading, trimmed model include | `overtime/kit.py` |
+| corners, cell sets, parameter files | `overtime/corners.py`, `params/characterise.toml` |
+| kit reading; fresh netlists and the trimmed model include | `overtime/kit.py`, `overtime/netlist.py` |
 | ageing step 1 (stimulus, profile transient, duty cycle) | `overtime/profile.py`, `decks/profile.sp`, `params/profile.toml` |
 | ageing step 2 (stress models) | `overtime/stress/`, `params/logtime.toml`, `params/powerlaw.toml` |
 | ageing step 3 (injection), the three steps of a corner | `overtime/inject/`, `overtime/ageing.py` |
@@ -69,7 +70,8 @@ The `overtime` sub-commands, in flow order. Most take `--set`, `--corner` and `-
 | delay, transition, current vectors, thinning, pin charge | `overtime/measure.py` |
 | Liberty writer and reader, interpolation | `overtime/liberty.py`, `overtime/interp.py` |
 | grid refinement | `overtime/refine.py`, `params/axes.toml` (generated) |
-| own checks | `overtime/checks/`, `decks/idvg.sp` |
+| Id-Vg bench and threshold extraction (card search and `idvg` check) | `overtime/idvg.py`, `decks/idvg.sp` |
+| own checks (they judge, they do not search) | `overtime/checks/` |
 | studies and reports | `overtime/converge.py`, `overtime/bench.py`, `overtime/report.py` |
 | sign-off configuration and pending list | `signoff/` |
 | Liberty samples (`make samples`), generated reports | `samples/`, `reports/` |

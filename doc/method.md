@@ -311,7 +311,8 @@ type used, the aged netlist holds a copy of the kit's device subcircuit, cut fro
 `<model>__aged`, with an instance parameter `dvto` added to its `delvto`. BSIM4's threshold parameter does not move
 the constant-current threshold one for one, so each device's `dvto` is found by a secant search on its own Id-Vg
 sweep. The search stops when the extracted shift is within 0.1 mV of the request, after at most 6 sweeps, and a
-device that does not converge is an error. For a pMOS, `dvto` is negative for degradation. `reports/devices.md`
+device that does not converge is an error. The sweep and the threshold extraction are the ones the Id-Vg check
+uses (`overtime/idvg.py`); the check itself only judges. For a pMOS, `dvto` is negative for degradation. `reports/devices.md`
 gives every device's `dvto` over its request.
 
 ### Id-Vg check
@@ -386,8 +387,10 @@ An incomplete entry is removed and the run repeated.
 
 Runs go to a pool of workers, by default as many as the cores the process may use, with one run folder each. The
 costliest decks start first, by an estimate from the steps each point takes, and the results come back in the
-jobs' order whatever the number of workers. `overtime characterise` writes every corner's netlists first and then
-runs the tables of all corners in one pool.
+jobs' order whatever the number of workers. A point that stops is costed to 8 tau after its ramp, the
+pin-capacitance point to its window's end. `overtime characterise` writes every corner's netlists first (the kit's
+subckt at a fresh corner, the ageing steps' netlist at an aged one) and then hands them to the characteriser, which
+runs the tables of all corners in one pool and knows nothing of ageing.
 
 A failed run is never cached and never yields a number. Its retries are the following.
 
