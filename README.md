@@ -23,7 +23,7 @@ The machine needs ngspice, OpenSTA's `sta`, Yosys, `signoff` and the sky130A kit
 `/opt/pdk`).
 
     make          # characterise the sample set at every corner built so far into build/lib/sample/
-    make test     # the unit tests, then the sample build and `overtime check all`
+    make test     # the unit tests beside the sample build, then `overtime check all`
 
 Both create `.venv` on first use (Python 3.11 or later, the packages of `pyproject.toml`). `.ci/run` calls
 `make test`, screens `signoff/pending` and runs `signoff`. `make SET=release` takes all nine cells.

@@ -70,15 +70,16 @@ study, and `reports/convergence.md` lists the rules that were tried.
 
 **Early end.** Every point except the pin-capacitance point ends at an ngspice `stop when` condition, once the
 input ramp has ended and the output has moved `stop_moved_frac` of its swing. That is 99.95 %, beyond the 99.9 %
-where the output-current vector ends. The window above stays as the ceiling, and a retry of the point lengthens
-it. Note that a stop condition stays in force for every later `tran` of the process, so each point clears the
+where the output-current vector ends. The window above becomes a ceiling of `stop_ceiling_windows` (4) windows,
+because the estimate is short for the lightest loads of two-stage cells, whose first stage sets the edge, and a
+longer ceiling costs nothing once the point stops. A retry lengthens it further. Note that a stop condition stays in force for every later `tran` of the process, so each point clears the
 previous point's condition (`delete all`) before setting its own. The pin-capacitance point runs its whole window
 with no stop, because a stop at 99.95 % of the output would cut the pin's charge short. clkbuf_8's A pin on a
 falling input at tt_025C_1v80 has drawn 6.115 fC at such a stop against 6.151 fC settled, 0.59 % short, which is
 more than the settle test allows (`pytest -s tests/test_stop.py -k cut`). The settle test of that point also needs
-the tail of the window. The early end moves no value: every file of the sample build (Liberty, `points.csv`,
-`thinning.csv`), every aged netlist and every `shifts.json` came out the same as without it, apart from the
-commit stamp.
+the tail of the window. The early end moves no value. Every file of the sample build of commit 6150ee0 (Liberty,
+`points.csv`, `thinning.csv`), every aged netlist and every `shifts.json` came out byte for byte the same as the
+build of commit b4470d9, which ran every point to its window's end, apart from the commit stamp.
 
 **Options.** We integrate with Gear, because trapezoidal integration rings on the smallest loads (alternating
 +-1 uA on 0.5 fF after the edge).
@@ -95,6 +96,7 @@ commit stamp.
 | `step_ramp_fraction` | 0.2 | share of the full ramp in that time scale |
 | `tmax_floor_ps` | 0.05 | smallest largest step |
 | `stop_moved_frac` | 0.9995 | output movement at which a point stops |
+| `stop_ceiling_windows` | 4 | ceiling of a point that stops, in windows |
 | `window_retry_factor` | 4 | window lengthening of each retry |
 | `window_retries` | 2 | retries of a short point |
 
