@@ -371,6 +371,7 @@ fail there.
 | budget | limit |
 |---|---|
 | CI, `.ci/run` from a clean clone with an empty HOME on 2 cores (`taskset -c 0,1`) | 60 min |
+| the same CI with room for the open gates (the project's own target) | 25 min |
 | CPU of the characterisation against ngspice's own analysis time (`overtime bench`, a benchmark, not a timed test) | 1.3x |
 | committed `samples/` | 1 MB |
 
@@ -378,7 +379,8 @@ fail there.
 tt_025C_1v80, with `rusage time` after each `tran`. It compares the CPU of the whole run, ngspice and Python
 together, with the analysis time that ngspice prints. ngspice prints that time as elapsed time, so on a loaded
 machine the ratio reads low. The benchmark also runs the grid's four corners and centre as one process per point
-on the full `.lib` section and extrapolates their time to the grid.
+on the full `.lib` section and extrapolates their time to the grid. A top-level `.tran` has no stop condition, so
+those points run their whole window.
 
 ## Runner
 

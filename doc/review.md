@@ -52,3 +52,14 @@ one-token changes through, with the change made and the test or run that shows i
 | A8 | Five survivors of a random one-token draw | fixed or named | refinement's edge loop: `overtime/refine.py::start_tables` and `tests/test_refine.py::test_refinement_starts_from_both_edges_of_every_arc_on_their_own_axes`; the crossing search's `[0]`: `tests/test_measure.py::test_crossing_is_the_first_in_the_asked_direction` (and `crossing` no longer takes a crossing that lies before `after` inside the segment that ends after it, `test_crossing_before_after_inside_its_segment_is_skipped`); `np.diff(v) <= 0`: `tests/test_idvg.py::test_vth_on_a_sweep_that_holds_a_gate_voltage_twice_is_an_error`. A random draw of 30 one-token changes over the code this review changed (seed 16, the test files of each module) left one survivor, `cell_names` to `cell_names[1:]` where `refine` starts its tables (nothing ran `refine()` itself); `tests/test_refine.py::test_refinement_loop_splits_only_the_table_that_misses_and_keeps_every_cell` now runs the loop on closed-form delays and fails on it. Two of the review's are equivalent: `req[m][0]` to `req[m][-1]` in the device table (`_model_requests` has already refused a model whose source and card corners list different devices, so both name the same set) and `hi > lo` to `hi >= lo` in a side state's sense (the line is reached only when `lo != hi`). |
 | A9 | An output pin's `max_transition` was not written | fixed | `overtime/kit.py::max_transition` (a `KitError` when the kit gives none), written beside `max_capacitance`, which now comes through `kit.max_capacitance` in the writer too; `tests/test_kit_cases.py` (the `no_max_transition.lib` case, the value read and written back, the writer's refusal of either limit). |
 | A10 | Gates not built yet were printed nowhere | fixed | `overtime check pending` prints, after its rows, the gates with no check yet (`overtime/checks/pending.py::unbuilt`: the gates less `overtime.cli.CHECK_ALL` less the two checked elsewhere); `tests/test_pending.py`. Today it prints `ccs_sta`, `paths` and `receiver`. |
+
+## Review of the landed ageing flow (commit 6150f9e), second part
+
+One row per finding of the review that asked for a one-way module layout, a CI with room for the open gates and a
+brief README, with the change made and the test or run that shows it.
+
+| # | Finding (short) | Status | Shown by |
+|---|---|---|---|
+| A11 | Six modules imported each other in a loop, and private names crossed module borders | fixed | Corner definitions, cell sets and parameter loading are in `overtime/corners.py`; fresh netlists and the trimmed model include in `overtime/netlist.py` (with `number_text`, which was `inject.source._num`); the Id-Vg bench and threshold extraction in `overtime/idvg.py`, which the card method's dvto search and the `idvg` check both call (the check only judges). `overtime characterise` and `overtime refine` write every corner's netlists (`overtime/cli.py::corner_netlists`: the kit's subckt at a fresh corner, the ageing steps at an aged one) and hand them to the characteriser, which imports nothing of the ageing flow. `tests/test_imports.py` builds the import graph from the source with `ast` (function-level imports included) and fails on a cycle, on a path from `characterise` to an ageing module and on an imported underscore name; its cases `tests/cases/imports/cyclic`, `acyclic` and `private` show each. No value moved: the sample build after the change hit the cache for every ngspice run (decks unchanged) and wrote every Liberty file, `points.csv`, `thinning.csv`, aged netlist, `shifts.json`, `overtime check idvg` and `check charge` output and report byte for byte as before, apart from commit stamps. |
+| A12 | CI took half its hour before the open gates were built | fixed | Every point but the pin-capacitance point ends at its own `stop when` condition, after its ramp, once the output has moved 99.95 % of its swing (`decks/arc_point.sp`; `params/characterise.toml` `stop_moved_frac`), with four windows as its ceiling (`stop_ceiling_windows`), so that the lightest loads of two-stage cells need no retry round. Each point deletes the previous point's condition first; the pin-capacitance point keeps its one window. A pause of ngspice is a failure unless a stop condition was met (`overtime/spice.py::_failed`). Tests: `tests/test_stop.py` (a 0.01 ns point then a 1.5 ns point in one process, the slow one past its 2.5 ns ramp and equal to its run alone; the capacitance point after a stopped point, with its whole window and the same pin charge as alone; the deck's stop lines; a stop level outside the vector's end and the swing; the pause rule; clkbuf_8 A fall, where a stop at 99.95 % would leave the pin 0.59 % short of its settled 6.151 fC); `tests/test_measure.py` (a stopped point that ends at or before its ramp's end, a capacitance point that ends 1 fs before its window's end). The thinning scores its segments with one `reduceat` (the same points as a plain loop, `tests/test_measure.py`). Set-up installs no unused package and compiles nothing at install time, and `make test` runs the unit tests beside the sample build. Figures: `overtime bench` {BENCH}; `overtime converge` at commit 250fde8 gave every one of its 100 rows as before (largest move 0.064 ps); the sample build of commit 6150ee0 was byte for byte the build of b4470d9 apart from commit stamps; clean-clone CI on 2 cores {CI}. |
+| A13 | The README was 31 kB, a design document and a changelog | fixed | The README is a page: what the project makes, the two set-up commands, sign-off, the flow steps, where things are, and one table of current figures, each naming its run. The method is *overtime-ccs: method* (`doc/method.md`), without history; the commit log keeps the history. |
