@@ -82,8 +82,9 @@ The `overtime` sub-commands, in flow order. Most take `--set`, `--corner` and `-
 
 All runs are on this machine (8 cores) with ngspice-45. "The build" is the sample build of commit 0259815
 (`make`, then `overtime check all --set sample` and `signoff run signoff/ageing.toml`, 8 workers, 2026-12-20).
-The commits after it change no deck or parameter, and the clean-clone CI of commit 2c65857 on 8 cores (965 s,
-`SIGNOFF PASS`) wrote the same `shifts.json` for every aged corner. The method gives the bounds.
+Later commits end each point early and move modules, but no value: the sample build of commit 6150ee0 wrote every
+Liberty file, `points.csv`, `thinning.csv`, aged netlist and `shifts.json` byte for byte as the build of commit
+b4470d9 (whose tables are the 0259815 build's), apart from the commit stamp. The method gives the bounds.
 
 | figure | value | run |
 |---|---|---|
@@ -94,6 +95,6 @@ The commits after it change no deck or parameter, and the clean-clone CI of comm
 | card minus source, aged delay, median of 2252 points | log-time +0.202 ps, power law +0.383 ps, baseline +0.463 ps | `overtime report methods --set sample --model M` at commit f425c1e on the build (`reports/methods_M.md`) |
 | charge of the output-current vectors | 18016 vectors at eight corners, errors from -0.376 % to +0.243 % of C_load x VDD | `overtime check charge` on the build |
 | vector thinning | 282 vectors use all 48 points, 163 miss the current target (largest error 12.1 % of peak) and 180 the charge target (largest 0.478 %) | the same command |
-| `overtime converge` | largest move 0.064 ps over 100 points | `overtime converge` at commit 8996315 (`reports/convergence.md`), rerun at commit 0259815 with every row the same |
-| `overtime bench` | 19.45 s CPU for 49 points, 1.056x ngspice's 18.41 s of analysis | `taskset -c 5 overtime bench` at commit 0259815, in the tree of d5ec668 while a CI run used two other cores |
-| CI on 2 cores (clean clone) | 2918 s, 423 tests in 106 s, green with `SIGNOFF PASS` | `HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run` in a fresh clone of commit 6b53ccd |
+| `overtime converge` | largest move 0.064 ps over 100 points | `overtime converge` at commit 8996315 (`reports/convergence.md`), rerun at commits 0259815 and bb46810 with every row the same |
+| `overtime bench` | 8.29 s CPU for 49 points (0.169 s a point), 1.102x ngspice's 7.52 s of analysis; 20.67 s (0.422 s a point) on the same machine when every point ran its whole window | `taskset -c 7 overtime bench` at commit bb46810; `taskset -c 0 overtime bench` at commit 3f9a218 |
+| CI on 2 cores (clean clone) | 1437 s (build 1300.5 s, with the 453 tests beside it), green with `SIGNOFF PASS`; 1592 s at commit 250fde8 before the set-up and test changes, 2918 s at commit 6b53ccd before the early end | `HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run` in a fresh clone of commit f47bed3 |

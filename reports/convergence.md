@@ -7,8 +7,8 @@ params/characterise.toml's step rule (largest step = max(tau, 0.2 x full input r
 the four corners and the centre of the kit grid, both output edges of each sample cell's first arc, at both
 fresh corners (100 points). Rerun as `taskset -c 2,3,4,5,6,7 overtime converge -j 6` at commit 0259815 on
 2026-12-20: every row of the table below came out the same to its printed digit. Rerun as
-`taskset -c 2,3,4,5,6 overtime converge -j 5` at commit 250fde8 on 2026-12-20, where every point but the
-pin-capacitance point ends at its own stop condition: every row the same again.
+`taskset -c 2,3,4,5,6 overtime converge -j 5` at commits 250fde8 and bb46810 on 2026-12-20, where every point but
+the pin-capacitance point ends at its own stop condition: every row the same again.
 
 Rules tried on the same points before this one (same study, same machine, during the issue that set the rule;
 largest move at any point, and where):
