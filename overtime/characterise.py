@@ -362,6 +362,13 @@ def _merge(table: dict, retry: dict) -> None:
 # A whole corner
 # --------------------------------------------------------------------------------------------------
 
+def check_netlists(netlists: dict[str, dict[str, Path]], corner_names: list[str], cell_names: list[str]) -> None:
+    """Every cell must have a netlist at every corner ({corner: {cell: path}}); a missing one is a ValueError."""
+    missing = [f"{cn}/{cell}" for cn in corner_names for cell in cell_names if cell not in netlists.get(cn, {})]
+    if missing:
+        raise ValueError(f"no netlist given for {', '.join(missing)}")
+
+
 def characterise(corner_name: str, cell_names: list[str], build: Path, netlists: dict[str, Path],
                  workers: int | None = None, params: dict | None = None) -> dict:
     """Characterise the cells at a corner on their netlists ({cell: path}). Returns {"header", "cells": {name:
@@ -382,9 +389,7 @@ def characterise_corners(corner_names: list[str], cell_names: list[str], build: 
     for c in corners:
         if c["kind"] not in ("fresh", "aged"):
             raise SpiceError(f"corner {c['name']}: kind {c['kind']!r} is not built")
-    missing = [f"{cn}/{cell}" for cn in corner_names for cell in cell_names if cell not in netlists.get(cn, {})]
-    if missing:
-        raise ValueError(f"no netlist given for {', '.join(missing)}")
+    check_netlists(netlists, corner_names, cell_names)
     hdr, cells = load_cells(cell_names)
     models = write_models(build, cells)
     tasks: list[TableTask] = []

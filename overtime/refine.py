@@ -185,9 +185,7 @@ def refine(corners: list[str], cell_names: list[str], build: Path, nets: dict[st
     params = load_params()
     hdr, cells = kit.load_cells(cell_names)
     models = write_models(build, cells)
-    missing = [(cn, name) for cn in corners for name in cell_names if name not in nets.get(cn, {})]
-    if missing:
-        raise ValueError(f"no netlist for {missing[:3]}")
+    ch.check_netlists(nets, corners, cell_names)
     tables = start_tables([cells[name] for name in cell_names])
     # the grid values: the tables as built (from the cache when the corner was characterised on the kit's axes)
     for cn in corners:
