@@ -61,5 +61,5 @@ brief README, with the change made and the test or run that shows it.
 | # | Finding (short) | Status | Shown by |
 |---|---|---|---|
 | A11 | Six modules imported each other in a loop, and private names crossed module borders | fixed | Corner definitions, cell sets and parameter loading are in `overtime/corners.py`; fresh netlists and the trimmed model include in `overtime/netlist.py` (with `number_text`, which was `inject.source._num`); the Id-Vg bench and threshold extraction in `overtime/idvg.py`, which the card method's dvto search and the `idvg` check both call (the check only judges). `overtime characterise` and `overtime refine` write every corner's netlists (`overtime/cli.py::corner_netlists`: the kit's subckt at a fresh corner, the ageing steps at an aged one) and hand them to the characteriser, which imports nothing of the ageing flow. `tests/test_imports.py` builds the import graph from the source with `ast` (function-level imports included) and fails on a cycle, on a path from `characterise` to an ageing module and on an imported underscore name; its cases `tests/cases/imports/cyclic`, `acyclic` and `private` show each. No value moved: the sample build after the change hit the cache for every ngspice run (decks unchanged) and wrote every Liberty file, `points.csv`, `thinning.csv`, aged netlist, `shifts.json`, `overtime check idvg` and `check charge` output and report byte for byte as before, apart from commit stamps. |
-| A12 | CI took half its hour before the open gates were built | fixed | Every point but the pin-capacitance point ends at its own `stop when` condition, after its ramp, once the output has moved 99.95 % of its swing (`decks/arc_point.sp`; `params/characterise.toml` `stop_moved_frac`), with four windows as its ceiling (`stop_ceiling_windows`), so that the lightest loads of two-stage cells need no retry round. Each point deletes the previous point's condition first; the pin-capacitance point keeps its one window. A pause of ngspice is a failure unless a stop condition was met (`overtime/spice.py::_failed`). Tests: `tests/test_stop.py` (a 0.01 ns point then a 1.5 ns point in one process, the slow one past its 2.5 ns ramp and equal to its run alone; the capacitance point after a stopped point, with its whole window and the same pin charge as alone; the deck's stop lines; a stop level outside the vector's end and the swing; the pause rule; clkbuf_8 A fall, where a stop at 99.95 % would leave the pin 0.59 % short of its settled 6.151 fC); `tests/test_measure.py` (a stopped point that ends at or before its ramp's end, a capacitance point that ends 1 fs before its window's end). The thinning scores its segments with one `reduceat` (the same points as a plain loop, `tests/test_measure.py`). Set-up installs no unused package and compiles nothing at install time, and `make test` runs the unit tests beside the sample build. Figures: `overtime bench` at commit bb46810 took 8.29 s of CPU for its 49 points (0.169 s a point) against 20.67 s (0.422 s a point) at commit 3f9a218, where every point ran its whole window, both on one idle core of this machine; `overtime converge` at commit 250fde8 gave every one of its 100 rows as before (largest move 0.064 ps); the sample build of commit 6150ee0 was byte for byte the build of b4470d9 apart from commit stamps; clean-clone CI on 2 cores (`HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run`) took 1460 s at commit 9ec8983 and 1437 s at f47bed3 (the same code), against 1592 s at 250fde8 (early end only) and 2918 s at 6b53ccd (README's figures). |
+| A12 | CI took half its hour before the open gates were built | fixed | Every point but the pin-capacitance point ends at its own `stop when` condition, after its ramp, once the output has moved 99.95 % of its swing (`decks/arc_point.sp`; `params/characterise.toml` `stop_moved_frac`), with four windows as its ceiling (`stop_ceiling_windows`), so that the lightest loads of two-stage cells need no retry round. Each point deletes the previous point's condition first; the pin-capacitance point keeps its one window. A pause of ngspice is a failure unless a stop condition was met (`overtime/spice.py::_failed`). Tests: `tests/test_stop.py` (a 0.01 ns point then a 1.5 ns point in one process, the slow one past its 2.5 ns ramp and equal to its run alone; the capacitance point after a stopped point, with its whole window and the same pin charge as alone; the deck's stop lines; a stop level outside the vector's end and the swing; the pause rule; clkbuf_8 A fall, where a stop at 99.95 % would leave the pin 0.59 % short of its settled 6.151 fC); `tests/test_measure.py` (a stopped point that ends at or before its ramp's end, a capacitance point that ends 1 fs before its window's end). The thinning scores its segments with one `reduceat` (the same points as a plain loop, `tests/test_measure.py`). Set-up installs no unused package and compiles nothing at install time, and `make test` runs the unit tests beside the sample build. Figures: `overtime bench` at commit bb46810 took 8.29 s of CPU for its 49 points (0.169 s a point) against 20.67 s (0.422 s a point) at commit 3f9a218, where every point ran its whole window, both on one idle core of this machine; `overtime converge` at commit 250fde8 gave every one of its 100 rows as before (largest move 0.064 ps); the sample build of commit 6150ee0 was byte for byte the build of b4470d9 apart from commit stamps; clean-clone CI on 2 cores (`HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run`) took 1473 s at commit 6e5b6cf, 1460 s at 9ec8983 and 1437 s at f47bed3 (the same tables), against 1592 s at 250fde8 (early end only) and 2918 s at 6b53ccd (README's figures). |
 | A13 | The README was 31 kB, a design document and a changelog | fixed | The README is a page: what the project makes, the two set-up commands, sign-off, the flow steps, where things are, and one table of current figures, each naming its run. The method is *overtime-ccs: method* (`doc/method.md`), without history; the commit log keeps the history. |
