@@ -138,6 +138,48 @@ def max_step(tramp_s: float, tau_s: float, sim: dict) -> float:
     return max(edge / sim["steps_per_event"], sim["tmax_floor_ps"] * 1e-12)
 
 
+@dataclass(frozen=True)
+class PointTiming:
+    tramp_s: float             # full input ramp
+    tau_s: float               # output time-constant estimate
+    tstop_s: float             # the window's end, or the ceiling of a point that stops early
+    tmax_s: float              # largest internal step
+    stop: str                  # the point's `stop when` line, or a comment when it has none
+
+
+def stop_level(params: dict, vdd: float, out_edge: str) -> float:
+    """The output voltage at which a point stops: stop_moved_frac of the swing along the output edge."""
+    sim = params["sim"]
+    if not params["current"]["end_moved_frac"] < sim["stop_moved_frac"] < 1:
+        raise SpiceError(f"stop_moved_frac {sim['stop_moved_frac']} is not between the vector's end "
+                         f"({params['current']['end_moved_frac']}) and 1")
+    return (sim["stop_moved_frac"] if out_edge == "rise" else 1.0 - sim["stop_moved_frac"]) * vdd
+
+
+def point_timing(slew_s: float, load_f: float, hdr: kit.Header, cmax: float, params: dict, vdd: float,
+                 in_edge: str, out_edge: str, node: str, window_scale: float = 1.0,
+                 stops: bool = True) -> PointTiming:
+    """The transient of one point (input slew and load in SI, cmax the output pin's max_capacitance in library
+    units): its full ramp, window, ceiling, largest step and stop line. The table decks and the unseen-point decks
+    both take it from here. The stop watches `node`, the output pin."""
+    sim = params["sim"]
+    th = hdr.thresholds
+    span = (th[f"slew_upper_threshold_pct_{in_edge}"] - th[f"slew_lower_threshold_pct_{in_edge}"]) / 100.0
+    tstart = sim["tstart_ps"] * 1e-12
+    v_stop = stop_level(params, vdd, out_edge)
+    tramp = slew_s * hdr.slew_derate / span
+    tau = sim["tau_at_max_capacitance_ps"] * 1e-12 * (load_f + sim["cap_offset_fF"] * 1e-15) / \
+        (cmax * hdr.cap_f)
+    window = window_scale * (sim["window_factor"] * tau + sim["margin_ps"] * 1e-12)
+    tstop = tstart + tramp + window * (sim["stop_ceiling_windows"] if stops else 1.0)
+    if stops:
+        stop = (f"stop when time > {_fmt(tstart + tramp)} when v({node}) "
+                f"{'>' if out_edge == 'rise' else '<'} {_fmt(v_stop)}")
+    else:
+        stop = "* the pin-capacitance point runs its whole window"
+    return PointTiming(tramp, tau, tstop, max_step(tramp, tau, sim), stop)
+
+
 def table_job(task: TableTask, hdr: kit.Header, cell: kit.Cell, params: dict, models: Path, netlist: Path,
               only: list[tuple[int, int]] | None = None) -> Job:
     """The deck of one table; `only` (or the task's own) restricts it to some (slew index, load index) points
@@ -157,11 +199,8 @@ def table_job(task: TableTask, hdr: kit.Header, cell: kit.Cell, params: dict, mo
     cmax = kit.max_capacitance(cell, task.arc.pin)
     tstart = sim["tstart_ps"] * 1e-12
     v_from, v_to = (0.0, vdd) if e_in == "rise" else (vdd, 0.0)
-    if not params["current"]["end_moved_frac"] < sim["stop_moved_frac"] < 1:
-        raise SpiceError(f"stop_moved_frac {sim['stop_moved_frac']} is not between the vector's end "
-                         f"({params['current']['end_moved_frac']}) and 1")
+    stop_level(params, vdd, e_out)
     settle_at = _settle_at(grid, hdr, params["capacitance"])
-    v_stop = (sim["stop_moved_frac"] if e_out == "rise" else 1.0 - sim["stop_moved_frac"]) * vdd
     points, spec_points, steps = [], [], []
     i = 0
     for si, s in enumerate(grid.index_1):
@@ -170,21 +209,14 @@ def table_job(task: TableTask, hdr: kit.Header, cell: kit.Cell, params: dict, mo
                 continue
             slew_s = float(s) * hdr.time_s
             load_f = float(ld) * hdr.cap_f
-            tramp = slew_s * hdr.slew_derate / span
-            tau = sim["tau_at_max_capacitance_ps"] * 1e-12 * (load_f + sim["cap_offset_fF"] * 1e-15) / \
-                (cmax * hdr.cap_f)
-            window = task.window_scale * (sim["window_factor"] * tau + sim["margin_ps"] * 1e-12)
             stops = [si, li] != settle_at
-            tstop = tstart + tramp + window * (sim["stop_ceiling_windows"] if stops else 1.0)
-            tmax = max_step(tramp, tau, sim)
+            timing = point_timing(slew_s, load_f, hdr, cmax, params, vdd, e_in, e_out, task.arc.pin,
+                                  task.window_scale, stops)
+            tramp, tau, tstop, tmax, stop = (timing.tramp_s, timing.tau_s, timing.tstop_s, timing.tmax_s,
+                                             timing.stop)
 
             # pool order: a point that stops is costed to about 8 tau after its ramp
             steps.append((tstart + tramp + 8 * tau if stops else tstop, tmax))
-            if stops:
-                stop = (f"stop when time > {_fmt(tstart + tramp)} when v({task.arc.pin}) "
-                        f"{'>' if e_out == 'rise' else '<'} {_fmt(v_stop)}")
-            else:
-                stop = "* the pin-capacitance point runs its whole window"
             # slew thresholds in time order along the output edge
             v_first = (lo_pct if e_out == "rise" else hi_pct) / 100.0 * vdd
             v_second = (hi_pct if e_out == "rise" else lo_pct) / 100.0 * vdd

@@ -83,7 +83,9 @@ def _vectors(kind: str, table: dict, hdr: kit.Header, ind: str) -> list[str]:
     return out
 
 
-def cell_text(cell: kit.Cell, res: dict, hdr: kit.Header) -> str:
+def cell_text(cell: kit.Cell, res: dict, hdr: kit.Header, left_out: frozenset = frozenset()) -> str:
+    """A cell's Liberty group; left_out holds (arc key, output edge) pairs whose output_current group is not
+    written (their NLDM tables are)."""
     ind = "  "
     L = [f'{ind}cell ("{cell.name}") {{', f"{ind}  area : {_n(cell.area)};"]
     for pg in cell.pg_pins:
@@ -127,7 +129,8 @@ def cell_text(cell: kit.Cell, res: dict, hdr: kit.Header) -> str:
                                 1 / hdr.time_s, i2)
                     L += _table(f"{edge}_transition", tm, tb["index_1"], tb["index_2"], tb["trans_s"],
                                 1 / hdr.time_s, i2)
-                    L += _vectors(f"output_current_{edge}", tb, hdr, i2)
+                    if (akey, edge) not in left_out:
+                        L += _vectors(f"output_current_{edge}", tb, hdr, i2)
                 L.append(f"{ind}    }}")
         L.append(f"{ind}  }}")
     L.append(f"{ind}}}")
@@ -144,10 +147,11 @@ def templates_of(cells: list[kit.Cell]) -> dict[str, kit.Table]:
 
 
 def write_library(path: Path, libname: str, hdr: kit.Header, corner: dict, cells: list[kit.Cell],
-                  results: dict[str, dict], comment: str) -> Path:
+                  results: dict[str, dict], comment: str, left_out: frozenset = frozenset()) -> Path:
+    """left_out: (cell, arc key, output edge) of the output_current groups to leave out."""
     text = header_text(libname, hdr, corner, templates_of(cells), comment)
     for c in cells:
-        text += cell_text(c, results[c.name], hdr)
+        text += cell_text(c, results[c.name], hdr, frozenset((a, e) for cn, a, e in left_out if cn == c.name))
     text += "}\n"
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(text)
@@ -156,6 +160,45 @@ def write_library(path: Path, libname: str, hdr: kit.Header, corner: dict, cells
 
 def library_name(corner: str, cell: str | None = None) -> str:
     return f"overtime_{corner}" + (f"__{cell}" if cell else "")
+
+
+# --------------------------------------------------------------------------------------------------
+# CCS groups left out
+# --------------------------------------------------------------------------------------------------
+
+LEFT_OUT = Path(__file__).resolve().parent.parent / "params" / "ccs_left_out.toml"
+LEFT_OUT_KEYS = {"corner": str, "cell": str, "arc": str, "edge": str, "calculator": str, "error_pct": float,
+                 "error_ps": float, "point": str}
+
+
+def load_left_out(path: Path = LEFT_OUT) -> list[dict]:
+    """The committed rows of output_current groups that the `ccs_sta` gate found missing: the writer leaves each
+    out of its corner's library. A missing file, a row with a missing, extra or mistyped key, an edge other than
+    rise or fall, or a group listed twice is an error."""
+    import tomllib
+
+    path = Path(path)
+    if not path.is_file():
+        raise FileNotFoundError(f"list of left-out CCS groups missing: {path}")
+    rows = tomllib.loads(path.read_text()).get("group", [])
+    seen = set()
+    for n, r in enumerate(rows):
+        if set(r) != set(LEFT_OUT_KEYS):
+            raise ValueError(f"{path}: group {n} has keys {sorted(r)}, not {sorted(LEFT_OUT_KEYS)}")
+        for k, t in LEFT_OUT_KEYS.items():
+            if not isinstance(r[k], t if t is str else (int, float)) or isinstance(r[k], bool):
+                raise ValueError(f"{path}: group {n}: {k} is not a {t.__name__}")
+        if r["edge"] not in ("rise", "fall"):
+            raise ValueError(f"{path}: group {n}: edge {r['edge']!r}")
+        key = (r["corner"], r["cell"], r["arc"], r["edge"])
+        if key in seen:
+            raise ValueError(f"{path}: {'/'.join(key)} listed twice")
+        seen.add(key)
+    return rows
+
+
+def left_out_at(rows: list[dict], corner: str) -> frozenset:
+    return frozenset((r["cell"], r["arc"], r["edge"]) for r in rows if r["corner"] == corner)
 
 
 # --------------------------------------------------------------------------------------------------
@@ -220,9 +263,10 @@ THINNING_COLUMNS = ["cell", "pin", "related_pin", "timing_sense", "when", "edge"
                     "thin_current_of_peak", "thin_charge_of_total"]
 
 
-def _write_rows(path: Path, columns: list[str], cells: list[kit.Cell], results: dict[str, dict], row) -> Path:
+def _write_rows(path: Path, columns: list[str], cells: list[kit.Cell], results: dict[str, dict], row,
+               left_out: frozenset = frozenset()) -> Path:
     """A CSV with one row per (cell, arc, output edge, table point): the arc's own columns (cell, pin, related_pin,
-    timing_sense, when, edge) followed by row(table, point)."""
+    timing_sense, when, edge) followed by row(table, point). Groups in left_out (cell, arc key, edge) get none."""
     import csv
 
     path.parent.mkdir(parents=True, exist_ok=True)
@@ -233,18 +277,21 @@ def _write_rows(path: Path, columns: list[str], cells: list[kit.Cell], results: 
             for ar in results[c.name]["arcs"].values():
                 arc = ar["arc"]
                 for edge in ("rise", "fall"):
+                    if (c.name, arc.key, edge) in left_out:
+                        continue
                     for p in ar[edge]["points"]:
                         w.writerow([c.name, arc.pin, arc.related_pin, arc.sense, arc.when or "", edge]
                                    + row(ar[edge], p))
     return path
 
 
-def write_thinning(path: Path, cells: list[kit.Cell], results: dict[str, dict], hdr: kit.Header) -> Path:
+def write_thinning(path: Path, cells: list[kit.Cell], results: dict[str, dict], hdr: kit.Header,
+                   left_out: frozenset = frozenset()) -> Path:
     """One row per written output_current vector: its points and the thinning errors of its current (of the
     vector's peak) and of its running charge (of the whole charge), against the full-resolution run."""
     return _write_rows(path, THINNING_COLUMNS, cells, results, lambda t, p: [
         _n(p["slew_s"] / hdr.time_s), _n(p["load_F"] / hdr.cap_f), len(p["i_t"]),
-        f"{p['thin_error_of_peak']:.6g}", f"{p['thin_error_of_charge']:.6g}"])
+        f"{p['thin_error_of_peak']:.6g}", f"{p['thin_error_of_charge']:.6g}"], left_out)
 
 
 POINTS_FILE = "points.csv"              # beside each corner's per-cell Liberty files

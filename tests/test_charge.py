@@ -450,3 +450,29 @@ def test_missing_targets_fail(tmp_path):
     (tmp_path / "p.toml").write_text("[current]\ntolerance_of_peak = 0.01\n")
     rep = charge.check_files([one_arc_lib(tmp_path)], params=tmp_path / "p.toml")
     assert not rep.ok and any("area_tolerance" in e for e in rep.errors)
+
+
+def left_out_row(tmp_path, edge):
+    return {"corner": tmp_path.name, "cell": "c", "arc": "A_Y_positive_unate", "edge": edge}
+
+
+def test_a_listed_group_must_be_absent_and_every_other_present(tmp_path):
+    # the fall group left out by the list: its absence passes, and only there
+    path = write(tmp_path, "0.18", "-0.18", drop_fall=True)
+    rep = charge.check_files([path], left_out=[left_out_row(tmp_path, "fall")])
+    assert rep.ok, rep.text()
+    assert not charge.check_files([path], left_out=[left_out_row(tmp_path, "rise")]).ok
+    other_corner = dict(left_out_row(tmp_path, "fall"), corner="tt_125C_1v80")
+    assert not charge.check_files([path], left_out=[other_corner]).ok
+    # listed but still written
+    rep = charge.check_files([write(tmp_path, "0.18", "-0.18")], left_out=[left_out_row(tmp_path, "fall")])
+    assert not rep.ok and any("0 wanted" in e for e in rep.errors)
+
+
+def test_a_cell_whose_every_group_is_left_out_has_no_vector_to_check(tmp_path):
+    vectors = {"rise": None, "fall": None}
+    path = write_lib(tmp_path, [arc(grid=(["0.01"], ["0.01"]), vectors=vectors)])
+    rows = [left_out_row(tmp_path, "rise"), left_out_row(tmp_path, "fall")]
+    assert charge.check_files([path], left_out=rows).errors == []
+    assert any("no output_current vector" in e for e in charge.check_files([path]).errors)
+    assert charge.check_files([path], left_out=rows[:1]).errors

@@ -42,6 +42,23 @@ def test_reference_corner_rows_fail(tmp_path):
     assert run(tmp_path, "ageing:liberty:sky130_fd_sc_hd__inv_1/tt_125C_1v80/present   missed by 7 %\n").ok
 
 
+def test_a_left_out_ccs_group_may_stand_at_the_reference_corner(tmp_path):
+    # it keeps its cell and NLDM tables there, so the kit median still sees every cell
+    key = "overtime:ccs:tt_025C_1v80/sky130_fd_sc_hd__inv_1/A_Y_negative_unate/fall"
+    assert run(tmp_path, f"{key}   prima -6.1 %\n").ok
+    # any other row naming a cell at the reference corner is still refused
+    assert not run(tmp_path, "overtime:cells:tt_025C_1v80/sky130_fd_sc_hd__inv_1   dropped\n").ok
+    assert not run(tmp_path, "ageing:liberty:tt_025C_1v80/sky130_fd_sc_hd__inv_1   dropped\n").ok
+
+
+def test_a_ccs_row_must_name_one_group(tmp_path):
+    for key in ("overtime:ccs:tt_025C_1v80/sky130_fd_sc_hd__inv_1", "overtime:ccs:tt_025C_1v80/*/A_Y/fall",
+                "overtime:ccs:tt_025C_1v80/sky130_fd_sc_hd__inv_1/A_Y_negative_unate/both",
+                "overtime:ccs:tt_025C_1v80/sky130_fd_sc_hd__inv_1/A_Y_negative_unate/fall/x"):
+        rep = run(tmp_path, f"{key}   reason\n")
+        assert not rep.ok and "not overtime:ccs:" in rep.items[0][2], key
+
+
 def test_row_without_reason_fails(tmp_path):
     assert not run(tmp_path, "ageing:liberty:tt_125C_1v80_10y_logtime_card/present\n").ok
 
@@ -58,17 +75,17 @@ def test_the_committed_list_passes():
     assert pending.check(root / "signoff" / "pending", cell_set("sample")).ok
 
 
-def test_the_gates_with_no_check_yet_are_ccs_sta_paths_and_receiver():
+def test_the_gates_with_no_check_yet_are_paths_and_receiver():
     from overtime import cli
-    assert pending.unbuilt(cli.CHECK_ALL) == ["ccs_sta", "paths", "receiver"]
+    assert pending.unbuilt(cli.CHECK_ALL) == ["paths", "receiver"]
 
 
 def test_a_gate_run_by_check_all_or_built_elsewhere_is_not_listed_and_any_other_is(monkeypatch):
     from overtime import cli
-    assert pending.unbuilt(cli.CHECK_ALL + ("paths",)) == ["ccs_sta", "receiver"]
+    assert pending.unbuilt(cli.CHECK_ALL + ("paths",)) == ["receiver"]
     assert pending.unbuilt(("charge", "idvg")) == ["ccs_sta", "map", "paths", "receiver"]
     monkeypatch.setattr(pending, "BUILT_ELSEWHERE", {"reference": "signoff"})
-    assert pending.unbuilt(cli.CHECK_ALL) == ["ccs_sta", "formulas", "paths", "receiver"]
+    assert pending.unbuilt(cli.CHECK_ALL) == ["formulas", "paths", "receiver"]
 
 
 def test_a_name_that_is_not_a_gate_is_an_error(monkeypatch):
@@ -92,14 +109,14 @@ def test_check_pending_prints_the_gates_with_no_check_yet_after_its_rows(capsys,
     assert cli.main(["check", "pending"]) == 0
     rows, gates, elsewhere = _printed_gates(capsys.readouterr().out)
     assert rows[0] == "== check pending" and any(line.startswith("pending: PASS") for line in rows)
-    assert gates == ["ccs_sta", "paths", "receiver"]
+    assert gates == ["paths", "receiver"]
     assert elsewhere[0] == "reference: signoff's own kit-median check, not the project's"
     assert elsewhere[1].startswith("formulas: ") and len(elsewhere) == 2
 
     # a check added to `check all` leaves the list with no second edit
     monkeypatch.setattr(cli, "CHECK_ALL", cli.CHECK_ALL + ("receiver",))
     assert cli.main(["check", "pending"]) == 0
-    assert _printed_gates(capsys.readouterr().out)[1] == ["ccs_sta", "paths"]
+    assert _printed_gates(capsys.readouterr().out)[1] == ["paths"]
 
     monkeypatch.setattr(cli, "CHECK_ALL", ("charge", "idvg", "maps"))
     assert cli.main(["check", "pending"]) == 1
@@ -108,7 +125,7 @@ def test_check_pending_prints_the_gates_with_no_check_yet_after_its_rows(capsys,
 
 def test_check_all_runs_the_checks_of_check_all_and_no_other(tmp_path, monkeypatch, capsys):
     from overtime import cli
-    from overtime.checks import Report, charge, idvg
+    from overtime.checks import Report, ccs_sta, charge, idvg
     from overtime.checks import map as cmap
 
     ran = []
@@ -124,10 +141,11 @@ def test_check_all_runs_the_checks_of_check_all_and_no_other(tmp_path, monkeypat
     monkeypatch.setattr(charge, "check_files", passing("charge"))
     monkeypatch.setattr(idvg, "check", passing("idvg"))
     monkeypatch.setattr(cmap, "check", passing("map"))
+    monkeypatch.setattr(ccs_sta, "run", passing("ccs_sta"))
     assert cli.main(["check", "all", "--build", str(tmp_path)]) == 0
-    assert ran == ["charge", "idvg", "map"]
+    assert ran == ["charge", "idvg", "map", "ccs_sta"]
     ran.clear()
-    for name in ("charge", "idvg", "map"):
+    for name in ("charge", "idvg", "map", "ccs_sta"):
         assert cli.main(["check", name, "--build", str(tmp_path)]) == 0
         assert ran == [name]
         ran.clear()

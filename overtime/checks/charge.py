@@ -15,7 +15,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .. import liberty
+from .. import kit, liberty
 from ..corners import PARAMS, load_params
 from . import Report
 
@@ -80,7 +80,7 @@ def _grid_items(rep: Report, arc_item: str, edge: str, i1: np.ndarray, i2: np.nd
                 f"{len(points)} vectors, one per point of cell_{edge} ({i1.size} x {i2.size})")
 
 
-def check_library(path: Path, rep: Report) -> list[dict]:
+def check_library(path: Path, rep: Report, left_out: frozenset = frozenset()) -> list[dict]:
     """Add one item per output_current vector of the file (its charge) and the grid items of each timing group
     and edge; a timing group or edge that cannot be checked is an error. Returns one record per vector:
     key (cell, pin, related_pin, timing_sense, when, edge), index_1, index_2 (library units), points, error,
@@ -88,6 +88,7 @@ def check_library(path: Path, rep: Report) -> list[dict]:
     lib = liberty.read(path)
     u = liberty.units(lib)
     seen: list[dict] = []
+    expected = 0
     where = f"{path.parent.name}/{path.name}"
     for cell in lib.get_groups("cell"):
         cname = _s(cell.args[0])
@@ -104,11 +105,17 @@ def check_library(path: Path, rep: Report) -> list[dict]:
                                       f"and when")
                     continue
                 arcs_here.add((rel, sense, when))
+                arc_key = kit.Arc(rel, pname, sense, "", when or None, None, None).key
                 for edge in ("rise", "fall"):
                     groups = tg.get_groups(f"output_current_{edge}")
-                    if len(groups) != 1:
-                        rep.errors.append(f"{arc_item}: {len(groups)} output_current_{edge} groups (one wanted)")
+                    wanted = 0 if (cname, arc_key, edge) in left_out else 1
+                    if len(groups) != wanted:
+                        rep.errors.append(f"{arc_item}: {len(groups)} output_current_{edge} groups ({wanted} wanted"
+                                          + (", left out by params/ccs_left_out.toml)" if not wanted else ")"))
                         continue
+                    if not wanted:
+                        continue
+                    expected += 1
                     points = []
                     for vec in groups[0].get_groups("vector"):
                         s = liberty.floats(vec["index_1"])
@@ -139,6 +146,8 @@ def check_library(path: Path, rep: Report) -> list[dict]:
                         rep.errors.append(f"{arc_item}: cell_{edge} has an empty axis")
                         continue
                     _grid_items(rep, arc_item, edge, i1, i2, points)
+    if not seen and (expected or not left_out):
+        rep.errors.append(f"{path}: no output_current vector")
     return seen
 
 
@@ -257,7 +266,10 @@ def thinning_report(rep: Report, by_folder: dict[Path, list[dict]], targets: tup
                      f"{tol_charge * 100:g} % of the whole charge in running charge (the characteriser's targets)")
 
 
-def check_files(files: list[Path], expected_cells: int | None = None, params: Path = PARAMS) -> Report:
+def check_files(files: list[Path], expected_cells: int | None = None, params: Path = PARAMS,
+                left_out: list[dict] = ()) -> Report:
+    """The charge of every vector of the files; a group on the left-out list (params/ccs_left_out.toml rows) must
+    be absent from its corner's files (the corner is the files' folder name), every other group present."""
     rep = Report("charge")
     if not files:
         rep.errors.append("no Liberty file to check")
@@ -270,9 +282,7 @@ def check_files(files: list[Path], expected_cells: int | None = None, params: Pa
         f = Path(f)
         by_folder.setdefault(f.parent, [])
         try:
-            got = check_library(f, rep)
-            if not got:
-                rep.errors.append(f"{f}: no output_current vector")
+            got = check_library(f, rep, liberty.left_out_at(list(left_out), f.parent.name))
             seen += got
             by_folder[f.parent] += got
         except (liberty.LibertyReadError, ValueError, KeyError) as e:
