@@ -180,25 +180,52 @@ def point_timing(slew_s: float, load_f: float, hdr: kit.Header, cmax: float, par
     return PointTiming(tramp, tau, tstop, max_step(tramp, tau, sim), stop)
 
 
-def table_job(task: TableTask, hdr: kit.Header, cell: kit.Cell, params: dict, models: Path, netlist: Path,
-              only: list[tuple[int, int]] | None = None) -> Job:
-    """The deck of one table; `only` (or the task's own) restricts it to some (slew index, load index) points
-    (convergence study, grid refinement)."""
-    only = only if only is not None else task.only
+@dataclass(frozen=True)
+class Levels:
+    """The corner, edges, thresholds and voltages that a deck of one arc and output edge is built from."""
+    corner: dict
+    vdd: float
+    in_edge: str
+    out_edge: str
+    in_lo_pct: float           # the input's slew thresholds
+    in_hi_pct: float
+    span: float                # their distance, as a share of the swing
+    in_th: float               # delay thresholds, as a share of VDD
+    out_th: float
+    cmax: float                # the output pin's max_capacitance, library units
+    tstart_s: float
+    v_from: float              # the input ramp
+    v_to: float
+    v_first: float             # the output's slew thresholds in time order along its edge
+    v_second: float
+
+
+def levels(task: TableTask, hdr: kit.Header, cell: kit.Cell, params: dict) -> Levels:
     c = corner(params, task.corner)
-    sim = params["sim"]
     vdd = float(c["vdd_V"])
     th = hdr.thresholds
     e_in, e_out = task.in_edge, task.out_edge
     lo_pct, hi_pct = th[f"slew_lower_threshold_pct_{e_out}"], th[f"slew_upper_threshold_pct_{e_out}"]
     in_lo, in_hi = th[f"slew_lower_threshold_pct_{e_in}"], th[f"slew_upper_threshold_pct_{e_in}"]
-    span = (in_hi - in_lo) / 100.0
-    in_th = th[f"input_threshold_pct_{e_in}"] / 100.0
-    out_th = th[f"output_threshold_pct_{e_out}"] / 100.0
+    return Levels(c, vdd, e_in, e_out, in_lo, in_hi, (in_hi - in_lo) / 100.0,
+                  th[f"input_threshold_pct_{e_in}"] / 100.0, th[f"output_threshold_pct_{e_out}"] / 100.0,
+                  kit.max_capacitance(cell, task.arc.pin), params["sim"]["tstart_ps"] * 1e-12,
+                  *((0.0, vdd) if e_in == "rise" else (vdd, 0.0)),
+                  (lo_pct if e_out == "rise" else hi_pct) / 100.0 * vdd,
+                  (hi_pct if e_out == "rise" else lo_pct) / 100.0 * vdd)
+
+
+def table_job(task: TableTask, hdr: kit.Header, cell: kit.Cell, params: dict, models: Path, netlist: Path,
+              only: list[tuple[int, int]] | None = None) -> Job:
+    """The deck of one table; `only` (or the task's own) restricts it to some (slew index, load index) points
+    (convergence study, grid refinement)."""
+    only = only if only is not None else task.only
+    lv = levels(task, hdr, cell, params)
+    c, vdd, e_in, e_out = lv.corner, lv.vdd, lv.in_edge, lv.out_edge
+    in_lo, in_hi, span, in_th, out_th = lv.in_lo_pct, lv.in_hi_pct, lv.span, lv.in_th, lv.out_th
+    cmax, tstart, v_from, v_to = lv.cmax, lv.tstart_s, lv.v_from, lv.v_to
+    sim = params["sim"]
     grid = task.arc.rise if e_out == "rise" else task.arc.fall
-    cmax = kit.max_capacitance(cell, task.arc.pin)
-    tstart = sim["tstart_ps"] * 1e-12
-    v_from, v_to = (0.0, vdd) if e_in == "rise" else (vdd, 0.0)
     stop_level(params, vdd, e_out)
     settle_at = _settle_at(grid, hdr, params["capacitance"])
     points, spec_points, steps = [], [], []
@@ -217,16 +244,13 @@ def table_job(task: TableTask, hdr: kit.Header, cell: kit.Cell, params: dict, mo
 
             # pool order: a point that stops is costed to about 8 tau after its ramp
             steps.append((tstart + tramp + 8 * tau if stops else tstop, tmax))
-            # slew thresholds in time order along the output edge
-            v_first = (lo_pct if e_out == "rise" else hi_pct) / 100.0 * vdd
-            v_second = (hi_pct if e_out == "rise" else lo_pct) / 100.0 * vdd
             points.append(render("arc_point.sp", i=i, slew_lib=_fmt(s), load_lib=_fmt(ld),
                                  tstart_s=_fmt(tstart), tramp_end_s=_fmt(tstart + tramp),
                                  v_from=_fmt(v_from), v_to=_fmt(v_to),
                                  cload_f=_fmt(load_f), tstep_s=_fmt(tmax), tstop_s=_fmt(tstop), tmax_s=_fmt(tmax),
                                  pin=task.arc.related_pin, out=task.arc.pin, vin_th=_fmt(in_th * vdd),
                                  vout_th=_fmt(out_th * vdd), in_edge=e_in, out_edge=e_out,
-                                 vslew_from=_fmt(v_first), vslew_to=_fmt(v_second), stop=stop))
+                                 vslew_from=_fmt(lv.v_first), vslew_to=_fmt(lv.v_second), stop=stop))
             spec_points.append({"i": i, "slew_s": slew_s, "load_F": load_f, "tramp_s": tramp, "at": [si, li],
                                 "tstop_s": float(_fmt(tstop))})
             i += 1

@@ -8,8 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from . import kit
-from .characterise import TableTask, pick_slowest, point_timing
-from .corners import corner
+from .characterise import TableTask, levels, pick_slowest, point_timing
 from .measure import INPUT_CROSSING_TOL_S
 from .spice import Job, SpiceError, render, run_jobs
 from .unseen import state_label
@@ -77,23 +76,11 @@ def point_job(corner_name: str, cell: kit.Cell, arc: kit.Arc, out_edge: str, sta
               hdr: kit.Header, params: dict, models: Path, netlist: Path) -> Job:
     """One ngspice process: the points of one arc and output edge, one after another, in one side state."""
     task = TableTask(corner_name, cell.name, arc, out_edge, state)
-    c = corner(params, corner_name)
+    lv = levels(task, hdr, cell, params)
+    c, vdd, e_in, e_out = lv.corner, lv.vdd, lv.in_edge, lv.out_edge
+    in_lo, in_hi, span, in_th, out_th = lv.in_lo_pct, lv.in_hi_pct, lv.span, lv.in_th, lv.out_th
+    cmax, tstart, v_from, v_to, v_first, v_second = lv.cmax, lv.tstart_s, lv.v_from, lv.v_to, lv.v_first, lv.v_second
     sim = params["sim"]
-    vdd = float(c["vdd_V"])
-    th = hdr.thresholds
-    e_in, e_out = task.in_edge, task.out_edge
-    lo_pct, hi_pct = th[f"slew_lower_threshold_pct_{e_out}"], th[f"slew_upper_threshold_pct_{e_out}"]
-    in_lo, in_hi = th[f"slew_lower_threshold_pct_{e_in}"], th[f"slew_upper_threshold_pct_{e_in}"]
-    span = (in_hi - in_lo) / 100.0
-    in_th = th[f"input_threshold_pct_{e_in}"] / 100.0
-    out_th = th[f"output_threshold_pct_{e_out}"] / 100.0
-    cmax = kit.max_capacitance(cell, arc.pin)
-    tstart = sim["tstart_ps"] * 1e-12
-    v_from, v_to = (0.0, vdd) if e_in == "rise" else (vdd, 0.0)
-
-    # slew thresholds in time order along the output edge
-    v_first = (lo_pct if e_out == "rise" else hi_pct) / 100.0 * vdd
-    v_second = (hi_pct if e_out == "rise" else lo_pct) / 100.0 * vdd
 
     # the input reaches its delay threshold after in_th of a rising ramp, after (1 - in_th) of a falling one
     reached = in_th if e_in == "rise" else 1.0 - in_th

@@ -3,6 +3,7 @@ calculators, on a pi net at points the tables never saw, against direct ngspice 
 from __future__ import annotations
 
 import math
+import time
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -240,11 +241,13 @@ def run(set_name: str, corners: list[str], build: Path, pending_path: Path, work
         rep.errors.append(f"{len(missing)} file(s) missing, first {missing[0]}: run `overtime characterise`")
         return rep
 
+    t0 = time.monotonic()
     try:
         spice = direct.run_direct(points, hdr, cells, load_params(), models, netlists, build, workers)
     except SpiceError as e:
         rep.errors.append(f"direct ngspice runs: {e}")
         return rep
+    t1 = time.monotonic()
     results: dict[tuple[str, str], dict] = {}
     problems = []
     for c in corners:
@@ -265,6 +268,8 @@ def run(set_name: str, corners: list[str], build: Path, pending_path: Path, work
         results.update(published)
     judged = judge(points, spice, results, left_out)
     judged.errors = rep.errors + problems + judged.errors
+    judged.notes.append(f"cost: {len(points)} points, direct ngspice runs {t1 - t0:.1f} s and OpenSTA "
+                        f"{time.monotonic() - t1:.1f} s wall time (ngspice runs from the cache count as none)")
     if draft is not None:
         errors, _ = collect(points, spice, results)
         toml, pending = draft_text(draft_rows(errors), errors)

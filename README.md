@@ -14,6 +14,10 @@ Built so far is the sample set (inv_1, nand2_1, nor2_1, xnor2_1, clkbuf_8) at ei
 `tt_125C_1v80` and `tt_125C_1v80_10y_MODEL_METHOD` with MODEL `logtime`, `powerlaw` or `dcworst` and METHOD
 `source` or `card`. The release set adds a221oi_1, mux2i_2, fa_1 and o21ai_4, which have not been characterised yet.
 
+The `ccs_sta` gate times every CCS group through OpenSTA's `ccs_ceff` and `prima` calculators at points the tables
+never saw. 112 of the 160 `output_current` groups of the sample build miss it, 111 of them under `prima`, and are
+left out of the written libraries, which keep their NLDM tables (`params/ccs_left_out.toml`, `signoff/pending`).
+
 The method is described in *overtime-ccs: method* (`doc/method.md`), and the review findings with what became of
 them in the review tables (`doc/review.md`).
 
@@ -51,8 +55,10 @@ The `overtime` sub-commands, in flow order. Most take `--set`, `--corner` and `-
 | `overtime age` | ageing steps 1 to 3 for the aged corners | `build/netlists/CORNER/CELL.sp`, `build/ageing/CORNER/shifts.json` |
 | `overtime refine` | grid refinement of every table (not run in CI) | `params/axes.toml` |
 | `overtime characterise` | netlists (aged ones through `age`), one deck per table, Liberty | `build/lib/SET/CORNER/` (`CELL.lib`, `thinning.csv`, `points.csv`), `build/lib/SET/merged/CORNER.lib` |
-| `overtime check charge\|idvg\|map\|all\|pending` | the project's own checks | stdout, `build/map/` |
+| `overtime unseen` | draw the unseen points of the `ccs_sta` gate (not run in CI) | `tests/cases/unseen/points.toml` |
+| `overtime check charge\|idvg\|map\|ccs_sta\|all\|pending` | the project's own checks | stdout, `build/map/`, `build/sta/` |
 | `overtime report devices\|methods` | shifts per device, card minus source delay | `reports/` |
+| `ccs_sta`, OpenSTA against ngspice at 640 unseen points (80 a corner) | `ccs_ceff` 639 within max(5 %, 2 ps), median -0.08 %; `prima` 473, median +1.75 %. 112 of 160 `output_current` groups left out and listed, 111 for `prima` and one for `ccs_ceff` (table below) | `overtime check ccs_sta` at commit 5a9c9ea on its build (listed groups timed on `merged_full`) |
 | `overtime converge` | convergence study of the simulation settings | stdout, kept in `reports/convergence.md` |
 | `overtime bench` | overhead benchmark on one table | stdout |
 
@@ -71,6 +77,8 @@ The `overtime` sub-commands, in flow order. Most take `--set`, `--corner` and `-
 | Liberty writer and reader, interpolation | `overtime/liberty.py`, `overtime/interp.py` |
 | grid refinement | `overtime/refine.py`, `params/axes.toml` (generated) |
 | Id-Vg bench and threshold extraction (card search and `idvg` check) | `overtime/idvg.py`, `decks/idvg.sp` |
+| unseen points, direct ngspice runs at them, OpenSTA at them | `overtime/unseen.py`, `params/unseen.toml`, `overtime/direct.py`, `decks/unseen.sp`, `overtime/sta.py`, `sta/ccs_point.tcl` |
+| CCS groups left out of the written libraries | `params/ccs_left_out.toml` (committed, never written by CI) |
 | own checks (they judge, they do not search) | `overtime/checks/` |
 | studies and reports | `overtime/converge.py`, `overtime/bench.py`, `overtime/report.py` |
 | sign-off configuration and pending list | `signoff/` |
@@ -98,3 +106,18 @@ b4470d9 (whose tables are the 0259815 build's), apart from the commit stamp. The
 | `overtime converge` | largest move 0.064 ps over 100 points | `overtime converge` at commit 8996315 (`reports/convergence.md`), rerun at commits 0259815 and bb46810 with every row the same |
 | `overtime bench` | 8.29 s CPU for 49 points (0.169 s a point), 1.102x ngspice's 7.52 s of analysis; 20.67 s (0.422 s a point) on the same machine when every point ran its whole window | `taskset -c 7 overtime bench` at commit bb46810; `taskset -c 0 overtime bench` at commit 3f9a218 |
 | CI on 2 cores (clean clone) | 1473 s (build 1328.7 s, with the 453 tests beside it), green with `SIGNOFF PASS`; 1460 s at commit 9ec8983 and 1437 s at f47bed3 with the same tables, 1592 s at commit 250fde8 before the set-up and test changes, 2918 s at commit 6b53ccd before the early end | `HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run` in a fresh clone of commit 6e5b6cf |
+
+Worst delay error of each calculator per corner, OpenSTA minus ngspice at the driver pin, over the corner's 80
+unseen points (the arc edge and the point's slew, c2, rpi and c1). The groups left out are measured too. The
+method explains why `prima` misses (*overtime-ccs: method*, "CCS timing at unseen points").
+
+| corner | `ccs_ceff` | `prima` |
+|---|---|---|
+| tt_025C_1v80 | +4.59 % (+9.37 ps), clkbuf_8 fall, 0.174 ns, 26.5 fF, 1259 ohm, 69.5 fF | -108.43 % (-126.16 ps), xnor2_1 B->Y positive-unate fall, 0.094 ns, 2.63 fF, 1614 ohm, 1.73 fF |
+| tt_125C_1v80 | -2.07 % (-2.36 ps), nand2_1 A->Y fall | -357.55 % (-65.60 ps), nor2_1 B->Y fall |
+| tt_125C_1v80_10y_logtime_source | +2.12 % (+10.28 ps), clkbuf_8 rise | -66.03 % (-42.33 ps), xnor2_1 B->Y positive-unate fall |
+| tt_125C_1v80_10y_logtime_card | +10.43 % (+64.91 ps), clkbuf_8 rise, 0.81 ns, 236 fF, 878 ohm, 577 fF (left out) | -276.53 % (-124.69 ps), inv_1 fall |
+| tt_125C_1v80_10y_powerlaw_source | +4.87 % (+14.98 ps), clkbuf_8 rise | -235.57 % (-135.53 ps), nor2_1 A->Y fall |
+| tt_125C_1v80_10y_powerlaw_card | -1.71 % (-2.04 ps), xnor2_1 B->Y positive-unate fall | -145.32 % (-101.88 ps), clkbuf_8 rise |
+| tt_125C_1v80_10y_dcworst_source | -2.54 % (-3.81 ps), inv_1 fall | -134.51 % (-111.23 ps), clkbuf_8 fall |
+| tt_125C_1v80_10y_dcworst_card | +4.53 % (+36.33 ps), clkbuf_8 fall | -59.37 % (-41.01 ps), xnor2_1 B->Y positive-unate fall |

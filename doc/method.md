@@ -122,10 +122,9 @@ current is positive into the load on a rising output and negative on a falling o
 
 We start after the dip because OpenSTA integrates the current over the load from 0 V at the first point and forces
 the last point to VDD. From the dip's end, the charge and so the voltage it rebuilds only grows from 0 % moved.
-With vectors from the ramp's start, OpenSTA 3.1.0's `prima` calculator gave negative delays, -214 % to -87 %
-against ngspice over 24 points of a driver and pi-net probe. With this start `prima` gave -8.1 % to +1.8 % and
-`ccs_ceff` -0.7 % to +3.4 %. These are probe runs on the tt_025C_1v80 library built at commit 30ed7bd. The probe is
-not committed and was not rerun since the step rule and the thinning changed.
+A later start costs `ccs_ceff` accuracy directly. On inv_1's rising output at slew 1.07537 ns and 124.586 fF (a
+grid point, lumped load), cutting the vector where the output has moved 0.2, 0.5, 1 and 2 % moved `ccs_ceff` from
+0.0 % to +0.3, +0.7, +1.4 and +2.9 % against ngspice (see "CCS timing at unseen points").
 
 The vector is thinned to at most `max_points` time points. While the running charge of the thinned current is
 more than `area_tolerance` of the whole charge away from that of the full run anywhere, the segment inside which
@@ -194,6 +193,99 @@ Beside VPWR, VGND, VPB and VNB, the `voltage_map` also names `VDD`, because Open
 the supply up by that name. Output pins carry the kit's `max_capacitance` and `max_transition`. Each corner's
 folder also holds `thinning.csv`, one row per output-current vector, and `points.csv`, one row per table point with
 the side state that made it, its delay and its transition.
+
+Groups on the left-out list `params/ccs_left_out.toml` (see "CCS timing at unseen points") are not written into
+the corner's per-cell and merged libraries, and `thinning.csv` has no rows for them. The NLDM tables of those arcs
+stay. When a corner has such groups, `build/lib/SET/merged_full/CORNER.lib` is written too, with every group, for
+the `ccs_sta` gate alone.
+
+## CCS timing at unseen points
+
+The `ccs_sta` gate times a driver with OpenSTA at points the tables never saw and compares its delay at the driver
+pin with a direct ngspice run of the netlist the library came from. A point is an input slew off the table grid and
+a pi net on the output: c2 at the driver pin, rpi, and c1 at the far end. `overtime unseen` draws the points once
+into `tests/cases/unseen/points.toml`, with the settings of `params/unseen.toml`. Every (corner, cell, arc, output
+edge, side state) gets `points_per_arc` points from its own generator, seeded by the settings' seed and the group's
+names, so adding a cell or a corner moves no other group. The first point lies in the first slew interval, the
+second in the last slew interval with its total load in the last load interval, and the others anywhere inside the
+axes, all log-uniform. c2 is never below `index_2[0]` and c2 + c1 never above `index_2[-1]`, because OpenSTA's CCS
+calculators fall back to the NLDM tables outside the axes. rpi is log-uniform from 50 ohm to 2 kohm. A slew or total
+load within 2 % of a grid index or an interval midpoint is drawn again, so that no point is one that a table or
+grid refinement simulated. The check refuses a committed point that has come onto today's grid.
+
+| parameter (`params/unseen.toml`) | value | use |
+|---|---|---|
+| `points_per_arc` | 4 | points per group, at least 4 |
+| `seed` | 20261220 | seed of every group's generator |
+| `rpi_min_ohm`, `rpi_max_ohm` | 50, 2000 | range of rpi |
+| `c2_share_min`, `c2_share_max` | 0.2, 0.8 | range of c2 / (c2 + c1) |
+| `off_grid_fraction` | 0.02 | least distance from a grid index or a midpoint |
+
+OpenSTA runs once per corner on the corner's merged library (`overtime/sta.py`). Each point has its own Verilog
+netlist, one instance of the cell, and a SPEF with the pi net as a `*D_NET`. The proc in `sta/ccs_point.tcl` links
+the netlist, reads the SPEF, sets the input transition and the side inputs by `set_case_analysis`, disables every
+other timing edge into the output pin, and reads `report_checks` from the switching input's edge to the output's
+edge. We disable the other edges because OpenSTA keeps one slew per pin and edge, the worst over all arcs into the
+pin, and does not prune arcs without `when` by case analysis. `report_dcalc` is not used because it ends in a
+segfault under `ccs_ceff` in OpenSTA 3.1.0. With `sta::set_debug ccs_dcalc 1`, the CCS branch of either calculator
+prints the cell and the output edge, and `prima` also prints its network. A point without these lines fell back to
+the tables and fails. Any warning, error, unparsed line, missing point, crash or time-out fails the corner.
+
+The direct runs (`decks/unseen.sp`, `overtime/direct.py`) use the arc deck's supplies, options, ramp, step rule
+and early stop, with the load at the driver replaced by the pi net. One ngspice process runs all points of a (corner,
+cell, arc, output edge, side state) with `alter`. An arc without `when` holds the slowest side state's table at
+every grid point, and OpenSTA uses it whatever the side inputs are. So every point of such an arc runs in all its
+sensitising states, and the reference is the slowest of them, which is the table's own definition. Delay is
+measured from the input's 50 % crossing to the driver pin's, and slew between the slew thresholds at the driver pin.
+
+For each calculator and (corner, cell, arc, output edge), the worst point, the one furthest past its bound, must be
+within max(5 %, 2 ps) of ngspice. The output slew's error is printed beside it and not judged. An arc and edge that
+misses under either calculator is a committed decision in `params/ccs_left_out.toml`, one row with the calculator,
+the worst error in per cent and picoseconds, and the point. `overtime check ccs_sta --draft-left-out FILE` writes
+such rows from a run to read and commit, and CI never writes them. The writer leaves that `output_current` group
+out of the corner's libraries, and the row also stands on `signoff/pending` as `overtime:ccs:CORNER/CELL/ARC/EDGE`.
+The gate measures a listed group on `merged_full`, and fails when it now passes, when its error has moved by more
+than 0.1 ps or 0.1 % of the value listed, or when it still takes the CCS branch on the written library.
+
+### What the gate found
+
+On the sample build of commit c2cbc42 (640 points, 80 per corner), `ccs_ceff` stayed within the bound on 159 of 160
+arc edges. Its worst errors per corner are in the README. The one miss is clkbuf_8's rising output at
+tt_125C_1v80_10y_logtime_card, +10.43 % at slew 0.81 ns with c2 236 fF, rpi 878 ohm and c1 577 fF. The same pi net
+at tt_025C_1v80 and tt_125C_1v80 gives +8.5 % and +10.9 %, and with rpi at 100 ohm -0.5 % and -0.6 %, so this is
+`ccs_ceff`'s effective capacitance under strong resistive shielding of a strong driver, not an ageing effect.
+
+`prima` missed on 111 of 160 arc edges. Two patterns stand out. With slow inputs and heavy loads it comes out 5 to
+18 % late, and near the smallest loads it comes out tens of picoseconds early, down to negative delays. The issue
+expected the cause in the vectors' start, their thinning, `reference_time` or the grid's interpolation. We measured
+each on single points at tt_025C_1v80.
+
+| test (tt_025C_1v80) | `ccs_ceff` | `prima` |
+|---|---|---|
+| inv_1 rise, grid point 1.07537 ns / 124.586 fF, lumped, library vector (16 points) | +0.24 % | +9.63 % |
+| the same with the vector thinned to 59, 228 and 704 points | +0.02, 0.00, 0.00 % | +6.27, +6.00, +5.98 % |
+| the 704-point vector cut at 0.2, 0.5, 1 and 2 % moved | +0.29, +0.72, +1.44, +2.90 % | +6.17, +6.13, +6.48, +7.53 % |
+| inv_1 rise, grid point 0.466527 ns / 17.4719 fF | -0.06 % | +9.23 % |
+| xnor2_1 B falling output (negative unate), grid point 1.07537 ns / 0.5 fF | falls back (c2 below the axis) | -40.38 ps (ngspice 20.58 ps) |
+
+At a grid point no interpolation is involved and `reference_time` is the vector's own, and the unthinned vector is
+the ngspice run itself. `prima`'s debug output shows it stepping the driver pin's voltage with a fixed step (30 ps
+for inv_1's rising output into 142 fF) and a driver current that follows that voltage. We integrated the 704-point
+vector the same way in a short script, as a current looked up by the voltage it has built on the load. With an
+implicit 30 ps step this gives the ngspice delay within 1 ps. Lagging the current by one step, as an explicit
+scheme does, gives +54.8 ps (+3.8 %) at 30 ps, +18.5 ps at 10 ps and +1.9 ps at 1 ps, the sign and order of
+`prima`'s +6.0 %. So most of `prima`'s error on slow edges comes from its own integration, and on this point thinning
+adds 3.7 of its 9.6 points. The early results near the smallest loads are not explained by the vector either: the
+same script on the library's 21-point vector of the xnor2_1 point above gives +4.3 ps, where `prima` gives -40.4
+ps. Neither a later start nor finer thinning brings `prima` under the bound, and both cost `ccs_ceff` accuracy or
+library size, so the vectors are unchanged and `prima`'s misses are what the list records. The script is not
+committed.
+
+The other weak spot named with the gate, slow inputs between 0.28 and 0.65 ns coming out 4 to 5 % early under
+every calculator, did not show. The 51 points with slews in that interval came out from -2.54 % to +0.27 % under
+`ccs_ceff` (median -0.47 %). The NLDM calculator is not part of the gate and was not run. Over all 640 points,
+`ccs_ceff` kept 639 within the bound (median -0.08 %) and `prima` 473 (median +1.75 %). These figures are from the
+build of commit 5a9c9ea, with the left-out groups timed on `merged_full`.
 
 ## Grid refinement
 
@@ -348,13 +440,14 @@ The project's own checks judge what `signoff` does not. A check that cannot run 
 | `charge` | the integral of every `output_current` vector against C_load x VDD, and exactly one vector per point of the sibling `cell_rise` or `cell_fall` table | 2 % | `overtime check charge`, CI |
 | `idvg` | the extracted against the requested shift of every device of every aged netlist, both injections | 1 mV | `overtime check idvg`, CI |
 | `map` | Yosys `abc -liberty` maps `tests/cases/map/*.v` on each corner's merged library with no warning, and OpenSTA reads the library with no warning or error | pass or fail | `overtime check map`, CI |
+| `ccs_sta` | OpenSTA's delay at the driver pin under `ccs_ceff` and `prima`, on pi nets at points the tables never saw, against direct ngspice runs; the worst point per calculator and arc edge, and every point on the CCS branch | max(5 %, 2 ps) | `overtime check ccs_sta`, CI |
 | `formulas` | E_F,eff, phi, dVth and the damage accumulation against hand calculations, and the simulated alpha of inv_1's pMOS on its 0.2 pin against the closed form from the stimulus's ramps | 1e-9 relative on formulas, 1e-4 on the simulated alpha | `make test` |
 | `pending` | every row of `signoff/pending` names a cell, arc or corner and never a gate, and `tt_025C_1v80` keeps every cell of the set | pass or fail | `overtime check pending`, CI |
 | convergence | a 4x smaller largest step and floor and a 10x smaller `reltol` must move every delay and transition by less than the limit | 0.2 ps | `overtime converge` (a study, not in CI) |
 
 The `charge` check also reads `thinning.csv` and reports the thinning errors without judging them. `overtime check
-pending` prints, after its rows, the gates of the specification that have no check yet. These are `ccs_sta`,
-`paths` and `receiver` today. The kit-median gate `reference` is `signoff`'s own.
+pending` prints, after its rows, the gates of the specification that have no check yet. These are `paths` and
+`receiver` today. The kit-median gate `reference` is `signoff`'s own.
 
 The convergence study runs at the fresh corners. It takes the four corners and the centre of the kit grid of each
 sample cell's first arc, both output edges, in the arc's first side state and with a doubled window.
