@@ -1,4 +1,6 @@
 """The ccs_sta gate's judgement, its left-out list and the writer that honours it."""
+import math
+
 import pytest
 
 from overtime import kit, liberty, unseen
@@ -97,6 +99,42 @@ def test_a_listed_group_passes_only_while_it_still_misses_by_the_listed_error():
     assert any(n.startswith("ccs_ceff:") and "left out under prima" in n for n in rep.notes)
 
 
+def test_a_listed_group_at_exactly_its_bound_now_passes_and_is_stale():
+    rep = judge([(pt(0), 0.0, 2.0)], [row(error_pct=math.inf, error_ps=2.0)])
+    assert not rep.ok and "take it off the list" in rep.text()
+
+
+def test_the_figures_per_calculator_and_corner_name_each_calculators_own_worst_point():
+    points, spice, sta = results([(pt(0), 100.0, 104.0), (pt(1), 100.0, 101.0)])
+    sta[("prima", pt(1).id)]["delay_s"] = 103e-12
+    sta[("ccs_ceff", pt(0).id)]["delay_s"] = 100e-12
+    rep = ccs_sta.judge(points, spice, sta, [])
+    notes = {n.split(":")[0]: n for n in rep.notes}
+    assert f"+1.00% (+1.00 ps: OpenSTA 101.00 ps, ngspice 100.00 ps) at {pt(1).id} (" in notes[f"ccs_ceff {CORNER}"]
+    assert f"+4.00% (+4.00 ps: OpenSTA 104.00 ps, ngspice 100.00 ps) at {pt(0).id} (" in notes[f"prima {CORNER}"]
+    # the slew figure beside it: 51 ps against 50 ps
+    assert "slew error +2.00%" in rep.text(True)
+
+
+def test_a_group_at_exactly_its_bound_is_not_drafted():
+    errors = {("prima", (CORNER, CELL, ARC, "rise")): [ccs_sta.PointError(pt(0), "prima", 2e-12, 0.0, 1, 1, True)]}
+    assert ccs_sta.draft_rows(errors) == []
+
+
+def test_the_gate_fails_on_a_build_without_its_libraries(tmp_path):
+    from overtime.corners import cell_set
+    (tmp_path / "models").mkdir()
+    (tmp_path / "models" / "tt.spice").write_text("* models\n")
+    for cell in cell_set("sample"):
+        net = tmp_path / "netlists" / CORNER / f"{cell}.sp"
+        net.parent.mkdir(parents=True, exist_ok=True)
+        net.write_text(f".subckt {cell}\n.ends\n")
+    pending = tmp_path / "pending"
+    pending.write_text("\n# a comment\n\n")
+    rep = ccs_sta.run("sample", [CORNER], tmp_path, pending, left_out_path=write_rows(tmp_path, "# none\n"))
+    assert not rep.ok and any("1 file(s) missing" in e and f"merged/{CORNER}.lib" in e for e in rep.errors), rep.text()
+
+
 def test_a_listed_group_without_points_is_an_error():
     rep = judge([(pt(0), 100.0, 100.0)], [row(arc="B_Y_negative_unate")])
     assert not rep.ok and any("has no unseen point" in e for e in rep.errors)
@@ -104,7 +142,7 @@ def test_a_listed_group_without_points_is_an_error():
 
 def test_listed_groups_and_pending_rows_match_one_to_one():
     key = f"overtime:ccs:{CORNER}/{CELL}/{ARC}/rise"
-    assert ccs_sta.pending_problems([row()], f"# c\n{key}   prima +8 %\n") == []
+    assert ccs_sta.pending_problems([row()], f"# c\n\n{key}   prima +8 %\n") == []
     assert ccs_sta.pending_problems([row()], "overtime:cells:x   y\n") == [f"{key} is left out but has no row on "
                                                                           "signoff/pending"]
     assert ccs_sta.pending_problems([], f"{key}   prima +8 %\n") == [f"signoff/pending row {key} names no "

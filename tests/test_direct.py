@@ -258,3 +258,11 @@ def test_a_point_given_twice_or_of_an_unknown_arc_fails(xnor):
     with pytest.raises(SpiceError, match="no arc"):
         _jobs(xnor, [Point(CORNER, XNOR, "A_Y_non_unate", "rise", "B=0", 0, 0.3, 0.01, 500.0, 0.005)],
               xnor["net"])
+
+
+@pytest.mark.parametrize("field,value", [("slew_ns", 0.0), ("c2_pF", 0.0), ("c1_pF", -1e-6), ("rpi_ohm", 0.0)])
+def test_a_point_that_is_no_driver_and_pi_net_fails(xnor, field, value):
+    with pytest.raises(SpiceError, match="is not a driver and pi net"):
+        _jobs(xnor, [replace(_point(), **{field: value})], xnor["net"])
+    # c1 of exactly 0 is the collapsed net of the second simulation, and stands
+    assert _jobs(xnor, [replace(_point(), c1_pF=0.0)], xnor["net"])

@@ -270,3 +270,18 @@ def test_ccs_needs_the_output_edges_debug_line(log):
     got = sta.parse_output(no_nodes, jobs)
     assert got[("prima", rise.point.id)]["ccs"] is False
     assert got[("ccs_ceff", rise.point.id)]["ccs"] is True
+
+
+def test_a_missing_output_current_group_falls_back_for_its_own_edge_only(tmp_path):
+    # prima computes both edges of the arc, so the other edge's debug lines are there and must not count
+    text = LIB.read_text()
+    start = text.index('cell ("case_inv")')
+    fall = text.index("output_current_fall", start)
+    end = text.index("\n        }", text.rindex("vector", fall, text.index("}\n      }", fall)))
+    lib = tmp_path / "no_fall.lib"
+    lib.write_text(text[:fall] + "/* output_current_fall left out */" + text[end + len("\n        }"):])
+    points = [point(0, edge="rise"), point(1, edge="fall")]
+    got = sta.run_corner(points, CELLS, lib, tmp_path / "run")
+    for calc in sta.CALCULATORS:
+        assert got[(calc, points[0].id)]["ccs"] is True, calc
+        assert got[(calc, points[1].id)]["ccs"] is False, calc

@@ -137,3 +137,25 @@ def test_the_committed_points_serve_every_built_corner_and_sample_cell():
     assert len(pts) >= 4 * len(unseen.groups(cells, corners))
     # drawn by its command with today's settings: drawing again gives the same points
     assert sorted(pts, key=lambda p: p.id) == sorted(unseen.draw(cells, corners, settings), key=lambda p: p.id)
+
+
+def test_settings_out_of_range_fail(tmp_path):
+    base = ("points_per_arc = 4\nseed = 1\nrpi_min_ohm = 50.0\nrpi_max_ohm = 2000.0\nc2_share_min = 0.2\n"
+            "c2_share_max = 0.8\noff_grid_fraction = 0.02\n")
+    f = tmp_path / "unseen.toml"
+    f.write_text(base)
+    assert unseen.load_settings(f)["points_per_arc"] == 4
+    for old, new in (("points_per_arc = 4", "points_per_arc = 3"), ("rpi_min_ohm = 50.0", "rpi_min_ohm = 2000.0"),
+                     ("rpi_min_ohm = 50.0", "rpi_min_ohm = 0.0"), ("c2_share_max = 0.8", "c2_share_max = 1.0"),
+                     ("c2_share_min = 0.2", "c2_share_min = 0.0"), ("c2_share_min = 0.2", "c2_share_min = 0.8")):
+        f.write_text(base.replace(old, new))
+        with pytest.raises(ValueError):
+            unseen.load_settings(f)
+
+
+def test_a_group_with_an_empty_name_fails(tmp_path):
+    f = tmp_path / "points.toml"
+    f.write_text('[[group]]\ncorner = ""\ncell = "x"\narc = "A_Y"\nedge = "rise"\nstate = "none"\n'
+                 'points = [ { slew_ns = 0.1, c2_pF = 0.001, rpi_ohm = 100, c1_pF = 0.001 } ]\n')
+    with pytest.raises(ValueError, match="lacks corner"):
+        unseen.read_points(f)
