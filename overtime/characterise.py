@@ -95,7 +95,7 @@ class TableTask:
 
     @property
     def state_label(self) -> str:
-        return ",".join(f"{k}={v}" for k, v in sorted(self.state.items())) or "none"
+        return kit.state_label(self.state)
 
     @property
     def name(self) -> str:
@@ -125,7 +125,8 @@ def _settle_at(grid: kit.Table, hdr: kit.Header, cap_cfg: dict) -> list[int]:
         return [-1, -1]
 
 
-def _fmt(x: float) -> str:
+def deck_number(x: float) -> str:
+    """A number of a deck, to the kit's 6 significant digits."""
     return f"{x:.6g}"
 
 
@@ -173,8 +174,8 @@ def point_timing(slew_s: float, load_f: float, hdr: kit.Header, cmax: float, par
     window = window_scale * (sim["window_factor"] * tau + sim["margin_ps"] * 1e-12)
     tstop = tstart + tramp + window * (sim["stop_ceiling_windows"] if stops else 1.0)
     if stops:
-        stop = (f"stop when time > {_fmt(tstart + tramp)} when v({node}) "
-                f"{'>' if out_edge == 'rise' else '<'} {_fmt(v_stop)}")
+        stop = (f"stop when time > {deck_number(tstart + tramp)} when v({node}) "
+                f"{'>' if out_edge == 'rise' else '<'} {deck_number(v_stop)}")
     else:
         stop = "* the pin-capacitance point runs its whole window"
     return PointTiming(tramp, tau, tstop, max_step(tramp, tau, sim), stop)
@@ -244,24 +245,24 @@ def table_job(task: TableTask, hdr: kit.Header, cell: kit.Cell, params: dict, mo
 
             # pool order: a point that stops is costed to about 8 tau after its ramp
             steps.append((tstart + tramp + 8 * tau if stops else tstop, tmax))
-            points.append(render("arc_point.sp", i=i, slew_lib=_fmt(s), load_lib=_fmt(ld),
-                                 tstart_s=_fmt(tstart), tramp_end_s=_fmt(tstart + tramp),
-                                 v_from=_fmt(v_from), v_to=_fmt(v_to),
-                                 cload_f=_fmt(load_f), tstep_s=_fmt(tmax), tstop_s=_fmt(tstop), tmax_s=_fmt(tmax),
-                                 pin=task.arc.related_pin, out=task.arc.pin, vin_th=_fmt(in_th * vdd),
-                                 vout_th=_fmt(out_th * vdd), in_edge=e_in, out_edge=e_out,
-                                 vslew_from=_fmt(lv.v_first), vslew_to=_fmt(lv.v_second), stop=stop))
+            points.append(render("arc_point.sp", i=i, slew_lib=deck_number(s), load_lib=deck_number(ld),
+                                 tstart_s=deck_number(tstart), tramp_end_s=deck_number(tstart + tramp),
+                                 v_from=deck_number(v_from), v_to=deck_number(v_to),
+                                 cload_f=deck_number(load_f), tstep_s=deck_number(tmax), tstop_s=deck_number(tstop), tmax_s=deck_number(tmax),
+                                 pin=task.arc.related_pin, out=task.arc.pin, vin_th=deck_number(in_th * vdd),
+                                 vout_th=deck_number(out_th * vdd), in_edge=e_in, out_edge=e_out,
+                                 vslew_from=deck_number(lv.v_first), vslew_to=deck_number(lv.v_second), stop=stop))
             spec_points.append({"i": i, "slew_s": slew_s, "load_F": load_f, "tramp_s": tramp, "at": [si, li],
-                                "tstop_s": float(_fmt(tstop))})
+                                "tstop_s": float(deck_number(tstop))})
             i += 1
-    side = "\n".join(f"V{p} {p} 0 {_fmt(vdd if v else 0.0)}" for p, v in sorted(task.state.items()))
+    side = "\n".join(f"V{p} {p} 0 {deck_number(vdd if v else 0.0)}" for p, v in sorted(task.state.items()))
     ports = " ".join(cell.ports)
     deck = render("arc.sp", cell=cell.name, arc=task.arc.key, out_edge_word=f"{e_out} ({task.arc.pin})",
                   in_edge_word=e_in, pin=task.arc.related_pin, side=task.state_label, corner=task.corner,
-                  temp_C=_fmt(c["temp_C"]), vdd_V=_fmt(vdd), slew_lo_pct=_fmt(in_lo), slew_hi_pct=_fmt(in_hi),
-                  slew_span=_fmt(span), models=models, netlist=netlist, options=sim["options"],
-                  tstart_s=_fmt(tstart), side_sources=side, v_from=_fmt(v_from), v_to=_fmt(v_to),
-                  tramp0_end_s=_fmt(tstart + spec_points[0]["tramp_s"]), cload0_f=_fmt(spec_points[0]["load_F"]),
+                  temp_C=deck_number(c["temp_C"]), vdd_V=deck_number(vdd), slew_lo_pct=deck_number(in_lo), slew_hi_pct=deck_number(in_hi),
+                  slew_span=deck_number(span), models=models, netlist=netlist, options=sim["options"],
+                  tstart_s=deck_number(tstart), side_sources=side, v_from=deck_number(v_from), v_to=deck_number(v_to),
+                  tramp0_end_s=deck_number(tstart + spec_points[0]["tramp_s"]), cload0_f=deck_number(spec_points[0]["load_F"]),
                   ports=ports, out=task.arc.pin, points="\n".join(points))
     spec = {"vdd_V": vdd, "out_edge": e_out, "in_edge": e_in, "pin": task.arc.related_pin, "out": task.arc.pin,
             "points": spec_points, "tstart_s": tstart, "in_th_frac": in_th, "current": params["current"],

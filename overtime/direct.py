@@ -8,15 +8,9 @@ from pathlib import Path
 import numpy as np
 
 from . import kit
-from .characterise import TableTask, levels, pick_slowest, point_timing
+from .characterise import TableTask, deck_number, levels, pick_slowest, point_timing
 from .measure import INPUT_CROSSING_TOL_S
 from .spice import Job, SpiceError, render, run_jobs
-from .unseen import state_label
-
-
-def _fmt(x: float) -> str:
-    """Deck numbers, to the table decks' 6 digits."""
-    return f"{x:.6g}"
 
 
 def find_arc(cell: kit.Cell, key: str) -> kit.Arc:
@@ -64,9 +58,9 @@ def group_points(points) -> dict[tuple[str, str, str, str], list]:
 def sensitising_states(cell: kit.Cell, arc: kit.Arc, points) -> list[dict[str, int]]:
     """The side states the arc's table was taken over; a point drawn for any other state is an error."""
     states = kit.side_states(cell, arc)
-    labels = {state_label(s) for s in states}
+    labels = {kit.state_label(s) for s in states}
     for p in points:
-        if state_label(p.side) not in labels:
+        if kit.state_label(p.side) not in labels:
             raise SpiceError(f"{p.id}: side state {p.state} does not sensitise {arc.key} "
                              f"(its states: {sorted(labels)})")
     return states
@@ -92,30 +86,30 @@ def point_job(corner_name: str, cell: kit.Cell, arc: kit.Arc, out_edge: str, sta
                              f"is not a driver and pi net")
         t = point_timing(slew_s, c2_f + c1_f, hdr, cmax, params, vdd, e_in, e_out, arc.pin)
         cost += (tstart + t.tramp_s + 8 * t.tau_s) / t.tmax_s
-        blocks.append(render("unseen_point.sp", i=i, id=p.id, slew_lib=_fmt(slew_s / hdr.time_s),
-                             c2_lib=_fmt(c2_f / hdr.cap_f), c1_lib=_fmt(c1_f / hdr.cap_f),
-                             c2_f=_fmt(c2_f), c1_f=_fmt(c1_f), rpi_ohm=_fmt(p.rpi_ohm),
-                             v_from=_fmt(v_from), v_to=_fmt(v_to), tstart_s=_fmt(tstart),
-                             tramp_end_s=_fmt(tstart + t.tramp_s), stop=t.stop, tstep_s=_fmt(t.tmax_s),
-                             tstop_s=_fmt(t.tstop_s), tmax_s=_fmt(t.tmax_s), pin=arc.related_pin, out=arc.pin,
-                             vin_th=_fmt(in_th * vdd), vout_th=_fmt(out_th * vdd), in_edge=e_in, out_edge=e_out,
-                             vslew_from=_fmt(v_first), vslew_to=_fmt(v_second)))
+        blocks.append(render("unseen_point.sp", i=i, id=p.id, slew_lib=deck_number(slew_s / hdr.time_s),
+                             c2_lib=deck_number(c2_f / hdr.cap_f), c1_lib=deck_number(c1_f / hdr.cap_f),
+                             c2_f=deck_number(c2_f), c1_f=deck_number(c1_f), rpi_ohm=deck_number(p.rpi_ohm),
+                             v_from=deck_number(v_from), v_to=deck_number(v_to), tstart_s=deck_number(tstart),
+                             tramp_end_s=deck_number(tstart + t.tramp_s), stop=t.stop, tstep_s=deck_number(t.tmax_s),
+                             tstop_s=deck_number(t.tstop_s), tmax_s=deck_number(t.tmax_s), pin=arc.related_pin, out=arc.pin,
+                             vin_th=deck_number(in_th * vdd), vout_th=deck_number(out_th * vdd), in_edge=e_in, out_edge=e_out,
+                             vslew_from=deck_number(v_first), vslew_to=deck_number(v_second)))
         spec_points.append({"i": i, "id": p.id, "tramp_s": t.tramp_s,
                             "t_in_threshold_s": tstart + reached * t.tramp_s})
     if not blocks:
         raise SpiceError(f"{task.name}: no points")
 
     first = points[0]
-    side = "\n".join(f"V{pin} {pin} 0 {_fmt(vdd if v else 0.0)}" for pin, v in sorted(state.items()))
+    side = "\n".join(f"V{pin} {pin} 0 {deck_number(vdd if v else 0.0)}" for pin, v in sorted(state.items()))
     label = task.state_label
     deck = render("unseen.sp", cell=cell.name, arc=arc.key, out_edge_word=f"{e_out} ({arc.pin})", in_edge_word=e_in,
-                  pin=arc.related_pin, side=label, corner=corner_name, temp_C=_fmt(c["temp_C"]),
-                  vdd_V=_fmt(vdd), slew_lo_pct=_fmt(in_lo), slew_hi_pct=_fmt(in_hi), slew_span=_fmt(span),
-                  in_th_pct=_fmt(in_th * 100), out_th_pct=_fmt(out_th * 100), models=models, netlist=netlist,
-                  options=sim["options"], tstart_s=_fmt(tstart), side_sources=side, v_from=_fmt(v_from),
-                  v_to=_fmt(v_to), tramp0_end_s=_fmt(tstart + spec_points[0]["tramp_s"]),
-                  ports=" ".join(cell.ports), out=arc.pin, c20_f=_fmt(first.c2_pF * 1e-12),
-                  rpi0_ohm=_fmt(first.rpi_ohm), c10_f=_fmt(first.c1_pF * 1e-12), points="\n".join(blocks))
+                  pin=arc.related_pin, side=label, corner=corner_name, temp_C=deck_number(c["temp_C"]),
+                  vdd_V=deck_number(vdd), slew_lo_pct=deck_number(in_lo), slew_hi_pct=deck_number(in_hi), slew_span=deck_number(span),
+                  in_th_pct=deck_number(in_th * 100), out_th_pct=deck_number(out_th * 100), models=models, netlist=netlist,
+                  options=sim["options"], tstart_s=deck_number(tstart), side_sources=side, v_from=deck_number(v_from),
+                  v_to=deck_number(v_to), tramp0_end_s=deck_number(tstart + spec_points[0]["tramp_s"]),
+                  ports=" ".join(cell.ports), out=arc.pin, c20_f=deck_number(first.c2_pF * 1e-12),
+                  rpi0_ohm=deck_number(first.rpi_ohm), c10_f=deck_number(first.c1_pF * 1e-12), points="\n".join(blocks))
     spec = {"vectors": {}, "group": [corner_name, cell.name, arc.key, out_edge], "state": label,
             "points": spec_points}
     return Job(f"{task.name}/unseen", deck, "overtime.spice:reduce_vectors", spec, [], cost)

@@ -416,6 +416,11 @@ def eval_function(expr: str, values: dict[str, int]) -> int:
     return v
 
 
+def state_label(state: dict[str, int]) -> str:
+    """A side state as text, "B=1,C=0" in pin order, or "none"."""
+    return ",".join(f"{k}={v}" for k, v in sorted(state.items())) or "none"
+
+
 def side_states(cell: Cell, arc: Arc) -> list[dict[str, int]]:
     """Side-input states that sensitise the arc with its sense (the `when` state alone if it has one)."""
     fn = cell.pins[arc.pin].function

@@ -11,6 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from . import kit
+from .kit import state_label
 
 ROOT = Path(__file__).resolve().parent.parent
 SETTINGS = ROOT / "params" / "unseen.toml"
@@ -26,7 +27,7 @@ class Point:
     cell: str
     arc: str                # kit.Arc.key
     edge: str               # output edge
-    state: str              # side state label, as characterise.TableTask.state_label
+    state: str              # side state label, as kit.state_label
     index: int
     slew_ns: float          # input_net_transition, as index_1
     c2_pF: float
@@ -48,10 +49,6 @@ class Point:
     @property
     def load_pF(self) -> float:
         return self.c2_pF + self.c1_pF
-
-
-def state_label(state: dict[str, int]) -> str:
-    return ",".join(f"{k}={v}" for k, v in sorted(state.items())) or "none"
 
 
 def parse_state(label: str) -> dict[str, int]:

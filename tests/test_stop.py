@@ -43,8 +43,8 @@ def test_the_deck_stops_every_point_but_the_capacitance_point(tmp_path):
     fast, slow = job.spec["points"][0], job.spec["points"][2]
     assert stops[1] == []
     # rising output: after the ramp's end, at 99.95 % of 1.8 V
-    assert stops[0] == [f"stop when time > {ch._fmt(20e-12 + fast['tramp_s'])} when v(Y) > 1.7991"]
-    assert stops[2] == [f"stop when time > {ch._fmt(20e-12 + slow['tramp_s'])} when v(Y) > 1.7991"]
+    assert stops[0] == [f"stop when time > {ch.deck_number(20e-12 + fast['tramp_s'])} when v(Y) > 1.7991"]
+    assert stops[2] == [f"stop when time > {ch.deck_number(20e-12 + slow['tramp_s'])} when v(Y) > 1.7991"]
     fall = _job(tmp_path, [FAST], out_edge="fall")
     assert "when v(Y) < 0.0009\n" in fall.deck
 
@@ -118,7 +118,7 @@ def test_a_stop_at_99_95_percent_would_cut_the_capacitance_point_s_pin_charge_sh
 
     (spec,) = job.spec["points"]
     t_end = 20e-12 + spec["tramp_s"]
-    stop = f"stop when time > {ch._fmt(t_end)} when v(X) < {ch._fmt(0.0005 * 1.8)}"
+    stop = f"stop when time > {ch.deck_number(t_end)} when v(X) < {ch.deck_number(0.0005 * 1.8)}"
     deck = job.deck.replace("* the pin-capacitance point runs its whole window", stop)
     assert deck != job.deck
     raw = Job("stopped", deck, "overtime.spice:reduce_vectors", {"vectors": {"p0.raw": ["time", "i(vin)"]}},
