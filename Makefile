@@ -38,7 +38,7 @@ test: venv
 	wait $$tests; status=$$?; cat build/pytest.txt; \
 	[ $$status -eq 0 ] && [ $$checks -eq 0 ]
 
-# The committed samples (architecture section 6): signoff's [[rebuilt]] entries compare them with the build.
+# The committed samples: signoff's [[rebuilt]] entries compare them with the build.
 samples: characterise
 	for c in $(SAMPLE_CORNERS); do \
 	  mkdir -p samples/$$c; \

@@ -1,4 +1,4 @@
-* idvg.sp: Id-Vg sweeps of single transistors ("units"), for the constant-current threshold (architecture section 5).
+* idvg.sp: Id-Vg sweeps of single transistors ("units"), for the constant-current threshold.
 * ${title}
 * corner ${corner}: ${temp_C} C, VDD ${vdd_V} V. Rendered by overtime.idvg; run by hand: ngspice -b deck.sp
 * Each unit is a .subckt unit_<k> d g s b holding the lines of one device. nMOS units: source and bulk at 0, gate

@@ -1,4 +1,4 @@
-* profile.sp: the mission-profile transient of one cell (ageing flow, step 1: architecture section 3).
+* profile.sp: the mission-profile transient of one cell (ageing flow, step 1).
 * cell ${cell} at the fresh corner ${corner}: ${temp_C} C, VDD ${vdd_V} V. Rendered by overtime.profile; run by hand:
 * ngspice -b deck.sp
 * One period of ${vectors} vectors of ${vector_s} s each (${period_s} s); signal probabilities ${probabilities}, seed ${seed}.

@@ -1,8 +1,8 @@
-"""The three steps of circuit-level ageing for one aged corner (architecture sections 3, 4, 5; the white paper
-*Circuit Level Aging Simulations Predict the Long-Term Behavior of ICs*, "Principles of aging simulation"):
-the mission profile's fresh transient gives each device's stress (step 1), a degradation model turns it into a
-ten-year threshold shift (step 2), and one of two injection methods writes the aged netlist (step 3) that the
-characteriser and `signoff` simulate.
+"""The three steps of circuit-level ageing for one aged corner (*overtime-ccs: method*, "The ageing flow"; the white
+paper *Circuit Level Aging Simulations Predict the Long-Term Behavior of ICs*, "Principles of aging simulation"): the
+mission profile's fresh transient gives each device's stress (step 1), a degradation model turns it into a ten-year
+threshold shift (step 2), and one of two injection methods writes the aged netlist (step 3) that the characteriser and
+`signoff` simulate.
 
 Writes build/netlists/CORNER/CELL.sp and build/ageing/CORNER/shifts.json (the requested shift of every device,
 with the figures it came from; the `idvg` check reads it)."""
@@ -16,7 +16,7 @@ from . import kit, profile
 from .inject import card, source
 from .stress import logtime, powerlaw
 
-# Stress models (architecture section 4): the log-time model, the DC power law with linear damage accumulation, and
+# Stress models: the log-time model, the DC power law with linear damage accumulation, and
 # the all-DC baseline (the power law with every device at Vg_stress = VDD, Vds = 0, alpha = 1).
 MODELS = {"logtime": logtime, "powerlaw": powerlaw, "dcworst": powerlaw}
 METHODS = ("source", "card")

@@ -1,5 +1,6 @@
-"""Overhead benchmark on one arc table (architecture section 12: CPU of the whole characterisation <= 1.3 x the
-sum of ngspice's own analysis times). A benchmark, not a timed test; it fails only when a run or a figure fails.
+"""Overhead benchmark on one arc table against the CPU budget (*overtime-ccs: method*, "Checks and budgets"): CPU of the
+whole characterisation <= 1.3 x the sum of ngspice's own analysis times. A benchmark, not a timed test; it fails only
+when a run or a figure fails.
 
 (a) The project's one-process deck (.control block, `alter` per point), uncached, with `rusage time` after each
     `tran`; without a reset between points ngspice prints a running total, so the last figure is the sum.
@@ -23,7 +24,7 @@ from .provenance import commit
 from .spice import Job, SpiceError, ngspice_version, run_job
 
 DELAY_MATCH_TOL_PS = 0.1          # (b) against (a): same model, same circuit
-BUDGET_RATIO = 1.3                # architecture section 12
+BUDGET_RATIO = 1.3                # CPU over analysis time
 _ANALYSIS = re.compile(r"^\s*Total analysis time \(seconds\)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)\s*$", re.M)
 
 
@@ -143,7 +144,7 @@ def run(build: Path, cell: str, corner: str) -> str:
         "(a) one process per table, trimmed models, uncached",
         f"  CPU total            {cpu_a:8.3f} s (ngspice {sp_a:.3f} s + Python {py_a:.3f} s)",
         f"  ngspice analysis sum {ana:8.3f} s ({npts} figures; ngspice 45 clocks them as elapsed time)",
-        f"  ratio CPU / analysis {cpu_a / ana:8.3f}   (section 12: <= {BUDGET_RATIO}, {budget})",
+        f"  ratio CPU / analysis {cpu_a / ana:8.3f}   (budget <= {BUDGET_RATIO}, {budget})",
         f"  per-point CPU        {cpu_a / npts:8.3f} s",
         f"(b) one process per point, .lib {lib} {kit.MODEL_SECTION}, sequential, whole window (no stop)",
         "  per-point CPU s      " + "  ".join(f"p{i} {cpu_b[i]:.3f}" for i in picks),

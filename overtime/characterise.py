@@ -1,5 +1,5 @@
 """Characterisation on the netlists the caller gives: one arc-table deck per (corner, cell, arc, output edge, side
-state), the slowest side state per grid point, pin capacitance by charge over swing (architecture section 6)."""
+state), the slowest side state per grid point, pin capacitance by charge over swing."""
 from __future__ import annotations
 
 import tomllib
@@ -23,8 +23,8 @@ AXES = ROOT / "params" / "axes.toml"
 
 
 def load_axes(path: Path = AXES) -> dict[tuple[str, str, str], kit.Table]:
-    """The refined axes {(cell, arc key, edge): Table} (architecture 9.3); no file means none. A table listed twice,
-    an axis that does not strictly increase, or an unknown edge is an error."""
+    """The refined axes {(cell, arc key, edge): Table}; no file means none. A table listed twice, an axis that does not
+    strictly increase, or an unknown edge is an error."""
     path = Path(path)
     if not path.is_file():
         return {}

@@ -1,4 +1,4 @@
-"""Convergence study of the simulation settings (architecture 9.1): at the four corners and the centre of the grid
+"""Convergence study of the simulation settings: at the four corners and the centre of the grid
 of each cell's first arc, both output edges, at each corner asked for, the deck's settings against tighter ones (a
 4x smaller largest step and floor, and a 10x smaller reltol). Tightening must move delay and transition by less
 than 0.2 ps. A study, run by `overtime converge`; its output is kept in reports/convergence.md."""

@@ -1,5 +1,5 @@
 """Direct ngspice runs at the unseen points of the `ccs_sta` gate: the netlist the library came from, driving each
-point's pi net, measured at the driver pin (architecture section 7)."""
+point's pi net, measured at the driver pin (*overtime-ccs: method*, "CCS timing at unseen points")."""
 from __future__ import annotations
 
 import re

@@ -1,4 +1,4 @@
-"""Bilinear interpolation on Liberty axes (architecture 9.4): the project's own, used by its checks."""
+"""Bilinear interpolation on Liberty axes: the project's own, used by its checks."""
 from __future__ import annotations
 
 import numpy as np

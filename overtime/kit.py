@@ -312,8 +312,8 @@ def load_cells(names: list[str]) -> tuple[Header, dict[str, Cell]]:
 
 
 def trimmed_models(devices: list[str], kit: str = KIT_NAME, section: str = MODEL_SECTION) -> str:
-    """Text of the trimmed model include (architecture 8.1): the section's .param lines, its parameter files,
-    models_global.spice and the .subckt blocks of the given device types from continuous/models_fet.spice."""
+    """Text of the trimmed model include: the section's .param lines, its parameter files, models_global.spice and the
+    .subckt blocks of the given device types from continuous/models_fet.spice."""
     lib = combined_lib_path(kit)
     base = lib.parent
     text = lib.read_text()

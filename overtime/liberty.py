@@ -169,12 +169,14 @@ def library_name(corner: str, cell: str | None = None) -> str:
 LEFT_OUT = Path(__file__).resolve().parent.parent / "params" / "ccs_left_out.toml"
 LEFT_OUT_KEYS = {"corner": str, "cell": str, "arc": str, "edge": str, "calculator": str, "error_pct": float,
                  "error_ps": float, "point": str}
+LEFT_OUT_CALCULATORS = ("ccs_ceff", "prima")     # OpenSTA's CCS delay calculators that the gate judges
 
 
 def load_left_out(path: Path = LEFT_OUT) -> list[dict]:
     """The committed rows of output_current groups that the `ccs_sta` gate found missing: the writer leaves each
     out of its corner's library. A missing file, a row with a missing, extra or mistyped key, an edge other than
-    rise or fall, or a group listed twice is an error."""
+    rise or fall, a calculator other than ccs_ceff or prima (the group would never be judged), or a group listed
+    twice is an error."""
     import tomllib
 
     path = Path(path)
@@ -190,6 +192,9 @@ def load_left_out(path: Path = LEFT_OUT) -> list[dict]:
                 raise ValueError(f"{path}: group {n}: {k} is not a {t.__name__}")
         if r["edge"] not in ("rise", "fall"):
             raise ValueError(f"{path}: group {n}: edge {r['edge']!r}")
+        if r["calculator"] not in LEFT_OUT_CALCULATORS:
+            raise ValueError(f"{path}: group {n}: calculator {r['calculator']!r}, not one of "
+                             f"{', '.join(LEFT_OUT_CALCULATORS)}")
         key = (r["corner"], r["cell"], r["arc"], r["edge"])
         if key in seen:
             raise ValueError(f"{path}: {'/'.join(key)} listed twice")
@@ -302,7 +307,7 @@ POINTS_COLUMNS = ["cell", "pin", "related_pin", "timing_sense", "when", "edge", 
 def write_points(path: Path, cells: list[kit.Cell], results: dict[str, dict], hdr: kit.Header) -> Path:
     """One row per written table point: the side state that gave it (the slowest) and its delay and transition
     (the cell_rise/cell_fall and rise/fall_transition values, in seconds). The method comparison reads it, so that
-    two corners are compared only where the same side state made the point (second design review, case 5)."""
+    two corners are compared only where the same side state made the point."""
     def row(t, p):
         i, j = (int(x) for x in p["at"])
         return [_n(t["index_1"][i]), _n(t["index_2"][j]), p["state"], f"{float(t['delay_s'][i, j]):.9g}",

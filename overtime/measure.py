@@ -86,7 +86,7 @@ def vector_start(t: np.ndarray, moved: np.ndarray, t_start: float, t_half: float
     output comes back up through its level at the input ramp's start, i.e. where the dip that the input's
     feed-through (Miller) charge pushes it into ends; the ramp's start when there is no such dip.
     From there the charge into the load only grows towards the swing, as an STA tool that integrates the
-    current from 0 V at the first point assumes, and the output has moved 0 % of the swing (design review R6)."""
+    current from 0 V at the first point assumes, and the output has moved 0 % of the swing."""
     m = moved - interp_at(t, moved, t_start)
     idx = np.nonzero((t[:-1] >= t_start) & (t[1:] <= t_half) & (m[:-1] < 0) & (m[1:] >= 0))[0]
     if idx.size == 0:
@@ -96,8 +96,8 @@ def vector_start(t: np.ndarray, moved: np.ndarray, t_start: float, t_half: float
 
 
 def current_vector(t, v_out, i_out, vdd, rising, t_start, cfg) -> dict:
-    """The output-current vector from where the output leaves its starting level for good (vector_start) to
-    where it has moved end_moved_frac of the swing, thinned (architecture section 6)."""
+    """The output-current vector from where the output leaves its starting level for good (vector_start) to where it has
+    moved end_moved_frac of the swing, thinned (*overtime-ccs: method*, "Output-current vectors")."""
     moved = v_out / vdd if rising else (vdd - v_out) / vdd
     m0 = interp_at(t, moved, t_start)
     if abs(m0) >= cfg["start_moved_frac"]:

@@ -23,8 +23,8 @@ def write_models(build: Path, cells: dict[str, kit.Cell]) -> Path:
 
 
 def write_netlist(build: Path, corner_name: str, cell: kit.Cell) -> Path:
-    """Fresh corner: the kit's .subckt copied unchanged (architecture section 5; design review R7). An aged
-    corner's netlist is written by overtime.ageing, never by this function."""
+    """Fresh corner: the kit's .subckt copied unchanged, to the path that the decks include and `signoff` simulates. An
+    aged corner's netlist is written by overtime.ageing, never by this function."""
     if corner(load_params(), corner_name)["kind"] != "fresh":
         raise SpiceError(f"corner {corner_name} is not fresh: its netlist comes from the ageing flow")
     path = build.resolve() / "netlists" / corner_name / f"{cell.name}.sp"

@@ -1,5 +1,5 @@
 """Step 1 of the ageing flow: the mission profile, the stress waveforms and each device's duty cycle
-(architecture section 3)."""
+(*overtime-ccs: method*, "Step 1: mission profile and duty cycle")."""
 from __future__ import annotations
 
 import math
@@ -71,8 +71,10 @@ def devices(subckt: str) -> list[Device]:
             pol = "pmos"
         else:
             raise ValueError(f"{name}: model {model!r} is neither an nfet nor a pfet")
-        out.append(Device(name, model, pol, d, g, s, b, _spice_number(kv["w"]), _spice_number(kv["l"]),
-                          " ".join(rest)))
+        w_um, l_um = _spice_number(kv["w"]), _spice_number(kv["l"])
+        if not (math.isfinite(w_um) and math.isfinite(l_um) and w_um > 0 and l_um > 0):
+            raise ValueError(f"{name}: w and l must be positive, not w={kv['w']} l={kv['l']}")
+        out.append(Device(name, model, pol, d, g, s, b, w_um, l_um, " ".join(rest)))
     if not out:
         raise ValueError("no device in the subckt")
     return out
@@ -82,7 +84,7 @@ def devices(subckt: str) -> list[Device]:
 # The profile file
 # --------------------------------------------------------------------------------------------------
 
-# Every cell's profile has at least one input at this signal probability (architecture section 3).
+# Every cell's profile has at least one input at this signal probability.
 LOW_PROBABILITY = 0.2
 TOP_KEYS = ("corner", "V_stress_V", "lifetime_years", "tmax_ps", "cell")
 CELL_KEYS = ("vector_ns", "vectors", "seed", "load_fF", "probability")

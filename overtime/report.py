@@ -1,5 +1,5 @@
-"""Report (architecture section 11), the parts built so far: the per-device table of the ageing flow (three stress
-models) and the card-minus-source comparison of aged delays per model. Every output names the run that made it
+"""Reports (*overtime-ccs: method*, "Reports"), the parts built so far: the per-device table of the ageing flow (three
+stress models) and the card-minus-source comparison of aged delays per model. Every output names the run that made it
 and says that the stress coefficients are assumed and not calibrated to sky130."""
 from __future__ import annotations
 
@@ -151,9 +151,9 @@ def read_points(path: Path) -> dict[tuple, dict]:
 
 def method_difference(card: dict[tuple, dict], source: dict[tuple, dict], fresh: dict[tuple, dict] | None = None
                       ) -> dict:
-    """Card minus source delay at every table point that both corners made from the same side state (second
-    design review, case 5); points whose states differ are counted, not compared. A point of one corner missing
-    from the other is an error. With the fresh corner given, the ageing shifts (aged minus fresh) too."""
+    """Card minus source delay at every table point that both corners made from the same side state; points whose states
+    differ are counted, not compared. A point of one corner missing from the other is an error. With the fresh corner
+    given, the ageing shifts (aged minus fresh) too."""
     if set(card) != set(source):
         raise ValueError(f"the corners hold different points ({len(set(card) ^ set(source))} differ)")
     diff_ps, rel, shift_src, shift_card, skipped = [], [], [], [], 0

@@ -1,4 +1,5 @@
-"""Runner: deck rendering, ngspice runs, the raw reader, the cache and the worker pool (architecture section 8).
+"""Runner: deck rendering, ngspice runs, the raw reader, the cache and the worker pool
+(*overtime-ccs: method*, "Runner").
 
 One ngspice process fills one table. A run that fails is retried at most twice, each time with a stated change of
 options (RETRY_OPTIONS); then it is an error. A failed run is never cached and never yields a number.
@@ -28,7 +29,7 @@ DECKS = ROOT / "decks"
 # 2. as 1, plus source stepping and a 10x looser charge tolerance.
 RETRY_OPTIONS = ["itl4=100 gminsteps=20", "itl4=100 gminsteps=20 srcsteps=20 chgtol=1e-16"]
 # Source files that read and reduce raw files: their text is part of every cache key, so that a fix in the
-# extraction invalidates cached results (second design review, case 4).
+# extraction invalidates cached results.
 REDUCER_SOURCES = ["overtime/spice.py", "overtime/measure.py"]
 # The .spiceinit of every run folder: one thread per ngspice run. It changes how ngspice runs, so its text is
 # part of every cache key too.

@@ -77,7 +77,23 @@ def write_spef(path: Path, top: str, inputs: list[str], output: str, c2_pF: floa
         if not (math.isfinite(value) and value > 0):
             raise StaError(f"{top}: {name} must be a positive number, not {value!r}")
     driver = f"{INSTANCE}:{output}"
+    _write_net(path, top, inputs, output, [(driver, c2_pF), (output, c1_pF)], [(driver, output, rpi_ohm)])
+
+
+def write_spef_lumped(path: Path, top: str, inputs: list[str], output: str, c_pF: float) -> None:
+    """One capacitor at the driver pin as a `*D_NET`. Under `set_load` prima falls back to the tables, and on
+    this net ccs_ceff does (it needs c1 > 0), so only prima reads its CCS vectors here."""
+    if not (math.isfinite(c_pF) and c_pF > 0):
+        raise StaError(f"{top}: the capacitance must be a positive number, not {c_pF!r}")
+    _write_net(path, top, inputs, output, [(f"{INSTANCE}:{output}", c_pF)], [])
+
+
+def _write_net(path: Path, top: str, inputs: list[str], output: str, caps: list[tuple[str, float]],
+               resistors: list[tuple[str, str, float]]) -> None:
+    driver = f"{INSTANCE}:{output}"
     ports = "\n".join([*(f"{p} I" for p in inputs), f"{output} O"])
+    cap_lines = "".join(f"{n} {node} {c:.9g}\n" for n, (node, c) in enumerate(caps, 1))
+    res_lines = "".join(f"{n} {a} {b} {r:.9g}\n" for n, (a, b, r) in enumerate(resistors, 1))
     path.write_text(f'*SPEF "IEEE 1481-1998"\n'
                     f'*DESIGN "{top}"\n'
                     '*DATE "none"\n'
@@ -96,16 +112,14 @@ def write_spef(path: Path, top: str, inputs: list[str], output: str, c2_pF: floa
                     "*PORTS\n"
                     f"{ports}\n"
                     "\n"
-                    f"*D_NET {output} {c2_pF + c1_pF:.9g}\n"
+                    f"*D_NET {output} {sum(c for _, c in caps):.9g}\n"
                     "*CONN\n"
                     f"*I {driver} O\n"
                     f"*P {output} O\n"
                     "*CAP\n"
-                    f"1 {driver} {c2_pF:.9g}\n"
-                    f"2 {output} {c1_pF:.9g}\n"
-                    "*RES\n"
-                    f"1 {driver} {output} {rpi_ohm:.9g}\n"
-                    "*END\n")
+                    f"{cap_lines}"
+                    + ("*RES\n" + res_lines if resistors else "")
+                    + "*END\n")
 
 
 def _find_arc(cell: kit.Cell, key: str) -> kit.Arc:
@@ -115,7 +129,8 @@ def _find_arc(cell: kit.Cell, key: str) -> kit.Arc:
     raise StaError(f"{cell.name} has no arc {key}")
 
 
-def make_job(point, cells: dict[str, kit.Cell], directory: Path, number: int) -> Job:
+def make_job(point, cells: dict[str, kit.Cell], directory: Path, number: int, lumped: bool = False) -> Job:
+    """The netlist and SPEF of one point: a pi net, or with lumped one capacitor of c2 + c1 at the driver pin."""
     if point.cell not in cells:
         raise StaError(f"{point.id}: cell {point.cell} is not among the cells given")
     cell = cells[point.cell]
@@ -134,7 +149,10 @@ def make_job(point, cells: dict[str, kit.Cell], directory: Path, number: int) ->
     job = Job(point, top, directory / f"{number:03d}.v", directory / f"{number:03d}.spef", cell.name,
               arc.related_pin, arc.pin, arc.sense, input_edge(arc.sense, point.edge), point.edge, side)
     write_verilog(job.verilog, top, cell.name, cell.inputs, arc.pin, point.id)
-    write_spef(job.spef, top, cell.inputs, arc.pin, point.c2_pF, point.rpi_ohm, point.c1_pF)
+    if lumped:
+        write_spef_lumped(job.spef, top, cell.inputs, arc.pin, point.c2_pF + point.c1_pF)
+    else:
+        write_spef(job.spef, top, cell.inputs, arc.pin, point.c2_pF, point.rpi_ohm, point.c1_pF)
     return job
 
 
@@ -180,9 +198,10 @@ def _tail(text: str, n: int = 8) -> str:
     return "\n".join(text.splitlines()[-n:])
 
 
-def run_corner(points, cells: dict[str, kit.Cell], library: Path, workdir: Path,
-               calculators=CALCULATORS, timeout_s: float = TIMEOUT_S) -> dict[tuple[str, str], dict]:
-    """Delay, slew and load at the driver pin of every point under every calculator, and whether CCS was used."""
+def run_corner(points, cells: dict[str, kit.Cell], library: Path, workdir: Path, calculators=CALCULATORS,
+               timeout_s: float = TIMEOUT_S, lumped: bool = False) -> dict[tuple[str, str], dict]:
+    """Delay, slew and load at the driver pin of every point under every calculator, and whether CCS was used.
+    With lumped, each point's load is one capacitor at the driver pin."""
     library = Path(library)
     if not library.is_file():
         raise StaError(f"library missing: {library}")
@@ -205,7 +224,7 @@ def run_corner(points, cells: dict[str, kit.Cell], library: Path, workdir: Path,
 
     directory = Path(workdir) / corner
     directory.mkdir(parents=True, exist_ok=True)
-    jobs = [make_job(p, cells, directory, n) for n, p in enumerate(points)]
+    jobs = [make_job(p, cells, directory, n, lumped) for n, p in enumerate(points)]
     script = directory / "run.tcl"
     script.write_text(driver_script(library, jobs, calculators))
     (directory / "sta.log").write_text(out := run_sta(script, timeout_s))

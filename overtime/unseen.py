@@ -1,5 +1,5 @@
 """Unseen points of the `ccs_sta` gate: an input slew off the table grid and a pi net on the driver's output, drawn
-once with a fixed seed into tests/cases/unseen/points.toml (architecture sections 7 and 9)."""
+once with a fixed seed into tests/cases/unseen/points.toml, and the fixed review points beside it."""
 from __future__ import annotations
 
 import hashlib
@@ -16,9 +16,13 @@ from .kit import state_label
 ROOT = Path(__file__).resolve().parent.parent
 SETTINGS = ROOT / "params" / "unseen.toml"
 POINTS = ROOT / "tests" / "cases" / "unseen" / "points.toml"
+REVIEW_POINTS = ROOT / "tests" / "cases" / "unseen" / "review.toml"
 DIGITS = 6
-MIN_POINTS = 4
 FIELDS = ("slew_ns", "c2_pF", "rpi_ohm", "c1_pF")
+
+# the four corner cells of a grid: (slew interval, load interval), 0 the first and -1 the last
+CORNER_CELLS = ((0, 0), (0, -1), (-1, 0), (-1, -1))
+MIN_POINTS = 2 * len(CORNER_CELLS)
 
 
 @dataclass(frozen=True)
@@ -33,6 +37,7 @@ class Point:
     c2_pF: float
     rpi_ohm: float
     c1_pF: float
+    review: bool = False    # a fixed review point, not drawn
 
     @property
     def group(self) -> tuple[str, str, str, str, str]:
@@ -40,7 +45,7 @@ class Point:
 
     @property
     def id(self) -> str:
-        return "/".join(self.group) + f"/{self.index}"
+        return "/".join(self.group) + (f"/review{self.index}" if self.review else f"/{self.index}")
 
     @property
     def side(self) -> dict[str, int]:
@@ -69,8 +74,8 @@ def load_settings(path: Path = SETTINGS) -> dict:
         raise ValueError(f"points_per_arc {s['points_per_arc']} is below {MIN_POINTS}")
     if not 0 < s["rpi_min_ohm"] < s["rpi_max_ohm"]:
         raise ValueError("rpi_min_ohm must be positive and below rpi_max_ohm")
-    if not 0 < s["c2_share_min"] < s["c2_share_max"] < 1:
-        raise ValueError("c2 shares must satisfy 0 < c2_share_min < c2_share_max < 1")
+    if not 0 < s["c2_share_min"] < s["c2_share_max"] <= s["c2_share_max_light"] < 1:
+        raise ValueError("c2 shares must satisfy 0 < c2_share_min < c2_share_max <= c2_share_max_light < 1")
     return s
 
 
@@ -102,18 +107,45 @@ def _log_uniform(rng, lo: float, hi: float) -> float:
     return math.exp(rng.uniform(math.log(lo), math.log(hi)))
 
 
-def draw_group(group: tuple[str, str, str, str, str], grid: kit.Table, settings: dict) -> list[Point]:
+def cell_ranges(grid: kit.Table, cell: tuple[int, int] | None, settings: dict) -> tuple[tuple, tuple, float]:
+    """Slew range, total-load range and largest c2 share of a point in a corner cell of the grid, or anywhere
+    (cell None). In the light-load cells c2 may take up to c2_share_max_light of the total, because c2 must stay at
+    or above index_2[0] and a first load interval narrowed by refinement leaves little room above it."""
     i1, i2 = np.asarray(grid.index_1, float), np.asarray(grid.index_2, float)
+    if cell is None:
+        share = float(settings["c2_share_max"])
+        return (i1[0], i1[-1]), (i2[0] / share, i2[-1]), share
+    slew_cell, load_cell = cell
+    slews = (i1[0], i1[1]) if slew_cell == 0 else (i1[-2], i1[-1])
+    if load_cell == 0:
+        share = float(settings["c2_share_max_light"])
+        return slews, (i2[0] / share, i2[1]), share
+    share = float(settings["c2_share_max"])
+    return slews, (max(i2[-2], i2[0] / share), i2[-1]), share
+
+
+def in_cell(p: Point, grid: kit.Table, cell: tuple[int, int]) -> bool:
+    i1, i2 = np.asarray(grid.index_1, float), np.asarray(grid.index_2, float)
+    slew_ok = p.slew_ns < i1[1] if cell[0] == 0 else p.slew_ns > i1[-2]
+    load_ok = p.load_pF < i2[1] if cell[1] == 0 else p.load_pF > i2[-2]
+    return bool(slew_ok and load_ok)
+
+
+def draw_group(group: tuple[str, str, str, str, str], grid: kit.Table, settings: dict) -> list[Point]:
+    """One point in each corner cell of the grid, then the rest anywhere inside the axes. A corner cell that
+    cannot hold a point is an error naming the group: its point is never drawn elsewhere."""
+    i2 = np.asarray(grid.index_2, float)
     rng = _rng(int(settings["seed"]), group)
-    frac = float(settings["off_grid_fraction"])
-    share_min, share_max = float(settings["c2_share_min"]), float(settings["c2_share_max"])
-    load_floor = i2[0] / share_max
+    share_min = float(settings["c2_share_min"])
+    name = "/".join(group)
     points = []
     for k in range(int(settings["points_per_arc"])):
-        slews = {0: (i1[0], i1[1]), 1: (i1[-2], i1[-1])}.get(k, (i1[0], i1[-1]))
-        loads = {1: (max(i2[-2], load_floor), i2[-1])}.get(k, (load_floor, i2[-1]))
-        if k == 0 and i2[1] > 1.2 * load_floor:
-            loads = (load_floor, i2[1])
+        cell = CORNER_CELLS[k] if k < len(CORNER_CELLS) else None
+        slews, loads, share_max = cell_ranges(grid, cell, settings)
+        if not loads[0] < loads[1]:
+            raise ValueError(f"{name}: corner cell {cell} cannot hold a point: a total load of at least "
+                             f"{loads[0]:.6g} pF (c2 >= index_2[0] = {i2[0]:.6g} pF at a share of {share_max}) lies "
+                             f"past {loads[1]:.6g} pF")
         for _ in range(1000):
             slew = _round(_log_uniform(rng, *slews))
             total = _log_uniform(rng, *loads)
@@ -122,27 +154,28 @@ def draw_group(group: tuple[str, str, str, str, str], grid: kit.Table, settings:
             c1 = _round(total - c2)
             rpi = _round(_log_uniform(rng, settings["rpi_min_ohm"], settings["rpi_max_ohm"]))
             p = Point(*group, k, slew, c2, rpi, c1)
-            if not point_problems(p, grid, settings):
+            if not point_problems(p, grid, settings) and (cell is None or in_cell(p, grid, cell)):
                 points.append(p)
                 break
         else:
-            raise ValueError(f"{'/'.join(group)}: no point {k} off the grid after 1000 draws")
+            where = f"in corner cell {cell}" if cell else "off the grid"
+            raise ValueError(f"{name}: no point {k} {where} after 1000 draws")
     return points
 
 
-def point_problems(p: Point, grid: kit.Table, settings: dict) -> list[str]:
-    """Why a point does not serve the gate: outside the axes (OpenSTA's CCS calculators would fall back), on a
-    grid index or interval midpoint, c2 below the first load index, or rpi outside its range."""
+def point_problems(p: Point, grid: kit.Table, settings: dict, grid_rule: bool = True) -> list[str]:
+    """Why a point does not serve the gate: outside the axes (OpenSTA's CCS calculators would fall back), c2 below
+    the first load index, rpi outside its range, or (with grid_rule) on a grid index or interval midpoint."""
     i1, i2 = np.asarray(grid.index_1, float), np.asarray(grid.index_2, float)
     frac = float(settings["off_grid_fraction"])
     out = []
     if not (i1[0] < p.slew_ns < i1[-1]):
         out.append(f"slew {p.slew_ns} outside index_1 [{i1[0]}, {i1[-1]}]")
-    elif not off_grid(p.slew_ns, i1, frac):
+    elif grid_rule and not off_grid(p.slew_ns, i1, frac):
         out.append(f"slew {p.slew_ns} within {frac:.0%} of a grid index or midpoint")
     if not (p.c1_pF > 0 and i2[0] <= p.c2_pF and p.c2_pF + p.c1_pF <= i2[-1]):
         out.append(f"c2 {p.c2_pF} pF, c1 {p.c1_pF} pF: not index_2[0] <= c2, c1 > 0, c2 + c1 <= index_2[-1]")
-    elif not off_grid(p.load_pF, i2, frac):
+    elif grid_rule and not off_grid(p.load_pF, i2, frac):
         out.append(f"load {p.load_pF:.6g} pF within {frac:.0%} of a grid index or midpoint")
     if not (settings["rpi_min_ohm"] <= p.rpi_ohm <= settings["rpi_max_ohm"]):
         out.append(f"rpi {p.rpi_ohm} ohm outside [{settings['rpi_min_ohm']}, {settings['rpi_max_ohm']}]")
@@ -184,9 +217,10 @@ def points_text(points: list[Point], header: list[str]) -> str:
     return "\n".join(lines) + "\n"
 
 
-def read_points(path: Path = POINTS) -> list[Point]:
-    """The points of a points file; a missing file, a group without its names, a point without its four numbers
-    or with another key, a group listed twice, or an edge other than rise or fall is an error."""
+def read_points(path: Path = POINTS, review: bool = False) -> list[Point]:
+    """The points of a points file (review points with review set); a missing file, a group without its names, a
+    point without its four numbers or with another key, a group listed twice, or an edge other than rise or fall is
+    an error."""
     path = Path(path)
     if not path.is_file():
         raise FileNotFoundError(f"unseen points missing: {path}")
@@ -209,33 +243,49 @@ def read_points(path: Path = POINTS) -> list[Point]:
             if set(item) != set(FIELDS) or not all(isinstance(item[f], (int, float)) and not isinstance(item[f], bool)
                                                    and math.isfinite(item[f]) for f in FIELDS):
                 raise ValueError(f"{path}: group {'/'.join(names)} point {k} is not {{{', '.join(FIELDS)}}}")
-            out.append(Point(*names, k, *(float(item[f]) for f in FIELDS)))
+            out.append(Point(*names, k, *(float(item[f]) for f in FIELDS), review=review))
     if not out:
         raise ValueError(f"{path}: no points")
     return out
 
 
+def read_all(points_path: Path = POINTS, review_path: Path = REVIEW_POINTS) -> list[Point]:
+    """The drawn points and the review points."""
+    return read_points(points_path) + read_points(review_path, review=True)
+
+
 def select(points: list[Point], cells: dict[str, kit.Cell], corners: list[str], settings: dict) -> list[Point]:
-    """The points of the given cells and corners, every group with at least points_per_arc points and every point
-    still off the grid of today's axes; a group without its points or a point that no longer serves is an
-    error (the file is drawn again by its command, never by the check)."""
-    wanted = groups(cells, corners)
+    """The points of the given cells and corners. Every group needs points_per_arc drawn points, one in each
+    corner cell of its grid, and every drawn point still off the grid of today's axes. A review point keeps the
+    axis and pi-net rules but not the grid rule, since it cannot be drawn again, and must name a group of the
+    cells. A group without its points or a point that no longer serves is an error (the file is drawn again by
+    its command, never by the check)."""
+    wanted = dict(groups(cells, corners))
     have: dict[tuple, list[Point]] = {}
     for p in points:
-        have.setdefault(p.group, []).append(p)
+        if not p.review:
+            have.setdefault(p.group, []).append(p)
     problems = []
     out = []
-    for group, grid in wanted:
+    for group, grid in wanted.items():
         pts = have.get(group, [])
         if len(pts) < int(settings["points_per_arc"]):
             problems.append(f"{'/'.join(group)}: {len(pts)} points, fewer than {settings['points_per_arc']}")
             continue
-        i1 = np.asarray(grid.index_1, float)
-        if not any(p.slew_ns < i1[1] for p in pts) or not any(p.slew_ns > i1[-2] for p in pts):
-            problems.append(f"{'/'.join(group)}: no point in the first or the last slew interval")
+        empty = [cell for cell in CORNER_CELLS if not any(in_cell(p, grid, cell) for p in pts)]
+        if empty:
+            problems.append(f"{'/'.join(group)}: no point in corner cell {empty[0]} (slew interval, load interval)")
         for p in pts:
             problems += [f"{p.id}: {why}" for why in point_problems(p, grid, settings)]
         out += pts
+    for p in points:
+        if not p.review or p.corner not in corners or p.cell not in cells:
+            continue
+        if p.group not in wanted:
+            problems.append(f"{p.id}: review point names no group of {p.cell} at {p.corner}")
+            continue
+        problems += [f"{p.id}: {why}" for why in point_problems(p, wanted[p.group], settings, grid_rule=False)]
+        out.append(p)
     if problems:
         raise ValueError(f"{len(problems)} unseen point problem(s): " + "; ".join(problems[:5]))
     return out

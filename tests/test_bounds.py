@@ -1,5 +1,4 @@
-"""The specification's bounds stand as written: no project check or configuration widens one (second design
-review, case 2)."""
+"""The specification's bounds stand as written: no project check or configuration widens one."""
 import tomllib
 from pathlib import Path
 
@@ -13,7 +12,7 @@ def test_charge_bound_is_the_specification_s():
     assert charge.BOUND == 0.02
 
 
-def test_convergence_limit_is_the_architecture_s():
+def test_convergence_limit_is_the_method_s():
     assert converge.LIMIT_PS == 0.2
 
 
@@ -23,14 +22,14 @@ def test_signoff_configuration_widens_nothing():
     assert "limits" not in cfg
 
 
-def test_idvg_bound_and_sweep_are_the_architecture_s():
+def test_idvg_bound_and_sweep_are_the_method_s():
     from overtime import idvg
     from overtime.checks import idvg as idvg_check
     assert idvg_check.BOUND_V == 1e-3 and idvg.VDS_LIN_V == 0.05 and idvg.STEP_V == 0.5e-3
     assert idvg.I_CRIT_PER_SQUARE_A == 100e-9
 
 
-def test_card_search_tolerance_and_count_are_the_architecture_s():
+def test_card_search_tolerance_and_count_are_the_method_s():
     from overtime.inject import card
     assert card.TOL_V == 1e-4 and card.MAX_EVALS == 6
 
@@ -42,7 +41,7 @@ def test_refinement_judges_against_the_delay_and_slew_bound():
 
 
 def test_committed_samples_stay_under_their_budget():
-    # architecture section 12: samples/ < 1 MB (one cell at two corners)
+    # samples/ < 1 MB (one cell at two corners)
     files = sorted((ROOT / "samples").rglob("*.lib"))
     assert len(files) == 2
     assert sum(f.stat().st_size for f in files) < 1_000_000

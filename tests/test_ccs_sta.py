@@ -1,6 +1,8 @@
 """The ccs_sta gate's judgement, its left-out list and the writer that honours it."""
 import math
 
+import numpy as np
+
 import pytest
 
 from overtime import kit, liberty, unseen
@@ -21,7 +23,7 @@ def results(pairs, ccs=True, calculators=("ccs_ceff", "prima")):
 
 
 def judge(pairs, left_out=(), **kw):
-    return ccs_sta.judge(*results(pairs, **kw), list(left_out))
+    return ccs_sta.judge(*results(pairs, **kw), list(left_out), [CORNER])
 
 
 @pytest.mark.parametrize("spice_ps, sta_ps, ok", [
@@ -62,10 +64,10 @@ def test_a_point_that_fell_back_to_the_tables_fails_even_when_its_delay_agrees()
 def test_a_missing_result_is_an_error():
     points, spice, sta = results([(pt(0), 100.0, 100.0), (pt(1), 100.0, 100.0)])
     del sta[("prima", pt(1).id)]
-    rep = ccs_sta.judge(points, spice, sta, [])
+    rep = ccs_sta.judge(points, spice, sta, [], [CORNER])
     assert not rep.ok and any("no OpenSTA result under prima" in e for e in rep.errors)
     points, spice, sta = results([(pt(0), 100.0, 100.0)])
-    rep = ccs_sta.judge(points, {}, sta, [])
+    rep = ccs_sta.judge(points, {}, sta, [], [CORNER])
     assert not rep.ok and any("no ngspice result" in e for e in rep.errors)
 
 
@@ -108,7 +110,7 @@ def test_the_figures_per_calculator_and_corner_name_each_calculators_own_worst_p
     points, spice, sta = results([(pt(0), 100.0, 104.0), (pt(1), 100.0, 101.0)])
     sta[("prima", pt(1).id)]["delay_s"] = 103e-12
     sta[("ccs_ceff", pt(0).id)]["delay_s"] = 100e-12
-    rep = ccs_sta.judge(points, spice, sta, [])
+    rep = ccs_sta.judge(points, spice, sta, [], [CORNER])
     notes = {n.split(":")[0]: n for n in rep.notes}
     assert f"+1.00% (+1.00 ps: OpenSTA 101.00 ps, ngspice 100.00 ps) at {pt(1).id} (" in notes[f"ccs_ceff {CORNER}"]
     assert f"+4.00% (+4.00 ps: OpenSTA 104.00 ps, ngspice 100.00 ps) at {pt(0).id} (" in notes[f"prima {CORNER}"]
@@ -246,3 +248,191 @@ def test_the_thinning_file_has_no_row_for_a_left_out_group(tmp_path):
     assert [r["edge"] for r in rows] == ["rise"]
     path = liberty.write_thinning(tmp_path / "thinning.csv", [cell], {CELL: res}, hdr)
     assert [r["edge"] for r in csv.DictReader(path.open())] == ["rise", "fall"]
+
+
+# --------------------------------------------------------------------------------------------------
+# Rows of the corners run, the calculator's name, prima at the grid point
+# --------------------------------------------------------------------------------------------------
+
+def test_only_the_rows_of_the_corners_run_are_judged():
+    other = row(corner="tt_125C_1v80")
+    points, spice, sta = results([(pt(0), 100.0, 101.0)])
+    assert ccs_sta.judge(points, spice, sta, [other], [CORNER]).ok
+    rep = ccs_sta.judge(points, spice, sta, [other], [CORNER, "tt_125C_1v80"])
+    assert not rep.ok and rep.errors == [f"left-out group tt_125C_1v80/{CELL}/{ARC}/rise has no unseen point"]
+
+
+def test_a_calculator_other_than_ccs_ceff_or_prima_is_refused(tmp_path):
+    for name in ("ccs_ceff", "prima"):
+        assert liberty.load_left_out(write_rows(tmp_path, toml_row(calculator=name)))[0]["calculator"] == name
+    for name in ("Prima", "prima ", "", "dmp_ceff_elmore"):
+        with pytest.raises(ValueError, match="calculator"):
+            liberty.load_left_out(write_rows(tmp_path, toml_row(calculator=name)))
+
+
+def test_the_nearest_grid_index_is_taken_on_a_log_scale():
+    axis = [0.01, 0.1, 1.0]
+    assert ccs_sta.nearest_index(axis, 0.35) == 2          # nearer 0.1 on a linear scale
+    assert ccs_sta.nearest_index(axis, 0.3) == 1
+    assert ccs_sta.nearest_index(axis, 0.0317) == 1 and ccs_sta.nearest_index(axis, 0.0316) == 0
+    assert ccs_sta.nearest_index(axis, 0.001) == 0 and ccs_sta.nearest_index(axis, 5.0) == 2
+    assert ccs_sta.nearest_index([0.01, 0.1, 1.0], math.sqrt(0.1)) == 1   # halfway: the lower one
+    assert ccs_sta.nearest_index([1.0, 0.1], 0.9) == 0
+
+
+I1, I2 = [0.01, 0.1, 1.0], [0.001, 0.01, 0.1]
+VALUES = [[11e-12, 12e-12, 13e-12], [21e-12, 22e-12, 23e-12], [31e-12, 32e-12, 33e-12]]
+
+
+def test_the_grid_point_is_a_lumped_load_at_the_nearest_indices():
+    g, i, j = ccs_sta.grid_point(unseen.Point(CORNER, CELL, ARC, "rise", "none", 3, 0.9, 0.002, 300.0, 0.0005),
+                                 I1, I2)
+    assert (i, j) == (2, 0)
+    assert (g.slew_ns, g.c2_pF, g.rpi_ohm, g.c1_pF, g.index) == (1.0, 0.001, 0.0, 0.0, 3)
+    # the first slew index is raised by one part per million, or OpenSTA takes it for a point outside the axis
+    g, i, j = ccs_sta.grid_point(unseen.Point(CORNER, CELL, ARC, "rise", "none", 0, 0.012, 0.05, 300.0, 0.04),
+                                 I1, I2)
+    assert (i, j) == (0, 2) and g.slew_ns == pytest.approx(0.01 * (1 + 1e-6), rel=1e-12) and g.c2_pF == 0.1
+
+
+def _grid_inputs(sta_delay_ps=33.5, ccs=True, point=(0.9, 0.04, 300.0, 0.05)):
+    p = unseen.Point(CORNER, CELL, ARC, "rise", "none", 2, *point)
+    errors = {("prima", (CORNER, CELL, ARC, "rise")): [
+        ccs_sta.PointError(pt(1), "prima", 101e-12, 100e-12, 1, 1, True),
+        ccs_sta.PointError(p, "prima", 120e-12, 100e-12, 1, 1, True)]}
+    tables = {(CELL, ARC, "rise"): (np.array(I1), np.array(I2), np.array(VALUES))}
+    sta = {("prima", p.id): {"delay_s": sta_delay_ps * 1e-12, "slew_s": 1e-11, "ccs": ccs}}
+    return [row(error_pct=20.0, error_ps=20.0, point=p.id)], errors, tables, sta
+
+
+def test_prima_minus_the_table_at_the_grid_point_nearest_the_worst_point():
+    notes, problems = ccs_sta.grid_evidence(*_grid_inputs())
+    assert problems == []
+    assert notes == [f"prima at the grid point of {CORNER}/{CELL}/{ARC}/rise: slew 1 ns, load 100 fF on one capacitor "
+                     f"(nearest {CORNER}/{CELL}/{ARC}/rise/none/2): prima 33.50 ps, cell_rise 33.00 ps, prima minus "
+                     "table +0.50 ps (+1.52%)"]
+    # the last slew with the middle load: the table's own value there, not its transpose
+    notes, _ = ccs_sta.grid_evidence(*_grid_inputs(point=(0.9, 0.005, 300.0, 0.005)))
+    assert "load 10 fF" in notes[0] and "cell_rise 32.00 ps" in notes[0] and "prima minus table +1.50 ps" in notes[0]
+    notes, _ = ccs_sta.grid_evidence(*_grid_inputs(point=(0.011, 0.005, 300.0, 0.005), sta_delay_ps=10.0))
+    assert "cell_rise 12.00 ps" in notes[0] and "-2.00 ps (-16.67%)" in notes[0]
+
+
+def test_a_fallback_or_a_missing_figure_at_the_grid_point_fails():
+    rows, errors, tables, sta = _grid_inputs(ccs=False)
+    notes, problems = ccs_sta.grid_evidence(rows, errors, tables, sta)
+    assert notes == [] and len(problems) == 1 and "fell back to the NLDM tables at the grid point" in problems[0]
+    for broken in ({}, None, "no table"):
+        rows, errors, tables, sta = _grid_inputs()
+        if broken == {}:
+            sta = {}
+        elif broken is None:
+            errors = {}
+        else:
+            tables = {}
+        notes, problems = ccs_sta.grid_evidence(rows, errors, tables, sta)
+        assert notes == [] and len(problems) == 1 and f"{CORNER}/{CELL}/{ARC}/rise" in problems[0], problems
+    # a row left out under ccs_ceff has no grid-point figure and needs none
+    rows, errors, tables, sta = _grid_inputs()
+    assert ccs_sta.grid_evidence([row(calculator="ccs_ceff")], errors, tables, {}) == ([], [])
+
+
+def test_the_table_at_the_grid_point_is_read_from_the_written_library(tmp_path):
+    import dataclasses
+    cell, res, hdr = _cell_and_results()
+    hdr = dataclasses.replace(hdr, thresholds={k: v for k in (
+        "input_threshold_pct_rise", "input_threshold_pct_fall", "output_threshold_pct_rise",
+        "output_threshold_pct_fall", "slew_lower_threshold_pct_rise", "slew_lower_threshold_pct_fall",
+        "slew_upper_threshold_pct_rise", "slew_upper_threshold_pct_fall") for v in [50.0]})
+    res["arcs"][ARC]["rise"] = dict(res["arcs"][ARC]["rise"], delay_s=np.array([[1e-11, 2e-11], [3e-11, 4e-11]]))
+    corner = {"name": CORNER, "vdd_V": 1.8, "temp_C": 25.0}
+    path = liberty.write_library(tmp_path / "lib.lib", "case", hdr, corner, [cell], {CELL: res}, "case")
+    tables = ccs_sta.library_tables(path, {(CELL, ARC, "rise"), (CELL, ARC, "fall")})
+    i1, i2, values = tables[(CELL, ARC, "rise")]
+    assert list(i1) == [0.01, 0.1] and list(i2) == [0.001, 0.01]
+    assert values == pytest.approx(np.array([[1e-11, 2e-11], [3e-11, 4e-11]]), rel=1e-6)
+    with pytest.raises(liberty.LibertyReadError, match="no cell_rise table"):
+        ccs_sta.library_tables(path, {(CELL, "B_Y_negative_unate", "rise")})
+    with pytest.raises(liberty.LibertyReadError):
+        ccs_sta.library_tables(tmp_path / "absent.lib", {(CELL, ARC, "rise")})
+
+
+def _fake_build(tmp_path, monkeypatch, published_ccs_of_listed=False, grid_ccs=True):
+    """A build folder with the files the gate looks for, the sample cells' drawn points at one corner, inv_1's
+    A->Y rise listed under prima at +10 %, and ngspice, OpenSTA and the library reader replaced by stand-ins.
+    Returns run()'s arguments after the build folder."""
+    from overtime import direct, sta
+    from overtime.characterise import load_cells
+    from overtime.corners import cell_set
+
+    cells = load_cells(cell_set("sample"))[1]
+    for name in ("models/tt.spice", f"lib/sample/merged/{CORNER}.lib", f"lib/sample/merged_full/{CORNER}.lib",
+                 *(f"netlists/{CORNER}/{c}.sp" for c in cells)):
+        (tmp_path / name).parent.mkdir(parents=True, exist_ok=True)
+        (tmp_path / name).write_text("* stand-in\n")
+    points = unseen.draw(cells, [CORNER], unseen.load_settings())
+    (tmp_path / "points.toml").write_text(unseen.points_text(points, ["case"]))
+    # a review point at a corner not run
+    (tmp_path / "review.toml").write_text(unseen.points_text(
+        [unseen.Point("tt_125C_1v80", CELL, ARC, "fall", "none", 0, 1.3, 0.002, 70.0, 0.001)], ["case"]))
+    listed = [p for p in points if (p.cell, p.arc, p.edge) == (CELL, ARC, "rise")]
+    rows = toml_row(error_pct=10.0, error_ps=10.0, point=listed[0].id)
+    rows += toml_row(corner="tt_125C_1v80", edge="fall", error_pct=9.0, error_ps=9.0)
+    (tmp_path / "pending").write_text(f"overtime:ccs:{CORNER}/{CELL}/{ARC}/rise   prima +10 %\n"
+                                      f"overtime:ccs:tt_125C_1v80/{CELL}/{ARC}/fall   prima +9 %\n")
+    left_out = write_rows(tmp_path, rows)
+
+    def run_direct(pts, *args):
+        return {p.id: {"delay_s": 100e-12, "slew_s": 50e-12} for p in pts}
+
+    def run_corner(pts, cells, library, workdir, calculators=("ccs_ceff", "prima"), timeout_s=0, lumped=False):
+        out = {}
+        for p in pts:
+            mine = (p.cell, p.arc, p.edge) == (CELL, ARC, "rise")
+            full = "merged_full" in str(library)
+            for c in calculators:
+                delay = 110e-12 if mine and c == "prima" and (p.id == listed[0].id or lumped) else 101e-12
+                ccs = grid_ccs if lumped else (full or not mine or published_ccs_of_listed)
+                out[(c, p.id)] = {"delay_s": delay, "slew_s": 50e-12, "load_F": 0.0, "ccs": ccs}
+        return out
+
+    monkeypatch.setattr(direct, "run_direct", run_direct)
+    monkeypatch.setattr(sta, "run_corner", run_corner)
+    arc = cells[CELL].arcs[0]
+    monkeypatch.setattr(ccs_sta, "library_tables", lambda path, wanted: {
+        (CELL, ARC, "rise"): (arc.rise.index_1, arc.rise.index_2,
+                              np.full((len(arc.rise.index_1), len(arc.rise.index_2)), 104e-12))})
+    return dict(points_path=tmp_path / "points.toml", review_path=tmp_path / "review.toml", left_out_path=left_out)
+
+
+def test_the_gate_on_one_corner_judges_its_listed_group_and_times_prima_at_its_grid_point(tmp_path, monkeypatch):
+    kw = _fake_build(tmp_path, monkeypatch)
+    rep = ccs_sta.run("sample", [CORNER], tmp_path, tmp_path / "pending", **kw)
+    assert rep.ok, rep.text()
+    assert not any("has no unseen point" in e for e in rep.errors)          # the tt_125C_1v80 row is not judged
+    grid = [n for n in rep.notes if n.startswith("prima at the grid point")]
+    assert len(grid) == 1 and "prima 110.00 ps, cell_rise 104.00 ps, prima minus table +6.00 ps" in grid[0], grid
+
+
+def test_a_listed_group_still_in_the_published_library_fails_the_gate(tmp_path, monkeypatch):
+    kw = _fake_build(tmp_path, monkeypatch, published_ccs_of_listed=True)
+    rep = ccs_sta.run("sample", [CORNER], tmp_path, tmp_path / "pending", **kw)
+    assert not rep.ok
+    assert any("took CCS under prima on the published library, whose group is left out" in e for e in rep.errors)
+
+
+def test_a_fallback_at_the_grid_point_fails_the_gate(tmp_path, monkeypatch):
+    kw = _fake_build(tmp_path, monkeypatch, grid_ccs=False)
+    rep = ccs_sta.run("sample", [CORNER], tmp_path, tmp_path / "pending", **kw)
+    assert not rep.ok and any("prima fell back to the NLDM tables at the grid point" in e for e in rep.errors)
+
+
+def test_the_groups_each_calculator_keeps_are_counted():
+    points, spice, sta = results([(pt(0, "rise"), 100.0, 104.0), (pt(0, "fall"), 100.0, 106.0),
+                                  (pt(1, "fall"), 100.0, 100.0)])
+    sta[("prima", pt(0, "rise").id)]["delay_s"] = 96e-12
+    sta[("prima", pt(0, "fall").id)]["delay_s"] = 100e-12
+    sta[("prima", pt(1, "fall").id)]["ccs"] = False
+    rep = ccs_sta.judge(points, spice, sta, [], [CORNER])
+    assert "ccs_ceff: 1 of 2 groups within max(5%, 2 ps) on CCS at every point" in rep.notes
+    assert "prima: 1 of 2 groups within max(5%, 2 ps) on CCS at every point" in rep.notes

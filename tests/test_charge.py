@@ -1,6 +1,7 @@
 """Check `charge`: just past 2 % both ways, a garbled and a missing vector (all fail), a written library; one vector
 per point of the sibling cell_rise / cell_fall grid; the thinning figures of thinning.csv and its faults."""
 import csv
+import re
 import tomllib
 from pathlib import Path
 
@@ -297,6 +298,22 @@ def test_no_cell_rise_fails(tmp_path):
     assert not rep.ok and len(rep.errors) == 1 and "negative_unate" in rep.errors[0] and "cell_rise" in rep.errors[0]
 
 
+def test_two_output_current_groups_of_one_edge_fail(tmp_path):
+    p = write(tmp_path, "0.18", "-0.18")
+    text = p.read_text()
+    group = re.search(r"        output_current_rise \(\) \{\n.*?\n        \}\n", text, re.S).group(0)
+    p.write_text(text.replace(group, group * 2))
+    rep = charge.check_files([p])
+    assert not rep.ok and any("2 output_current_rise groups (1 wanted)" in e for e in rep.errors), rep.text()
+
+
+@pytest.mark.parametrize("i1,i2", [("0.01, 0.1", "0.01"), ("0.01", "0.005, 0.01")])
+def test_vector_with_two_index_values_fails(tmp_path, i1, i2):
+    vectors = {"rise": [(i1, i2, "0.18", 4)], "fall": [("0.01", "0.01", "-0.18", 4)]}
+    rep = charge.check_files([write_lib(tmp_path, [arc(grid=(["0.01"], ["0.01"]), vectors=vectors)])])
+    assert any("vector index_1/index_2 not single values" in e for e in rep.errors), rep.text()
+
+
 @pytest.mark.parametrize("value,ok", [("0.010000005", True), ("0.00999998", False), ("0.0100001", False)])
 def test_index_match_just_inside_and_past_the_tolerance(tmp_path, value, ok):
     # 5e-7 relative matches the grid's 0.01; 2e-6 and 1e-5 do not
@@ -398,6 +415,22 @@ def test_unreadable_csv_fails(tmp_path):
     (tmp_path / "thinning.csv").write_bytes(b"\xff\xfe\x00garbage")
     rep = charge.check_files([p])
     assert not rep.ok and any("thinning.csv" in e for e in rep.errors), rep.text()
+
+
+def test_thinning_csv_with_text_after_a_closing_quote_fails(tmp_path):
+    # read leniently, "0.004"0 would pass as 0.0040
+    p = one_arc_lib(tmp_path)
+    f = tmp_path / "thinning.csv"
+    f.write_text(f.read_text().replace(",0.004,", ',"0.004"0,', 1))
+    rep = charge.check_files([p])
+    assert not rep.ok and any(e.startswith(f"{f}: cannot read") for e in rep.errors), rep.text()
+
+
+@pytest.mark.parametrize("points,ok", [("2", True), ("1", False)])
+def test_row_of_two_points_passes_and_of_one_point_fails(tmp_path, points, ok):
+    row = dict(rows_of([arc(grid=(["0.01"], ["0.01"]))])[0], points=points)
+    rows, problems = charge.read_thinning(write_thinning(tmp_path, [row]))
+    assert (len(rows), problems) == ((1, []) if ok else (0, [f"{tmp_path / 'thinning.csv'} line 2: bad points"]))
 
 
 def test_short_row_fails(tmp_path):

@@ -1,7 +1,7 @@
-"""Check `idvg` (architecture sections 5 and 7): the threshold extraction by hand, the 1 mV bound from both sides,
-the worst-device pick, the drain biases of a bench, the parsing of aged netlists into units, their wiring against
-the kit's subckts, and the inputs whose absence or mismatch fails the check. One short ngspice case: a netlist
-that injects 30 mV against a request of 32 mV fails."""
+"""Check `idvg` (*overtime-ccs: method*, "Id-Vg check"): the threshold extraction by hand, the 1 mV bound from
+both sides, the worst-device pick, the drain biases of a bench, the parsing of aged netlists into units, their
+wiring against the kit's subckts, and the inputs whose absence or mismatch fails the check. One short ngspice case:
+a netlist that injects 30 mV against a request of 32 mV fails."""
 import json
 import math
 from pathlib import Path
@@ -75,6 +75,24 @@ def test_vth_without_a_crossing_is_an_error():
         idvg.vth(v[::-1], curve(v, ic, 0.4, 0.085, 0.6), ic)
 
 
+@pytest.mark.parametrize("w_um, l_um", [(0.65, 0.0), (0.65, -0.15), (0.65, math.nan), (0.65, math.inf),
+                                         (0.0, 0.15), (math.inf, 0.15)])
+def test_criterion_current_of_a_device_without_a_positive_finite_size_is_refused(w_um, l_um):
+    with pytest.raises(ValueError, match="W and L must be positive"):
+        idvg.crit_current(w_um, l_um)
+
+
+def test_vth_with_zero_current_just_below_the_crossing_is_an_error():
+    v = np.arange(0, 3601) * 0.5e-3
+    ic = idvg.crit_current(0.65, 0.15)
+    i = curve(v, ic, 0.41234, 0.085, 0.6)
+    i[824] = 1e-30                                  # 0.412 V, the sweep point below the crossing
+    assert 0.412 < idvg.vth(v, i, ic) < 0.4125
+    i[824] = 0.0
+    with pytest.raises(ValueError, match="zero just below the crossing"):
+        idvg.vth(v, i, ic)
+
+
 def test_vth_on_a_sweep_that_holds_a_gate_voltage_twice_is_an_error():
     v = np.arange(0, 3601) * 0.5e-3
     ic = idvg.crit_current(0.65, 0.15)
@@ -107,6 +125,23 @@ def test_shifts_come_from_each_sweep_against_the_reference_of_the_same_type(tmp_
     files["lin.raw"]["i(vd1)"] = -files["lin.raw"]["i(vd1)"]            # current flowing the wrong way
     with pytest.raises(ValueError, match="flows the wrong way"):
         idvg.shifts(b, {"files": files, "measures": {}})
+
+
+@pytest.mark.parametrize("last_A, ok", [(0.0, False), (-1e-30, False), (1e-30, True)])
+def test_shift_of_a_unit_without_positive_current_at_full_gate_drive_is_refused(tmp_path, last_A, ok):
+    n = idvg.Unit("n", "nmos", "sky130_fd_pr__nfet_01v8", 0.65, 0.15, ("X0 d g s b m w=650000u l=150000u",),
+                  "w=650000u l=150000u")
+    b = idvg.bench("t", {"name": CARD, "temp_C": 125.0, "vdd_V": 1.8}, [n], tmp_path / "models.spice")
+    v = np.arange(0, 3601) * 0.5e-3
+    ic = idvg.crit_current(0.65, 0.15)
+    files = {f: {"v(gn)": v, "i(vd0)": curve(v, ic, 0.43, 0.085, 1.0), "i(vd1)": curve(v, ic, 0.40, 0.085, 1.0)}
+             for f in ("lin.raw", "sat.raw")}
+    files["lin.raw"]["i(vd0)"][-1] = last_A             # the crossing at 0.43 V stays as it was
+    if ok:
+        assert idvg.shifts(b, {"files": files})["n"]["lin_V"] == pytest.approx(0.03, abs=1e-12)
+    else:
+        with pytest.raises(ValueError, match=r"n: drain current .* at full gate drive \(lin\): it flows the wrong way"):
+            idvg.shifts(b, {"files": files})
 
 
 def test_bench_drain_biases_of_both_polarities(tmp_path):

@@ -1,4 +1,4 @@
-"""Step 3, injection (architecture section 5): both methods' netlists, the model card's aged copy, the secant
+"""Step 3, injection: both methods' netlists, the model card's aged copy, the secant
 search for dvto, and, on short ngspice runs, the shift each method really gives (signs by an Id-Vg comparison)."""
 import json
 import math

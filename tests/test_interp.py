@@ -1,4 +1,4 @@
-"""Bilinear interpolation (architecture 9.4) on a table that is linear in neither axis and whose four corners differ
+"""Bilinear interpolation on a table that is linear in neither axis and whose four corners differ
 in every cell: off the grid in both axes in the first, a middle and the last interval, and past each end."""
 import pytest
 

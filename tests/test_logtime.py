@@ -1,5 +1,4 @@
-"""The log-time model against hand calculations (architecture section 4; `formulas`: 1e-9 relative on the pure
-formulas), and its refusals."""
+"""The log-time model against hand calculations (`formulas`: 1e-9 relative on the pure formulas), and its refusals."""
 import math
 
 import pytest

@@ -167,6 +167,22 @@ def test_thin_stops_when_the_deviation_equals_the_tolerance():
     assert len(tk) == 3
 
 
+@pytest.mark.parametrize("corners, exact", [(CFG["max_points"], True), (CFG["max_points"] + 1, False)])
+def test_thin_of_a_polyline_at_and_just_past_max_points(corners, exact):
+    # a polyline through `corners` points is met exactly by them; one corner more, and the 48 kept fall short
+    t = np.linspace(0.0, corners - 1.0, 8 * (corners - 1) + 1)
+    y = np.interp(t, np.arange(corners), np.random.default_rng(3).uniform(1.0, 2.0, corners))
+    tk, _, dev, qerr = measure.thin(t, y, 0.0, CFG["max_points"], 0.0)
+    assert len(tk) == CFG["max_points"]
+    assert (dev == 0.0 and qerr == 0.0) is exact
+
+
+def test_vector_that_cannot_meet_its_targets_stops_at_max_points():
+    t, v, i = rising_output(dip=0.0)
+    cv = measure.current_vector(t, v, i, VDD, True, 0.0, dict(CFG, tolerance_of_peak=0.0, area_tolerance=0.0))
+    assert len(cv["t"]) == CFG["max_points"] and cv["thin_error_of_peak"] > 0
+
+
 def test_thin_reports_the_running_charge_error_by_hand():
     # y = [0, 2, 0, 0] on t = 0..3, kept at (0, 1, 3) (the point budget): the chord from t = 1 to 3 goes 2 -> 0,
     # so it is 1 at t = 2 where y is 0: deviation 1. y - chord = [0, 0, -1, 0]; its running trapezoid integral is

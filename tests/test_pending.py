@@ -25,8 +25,8 @@ def test_a_gate_row_fails(tmp_path):
         assert not run(tmp_path, f"{key}   some reason\n").ok, key
 
 
-def test_every_gate_of_the_architecture_is_refused(tmp_path):
-    # architecture section 7: the eight gates, each alone as the CHECK field of a project row
+def test_every_gate_of_the_specification_is_refused(tmp_path):
+    # the specification's eight gates, each alone as the CHECK field of a project row
     for gate in ("reference", "ccs_sta", "paths", "idvg", "charge", "receiver", "map", "formulas"):
         rep = run(tmp_path, f"overtime:{gate}   some reason\n")
         assert not rep.ok and "names a gate" in rep.items[0][2], gate
@@ -159,3 +159,12 @@ def test_check_all_runs_the_checks_of_check_all_and_no_other(tmp_path, monkeypat
     assert cli.main(["check", "all", "--build", str(tmp_path)]) == 1
     assert ran == ["charge", "idvg", "map"]
     assert "ERROR no check runs for receiver" in capsys.readouterr().out
+
+
+def test_the_specification_s_later_items_stand_on_the_committed_list_until_built():
+    from pathlib import Path
+    text = (Path(__file__).resolve().parent.parent / "signoff" / "pending").read_text()
+    keys = {line.split()[0] for line in text.splitlines() if line.strip() and not line.startswith("#")}
+    assert {"overtime:later:hci", "overtime:later:nbti_variability_mc", "overtime:later:kit_ihp-sg13g2",
+            "overtime:later:c_extracted_netlists", "overtime:later:scale_out", "overtime:liberty:leakage_power",
+            "overtime:liberty:internal_power"} <= keys

@@ -1,5 +1,5 @@
-"""The DC power law with linear damage accumulation and the all-DC baseline against hand calculations
-(architecture section 4), and their refusals."""
+"""The DC power law with linear damage accumulation and the all-DC baseline against hand calculations, and their
+refusals."""
 import math
 
 import numpy as np

@@ -1,5 +1,5 @@
 """Step 1 of the ageing flow: the mission profile file, the stimulus, the duty cycle, and the alpha hand check on
-the 0.2 pin (architecture section 3; design review R8)."""
+the 0.2 pin (*overtime-ccs: method*, "Step 1: mission profile and duty cycle")."""
 from pathlib import Path
 
 import numpy as np
@@ -312,8 +312,15 @@ def test_devices_of_a_kit_subckt_and_lines_it_refuses():
     for bad in ("M1 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=1 l=1\n",    # a device the flow would not see
                 "+ m=2\n",                                               # a continuation it would not read
                 "X1 Y A VGND VNB sky130_fd_pr__res_generic_po w=1u l=1u\n",   # neither nfet nor pfet
-                "X1 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=650000u\n"):      # no l
+                "X1 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=650000u\n",      # no l
+                "X1 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=0u\n",
+                "X1 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=-150000u\n",
+                "X1 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=1e999u\n",
+                "X1 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0u l=150000u\n"):
         with pytest.raises(ValueError):
             pr.devices(base + bad + ".ends\n")
     with pytest.raises(ValueError):
         pr.devices(".subckt c A Y\n.ends\n")
+    # just inside: the smallest positive length is read
+    tiny = pr.devices(base.replace("l=150000u", "l=1u") + ".ends\n")[0]
+    assert tiny.l_um == pytest.approx(1e-6, rel=1e-12)

@@ -1,5 +1,5 @@
-"""Grid refinement (architecture 9.3): the points between the grid points, the half-bound test, the splits, and
-the refined axes as the characteriser reads them."""
+"""Grid refinement (*overtime-ccs: method*, "Grid refinement"): the points between the grid points, the half-bound
+test, the splits, the rounds, and the refined axes as the characteriser reads them."""
 import numpy as np
 import pytest
 
@@ -164,39 +164,59 @@ def test_refinement_starts_from_both_edges_of_every_arc_on_their_own_axes(tmp_pa
     assert len(tables[(NAND, "B_Y_negative_unate", "fall")].i2) == 7
 
 
-def test_refinement_loop_splits_only_the_table_that_misses_and_keeps_every_cell(tmp_path, monkeypatch):
+BENT = (INV, "A_Y_negative_unate", "fall")
+
+
+def refine_closed_forms(tmp_path, monkeypatch):
     """refine() with its simulation replaced by closed forms, no ngspice: delay 10 + 20 x slew + 100 x load ps
     (bilinear, so interpolation is exact) in every table but inv_1's fall table, which adds 40 x slew^2 ps. Its
     widest slew interval (0.650743 to 1.5 ns) then misses by 40 x 0.849^2 / 4 = 7.2 ps against half a 2 ps
     bound, so that table, and only that one, gains slew points."""
-    inv, nand = "sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__nand2_1"
-    bent = (inv, "A_Y_negative_unate", "fall")
-
     def simulate(points, tables, corner, *args):
         out = {}
         for key, pts in points.items():
-            bend = 40.0 if tables[key].key == bent else 0.0
+            bend = 40.0 if tables[key].key == BENT else 0.0
             out[key] = {(x, y): (1e-12 * (10 + 20 * x + 100 * y + bend * x * x), 1e-12 * (10 + 30 * x))
                         for x, y in pts}
         return out
 
     monkeypatch.setattr(refine, "_simulate", simulate)
     monkeypatch.setattr(refine, "write_models", lambda build, cells: build / "tt.spice")
-    nets = {"tt_025C_1v80": {cell: tmp_path / f"{cell}.sp" for cell in (inv, nand)}}
-    tables, rounds = refine.refine(["tt_025C_1v80"], [inv, nand], tmp_path, nets, 1, log=lambda line: None)
+    nets = {"tt_025C_1v80": {cell: tmp_path / f"{cell}.sp" for cell in (INV, NAND)}}
+    return refine.refine(["tt_025C_1v80"], [INV, NAND], tmp_path, nets, 1, log=lambda line: None)
 
-    kit_cells = kit.load_cells([inv, nand])[1]
-    assert set(tables) == set(refine.start_tables([kit_cells[inv], kit_cells[nand]]))
-    assert {key[0] for key in tables} == {inv, nand}
+
+def test_refinement_loop_splits_only_the_table_that_misses_and_keeps_every_cell(tmp_path, monkeypatch):
+    tables, rounds = refine_closed_forms(tmp_path, monkeypatch)
+
+    kit_cells = kit.load_cells([INV, NAND])[1]
+    assert set(tables) == set(refine.start_tables([kit_cells[INV], kit_cells[NAND]]))
+    assert {key[0] for key in tables} == {INV, NAND}
     for key, ts in tables.items():
         g = getattr(next(a for a in kit_cells[key[0]].arcs if a.key == key[1]), key[2])
         assert ts.done and not ts.missed, key
         assert ts.i2 == [float(x) for x in g.index_2], key
-        if key == bent:
+        if key == BENT:
             assert len(ts.i1) > len(g.index_1) and set(map(float, g.index_1)) < set(ts.i1)
         else:
             assert ts.i1 == [float(x) for x in g.index_1], key
     assert rounds[0].startswith("round 1: 6 tables judged, 1 refined")
+
+
+# The bent table settles in round 3, or stops at 7 slews (the kit's: no split fits) or after a single round; the
+# others settle in round 1. A finished table is judged in no later round.
+@pytest.mark.parametrize("max_rounds, max_points, rounds, missed", [
+    (3, 14, ["round 1: 6 tables judged, 1 refined, 5 settled", "round 2: 1 tables judged, 1 refined, 5 settled",
+             "round 3: 1 tables judged, 0 refined, 6 settled"], False),
+    (3, 7, ["round 1: 6 tables judged, 0 refined, 5 settled"], True),
+    (1, 14, ["round 1: 6 tables judged, 1 refined, 5 settled"], True)])
+def test_a_finished_table_is_not_refined_again(tmp_path, monkeypatch, max_rounds, max_points, rounds, missed):
+    monkeypatch.setattr(refine, "MAX_ROUNDS", max_rounds)
+    monkeypatch.setattr(refine, "MAX_POINTS", max_points)
+    tables, got = refine_closed_forms(tmp_path, monkeypatch)
+    assert got == rounds
+    assert all(ts.done for ts in tables.values())
+    assert [key for key, ts in tables.items() if ts.missed] == ([BENT] if missed else [])
 
 
 def test_refinement_without_a_cell_s_netlist_is_refused(tmp_path, monkeypatch):

@@ -106,7 +106,7 @@ def test_parse_measures():
 
 
 def test_key_changes_when_the_reducing_code_changes(tmp_path, monkeypatch):
-    """Second design review, case 4: a fix in the code that reads and reduces raw files invalidates the cache."""
+    """A fix in the code that reads and reduces raw files invalidates the cache."""
     before = spice.cache_key(DECK)
     for src in spice.REDUCER_SOURCES:
         (tmp_path / src).parent.mkdir(parents=True, exist_ok=True)

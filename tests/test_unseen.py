@@ -9,8 +9,8 @@ from overtime.characterise import load_cells
 from overtime.corners import cell_set, load_params
 
 GRID = kit.Table(np.array([0.01, 0.05, 0.2, 1.5]), np.array([0.0005, 0.002, 0.01, 0.08]))
-SETTINGS = {"points_per_arc": 4, "seed": 7, "rpi_min_ohm": 50.0, "rpi_max_ohm": 2000.0, "c2_share_min": 0.2,
-            "c2_share_max": 0.8, "off_grid_fraction": 0.02}
+SETTINGS = {"points_per_arc": 8, "seed": 7, "rpi_min_ohm": 50.0, "rpi_max_ohm": 2000.0, "c2_share_min": 0.2,
+            "c2_share_max": 0.8, "c2_share_max_light": 0.95, "off_grid_fraction": 0.02}
 GROUP = ("tt_025C_1v80", "sky130_fd_sc_hd__inv_1", "A_Y_negative_unate", "rise", "none")
 
 
@@ -21,15 +21,32 @@ def point(**kw):
     return unseen.Point(**base)
 
 
-def test_a_group_draws_inside_the_axes_off_the_grid_with_both_end_intervals():
+def test_a_group_draws_one_point_in_each_corner_cell_then_anywhere_off_the_grid():
     pts = unseen.draw_group(GROUP, GRID, SETTINGS)
-    assert len(pts) == 4 and [p.index for p in pts] == [0, 1, 2, 3]
-    assert GRID.index_1[0] < pts[0].slew_ns < GRID.index_1[1]
-    assert GRID.index_1[-2] < pts[1].slew_ns < GRID.index_1[-1]
-    assert GRID.index_2[-2] < pts[1].load_pF <= GRID.index_2[-1]
+    assert len(pts) == 8 and [p.index for p in pts] == list(range(8))
+    i1, i2 = GRID.index_1, GRID.index_2
+    first_slew, last_slew = (i1[0], i1[1]), (i1[-2], i1[-1])
+    first_load, last_load = (i2[0], i2[1]), (i2[-2], i2[-1])
+    for p, (slews, loads) in zip(pts, ((first_slew, first_load), (first_slew, last_load), (last_slew, first_load),
+                                       (last_slew, last_load))):
+        assert slews[0] < p.slew_ns < slews[1] and loads[0] < p.load_pF <= loads[1], p
     for p in pts:
         assert unseen.point_problems(p, GRID, SETTINGS) == []
         assert p.c2_pF >= GRID.index_2[0] and p.c1_pF > 0 and 50 <= p.rpi_ohm <= 2000
+
+
+def test_a_light_load_cell_takes_c2_up_to_its_own_share_and_a_cell_too_narrow_is_an_error_naming_the_group():
+    # a first load interval of 0.5 to 0.58 fF cannot hold c2 >= 0.5 fF at a share of 0.8 (total >= 0.625 fF)
+    narrow = kit.Table(GRID.index_1, np.array([0.0005, 0.00058, 0.01, 0.08]))
+    pts = unseen.draw_group(GROUP, narrow, SETTINGS)
+    for p in (pts[0], pts[2]):
+        assert p.load_pF < 0.00058 and p.c2_pF >= 0.0005 and 0.8 < p.c2_pF / p.load_pF <= 0.95 + 1e-5
+    with pytest.raises(ValueError, match="tt_025C_1v80/sky130_fd_sc_hd__inv_1/A_Y_negative_unate/rise/none: "
+                                         r"corner cell \(0, 0\) cannot hold a point"):
+        unseen.draw_group(GROUP, narrow, {**SETTINGS, "c2_share_max_light": 0.85})
+    # just wide enough at 0.95: 0.5 / 0.95 = 0.526 fF, so an interval ending at 0.52 fF holds no point
+    with pytest.raises(ValueError, match="cannot hold a point"):
+        unseen.draw_group(GROUP, kit.Table(GRID.index_1, np.array([0.0005, 0.00052, 0.01, 0.08])), SETTINGS)
 
 
 def test_the_draw_is_fixed_by_the_seed_and_the_group_alone():
@@ -104,50 +121,101 @@ def test_a_garbled_or_missing_file_fails(tmp_path):
         unseen.read_points(f)
 
 
+def _moved(p, grid, cell):
+    """p moved off the given corner cell into the next interval, on the slew axis (cell (0 or -1, None)) or on
+    the load axis (cell (None, 0 or -1)), off every grid index and midpoint."""
+    i1, i2 = grid.index_1, grid.index_2
+    if cell[0] is not None:
+        return dataclasses.replace(p, slew_ns=float(i1[1] * 1.1 if cell[0] == 0 else i1[-2] * 0.9))
+    load = float(i2[1] * 1.1 if cell[1] == 0 else i2[-2] * 0.9)
+    return dataclasses.replace(p, c2_pF=load / 2, c1_pF=load / 2)
+
+
 def test_select_refuses_a_missing_group_a_short_group_and_a_point_on_the_grid():
     hdr, cells = load_cells(["sky130_fd_sc_hd__inv_1"])
     pts = unseen.draw(cells, ["tt_025C_1v80"], SETTINGS)
-    assert len(unseen.select(pts, cells, ["tt_025C_1v80"], SETTINGS)) == 8
-    with pytest.raises(ValueError, match="fewer than 4"):
+    assert len(unseen.select(pts, cells, ["tt_025C_1v80"], SETTINGS)) == 16
+    with pytest.raises(ValueError, match="fewer than 8"):
         unseen.select(pts[1:], cells, ["tt_025C_1v80"], SETTINGS)
-    with pytest.raises(ValueError, match="fewer than 4"):
+    with pytest.raises(ValueError, match="fewer than 8"):
         unseen.select(pts, cells, ["tt_025C_1v80", "tt_125C_1v80"], SETTINGS)
     grid = cells["sky130_fd_sc_hd__inv_1"].arcs[0].rise
-    on_grid = [dataclasses.replace(p, slew_ns=float(grid.index_1[3])) if p.index == 2 and p.edge == "rise" else p
+    on_grid = [dataclasses.replace(p, slew_ns=float(grid.index_1[3])) if p.index == 5 and p.edge == "rise" else p
                for p in pts]
     with pytest.raises(ValueError, match="grid index or midpoint"):
         unseen.select(on_grid, cells, ["tt_025C_1v80"], SETTINGS)
-    # no point left in the first slew interval, then none in the last
-    first, last = float(grid.index_1[1]), float(grid.index_1[-2])
-    moved = [dataclasses.replace(p, slew_ns=first * 1.05) if p.slew_ns < first and p.edge == "rise" else p
-             for p in pts]
-    with pytest.raises(ValueError, match="first or the last slew interval"):
+
+
+@pytest.mark.parametrize("cell, axis", [((0, 0), (0, None)), ((0, 0), (None, 0)), ((0, -1), (0, None)),
+                                        ((0, -1), (None, -1)), ((-1, 0), (-1, None)), ((-1, 0), (None, 0)),
+                                        ((-1, -1), (-1, None)), ((-1, -1), (None, -1))])
+def test_select_refuses_a_group_with_a_corner_cell_left_empty(cell, axis):
+    cells = load_cells(["sky130_fd_sc_hd__inv_1"])[1]
+    grid = cells["sky130_fd_sc_hd__inv_1"].arcs[0].rise
+    pts = unseen.draw(cells, ["tt_025C_1v80"], SETTINGS)
+    moved = [_moved(p, grid, axis) if p.edge == "rise" and unseen.in_cell(p, grid, cell) else p for p in pts]
+    assert moved != pts
+    with pytest.raises(ValueError, match=rf"no point in corner cell \({cell[0]}, {cell[1]}\)"):
         unseen.select(moved, cells, ["tt_025C_1v80"], SETTINGS)
-    moved = [dataclasses.replace(p, slew_ns=last * 0.95) if p.slew_ns > last and p.edge == "rise" else p
-             for p in pts]
-    with pytest.raises(ValueError, match="first or the last slew interval"):
-        unseen.select(moved, cells, ["tt_025C_1v80"], SETTINGS)
+
+
+def test_a_review_point_keeps_the_axis_and_pi_net_rules_but_not_the_grid_rule():
+    cells = load_cells(["sky130_fd_sc_hd__inv_1"])[1]
+    grid = cells["sky130_fd_sc_hd__inv_1"].arcs[0].rise
+    drawn = unseen.draw(cells, ["tt_025C_1v80"], SETTINGS)
+    on_grid = point(index=0, slew_ns=float(grid.index_1[3]), c2_pF=0.001, c1_pF=float(grid.index_2[4]) - 0.001,
+                    review=True)
+    assert on_grid.id.endswith("/rise/none/review0")
+    got = unseen.select(drawn + [on_grid], cells, ["tt_025C_1v80"], SETTINGS)
+    assert got[-1] == on_grid and len(got) == 17
+    # outside the slew axis, c2 below index_2[0], a total past index_2[-1]
+    for bad in (dataclasses.replace(on_grid, slew_ns=float(grid.index_1[-1]) * 1.01),
+                dataclasses.replace(on_grid, c2_pF=float(grid.index_2[0]) * 0.99),
+                dataclasses.replace(on_grid, c1_pF=float(grid.index_2[-1]))):
+        with pytest.raises(ValueError, match="review0"):
+            unseen.select(drawn + [bad], cells, ["tt_025C_1v80"], SETTINGS)
+    with pytest.raises(ValueError, match="names no group"):
+        unseen.select(drawn + [dataclasses.replace(on_grid, arc="B_Y_negative_unate")], cells, ["tt_025C_1v80"],
+                      SETTINGS)
+    # a corner or cell not run is not selected
+    for other in (dataclasses.replace(on_grid, corner="tt_125C_1v80"), dataclasses.replace(on_grid, cell="x")):
+        assert unseen.select(drawn + [other], cells, ["tt_025C_1v80"], SETTINGS) == drawn
+
+
+def test_the_committed_review_points_read_as_review_points():
+    pts = unseen.read_points(unseen.REVIEW_POINTS, review=True)
+    assert [p.id for p in pts] == [
+        "tt_125C_1v80/sky130_fd_sc_hd__inv_1/A_Y_negative_unate/rise/none/review0",
+        "tt_125C_1v80_10y_powerlaw_source/sky130_fd_sc_hd__nor2_1/B_Y_negative_unate/fall/A=0/review0"]
+    assert (pts[0].slew_ns, pts[0].c2_pF, pts[0].rpi_ohm, pts[0].c1_pF) == (1.452803, 0.001701938, 67.37265,
+                                                                          0.001058244)
+    assert all(p.review for p in pts) and not any(p.review for p in unseen.read_points())
 
 
 def test_the_committed_points_serve_every_built_corner_and_sample_cell():
     corners = [c["name"] for c in load_params()["corner"]]
     cells = load_cells(cell_set("sample"))[1]
     settings = unseen.load_settings()
-    pts = unseen.select(unseen.read_points(), cells, corners, settings)
-    assert len(pts) >= 4 * len(unseen.groups(cells, corners))
+    pts = unseen.select(unseen.read_all(), cells, corners, settings)
+    drawn = [p for p in pts if not p.review]
+    assert len(drawn) == 8 * len(unseen.groups(cells, corners)) and len(pts) == len(drawn) + 2
     # drawn by its command with today's settings: drawing again gives the same points
-    assert sorted(pts, key=lambda p: p.id) == sorted(unseen.draw(cells, corners, settings), key=lambda p: p.id)
+    assert sorted(drawn, key=lambda p: p.id) == sorted(unseen.draw(cells, corners, settings), key=lambda p: p.id)
 
 
 def test_settings_out_of_range_fail(tmp_path):
-    base = ("points_per_arc = 4\nseed = 1\nrpi_min_ohm = 50.0\nrpi_max_ohm = 2000.0\nc2_share_min = 0.2\n"
-            "c2_share_max = 0.8\noff_grid_fraction = 0.02\n")
+    base = ("points_per_arc = 8\nseed = 1\nrpi_min_ohm = 50.0\nrpi_max_ohm = 2000.0\nc2_share_min = 0.2\n"
+            "c2_share_max = 0.8\nc2_share_max_light = 0.95\noff_grid_fraction = 0.02\n")
     f = tmp_path / "unseen.toml"
     f.write_text(base)
-    assert unseen.load_settings(f)["points_per_arc"] == 4
-    for old, new in (("points_per_arc = 4", "points_per_arc = 3"), ("rpi_min_ohm = 50.0", "rpi_min_ohm = 2000.0"),
+    assert unseen.load_settings(f)["points_per_arc"] == 8
+    f.write_text(base.replace("c2_share_max_light = 0.95", "c2_share_max_light = 0.8"))
+    assert unseen.load_settings(f)["c2_share_max_light"] == 0.8
+    for old, new in (("points_per_arc = 8", "points_per_arc = 7"), ("rpi_min_ohm = 50.0", "rpi_min_ohm = 2000.0"),
                      ("rpi_min_ohm = 50.0", "rpi_min_ohm = 0.0"), ("c2_share_max = 0.8", "c2_share_max = 1.0"),
-                     ("c2_share_min = 0.2", "c2_share_min = 0.0"), ("c2_share_min = 0.2", "c2_share_min = 0.8")):
+                     ("c2_share_min = 0.2", "c2_share_min = 0.0"), ("c2_share_min = 0.2", "c2_share_min = 0.8"),
+                     ("c2_share_max_light = 0.95", "c2_share_max_light = 0.79"),
+                     ("c2_share_max_light = 0.95", "c2_share_max_light = 1.0")):
         f.write_text(base.replace(old, new))
         with pytest.raises(ValueError):
             unseen.load_settings(f)
@@ -159,3 +227,45 @@ def test_a_group_with_an_empty_name_fails(tmp_path):
                  'points = [ { slew_ns = 0.1, c2_pF = 0.001, rpi_ohm = 100, c1_pF = 0.001 } ]\n')
     with pytest.raises(ValueError, match="lacks corner"):
         unseen.read_points(f)
+
+
+def _axes_with(slew_ns: float) -> str:
+    """params/axes.toml with slew_ns added to index_1 of inv_1's A->Y rise table."""
+    import re
+    from overtime.characterise import AXES
+    text = AXES.read_text()
+    head = 'cell = "sky130_fd_sc_hd__inv_1"\narc = "A_Y_negative_unate"\nedge = "rise"\nindex_1 = ['
+    start = text.index(head) + len(head)
+    end = text.index("]", start)
+    values = sorted([float(x) for x in re.split(r",\s*", text[start:end])] + [slew_ns])
+    return text[:start] + ", ".join(f"{x:.6g}" for x in values) + text[end:]
+
+
+def _drawn_slew() -> float:
+    return next(p.slew_ns for p in unseen.read_points() if p.corner == "tt_025C_1v80" and p.index == 5
+                and p.cell == "sky130_fd_sc_hd__inv_1" and p.edge == "rise")
+
+
+def test_refine_writes_its_axes_only_where_the_unseen_points_still_serve_them(tmp_path):
+    from overtime import refine
+    from overtime.characterise import AXES
+    out, candidate = tmp_path / "axes.toml", tmp_path / "refine" / "axes.toml"
+    refine.write_axes(AXES.read_text(), out, candidate, ["sky130_fd_sc_hd__inv_1"])
+    assert out.read_text() == AXES.read_text()
+    out.unlink()
+    with pytest.raises(ValueError, match="grid index or midpoint"):
+        refine.write_axes(_axes_with(_drawn_slew()), out, candidate, ["sky130_fd_sc_hd__inv_1"])
+    assert not out.exists() and candidate.read_text() == _axes_with(_drawn_slew())
+
+
+def test_the_refine_command_keeps_the_old_axes_when_a_drawn_point_lands_on_the_new_grid(tmp_path, monkeypatch):
+    from overtime import cli, refine
+    out = tmp_path / "axes.toml"
+    out.write_text("# the axes before\n")
+    monkeypatch.setattr(cli, "corner_netlists", lambda *args: {})
+    monkeypatch.setattr(refine, "refine", lambda *args, **kw: ({}, []))
+    for text, rc, kept in ((_axes_with(_drawn_slew()), 1, "# the axes before\n"),
+                           (_axes_with(0.16), 0, _axes_with(0.16))):
+        monkeypatch.setattr(refine, "axes_text", lambda *args, t=text: t)
+        assert cli.main(["refine", "--set", "sample", "--out", str(out), "--build", str(tmp_path)]) == rc
+        assert out.read_text() == kept

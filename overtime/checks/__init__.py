@@ -1,4 +1,5 @@
-"""The project's own checks (architecture section 7). Each returns a Report; a check that cannot run fails."""
+"""The project's own checks (*overtime-ccs: method*, "Checks and budgets"). Each returns a Report; a check that cannot
+run fails."""
 from __future__ import annotations
 
 from dataclasses import dataclass, field

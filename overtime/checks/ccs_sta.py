@@ -1,11 +1,15 @@
-"""The `ccs_sta` gate (architecture section 7, design review R2): OpenSTA's delay at the driver pin under the CCS
-calculators, on a pi net at points the tables never saw, against direct ngspice runs of the same netlist."""
+"""The `ccs_sta` gate: OpenSTA's delay at the driver pin under the CCS calculators, on a pi net at points the tables
+never saw, against direct ngspice runs of the same netlist (*overtime-ccs: method*, "CCS timing at unseen
+points")."""
 from __future__ import annotations
 
+import dataclasses
 import math
 import time
 from dataclasses import dataclass
 from pathlib import Path
+
+import numpy as np
 
 from . import Report
 from ..refine import BOUND_FRAC, BOUND_S, bound
@@ -104,13 +108,13 @@ def collect(points: list[Point], spice: dict[str, dict], sta: dict[tuple[str, st
 
 
 def judge(points: list[Point], spice: dict[str, dict], sta: dict[tuple[str, str], dict], left_out: list[dict],
-          calculators: tuple[str, ...] = CALCULATORS) -> Report:
+          corners: list[str], calculators: tuple[str, ...] = CALCULATORS) -> Report:
     """One item per calculator and (corner, cell, arc, output edge): every point took the CCS branch and the worst
     delay error is within max(5 %, 2 ps); for a group on the left-out list (measured on a library that still has
-    it), the listed calculator still misses and the error has not moved. A point without its ngspice or OpenSTA
-    result is an error."""
+    it), the listed calculator still misses and the error has not moved. Only the rows of the corners run are
+    judged. A point without its ngspice or OpenSTA result is an error."""
     rep = Report("ccs_sta")
-    rows = {(r["corner"], r["cell"], r["arc"], r["edge"]): r for r in left_out}
+    rows = {(r["corner"], r["cell"], r["arc"], r["edge"]): r for r in left_out if r["corner"] in corners}
     errors, rep.errors = collect(points, spice, sta, calculators)
     for (calc, key), errs in sorted(errors.items()):
         w = worst(errs)
@@ -130,6 +134,10 @@ def judge(points: list[Point], spice: dict[str, dict], sta: dict[tuple[str, str]
 
     # the figures per calculator and corner
     for calc in calculators:
+        mine = [errs for (c, _), errs in errors.items() if c == calc]
+        kept = sum(1 for errs in mine if worst(errs).ratio <= 1 and all(e.ccs for e in errs))
+        rep.notes.append(f"{calc}: {kept} of {len(mine)} groups within {bound_text()} on CCS at every point")
+    for calc in calculators:
         for corner in sorted({k[0] for c, k in errors if c == calc}):
             errs = [e for (c, k), es in errors.items() if c == calc and k[0] == corner for e in es]
             w = worst(errs)
@@ -139,6 +147,103 @@ def judge(points: list[Point], spice: dict[str, dict], sta: dict[tuple[str, str]
     unknown = sorted(set(rows) - {k for _, k in errors})
     rep.errors += [f"left-out group {'/'.join(k)} has no unseen point" for k in unknown]
     return rep
+
+
+# --------------------------------------------------------------------------------------------------
+# prima at the grid point nearest each group left out under it
+# --------------------------------------------------------------------------------------------------
+
+def nearest_index(axis, value: float) -> int:
+    """The index of the axis value nearest value on a log scale (the lower one of two at equal distance)."""
+    a = np.log(np.asarray(axis, dtype=float))
+    return int(np.argmin(np.abs(a - math.log(value))))
+
+
+FIRST_SLEW_NUDGE = 1e-6
+
+
+def grid_point(p: Point, index_1, index_2) -> tuple[Point, int, int]:
+    """The grid point nearest p, its load as one capacitor (c2) at the driver pin, and its indices."""
+    i, j = nearest_index(index_1, p.slew_ns), nearest_index(index_2, p.load_pF)
+    slew = float(index_1[i])
+    if i == 0:
+        # OpenSTA 3.1.0's bounds check takes the slew axis's own first value for a point outside it (0.05 ns on a
+        # 0.05 to 0.5 ns axis falls back to the tables, 0.05000001 ns does not), so the first slew is raised by
+        # one part per million. That moves the interpolation weight off the grid vector by as much.
+        slew *= 1 + FIRST_SLEW_NUDGE
+    return dataclasses.replace(p, slew_ns=slew, c2_pF=float(index_2[j]), rpi_ohm=0.0, c1_pF=0.0), i, j
+
+
+def library_tables(path: Path, wanted: set[tuple[str, str, str]]) -> dict[tuple[str, str, str], tuple]:
+    """index_1, index_2 (library units) and the values in seconds of the cell_rise/cell_fall table of every
+    (cell, arc key, output edge) wanted; a table missing, given twice or not of its axes' shape is an error."""
+    from .. import kit, liberty
+
+    lib = liberty.read(path)
+    time_s = liberty.units(lib)["time_s"]
+    out: dict[tuple, tuple] = {}
+    for cell in lib.get_groups("cell"):
+        cname = str(cell.args[0]).strip('"')
+        for pin in cell.get_groups("pin"):
+            pname = str(pin.args[0]).strip('"')
+            for tg in pin.get_groups("timing"):
+                when = tg.get("when")
+                key = kit.Arc(str(tg.get("related_pin")).strip('"'), pname, str(tg.get("timing_sense")).strip('"'),
+                              "", str(when).strip('"') if when is not None else None, None, None).key
+                for edge in ("rise", "fall"):
+                    if (cname, key, edge) not in wanted:
+                        continue
+                    if (cname, key, edge) in out:
+                        raise liberty.LibertyReadError(f"{path}: {cname} {key} cell_{edge} given twice")
+                    tables = tg.get_groups(f"cell_{edge}")
+                    if len(tables) != 1:
+                        raise liberty.LibertyReadError(f"{path}: {cname} {key}: {len(tables)} cell_{edge} tables")
+                    i1 = liberty.floats(tables[0].get("index_1"))
+                    i2 = liberty.floats(tables[0].get("index_2"))
+                    values = liberty.floats(tables[0].get("values"))
+                    if values.size != i1.size * i2.size or not i1.size or not i2.size:
+                        raise liberty.LibertyReadError(f"{path}: {cname} {key} cell_{edge}: {values.size} values "
+                                                       f"for {i1.size} x {i2.size} indices")
+                    out[(cname, key, edge)] = (i1, i2, values.reshape(i1.size, i2.size) * time_s)
+    missing = sorted(wanted - set(out))
+    if missing:
+        raise liberty.LibertyReadError(f"{path}: no cell_{missing[0][2]} table for {missing[0][0]} {missing[0][1]}")
+    return out
+
+
+def grid_evidence(rows: list[dict], errors: dict[tuple, list[PointError]], tables: dict[tuple, tuple],
+                  sta_grid: dict[tuple[str, str], dict]) -> tuple[list[str], list[str]]:
+    """For each row left out under prima: prima's delay at the grid point nearest the group's worst point minus
+    the table's own cell_rise/cell_fall there. Returns notes and errors; a fallback to the tables or a missing
+    figure is an error, and the size of the difference is judged nowhere."""
+    notes, problems = [], []
+    for r in rows:
+        if r["calculator"] != "prima":
+            continue
+        key = (r["corner"], r["cell"], r["arc"], r["edge"])
+        name = "/".join(key)
+        errs = errors.get(("prima", key))
+        table = tables.get(key[1:])
+        if not errs or table is None:
+            problems.append(f"{name}: no grid-point figure ({'no unseen point' if not errs else 'no table'})")
+            continue
+        i1, i2, values = table
+        w = worst(errs)
+        g, i, j = grid_point(w.point, i1, i2)
+        got = sta_grid.get(("prima", g.id))
+        if got is None:
+            problems.append(f"{name}: no OpenSTA result under prima at the grid point")
+            continue
+        if not got["ccs"]:
+            problems.append(f"{name}: prima fell back to the NLDM tables at the grid point (slew {g.slew_ns:g} ns, "
+                            f"load {g.c2_pF * 1e3:.6g} fF)")
+            continue
+        own = float(values[i, j])
+        diff = float(got["delay_s"]) - own
+        notes.append(f"prima at the grid point of {name}: slew {g.slew_ns:g} ns, load {g.c2_pF * 1e3:.6g} fF on one "
+                     f"capacitor (nearest {w.point.id}): prima {got['delay_s'] * 1e12:.2f} ps, cell_{key[3]} "
+                     f"{own * 1e12:.2f} ps, prima minus table {diff * 1e12:+.2f} ps ({diff / abs(own):+.2%})")
+    return notes, problems
 
 
 def draft_rows(errors: dict[tuple, list[PointError]]) -> list[dict]:
@@ -211,9 +316,10 @@ def bound_text() -> str:
 # --------------------------------------------------------------------------------------------------
 
 def run(set_name: str, corners: list[str], build: Path, pending_path: Path, workers: int | None = None,
-        points_path: Path | None = None, left_out_path: Path | None = None, draft: Path | None = None) -> Report:
-    """The gate on a build. With draft, the rows that this measurement asks to leave out are written to draft
-    (TOML) and draft.pending (signoff/pending lines), to read and commit by hand."""
+        points_path: Path | None = None, left_out_path: Path | None = None, draft: Path | None = None,
+        review_path: Path | None = None) -> Report:
+    """The gate on a build, at the corners given. With draft, the rows that this measurement asks to leave out are
+    written to draft (TOML) and draft.pending (signoff/pending lines), to read and commit by hand."""
     from .. import direct, liberty, sta, unseen
     from ..characterise import load_cells
     from ..corners import cell_set, load_params
@@ -223,20 +329,24 @@ def run(set_name: str, corners: list[str], build: Path, pending_path: Path, work
     try:
         settings = unseen.load_settings()
         hdr, cells = load_cells(cell_set(set_name))
-        points = unseen.select(unseen.read_points(points_path or unseen.POINTS), cells, corners, settings)
+        points = unseen.select(unseen.read_all(points_path or unseen.POINTS, review_path or unseen.REVIEW_POINTS),
+                               cells, corners, settings)
         left_out = liberty.load_left_out(left_out_path or liberty.LEFT_OUT)
         pending_text = Path(pending_path).read_text()
     except (OSError, ValueError, KeyError) as e:
         rep.errors.append(str(e))
         return rep
     rep.errors += pending_problems(left_out, pending_text)
+    left_out_run = [r for r in left_out if r["corner"] in corners]
 
     # the netlists and model include the libraries came from
     models = build.resolve() / "models" / "tt.spice"
     netlists = {(c, cell): build.resolve() / "netlists" / c / f"{cell}.sp" for c in corners for cell in cells}
     missing = [str(f) for f in [models, *netlists.values()] if not f.is_file()]
     libs = {c: build / "lib" / set_name / "merged" / f"{c}.lib" for c in corners}
+    fulls = {c: build / "lib" / set_name / "merged_full" / f"{c}.lib" for c in corners}
     missing += [str(f) for f in libs.values() if not f.is_file()]
+    missing += [str(fulls[r["corner"]]) for r in left_out_run if not fulls[r["corner"]].is_file()]
     if missing:
         rep.errors.append(f"{len(missing)} file(s) missing, first {missing[0]}: run `overtime characterise`")
         return rep
@@ -250,28 +360,48 @@ def run(set_name: str, corners: list[str], build: Path, pending_path: Path, work
     t1 = time.monotonic()
     results: dict[tuple[str, str], dict] = {}
     problems = []
+    work = build / "sta" / set_name
     for c in corners:
         pts = [p for p in points if p.corner == c]
-        dropped = liberty.left_out_at(left_out, c)
-        work = build / "sta" / set_name
+        dropped = liberty.left_out_at(left_out_run, c)
         try:
             published = sta.run_corner(pts, cells, libs[c], work / "published")
             if dropped:
-                full = build / "lib" / set_name / "merged_full" / f"{c}.lib"
-                measured = sta.run_corner([p for p in pts if (p.cell, p.arc, p.edge) in dropped], cells, full,
+                measured = sta.run_corner([p for p in pts if (p.cell, p.arc, p.edge) in dropped], cells, fulls[c],
                                           work / "full")
-                problems += published_problems(pts, published, [r for r in left_out if r["corner"] == c])
+                problems += published_problems(pts, published, [r for r in left_out_run if r["corner"] == c])
                 published.update(measured)
         except sta.StaError as e:
             rep.errors.append(f"{c}: {e}")
             continue
         results.update(published)
-    judged = judge(points, spice, results, left_out)
+    judged = judge(points, spice, results, left_out_run, corners)
+    errors, _ = collect(points, spice, results)
+
+    # prima at the grid point nearest the worst point of each group left out under it, on merged_full
+    for c in corners:
+        rows = [r for r in left_out_run if r["corner"] == c and r["calculator"] == "prima"]
+        if not rows:
+            continue
+        try:
+            tables = library_tables(fulls[c], {(r["cell"], r["arc"], r["edge"]) for r in rows})
+            grid = []
+            for r in rows:
+                key = (r["corner"], r["cell"], r["arc"], r["edge"])
+                if errors.get(("prima", key)) and key[1:] in tables:
+                    grid.append(grid_point(worst(errors[("prima", key)]).point, *tables[key[1:]][:2])[0])
+            sta_grid = sta.run_corner(grid, cells, fulls[c], work / "grid", ("prima",), lumped=True)
+        except (sta.StaError, liberty.LibertyReadError) as e:
+            problems.append(f"{c}: prima at the grid points: {e}")
+            continue
+        notes, missed = grid_evidence(rows, errors, tables, sta_grid)
+        judged.notes += notes
+        problems += missed
+
     judged.errors = rep.errors + problems + judged.errors
     judged.notes.append(f"cost: {len(points)} points, direct ngspice runs {t1 - t0:.1f} s and OpenSTA "
                         f"{time.monotonic() - t1:.1f} s wall time (ngspice runs from the cache count as none)")
     if draft is not None:
-        errors, _ = collect(points, spice, results)
         toml, pending = draft_text(draft_rows(errors), errors)
         Path(draft).write_text(toml)
         Path(f"{draft}.pending").write_text(pending)

@@ -1,6 +1,5 @@
-"""Check `charge`: the integral of every written output_current vector against C_load x VDD (architecture
-section 7; design review R6). The whole swing is the reference, so a vector that starts late or stops short
-fails. Bound: 2 % (the specification's).
+"""Check `charge`: the integral of every written output_current vector against C_load x VDD. The whole swing is the
+reference, so a vector that starts late or stops short fails. Bound: 2 % (the specification's).
 
 Also checked: each timing group's output_current_rise / output_current_fall holds exactly one vector per
 (index_1, index_2) point of the same group's cell_rise / cell_fall table. Reported, not judged: the thinning

@@ -1,7 +1,6 @@
-"""Check `idvg`: the threshold shift that each injected device of an aged netlist really shows, against the
-requested one (architecture sections 5 and 7). Bound: 1 mV (the specification's), every device, both methods.
-The shifts are measured on overtime.idvg's benches at |Vds| = 50 mV; the |Vds| = VDD shift is reported beside
-them, not judged.
+"""Check `idvg`: the threshold shift that each injected device of an aged netlist really shows, against the requested
+one (*overtime-ccs: method*, "Id-Vg check"). Bound: 1 mV (the specification's), every device, both methods. The shifts
+are measured on overtime.idvg's benches at |Vds| = 50 mV; the |Vds| = VDD shift is reported beside them, not judged.
 
 Each device is cut from the aged netlist for its bench unit (the X line and, for the controlled-source method, its
 V..._age and E..._dvth lines), the nodes that meet the outside replaced by the unit's ports by position. Before

@@ -1,4 +1,4 @@
-"""Screen of signoff/pending (architecture section 7; design review R5): a row names a cell, arc or corner, never
+"""Screen of signoff/pending (*overtime-ccs: method*, "Checks and budgets"): a row names a cell, arc or corner, never
 a gate, and the kit-median corner tt_025C_1v80 keeps every cell of the set. Every row has a reason."""
 from __future__ import annotations
 

@@ -1,5 +1,5 @@
-"""Model-card injection (architecture section 5; the white paper *Circuit Level Aging Simulations Predict the
-Long-Term Behavior of ICs*, Figure 2(b)): the compact model's threshold parameter of each device changes.
+"""Model-card injection (*overtime-ccs: method*, "Step 3: injection"; the white paper *Circuit Level Aging Simulations
+Predict the Long-Term Behavior of ICs*, Figure 2(b)): the compact model's threshold parameter of each device changes.
 
 sky130's devices are subcircuits around a binned BSIM4 instance whose `delvto = {...}` expression carries the
 kit's threshold offsets. For each device type a cell uses, `aged_model` cuts the kit's subcircuit from
@@ -86,7 +86,7 @@ def aged_netlist(subckt: str, devices: list[Device], dvto: dict[str, float]) -> 
     check_values(devices, dvto, "dvto")
     head, out_body, tail = rewrite_body(subckt, devices, lambda d: [device_line(d, dvto[d.name])])
     models = sorted({d.model for d in devices})
-    header = ["* Aged netlist, model-card method (architecture section 5): aged copies of the kit's device",
+    header = ["* Aged netlist, model-card method: aged copies of the kit's device",
               "* subcircuits (cut from continuous/models_fet.spice, renamed <model>__aged, with dvto added to",
               "* delvto), then the cell with every transistor on its aged copy and its own dvto (nMOS dvto > 0 and",
               "* pMOS dvto < 0 raise |Vth|). Written by overtime.inject.card."]

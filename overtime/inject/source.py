@@ -1,6 +1,6 @@
-"""Controlled-source injection (architecture section 5; the white paper *Circuit Level Aging Simulations Predict
-the Long-Term Behavior of ICs*, Figure 2(a)): the kit's transistor stays as it is and a voltage-controlled voltage
-source in series with its gate shifts the gate voltage that the device sees. Per device:
+"""Controlled-source injection (*overtime-ccs: method*, "Step 3: injection"; the white paper *Circuit Level Aging
+Simulations Predict the Long-Term Behavior of ICs*, Figure 2(a)): the kit's transistor stays as it is and a
+voltage-controlled voltage source in series with its gate shifts the gate voltage that the device sees. Per device:
 
     V<dev>_age  <dev>_age 0   DC <dVth>
     E<dev>_dvth <gate> <dev>_gi  <dev>_age 0  +1      nMOS: device gate = gate - dVth
@@ -48,7 +48,7 @@ def _split(subckt: str) -> tuple[str, list[str], str]:
 
 
 def device_lines(dev: Device, dvth: float) -> list[str]:
-    """The three lines of one device (architecture section 5)."""
+    """The three lines of one device."""
     if dev.polarity not in GAIN:
         raise ValueError(f"{dev.name}: polarity {dev.polarity!r}")
     gi, age = f"{dev.name}_gi", f"{dev.name}_age"
@@ -89,7 +89,7 @@ def aged_netlist(subckt: str, devices: list[Device], dvth: dict[str, float]) -> 
     subckt's transistors (overtime.profile.devices), `dvth` their shifts in volts (positive = degradation)."""
     check_values(devices, dvth, "dVth")
     head, out_body, tail = rewrite_body(subckt, devices, lambda d: device_lines(d, dvth[d.name]))
-    header = ["* Aged netlist, controlled-source method (architecture section 5): the kit's transistors, each gate",
+    header = ["* Aged netlist, controlled-source method: the kit's transistors, each gate",
               "* driven through E<dev>_dvth, whose control V<dev>_age holds the requested threshold shift dVth",
               "* (positive = |Vth| grows; nMOS gate - dVth, pMOS gate + dVth). Written by overtime.inject.source."]
     header += [f"* {d.name} {d.polarity} {d.model} {d.params}: dVth = {number_text(dvth[d.name])} V" for d in devices]

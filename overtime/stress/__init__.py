@@ -1,5 +1,5 @@
-"""Step 2 of the ageing flow: degradation models (architecture section 4). The coefficients of every model are
-assumed and not calibrated to sky130."""
+"""Step 2 of the ageing flow: degradation models (*overtime-ccs: method*, "Step 2: stress models"). The coefficients of
+every model are assumed and not calibrated to sky130."""
 from __future__ import annotations
 
 import tomllib

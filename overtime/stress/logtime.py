@@ -1,5 +1,5 @@
-"""The log-time BTI model with phi(T, E_F,eff) (architecture section 4; the dissertation on NBTI and gate-oxide-
-breakdown parameter extraction, Chapter 2, section 2.1, Eqs. (3), (5), (6)).
+"""The log-time BTI model with phi(T, E_F,eff) (*overtime-ccs: method*, "Step 2: stress models"; the dissertation
+on NBTI and gate-oxide-breakdown parameter extraction, Chapter 2, section 2.1, Eqs. (3), (5), (6)).
 
     E_F,eff = alpha E_F,on + (1 - alpha) E_F,off
     phi(T, E) = phi0 (1 + ((E - E_min) / E_w)^2) exp(-(Ea_phi / k) (1/T - 1/T_ref))

@@ -1,6 +1,7 @@
-"""The DC power law with a product ansatz and linear damage accumulation (architecture section 4; the white paper
-*Circuit Level Aging Simulations Predict the Long-Term Behavior of ICs*, sections "Wafer level reliability
-investigation" and "Empirical device degradation models based on DC WLR data"), and the all-DC baseline built on it.
+"""The DC power law with a product ansatz and linear damage accumulation
+(*overtime-ccs: method*, "Step 2: stress models"; the white paper *Circuit Level Aging Simulations Predict the Long-Term
+Behavior of ICs*, sections "Wafer level reliability investigation" and "Empirical device degradation models based on DC
+WLR data"), and the all-DC baseline built on it.
 
     dVth_DC(t) = K(Vgs, Vds, T) t^n
     K = A (Vg_stress / V_ref)^gamma exp(-beta |Vds|) exp(-(Ea / k) (1/T - 1/T_ref))

@@ -1,0 +1,26 @@
+# Review points of the `ccs_sta` gate. A held-out draw of 48 pi-net points over the eight corners, timed on the
+# written libraries of commit 29b2359, found OpenSTA's prima beyond max(5 %, 2 ps) at these two, on groups that the
+# gate's own points had kept (ngspice 236.61 ps against prima 259.01 ps at the first, 256.73 ps against 271.22 ps
+# at the second). They are judged with the drawn points of their group. They keep the axis and pi-net rules but
+# not the off-grid rule (overtime.unseen.select), because they cannot be drawn again.
+# slew_ns is the input_net_transition; c2_pF sits at the driver pin, c1_pF at the far end of rpi_ohm.
+
+[[group]]
+corner = "tt_125C_1v80"
+cell = "sky130_fd_sc_hd__inv_1"
+arc = "A_Y_negative_unate"
+edge = "rise"
+state = "none"
+points = [
+  { slew_ns = 1.452803, c2_pF = 0.001701938, rpi_ohm = 67.37265, c1_pF = 0.001058244 },
+]
+
+[[group]]
+corner = "tt_125C_1v80_10y_powerlaw_source"
+cell = "sky130_fd_sc_hd__nor2_1"
+arc = "B_Y_negative_unate"
+edge = "fall"
+state = "A=0"
+points = [
+  { slew_ns = 0.3431260, c2_pF = 0.02960144, rpi_ohm = 89.19153, c1_pF = 0.003398903 },
+]

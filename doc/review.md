@@ -1,6 +1,6 @@
 # Review table
 
-One row per finding of the first design review of the architecture (R1 to R11). A row names the test or run that
+One row per finding of the first design review (R1 to R11). A row names the test or run that
 shows the fix where the part is built, or "not built yet" with the issue that builds it. The second review's
 cases are in `doc/design_review.rst`.
 
@@ -10,11 +10,11 @@ cases are in `doc/design_review.rst`.
 | R2 | OpenSTA's `ccs_ceff` falls back to NLDM on the check's own nets | fixed | `overtime check ccs_sta` in CI: the unseen points of `tests/cases/unseen/points.toml` are pi nets with `index_2[0] <= c2` and `c2 + c1 <= index_2[-1]` (`overtime/unseen.py::point_problems`, `tests/test_unseen.py`), written as a SPEF `*D_NET` per point, and a point whose calculator did not print its CCS debug lines fails (`tests/test_sta.py::test_fallback_to_the_tables_comes_back_without_ccs`, `tests/test_ccs_sta.py::test_a_point_that_fell_back_to_the_tables_fails_even_when_its_delay_agrees`). At commit 5a9c9ea no point of the 640 fell back under either calculator. |
 | R3 | Receiver playback not mirrored for falling inputs | not built yet | issue 11 (`receiver` check, C1 first in time on both edges) |
 | R4 | The Yosys mapping check cannot pass on the CI sample | fixed | inv_1, nand2_1, nor2_1 are in `signoff/cells-sample.toml`; `build/lib/sample/merged/CORNER.lib` is written beside the per-cell files; `overtime check map` maps `tests/cases/map/adder4.v` and `mux4.v` at both fresh corners in every CI run; `tests/test_map.py`. |
-| R5 | An accuracy miss could turn CI green through pending rows | fixed for the rows | `overtime check pending` in `.ci/run` fails on a row naming a gate or leaving a cell (or the corner) out of tt_025C_1v80; `tests/test_pending.py`. Of the gates, `idvg` (`overtime check idvg` in `make test`) and `formulas` (the hand-calculation tests of `tests/test_logtime.py`, `tests/test_powerlaw.py` and `tests/test_profile.py`, in `make test`) are built, and so is `ccs_sta` (`overtime check ccs_sta`, issue 10); `paths` and `receiver` are not (issue 11; `paths` with step 7 of the architecture's order of work); a row `overtime:ccs:CORNER/CELL/ARC/EDGE` may name tt_025C_1v80, because a left-out CCS group keeps its cell and NLDM tables there (`tests/test_pending.py::test_a_left_out_ccs_group_may_stand_at_the_reference_corner`, `test_a_ccs_row_must_name_one_group`); `tests/test_pending.py` refuses a row naming any of the eight gates, and `overtime check pending` prints the gates with no check yet under their own heading after the rows (`overtime/checks/pending.py::unbuilt`). |
+| R5 | An accuracy miss could turn CI green through pending rows | fixed for the rows | `overtime check pending` in `.ci/run` fails on a row naming a gate or leaving a cell (or the corner) out of tt_025C_1v80; `tests/test_pending.py`. Of the gates, `idvg` (`overtime check idvg` in `make test`) and `formulas` (the hand-calculation tests of `tests/test_logtime.py`, `tests/test_powerlaw.py` and `tests/test_profile.py`, in `make test`) are built, and so is `ccs_sta` (`overtime check ccs_sta`, issue 10); `paths` and `receiver` are not (issue 11); a row `overtime:ccs:CORNER/CELL/ARC/EDGE` may name tt_025C_1v80, because a left-out CCS group keeps its cell and NLDM tables there (`tests/test_pending.py::test_a_left_out_ccs_group_may_stand_at_the_reference_corner`, `test_a_ccs_row_must_name_one_group`); `tests/test_pending.py` refuses a row naming any of the eight gates, and `overtime check pending` prints the gates with no check yet under their own heading after the rows (`overtime/checks/pending.py::unbuilt`). |
 | R6 | CCS vectors that start at 1 % of the swing bias every OpenSTA delay | fixed | `overtime/measure.py::current_vector` starts each vector where the output, after the input's feed-through dip, is back at its level at the ramp's start (0 % moved; at the ramp's start, where the output must have moved < 0.1 %, when there is no dip) and ends it at >= 99.9 %; `tests/test_measure.py`; `overtime check charge` compares every vector with C_load x VDD (2 %) in CI (every vector, bound 2 %; extremes in the README's figures table); `tests/test_charge.py`, `tests/test_second_simulation.py` (charge by hand). |
 | R7 | Fresh corners had no netlist at the path signoff simulates | fixed | `build/netlists/CORNER/CELL.sp` is the kit's subckt copied unchanged and is the file the decks include; `tests/test_characterise.py::test_deck_for_negative_unate_fall` asserts it equals the kit's text; `signoff/ageing.toml` sets `netlist = "build/netlists/{corner}/{cell}.sp"`, and signoff's logic and arcs checks pass on it. |
 | R8 | The alpha hand check at 1e-9 cannot pass on a simulated duty cycle | fixed | The hand value is built from the stimulus's own ramps (`overtime/profile.py::ramp_alpha`, each ramp's crossing of VDD - V_stress in closed form) on the periodic stimulus, and the simulated alpha of inv_1's pMOS X1 (gate A, the 0.2 pin, source VPWR) is compared with it to 1e-4: `tests/test_profile.py::test_alpha_hand_check_on_the_0_2_pin` (and the nMOS X0 against 1 - ramp_alpha in `test_alpha_of_the_nmos_on_the_0_2_pin`); the pure formulas at 1e-9: `tests/test_profile.py::test_duty_cycle_trapezoid_by_hand`, `test_ramp_alpha_by_hand`, `tests/test_logtime.py::test_pmos_by_hand`, `test_nmos_by_hand`. The planted fault `tests/faults/alpha_complement.patch` (alpha replaced by 1 - alpha) fails that hand check in `signoff run`'s `faults` group. |
-| R9 | The release run cannot fit 2 h on 8 cores with every side state on the full grid | not built yet | architecture section 14, step 6 (side-state screening); today every sensitising state fills the whole grid, and the sample cells have one state per arc |
+| R9 | The release run cannot fit 2 h on 8 cores with every side state on the full grid | not built yet | side-state screening, not built yet; today every sensitising state fills the whole grid, and the sample cells have one state per arc |
 | R10 | Grid refinement and fault rebuilds in CI cost more than the CI budget | fixed for refinement and the two ageing faults | `overtime refine` runs outside CI and commits `params/axes.toml`, on which every build characterises (`tests/test_refine.py`); it was run on the sample set, not on the release set (the four release-only cells keep the kit's axes: `overtime:axes` in `signoff/pending`). The `[[fault]]` builds redo only their step: `pmos_shift_sign` runs `overtime age` for one corner (its profile transient from the cache) and `overtime check idvg`; `alpha_complement` runs one test. The receiver fault comes with issue 11. |
 | R11 | Committed samples over budget | fixed | `samples/` holds xnor2_1 at tt_125C_1v80 and at tt_125C_1v80_10y_logtime_source (`make samples`; under 1 MB together), each a `[[rebuilt]]` entry of `signoff/ageing.toml`, so `signoff run`'s `rebuilt` check fails when a sample goes stale. |
 

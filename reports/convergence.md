@@ -1,6 +1,7 @@
 # Convergence study of the simulation settings
 
-Architecture 9.1: tightening the settings further must move delay and transition by less than 0.2 ps.
+Tightening the settings further must move delay and transition by less than 0.2 ps
+(*overtime-ccs: method*, "Checks and budgets").
 Run: `taskset -c 2,3,4,5 overtime converge -j 4` at commit 8996315 on 2026-12-19, ngspice-45, with
 params/characterise.toml's step rule (largest step = max(tau, 0.2 x full input ramp) / 240, floored at 0.05 ps),
 `reltol=1e-4`, method gear; the tighter run has a 4x smaller largest step (and floor) and reltol=1e-5. Points:
