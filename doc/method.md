@@ -206,19 +206,35 @@ pin with a direct ngspice run of the netlist the library came from. A point is a
 a pi net on the output: c2 at the driver pin, rpi, and c1 at the far end. `overtime unseen` draws the points once
 into `tests/cases/unseen/points.toml`, with the settings of `params/unseen.toml`. Every (corner, cell, arc, output
 edge, side state) gets `points_per_arc` points from its own generator, seeded by the settings' seed and the group's
-names, so adding a cell or a corner moves no other group. The first point lies in the first slew interval, the
-second in the last slew interval with its total load in the last load interval, and the others anywhere inside the
-axes, all log-uniform. c2 is never below `index_2[0]` and c2 + c1 never above `index_2[-1]`, because OpenSTA's CCS
-calculators fall back to the NLDM tables outside the axes. rpi is log-uniform from 50 ohm to 2 kohm. A slew or total
-load within 2 % of a grid index or an interval midpoint is drawn again, so that no point is one that a table or
-grid refinement simulated. The check refuses a committed point that has come onto today's grid.
+names, so adding a cell or a corner moves no other group. The first four lie one in each corner cell of the grid:
+the first or the last slew interval, with the total load in the first or the last load interval. The others lie
+anywhere inside the axes. Slew, total load and rpi are log-uniform. c2 is never below `index_2[0]` and c2 + c1
+never above `index_2[-1]`, because OpenSTA's CCS calculators fall back to the NLDM tables outside the axes. In the
+two light-load cells c2 may take up to 0.95 of the total load, since refinement can narrow the first load interval
+until c2 >= `index_2[0]` no longer fits at 0.8 (inv_1's first interval runs from 0.5 to 0.918 fF). A corner cell that
+still cannot hold a point is a draw error that names the group, and the point is never drawn elsewhere. rpi is
+log-uniform from 50 ohm to 2 kohm. A slew or total load within 2 % of a grid index or an interval midpoint is drawn
+again, so that no point is one that a table or grid refinement simulated. The check refuses a committed point that
+has come onto today's grid, and `overtime refine` selects the points on its new axes before it writes
+`params/axes.toml`, so a refinement never leaves a drawn point on the grid. When the selection fails, refinement
+writes nothing and names the command that draws the points on the new axes.
+
+Four points a group (first slew interval, last slew with last load, and two anywhere) left a slow input into a light
+load unsampled. A held-out draw of 48 pi-net points over the eight corners, timed on the libraries of commit
+29b2359, found `prima` outside the bound at two points on groups that the gate had kept: inv_1's rise at
+tt_125C_1v80 (1.453 ns, c2 1.70 fF, 67.4 ohm, c1 1.06 fF, +9.5 %) and nor2_1's B fall with A = 0 at
+tt_125C_1v80_10y_powerlaw_source (0.343 ns, 29.6 fF, 89.2 ohm, 3.40 fF, +5.6 %). They stand in
+`tests/cases/unseen/review.toml` as fixed review points, judged with their group's drawn points. Review points keep
+the axis and pi-net rules but not the off-grid rule, because a later refinement may put a midpoint beside them and
+they cannot be drawn again.
 
 | parameter (`params/unseen.toml`) | value | use |
 |---|---|---|
-| `points_per_arc` | 4 | points per group, at least 4 |
+| `points_per_arc` | 8 | points per group, at least 8 (four corner cells and four anywhere) |
 | `seed` | 20261220 | seed of every group's generator |
 | `rpi_min_ohm`, `rpi_max_ohm` | 50, 2000 | range of rpi |
 | `c2_share_min`, `c2_share_max` | 0.2, 0.8 | range of c2 / (c2 + c1) |
+| `c2_share_max_light` | 0.95 | largest c2 / (c2 + c1) in the two light-load corner cells |
 | `off_grid_fraction` | 0.02 | least distance from a grid index or a midpoint |
 
 OpenSTA runs once per corner on the corner's merged library (`overtime/sta.py`). Each point has its own Verilog
@@ -245,20 +261,46 @@ the worst error in per cent and picoseconds, and the point. `overtime check ccs_
 such rows from a run to read and commit, and CI never writes them. The writer leaves that `output_current` group
 out of the corner's libraries, and the row also stands on `signoff/pending` as `overtime:ccs:CORNER/CELL/ARC/EDGE`.
 The gate measures a listed group on `merged_full`, and fails when it now passes, when its error has moved by more
-than 0.1 ps or 0.1 % of the value listed, or when it still takes the CCS branch on the written library.
+than 0.1 ps or 0.1 % of the value listed, or when it still takes the CCS branch on the written library. A row's
+calculator must be `ccs_ceff` or `prima`, since a group listed under any other name would never be judged again.
+With `--corner`, only the rows of the corners run are judged.
+
+For every group left out under `prima`, the gate also times `prima` at the grid point nearest the group's worst
+point (nearest on a log scale in slew and in total load), on `merged_full`, with the grid load as one capacitor at
+the driver pin in a `*D_NET`. It prints `prima`'s delay minus the table's own `cell_rise` or `cell_fall` there. No
+interpolation is involved and the vector is the table's own, so the figure shows how much of the row's miss is
+`prima`'s own. Its size is not judged, but `prima`'s CCS debug lines are required as at any gate point, and a
+fallback or a missing figure fails the gate. Under `set_load` `prima` falls back to the tables, so the load is a
+`*D_NET`. `ccs_ceff` falls back on any net with c1 = 0 and so has no grid-point figure. At the first slew index the
+slew is raised by one part per million, because OpenSTA 3.1.0's bounds check takes the axis's own first value for a
+point outside it (0.05 ns on a 0.05 to 0.5 ns CCS axis falls back to the tables, and 0.05000001 ns does not).
 
 ### What the gate found
 
-On the sample build of commit c2cbc42 (640 points, 80 per corner), `ccs_ceff` stayed within the bound on 159 of 160
-arc edges. Its worst errors per corner are in the README. The one miss is clkbuf_8's rising output at
-tt_125C_1v80_10y_logtime_card, +10.43 % at slew 0.81 ns with c2 236 fF, rpi 878 ohm and c1 577 fF. The same pi net
-at tt_025C_1v80 and tt_125C_1v80 gives +8.5 % and +10.9 %, and with rpi at 100 ohm -0.5 % and -0.6 %, so this is
-`ccs_ceff`'s effective capacitance under strong resistive shielding of a strong driver, not an ageing effect.
+On the sample build of commit f45c17a (1282 points: eight per group and the two review points), `ccs_ceff` kept 154
+of the 160 arc edges within the bound and `prima` 21. With four points a group (640 points, the build of commit
+c2cbc42) they had kept 159 and 49. An arc edge that misses under either calculator is left out, so the written
+libraries now carry 20 `output_current` groups of 160, against 48 before. The worst errors per corner are in the
+README.
 
-`prima` missed on 111 of 160 arc edges. Two patterns stand out. With slow inputs and heavy loads it comes out 5 to
-18 % late, and near the smallest loads it comes out tens of picoseconds early, down to negative delays. The issue
-expected the cause in the vectors' start, their thinning, `reference_time` or the grid's interpolation. We measured
-each on single points at tt_025C_1v80.
+All six `ccs_ceff` misses are clkbuf_8 edges at heavy, resistively shielded loads, 5.6 to 14.7 % late: for example
+its falling output at tt_125C_1v80, +13.22 % at slew 1.12 ns with c2 117 fF, rpi 1099 ohm and c1 410 fF. The same
+effect showed on four points a group as clkbuf_8's rising output at tt_125C_1v80_10y_logtime_card, +10.43 % at
+0.81 ns with c2 236 fF, rpi 878 ohm and c1 577 fF. That pi net at tt_025C_1v80 and tt_125C_1v80 gives +8.5 % and
++10.9 %, and with rpi at 100 ohm -0.5 % and -0.6 %, so this is `ccs_ceff`'s effective capacitance under strong
+resistive shielding of a strong driver, not an ageing effect.
+
+`prima` misses in two patterns. With slow inputs and heavy loads it comes out 5 to 19 % late, and near the
+smallest loads it comes out tens to hundreds of picoseconds early, down to negative delays. The new corner cell of
+a slow input into a light load shows the second pattern at its worst: nor2_1's A falling output at tt_025C_1v80
+comes out at -200.40 ps against 17.62 ps from ngspice (1.349 ns, c2 0.51 fF, 75 ohm, c1 0.07 fF). The grid-point
+figure that the gate prints for each of the 138 rows left out under `prima` shows the same on the table's own
+vectors. At 133 of them `prima` is further than max(5 %, 2 ps) from the table's own delay, from +23.55 % (nor2_1
+B->Y rise at tt_025C_1v80, 1.5 ns into 86.1 fF) to -144.36 ps (xnor2_1 B->Y fall at tt_125C_1v80, 1.5 ns into
+0.5 fF, against a table delay of -0.28 ps). The review point on inv_1 comes out at +9.47 % (259.01 ps against
+236.61 ps), and its nearest grid point (1.5 ns, 2.45 fF) at +14.76 % against the table. We measured the causes
+that looked likely at first, namely the vectors' start, their thinning, `reference_time` and the grid's
+interpolation, on single points at tt_025C_1v80.
 
 | test (tt_025C_1v80) | `ccs_ceff` | `prima` |
 |---|---|---|
@@ -279,13 +321,12 @@ adds 3.7 of its 9.6 points. The early results near the smallest loads are not ex
 same script on the library's 21-point vector of the xnor2_1 point above gives +4.3 ps, where `prima` gives -40.4
 ps. Neither a later start nor finer thinning brings `prima` under the bound, and both cost `ccs_ceff` accuracy or
 library size, so the vectors are unchanged and `prima`'s misses are what the list records. The script is not
-committed.
+committed, and these single-point figures are from the build of commit 5a9c9ea.
 
-The other weak spot named with the gate, slow inputs between 0.28 and 0.65 ns coming out 4 to 5 % early under
-every calculator, did not show. The 51 points with slews in that interval came out from -2.54 % to +0.27 % under
-`ccs_ceff` (median -0.47 %). The NLDM calculator is not part of the gate and was not run. Over all 640 points,
-`ccs_ceff` kept 639 within the bound (median -0.08 %) and `prima` 473 (median +1.75 %). These figures are from the
-build of commit 5a9c9ea, with the left-out groups timed on `merged_full`.
+A weak spot suspected earlier, slow inputs between 0.28 and 0.65 ns coming out 4 to 5 % early under every
+calculator, did not show on four points a group: the 51 points with slews in that interval came out from -2.54 % to
++0.27 % under `ccs_ceff` (median -0.47 %, build of commit 5a9c9ea). The NLDM calculator is not part of the gate and
+was not run.
 
 ## Grid refinement
 
