@@ -178,7 +178,7 @@ def run_sta(script: Path, timeout_s: float = TIMEOUT_S) -> str:
     exe = shutil.which("sta")
     if exe is None:
         raise StaError("sta (OpenSTA) is not on PATH")
-    with subprocess.Popen([exe, "-no_init", "-no_splash", "-exit", str(script)], cwd=script.parent,
+    with subprocess.Popen([exe, "-no_init", "-no_splash", "-exit", str(script.resolve())], cwd=script.parent,
                           stdin=subprocess.DEVNULL, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
                           start_new_session=True) as proc:
         try:

@@ -285,3 +285,9 @@ def test_a_missing_output_current_group_falls_back_for_its_own_edge_only(tmp_pat
     for calc in sta.CALCULATORS:
         assert got[(calc, points[0].id)]["ccs"] is True, calc
         assert got[(calc, points[1].id)]["ccs"] is False, calc
+
+
+def test_a_relative_work_folder_runs(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    got = run([point(0)], Path("work"))
+    assert got[("ccs_ceff", point(0).id)]["ccs"] is True

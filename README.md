@@ -15,8 +15,9 @@ Built so far is the sample set (inv_1, nand2_1, nor2_1, xnor2_1, clkbuf_8) at ei
 `source` or `card`. The release set adds a221oi_1, mux2i_2, fa_1 and o21ai_4, which have not been characterised yet.
 
 The `ccs_sta` gate times every CCS group through OpenSTA's `ccs_ceff` and `prima` calculators at points the tables
-never saw. 112 of the 160 `output_current` groups of the sample build miss it, 111 of them under `prima`, and are
-left out of the written libraries, which keep their NLDM tables (`params/ccs_left_out.toml`, `signoff/pending`).
+never saw, eight points a group (one in each corner cell of the grid) beside two fixed review points. 140 of the 160
+`output_current` groups of the sample build miss it, 138 of them under `prima`, and are left out of the written
+libraries, which keep their NLDM tables (`params/ccs_left_out.toml`, `signoff/pending`).
 
 The method is described in *overtime-ccs: method* (`doc/method.md`), and the review findings with what became of
 them in the review tables (`doc/review.md`).
@@ -58,7 +59,6 @@ The `overtime` sub-commands, in flow order. Most take `--set`, `--corner` and `-
 | `overtime unseen` | draw the unseen points of the `ccs_sta` gate (not run in CI) | `tests/cases/unseen/points.toml` |
 | `overtime check charge\|idvg\|map\|ccs_sta\|all\|pending` | the project's own checks | stdout, `build/map/`, `build/sta/` |
 | `overtime report devices\|methods` | shifts per device, card minus source delay | `reports/` |
-| `ccs_sta`, OpenSTA against ngspice at 640 unseen points (80 a corner) | `ccs_ceff` 639 within max(5 %, 2 ps), median -0.08 %; `prima` 473, median +1.75 %. 112 of 160 `output_current` groups left out and listed, 111 for `prima` and one for `ccs_ceff` (table below) | `overtime check ccs_sta` at commit 5a9c9ea on its build (listed groups timed on `merged_full`) |
 | `overtime converge` | convergence study of the simulation settings | stdout, kept in `reports/convergence.md` |
 | `overtime bench` | overhead benchmark on one table | stdout |
 
@@ -77,7 +77,7 @@ The `overtime` sub-commands, in flow order. Most take `--set`, `--corner` and `-
 | Liberty writer and reader, interpolation | `overtime/liberty.py`, `overtime/interp.py` |
 | grid refinement | `overtime/refine.py`, `params/axes.toml` (generated) |
 | Id-Vg bench and threshold extraction (card search and `idvg` check) | `overtime/idvg.py`, `decks/idvg.sp` |
-| unseen points, direct ngspice runs at them, OpenSTA at them | `overtime/unseen.py`, `params/unseen.toml`, `overtime/direct.py`, `decks/unseen.sp`, `overtime/sta.py`, `sta/ccs_point.tcl` |
+| unseen points, direct ngspice runs at them, OpenSTA at them | `overtime/unseen.py`, `params/unseen.toml`, `tests/cases/unseen/` (drawn and review points), `overtime/direct.py`, `decks/unseen.sp`, `overtime/sta.py`, `sta/ccs_point.tcl` |
 | CCS groups left out of the written libraries | `params/ccs_left_out.toml` (committed, never written by CI) |
 | own checks (they judge, they do not search) | `overtime/checks/` |
 | studies and reports | `overtime/converge.py`, `overtime/bench.py`, `overtime/report.py` |
@@ -101,23 +101,25 @@ b4470d9 (whose tables are the 0259815 build's), apart from the commit stamp. The
 | Id-Vg, worst error of 240 devices | 0.0001 mV through the controlled source at every model, 0.0951 mV through the model card (log-time, clkbuf_8 X5) | `overtime check idvg` on the build |
 | requested shift, pMOS and nMOS | log-time 13.7 to 30.9 and 3.4 to 7.7 mV, power law 29.5 to 47.8 and 8.1 to 14.3 mV, baseline 50.1 and 15.0 mV | `overtime report devices --set sample` at commit f425c1e on the build (`reports/devices.md`) |
 | card minus source, aged delay, median of 2252 points | log-time +0.202 ps, power law +0.383 ps, baseline +0.463 ps | `overtime report methods --set sample --model M` at commit f425c1e on the build (`reports/methods_M.md`) |
-| charge of the output-current vectors | 18016 vectors at eight corners, errors from -0.376 % to +0.243 % of C_load x VDD | `overtime check charge` on the build |
-| vector thinning | 282 vectors use all 48 points, 163 miss the current target (largest error 12.1 % of peak) and 180 the charge target (largest 0.478 %) | the same command |
+| charge of the output-current vectors | 1243 vectors written (20 groups at eight corners), errors from -0.186 % to +0.147 % of C_load x VDD | `overtime check charge` on the sample build of commit f45c17a with the left-out list of commit 3e5c9d6 |
+| vector thinning | none of the 1243 written vectors past either target (largest 1.000 % of peak and 0.200 % of the charge), at most 37 points | the same command |
+| `ccs_sta`, OpenSTA against ngspice at 1282 unseen points (160 a corner and 2 review points) | `ccs_ceff` 1275 points within max(5 %, 2 ps), median -0.15 %, and 154 of 160 groups; `prima` 959 points, median +0.67 %, and 21 groups. 140 groups left out and listed, 138 under `prima` and two under `ccs_ceff`; at 133 of the 138 `prima` misses its own grid point against the table by more than the bound (table below) | `overtime check ccs_sta` on the same build (listed groups timed on `merged_full`) |
 | `overtime converge` | largest move 0.064 ps over 100 points | `overtime converge` at commit 8996315 (`reports/convergence.md`), rerun at commits 0259815 and bb46810 with every row the same |
 | `overtime bench` | 8.29 s CPU for 49 points (0.169 s a point), 1.102x ngspice's 7.52 s of analysis; 20.67 s (0.422 s a point) on the same machine when every point ran its whole window | `taskset -c 7 overtime bench` at commit bb46810; `taskset -c 0 overtime bench` at commit 3f9a218 |
 | CI on 2 cores (clean clone) | 1460 s (build 1277.2 s with the 553 tests beside it; `ccs_sta` 63.4 s of direct ngspice runs and 7.4 s of OpenSTA for 640 points), green with `SIGNOFF PASS`; 1577 s at commit b4c5226 and 1490 s at f8d703e with the same tables (builds 1393.5 s and 1304.9 s), so the project's 25 min target is met only on some runs; 1473 s at commit 6e5b6cf before the gate, 2918 s at commit 6b53ccd before the early end | `HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run` in fresh clones of commits b0da20f, b4c5226 and f8d703e |
 
-Worst delay error of each calculator per corner, OpenSTA minus ngspice at the driver pin, over the corner's 80
-unseen points (the arc edge and the point's slew, c2, rpi and c1). The groups left out are measured too. The
-method explains why `prima` misses (*overtime-ccs: method*, "CCS timing at unseen points").
+Worst delay error of each calculator per corner, OpenSTA minus ngspice at the driver pin, over the corner's 160
+unseen points and its review points (the arc edge and the point's slew, c2, rpi and c1), on the build of commit
+f45c17a. The groups left out are measured too, and every worst point below is in one. The method explains why
+`prima` misses (*overtime-ccs: method*, "CCS timing at unseen points").
 
 | corner | `ccs_ceff` | `prima` |
 |---|---|---|
-| tt_025C_1v80 | +4.59 % (+9.37 ps), clkbuf_8 fall, 0.174 ns, 26.5 fF, 1259 ohm, 69.5 fF | -108.43 % (-126.16 ps), xnor2_1 B->Y positive-unate fall, 0.094 ns, 2.63 fF, 1614 ohm, 1.73 fF |
-| tt_125C_1v80 | -2.07 % (-2.36 ps), nand2_1 A->Y fall | -357.55 % (-65.60 ps), nor2_1 B->Y fall |
-| tt_125C_1v80_10y_logtime_source | +2.12 % (+10.28 ps), clkbuf_8 rise | -66.03 % (-42.33 ps), xnor2_1 B->Y positive-unate fall |
-| tt_125C_1v80_10y_logtime_card | +10.43 % (+64.91 ps), clkbuf_8 rise, 0.81 ns, 236 fF, 878 ohm, 577 fF (left out) | -276.53 % (-124.69 ps), inv_1 fall |
-| tt_125C_1v80_10y_powerlaw_source | +4.87 % (+14.98 ps), clkbuf_8 rise | -235.57 % (-135.53 ps), nor2_1 A->Y fall |
-| tt_125C_1v80_10y_powerlaw_card | -1.71 % (-2.04 ps), xnor2_1 B->Y positive-unate fall | -145.32 % (-101.88 ps), clkbuf_8 rise |
-| tt_125C_1v80_10y_dcworst_source | -2.54 % (-3.81 ps), inv_1 fall | -134.51 % (-111.23 ps), clkbuf_8 fall |
-| tt_125C_1v80_10y_dcworst_card | +4.53 % (+36.33 ps), clkbuf_8 fall | -59.37 % (-41.01 ps), xnor2_1 B->Y positive-unate fall |
+| tt_025C_1v80 | +2.40 % (+8.47 ps), clkbuf_8 fall, 0.0135 ns, 281 fF, 862 ohm, 191 fF | -1237.38 % (-218.02 ps), nor2_1 A->Y fall, 1.349 ns, 0.51 fF, 75 ohm, 0.07 fF |
+| tt_125C_1v80 | +13.22 % (+68.37 ps), clkbuf_8 fall, 1.121 ns, 117 fF, 1099 ohm, 410 fF | -1236.20 % (-317.89 ps), inv_1 fall |
+| tt_125C_1v80_10y_logtime_source | +4.14 % (+21.26 ps), clkbuf_8 fall | -1012.02 % (-300.52 ps), nor2_1 A->Y fall |
+| tt_125C_1v80_10y_logtime_card | +14.68 % (+48.77 ps), clkbuf_8 fall, 0.0646 ns, 192 fF, 1150 ohm, 342 fF | -1529.23 % (-348.78 ps), nor2_1 A->Y fall |
+| tt_125C_1v80_10y_powerlaw_source | +5.62 % (+30.16 ps), clkbuf_8 fall | -1021.49 % (-301.79 ps), nor2_1 A->Y fall |
+| tt_125C_1v80_10y_powerlaw_card | +3.91 % (+11.73 ps), clkbuf_8 fall | -1154.11 % (-323.01 ps), nor2_1 A->Y fall |
+| tt_125C_1v80_10y_dcworst_source | +7.52 % (+26.30 ps), clkbuf_8 fall | -1129.09 % (-329.69 ps), nor2_1 A->Y fall |
+| tt_125C_1v80_10y_dcworst_card | +8.01 % (+37.32 ps), clkbuf_8 fall | -905.92 % (-300.81 ps), nor2_1 A->Y fall |
