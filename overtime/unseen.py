@@ -254,6 +254,13 @@ def read_all(points_path: Path = POINTS, review_path: Path = REVIEW_POINTS) -> l
     return read_points(points_path) + read_points(review_path, review=True)
 
 
+def review_problems(points: list[Point], corner_names: list[str], cell_names: list[str]) -> list[str]:
+    """A review point naming a corner or a cell that the project does not have, which select would pass over for
+    good."""
+    return [f"{p.id}: review point names no known {'corner' if p.corner not in corner_names else 'cell'}"
+            for p in points if p.review and (p.corner not in corner_names or p.cell not in cell_names)]
+
+
 def select(points: list[Point], cells: dict[str, kit.Cell], corners: list[str], settings: dict) -> list[Point]:
     """The points of the given cells and corners. Every group needs points_per_arc drawn points, one in each
     corner cell of its grid, and every drawn point still off the grid of today's axes. A review point keeps the

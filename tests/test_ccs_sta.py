@@ -436,3 +436,11 @@ def test_the_groups_each_calculator_keeps_are_counted():
     rep = ccs_sta.judge(points, spice, sta, [], [CORNER])
     assert "ccs_ceff: 1 of 2 groups within max(5%, 2 ps) on CCS at every point" in rep.notes
     assert "prima: 1 of 2 groups within max(5%, 2 ps) on CCS at every point" in rep.notes
+
+
+def test_a_review_point_at_a_misspelt_corner_fails_the_gate(tmp_path, monkeypatch):
+    kw = _fake_build(tmp_path, monkeypatch)
+    text = kw["review_path"].read_text()
+    kw["review_path"].write_text(text.replace('corner = "tt_125C_1v80"', 'corner = "tt_125C_1v8"'))
+    rep = ccs_sta.run("sample", [CORNER], tmp_path, tmp_path / "pending", **kw)
+    assert not rep.ok and any("review point names no known corner" in e for e in rep.errors), rep.errors

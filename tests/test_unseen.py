@@ -269,3 +269,12 @@ def test_the_refine_command_keeps_the_old_axes_when_a_drawn_point_lands_on_the_n
         monkeypatch.setattr(refine, "axes_text", lambda *args, t=text: t)
         assert cli.main(["refine", "--set", "sample", "--out", str(out), "--build", str(tmp_path)]) == rc
         assert out.read_text() == kept
+
+
+def test_a_review_point_naming_an_unknown_corner_or_cell_is_an_error():
+    good = point(review=True)
+    assert unseen.review_problems([good, point(corner="nocorner")], ["tt_025C_1v80"], [good.cell]) == []
+    assert unseen.review_problems([point(corner="tt_025C_1v8", review=True)], ["tt_025C_1v80"], [good.cell]) == [
+        "tt_025C_1v8/sky130_fd_sc_hd__inv_1/A_Y_negative_unate/rise/none/review0: review point names no known corner"]
+    assert "no known cell" in unseen.review_problems([point(cell="sky130_fd_sc_hd__inv_2", review=True)],
+                                                     ["tt_025C_1v80"], [good.cell])[0]

@@ -329,8 +329,10 @@ def run(set_name: str, corners: list[str], build: Path, pending_path: Path, work
     try:
         settings = unseen.load_settings()
         hdr, cells = load_cells(cell_set(set_name))
-        points = unseen.select(unseen.read_all(points_path or unseen.POINTS, review_path or unseen.REVIEW_POINTS),
-                               cells, corners, settings)
+        every = unseen.read_all(points_path or unseen.POINTS, review_path or unseen.REVIEW_POINTS)
+        rep.errors += unseen.review_problems(every, [c["name"] for c in load_params()["corner"]],
+                                             cell_set("release"))
+        points = unseen.select(every, cells, corners, settings)
         left_out = liberty.load_left_out(left_out_path or liberty.LEFT_OUT)
         pending_text = Path(pending_path).read_text()
     except (OSError, ValueError, KeyError) as e:

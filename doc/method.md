@@ -226,7 +226,8 @@ tt_125C_1v80 (1.453 ns, c2 1.70 fF, 67.4 ohm, c1 1.06 fF, +9.5 %) and nor2_1's B
 tt_125C_1v80_10y_powerlaw_source (0.343 ns, 29.6 fF, 89.2 ohm, 3.40 fF, +5.6 %). They stand in
 `tests/cases/unseen/review.toml` as fixed review points, judged with their group's drawn points. Review points keep
 the axis and pi-net rules but not the off-grid rule, because a later refinement may put a midpoint beside them and
-they cannot be drawn again.
+they cannot be drawn again. A review point that names a corner, cell or group the project does not have is an
+error, so that a misspelt one cannot drop out of the gate.
 
 | parameter (`params/unseen.toml`) | value | use |
 |---|---|---|

@@ -71,7 +71,7 @@ and the test or run that shows it.
 
 | # | Finding (short) | Status | Shown by |
 |---|---|---|---|
-| G1 | Four points a group never sampled a slow input into a light load, where `prima` missed on two kept groups | fixed | `overtime/unseen.py::draw_group` draws eight points a group, one in each corner cell of the grid (`CORNER_CELLS`) and four anywhere, with c2 up to `c2_share_max_light` = 0.95 of the total in the two light-load cells; a cell that cannot hold a point is an error naming the group; `select` refuses a group with an empty corner cell. The review's two points are `tests/cases/unseen/review.toml`, judged with their groups and exempt from the off-grid rule only. `overtime refine` writes `params/axes.toml` only after the points are selected on the new axes (`overtime/refine.py::write_axes`). Tests: `tests/test_unseen.py` (each corner cell left empty in turn, a narrowed first load interval, review points on and off the axes, refine keeping the old axes when a drawn point lands on the new grid). On the sample build of commit f45c17a, `ccs_ceff` keeps 154 of 160 groups (159 with four points a group) and `prima` 21 (49); 140 groups are left out (112 before) and stand on `signoff/pending`. The inv_1 review point gives +9.47 % under `prima` (259.01 ps against 236.61 ps), as the review measured. |
+| G1 | Four points a group never sampled a slow input into a light load, where `prima` missed on two kept groups | fixed | `overtime/unseen.py::draw_group` draws eight points a group, one in each corner cell of the grid (`CORNER_CELLS`) and four anywhere, with c2 up to `c2_share_max_light` = 0.95 of the total in the two light-load cells; a cell that cannot hold a point is an error naming the group; `select` refuses a group with an empty corner cell. The review's two points are `tests/cases/unseen/review.toml`, judged with their groups and exempt from the off-grid rule only; one that names an unknown corner, cell or group is an error (`unseen.review_problems`, `select`). `overtime refine` writes `params/axes.toml` only after the points are selected on the new axes (`overtime/refine.py::write_axes`). Tests: `tests/test_unseen.py` (each corner cell left empty in turn, a narrowed first load interval, review points on and off the axes, refine keeping the old axes when a drawn point lands on the new grid). On the sample build of commit f45c17a, `ccs_ceff` keeps 154 of 160 groups (159 with four points a group) and `prima` 21 (49); 140 groups are left out (112 before) and stand on `signoff/pending`. The inv_1 review point gives +9.47 % under `prima` (259.01 ps against 236.61 ps), as the review measured. |
 | G2 | The claim that `prima` misses on its own vector was one figure, not one per row | fixed | For every row left out under `prima`, `overtime check ccs_sta` times `prima` at the grid point nearest the worst point on `merged_full`, with the grid load as one capacitor at the driver pin (`overtime/sta.py::write_spef_lumped`), and prints `prima`'s delay minus the table's own `cell_rise`/`cell_fall` (`overtime/checks/ccs_sta.py::grid_evidence`, `library_tables`); a fallback or a missing figure fails. Tests: `tests/test_ccs_sta.py` (the nearest index on a log scale, the table's value and not its transpose, a fallback, a missing result, table or point, the first slew raised by one part per million, the whole gate on a stand-in build). On the build of commit f45c17a, 133 of the 138 rows show `prima` further than max(5 %, 2 ps) from the table's own delay at the grid point. |
 | G3 | A run on some corners failed on the other corners' rows | fixed | `overtime/checks/ccs_sta.py::judge` and `run` take only the rows of the corners run; `tests/test_ccs_sta.py::test_only_the_rows_of_the_corners_run_are_judged` and `test_the_gate_on_one_corner_judges_its_listed_group_and_times_prima_at_its_grid_point`. |
 | G4 | A misspelt calculator kept a group out for good | fixed | `overtime/liberty.py::load_left_out` refuses any calculator but `ccs_ceff` and `prima`; `tests/test_ccs_sta.py::test_a_calculator_other_than_ccs_ceff_or_prima_is_refused`. |
