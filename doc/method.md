@@ -208,7 +208,7 @@ into `tests/cases/unseen/points.toml`, with the settings of `params/unseen.toml`
 edge, side state) gets `points_per_arc` points from its own generator, seeded by the settings' seed and the group's
 names, so adding a cell or a corner moves no other group. The first four lie one in each corner cell of the grid:
 the first or the last slew interval, with the total load in the first or the last load interval. The others lie
-anywhere inside the axes. Slew, total load and rpi are log-uniform. c2 is never below `index_2[0]` and c2 + c1
+anywhere inside the axes. Slew and total load are log-uniform. c2 is never below `index_2[0]` and c2 + c1
 never above `index_2[-1]`, because OpenSTA's CCS calculators fall back to the NLDM tables outside the axes. In the
 two light-load cells c2 may take up to 0.95 of the total load, since refinement can narrow the first load interval
 until c2 >= `index_2[0]` no longer fits at 0.8 (inv_1's first interval runs from 0.5 to 0.918 fF). A corner cell that
