@@ -246,6 +246,20 @@ def units(lib) -> dict[str, float]:
             "cap_F": cap, "vdd_V": vdd}
 
 
+def timing_groups(lib):
+    """Every timing group of a parsed library with its cell, pin, related_pin, timing_sense and when (\"\" when
+    it has none), names unquoted: (cell, pin, related_pin, timing_sense, when, group)."""
+    def s(v) -> str:
+        return str(v).strip().strip('"')
+
+    for cell in lib.get_groups("cell"):
+        for pin in cell.get_groups("pin"):
+            for tg in pin.get_groups("timing"):
+                when = tg.get("when")
+                yield (s(cell.args[0]), s(pin.args[0]), s(tg.get("related_pin", "?")),
+                       s(tg.get("timing_sense", "?")), s(when) if when is not None else "", tg)
+
+
 def floats(value) -> np.ndarray:
     """Numbers of a Liberty complex attribute as liberty-parser gives it (a list of quoted strings or a string)."""
     if value is None:

@@ -347,6 +347,7 @@ def test_the_table_at_the_grid_point_is_read_from_the_written_library(tmp_path):
     res["arcs"][ARC]["rise"] = dict(res["arcs"][ARC]["rise"], delay_s=np.array([[1e-11, 2e-11], [3e-11, 4e-11]]))
     corner = {"name": CORNER, "vdd_V": 1.8, "temp_C": 25.0}
     path = liberty.write_library(tmp_path / "lib.lib", "case", hdr, corner, [cell], {CELL: res}, "case")
+    assert [g[:5] for g in liberty.timing_groups(liberty.read(path))] == [(CELL, "Y", "A", "negative_unate", "")]
     tables = ccs_sta.library_tables(path, {(CELL, ARC, "rise"), (CELL, ARC, "fall")})
     i1, i2, values = tables[(CELL, ARC, "rise")]
     assert list(i1) == [0.01, 0.1] and list(i2) == [0.001, 0.01]

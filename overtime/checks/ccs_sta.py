@@ -182,32 +182,37 @@ def library_tables(path: Path, wanted: set[tuple[str, str, str]]) -> dict[tuple[
     lib = liberty.read(path)
     time_s = liberty.units(lib)["time_s"]
     out: dict[tuple, tuple] = {}
-    for cell in lib.get_groups("cell"):
-        cname = str(cell.args[0]).strip('"')
-        for pin in cell.get_groups("pin"):
-            pname = str(pin.args[0]).strip('"')
-            for tg in pin.get_groups("timing"):
-                when = tg.get("when")
-                key = kit.Arc(str(tg.get("related_pin")).strip('"'), pname, str(tg.get("timing_sense")).strip('"'),
-                              "", str(when).strip('"') if when is not None else None, None, None).key
-                for edge in ("rise", "fall"):
-                    if (cname, key, edge) not in wanted:
-                        continue
-                    if (cname, key, edge) in out:
-                        raise liberty.LibertyReadError(f"{path}: {cname} {key} cell_{edge} given twice")
-                    tables = tg.get_groups(f"cell_{edge}")
-                    if len(tables) != 1:
-                        raise liberty.LibertyReadError(f"{path}: {cname} {key}: {len(tables)} cell_{edge} tables")
-                    i1 = liberty.floats(tables[0].get("index_1"))
-                    i2 = liberty.floats(tables[0].get("index_2"))
-                    values = liberty.floats(tables[0].get("values"))
-                    if values.size != i1.size * i2.size or not i1.size or not i2.size:
-                        raise liberty.LibertyReadError(f"{path}: {cname} {key} cell_{edge}: {values.size} values "
-                                                       f"for {i1.size} x {i2.size} indices")
-                    out[(cname, key, edge)] = (i1, i2, values.reshape(i1.size, i2.size) * time_s)
+    for cname, pname, rel, sense, when, tg in liberty.timing_groups(lib):
+        key = kit.Arc(rel, pname, sense, "", when or None, None, None).key
+        for edge in ("rise", "fall"):
+            if (cname, key, edge) not in wanted:
+                continue
+            if (cname, key, edge) in out:
+                raise liberty.LibertyReadError(f"{path}: {cname} {key} cell_{edge} given twice")
+            tables = tg.get_groups(f"cell_{edge}")
+            if len(tables) != 1:
+                raise liberty.LibertyReadError(f"{path}: {cname} {key}: {len(tables)} cell_{edge} tables")
+            i1 = liberty.floats(tables[0].get("index_1"))
+            i2 = liberty.floats(tables[0].get("index_2"))
+            values = liberty.floats(tables[0].get("values"))
+            if values.size != i1.size * i2.size or not i1.size or not i2.size:
+                raise liberty.LibertyReadError(f"{path}: {cname} {key} cell_{edge}: {values.size} values for "
+                                               f"{i1.size} x {i2.size} indices")
+            out[(cname, key, edge)] = (i1, i2, values.reshape(i1.size, i2.size) * time_s)
     missing = sorted(wanted - set(out))
     if missing:
         raise liberty.LibertyReadError(f"{path}: no cell_{missing[0][2]} table for {missing[0][0]} {missing[0][1]}")
+    return out
+
+
+def grid_targets(rows: list[dict], errors: dict[tuple, list[PointError]],
+                 tables: dict[tuple, tuple]) -> dict[tuple, tuple[Point, int, int]]:
+    """The grid point (and its indices) of every row left out under prima that has points and a table."""
+    out = {}
+    for r in rows:
+        key = (r["corner"], r["cell"], r["arc"], r["edge"])
+        if r["calculator"] == "prima" and errors.get(("prima", key)) and key[1:] in tables:
+            out[key] = grid_point(worst(errors[("prima", key)]).point, *tables[key[1:]][:2])
     return out
 
 
@@ -217,19 +222,18 @@ def grid_evidence(rows: list[dict], errors: dict[tuple, list[PointError]], table
     the table's own cell_rise/cell_fall there. Returns notes and errors; a fallback to the tables or a missing
     figure is an error, and the size of the difference is judged nowhere."""
     notes, problems = [], []
+    targets = grid_targets(rows, errors, tables)
     for r in rows:
         if r["calculator"] != "prima":
             continue
         key = (r["corner"], r["cell"], r["arc"], r["edge"])
         name = "/".join(key)
-        errs = errors.get(("prima", key))
-        table = tables.get(key[1:])
-        if not errs or table is None:
-            problems.append(f"{name}: no grid-point figure ({'no unseen point' if not errs else 'no table'})")
+        if key not in targets:
+            why = "no unseen point" if not errors.get(("prima", key)) else "no table"
+            problems.append(f"{name}: no grid-point figure ({why})")
             continue
-        i1, i2, values = table
-        w = worst(errs)
-        g, i, j = grid_point(w.point, i1, i2)
+        g, i, j = targets[key]
+        values = tables[key[1:]][2]
         got = sta_grid.get(("prima", g.id))
         if got is None:
             problems.append(f"{name}: no OpenSTA result under prima at the grid point")
@@ -241,7 +245,7 @@ def grid_evidence(rows: list[dict], errors: dict[tuple, list[PointError]], table
         own = float(values[i, j])
         diff = float(got["delay_s"]) - own
         notes.append(f"prima at the grid point of {name}: slew {g.slew_ns:g} ns, load {g.c2_pF * 1e3:.6g} fF on one "
-                     f"capacitor (nearest {w.point.id}): prima {got['delay_s'] * 1e12:.2f} ps, cell_{key[3]} "
+                     f"capacitor (nearest {g.id}): prima {got['delay_s'] * 1e12:.2f} ps, cell_{key[3]} "
                      f"{own * 1e12:.2f} ps, prima minus table {diff * 1e12:+.2f} ps ({diff / abs(own):+.2%})")
     return notes, problems
 
@@ -387,11 +391,7 @@ def run(set_name: str, corners: list[str], build: Path, pending_path: Path, work
             continue
         try:
             tables = library_tables(fulls[c], {(r["cell"], r["arc"], r["edge"]) for r in rows})
-            grid = []
-            for r in rows:
-                key = (r["corner"], r["cell"], r["arc"], r["edge"])
-                if errors.get(("prima", key)) and key[1:] in tables:
-                    grid.append(grid_point(worst(errors[("prima", key)]).point, *tables[key[1:]][:2])[0])
+            grid = [g for g, _, _ in grid_targets(rows, errors, tables).values()]
             sta_grid = sta.run_corner(grid, cells, fulls[c], work / "grid", ("prima",), lumped=True)
         except (sta.StaError, liberty.LibertyReadError) as e:
             problems.append(f"{c}: prima at the grid points: {e}")

@@ -44,10 +44,6 @@ def vector_error(times: np.ndarray, currents: np.ndarray, load: float, vdd: floa
     return (q - want) / abs(want)
 
 
-def _s(v) -> str:
-    return str(v).strip().strip('"')
-
-
 def _close(a: float, b: float) -> bool:
     return abs(a - b) <= INDEX_RTOL * max(abs(a), abs(b))
 
@@ -89,62 +85,54 @@ def check_library(path: Path, rep: Report, left_out: frozenset = frozenset()) ->
     seen: list[dict] = []
     expected = 0
     where = f"{path.parent.name}/{path.name}"
-    for cell in lib.get_groups("cell"):
-        cname = _s(cell.args[0])
-        for pin in cell.get_groups("pin"):
-            pname = _s(pin.args[0])
-            arcs_here: set[tuple] = set()
-            for tg in pin.get_groups("timing"):
-                rel = _s(tg.get("related_pin", "?"))
-                sense = _s(tg.get("timing_sense", "?"))
-                when = _s(tg.get("when")) if tg.get("when") is not None else ""
-                arc_item = f"{where}:{cname}:{rel}->{pname}:{sense}" + (f":when={when}" if when else "")
-                if (rel, sense, when) in arcs_here:
-                    rep.errors.append(f"{arc_item}: two timing groups with the same related_pin, timing_sense "
-                                      f"and when")
-                    continue
-                arcs_here.add((rel, sense, when))
-                arc_key = kit.Arc(rel, pname, sense, "", when or None, None, None).key
-                for edge in ("rise", "fall"):
-                    groups = tg.get_groups(f"output_current_{edge}")
-                    wanted = 0 if (cname, arc_key, edge) in left_out else 1
-                    if len(groups) != wanted:
-                        rep.errors.append(f"{arc_item}: {len(groups)} output_current_{edge} groups ({wanted} wanted"
-                                          + (", left out by params/ccs_left_out.toml)" if not wanted else ")"))
-                        continue
-                    if not wanted:
-                        continue
-                    expected += 1
-                    points = []
-                    for vec in groups[0].get_groups("vector"):
-                        s = liberty.floats(vec["index_1"])
-                        c = liberty.floats(vec["index_2"])
-                        t = liberty.floats(vec["index_3"])
-                        i = liberty.floats(vec["values"])
-                        if s.size != 1 or c.size != 1:
-                            raise liberty.LibertyReadError(f"{arc_item}: vector index_1/index_2 not single values")
-                        err = vector_error(t * u["time_s"], i * u["current_A"], c[0] * u["cap_F"], u["vdd_V"],
-                                           edge == "rise")
-                        item = f"{arc_item}:{edge}:slew={s[0]:g}:load={c[0]:g}"
-                        rep.add(item, abs(err) <= BOUND, f"charge error {err:+.3%} (bound {BOUND:.0%})")
-                        seen.append({"key": (cname, pname, rel, sense, when, edge), "index_1": float(s[0]),
-                                     "index_2": float(c[0]), "points": int(t.size), "error": err, "item": item})
-                        points.append((float(s[0]), float(c[0])))
-                    tables = tg.get_groups(f"cell_{edge}")
-                    if len(tables) != 1:
-                        rep.errors.append(f"{arc_item}: {len(tables)} cell_{edge} tables (one wanted), so the "
-                                          f"output_current_{edge} vectors have no grid to match")
-                        continue
-                    try:
-                        i1 = liberty.floats(tables[0].get("index_1"))
-                        i2 = liberty.floats(tables[0].get("index_2"))
-                    except liberty.LibertyReadError as e:
-                        rep.errors.append(f"{arc_item}: cell_{edge} index_1/index_2: {e}")
-                        continue
-                    if i1.size == 0 or i2.size == 0:
-                        rep.errors.append(f"{arc_item}: cell_{edge} has an empty axis")
-                        continue
-                    _grid_items(rep, arc_item, edge, i1, i2, points)
+    arcs_here: set[tuple] = set()
+    for cname, pname, rel, sense, when, tg in liberty.timing_groups(lib):
+        arc_item = f"{where}:{cname}:{rel}->{pname}:{sense}" + (f":when={when}" if when else "")
+        if (cname, pname, rel, sense, when) in arcs_here:
+            rep.errors.append(f"{arc_item}: two timing groups with the same related_pin, timing_sense and when")
+            continue
+        arcs_here.add((cname, pname, rel, sense, when))
+        arc_key = kit.Arc(rel, pname, sense, "", when or None, None, None).key
+        for edge in ("rise", "fall"):
+            groups = tg.get_groups(f"output_current_{edge}")
+            wanted = 0 if (cname, arc_key, edge) in left_out else 1
+            if len(groups) != wanted:
+                rep.errors.append(f"{arc_item}: {len(groups)} output_current_{edge} groups ({wanted} wanted"
+                                  + (", left out by params/ccs_left_out.toml)" if not wanted else ")"))
+                continue
+            if not wanted:
+                continue
+            expected += 1
+            points = []
+            for vec in groups[0].get_groups("vector"):
+                s = liberty.floats(vec["index_1"])
+                c = liberty.floats(vec["index_2"])
+                t = liberty.floats(vec["index_3"])
+                i = liberty.floats(vec["values"])
+                if s.size != 1 or c.size != 1:
+                    raise liberty.LibertyReadError(f"{arc_item}: vector index_1/index_2 not single values")
+                err = vector_error(t * u["time_s"], i * u["current_A"], c[0] * u["cap_F"], u["vdd_V"],
+                                   edge == "rise")
+                item = f"{arc_item}:{edge}:slew={s[0]:g}:load={c[0]:g}"
+                rep.add(item, abs(err) <= BOUND, f"charge error {err:+.3%} (bound {BOUND:.0%})")
+                seen.append({"key": (cname, pname, rel, sense, when, edge), "index_1": float(s[0]),
+                             "index_2": float(c[0]), "points": int(t.size), "error": err, "item": item})
+                points.append((float(s[0]), float(c[0])))
+            tables = tg.get_groups(f"cell_{edge}")
+            if len(tables) != 1:
+                rep.errors.append(f"{arc_item}: {len(tables)} cell_{edge} tables (one wanted), so the "
+                                  f"output_current_{edge} vectors have no grid to match")
+                continue
+            try:
+                i1 = liberty.floats(tables[0].get("index_1"))
+                i2 = liberty.floats(tables[0].get("index_2"))
+            except liberty.LibertyReadError as e:
+                rep.errors.append(f"{arc_item}: cell_{edge} index_1/index_2: {e}")
+                continue
+            if i1.size == 0 or i2.size == 0:
+                rep.errors.append(f"{arc_item}: cell_{edge} has an empty axis")
+                continue
+            _grid_items(rep, arc_item, edge, i1, i2, points)
     if not seen and (expected or not left_out):
         rep.errors.append(f"{path}: no output_current vector")
     return seen
