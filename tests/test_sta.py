@@ -291,3 +291,16 @@ def test_a_relative_work_folder_runs(tmp_path, monkeypatch):
     monkeypatch.chdir(tmp_path)
     got = run([point(0)], Path("work"))
     assert got[("ccs_ceff", point(0).id)]["ccs"] is True
+
+
+def test_a_lumped_load_takes_ccs_under_prima_alone_and_reads_as_one_capacitor(tmp_path):
+    points = [point(0, edge="rise", c2=0.02, rpi=0.0, c1=0.0), point(1, edge="fall", c2=0.02, rpi=0.0, c1=0.0)]
+    got = sta.run_corner(points, CELLS, LIB, tmp_path, lumped=True)
+    for p in points:
+        assert got[("prima", p.id)]["ccs"] is True and got[("ccs_ceff", p.id)]["ccs"] is False
+        assert got[("prima", p.id)]["load_F"] == pytest.approx(0.02e-12, rel=1e-9)
+    text = (tmp_path / CORNER / "000.spef").read_text()
+    assert "*RES" not in text and "*CAP\n1 u0:Y 0.02\n*END\n" in text
+    for bad in (0.0, -0.01, float("nan")):
+        with pytest.raises(sta.StaError, match="positive"):
+            sta.write_spef_lumped(tmp_path / "bad.spef", "top", ["A"], "Y", bad)
