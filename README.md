@@ -106,7 +106,7 @@ b4470d9 (whose tables are the 0259815 build's), apart from the commit stamp. The
 | `ccs_sta`, OpenSTA against ngspice at 1282 unseen points (160 a corner and 2 review points) | `ccs_ceff` 1275 points within max(5 %, 2 ps), median -0.15 %, and 154 of 160 groups; `prima` 959 points, median +0.67 %, and 21 groups. 140 groups left out and listed, 138 under `prima` and two under `ccs_ceff`; at 133 of the 138 `prima` misses its own grid point against the table by more than the bound (table below) | `overtime check ccs_sta` on the same build (listed groups timed on `merged_full`) |
 | `overtime converge` | largest move 0.064 ps over 100 points | `overtime converge` at commit 8996315 (`reports/convergence.md`), rerun at commits 0259815 and bb46810 with every row the same |
 | `overtime bench` | 8.29 s CPU for 49 points (0.169 s a point), 1.102x ngspice's 7.52 s of analysis; 20.67 s (0.422 s a point) on the same machine when every point ran its whole window | `taskset -c 7 overtime bench` at commit bb46810; `taskset -c 0 overtime bench` at commit 3f9a218 |
-| CI on 2 cores (clean clone) | 1588 s (build 1294.6 s with the 603 tests beside it; `ccs_sta` 114.4 s of direct ngspice runs and 39.4 s of OpenSTA, grid points included, for 1282 points), green with `SIGNOFF PASS`; 1460 s at commit b0da20f with four points a group (`ccs_sta` 63.4 s and 7.4 s for 640 points), so the project's 25 min target is no longer met; 2918 s at commit 6b53ccd before the early end | `HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run` in fresh clones of commits 1e5966d and b0da20f |
+| CI on 2 cores (clean clone) | 1679 s (build 1377.6 s with the 604 tests beside it; `ccs_sta` 125.4 s of direct ngspice runs and 35.5 s of OpenSTA, grid points included, for 1282 points), green with `SIGNOFF PASS`; 1588 s at commit 1e5966d with the same tables (build 1294.6 s), the difference being machine variance; 1460 s at commit b0da20f with four points a group (`ccs_sta` 63.4 s and 7.4 s for 640 points), so the project's 25 min target is no longer met; 2918 s at commit 6b53ccd before the early end | `HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run` in fresh clones of commits 378c628, 1e5966d and b0da20f |
 
 Worst delay error of each calculator per corner, OpenSTA minus ngspice at the driver pin, over the corner's 160
 unseen points and its review points (the arc edge and the point's slew, c2, rpi and c1), on the build of commit
