@@ -1,5 +1,5 @@
 """Characterisation on the netlists the caller gives: one arc-table deck per (corner, cell, arc, output edge, side
-state), the slowest side state per grid point, pin capacitance by charge over swing."""
+state), the slowest side state per grid point, pin capacitance by charge over swing, receiver capacitances."""
 from __future__ import annotations
 
 import tomllib
@@ -265,7 +265,8 @@ def table_job(task: TableTask, hdr: kit.Header, cell: kit.Cell, params: dict, mo
                   tramp0_end_s=deck_number(tstart + spec_points[0]["tramp_s"]), cload0_f=deck_number(spec_points[0]["load_F"]),
                   ports=ports, out=task.arc.pin, points="\n".join(points))
     spec = {"vdd_V": vdd, "out_edge": e_out, "in_edge": e_in, "pin": task.arc.related_pin, "out": task.arc.pin,
-            "points": spec_points, "tstart_s": tstart, "in_th_frac": in_th, "current": params["current"],
+            "points": spec_points, "tstart_s": tstart, "in_th_frac": in_th,
+            "in_far_frac": (in_hi if e_in == "rise" else in_lo) / 100.0, "current": params["current"],
             "pin_charge_tail_frac": params["capacitance"]["tail_fraction"],
             "settle_at": settle_at,
             "settled_tolerance": params["capacitance"]["settled_tolerance"],
@@ -319,6 +320,8 @@ def assemble(tasks: list[TableTask], results: list[dict], hdr: kit.Header, cells
         table = {"index_1": grid.index_1, "index_2": grid.index_2, "in_edge": items[0][0].in_edge,
                  "delay_s": np.array([p["delay_s"] for p in pts]).reshape(shape),
                  "trans_s": np.array([p["trans_s"] / hdr.slew_derate for p in pts]).reshape(shape),
+                 "c1_F": np.array([p["c1_F"] for p in pts]).reshape(shape),
+                 "c2_F": np.array([p["c2_F"] for p in pts]).reshape(shape),
                  "points": pts, "states": sorted({t.state_label for t, _ in items})}
         per_cell[cn]["arcs"].setdefault(akey, {"arc": arc})[edge] = table
         # input-pin charge of every state's run at the capacitance point, kept for the pin capacitance (the
@@ -344,7 +347,61 @@ def assemble(tasks: list[TableTask], results: list[dict], hdr: kit.Header, cells
             caps[pin] = pc
         per_cell[cn]["pins"] = caps
         del per_cell[cn]["q_in"]
+        per_cell[cn]["receiver"] = receiver_tables(cells[cn], per_cell[cn]["arcs"], hdr, cap_cfg)
     return per_cell
+
+
+# --------------------------------------------------------------------------------------------------
+# Receiver capacitances
+# --------------------------------------------------------------------------------------------------
+
+# The receiver check's bound, 2 % of the lag the pin adds; a timing-level table whose C1 or C2 differs from its
+# pin's table by more than this somewhere on its grid is written into its timing() group.
+RECEIVER_BOUND_FRAC = 0.02
+
+
+def receiver_tables(cell: kit.Cell, arcs: dict, hdr: kit.Header, cap_cfg: dict) -> dict[tuple[str, str], dict]:
+    """The pin-level receiver tables of a cell, {(input pin, input edge): table}, and the timing-level choice on
+    every arc table (its "receiver_spread" and "receiver_timing" keys). A pin's table for an edge is the column at
+    the capacitance point's load of one arc table whose input has that pin and edge: of several, the one with the
+    largest mean C1 + C2, the heaviest for the driver (the first of equal ones). An input pin and edge with no arc
+    table is an error."""
+    out = {}
+    for pin in cell.inputs:
+        for edge in ("rise", "fall"):
+            best = None
+            for akey, ar in arcs.items():
+                if ar["arc"].related_pin != pin:
+                    continue
+                for out_edge in ("rise", "fall"):
+                    tb = ar[out_edge]
+                    if tb["in_edge"] != edge:
+                        continue
+                    grid = ar["arc"].rise if out_edge == "rise" else ar["arc"].fall
+                    j = capacitance_point(grid, hdr, cap_cfg)[1]
+                    score = float(np.mean(tb["c1_F"][:, j] + tb["c2_F"][:, j]))
+                    if best is None or score > best[0]:
+                        n2 = len(tb["index_2"])
+                        best = (score, {"arc": akey, "out_edge": out_edge, "index_1": np.asarray(tb["index_1"]),
+                                        "load_index": j, "load_F": float(tb["index_2"][j]) * hdr.cap_f,
+                                        "c1_F": tb["c1_F"][:, j].copy(), "c2_F": tb["c2_F"][:, j].copy(),
+                                        "states": [tb["points"][i * n2 + j]["state"]
+                                                   for i in range(len(tb["index_1"]))]})
+            if best is None:
+                raise SpiceError(f"{cell.name}/{pin}: no arc table with a {edge} input to take its receiver "
+                                 "capacitances from")
+            out[(pin, edge)] = best[1]
+    for ar in arcs.values():
+        for out_edge in ("rise", "fall"):
+            tb = ar[out_edge]
+            own = out[(ar["arc"].related_pin, tb["in_edge"])]
+            spread = 0.0
+            for k in ("c1_F", "c2_F"):
+                ref = np.interp(np.asarray(tb["index_1"], dtype=float), own["index_1"], own[k])
+                spread = max(spread, float(np.max(np.abs(tb[k] / ref[:, None] - 1.0))))
+            tb["receiver_spread"] = spread
+            tb["receiver_timing"] = spread > RECEIVER_BOUND_FRAC
+    return out
 
 
 # --------------------------------------------------------------------------------------------------

@@ -8,7 +8,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 AXES = ROOT / "params" / "axes.toml"
-CHECK_ALL = ("charge", "idvg", "map", "ccs_sta")          # what `overtime check all` runs
+CHECK_ALL = ("charge", "idvg", "map", "ccs_sta", "receiver")          # what `overtime check all` runs
 
 
 def corner_netlists(params: dict, corner_names: list[str], cells: list[str], build: Path,
@@ -47,6 +47,7 @@ def cmd_characterise(a) -> int:
     outs = ch.characterise_corners(corners, cells, build, netlists, a.jobs, params)
     print(f"[characterise] {len(corners)} corner(s) in {time.time() - t0:.1f} s", file=sys.stderr)
     left_out = liberty.load_left_out()
+    receiver_left_out = liberty.load_receiver_left_out()
     for cn in corners:
         out = outs[cn]
         comment = (f"Written by overtime characterise --set {a.set} --corner {cn} (commit {provenance.commit()}); "
@@ -56,23 +57,24 @@ def cmd_characterise(a) -> int:
             f.unlink()
         cobj = out["corner"]
         dropped = liberty.left_out_at(left_out, cn)
+        receivers_dropped = liberty.receiver_left_out_at(receiver_left_out, cn)
         for name in cells:
             liberty.write_library(libdir / f"{name}.lib", liberty.library_name(cn, name), out["header"], cobj,
-                                  [out["cells"][name]], out["results"], comment, dropped)
+                                  [out["cells"][name]], out["results"], comment, dropped, receivers_dropped)
         liberty.write_thinning(libdir / liberty.THINNING_FILE, [out["cells"][n] for n in cells], out["results"],
                                out["header"], dropped)
         liberty.write_points(libdir / liberty.POINTS_FILE, [out["cells"][n] for n in cells], out["results"],
                              out["header"])
+        liberty.write_receiver(libdir / liberty.RECEIVER_FILE, [out["cells"][n] for n in cells], out["results"],
+                               out["header"])
         liberty.write_library(build / "lib" / a.set / "merged" / f"{cn}.lib", liberty.library_name(cn),
                               out["header"], cobj, [out["cells"][n] for n in cells], out["results"], comment,
-                              dropped)
-        # the gate measures a left-out group on a library that still has it
-        full = build / "lib" / a.set / "merged_full" / f"{cn}.lib"
-        full.unlink(missing_ok=True)
-        if dropped:
-            liberty.write_library(full, liberty.library_name(cn), out["header"], cobj,
-                                  [out["cells"][n] for n in cells], out["results"],
-                                  comment + "; every output_current group, for the ccs_sta gate only")
+                              dropped, receivers_dropped)
+        # the checks measure a left-out group on a library that still has it
+        liberty.write_library(build / "lib" / a.set / "merged_full" / f"{cn}.lib", liberty.library_name(cn),
+                              out["header"], cobj, [out["cells"][n] for n in cells], out["results"],
+                              comment + "; every output_current and receiver group, for the ccs_sta and receiver "
+                              "checks only")
         print(f"[characterise] {cn}: {len(cells)} cells, {out['cache']['runs']} tables "
               f"({out['cache']['hits']} from cache) -> {libdir}", file=sys.stderr)
     return 0
@@ -176,6 +178,9 @@ def cmd_check(a) -> int:
     build = Path(a.build)
     rc = 0
     wanted = CHECK_ALL if a.what == "all" else (a.what,)
+    if a.draft_left_out and a.what not in ("ccs_sta", "receiver"):
+        print("ERROR --draft-left-out goes with `check ccs_sta` or `check receiver` alone")
+        return 1
     ran = set()
     if "charge" in wanted:
         ran.add("charge")
@@ -220,6 +225,14 @@ def cmd_check(a) -> int:
         from .checks import ccs_sta
         rep = ccs_sta.run(a.set, corners, build, ROOT / "signoff" / "pending", a.jobs,
                           draft=Path(a.draft_left_out) if a.draft_left_out else None)
+        print(rep.text(a.verbose))
+        rc |= 0 if rep.ok else 1
+
+    if "receiver" in wanted:
+        ran.add("receiver")
+        from .checks import receiver
+        rep = receiver.run(a.set, corners, build, ROOT / "signoff" / "pending", a.jobs,
+                           draft=Path(a.draft_left_out) if a.draft_left_out else None)
         print(rep.text(a.verbose))
         rc |= 0 if rep.ok else 1
 
@@ -309,10 +322,11 @@ def main(argv=None) -> int:
     p.add_argument("--build", default=str(ROOT / "build"))
     p.set_defaults(fn=cmd_report)
     p = sub.add_parser("check", help="the project's own checks on written Liberty")
-    p.add_argument("what", choices=["charge", "map", "idvg", "ccs_sta", "all", "pending"])
+    p.add_argument("what", choices=["charge", "map", "idvg", "ccs_sta", "receiver", "all", "pending"])
     p.add_argument("-j", "--jobs", type=int, default=None, help="workers of the ngspice runs (default: the cores)")
     p.add_argument("--draft-left-out", metavar="FILE",
-                   help="ccs_sta: write the groups this run finds missing to FILE and FILE.pending, to commit by hand")
+                   help="ccs_sta, receiver: write the groups or models this run finds missing to FILE and "
+                        "FILE.pending, to commit by hand")
     p.add_argument("-v", "--verbose", action="store_true", help="print passed items too")
     p.add_argument("--set", default="sample")
     p.add_argument("--corner", action="append")

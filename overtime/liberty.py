@@ -25,8 +25,12 @@ def template_name(t: kit.Table) -> str:
     return f"delay_template_{len(t.index_1)}x{len(t.index_2)}"
 
 
+def receiver_template_name(index_1) -> str:
+    return f"receiver_cap_template_{len(index_1)}"
+
+
 def header_text(libname: str, hdr: kit.Header, corner: dict, templates: dict[str, kit.Table],
-                comment: str) -> str:
+                comment: str, receiver_templates: dict[str, np.ndarray] | None = None) -> str:
     th = hdr.thresholds
     vdd = float(corner["vdd_V"])
     lines = [f"/* {comment} */", f'library ("{libname}") {{',
@@ -55,6 +59,9 @@ def header_text(libname: str, hdr: kit.Header, corner: dict, templates: dict[str
         lines += [f'  lu_table_template ("{name}") {{', '    variable_1 : "input_net_transition";',
                   '    variable_2 : "total_output_net_capacitance";',
                   f'    index_1 ("{_row(t.index_1)}");', f'    index_2 ("{_row(t.index_2)}");', "  }"]
+    for name, i1 in sorted((receiver_templates or {}).items()):
+        lines += [f'  lu_table_template ("{name}") {{', '    variable_1 : "input_net_transition";',
+                  f'    index_1 ("{_row(i1)}");', "  }"]
     lines += [f'  output_current_template ("{CCS_TEMPLATE}") {{', '    variable_1 : "input_net_transition";',
               '    variable_2 : "total_output_net_capacitance";', '    variable_3 : "time";', "  }"]
     return "\n".join(lines) + "\n"
@@ -67,6 +74,24 @@ def _table(kind: str, tmpl: str, i1, i2, values: np.ndarray, scale: float, ind: 
     out.append(", \\\n".join(rows) + " );")
     out.append(f"{ind}}}")
     return out
+
+
+def _table_1d(kind: str, tmpl: str, i1, values, scale: float, ind: str) -> list[str]:
+    return [f'{ind}{kind} ("{tmpl}") {{', f'{ind}  index_1 ("{_row(i1)}");',
+            f'{ind}  values ("{_row(np.asarray(values) * scale)}");', f"{ind}}}"]
+
+
+def _receiver_pin(pin: str, receiver: dict, hdr: kit.Header, left_out: frozenset, ind: str) -> list[str]:
+    """The pin-level receiver_capacitance group of an input pin: C1 and C2 of each input edge not left out."""
+    body = []
+    for edge in ("rise", "fall"):
+        if (pin, edge) in left_out:
+            continue
+        rt = receiver[(pin, edge)]
+        for n in (1, 2):
+            body += _table_1d(f"receiver_capacitance{n}_{edge}", receiver_template_name(rt["index_1"]),
+                              rt["index_1"], rt[f"c{n}_F"], 1 / hdr.cap_f, ind + "  ")
+    return [f"{ind}receiver_capacitance () {{", *body, f"{ind}}}"] if body else []
 
 
 def _vectors(kind: str, table: dict, hdr: kit.Header, ind: str) -> list[str]:
@@ -83,9 +108,11 @@ def _vectors(kind: str, table: dict, hdr: kit.Header, ind: str) -> list[str]:
     return out
 
 
-def cell_text(cell: kit.Cell, res: dict, hdr: kit.Header, left_out: frozenset = frozenset()) -> str:
+def cell_text(cell: kit.Cell, res: dict, hdr: kit.Header, left_out: frozenset = frozenset(),
+              receiver_left_out: frozenset = frozenset()) -> str:
     """A cell's Liberty group; left_out holds (arc key, output edge) pairs whose output_current group is not
-    written (their NLDM tables are)."""
+    written (their NLDM tables are), receiver_left_out (input pin, input edge) pairs whose receiver capacitances
+    are written at neither level."""
     ind = "  "
     L = [f'{ind}cell ("{cell.name}") {{', f"{ind}  area : {_n(cell.area)};"]
     for pg in cell.pg_pins:
@@ -105,6 +132,7 @@ def cell_text(cell: kit.Cell, res: dict, hdr: kit.Header, left_out: frozenset = 
                 L.append(f"{ind}    {k} : {_n(caps[k + '_F'] / hdr.cap_f)};")
             if pin.max_transition:
                 L.append(f"{ind}    max_transition : {_n(pin.max_transition)};")
+            L += _receiver_pin(pin.name, res["receiver"], hdr, receiver_left_out, ind + "    ")
         else:
             if pin.function:
                 L.append(f'{ind}    function : "{pin.function}";')
@@ -129,6 +157,10 @@ def cell_text(cell: kit.Cell, res: dict, hdr: kit.Header, left_out: frozenset = 
                                 1 / hdr.time_s, i2)
                     L += _table(f"{edge}_transition", tm, tb["index_1"], tb["index_2"], tb["trans_s"],
                                 1 / hdr.time_s, i2)
+                    if tb["receiver_timing"] and (arc.related_pin, tb["in_edge"]) not in receiver_left_out:
+                        for n in (1, 2):
+                            L += _table(f"receiver_capacitance{n}_{tb['in_edge']}", tm, tb["index_1"],
+                                        tb["index_2"], tb[f"c{n}_F"], 1 / hdr.cap_f, i2)
                     if (akey, edge) not in left_out:
                         L += _vectors(f"output_current_{edge}", tb, hdr, i2)
                 L.append(f"{ind}    }}")
@@ -146,12 +178,23 @@ def templates_of(cells: list[kit.Cell]) -> dict[str, kit.Table]:
     return out
 
 
-def write_library(path: Path, libname: str, hdr: kit.Header, corner: dict, cells: list[kit.Cell],
-                  results: dict[str, dict], comment: str, left_out: frozenset = frozenset()) -> Path:
-    """left_out: (cell, arc key, output edge) of the output_current groups to leave out."""
-    text = header_text(libname, hdr, corner, templates_of(cells), comment)
+def receiver_templates_of(cells: list[kit.Cell], results: dict[str, dict]) -> dict[str, np.ndarray]:
+    out: dict[str, np.ndarray] = {}
     for c in cells:
-        text += cell_text(c, results[c.name], hdr, frozenset((a, e) for cn, a, e in left_out if cn == c.name))
+        for rt in results[c.name]["receiver"].values():
+            out.setdefault(receiver_template_name(rt["index_1"]), rt["index_1"])
+    return out
+
+
+def write_library(path: Path, libname: str, hdr: kit.Header, corner: dict, cells: list[kit.Cell],
+                  results: dict[str, dict], comment: str, left_out: frozenset = frozenset(),
+                  receiver_left_out: frozenset = frozenset()) -> Path:
+    """left_out: (cell, arc key, output edge) of the output_current groups to leave out; receiver_left_out: (cell,
+    input pin, input edge) of the receiver models to leave out."""
+    text = header_text(libname, hdr, corner, templates_of(cells), comment, receiver_templates_of(cells, results))
+    for c in cells:
+        text += cell_text(c, results[c.name], hdr, frozenset((a, e) for cn, a, e in left_out if cn == c.name),
+                          frozenset((p, e) for cn, p, e in receiver_left_out if cn == c.name))
     text += "}\n"
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(text)
@@ -172,38 +215,59 @@ LEFT_OUT_KEYS = {"corner": str, "cell": str, "arc": str, "edge": str, "calculato
 LEFT_OUT_CALCULATORS = ("ccs_ceff", "prima")     # OpenSTA's CCS delay calculators that the gate judges
 
 
-def load_left_out(path: Path = LEFT_OUT) -> list[dict]:
-    """The committed rows of output_current groups that the `ccs_sta` gate found missing: the writer leaves each
-    out of its corner's library. A missing file, a row with a missing, extra or mistyped key, an edge other than
-    rise or fall, a calculator other than ccs_ceff or prima (the group would never be judged), or a group listed
-    twice is an error."""
+def _load_rows(path: Path, what: str, group: str, keys: dict[str, type], name: tuple[str, ...]) -> list[dict]:
+    """The [[group]] rows of a committed left-out list. A missing file, a row with a missing, extra or mistyped key,
+    an edge other than rise or fall, or an item (its `name` keys) listed twice is an error."""
     import tomllib
 
     path = Path(path)
     if not path.is_file():
-        raise FileNotFoundError(f"list of left-out CCS groups missing: {path}")
-    rows = tomllib.loads(path.read_text()).get("group", [])
+        raise FileNotFoundError(f"list of left-out {what} missing: {path}")
+    rows = tomllib.loads(path.read_text()).get(group, [])
     seen = set()
     for n, r in enumerate(rows):
-        if set(r) != set(LEFT_OUT_KEYS):
-            raise ValueError(f"{path}: group {n} has keys {sorted(r)}, not {sorted(LEFT_OUT_KEYS)}")
-        for k, t in LEFT_OUT_KEYS.items():
+        if set(r) != set(keys):
+            raise ValueError(f"{path}: {group} {n} has keys {sorted(r)}, not {sorted(keys)}")
+        for k, t in keys.items():
             if not isinstance(r[k], t if t is str else (int, float)) or isinstance(r[k], bool):
-                raise ValueError(f"{path}: group {n}: {k} is not a {t.__name__}")
+                raise ValueError(f"{path}: {group} {n}: {k} is not a {t.__name__}")
         if r["edge"] not in ("rise", "fall"):
-            raise ValueError(f"{path}: group {n}: edge {r['edge']!r}")
-        if r["calculator"] not in LEFT_OUT_CALCULATORS:
-            raise ValueError(f"{path}: group {n}: calculator {r['calculator']!r}, not one of "
-                             f"{', '.join(LEFT_OUT_CALCULATORS)}")
-        key = (r["corner"], r["cell"], r["arc"], r["edge"])
+            raise ValueError(f"{path}: {group} {n}: edge {r['edge']!r}")
+        key = tuple(r[k] for k in name)
         if key in seen:
             raise ValueError(f"{path}: {'/'.join(key)} listed twice")
         seen.add(key)
     return rows
 
 
+def load_left_out(path: Path = LEFT_OUT) -> list[dict]:
+    """The committed rows of output_current groups that the `ccs_sta` gate found missing: the writer leaves each
+    out of its corner's library. Beside the errors of _load_rows, a calculator other than ccs_ceff or prima (the
+    group would never be judged) is an error."""
+    rows = _load_rows(path, "CCS groups", "group", LEFT_OUT_KEYS, ("corner", "cell", "arc", "edge"))
+    for n, r in enumerate(rows):
+        if r["calculator"] not in LEFT_OUT_CALCULATORS:
+            raise ValueError(f"{path}: group {n}: calculator {r['calculator']!r}, not one of "
+                             f"{', '.join(LEFT_OUT_CALCULATORS)}")
+    return rows
+
+
 def left_out_at(rows: list[dict], corner: str) -> frozenset:
     return frozenset((r["cell"], r["arc"], r["edge"]) for r in rows if r["corner"] == corner)
+
+
+RECEIVER_LEFT_OUT = LEFT_OUT.parent / "receiver_left_out.toml"
+RECEIVER_LEFT_OUT_KEYS = {"corner": str, "cell": str, "pin": str, "edge": str, "error_pct": float, "point": str}
+
+
+def load_receiver_left_out(path: Path = RECEIVER_LEFT_OUT) -> list[dict]:
+    """The committed rows of receiver models (an input pin and edge, both levels) that the `receiver` check found
+    missing: the writer leaves each out of its corner's library."""
+    return _load_rows(path, "receiver models", "model", RECEIVER_LEFT_OUT_KEYS, ("corner", "cell", "pin", "edge"))
+
+
+def receiver_left_out_at(rows: list[dict], corner: str) -> frozenset:
+    return frozenset((r["cell"], r["pin"], r["edge"]) for r in rows if r["corner"] == corner)
 
 
 # --------------------------------------------------------------------------------------------------
@@ -327,3 +391,24 @@ def write_points(path: Path, cells: list[kit.Cell], results: dict[str, dict], hd
         return [_n(t["index_1"][i]), _n(t["index_2"][j]), p["state"], f"{float(t['delay_s'][i, j]):.9g}",
                 f"{float(t['trans_s'][i, j]):.9g}"]
     return _write_rows(path, POINTS_COLUMNS, cells, results, row)
+
+
+RECEIVER_FILE = "receiver.csv"          # beside each corner's per-cell Liberty files
+RECEIVER_COLUMNS = ["cell", "pin", "edge", "arc", "out_edge", "index_1", "load", "state"]
+
+
+def write_receiver(path: Path, cells: list[kit.Cell], results: dict[str, dict], hdr: kit.Header) -> Path:
+    """One row per point of every pin-level receiver table: the arc table it was taken from, its load and the side
+    state of that point (the slowest), which the receiver check plays it back with."""
+    import csv
+
+    path.parent.mkdir(parents=True, exist_ok=True)
+    with open(path, "w", newline="") as f:
+        w = csv.writer(f, lineterminator="\n")
+        w.writerow(RECEIVER_COLUMNS)
+        for c in cells:
+            for (pin, edge), rt in results[c.name]["receiver"].items():
+                for slew, state in zip(rt["index_1"], rt["states"]):
+                    w.writerow([c.name, pin, edge, rt["arc"], rt["out_edge"], _n(slew), _n(rt["load_F"] / hdr.cap_f),
+                                state])
+    return path

@@ -1,4 +1,5 @@
-"""Measurements from one arc table's run: delay, transition, output-current vector, input-pin charge.
+"""Measurements from one arc table's run: delay, transition, output-current vector, input-pin charge and the
+receiver capacitances.
 
 Everything here is in SI units (s, F, A, C, V); the Liberty writer converts to the library's units.
 Its source text is part of every cache key (overtime.spice.REDUCER_SOURCES).
@@ -129,11 +130,43 @@ def pin_charge(t: np.ndarray, i_src: np.ndarray, t_start: float, t_ramp_end: flo
     if not 0 < tail_frac < 1:
         raise ValueError(f"tail fraction {tail_frac} is not inside (0, 1)")
     t_tail = t[-1] - tail_frac * (t[-1] - t_ramp_end)
+    tq, q = running_charge(t, i_src, t_start)
+    return float(q[-1]), float(q[-1] - np.interp(t_tail, tq, q))
+
+
+def running_charge(t: np.ndarray, i_src: np.ndarray, t_start: float) -> tuple[np.ndarray, np.ndarray]:
+    """The charge into a pin from t_start on, at t_start and at every later sample (trapezoids). The source's
+    current flows out of the pin: minus."""
     inside = t > t_start
     tq = np.concatenate([[t_start], t[inside]])
     iq = np.concatenate([[interp_at(t, i_src, t_start)], i_src[inside]])
-    q = -np.concatenate([[0.0], np.cumsum((iq[1:] + iq[:-1]) / 2 * np.diff(tq))])
-    return float(q[-1]), float(q[-1] - np.interp(t_tail, tq, q))
+    return tq, -np.concatenate([[0.0], np.cumsum((iq[1:] + iq[:-1]) / 2 * np.diff(tq))])
+
+
+def receiver_caps(t: np.ndarray, v_in: np.ndarray, i_src: np.ndarray, t_start: float, v_threshold: float,
+                  v_far: float, rising: bool) -> tuple[float, float]:
+    """C1 and C2 of the receiver model from one input edge (*overtime-ccs: method*, "Receiver capacitances"): the
+    charge into the pin from the edge's start to its delay-threshold crossing over that voltage step, then from
+    there to the far slew threshold (the upper one on a rising edge, the lower one on a falling edge) over that
+    step. C1 is the first part of the edge in time on both edges. A far threshold on the wrong side of the delay
+    threshold, a garbled waveform, a missing crossing or a capacitance that is not positive is an error."""
+    if (v_far <= v_threshold) if rising else (v_far >= v_threshold):
+        raise ValueError(f"far threshold {v_far:g} V is not past the delay threshold {v_threshold:g} V on a "
+                         f"{'rising' if rising else 'falling'} edge")
+    t, v_in, i_src = (np.asarray(x, dtype=float) for x in (t, v_in, i_src))
+    if not (t.size == v_in.size == i_src.size >= 2) or not all(np.all(np.isfinite(x)) for x in (t, v_in, i_src)):
+        raise SpiceError("input-pin waveform missing, of unequal lengths or not finite")
+    if not t[0] <= t_start < t[-1]:
+        raise SpiceError(f"edge start {t_start:.4g} s is not inside the run ({t[0]:.4g} to {t[-1]:.4g} s)")
+    v_start = interp_at(t, v_in, t_start)
+    t_th = crossing(t, v_in, v_threshold, rising, after=t_start)
+    t_far = crossing(t, v_in, v_far, rising, after=t_th)
+    tq, q = running_charge(t, i_src, t_start)
+    q_th, q_far = np.interp([t_th, t_far], tq, q)
+    c1, c2 = q_th / (v_threshold - v_start), (q_far - q_th) / (v_far - v_threshold)
+    if not (c1 > 0 and c2 > 0):
+        raise SpiceError(f"receiver capacitances C1 {c1:.4g} F, C2 {c2:.4g} F are not both positive")
+    return float(c1), float(c2)
 
 
 def reduce_arc_table(spec: dict, meas: dict, run_dir: Path) -> dict:
@@ -194,10 +227,13 @@ def reduce_arc_table(spec: dict, meas: dict, run_dir: Path) -> dict:
         if abs(t_in_half - t_ref) > INPUT_CROSSING_TOL_S:
             raise SpiceError(f"point {i}: input crossed its threshold at {t_in_half:.6g} s, "
                              f"the ramp asks for {t_ref:.6g} s")
+        c1, c2 = receiver_caps(t, v_in, i_in, t_start, spec["in_th_frac"] * vdd, spec["in_far_frac"] * vdd,
+                               rising_in)
         points.append({"i": i, "at": p.get("at"), "slew_s": p["slew_s"], "load_F": p["load_F"],
                        "delay_s": meas[f"delay{i}"],
                        "trans_s": meas[f"trans{i}"], "reference_time_s": t_ref, "t_in_threshold_s": t_in_half,
-                       "q_in_C": q_in, "q_in_tail_C": q_tail, "i_t": cv["t"], "i_a": cv["i"],
+                       "q_in_C": q_in, "q_in_tail_C": q_tail, "c1_F": c1, "c2_F": c2, "i_t": cv["t"],
+                       "i_a": cv["i"],
                        "thin_error_of_peak": cv["thin_error_of_peak"],
                        "thin_error_of_charge": cv["thin_error_of_charge"], "t_begin_s": cv["t_begin_s"]})
     return {"points": points, "short": short}

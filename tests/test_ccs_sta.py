@@ -205,9 +205,12 @@ def _cell_and_results():
     pts = [{"reference_time_s": 1e-11, "slew_s": 1e-11, "load_F": 1e-15, "i_t": [1e-11, 2e-11], "i_a": [1e-5, 2e-5],
             "thin_error_of_peak": 0.001, "thin_error_of_charge": 0.0001}]
     table = {"index_1": grid.index_1, "index_2": grid.index_2, "delay_s": np.full((2, 2), 1e-11),
-             "trans_s": np.full((2, 2), 2e-11), "points": pts}
+             "trans_s": np.full((2, 2), 2e-11), "points": pts, "receiver_timing": False}
+    receiver = {("A", edge): {"index_1": grid.index_1, "c1_F": np.full(2, 1e-15), "c2_F": np.full(2, 2e-15)}
+                for edge in ("rise", "fall")}
     res = {"pins": {"A": {"capacitance_F": 1e-15, "rise_capacitance_F": 1e-15, "fall_capacitance_F": 1e-15}},
-           "arcs": {arc.key: {"arc": arc, "rise": table, "fall": table}}}
+           "arcs": {arc.key: {"arc": arc, "rise": dict(table, in_edge="fall"), "fall": dict(table, in_edge="rise")}},
+           "receiver": receiver}
     hdr = kit.Header("1ns", "1V", "1uA", "1nW", "1kohm", (1.0, "pf"), {}, 1.0, 1.8, 1.5)
     return cell, res, hdr
 

@@ -58,6 +58,19 @@ def test_deck_for_negative_unate_fall(tmp_path):
     assert job.spec["in_edge"] == "rise" and job.spec["out_edge"] == "fall"
 
 
+@pytest.mark.parametrize("out_edge, in_edge, far", [("rise", "fall", 0.2), ("fall", "rise", 0.8)])
+def test_the_far_threshold_of_the_receiver_capacitances_is_the_input_edge_s_last_slew_threshold(tmp_path, out_edge,
+                                                                                                in_edge, far):
+    hdr, cells = ch.load_cells(["sky130_fd_sc_hd__inv_1"])
+    c = cells["sky130_fd_sc_hd__inv_1"]
+    arc = c.arcs[0]
+    assert arc.sense == "negative_unate"
+    job = ch.table_job(ch.TableTask("tt_025C_1v80", c.name, arc, out_edge, {}), hdr, c, corners.load_params(),
+                       tmp_path / "tt.spice", tmp_path / "inv.sp")
+    assert job.spec["in_edge"] == in_edge
+    assert job.spec["in_far_frac"] == pytest.approx(far, rel=1e-12)
+
+
 def _fake_results(cell: kit.Cell, hdr: kit.Header):
     out = {"arcs": {}, "pins": {}}
     for p in cell.inputs:
@@ -70,13 +83,16 @@ def _fake_results(cell: kit.Cell, hdr: kit.Header):
             for s in g.index_1:
                 for ld in g.index_2:
                     pts.append({"slew_s": s * 1e-9, "load_F": ld * 1e-12, "reference_time_s": 2e-11 + s * 1e-9 / 1.2,
-                                "i_t": np.array([2e-11, 5e-11, 8e-11]), "i_a": sign * np.array([0.0, 1e-4, 0.0])})
+                                "i_t": np.array([2e-11, 5e-11, 8e-11]), "i_a": sign * np.array([0.0, 1e-4, 0.0]),
+                                "state": "B=0"})
             shape = (len(g.index_1), len(g.index_2))
             d = np.add.outer(g.index_1, g.index_2) * 1e-9 + (1e-12 if e == "rise" else 0)
             ar[e] = {"index_1": g.index_1, "index_2": g.index_2, "delay_s": d, "trans_s": 2 * d,
-                     "points": pts, "states": ["B=0"]}
+                     "in_edge": ch.TableTask("", cell.name, arc, e, {}).in_edge, "c1_F": np.full(shape, 2e-15),
+                     "c2_F": np.full(shape, 3e-15), "points": pts, "states": ["B=0"]}
             assert d.shape == shape
         out["arcs"][arc.key] = ar
+    out["receiver"] = ch.receiver_tables(cell, out["arcs"], hdr, corners.load_params()["capacitance"])
     return out
 
 

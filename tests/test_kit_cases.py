@@ -254,7 +254,7 @@ def _runs(tmp_path, name: str = "inv_1_axes_differ.lib"):
                     pts.append({"i": p["i"], "at": p["at"], "slew_s": p["slew_s"], "load_F": p["load_F"],
                                 "delay_s": d, "trans_s": 2 * d, "reference_time_s": 2e-11 + p["tramp_s"] / 2,
                                 "q_in_C": 3e-15 * 1.8 if job.spec["in_edge"] == "rise" else -2.5e-15 * 1.8,
-                                "q_in_tail_C": 0.0,
+                                "q_in_tail_C": 0.0, "c1_F": 2e-15, "c2_F": 3e-15,
                                 "i_t": np.array([2e-11, 5e-11, 8e-11]), "i_a": sign * np.array([0.0, 1e-4, 0.0])})
                 tasks.append(t)
                 results.append({"points": pts})
@@ -288,7 +288,7 @@ def test_written_library_keeps_each_edge_on_its_grid(tmp_path):
     lib = liberty.read(p)
     arc = c.arcs[0]
     templates = {str(g.args[0]).strip('"'): g for g in lib.get_groups("lu_table_template")}
-    assert set(templates) == {"delay_template_7x7", "delay_template_7x6"}
+    assert set(templates) == {"delay_template_7x7", "delay_template_7x6", "receiver_cap_template_7"}
     y = [g for g in lib.get_groups("cell")[0].get_groups("pin") if str(g.args[0]).strip('"') == "Y"][0]
     tg = y.get_groups("timing")[0]
     for kind, grid, tmpl in (("cell_rise", arc.rise, "delay_template_7x7"),
@@ -532,16 +532,17 @@ def test_deck_levels_and_ramp_follow_the_thresholds_of_each_edge(tmp_path, out_e
     1.5 ns) at load index 0, at VDD 1.8 V and tstart 20 ps. The full ramp is the slew times the derate (0.5) over the
     input edge's slew span, which gives 1.875 ns for a falling input (30 % to 70 %) and 0.9375 ns for a rising one
     (10 % to 90 %). The output slew levels come in time order, lower first on a rise and upper first on a fall.
-    The point stops after the ramp's end once the output has moved 99.95 % of its swing, whatever the thresholds."""
+    The point stops after the ramp's end once the output has moved 99.95 % of its swing, whatever the thresholds.
+    The receiver capacitances end at the input's last slew threshold, 90 % on a rise and 30 % on a fall."""
     hdr, c = kit_copy("inv_1_thresholds_differ.lib")
     params = corners.load_params()
     assert params["sim"]["tstart_ps"] == 20.0
     assert corners.corner(params, CORNER)["vdd_V"] == 1.8
-    want = {"rise": {"in_edge": "fall", "in_level": 0.60 * 1.8, "out_level": 0.45 * 1.8,
+    want = {"rise": {"in_edge": "fall", "in_level": 0.60 * 1.8, "in_far": 0.30, "out_level": 0.45 * 1.8,
                      "slew_first": 0.10 * 1.8, "slew_second": 0.90 * 1.8, "v_from": 1.8, "v_to": 0.0,
                      "ramp_end": 20e-12 + 1.5e-9 * 0.5 / (0.70 - 0.30), "stop_relation": ">",
                      "stop_level": 0.9995 * 1.8},
-            "fall": {"in_edge": "rise", "in_level": 0.40 * 1.8, "out_level": 0.55 * 1.8,
+            "fall": {"in_edge": "rise", "in_level": 0.40 * 1.8, "in_far": 0.90, "out_level": 0.55 * 1.8,
                      "slew_first": 0.70 * 1.8, "slew_second": 0.30 * 1.8, "v_from": 0.0, "v_to": 1.8,
                      "ramp_end": 20e-12 + 1.5e-9 * 0.5 / (0.90 - 0.10), "stop_relation": "<",
                      "stop_level": 0.0005 * 1.8}}[out_edge]
@@ -560,6 +561,7 @@ def test_deck_levels_and_ramp_follow_the_thresholds_of_each_edge(tmp_path, out_e
         assert float(got[k]) == pytest.approx(want[k], rel=1e-6, abs=0), k
     assert got["stop_after"] == got["ramp_end"] and got["stop_relation"] == want["stop_relation"]
     assert job.spec["in_th_frac"] == pytest.approx(want["in_level"] / 1.8, rel=1e-12)
+    assert job.spec["in_far_frac"] == pytest.approx(want["in_far"], rel=1e-12)
 
 
 def test_written_transition_is_the_measured_one_over_the_slew_derate(tmp_path):

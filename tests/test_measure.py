@@ -117,14 +117,19 @@ def test_thin_keeps_ends_and_meets_tolerances():
     assert len(tk2) == 5 and dev2 > 1e-9
 
 
+def linear_pin(t, v_in, c_pin=2e-15):
+    """The input source's current into a 2 fF linear pin (it flows out of the pin: minus)."""
+    return -c_pin * np.gradient(v_in, t)
+
+
 def test_input_ramp_not_as_asked_is_an_error(tmp_path, monkeypatch):
     """A point whose input ramp is not the one the deck asked for fails instead of yielding a table value."""
     t, v, i = rising_output(dip=0.0)
     v_in = np.interp(t, [0, 20e-12, 120e-12], [0, 0, VDD])          # crosses 0.9 V at 70 ps
-    raw = {"time": t, "v(a)": v_in, "v(y)": v, "i(vout)": i, "i(vin)": np.zeros_like(t)}
+    raw = {"time": t, "v(a)": v_in, "v(y)": v, "i(vout)": i, "i(vin)": linear_pin(t, v_in)}
     monkeypatch.setattr(measure, "read_raw", lambda path: raw)
     spec = {"vdd_V": VDD, "out_edge": "rise", "in_edge": "rise", "pin": "A", "out": "Y", "tstart_s": 20e-12,
-            "in_th_frac": 0.5, "current": CFG, "pin_charge_tail_frac": 0.1, "settle_at": [0, 0],
+            "in_th_frac": 0.5, "in_far_frac": 0.8, "current": CFG, "pin_charge_tail_frac": 0.1, "settle_at": [0, 0],
             "settled_tolerance": 0.001,
             "points": [{"i": 0, "slew_s": 60e-12, "load_F": C, "tramp_s": 100e-12, "at": [0, 0],
                         "tstop_s": 400e-12}]}
@@ -235,7 +240,7 @@ def _settle_spec(at):
     """One point of a rising ramp from 20 to 120 ps; the capacitance point is [3, 0], which runs to its window's
     end at 400 ps; any other point stops."""
     return {"vdd_V": VDD, "out_edge": "rise", "in_edge": "rise", "pin": "A", "out": "Y", "tstart_s": 20e-12,
-            "in_th_frac": 0.5, "current": CFG, "pin_charge_tail_frac": 0.1, "settle_at": [3, 0],
+            "in_th_frac": 0.5, "in_far_frac": 0.8, "current": CFG, "pin_charge_tail_frac": 0.1, "settle_at": [3, 0],
             "settled_tolerance": 0.001,
             "points": [{"i": 0, "slew_s": 60e-12, "load_F": C, "tramp_s": 100e-12, "at": at,
                         "tstop_s": 400e-12}]}
@@ -275,7 +280,7 @@ def test_output_not_finished_by_the_window_end_is_a_short_point(tmp_path, monkey
     t, v, i = rising_output(dip=0.0)
     v = v * end_V / v[-1]
     v_in = np.interp(t, [0, 20e-12, 120e-12], [0, 0, VDD])
-    raw_short = {"time": t, "v(a)": v_in, "v(y)": v, "i(vout)": i, "i(vin)": np.zeros_like(t)}
+    raw_short = {"time": t, "v(a)": v_in, "v(y)": v, "i(vout)": i, "i(vin)": linear_pin(t, v_in)}
     raw_ok = dict(raw_short, **{"v(y)": rising_output(dip=0.0)[1]})
     monkeypatch.setattr(measure, "read_raw", lambda path: raw_short if path.name == "p1.raw" else raw_ok)
     spec = _settle_spec([0, 0])
@@ -318,7 +323,7 @@ def test_a_point_that_stopped_before_its_ramp_ended_is_an_error(tmp_path, monkey
     v = v - v[0]
     i = C * np.gradient(v, t)
     v_in = np.interp(t, [0, 20e-12, 120e-12], [0, 0, VDD])
-    raw = {"time": t, "v(a)": v_in, "v(y)": v, "i(vout)": i, "i(vin)": np.zeros_like(t)}
+    raw = {"time": t, "v(a)": v_in, "v(y)": v, "i(vout)": i, "i(vin)": linear_pin(t, v_in)}
     monkeypatch.setattr(measure, "read_raw", lambda path: raw)
     meas = {"delay0": 40e-12, "trans0": 10e-12}
     if ok:

@@ -59,6 +59,20 @@ def test_a_ccs_row_must_name_one_group(tmp_path):
         assert not rep.ok and "not overtime:ccs:" in rep.items[0][2], key
 
 
+def test_a_left_out_receiver_model_may_stand_at_the_reference_corner(tmp_path):
+    key = "overtime:receiver_capacitance:tt_025C_1v80/sky130_fd_sc_hd__inv_1/A/rise"
+    assert run(tmp_path, f"{key}   playback lags -2.4 %\n").ok
+
+
+def test_a_receiver_row_must_name_one_model(tmp_path):
+    for key in ("overtime:receiver_capacitance:tt_025C_1v80/sky130_fd_sc_hd__inv_1/A",
+                "overtime:receiver_capacitance:tt_025C_1v80/sky130_fd_sc_hd__inv_1/A/both",
+                "overtime:receiver_capacitance:tt_025C_1v80/*/A/rise",
+                "overtime:receiver_capacitance:tt_125C_1v80/sky130_fd_sc_hd__inv_1/A/rise/x"):
+        rep = run(tmp_path, f"{key}   reason\n")
+        assert not rep.ok and "not overtime:receiver_capacitance:" in rep.items[0][2], key
+
+
 def test_row_without_reason_fails(tmp_path):
     assert not run(tmp_path, "ageing:liberty:tt_125C_1v80_10y_logtime_card/present\n").ok
 
@@ -75,17 +89,17 @@ def test_the_committed_list_passes():
     assert pending.check(root / "signoff" / "pending", cell_set("sample")).ok
 
 
-def test_the_gates_with_no_check_yet_are_paths_and_receiver():
+def test_the_gate_with_no_check_yet_is_paths():
     from overtime import cli
-    assert pending.unbuilt(cli.CHECK_ALL) == ["paths", "receiver"]
+    assert pending.unbuilt(cli.CHECK_ALL) == ["paths"]
 
 
 def test_a_gate_run_by_check_all_or_built_elsewhere_is_not_listed_and_any_other_is(monkeypatch):
     from overtime import cli
-    assert pending.unbuilt(cli.CHECK_ALL + ("paths",)) == ["receiver"]
+    assert pending.unbuilt(cli.CHECK_ALL + ("paths",)) == []
     assert pending.unbuilt(("charge", "idvg")) == ["ccs_sta", "map", "paths", "receiver"]
     monkeypatch.setattr(pending, "BUILT_ELSEWHERE", {"reference": "signoff"})
-    assert pending.unbuilt(cli.CHECK_ALL) == ["formulas", "paths", "receiver"]
+    assert pending.unbuilt(cli.CHECK_ALL) == ["formulas", "paths"]
 
 
 def test_a_name_that_is_not_a_gate_is_an_error(monkeypatch):
@@ -109,14 +123,14 @@ def test_check_pending_prints_the_gates_with_no_check_yet_after_its_rows(capsys,
     assert cli.main(["check", "pending"]) == 0
     rows, gates, elsewhere = _printed_gates(capsys.readouterr().out)
     assert rows[0] == "== check pending" and any(line.startswith("pending: PASS") for line in rows)
-    assert gates == ["paths", "receiver"]
+    assert gates == ["paths"]
     assert elsewhere[0] == "reference: signoff's own kit-median check, not the project's"
     assert elsewhere[1].startswith("formulas: ") and len(elsewhere) == 2
 
     # a check added to `check all` leaves the list with no second edit
-    monkeypatch.setattr(cli, "CHECK_ALL", cli.CHECK_ALL + ("receiver",))
+    monkeypatch.setattr(cli, "CHECK_ALL", cli.CHECK_ALL + ("paths",))
     assert cli.main(["check", "pending"]) == 0
-    assert _printed_gates(capsys.readouterr().out)[1] == ["paths"]
+    assert _printed_gates(capsys.readouterr().out)[1] == ["none"]
 
     monkeypatch.setattr(cli, "CHECK_ALL", ("charge", "idvg", "maps"))
     assert cli.main(["check", "pending"]) == 1
@@ -125,7 +139,7 @@ def test_check_pending_prints_the_gates_with_no_check_yet_after_its_rows(capsys,
 
 def test_check_all_runs_the_checks_of_check_all_and_no_other(tmp_path, monkeypatch, capsys):
     from overtime import cli
-    from overtime.checks import Report, ccs_sta, charge, idvg
+    from overtime.checks import Report, ccs_sta, charge, idvg, receiver
     from overtime.checks import map as cmap
 
     ran = []
@@ -142,10 +156,11 @@ def test_check_all_runs_the_checks_of_check_all_and_no_other(tmp_path, monkeypat
     monkeypatch.setattr(idvg, "check", passing("idvg"))
     monkeypatch.setattr(cmap, "check", passing("map"))
     monkeypatch.setattr(ccs_sta, "run", passing("ccs_sta"))
+    monkeypatch.setattr(receiver, "run", passing("receiver"))
     assert cli.main(["check", "all", "--build", str(tmp_path)]) == 0
-    assert ran == ["charge", "idvg", "map", "ccs_sta"]
+    assert ran == ["charge", "idvg", "map", "ccs_sta", "receiver"]
     ran.clear()
-    for name in ("charge", "idvg", "map", "ccs_sta"):
+    for name in ("charge", "idvg", "map", "ccs_sta", "receiver"):
         assert cli.main(["check", name, "--build", str(tmp_path)]) == 0
         assert ran == [name]
         ran.clear()
@@ -155,10 +170,10 @@ def test_check_all_runs_the_checks_of_check_all_and_no_other(tmp_path, monkeypat
     ran.clear()
 
     # a gate in CHECK_ALL that no branch runs fails `check all` instead of dropping off the unbuilt list
-    monkeypatch.setattr(cli, "CHECK_ALL", ("charge", "idvg", "map", "receiver"))
+    monkeypatch.setattr(cli, "CHECK_ALL", ("charge", "idvg", "map", "paths"))
     assert cli.main(["check", "all", "--build", str(tmp_path)]) == 1
     assert ran == ["charge", "idvg", "map"]
-    assert "ERROR no check runs for receiver" in capsys.readouterr().out
+    assert "ERROR no check runs for paths" in capsys.readouterr().out
 
 
 def test_the_specification_s_later_items_stand_on_the_committed_list_until_built():
