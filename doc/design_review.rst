@@ -21,9 +21,12 @@ is put here in short, with what the project did about it. The first review's fin
 
 3. The receiver check can pass with the pin capacitance badly wrong
    Comparing absolute crossing times within 2 % or 1 ps lets a zero or a three-times capacitance pass behind a
-   small source resistance. Rule for the ``receiver`` check (issue 11): the 2 % applies to the lag that the pin
+   small source resistance. Rule for the ``receiver`` check: the 2 % applies to the lag that the pin
    adds (crossing with the pin minus crossing without it), and the source resistance is chosen per pin so that
-   this lag is at least 20 ps. Status: not built yet; listed as ``overtime:liberty:receiver_capacitance``.
+   this lag is at least 20 ps. Status: fixed; ``overtime/checks/receiver.py`` (Rs is 40 ps over the pin's smaller
+   capacitance, and a transistor lag under 20 ps is an error), kept by
+   ``tests/test_receiver.py::test_a_resistance_that_gives_a_lag_under_20_ps_is_an_error`` and
+   ``test_bound_just_past_two_percent_of_the_lag_both_ways``.
 
 4. The cache returns old results after the extraction code is corrected
    A cache entry holds reduced data (measures and thinned vectors), so a fix in the raw reader or the thinning

@@ -216,7 +216,7 @@ def cmd_check(a) -> int:
         ran.add("map")
         from .checks import map as cmap
         rep = cmap.check(build / "lib" / a.set / "merged", corners, sorted((ROOT / "tests/cases/map").glob("*.v")),
-                         build / "map" / a.set)
+                         build / "map" / a.set, build / "lib" / a.set / "merged_full")
         print(rep.text(a.verbose))
         rc |= 0 if rep.ok else 1
 

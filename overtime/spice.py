@@ -77,13 +77,19 @@ def included_files(deck: str) -> list[Path]:
     return files
 
 
+def portable(text: str) -> str:
+    """Text of a deck with the project's root as a placeholder. A copy of the project at another path (a planted
+    fault's copy) then finds the runs of the build it carries in the cache."""
+    return text.replace(str(ROOT), "$ROOT")
+
+
 def cache_key(deck: str, extra: str = "") -> str:
     h = hashlib.sha256()
-    h.update(deck.encode())
+    h.update(portable(deck).encode())
     for f in included_files(deck):
         if not f.is_file():
             raise SpiceError(f"included file missing: {f}")
-        h.update(str(f).encode())
+        h.update(portable(str(f)).encode())
         h.update(hashlib.sha256(f.read_bytes()).digest())
     h.update(ngspice_version().encode())
     h.update(SPICEINIT.encode())

@@ -129,3 +129,18 @@ def test_time_out_is_an_error(tmp_path, monkeypatch):
     monkeypatch.setattr(cmap, "TIMEOUT_S", 0.001)
     rep = cmap.check(merged(tmp_path, fixture_lib()), [CORNER], DESIGNS[:1], tmp_path / "work")
     assert not rep.ok and any("timed out" in e for e in rep.errors)
+
+
+def test_the_library_with_every_group_is_read_too(tmp_path):
+    full = tmp_path / "merged_full"
+    rep = cmap.check(merged(tmp_path, fixture_lib()), [CORNER], DESIGNS[:1], tmp_path / "work", full)
+    assert not rep.ok and any("merged_full" in e and "missing" in e for e in rep.errors)
+    full.mkdir()
+    (full / f"{CORNER}.lib").write_text(fixture_lib(inv_sense="bogus_unate"))
+    (tmp_path / "x").mkdir()
+    rep = cmap.check(merged(tmp_path / "x", fixture_lib()), [CORNER], DESIGNS[:1], tmp_path / "work", full)
+    assert items(rep, "read_liberty of merged_full") and not items(rep, "read_liberty of merged_full")[0][0]
+    (full / f"{CORNER}.lib").write_text(fixture_lib())
+    (tmp_path / "y").mkdir()
+    rep = cmap.check(merged(tmp_path / "y", fixture_lib()), [CORNER], DESIGNS[:1], tmp_path / "work", full)
+    assert rep.ok and items(rep, "read_liberty of merged_full")[0][0]

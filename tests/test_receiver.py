@@ -266,3 +266,30 @@ def test_model_deck_with_equal_c1_c2_gives_the_rc_lag_by_hand(tmp_path, edge):
         want = rc_ramp_crossing(level_rise, VDD, tramp, 40e-12) - level_rise / VDD * tramp
         assert got == pytest.approx(want, rel=2e-3)
     assert lags.slew_s > 100e-12
+
+
+def _levels():
+    from overtime import kit
+    hdr = kit.Header("1ns", "1V", "1uA", "1nW", "1kohm", (1.0, "pf"),
+                     {**{f"input_threshold_pct_{e}": 50.0 for e in ("rise", "fall")},
+                      **{f"slew_lower_threshold_pct_{e}": 20.0 for e in ("rise", "fall")},
+                      **{f"slew_upper_threshold_pct_{e}": 80.0 for e in ("rise", "fall")}}, 1.0, 1.8, 1.5)
+    return hdr
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_lags_from_measures_by_hand(edge):
+    """Slew 60 ps: a 100 ps ramp from 20 ps. The source crosses 0.9 V at 70 ps on both edges, and the far threshold
+    (1.44 V rising, 0.36 V falling) at 100 ps. A node crossing at 95 and 140 ps lags by 25 and 40 ps; its slew
+    thresholds at 80 and 150 ps give a 70 ps slew."""
+    lv = receiver.levels(_levels(), VDD, edge, 20e-12)
+    assert lv.v_far == pytest.approx(1.44 if edge == "rise" else 0.36)
+    meas = {"tsrc0": 70e-12, "tth0": 95e-12, "tfar0": 140e-12}
+    meas.update({"tlo0": 80e-12, "thi0": 150e-12} if edge == "rise" else {"thi0": 80e-12, "tlo0": 150e-12})
+    got = receiver.lags(meas, 0, 60e-12, lv, edge, "t")
+    assert (got.threshold_s, got.far_s, got.slew_s) == pytest.approx((25e-12, 40e-12, 70e-12), rel=1e-9)
+    with pytest.raises(SpiceError, match="source crossed"):
+        receiver.lags(dict(meas, tsrc0=70.02e-12), 0, 60e-12, lv, edge, "t")
+    for k in meas:
+        with pytest.raises(SpiceError, match="missing"):
+            receiver.lags({kk: v for kk, v in meas.items() if kk != k}, 0, 60e-12, lv, edge, "t")

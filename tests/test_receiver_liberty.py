@@ -479,3 +479,14 @@ def test_receiver_settings_need_every_key_and_a_fraction_inside_and_off_the_midp
 def test_missing_receiver_settings_are_an_error(tmp_path):
     with pytest.raises(FileNotFoundError):
         receiver.load_settings(tmp_path / "absent.toml")
+
+
+def test_openstas_reads_both_levels_with_no_warning(tmp_path, kit_inv):
+    from overtime.checks import map as cmap
+
+    hdr, cell = kit_inv
+    path = write(tmp_path, hdr, cell, inv_results(hdr, cell))
+    text = path.read_text()
+    assert "receiver_capacitance2_fall (\"delay_template" in text and "receiver_capacitance () {" in text
+    ok, detail = cmap.read_in_sta(path, tmp_path / "sta", {cell.name})
+    assert ok, detail

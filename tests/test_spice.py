@@ -230,3 +230,22 @@ def test_the_pool_starts_the_costliest_job_first_and_returns_the_jobs_order(tmp_
     res = spice.run_jobs(jobs, tmp_path, workers=1, progress=False)
     assert started == ["b", "c", "a"]
     assert [r["name"] for r in res] == ["a", "b", "c"]
+
+
+def test_the_cache_key_does_not_depend_on_where_the_project_sits(tmp_path, monkeypatch):
+    """Two copies of the project at different paths give one key for the same deck and included files, so a planted
+    fault's copy finds the runs of the build it carries; other content gives another key."""
+    keys, source = {}, spice.ROOT
+    for name, model in (("a", "* model\n"), ("b", "* model\n"), ("c", "* another model\n")):
+        root = tmp_path / name
+        for src in spice.REDUCER_SOURCES:
+            (root / src).parent.mkdir(parents=True, exist_ok=True)
+            (root / src).write_bytes((source / src).read_bytes())
+        (root / "build").mkdir()
+        (root / "build" / "tt.spice").write_text(model)
+        monkeypatch.setattr(spice, "ROOT", root)
+        keys[name] = spice.cache_key(f".include {root / 'build' / 'tt.spice'}\nV1 a 0 1\n.end\n")
+    assert keys["a"] == keys["b"]
+    assert keys["c"] != keys["a"]
+    monkeypatch.setattr(spice, "ROOT", tmp_path / "a")
+    assert spice.cache_key(f".include {tmp_path / 'a' / 'build' / 'tt.spice'}\nV1 a 0 2\n.end\n") != keys["a"]

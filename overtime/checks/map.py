@@ -190,7 +190,9 @@ def read_in_sta(lib: Path, out_dir: Path, cells: set[str]) -> tuple[bool, str]:
     return True, f"read clean, {len(cells)} cells"
 
 
-def check(merged_dir: Path, corners: list[str], designs: list[Path], work: Path) -> Report:
+def check(merged_dir: Path, corners: list[str], designs: list[Path], work: Path,
+          full_dir: Path | None = None) -> Report:
+    """full_dir: the folder of the libraries with every group (merged_full), which OpenSTA reads too."""
     rep = Report("map")
     merged_dir, work = Path(merged_dir), Path(work)
     tools = {t: shutil.which(t) for t in ("yosys", "sta")}
@@ -223,6 +225,16 @@ def check(merged_dir: Path, corners: list[str], designs: list[Path], work: Path)
             item = f"{cn}: OpenSTA read_liberty"
             try:
                 rep.add(item, *read_in_sta(lib, out, cells))
+            except subprocess.TimeoutExpired:
+                rep.errors.append(f"{item}: timed out after {TIMEOUT_S:g} s")
+        if tools["sta"] and full_dir is not None:
+            full = Path(full_dir) / f"{cn}.lib"
+            item = f"{cn}: OpenSTA read_liberty of merged_full"
+            if not full.is_file():
+                rep.errors.append(f"{item}: library missing: {full}")
+                continue
+            try:
+                rep.add(item, *read_in_sta(full, out / "full", library_cells(full)))
             except subprocess.TimeoutExpired:
                 rep.errors.append(f"{item}: timed out after {TIMEOUT_S:g} s")
     return rep

@@ -19,6 +19,11 @@ never saw, eight points a group (one in each corner cell of the grid) beside two
 `output_current` groups of the sample build miss it, 138 of them under `prima`, and are left out of the written
 libraries, which keep their NLDM tables (`params/ccs_left_out.toml`, `signoff/pending`).
 
+The receiver half of CCS (`receiver_capacitance1/2_rise/fall`, at pin and timing level) is extracted for every input
+pin and played back in ngspice against the transistor pin, behind a series resistance that makes the pin's lag at
+least 20 ps. None of the 128 receiver models of the sample build (16 input pins and edges at eight corners) keeps
+its lag within 2 %, so none is written, and all are listed (`params/receiver_left_out.toml`, `signoff/pending`).
+
 The method is described in *overtime-ccs: method* (`doc/method.md`), and the review findings with what became of
 them in the review tables (`doc/review.md`).
 
@@ -55,9 +60,9 @@ The `overtime` sub-commands, in flow order. Most take `--set`, `--corner` and `-
 |---|---|---|
 | `overtime age` | ageing steps 1 to 3 for the aged corners | `build/netlists/CORNER/CELL.sp`, `build/ageing/CORNER/shifts.json` |
 | `overtime refine` | grid refinement of every table (not run in CI) | `params/axes.toml` |
-| `overtime characterise` | netlists (aged ones through `age`), one deck per table, Liberty | `build/lib/SET/CORNER/` (`CELL.lib`, `thinning.csv`, `points.csv`), `build/lib/SET/merged/CORNER.lib` |
+| `overtime characterise` | netlists (aged ones through `age`), one deck per table, Liberty | `build/lib/SET/CORNER/` (`CELL.lib`, `thinning.csv`, `points.csv`, `receiver.csv`), `build/lib/SET/merged/CORNER.lib`, `build/lib/SET/merged_full/CORNER.lib` (every group, for the checks) |
 | `overtime unseen` | draw the unseen points of the `ccs_sta` gate (not run in CI) | `tests/cases/unseen/points.toml` |
-| `overtime check charge\|idvg\|map\|ccs_sta\|all\|pending` | the project's own checks | stdout, `build/map/`, `build/sta/` |
+| `overtime check charge\|idvg\|map\|ccs_sta\|receiver\|all\|pending` | the project's own checks | stdout, `build/map/`, `build/sta/` |
 | `overtime report devices\|methods` | shifts per device, card minus source delay | `reports/` |
 | `overtime converge` | convergence study of the simulation settings | stdout, kept in `reports/convergence.md` |
 | `overtime bench` | overhead benchmark on one table | stdout |
@@ -104,6 +109,7 @@ b4470d9 (whose tables are the 0259815 build's), apart from the commit stamp. The
 | charge of the output-current vectors | 1243 vectors written (20 groups at eight corners), errors from -0.186 % to +0.147 % of C_load x VDD | `overtime check charge` on the sample build of commit f45c17a with the left-out list of commit 3e5c9d6 |
 | vector thinning | none of the 1243 written vectors past either target (largest 1.000 % of peak and 0.200 % of the charge), at most 37 points | the same command |
 | `ccs_sta`, OpenSTA against ngspice at 1282 unseen points (160 a corner and 2 review points) | `ccs_ceff` 1275 points within max(5 %, 2 ps), median -0.15 %, and 154 of 160 groups; `prima` 959 points, median +0.67 %, and 21 groups. 140 groups left out and listed, 138 under `prima` and two under `ccs_ceff`; at 133 of the 138 `prima` misses its own grid point against the table by more than the bound (table below) | `overtime check ccs_sta` on the same build (listed groups timed on `merged_full`) |
+| `receiver`, receiver model against the transistor pin at 864 playback points (108 a corner) | 0 of 128 models and 150 of 864 points within 2 % of the lag at both crossings; median point error -3.8 % to -4.4 % per corner; worst clkbuf_8 A rising, +56.1 % at the far threshold at tt_025C_1v80 (pin slew 1.205 ns behind 11.8 kohm). All 128 left out and listed | `overtime check receiver --draft-left-out FILE` on the sample build of commit 8d0f5bb |
 | `overtime converge` | largest move 0.064 ps over 100 points | `overtime converge` at commit 8996315 (`reports/convergence.md`), rerun at commits 0259815 and bb46810 with every row the same |
 | `overtime bench` | 8.29 s CPU for 49 points (0.169 s a point), 1.102x ngspice's 7.52 s of analysis; 20.67 s (0.422 s a point) on the same machine when every point ran its whole window | `taskset -c 7 overtime bench` at commit bb46810; `taskset -c 0 overtime bench` at commit 3f9a218 |
 | CI on 2 cores (clean clone) | 1679 s (build 1377.6 s with the 604 tests beside it; `ccs_sta` 125.4 s of direct ngspice runs and 35.5 s of OpenSTA, grid points included, for 1282 points), green with `SIGNOFF PASS`; 1588 s at commit 1e5966d with the same tables (build 1294.6 s), the difference being machine variance; 1460 s at commit b0da20f with four points a group (`ccs_sta` 63.4 s and 7.4 s for 640 points), so the project's 25 min target is no longer met; 2918 s at commit 6b53ccd before the early end | `HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run` in fresh clones of commits 378c628, 1e5966d and b0da20f |

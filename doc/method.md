@@ -173,8 +173,78 @@ A single number cannot carry when in the edge the charge is drawn. In the same r
 40 kohm on a rising input is 56.08 ps (inv_1) and 94.60 ps (clkbuf_8) with the cell, against 57.02 and 94.74 ps
 with a linear capacitor of the written value. On a falling input it is 45.77 and 73.15 ps against 57.02 and
 94.75 ps, because a falling input sees less charge before its 50 % point. `receiver_capacitance1_*` and
-`receiver_capacitance2_*` carry that split and are not built yet. OpenSTA's NLDM delay calculators use the pin
-capacitance.
+`receiver_capacitance2_*` carry that split (see "Receiver capacitances"). OpenSTA's NLDM delay calculators use the
+pin capacitance.
+
+## Receiver capacitances
+
+CCS describes an input pin by two capacitances per input edge. `receiver_capacitance1_rise` (or `_fall`) is the
+charge into the pin from the start of the input ramp to its delay threshold, divided by that voltage step.
+`receiver_capacitance2_*` is the charge from the delay threshold to the far slew threshold, divided by that step.
+The far threshold is the upper slew threshold on a rising input and the lower one on a falling input, so C1 is the
+first part of the edge in time on both edges and a falling input's C1 covers VDD down to 50 %. Both come from the
+`Vin` current of the arc runs at every grid point (`overtime/measure.py::receiver_caps`), in the side state that
+made the point.
+
+The pin-level tables are indexed by `input_net_transition` alone. Each is the column at the capacitance point's load
+(0.0005 pF) of one arc table of that pin and input edge. Where several arc tables qualify, we take the one with the
+largest mean C1 + C2 in that column, which is the heaviest load for the driver. `receiver.csv` beside the per-cell
+libraries records the arc table, the load and the side state of every point of every pin table. An arc table whose
+C1 or C2 differs from its pin's table by more than 2 % (the receiver check's bound) anywhere on its grid also gets
+its own tables in its `timing()` group. They are indexed like `cell_rise` and named by the input edge, so inv_1's
+`cell_rise` group carries `receiver_capacitance1_fall`. On the sample build every one of the 20 arc tables of a
+corner differs by more than that, because the Miller charge through the output depends on the load.
+
+As an example, inv_1's pin A at tt_025C_1v80 has a rising C1 of 1.58 fF at 10 ps, growing to 2.37 fF at 1.5 ns,
+and a rising C2 of 2.04 to 2.57 fF. The falling C1 stays between 1.53 and 1.66 fF, and the falling C2 grows from
+1.77 to 2.82 fF.
+
+## Receiver playback
+
+OpenSTA 3.1.0 reads the receiver groups, but its delay calculators use the pin capacitance, so we play the model
+back in ngspice (`overtime check receiver`, `decks/receiver.sp` and `decks/receiver_model.sp`). The transistor pin
+(the cell's netlist, with the side state and the output load) and the model (a capacitor of C1 until its node
+crosses the delay threshold and C2 after it) are driven by the same ramp source through the same series resistance
+Rs. We compare the lag that the pin adds, which is the node's crossing minus the source ramp's own crossing (the
+crossing with no pin), at the delay threshold and at the far slew threshold. The model's lag must be within 2 % of
+the transistor pin's at both.
+
+A small lag would hide a bad model inside any bound on absolute time, since a 2 fF pin behind 1 kohm adds only
+about 2 ps. Rs is therefore 40 ps over the pin's smaller capacitance, rounded up to three digits (19.5 kohm for
+inv_1's A), and a transistor lag under 20 ps at the delay threshold is an error of the check. C1 and C2 are looked
+up at the slew that the transistor pin saw behind Rs (its slew-threshold time over the slew derate), not at the
+source's slew, linearly in slew and load as an STA tool interpolates. A slew or load outside the table's axis is an
+error.
+
+A pin table is played at three source slews, in the first, middle and last interval of its slew axis, with the
+load and side state it was taken at. A timing-level table is played at (last slew, first load), (first slew, last
+load) and (middle slew, middle load) intervals, with that load on the arc's output and the side state of the
+nearest grid point. Every point sits at 0.37 of its interval on a log scale, which is never a grid point or an
+interval midpoint. A table read with `index_1` and `index_2` transposed reads other values there, or a slew outside
+its axis, so it fails. The transistor runs take a largest step of RC / 50 and the model runs RC / 1000, because the
+model's step in capacitance at the threshold is integrated less accurately than the pin's smooth charge. At
+tt_025C_1v80, on the 108 points of the build of commit 8d0f5bb, a 16 times smaller step moved the transistor lags by
+at most 0.02 % and a 4 times smaller step the model lags by at most 0.03 %. That study ran the check's own jobs with
+the two settings changed and is not repeated in CI.
+
+### What the playback found
+
+None of the 128 receiver models of the sample build (16 input pins and edges at eight corners) meets the bound, and
+150 of the 864 points do (`overtime check receiver` on the build of commit 8d0f5bb). The median point error per
+corner is -3.8 % to -4.4 %. The worst model at every corner is clkbuf_8's A rising at its slowest pin-level point.
+At tt_025C_1v80, behind 11.8 kohm at a pin slew of 1.205 ns, the pin lags 49.47 ps at 50 % and 28.72 ps at 80 %,
+and the model lags 42.24 ps (-14.6 %) and 44.84 ps (+56.1 %).
+
+The misses grow with the slew. When the ramp is slow against RC, the node follows the source and its lag at a level
+is Rs times the pin's capacitance at that level, not the average over half the edge. The pin draws most of the
+stage's Miller charge in a narrow input range around the switching point, so its capacitance near 50 % is far above
+C1, and C2 (which averages that peak with the flat top of the edge) overstates the capacitance near the far
+threshold. When the ramp is fast against RC, the lag reflects the charge drawn, and the model is closer. The
+charge-based C1 and C2 are Liberty's definition, so we do not refit them to the lag. Every model is left out of the
+written libraries and listed (`params/receiver_left_out.toml`, `signoff/pending` rows
+`overtime:receiver_capacitance:CORNER/CELL/PIN/EDGE`), and `merged_full` keeps them for the check. The check fails
+when a listed model now meets the bound, or when its worst error moves by more than 0.02 points of per cent (or
+0.1 % of the value listed), so a change to the extraction, the lookup or the writer is seen.
 
 ## Side states
 
@@ -196,8 +266,9 @@ the side state that made it, its delay and its transition.
 
 Groups on the left-out list `params/ccs_left_out.toml` (see "CCS timing at unseen points") are not written into
 the corner's per-cell and merged libraries, and `thinning.csv` has no rows for them. The NLDM tables of those arcs
-stay. When a corner has such groups, `build/lib/SET/merged_full/CORNER.lib` is written too, with every group, for
-the `ccs_sta` gate alone.
+stay. Receiver models on `params/receiver_left_out.toml` (see "Receiver playback") are written at neither level.
+`build/lib/SET/merged_full/CORNER.lib` holds every group of the corner, for the `ccs_sta` and `receiver` checks
+alone.
 
 ## CCS timing at unseen points
 
@@ -481,15 +552,15 @@ The project's own checks judge what `signoff` does not. A check that cannot run 
 |---|---|---|---|
 | `charge` | the integral of every `output_current` vector against C_load x VDD, and exactly one vector per point of the sibling `cell_rise` or `cell_fall` table | 2 % | `overtime check charge`, CI |
 | `idvg` | the extracted against the requested shift of every device of every aged netlist, both injections | 1 mV | `overtime check idvg`, CI |
-| `map` | Yosys `abc -liberty` maps `tests/cases/map/*.v` on each corner's merged library with no warning, and OpenSTA reads the library with no warning or error | pass or fail | `overtime check map`, CI |
+| `map` | Yosys `abc -liberty` maps `tests/cases/map/*.v` on each corner's merged library with no warning, and OpenSTA reads that library and `merged_full` (which holds every receiver group) with no warning or error | pass or fail | `overtime check map`, CI |
 | `ccs_sta` | OpenSTA's delay at the driver pin under `ccs_ceff` and `prima`, on pi nets at points the tables never saw, against direct ngspice runs; the worst point per calculator and arc edge, and every point on the CCS branch | max(5 %, 2 ps) | `overtime check ccs_sta`, CI |
+| `receiver` | the receiver model played back in ngspice against the transistor pin, both behind one ramp source and Rs, on the lag the pin adds at the delay and the far slew threshold; every pin table at three slews and every timing-level table at three (slew, load) points | 2 % of the lag, with a lag of at least 20 ps at the delay threshold | `overtime check receiver`, CI |
 | `formulas` | E_F,eff, phi, dVth and the damage accumulation against hand calculations, and the simulated alpha of inv_1's pMOS on its 0.2 pin against the closed form from the stimulus's ramps | 1e-9 relative on formulas, 1e-4 on the simulated alpha | `make test` |
 | `pending` | every row of `signoff/pending` names a cell, arc or corner and never a gate, and `tt_025C_1v80` keeps every cell of the set | pass or fail | `overtime check pending`, CI |
 | convergence | a 4x smaller largest step and floor and a 10x smaller `reltol` must move every delay and transition by less than the limit | 0.2 ps | `overtime converge` (a study, not in CI) |
 
 The `charge` check also reads `thinning.csv` and reports the thinning errors without judging them. `overtime check
-pending` prints, after its rows, the gates of the specification that have no check yet. These are `paths` and
-`receiver` today. The kit-median gate `reference` is `signoff`'s own.
+pending` prints, after its rows, the gates of the specification that have no check yet. That is `paths` today. The kit-median gate `reference` is `signoff`'s own.
 
 The convergence study runs at the fresh corners. It takes the four corners and the centre of the kit grid of each
 sample cell's first arc, both output edges, in the arc's first side state and with a doubled window.
@@ -502,6 +573,12 @@ fail there.
 | `pmos_shift_sign.patch` | the pMOS shift applied with the wrong sign in the controlled-source netlist | `overtime check idvg` |
 | `alpha_complement.patch` | the duty cycle returns 1 - alpha | the alpha hand check on inv_1's pMOS at the 0.2 pin |
 | `powerlaw_damage_exponent.patch` | the damage accumulates K^n in place of K^(1/n) | the square-wave hand check at duty 0.5, K (t/2)^n |
+| `receiver_c1_c2_swap.patch` | the writer swaps C1 and C2 at both levels; its `build` rewrites tt_025C_1v80's libraries from the cache | `overtime check receiver --corner tt_025C_1v80`, on nor2_1's B rising among others |
+
+The receiver fault's model was chosen by playing the swapped library back first. On the build of commit 8d0f5bb the
+swap moved nor2_1 B's rising model at its slowest pin-level point from lags of 45.29 and 37.81 ps to 37.81 and
+45.30 ps, against the pin's 84.14 and 30.36 ps. That moves the far-threshold crossing by 7.49 ps, 24.7 % of the
+pin's lag and twelve times the bound. All 16 models of the corner moved past the listed tolerance.
 
 | budget | limit |
 |---|---|
@@ -521,7 +598,9 @@ those points run their whole window.
 
 The runner keeps a cache in `build/cache/KEY/`. The key is the SHA-256 of the rendered deck, the content of every
 file it includes, the ngspice version, the run folder's `.spiceinit`, the source of the code that reduces raw files
-(`overtime/spice.py`, `overtime/measure.py`) and the reduction's own inputs. Raw files are deleted after reading.
+(`overtime/spice.py`, `overtime/measure.py`) and the reduction's own inputs. The project's root enters the key as a
+placeholder, so that a copy of the project at another path (a planted fault's copy) finds the runs of the build it
+carries. Raw files are deleted after reading.
 An incomplete entry is removed and the run repeated.
 
 Runs go to a pool of workers, by default as many as the cores the process may use, with one run folder each. The

@@ -8,14 +8,14 @@ cases are in `doc/design_review.rst`.
 |---|---|---|---|
 | R1 | One ngspice process per transient breaks every time budget | fixed | One process fills one table: `decks/arc.sp` holds all 49 points of a 7x7 table, each set with `alter` (no re-parse); `tests/test_characterise.py::test_deck_for_negative_unate_fall` (49 points in one deck). `overtime bench` (README, figures): CPU 1.10x ngspice's analysis time; the per-point full-model-load way, which runs every point's whole window, takes about 47x more CPU. |
 | R2 | OpenSTA's `ccs_ceff` falls back to NLDM on the check's own nets | fixed | `overtime check ccs_sta` in CI: the unseen points of `tests/cases/unseen/points.toml` are pi nets with `index_2[0] <= c2` and `c2 + c1 <= index_2[-1]` (`overtime/unseen.py::point_problems`, `tests/test_unseen.py`), written as a SPEF `*D_NET` per point, and a point whose calculator did not print its CCS debug lines fails (`tests/test_sta.py::test_fallback_to_the_tables_comes_back_without_ccs`, `tests/test_ccs_sta.py::test_a_point_that_fell_back_to_the_tables_fails_even_when_its_delay_agrees`). At commit 5a9c9ea no point of the 640 fell back under either calculator. |
-| R3 | Receiver playback not mirrored for falling inputs | not built yet | issue 11 (`receiver` check, C1 first in time on both edges) |
+| R3 | Receiver playback not mirrored for falling inputs | fixed | C1 is the first part of the edge in time on both edges (`overtime/measure.py::receiver_caps`: `tests/test_receiver.py::test_c1_c2_of_a_stepped_capacitor_by_hand`, a 1 fF / 3 fF capacitor gives (1, 3) fF on a rise and (3, 1) fF on a fall; the far threshold is the upper slew threshold on a rising input and the lower one on a falling input, `tests/test_characterise.py::test_the_far_threshold_of_the_receiver_capacitances_is_the_input_edge_s_last_slew_threshold`). `overtime check receiver` in CI plays the model (C1 until the node crosses the delay threshold, C2 after) and the transistor pin through one ramp source and Rs and compares the lag at 50 % and at the far slew threshold within 2 % (`tests/test_receiver.py::test_bound_just_past_two_percent_of_the_lag_both_ways`, `test_model_deck_with_equal_c1_c2_gives_the_rc_lag_by_hand` on both edges). The fault `receiver_c1_c2_swap` fails the check and passes on a clean copy (`signoff run`, faults); its model, nor2_1 B rising at tt_025C_1v80, was chosen by playing the swapped library first (a crossing moved by 24.7 % of the lag). On the sample build of commit 8d0f5bb no model meets the bound, so all 128 are left out and listed (*overtime-ccs: method*, "Receiver playback"). |
 | R4 | The Yosys mapping check cannot pass on the CI sample | fixed | inv_1, nand2_1, nor2_1 are in `signoff/cells-sample.toml`; `build/lib/sample/merged/CORNER.lib` is written beside the per-cell files; `overtime check map` maps `tests/cases/map/adder4.v` and `mux4.v` at both fresh corners in every CI run; `tests/test_map.py`. |
-| R5 | An accuracy miss could turn CI green through pending rows | fixed for the rows | `overtime check pending` in `.ci/run` fails on a row naming a gate or leaving a cell (or the corner) out of tt_025C_1v80; `tests/test_pending.py`. Of the gates, `idvg` (`overtime check idvg` in `make test`) and `formulas` (the hand-calculation tests of `tests/test_logtime.py`, `tests/test_powerlaw.py` and `tests/test_profile.py`, in `make test`) are built, and so is `ccs_sta` (`overtime check ccs_sta`, issue 10); `paths` and `receiver` are not (issue 11); a row `overtime:ccs:CORNER/CELL/ARC/EDGE` may name tt_025C_1v80, because a left-out CCS group keeps its cell and NLDM tables there (`tests/test_pending.py::test_a_left_out_ccs_group_may_stand_at_the_reference_corner`, `test_a_ccs_row_must_name_one_group`); `tests/test_pending.py` refuses a row naming any of the eight gates, and `overtime check pending` prints the gates with no check yet under their own heading after the rows (`overtime/checks/pending.py::unbuilt`). |
+| R5 | An accuracy miss could turn CI green through pending rows | fixed for the rows | `overtime check pending` in `.ci/run` fails on a row naming a gate or leaving a cell (or the corner) out of tt_025C_1v80; `tests/test_pending.py`. Of the gates, `idvg` (`overtime check idvg` in `make test`) and `formulas` (the hand-calculation tests of `tests/test_logtime.py`, `tests/test_powerlaw.py` and `tests/test_profile.py`, in `make test`) are built, and so is `ccs_sta` (`overtime check ccs_sta`, issue 10); so is `receiver` (`overtime check receiver`); `paths` is not; a row `overtime:ccs:CORNER/CELL/ARC/EDGE` may name tt_025C_1v80, because a left-out CCS group keeps its cell and NLDM tables there (`tests/test_pending.py::test_a_left_out_ccs_group_may_stand_at_the_reference_corner`, `test_a_ccs_row_must_name_one_group`); `tests/test_pending.py` refuses a row naming any of the eight gates, and `overtime check pending` prints the gates with no check yet under their own heading after the rows (`overtime/checks/pending.py::unbuilt`). |
 | R6 | CCS vectors that start at 1 % of the swing bias every OpenSTA delay | fixed | `overtime/measure.py::current_vector` starts each vector where the output, after the input's feed-through dip, is back at its level at the ramp's start (0 % moved; at the ramp's start, where the output must have moved < 0.1 %, when there is no dip) and ends it at >= 99.9 %; `tests/test_measure.py`; `overtime check charge` compares every vector with C_load x VDD (2 %) in CI (every vector, bound 2 %; extremes in the README's figures table); `tests/test_charge.py`, `tests/test_second_simulation.py` (charge by hand). |
 | R7 | Fresh corners had no netlist at the path signoff simulates | fixed | `build/netlists/CORNER/CELL.sp` is the kit's subckt copied unchanged and is the file the decks include; `tests/test_characterise.py::test_deck_for_negative_unate_fall` asserts it equals the kit's text; `signoff/ageing.toml` sets `netlist = "build/netlists/{corner}/{cell}.sp"`, and signoff's logic and arcs checks pass on it. |
 | R8 | The alpha hand check at 1e-9 cannot pass on a simulated duty cycle | fixed | The hand value is built from the stimulus's own ramps (`overtime/profile.py::ramp_alpha`, each ramp's crossing of VDD - V_stress in closed form) on the periodic stimulus, and the simulated alpha of inv_1's pMOS X1 (gate A, the 0.2 pin, source VPWR) is compared with it to 1e-4: `tests/test_profile.py::test_alpha_hand_check_on_the_0_2_pin` (and the nMOS X0 against 1 - ramp_alpha in `test_alpha_of_the_nmos_on_the_0_2_pin`); the pure formulas at 1e-9: `tests/test_profile.py::test_duty_cycle_trapezoid_by_hand`, `test_ramp_alpha_by_hand`, `tests/test_logtime.py::test_pmos_by_hand`, `test_nmos_by_hand`. The planted fault `tests/faults/alpha_complement.patch` (alpha replaced by 1 - alpha) fails that hand check in `signoff run`'s `faults` group. |
 | R9 | The release run cannot fit 2 h on 8 cores with every side state on the full grid | not built yet | side-state screening, not built yet; today every sensitising state fills the whole grid, and the sample cells have one state per arc |
-| R10 | Grid refinement and fault rebuilds in CI cost more than the CI budget | fixed for refinement and the two ageing faults | `overtime refine` runs outside CI and commits `params/axes.toml`, on which every build characterises (`tests/test_refine.py`); it was run on the sample set, not on the release set (the four release-only cells keep the kit's axes: `overtime:axes` in `signoff/pending`). The `[[fault]]` builds redo only their step: `pmos_shift_sign` runs `overtime age` for one corner (its profile transient from the cache) and `overtime check idvg`; `alpha_complement` runs one test. The receiver fault comes with issue 11. |
+| R10 | Grid refinement and fault rebuilds in CI cost more than the CI budget | fixed for refinement and the two ageing faults | `overtime refine` runs outside CI and commits `params/axes.toml`, on which every build characterises (`tests/test_refine.py`); it was run on the sample set, not on the release set (the four release-only cells keep the kit's axes: `overtime:axes` in `signoff/pending`). The `[[fault]]` builds redo only their step: `pmos_shift_sign` runs `overtime age` for one corner (its profile transient from the cache) and `overtime check idvg`; `alpha_complement` runs one test; `receiver_c1_c2_swap` rewrites tt_025C_1v80's libraries from the cache and runs `overtime check receiver` at that corner, whose transistor runs come from the cache too (the project's root enters the cache key as a placeholder, `tests/test_spice.py::test_the_cache_key_does_not_depend_on_where_the_project_sits`). |
 | R11 | Committed samples over budget | fixed | `samples/` holds xnor2_1 at tt_125C_1v80 and at tt_125C_1v80_10y_logtime_source (`make samples`; under 1 MB together), each a `[[rebuilt]]` entry of `signoff/ageing.toml`, so `signoff run`'s `rebuilt` check fails when a sample goes stale. |
 
 ## Review of the landed fresh engine (commit f411690)
@@ -51,7 +51,7 @@ one-token changes through, with the change made and the test or run that shows i
 | A7 | The convergence study's judgement had no test | fixed | `overtime/converge.py::compare`, called by `study`; `tests/test_converge.py` (0.21 / 0.05 ps and 0.05 / 0.21 ps, 0.19 ps inside, runs whose points do not pair refused). |
 | A8 | Five survivors of a random one-token draw | fixed or named | refinement's edge loop: `overtime/refine.py::start_tables` and `tests/test_refine.py::test_refinement_starts_from_both_edges_of_every_arc_on_their_own_axes`; the crossing search's `[0]`: `tests/test_measure.py::test_crossing_is_the_first_in_the_asked_direction` (and `crossing` no longer takes a crossing that lies before `after` inside the segment that ends after it, `test_crossing_before_after_inside_its_segment_is_skipped`); `np.diff(v) <= 0`: `tests/test_idvg.py::test_vth_on_a_sweep_that_holds_a_gate_voltage_twice_is_an_error`. A random draw of 30 one-token changes over the code this review changed (seed 16, the test files of each module) left one survivor, `cell_names` to `cell_names[1:]` where `refine` starts its tables (nothing ran `refine()` itself); `tests/test_refine.py::test_refinement_loop_splits_only_the_table_that_misses_and_keeps_every_cell` now runs the loop on closed-form delays and fails on it. Two of the review's are equivalent: `req[m][0]` to `req[m][-1]` in the device table (`_model_requests` has already refused a model whose source and card corners list different devices, so both name the same set) and `hi > lo` to `hi >= lo` in a side state's sense (the line is reached only when `lo != hi`). |
 | A9 | An output pin's `max_transition` was not written | fixed | `overtime/kit.py::max_transition` (a `KitError` when the kit gives none), written beside `max_capacitance`, which now comes through `kit.max_capacitance` in the writer too; `tests/test_kit_cases.py` (the `no_max_transition.lib` case, the value read and written back, the writer's refusal of either limit). |
-| A10 | Gates not built yet were printed nowhere | fixed | `overtime check pending` prints, after its rows, the gates with no check yet (`overtime/checks/pending.py::unbuilt`: the gates less `overtime.cli.CHECK_ALL` less the two checked elsewhere); `tests/test_pending.py`. It printed `ccs_sta`, `paths` and `receiver` until `ccs_sta` joined `overtime check all`, and prints `paths` and `receiver` since. |
+| A10 | Gates not built yet were printed nowhere | fixed | `overtime check pending` prints, after its rows, the gates with no check yet (`overtime/checks/pending.py::unbuilt`: the gates less `overtime.cli.CHECK_ALL` less the two checked elsewhere); `tests/test_pending.py`. It printed `ccs_sta`, `paths` and `receiver` until `ccs_sta` joined `overtime check all`, printed `paths` and `receiver` until `receiver` joined it, and prints `paths` since. |
 
 ## Review of the landed ageing flow (commit 6150f9e), second part
 
