@@ -2,7 +2,6 @@
 from __future__ import annotations
 
 import math
-import shutil
 from pathlib import Path
 
 import numpy as np
@@ -243,7 +242,6 @@ def rc_ramp_crossing(level: float, vdd: float, ramp_s: float, tau_s: float) -> f
     return 0.5 * (lo + hi)
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice missing")
 @pytest.mark.parametrize("edge", ["rise", "fall"])
 def test_model_deck_with_equal_c1_c2_gives_the_rc_lag_by_hand(tmp_path, edge):
     """C1 = C2 = 2 fF behind 20 kohm (tau 40 ps), source slew 100 ps (ramp 166.7 ps): the lags at the delay and far
