@@ -178,11 +178,14 @@ def templates_of(cells: list[kit.Cell]) -> dict[str, kit.Table]:
     return out
 
 
-def receiver_templates_of(cells: list[kit.Cell], results: dict[str, dict]) -> dict[str, np.ndarray]:
+def receiver_templates_of(cells: list[kit.Cell], results: dict[str, dict],
+                          receiver_left_out: frozenset = frozenset()) -> dict[str, np.ndarray]:
+    """The templates of the pin-level receiver tables written, none for a model left out."""
     out: dict[str, np.ndarray] = {}
     for c in cells:
-        for rt in results[c.name]["receiver"].values():
-            out.setdefault(receiver_template_name(rt["index_1"]), rt["index_1"])
+        for (pin, edge), rt in results[c.name]["receiver"].items():
+            if (c.name, pin, edge) not in receiver_left_out:
+                out.setdefault(receiver_template_name(rt["index_1"]), rt["index_1"])
     return out
 
 
@@ -191,7 +194,8 @@ def write_library(path: Path, libname: str, hdr: kit.Header, corner: dict, cells
                   receiver_left_out: frozenset = frozenset()) -> Path:
     """left_out: (cell, arc key, output edge) of the output_current groups to leave out; receiver_left_out: (cell,
     input pin, input edge) of the receiver models to leave out."""
-    text = header_text(libname, hdr, corner, templates_of(cells), comment, receiver_templates_of(cells, results))
+    text = header_text(libname, hdr, corner, templates_of(cells), comment,
+                       receiver_templates_of(cells, results, receiver_left_out))
     for c in cells:
         text += cell_text(c, results[c.name], hdr, frozenset((a, e) for cn, a, e in left_out if cn == c.name),
                           frozenset((p, e) for cn, p, e in receiver_left_out if cn == c.name))

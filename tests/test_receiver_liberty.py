@@ -490,3 +490,12 @@ def test_openstas_reads_both_levels_with_no_warning(tmp_path, kit_inv):
     assert "receiver_capacitance2_fall (\"delay_template" in text and "receiver_capacitance () {" in text
     ok, detail = cmap.read_in_sta(path, tmp_path / "sta", {cell.name})
     assert ok, detail
+
+
+def test_a_library_without_receiver_tables_declares_no_receiver_template(tmp_path, kit_inv):
+    hdr, cell = kit_inv
+    res = inv_results(hdr, cell)
+    both = frozenset((cell.name, "A", edge) for edge in ("rise", "fall"))
+    assert "receiver_cap_template" not in write(tmp_path, hdr, cell, res, both).read_text()
+    one = write(tmp_path, hdr, cell, res, frozenset({(cell.name, "A", "rise")}), name="one.lib").read_text()
+    assert one.count('lu_table_template ("receiver_cap_template_') == 1
