@@ -102,7 +102,7 @@ b4470d9 (whose tables are the 0259815 build's), apart from the commit stamp. The
 | figure | value | run |
 |---|---|---|
 | kit median error at tt_025C_1v80 (signoff `reference`) | 9.36 % over the delays and slews of 5 cells (signoff's bound 25 %) | `signoff run signoff/ageing.toml` on the build |
-| signoff | `SIGNOFF PASS`, with arcs 704 of 704 and faults 3 of 3 | the same run |
+| signoff | `SIGNOFF PASS`, with arcs 704 of 704 and faults 3 of 3 (4 of 4 with the receiver fault in the CI of commit fb2714a) | the same run |
 | Id-Vg, worst error of 240 devices | 0.0001 mV through the controlled source at every model, 0.0951 mV through the model card (log-time, clkbuf_8 X5) | `overtime check idvg` on the build |
 | requested shift, pMOS and nMOS | log-time 13.7 to 30.9 and 3.4 to 7.7 mV, power law 29.5 to 47.8 and 8.1 to 14.3 mV, baseline 50.1 and 15.0 mV | `overtime report devices --set sample` at commit f425c1e on the build (`reports/devices.md`) |
 | card minus source, aged delay, median of 2252 points | log-time +0.202 ps, power law +0.383 ps, baseline +0.463 ps | `overtime report methods --set sample --model M` at commit f425c1e on the build (`reports/methods_M.md`) |
@@ -112,7 +112,7 @@ b4470d9 (whose tables are the 0259815 build's), apart from the commit stamp. The
 | `receiver`, receiver model against the transistor pin at 864 playback points (108 a corner) | 0 of 128 models and 150 of 864 points within 2 % of the lag at both crossings; median point error -3.8 % to -4.4 % per corner; worst clkbuf_8 A rising, +56.1 % at the far threshold at tt_025C_1v80 (pin slew 1.205 ns behind 11.8 kohm). All 128 left out and listed | `overtime check receiver --draft-left-out FILE` on the sample build of commit 8d0f5bb |
 | `overtime converge` | largest move 0.064 ps over 100 points | `overtime converge` at commit 8996315 (`reports/convergence.md`), rerun at commits 0259815 and bb46810 with every row the same |
 | `overtime bench` | 8.29 s CPU for 49 points (0.169 s a point), 1.102x ngspice's 7.52 s of analysis; 20.67 s (0.422 s a point) on the same machine when every point ran its whole window | `taskset -c 7 overtime bench` at commit bb46810; `taskset -c 0 overtime bench` at commit 3f9a218 |
-| CI on 2 cores (clean clone) | 1679 s (build 1377.6 s with the 604 tests beside it; `ccs_sta` 125.4 s of direct ngspice runs and 35.5 s of OpenSTA, grid points included, for 1282 points), green with `SIGNOFF PASS`; 1588 s at commit 1e5966d with the same tables (build 1294.6 s), the difference being machine variance; 1460 s at commit b0da20f with four points a group (`ccs_sta` 63.4 s and 7.4 s for 640 points), so the project's 25 min target is no longer met; 2918 s at commit 6b53ccd before the early end | `HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run` in fresh clones of commits 378c628, 1e5966d and b0da20f |
+| CI on 2 cores (clean clone) | 1617 s (build 1156.4 s with the 694 tests beside it; `ccs_sta` 92.4 s of direct ngspice runs and 23.3 s of OpenSTA for 1282 points; `receiver` 169.6 s for 864 playback points), green with `SIGNOFF PASS` and faults 4 of 4; 1679 s at commit 378c628 before the receiver check (build 1377.6 s), the difference in the build being machine variance; 1460 s at commit b0da20f with four points a group; the project's 25 min target is not met | `HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run` in fresh clones of commits fb2714a, 378c628 and b0da20f |
 
 Worst delay error of each calculator per corner, OpenSTA minus ngspice at the driver pin, over the corner's 160
 unseen points and its review points (the arc edge and the point's slew, c2, rpi and c1), on the build of commit
