@@ -11,7 +11,9 @@ from pathlib import Path
 
 import numpy as np
 
+from ..measure import INPUT_CROSSING_TOL_S
 from . import Report
+from .ccs_sta import nearest_index
 
 ROOT = Path(__file__).resolve().parent.parent.parent
 SETTINGS = ROOT / "params" / "receiver.toml"
@@ -23,7 +25,6 @@ MIN_LAG_S = 20e-12               # the transistor pin's lag at the delay thresho
 MOVE_PCT = 0.02                  # a listed model's error may move this many points of per cent ...
 MOVE_FRAC = 0.001                # ... or this share of the value listed
 PENDING_PREFIX = "overtime:receiver_capacitance:"
-INPUT_CROSSING_TOL_S = 0.01e-12  # the source's simulated crossing against the intended ramp's
 
 
 def load_settings(path: Path = SETTINGS) -> dict:
@@ -203,11 +204,6 @@ def resistance(caps: tuple[float, float], lag_target_s: float) -> float:
     return math.ceil(r / step - 1e-9) * step
 
 
-def nearest(axis, value: float) -> int:
-    a = np.log(np.asarray(axis, dtype=float))
-    return int(np.argmin(np.abs(a - math.log(value))))
-
-
 def plan(corner: str, tables: dict, pin_rows: dict, states: dict, arcs: dict, settings: dict) -> list[Playback]:
     """The playback points of one corner. pin_rows: {(cell, pin, edge): (arc key, load F, [state per index_1])}
     from receiver.csv; states: {(cell, arc key, output edge): {(i, j): state}} from points.csv; arcs: {(cell, arc
@@ -227,7 +223,7 @@ def plan(corner: str, tables: dict, pin_rows: dict, states: dict, arcs: dict, se
         for n, k in enumerate(intervals(t.index_1.size)):
             s = inside(t.index_1, k, f)
             out.append(Playback(f"{corner}/{cell}/{pin}/{edge}/pin/{n}", corner, cell, pin, edge, "pin", arc, s, load,
-                                row_states[nearest(t.index_1, s)], r))
+                                row_states[nearest_index(t.index_1, s)], r))
     for (cell, key, edge), t in sorted(tables["timing"].items()):
         a = arcs.get((cell, key))
         if a is None:
@@ -240,7 +236,7 @@ def plan(corner: str, tables: dict, pin_rows: dict, states: dict, arcs: dict, se
         n1, n2 = t.index_1.size - 2, t.index_2.size - 2
         for n, (i, j) in enumerate(sorted({(n1, 0), (0, n2), (n1 // 2, n2 // 2)})):
             s, ld = inside(t.index_1, i, f), inside(t.index_2, j, f)
-            at = (nearest(t.index_1, s), nearest(t.index_2, ld))
+            at = (nearest_index(t.index_1, s), nearest_index(t.index_2, ld))
             if at not in grid_states:
                 raise ValueError(f"{corner}/{cell} {key} {out_edge}: no side state at grid point {at}")
             out.append(Playback(f"{corner}/{cell}/{a.related_pin}/{edge}/{key}/{n}", corner, cell, a.related_pin, edge,
