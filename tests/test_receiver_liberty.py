@@ -499,3 +499,15 @@ def test_a_library_without_receiver_tables_declares_no_receiver_template(tmp_pat
     assert "receiver_cap_template" not in write(tmp_path, hdr, cell, res, both).read_text()
     one = write(tmp_path, hdr, cell, res, frozenset({(cell.name, "A", "rise")}), name="one.lib").read_text()
     assert one.count('lu_table_template ("receiver_cap_template_') == 1
+
+
+def test_an_input_pin_without_its_pin_table_in_the_full_library_is_reported(tmp_path, kit_inv):
+    hdr, cell = kit_inv
+    res = inv_results(hdr, cell)
+    full = receiver.library_receivers(write(tmp_path, hdr, cell, res))
+    assert receiver.coverage_problems(full, {cell.name: ["A"]}, CORNER) == []
+    part = receiver.library_receivers(write(tmp_path, hdr, cell, res, frozenset({(cell.name, "A", "fall")}),
+                                            name="part.lib"))
+    problems = receiver.coverage_problems(part, {cell.name: ["A"]}, CORNER)
+    assert len(problems) == 1 and f"{cell.name}/A fall" in problems[0]
+    assert len(receiver.coverage_problems(full, {cell.name: ["A", "B"]}, CORNER)) == 2

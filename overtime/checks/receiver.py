@@ -416,6 +416,14 @@ def published_problems(full: dict, published: dict, left_out: set[tuple[str, str
     return out
 
 
+def coverage_problems(full: dict, inputs: dict[str, list[str]], corner: str) -> list[str]:
+    """Every input pin of every cell ({cell: [input pins]}) must have a pin-level table for both edges in the full
+    library; one that has none would never be played back."""
+    return [f"{corner}/{cell}/{pin} {edge}: no pin-level receiver table in the full library"
+            for cell, pins in sorted(inputs.items()) for pin in pins for edge in ("rise", "fall")
+            if (cell, pin, edge) not in full["pin"]]
+
+
 def pending_key(key: tuple[str, str, str, str]) -> str:
     return PENDING_PREFIX + "/".join(key)
 
@@ -662,6 +670,7 @@ def run(set_name: str, corners: list[str], build: Path, pending_path: Path, work
         try:
             tables[c] = library_receivers(fulls[c])
             published = library_receivers(libdir / "merged" / f"{c}.lib")
+            problems += coverage_problems(tables[c], {name: cell.inputs for name, cell in cells.items()}, c)
             problems += published_problems(tables[c], published, {(r["cell"], r["pin"], r["edge"]) for r in left_run
                                                                   if r["corner"] == c}, c)
             points += plan(c, tables[c], read_pin_rows(libdir / c / liberty.RECEIVER_FILE, hdr.cap_f),
