@@ -291,3 +291,24 @@ def test_lags_from_measures_by_hand(edge):
     for k in meas:
         with pytest.raises(SpiceError, match="missing"):
             receiver.lags({kk: v for kk, v in meas.items() if kk != k}, 0, 60e-12, lv, edge, "t")
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_model_deck_holds_c1_first_in_time_on_both_edges(tmp_path, edge):
+    """C1 = 1 fF and C2 = 3 fF behind 20 kohm on a slow edge (source slew 1 ns, ramp 1.667 ns): a node that follows
+    a ramp through RC lags by RC once settled, so the lag is R C1 = 20 ps at the delay threshold, reached with C1,
+    and R C2 = 60 ps at the far threshold, 500 ps (8 R C2) after the switch. A model that held C2 first would give
+    60 and 20 ps."""
+    from overtime.characterise import load_cells
+    from overtime.corners import load_params
+    from overtime.spice import run_jobs
+
+    hdr, _ = load_cells(["sky130_fd_sc_hd__inv_1"])
+    params = load_params()
+    p = receiver.Playback(f"tt_025C_1v80/x/A/{edge}/pin/0", "tt_025C_1v80", "x", "A", edge, "pin", "a", 1e-9, 0.0,
+                          "none", 20000.0)
+    jobs = receiver.model_jobs([p], {p.id: (1 * FF, 3 * FF)}, hdr, params, receiver.load_settings(),
+                               {("tt_025C_1v80", "x", "A"): (1 * FF, 3 * FF)}, {"tt_025C_1v80": Path("lib")})
+    lags = receiver.job_lags(jobs, run_jobs(jobs, tmp_path, 1, progress=False), {p.id: p}, hdr, params)[p.id]
+    assert lags.threshold_s == pytest.approx(20e-12, rel=0.01)
+    assert lags.far_s == pytest.approx(60e-12, rel=0.01)
