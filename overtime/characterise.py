@@ -1,5 +1,6 @@
 """Characterisation on the netlists the caller gives: one arc-table deck per (corner, cell, arc, output edge, side
-state), the slowest side state per grid point, pin capacitance by charge over swing, receiver capacitances."""
+state), side states screened at five points of each table, the slowest kept state per grid point, pin capacitance by
+charge over swing, receiver capacitances."""
 from __future__ import annotations
 
 import tomllib
@@ -291,6 +292,83 @@ def pick_slowest(delays: list[np.ndarray]) -> np.ndarray:
     return np.argmax(stack, axis=0)
 
 
+def screen_points(grid: kit.Table) -> list[tuple[int, int]]:
+    """The (slew index, load index) points of a side-state screen: the grid's four corners and its centre (the
+    lower middle index of an axis with an even count)."""
+    n1, n2 = len(grid.index_1), len(grid.index_2)
+    pts = [(0, 0), (0, n2 - 1), (n1 - 1, 0), (n1 - 1, n2 - 1), ((n1 - 1) // 2, (n2 - 1) // 2)]
+    return list(dict.fromkeys(pts))
+
+
+def kept_states(delays: dict[str, np.ndarray], keep_within_s: float) -> list[str]:
+    """The states a screen keeps, {state: its delays at the screen points, in one order}: each state that is the
+    slowest at some screened point, or within keep_within_s of the slowest there, in the order given. A missing or
+    non-finite delay, or states screened at different numbers of points, is an error."""
+    if not delays:
+        raise ValueError("no side state to screen")
+    stack = np.stack([np.asarray(d, dtype=float) for d in delays.values()])
+    if stack.ndim != 2 or stack.shape[1] == 0:
+        raise ValueError("the side states were not screened at one set of points")
+    if not np.all(np.isfinite(stack)):
+        raise ValueError("a side state's screened delay is not finite")
+    near = stack >= stack.max(axis=0) - keep_within_s
+    return [label for label, keep in zip(delays, near.any(axis=1)) if keep]
+
+
+@dataclass(frozen=True)
+class ScreenRow:
+    """One state at one screened point of one table, as `screen.csv` records it."""
+    corner: str
+    cell: str
+    arc: str
+    out_edge: str
+    state: str
+    at: tuple[int, int]
+    slew: float                # library units, as index_1
+    load: float                # as index_2
+    delay_s: float
+    kept: bool
+
+
+def screen(groups: dict[tuple, tuple[kit.Arc, list[dict[str, int]]]], hdr: kit.Header, cells: dict[str, kit.Cell],
+           params: dict, models: Path, netlists: dict, build: Path,
+           workers: int | None = None) -> tuple[dict[tuple, list[dict[str, int]]], list[ScreenRow]]:
+    """Screen the side states of each table {(corner, cell, arc key, output edge): (arc, states)}: a table with
+    more than one state runs each at screen_points() and keeps kept_states() of them; a table with one state keeps
+    it unscreened. Returns the kept states per table, in the given order, and the screened rows."""
+    keep_s = float(params["side_states"]["keep_within_ps"]) * 1e-12
+    tasks, owners = [], []
+    for key, (arc, states) in groups.items():
+        if len(states) < 2:
+            continue
+        grid = arc.rise if key[3] == "rise" else arc.fall
+        for st in states:
+            tasks.append(TableTask(key[0], key[1], arc, key[3], st, only=screen_points(grid)))
+            owners.append(key)
+    results = run_tables(tasks, hdr, cells, params, models, netlists, build, workers) if tasks else []
+    delays: dict[tuple, dict[str, list[tuple[tuple[int, int], float]]]] = {}
+    for key, t, r in zip(owners, tasks, results):
+        delays.setdefault(key, {})[t.state_label] = [(tuple(p["at"]), float(p["delay_s"])) for p in r["points"]]
+    kept, rows = {}, []
+    for key, (arc, states) in groups.items():
+        if len(states) < 2:
+            kept[key] = list(states)
+            continue
+        got = delays[key]
+        ats = [at for at, _ in next(iter(got.values()))]
+        for label, pts in got.items():
+            if [at for at, _ in pts] != ats:
+                raise SpiceError(f"{'/'.join(key)}: state {label} was screened at {[at for at, _ in pts]}, "
+                                 f"not {ats}")
+        labels = kept_states({label: [d for _, d in pts] for label, pts in got.items()}, keep_s)
+        kept[key] = [st for st in states if kit.state_label(st) in labels]
+        grid = arc.rise if key[3] == "rise" else arc.fall
+        for label, pts in got.items():
+            rows += [ScreenRow(*key, label, at, float(grid.index_1[at[0]]), float(grid.index_2[at[1]]), d,
+                               label in labels) for at, d in pts]
+    return kept, rows
+
+
 # --------------------------------------------------------------------------------------------------
 # Tables from results
 # --------------------------------------------------------------------------------------------------
@@ -506,18 +584,12 @@ def characterise_corners(corner_names: list[str], cell_names: list[str], build: 
     check_netlists(netlists, corner_names, cell_names)
     hdr, cells = load_cells(cell_names)
     models = write_models(build, cells)
-    tasks: list[TableTask] = []
-    for c in corners:
-        for cn in cell_names:
-            cell = cells[cn]
-            for arc in cell.arcs:
-                for st in kit.side_states(cell, arc):
-                    for e in ("rise", "fall"):
-                        tasks.append(TableTask(c["name"], cn, arc, e, st))
-    results = run_tables(tasks, hdr, cells, params, models,
-                         {(cn, cell): Path(netlists[cn][cell]).resolve() for cn in corner_names
-                          for cell in cell_names},
-                         build, workers)
+    paths = {(cn, cell): Path(netlists[cn][cell]).resolve() for cn in corner_names for cell in cell_names}
+    groups = {(c["name"], cn, arc.key, e): (arc, kit.side_states(cells[cn], arc))
+              for c in corners for cn in cell_names for arc in cells[cn].arcs for e in ("rise", "fall")}
+    kept, screened = screen(groups, hdr, cells, params, models, paths, build, workers)
+    tasks = [TableTask(key[0], key[1], arc, key[3], st) for key, (arc, _) in groups.items() for st in kept[key]]
+    results = run_tables(tasks, hdr, cells, params, models, paths, build, workers)
     out = {}
     for c in corners:
         ks = [k for k, t in enumerate(tasks) if t.corner == c["name"]]
@@ -525,5 +597,6 @@ def characterise_corners(corner_names: list[str], cell_names: list[str], build: 
         per_cell = assemble([tasks[k] for k in ks], res, hdr, cells, cell_names, float(c["vdd_V"]),
                             params["capacitance"])
         out[c["name"]] = {"header": hdr, "cells": cells, "corner": c, "results": per_cell,
+                          "screen": [row for row in screened if row.corner == c["name"]],
                           "cache": {"hits": sum(1 for r in res if r and r.get("_cache") == "hit"), "runs": len(res)}}
     return out

@@ -67,6 +67,7 @@ def cmd_characterise(a) -> int:
                              out["header"])
         liberty.write_receiver(libdir / liberty.RECEIVER_FILE, [out["cells"][n] for n in cells], out["results"],
                                out["header"])
+        liberty.write_screen(libdir / liberty.SCREEN_FILE, out["screen"])
         liberty.write_library(build / "lib" / a.set / "merged" / f"{cn}.lib", liberty.library_name(cn),
                               out["header"], cobj, [out["cells"][n] for n in cells], out["results"], comment,
                               dropped, receivers_dropped)
@@ -75,8 +76,10 @@ def cmd_characterise(a) -> int:
                               out["header"], cobj, [out["cells"][n] for n in cells], out["results"],
                               comment + "; every output_current and receiver group, for the ccs_sta and receiver "
                               "checks only")
-        print(f"[characterise] {cn}: {len(cells)} cells, {out['cache']['runs']} tables "
-              f"({out['cache']['hits']} from cache) -> {libdir}", file=sys.stderr)
+        screened = {(r.cell, r.arc, r.out_edge) for r in out["screen"]}
+        print(f"[characterise] {cn}: {len(cells)} cells, {out['cache']['runs']} state tables "
+              f"({out['cache']['hits']} from cache) -> {libdir}; {len(screened)} tables screened at "
+              f"{len(out['screen'])} state points", file=sys.stderr)
     return 0
 
 
@@ -148,13 +151,21 @@ def cmd_refine(a) -> int:
     params = load_params()
     corners = a.corner or [c["name"] for c in params["corner"]]
     cells = cell_set(a.set)
+    strays = sorted(set(a.cell or []) - set(cells))
+    if strays:
+        print(f"ERROR {', '.join(strays)} not in the {a.set} set", file=sys.stderr)
+        return 1
+    cells = [c for c in cells if c in a.cell] if a.cell else cells
     t0 = time.time()
     nets = corner_netlists(params, corners, cells, Path(a.build), a.jobs)
     tables, rounds = refine.refine(corners, cells, Path(a.build), nets, a.jobs,
                                    log=lambda m: print(m, file=sys.stderr))
-    cmd = f"overtime refine --set {a.set}" + "".join(f" --corner {c}" for c in (a.corner or []))
-    text = refine.axes_text(tables, corners, cmd, rounds)
+    cmd = (f"overtime refine --set {a.set}" + "".join(f" --corner {c}" for c in (a.corner or []))
+           + "".join(f" --cell {c}" for c in (a.cell or [])))
     out = Path(a.out)
+    text = refine.axes_text(tables, corners, cmd, rounds)
+    if a.cell:
+        text = refine.merge_axes(text, out, cells)
     candidate = Path(a.build) / "refine" / "axes.toml"
     try:
         refine.write_axes(text, out, candidate, cells)
@@ -309,6 +320,8 @@ def main(argv=None) -> int:
     p.add_argument("--set", default="sample")
     p.add_argument("--corner", action="append", help="a corner (repeat; default: every corner built)")
     p.add_argument("-j", "--jobs", type=int, default=None)
+    p.add_argument("--cell", action="append",
+                   help="refine only this cell of the set (repeat); the other tables of --out are kept")
     p.add_argument("--out", default=str(ROOT / "params" / "axes.toml"))
     p.add_argument("--build", default=str(ROOT / "build"))
     p.set_defaults(fn=cmd_refine)

@@ -416,3 +416,22 @@ def write_receiver(path: Path, cells: list[kit.Cell], results: dict[str, dict], 
                     w.writerow([c.name, pin, edge, rt["arc"], rt["out_edge"], _n(slew), _n(rt["load_F"] / hdr.cap_f),
                                 state])
     return path
+
+
+SCREEN_FILE = "screen.csv"              # beside each corner's per-cell Liberty files
+SCREEN_COLUMNS = ["cell", "arc", "edge", "state", "index_1", "index_2", "delay_s", "kept"]
+
+
+def write_screen(path: Path, rows: list) -> Path:
+    """One row per side state and screened point of every table with more than one state (characterise.ScreenRow):
+    its delay and whether the screen kept the state for the whole grid."""
+    import csv
+
+    path.parent.mkdir(parents=True, exist_ok=True)
+    with open(path, "w", newline="") as f:
+        w = csv.writer(f, lineterminator="\n")
+        w.writerow(SCREEN_COLUMNS)
+        for r in rows:
+            w.writerow([r.cell, r.arc, r.out_edge, r.state, _n(r.slew), _n(r.load), f"{r.delay_s:.9g}",
+                        "yes" if r.kept else "no"])
+    return path

@@ -2,7 +2,8 @@
 delay and slew bound, the interval is split at its midpoint.
 
 For each table (cell, arc, output edge) at each corner asked for, the points between the grid points are simulated
-with the same deck as the table (every side state, the slowest per point, as the table takes it):
+with the same deck as the table (in the side states its screen keeps on the kit's grid, the slowest per point, as the
+table takes it):
   * the midpoint of every slew interval at every grid load, and of every load interval at every grid slew;
   * the centre of every grid cell (the midpoint in both axes).
 Each is compared with bilinear interpolation of the table's delay (cell_rise / cell_fall) and transition. An error
@@ -20,6 +21,8 @@ from __future__ import annotations
 
 import dataclasses
 import datetime as dt
+import itertools
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -147,9 +150,10 @@ def start_tables(cells: list[kit.Cell]) -> dict[tuple, TableState]:
 
 def _simulate(points: dict[tuple, list[tuple[float, float]]], tables: dict[tuple, TableState], corner: str,
               hdr: kit.Header, cells: dict[str, kit.Cell], params: dict, models: Path, netlists: dict[str, Path],
-              build: Path, workers: int | None) -> dict[tuple, dict[tuple[float, float], tuple[float, float]]]:
-    """Simulate the given (slew, load) points of each table, every side state; the slowest state's delay and its
-    transition per point."""
+              build: Path, workers: int | None,
+              states: dict[tuple, list[dict[str, int]]]) -> dict[tuple, dict[tuple[float, float], tuple[float, float]]]:
+    """Simulate the given (slew, load) points of each table in the side states the screen kept for it (states:
+    {(cell, arc key, output edge): states}); the slowest state's delay and its transition per point."""
     tasks, owners = [], []
     for key, pts in points.items():
         if not pts:
@@ -160,7 +164,7 @@ def _simulate(points: dict[tuple, list[tuple[float, float]]], tables: dict[tuple
         grid = kit.Table(np.array(u1), np.array(u2))
         arc = dataclasses.replace(ts.arc, **{ts.edge: grid})
         only = [(u1.index(p[0]), u2.index(p[1])) for p in pts]
-        for st in kit.side_states(cells[ts.cell], ts.arc):
+        for st in states[key]:
             tasks.append(ch.TableTask(corner, ts.cell, arc, ts.edge, st, only=only))
             owners.append(key)
     results = ch.run_tables(tasks, hdr, cells, params, models, netlists, build, workers) if tasks else []
@@ -188,10 +192,17 @@ def refine(corners: list[str], cell_names: list[str], build: Path, nets: dict[st
     models = write_models(build, cells)
     ch.check_netlists(nets, corners, cell_names)
     tables = start_tables([cells[name] for name in cell_names])
+    # the side states of each table and corner: the characteriser's screen on the kit's grid
+    groups = {(cn, *key): (ts.arc, kit.side_states(cells[ts.cell], ts.arc)) for cn in corners
+              for key, ts in tables.items()}
+    kept, _ = ch.screen(groups, hdr, cells, params, models,
+                        {(cn, cell): Path(nets[cn][cell]).resolve() for cn in corners for cell in cell_names},
+                        build, workers)
+    states = {cn: {key[1:]: st for key, st in kept.items() if key[0] == cn} for cn in corners}
     # the grid values: the tables as built (from the cache when the corner was characterised on the kit's axes)
     for cn in corners:
         grid_pts = {k: [(a, b) for a in ts.i1 for b in ts.i2] for k, ts in tables.items()}
-        got = _simulate(grid_pts, tables, cn, hdr, cells, params, models, nets[cn], build, workers)
+        got = _simulate(grid_pts, tables, cn, hdr, cells, params, models, nets[cn], build, workers, states[cn])
         for k, vals in got.items():
             for xy, v in vals.items():
                 tables[k].values.setdefault(xy, {})[cn] = v
@@ -206,7 +217,7 @@ def refine(corners: list[str], cell_names: list[str], build: Path, nets: dict[st
             want[ts.key] = [p for p in dict.fromkeys(pts) if set(corners) - set(ts.values.get(p, {}))]
         for cn in corners:
             need = {k: [p for p in v if cn not in tables[k].values.get(p, {})] for k, v in want.items()}
-            got = _simulate(need, tables, cn, hdr, cells, params, models, nets[cn], build, workers)
+            got = _simulate(need, tables, cn, hdr, cells, params, models, nets[cn], build, workers, states[cn])
             for k, vals in got.items():
                 for xy, v in vals.items():
                     tables[k].values.setdefault(xy, {})[cn] = v
@@ -234,7 +245,7 @@ def refine(corners: list[str], cell_names: list[str], build: Path, nets: dict[st
         pts = [(a, b) for a, b, _ in between_points(ts.i1, ts.i2)]
         for cn in corners:
             need = {ts.key: [p for p in dict.fromkeys(pts) if cn not in ts.values.get(p, {})]}
-            got = _simulate(need, tables, cn, hdr, cells, params, models, nets[cn], build, workers)
+            got = _simulate(need, tables, cn, hdr, cells, params, models, nets[cn], build, workers, states[cn])
             for xy, v in got.get(ts.key, {}).items():
                 ts.values.setdefault(xy, {})[cn] = v
         ts.done, ts.missed = True, judge(ts, corners)
@@ -260,6 +271,31 @@ def axes_text(tables: dict[tuple, TableState], corners: list[str], command: str,
         lines += ["[[table]]", f'cell = "{ts.cell}"', f'arc = "{ts.arc.key}"', f'edge = "{ts.edge}"',
                   "index_1 = [" + ", ".join(f"{x:.{DIGITS}g}" for x in ts.i1) + "]",
                   "index_2 = [" + ", ".join(f"{x:.{DIGITS}g}" for x in ts.i2) + "]", ""]
+    return "\n".join(lines)
+
+
+def merge_axes(text: str, old: Path, refined_cells: list[str]) -> str:
+    """The axes text of a refinement of some cells joined with an earlier axes file: the new header, the earlier
+    header under a line that says which cells it still serves, and every table, the refined cells' from text and
+    the others' from old. No earlier file gives the text as it is; an earlier table of a refined cell is dropped."""
+    old = Path(old)
+    if not old.is_file():
+        return text
+    old_text = old.read_text()
+    kept = [t for t in tomllib.loads(old_text).get("table", []) if t["cell"] not in refined_cells]
+    if not kept:
+        return text
+    new_head, _, new_tables = text.partition("\n[[table]]")
+    old_head = list(itertools.takewhile(lambda line: line.startswith("#"), old_text.splitlines()))
+    cells = sorted({t["cell"] for t in kept})
+    lines = [new_head.rstrip("\n"), f"# The tables of {', '.join(cells)} are kept from an earlier run, whose header "
+             "follows:"] + old_head
+    tables = tomllib.loads("[[table]]" + new_tables).get("table", []) + kept
+    lines.append("")
+    for t in sorted(tables, key=lambda t: (t["cell"], t["arc"], t["edge"])):
+        lines += ["[[table]]", f'cell = "{t["cell"]}"', f'arc = "{t["arc"]}"', f'edge = "{t["edge"]}"',
+                  "index_1 = [" + ", ".join(f"{x:.{DIGITS}g}" for x in t["index_1"]) + "]",
+                  "index_2 = [" + ", ".join(f"{x:.{DIGITS}g}" for x in t["index_2"]) + "]", ""]
     return "\n".join(lines)
 
 
