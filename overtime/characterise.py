@@ -354,7 +354,10 @@ def screen(groups: dict[tuple, tuple[kit.Arc, list[dict[str, int]]]], hdr: kit.H
         if len(states) < 2:
             kept[key] = list(states)
             continue
-        got = delays[key]
+        got = delays.get(key, {})
+        lost = [kit.state_label(st) for st in states if kit.state_label(st) not in got]
+        if lost:
+            raise SpiceError(f"{'/'.join(key)}: no screen result for state {', '.join(lost)}")
         ats = [at for at, _ in next(iter(got.values()))]
         for label, pts in got.items():
             if [at for at, _ in pts] != ats:

@@ -123,6 +123,9 @@ def cmd_report(a) -> int:
         text = report.device_table(build, cells, f"overtime report devices --set {a.set}", alphas,
                                    float(prof_params["V_stress_V"]))
         out = ROOT / "reports" / "devices.md"
+    elif a.what == "screening":
+        text = screening_study(a, build)
+        out = ROOT / "reports" / "screening.md"
     else:
         lib = build / "lib" / a.set
         pts = {cn: report.read_points(lib / cn / liberty.POINTS_FILE) for cn in (src, crd, "tt_125C_1v80")}
@@ -141,6 +144,54 @@ def cmd_report(a) -> int:
         out.write_text(text)
         print(f"[report] {out}", file=sys.stderr)
     return 0
+
+
+def screening_study(a, build: Path) -> str:
+    """Every side state of one arc at every grid point of one corner against the screen, and the screen counts of
+    every corner of the set's build."""
+    import numpy as np
+
+    from . import characterise as ch
+    from . import kit, liberty, report
+    from .corners import load_params
+    from .netlist import write_models
+
+    params = load_params()
+    hdr, cells = ch.load_cells([a.cell])
+    arc = next((x for x in cells[a.cell].arcs if x.key == a.arc), None)
+    if arc is None:
+        raise SystemExit(f"ERROR {a.cell} has no arc {a.arc}")
+    states = kit.side_states(cells[a.cell], arc)
+    netlist = build / "netlists" / a.corner / f"{a.cell}.sp"
+    if not netlist.is_file():
+        raise SystemExit(f"ERROR {netlist} missing: run `overtime characterise --set {a.set}` first")
+    nets = {(a.corner, a.cell): netlist.resolve()}
+    models = write_models(build, cells)
+    edges = ("rise", "fall")
+    groups = {(a.corner, a.cell, arc.key, e): (arc, states) for e in edges}
+    kept, rows = ch.screen(groups, hdr, cells, params, models, nets, build, a.jobs)
+    tasks = [ch.TableTask(a.corner, a.cell, arc, e, st) for e in edges for st in states]
+    results = ch.run_tables(tasks, hdr, cells, params, models, nets, build, a.jobs)
+    study, spread = {}, {}
+    for e in edges:
+        grid = getattr(arc, e)
+        shape = (len(grid.index_1), len(grid.index_2))
+        delays = {t.state_label: np.array([p["delay_s"] for p in r["points"]]).reshape(shape)
+                  for t, r in zip(tasks, results) if t.out_edge == e}
+        study[e] = report.screen_risk(delays, [kit.state_label(st) for st in kept[(a.corner, a.cell, arc.key, e)]],
+                                      len(ch.screen_points(grid)))
+        at_points: dict[tuple, list[float]] = {}
+        for r in rows:
+            if r.out_edge == e:
+                at_points.setdefault(r.at, []).append(r.delay_s)
+        gaps = [max(v) - min(v) for v in at_points.values()]
+        spread[e] = (min(gaps), max(gaps))
+    counts = {}
+    for c in params["corner"]:
+        counts[c["name"]] = report.screen_counts(
+            report.read_screen(build / "lib" / a.set / c["name"] / liberty.SCREEN_FILE))
+    command = (f"overtime report screening --set {a.set} --corner {a.corner} --cell {a.cell} --arc {a.arc}")
+    return report.screening_text(study, a.cell, a.arc, a.corner, counts, spread, command)
 
 
 def cmd_refine(a) -> int:
@@ -301,6 +352,31 @@ def cmd_converge(a) -> int:
     return 0 if ok else 1
 
 
+def build_lock(build: Path):
+    """An exclusive lock on a build folder, held while the returned file stays open; None when another process
+    holds it. Two commands that run ngspice on one build would share its run folders (build/run/wN) and spoil each
+    other's runs, so the second one must stop at once."""
+    import fcntl
+
+    build.mkdir(parents=True, exist_ok=True)
+    f = open(build / "run.lock", "w")
+    try:
+        fcntl.flock(f, fcntl.LOCK_EX | fcntl.LOCK_NB)
+    except BlockingIOError:
+        f.close()
+        return None
+    return f
+
+
+def runs_ngspice(a) -> bool:
+    """Whether a command may run ngspice in its build's run folders."""
+    if a.cmd == "check":
+        return a.what != "pending"
+    if a.cmd == "report":
+        return a.what != "methods"
+    return a.cmd in ("characterise", "age", "refine", "converge", "bench")
+
+
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="overtime", description=__doc__)
     sub = ap.add_subparsers(dest="cmd", required=True)
@@ -326,9 +402,14 @@ def main(argv=None) -> int:
     p.add_argument("--build", default=str(ROOT / "build"))
     p.set_defaults(fn=cmd_refine)
     p = sub.add_parser("report",
-                       help="reports/devices.md (every stress model) or reports/methods_MODEL.md from the build")
-    p.add_argument("what", choices=["devices", "methods"])
+                       help="reports/devices.md (every stress model), reports/methods_MODEL.md or "
+                            "reports/screening.md from the build")
+    p.add_argument("what", choices=["devices", "methods", "screening"])
     p.add_argument("--set", default="sample")
+    p.add_argument("--corner", default="tt_025C_1v80", help="the corner of `screening`")
+    p.add_argument("--cell", default="sky130_fd_sc_hd__a221oi_1", help="the cell of `screening`")
+    p.add_argument("--arc", default="C1_Y_negative_unate", help="the arc of `screening`")
+    p.add_argument("-j", "--jobs", type=int, default=None)
     p.add_argument("--model", default="logtime", choices=["logtime", "powerlaw", "dcworst"],
                    help="the stress model of `methods`")
     p.add_argument("--print-only", action="store_true", help="print instead of writing under reports/")
@@ -362,7 +443,18 @@ def main(argv=None) -> int:
     p.add_argument("--build", default=str(ROOT / "build"))
     p.set_defaults(fn=cmd_converge)
     a = ap.parse_args(argv)
-    return a.fn(a)
+    lock = None
+    if runs_ngspice(a):
+        lock = build_lock(Path(a.build))
+        if lock is None:
+            print(f"ERROR another overtime command is running on {a.build}; its run folders would be shared",
+                  file=sys.stderr)
+            return 1
+    try:
+        return a.fn(a)
+    finally:
+        if lock is not None:
+            lock.close()
 
 
 if __name__ == "__main__":

@@ -188,7 +188,7 @@ def methods_text(stats: dict, per_cell: dict[str, dict], card_corner: str, sourc
                  command: str) -> str:
     lines = ["# Card minus source: aged delay", "", _stamp(command), NOTE, "",
              f"Delay (cell_rise / cell_fall, 50 % to 50 %) of `{card_corner}` minus `{source_corner}` at every "
-             f"table point of the sample set where both took the same side state "
+             f"table point of the cells below where both took the same side state "
              f"({stats['points']} points; {stats['skipped_state']} left out because the slowest state differs). "
              f"Per cent of the source delay at the points where it is at least {REL_FLOOR_S * 1e12:g} ps (above "
              "that the 5 % part of the delay bound governs). "
@@ -202,4 +202,81 @@ def methods_text(stats: dict, per_cell: dict[str, dict], card_corner: str, sourc
                      f"{s['min_pct']:+.3f} | "
                      f"{s['max_pct']:+.3f} | {s['ageing_source_median_ps']:+.2f} / {s['ageing_card_median_ps']:+.2f} | "
                      f"{s['ageing_source_max_ps']:+.2f} / {s['ageing_card_max_ps']:+.2f} |")
+    return "\n".join(lines) + "\n"
+
+
+# --------------------------------------------------------------------------------------------------
+# Side-state screen: what it saves and what it risks
+# --------------------------------------------------------------------------------------------------
+
+def screen_risk(delays: dict[str, np.ndarray], kept: list[str], screen_points: int) -> dict:
+    """The screen against every state at every point of one table ({state: delays on the whole grid}): the points
+    where the slowest kept state is not the slowest of all, and by how much it is faster there. A kept state that
+    was not run, no kept state, grids of different shapes or a non-finite delay is an error."""
+    if not kept or any(k not in delays for k in kept):
+        raise ValueError(f"kept states {kept} are not all among the states run ({sorted(delays)})")
+    labels = list(delays)
+    stack = np.stack([np.asarray(delays[k], dtype=float) for k in labels])
+    if not np.all(np.isfinite(stack)):
+        raise ValueError("a state's delay is not finite")
+    slowest = stack.max(axis=0)
+    mine = stack[[labels.index(k) for k in kept]].max(axis=0)
+    short = slowest - mine
+    worst = np.unravel_index(int(np.argmax(short)), short.shape)
+    return {"states": len(labels), "kept": list(kept), "points": int(short.size),
+            "missed_points": int(np.count_nonzero(short > 0)), "largest_miss_s": float(short.max()),
+            "largest_at": tuple(int(x) for x in worst),
+            "state_points_screened": screen_points * len(labels) + int(short.size) * len(kept),
+            "state_points_full": int(short.size) * len(labels)}
+
+
+def read_screen(path: Path) -> list[dict]:
+    """The screen.csv beside a corner's Liberty; a missing file, a wrong header or a short row is an error."""
+    if not Path(path).is_file():
+        raise FileNotFoundError(f"{path} missing")
+    with open(path, newline="") as f:
+        rd = csv.reader(f)
+        head = next(rd, None)
+        if head != liberty.SCREEN_COLUMNS:
+            raise ValueError(f"{path}: header {head} is not {liberty.SCREEN_COLUMNS}")
+        rows = []
+        for n, row in enumerate(rd, 2):
+            if len(row) != len(head) or row[-1] not in ("yes", "no"):
+                raise ValueError(f"{path}:{n}: not a screen row: {row}")
+            r = dict(zip(head, row))
+            r["delay_s"] = float(r["delay_s"])
+            rows.append(r)
+    return rows
+
+
+def screen_counts(rows: list[dict]) -> dict:
+    """Tables screened, state points run by the screen, and states kept of those screened."""
+    states = {(r["cell"], r["arc"], r["edge"], r["state"]): r["kept"] == "yes" for r in rows}
+    return {"tables": len({(r["cell"], r["arc"], r["edge"]) for r in rows}), "state_points": len(rows),
+            "states": len(states), "kept": sum(states.values())}
+
+
+def screening_text(study: dict[str, dict], cell: str, arc: str, corner: str, counts: dict[str, dict],
+                   spread: dict[str, tuple[float, float]], command: str) -> str:
+    """reports/screening.md: the study on one arc (per output edge) and the screen's counts per corner."""
+    lines = ["# Side-state screen", "", _stamp(command), "",
+             f"Every side state of `{cell}` {arc} was run at every point of its grid at `{corner}` and compared "
+             "with the screen, which runs every state at the grid's four corners and centre and fills the grid "
+             "only with the states slowest there or within 0.2 ps of the slowest at one of those points. A miss "
+             "is a point where the slowest kept state is faster than the slowest of all states.", "",
+             "| output edge | states | kept | spread at the screen points ps | points | missed points | largest miss "
+             "ps | state points run (screen / every state) |",
+             "|---|---|---|---|---|---|---|---|"]
+    for edge, s in study.items():
+        lo, hi = spread[edge]
+        lines.append(f"| {edge} | {s['states']} | {len(s['kept'])} ({'; '.join(s['kept'])}) | "
+                     f"{lo * 1e12:.2f} to {hi * 1e12:.2f} | {s['points']} | {s['missed_points']} | "
+                     f"{s['largest_miss_s'] * 1e12:.3f} | {s['state_points_screened']} / {s['state_points_full']} |")
+    lines += ["", "The spread is the slowest minus the fastest state's delay at each screen point, least and most "
+              "over the five points.", "",
+              "Screen counts of the build, from each corner's `screen.csv`:", "",
+              "| corner | tables screened | state points screened | states screened | states kept |",
+              "|---|---|---|---|---|"]
+    for cn, c in counts.items():
+        lines.append(f"| {cn} | {c['tables']} | {c['state_points']} | {c['states']} | {c['kept']} |")
     return "\n".join(lines) + "\n"

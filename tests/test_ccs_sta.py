@@ -361,7 +361,7 @@ def test_the_table_at_the_grid_point_is_read_from_the_written_library(tmp_path):
         ccs_sta.library_tables(tmp_path / "absent.lib", {(CELL, ARC, "rise")})
 
 
-def _fake_build(tmp_path, monkeypatch, published_ccs_of_listed=False, grid_ccs=True):
+def _fake_build(tmp_path, monkeypatch, published_ccs_of_listed=False, grid_ccs=True, release_only_row=False):
     """A build folder with the files the gate looks for, the sample cells' drawn points at one corner, inv_1's
     A->Y rise listed under prima at +10 %, and ngspice, OpenSTA and the library reader replaced by stand-ins.
     Returns run()'s arguments after the build folder."""
@@ -382,8 +382,13 @@ def _fake_build(tmp_path, monkeypatch, published_ccs_of_listed=False, grid_ccs=T
     listed = [p for p in points if (p.cell, p.arc, p.edge) == (CELL, ARC, "rise")]
     rows = toml_row(error_pct=10.0, error_ps=10.0, point=listed[0].id)
     rows += toml_row(corner="tt_125C_1v80", edge="fall", error_pct=9.0, error_ps=9.0)
-    (tmp_path / "pending").write_text(f"overtime:ccs:{CORNER}/{CELL}/{ARC}/rise   prima +10 %\n"
-                                      f"overtime:ccs:tt_125C_1v80/{CELL}/{ARC}/fall   prima +9 %\n")
+    pending = (f"overtime:ccs:{CORNER}/{CELL}/{ARC}/rise   prima +10 %\n"
+               f"overtime:ccs:tt_125C_1v80/{CELL}/{ARC}/fall   prima +9 %\n")
+    if release_only_row:
+        other = "sky130_fd_sc_hd__a221oi_1"
+        rows += toml_row(cell=other, arc="C1_Y_negative_unate", point=f"{CORNER}/{other}/C1_Y_negative_unate/rise/x/0")
+        pending += f"overtime:ccs:{CORNER}/{other}/C1_Y_negative_unate/rise   prima +8 %\n"
+    (tmp_path / "pending").write_text(pending)
     left_out = write_rows(tmp_path, rows)
 
     def run_direct(pts, *args):
@@ -448,3 +453,16 @@ def test_a_review_point_at_a_misspelt_corner_fails_the_gate(tmp_path, monkeypatc
     kw["review_path"].write_text(text.replace('corner = "tt_125C_1v80"', 'corner = "tt_125C_1v8"'))
     rep = ccs_sta.run("sample", [CORNER], tmp_path, tmp_path / "pending", **kw)
     assert not rep.ok and any("review point names no known corner" in e for e in rep.errors), rep.errors
+
+
+def test_a_listed_group_of_a_cell_outside_the_set_is_left_to_that_set_s_run(tmp_path, monkeypatch):
+    kw = _fake_build(tmp_path, monkeypatch, release_only_row=True)
+    rep = ccs_sta.run("sample", [CORNER], tmp_path, tmp_path / "pending", **kw)
+    assert rep.ok, rep.text()
+
+
+def test_the_rows_of_a_run_are_those_of_its_corners_and_cells():
+    rows = [row(), row(corner="tt_125C_1v80"), row(cell="sky130_fd_sc_hd__a221oi_1")]
+    assert liberty.rows_of_run(rows, [CORNER], {CELL: None}) == [rows[0]]
+    assert liberty.rows_of_run(rows, [CORNER, "tt_125C_1v80"], [CELL, "sky130_fd_sc_hd__a221oi_1"]) == rows
+    assert liberty.rows_of_run(rows, [], [CELL]) == []

@@ -343,7 +343,7 @@ def run(set_name: str, corners: list[str], build: Path, pending_path: Path, work
         rep.errors.append(str(e))
         return rep
     rep.errors += pending_problems(left_out, pending_text)
-    left_out_run = [r for r in left_out if r["corner"] in corners]
+    left_out_run = liberty.rows_of_run(left_out, corners, cells)
 
     # the netlists and model include the libraries came from
     models = build.resolve() / "models" / "tt.spice"

@@ -647,7 +647,7 @@ def run(set_name: str, corners: list[str], build: Path, pending_path: Path, work
         rep.errors.append(str(e))
         return rep
     rep.errors += pending_problems(left_out, pending_text)
-    left_run = [r for r in left_out if r["corner"] in corners]
+    left_run = liberty.rows_of_run(left_out, corners, cells)
 
     build = Path(build)
     models = build.resolve() / "models" / "tt.spice"

@@ -249,10 +249,24 @@ when a listed model now meets the bound, or when its worst error moves by more t
 ## Side states
 
 An arc is simulated in every state of the other inputs that sensitises it with its `timing_sense` and, for an arc
-with `when`, satisfies the `when`. Each such state fills the whole grid. For each grid point we take the slowest
-state, the one with the largest delay (the first of equal ones), with its transition and its output current. A
-delay that is not a number is an error. `points.csv` records which state made each point. Arcs that are not unate
-are not built yet.
+with `when`, satisfies the `when`. The kit writes the arcs of its multi-input cells without `when`, so such an arc
+holds the slowest of its states, the one with the largest delay, point by point. a221oi_1 has three states for each
+of A1, A2, B1 and B2 and nine for C1. o21ai_4 has three for B1 and one each for A1 and A2.
+
+Running every state on the whole grid would cost a221oi_1 42 state tables a corner, so the states are screened
+first (`overtime/characterise.py::screen`). Every state of a table with more than one state runs at the grid's four
+corner points and its centre (the lower middle index of an axis with an even count). The states that are the
+slowest at one of those points, or within 0.2 ps of the slowest there, fill the whole grid. The 0.2 ps is the
+convergence limit of the step study (`[side_states] keep_within_ps`), because a smaller gap is within the
+simulation's own resolution. A table with one state is not screened. For each grid point we take the slowest kept
+state (the first of equal ones), with its transition and its output current. A delay that is not a number, or a
+state without a screen result, is an error. Arcs that are not unate are not built yet.
+
+Beside each corner's libraries, `points.csv` records the state that made each point and `screen.csv` every state's
+delay at every screened point, with whether the screen kept it. Grid refinement simulates its points between the
+grid points in the states that the screen keeps on the kit's grid. The `ccs_sta` gate runs every state at its
+unseen points, not only the kept ones, so a state that the screen dropped and that is slower between the screened
+points shows there as a miss.
 
 ## Written libraries
 
