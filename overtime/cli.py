@@ -126,6 +126,14 @@ def cmd_report(a) -> int:
     elif a.what == "screening":
         text = screening_study(a, build)
         out = ROOT / "reports" / "screening.md"
+    elif a.what == "reference":
+        corner = "tt_025C_1v80"
+        rows = report.read_reference(build / "signoff" / f"ageing-{a.set}" / "models" / f"reference.{corner}.csv")
+        every = report.kit_median_per_cell([dict(r, cell="all") for r in rows])["all"]
+        text = report.reference_text(report.kit_median_per_cell(rows), every, corner,
+                                     f"overtime report reference --set {a.set}, after `signoff run "
+                                     f"signoff/ageing.toml -D set={a.set}`")
+        out = ROOT / "reports" / f"reference_{a.set}.md"
     else:
         lib = build / "lib" / a.set
         pts = {cn: report.read_points(lib / cn / liberty.POINTS_FILE) for cn in (src, crd, "tt_125C_1v80")}
@@ -162,6 +170,8 @@ def screening_study(a, build: Path) -> str:
     if arc is None:
         raise SystemExit(f"ERROR {a.cell} has no arc {a.arc}")
     states = kit.side_states(cells[a.cell], arc)
+    if len(states) < 2:
+        raise SystemExit(f"ERROR {a.cell} {a.arc} has one side state: there is nothing to screen")
     netlist = build / "netlists" / a.corner / f"{a.cell}.sp"
     if not netlist.is_file():
         raise SystemExit(f"ERROR {netlist} missing: run `overtime characterise --set {a.set}` first")
@@ -191,7 +201,8 @@ def screening_study(a, build: Path) -> str:
         counts[c["name"]] = report.screen_counts(
             report.read_screen(build / "lib" / a.set / c["name"] / liberty.SCREEN_FILE))
     command = (f"overtime report screening --set {a.set} --corner {a.corner} --cell {a.cell} --arc {a.arc}")
-    return report.screening_text(study, a.cell, a.arc, a.corner, counts, spread, command)
+    return report.screening_text(study, a.cell, a.arc, a.corner, counts, spread, command,
+                                 float(params["side_states"]["keep_within_ps"]))
 
 
 def cmd_refine(a) -> int:
@@ -373,7 +384,7 @@ def runs_ngspice(a) -> bool:
     if a.cmd == "check":
         return a.what != "pending"
     if a.cmd == "report":
-        return a.what != "methods"
+        return a.what not in ("methods", "reference")
     return a.cmd in ("characterise", "age", "refine", "converge", "bench")
 
 
@@ -402,9 +413,9 @@ def main(argv=None) -> int:
     p.add_argument("--build", default=str(ROOT / "build"))
     p.set_defaults(fn=cmd_refine)
     p = sub.add_parser("report",
-                       help="reports/devices.md (every stress model), reports/methods_MODEL.md or "
-                            "reports/screening.md from the build")
-    p.add_argument("what", choices=["devices", "methods", "screening"])
+                       help="reports/devices.md (every stress model), reports/methods_MODEL.md, "
+                            "reports/screening.md or reports/reference_SET.md from the build")
+    p.add_argument("what", choices=["devices", "methods", "screening", "reference"])
     p.add_argument("--set", default="sample")
     p.add_argument("--corner", default="tt_025C_1v80", help="the corner of `screening`")
     p.add_argument("--cell", default="sky130_fd_sc_hd__a221oi_1", help="the cell of `screening`")

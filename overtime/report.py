@@ -257,12 +257,13 @@ def screen_counts(rows: list[dict]) -> dict:
 
 
 def screening_text(study: dict[str, dict], cell: str, arc: str, corner: str, counts: dict[str, dict],
-                   spread: dict[str, tuple[float, float]], command: str) -> str:
+                   spread: dict[str, tuple[float, float]], command: str, keep_within_ps: float = 0.2) -> str:
     """reports/screening.md: the study on one arc (per output edge) and the screen's counts per corner."""
     lines = ["# Side-state screen", "", _stamp(command), "",
              f"Every side state of `{cell}` {arc} was run at every point of its grid at `{corner}` and compared "
              "with the screen, which runs every state at the grid's four corners and centre and fills the grid "
-             "only with the states slowest there or within 0.2 ps of the slowest at one of those points. A miss "
+             f"only with the states slowest there or within {keep_within_ps:g} ps of the slowest at one of those "
+             "points. A miss "
              "is a point where the slowest kept state is faster than the slowest of all states.", "",
              "| output edge | states | kept | spread at the screen points ps | points | missed points | largest miss "
              "ps | state points run (screen / every state) |",
@@ -279,4 +280,65 @@ def screening_text(study: dict[str, dict], cell: str, arc: str, corner: str, cou
               "|---|---|---|---|---|"]
     for cn, c in counts.items():
         lines.append(f"| {cn} | {c['tables']} | {c['state_points']} | {c['states']} | {c['kept']} |")
+    return "\n".join(lines) + "\n"
+
+
+# --------------------------------------------------------------------------------------------------
+# Kit median per cell
+# --------------------------------------------------------------------------------------------------
+
+REFERENCE_COLUMNS = ["cell", "arc", "timing_type", "table", "index", "own_ps", "kit_ps"]
+# the tables of signoff's gated median; its constraint entries share the file and are not judged
+REFERENCE_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+
+
+def read_reference(path: Path) -> list[dict]:
+    """The delay and slew entries that signoff's `reference` check compared with the kit's tables
+    (models/reference.CORNER.csv of its run folder). A missing file, another header, a short row or a value that
+    is not a number is an error, and so is a file without entries."""
+    if not Path(path).is_file():
+        raise FileNotFoundError(f"{path} missing: run `signoff run` on the build first")
+    with open(path, newline="") as f:
+        rd = csv.reader(f)
+        head = next(rd, None)
+        if head != REFERENCE_COLUMNS:
+            raise ValueError(f"{path}: header {head} is not {REFERENCE_COLUMNS}")
+        rows = []
+        for n, row in enumerate(rd, 2):
+            if len(row) != len(head):
+                raise ValueError(f"{path}:{n}: {len(row)} fields, not {len(head)}")
+            r = dict(zip(head, row))
+            try:
+                r["own_ps"], r["kit_ps"] = float(r["own_ps"]), float(r["kit_ps"])
+            except ValueError as e:
+                raise ValueError(f"{path}:{n}: {e}") from e
+            rows.append(r)
+    if not rows:
+        raise ValueError(f"{path}: no entry")
+    return rows
+
+
+def kit_median_per_cell(rows: list[dict]) -> dict[str, dict]:
+    """{cell: median, worst and count of |own - kit| / |kit|} over the cell's delay and slew entries, as signoff
+    computes the corner's median (a kit value of 0 counts as 1e-15 s); constraint entries are passed over."""
+    errors: dict[str, list[float]] = {}
+    for r in rows:
+        if r["table"] not in REFERENCE_TABLES:
+            continue
+        kit_s, own_s = r["kit_ps"] * 1e-12, r["own_ps"] * 1e-12
+        errors.setdefault(r["cell"], []).append(abs(own_s - kit_s) / max(abs(kit_s), 1e-15))
+    return {cell: {"median_pct": 100 * float(np.median(e)), "max_pct": 100 * float(np.max(e)), "entries": len(e)}
+            for cell, e in sorted(errors.items())}
+
+
+def reference_text(per_cell: dict[str, dict], every: dict, corner: str, command: str) -> str:
+    lines = ["# Kit median per cell", "", _stamp(command), "",
+             f"Our delays and slews (`cell_rise`, `cell_fall`, `rise_transition`, `fall_transition`) against the "
+             f"kit's tables at `{corner}`, entry by entry as signoff's `reference` check compared them, "
+             "|ours - kit| / |kit|. The plain netlists are characterised, and signoff's bound on the corner's median "
+             "is 25 %.", "",
+             "| cell | entries | median % | largest % |", "|---|---|---|---|"]
+    for cell, s in list(per_cell.items()) + [("all", every)]:
+        lines.append(f"| {cell.removeprefix('sky130_fd_sc_hd__')} | {s['entries']} | {s['median_pct']:.2f} | "
+                     f"{s['max_pct']:.2f} |")
     return "\n".join(lines) + "\n"

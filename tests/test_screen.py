@@ -68,9 +68,9 @@ def test_kept_states_refuses_missing_or_garbled_delays(delays, match):
 # --------------------------------------------------------------------------------------------------
 
 def _o21ai():
-    """o21ai_4's A1 arc (one side state) and B1 arc (three), with B1's fall loads cut to the last five so that the
-    edges' grids differ."""
-    hdr, cells = ch.load_cells([O21AI])
+    """o21ai_4's A1 arc (one side state) and B1 arc (three) on the kit's 7 x 7 grids, with B1's fall loads cut to
+    the last five so that the edges' grids differ."""
+    hdr, cells = kit.load_cells([O21AI])
     c = cells[O21AI]
     a1 = next(a for a in c.arcs if a.related_pin == "A1")
     b1 = next(a for a in c.arcs if a.related_pin == "B1")

@@ -30,9 +30,11 @@ tt_025C_1v80, which is why we build that corner too. It is where `signoff` compa
 kit's.
 
 The cell sets are listed in `signoff/cells-sample.toml` and `signoff/cells-release.toml`. The sample set, which CI
-builds, holds xnor2_1, clkbuf_8, inv_1, nand2_1 and nor2_1. The release set adds a221oi_1, mux2i_2, fa_1 and
-o21ai_4, the rest of the specification's list. inv_1, nand2_1 and nor2_1 are there so that Yosys's ABC can map a
-design with the written libraries alone.
+builds, holds xnor2_1, clkbuf_8, inv_1, nand2_1, nor2_1 and o21ai_4. o21ai_4 is there so that an arc with several
+side states is built on every landing (see "Side states"). The release set adds a221oi_1, whose 42 state tables a
+corner CI's hour cannot hold at eight corners. mux2i_2 and fa_1, the rest of the specification's list, have arcs
+that are not unate and join the release set when those are built. inv_1, nand2_1 and nor2_1 are there so that
+Yosys's ABC can map a design with the written libraries alone.
 
 Each corner has its netlists in `build/netlists/CORNER/CELL.sp`. At a fresh corner this is the kit's `.subckt`
 copied unchanged, at an aged corner the netlist of the ageing flow. The decks include exactly these files, and
