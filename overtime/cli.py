@@ -161,7 +161,7 @@ def screening_study(a, build: Path) -> str:
 
     from . import characterise as ch
     from . import kit, liberty, report
-    from .corners import load_params
+    from .corners import cell_set, load_params
     from .netlist import write_models
 
     params = load_params()
@@ -196,10 +196,13 @@ def screening_study(a, build: Path) -> str:
                 at_points.setdefault(r.at, []).append(r.delay_s)
         gaps = [max(v) - min(v) for v in at_points.values()]
         spread[e] = (min(gaps), max(gaps))
+    set_cells = ch.load_cells(cell_set(a.set))[1]
+    grid_points = {(c.name, x.key, e): len(getattr(x, e).index_1) * len(getattr(x, e).index_2)
+                   for c in set_cells.values() for x in c.arcs for e in edges}
     counts = {}
     for c in params["corner"]:
         counts[c["name"]] = report.screen_counts(
-            report.read_screen(build / "lib" / a.set / c["name"] / liberty.SCREEN_FILE))
+            report.read_screen(build / "lib" / a.set / c["name"] / liberty.SCREEN_FILE), grid_points)
     command = (f"overtime report screening --set {a.set} --corner {a.corner} --cell {a.cell} --arc {a.arc}")
     return report.screening_text(study, a.cell, a.arc, a.corner, counts, spread, command,
                                  float(params["side_states"]["keep_within_ps"]))

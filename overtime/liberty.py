@@ -260,6 +260,12 @@ def left_out_at(rows: list[dict], corner: str) -> frozenset:
     return frozenset((r["cell"], r["arc"], r["edge"]) for r in rows if r["corner"] == corner)
 
 
+def rows_of_run(rows: list[dict], corners: list[str], cells) -> list[dict]:
+    """The left-out rows that a check run on these corners and cells judges. A row of a cell outside the set is
+    judged by the run of a set that has the cell."""
+    return [r for r in rows if r["corner"] in corners and r["cell"] in cells]
+
+
 RECEIVER_LEFT_OUT = LEFT_OUT.parent / "receiver_left_out.toml"
 RECEIVER_LEFT_OUT_KEYS = {"corner": str, "cell": str, "pin": str, "edge": str, "error_pct": float, "point": str}
 

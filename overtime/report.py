@@ -249,11 +249,18 @@ def read_screen(path: Path) -> list[dict]:
     return rows
 
 
-def screen_counts(rows: list[dict]) -> dict:
-    """Tables screened, state points run by the screen, and states kept of those screened."""
+def screen_counts(rows: list[dict], grid_points: dict[tuple[str, str, str], int]) -> dict:
+    """Tables screened, state points run by the screen, states kept of those screened, and the state points of the
+    screened tables' whole grids: run in the kept states, and as every state would have run them (grid_points:
+    {(cell, arc, edge): points of its grid}; a screened table without its count is an error)."""
     states = {(r["cell"], r["arc"], r["edge"], r["state"]): r["kept"] == "yes" for r in rows}
-    return {"tables": len({(r["cell"], r["arc"], r["edge"]) for r in rows}), "state_points": len(rows),
-            "states": len(states), "kept": sum(states.values())}
+    tables = {(r["cell"], r["arc"], r["edge"]) for r in rows}
+    lost = sorted(tables - set(grid_points))
+    if lost:
+        raise KeyError(f"no grid for the screened table {'/'.join(lost[0])}")
+    return {"tables": len(tables), "state_points": len(rows), "states": len(states), "kept": sum(states.values()),
+            "kept_points": sum(grid_points[k[:3]] for k, kept in states.items() if kept),
+            "every_points": sum(grid_points[k[:3]] for k in states)}
 
 
 def screening_text(study: dict[str, dict], cell: str, arc: str, corner: str, counts: dict[str, dict],
@@ -276,10 +283,12 @@ def screening_text(study: dict[str, dict], cell: str, arc: str, corner: str, cou
     lines += ["", "The spread is the slowest minus the fastest state's delay at each screen point, least and most "
               "over the five points.", "",
               "Screen counts of the build, from each corner's `screen.csv`:", "",
-              "| corner | tables screened | state points screened | states screened | states kept |",
-              "|---|---|---|---|---|"]
+              "| corner | tables screened | state points screened | states screened | states kept | state points "
+              "of their grids (kept states / every state) |",
+              "|---|---|---|---|---|---|"]
     for cn, c in counts.items():
-        lines.append(f"| {cn} | {c['tables']} | {c['state_points']} | {c['states']} | {c['kept']} |")
+        lines.append(f"| {cn} | {c['tables']} | {c['state_points']} | {c['states']} | {c['kept']} | "
+                     f"{c['kept_points']} / {c['every_points']} |")
     return "\n".join(lines) + "\n"
 
 

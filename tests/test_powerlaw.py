@@ -183,9 +183,9 @@ def sample_profile(tmp_path_factory):
 
 
 def test_the_baseline_is_the_largest_shift_for_every_device_of_the_sample(sample_profile):
-    """The three models at the aged corners' 125 C over the sample set's simulated profiles (40 devices): the
-    all-DC baseline is the largest for every device, and the power law's is below it (it cannot pass it while no
-    gate is driven past VDD: K(t) <= K(VDD, 0, T) then)."""
+    """The three models at the aged corners' 125 C over the sample set's simulated profiles (64 devices, 24 of them
+    o21ai_4's): the all-DC baseline is the largest for every device, and the power law's is below it (it cannot pass
+    it while no gate is driven past VDD: K(t) <= K(VDD, 0, T) then)."""
     prof_params = {"lifetime_years": 10.0}
     corner = {"name": "x", "temp_C": 125.0, "vdd_V": 1.8}
     req = {m: ageing.shifts(dict(corner, model=m), sample_profile, prof_params) for m in ageing.MODELS}
@@ -196,7 +196,7 @@ def test_the_baseline_is_the_largest_shift_for_every_device_of_the_sample(sample
             assert ageing.largest(shifts) == "dcworst", (cell, dev, shifts)
             assert row["alpha"] == 1.0 and req["powerlaw"][cell][dev]["dc_share"] < 1.0
             n += 1
-    assert n == 40
+    assert n == 64
 
 
 @pytest.mark.parametrize("shifts, name", [

@@ -102,23 +102,28 @@ def test_screen_counts_by_hand():
     def rows(edge, state, kept, points):
         return [{"cell": NAND, "arc": ARC, "edge": edge, "state": state, "kept": kept}] * points
 
-    # rise: two states at 5 points, one kept; fall: three states at 4 points, one kept
-    got = report.screen_counts(rows("rise", "s1", "yes", 5) + rows("rise", "s2", "no", 5)
-                               + rows("fall", "s1", "no", 4) + rows("fall", "s2", "yes", 4)
-                               + rows("fall", "s3", "no", 4))
-    assert got == {"tables": 2, "state_points": 22, "states": 5, "kept": 2}
+    # rise: two states at 5 points, one kept, on a 49-point grid; fall: three states at 4 points, one kept, on 30
+    screened = (rows("rise", "s1", "yes", 5) + rows("rise", "s2", "no", 5) + rows("fall", "s1", "no", 4)
+                + rows("fall", "s2", "yes", 4) + rows("fall", "s3", "no", 4))
+    grids = {(NAND, ARC, "rise"): 49, (NAND, ARC, "fall"): 30}
+    got = report.screen_counts(screened, grids)
+    assert got == {"tables": 2, "state_points": 22, "states": 5, "kept": 2, "kept_points": 49 + 30,
+                   "every_points": 2 * 49 + 3 * 30}
+    with pytest.raises(KeyError, match="no grid"):
+        report.screen_counts(screened, {(NAND, ARC, "rise"): 49})
 
 
 def test_screening_text_prints_a_row_per_edge_and_corner():
     study = {"rise": report.screen_risk(_states(), ["a"], 5),
              "fall": report.screen_risk(_states(), ["a", "b", "c"], 5)}
-    counts = {CORNER: {"tables": 2, "state_points": 22, "states": 5, "kept": 2}}
+    counts = {CORNER: {"tables": 2, "state_points": 22, "states": 5, "kept": 2, "kept_points": 79,
+                       "every_points": 188}}
     spread = {"rise": (0.5 * PS, 2.0 * PS), "fall": (0.25 * PS, 3.0 * PS)}
     text = report.screening_text(study, NAND, "B1", CORNER, counts, spread, "overtime report screening")
     lines = text.splitlines()
     assert "| rise | 3 | 1 (a) | 0.50 to 2.00 | 12 | 3 | 1.234 | 27 / 36 |" in lines
     assert "| fall | 3 | 3 (a; b; c) | 0.25 to 3.00 | 12 | 0 | 0.000 | 51 / 36 |" in lines
-    assert f"| {CORNER} | 2 | 22 | 5 | 2 |" in lines
+    assert f"| {CORNER} | 2 | 22 | 5 | 2 | 79 / 188 |" in lines
     # two headings, two edges and one corner
     assert len([x for x in lines if x.startswith("| ")]) == 2 + 2 + 1
 
