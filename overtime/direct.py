@@ -67,8 +67,9 @@ def sensitising_states(cell: kit.Cell, arc: kit.Arc, points) -> list[dict[str, i
 
 
 def point_job(corner_name: str, cell: kit.Cell, arc: kit.Arc, out_edge: str, state: dict[str, int], points,
-              hdr: kit.Header, params: dict, models: Path, netlist: Path) -> Job:
-    """One ngspice process: the points of one arc and output edge, one after another, in one side state."""
+              hdr: kit.Header, params: dict, models: Path, netlist: Path, step_scale: float = 1.0) -> Job:
+    """One ngspice process: the points of one arc and output edge, one after another, in one side state; every
+    point's largest step times step_scale."""
     task = TableTask(corner_name, cell.name, arc, out_edge, state)
     lv = levels(task, hdr, cell, params)
     c, vdd, e_in, e_out = lv.corner, lv.vdd, lv.in_edge, lv.out_edge
@@ -85,13 +86,14 @@ def point_job(corner_name: str, cell: kit.Cell, arc: kit.Arc, out_edge: str, sta
             raise SpiceError(f"{p.id}: slew {p.slew_ns} ns, c2 {p.c2_pF} pF, rpi {p.rpi_ohm} ohm, c1 {p.c1_pF} pF "
                              f"is not a driver and pi net")
         t = point_timing(slew_s, c2_f + c1_f, hdr, cmax, params, vdd, e_in, e_out, arc.pin)
-        cost += (tstart + t.tramp_s + 8 * t.tau_s) / t.tmax_s
+        tmax = t.tmax_s * step_scale
+        cost += (tstart + t.tramp_s + 8 * t.tau_s) / tmax
         blocks.append(render("unseen_point.sp", i=i, id=p.id, slew_lib=deck_number(slew_s / hdr.time_s),
                              c2_lib=deck_number(c2_f / hdr.cap_f), c1_lib=deck_number(c1_f / hdr.cap_f),
                              c2_f=deck_number(c2_f), c1_f=deck_number(c1_f), rpi_ohm=deck_number(p.rpi_ohm),
                              v_from=deck_number(v_from), v_to=deck_number(v_to), tstart_s=deck_number(tstart),
-                             tramp_end_s=deck_number(tstart + t.tramp_s), stop=t.stop, tstep_s=deck_number(t.tmax_s),
-                             tstop_s=deck_number(t.tstop_s), tmax_s=deck_number(t.tmax_s), pin=arc.related_pin, out=arc.pin,
+                             tramp_end_s=deck_number(tstart + t.tramp_s), stop=t.stop, tstep_s=deck_number(tmax),
+                             tstop_s=deck_number(t.tstop_s), tmax_s=deck_number(tmax), pin=arc.related_pin, out=arc.pin,
                              vin_th=deck_number(in_th * vdd), vout_th=deck_number(out_th * vdd), in_edge=e_in, out_edge=e_out,
                              vslew_from=deck_number(v_first), vslew_to=deck_number(v_second)))
         spec_points.append({"i": i, "id": p.id, "tramp_s": t.tramp_s,
@@ -116,7 +118,7 @@ def point_job(corner_name: str, cell: kit.Cell, arc: kit.Arc, out_edge: str, sta
 
 
 def direct_jobs(points, hdr: kit.Header, cells: dict[str, kit.Cell], params: dict, models: Path,
-                netlists: dict[tuple[str, str], Path]) -> list[Job]:
+                netlists: dict[tuple[str, str], Path], step_scale: float = 1.0) -> list[Job]:
     """The jobs of the points: one per (corner, cell, arc, output edge, side state), every sensitising state of
     the arc, each on the netlist of its (corner, cell)."""
     jobs = []
@@ -130,7 +132,8 @@ def direct_jobs(points, hdr: kit.Header, cells: dict[str, kit.Cell], params: dic
         netlist = Path(netlists[(corner_name, cell_name)]).resolve()
         check_netlist(netlist, cell)
         for state in sensitising_states(cell, arc, pts):
-            jobs.append(point_job(corner_name, cell, arc, edge, state, pts, hdr, params, models, netlist))
+            jobs.append(point_job(corner_name, cell, arc, edge, state, pts, hdr, params, models, netlist,
+                                  step_scale))
     return jobs
 
 
@@ -200,10 +203,34 @@ def reduce_direct(points, jobs: list[Job], results: list[dict], slew_derate: flo
     return out
 
 
+# ngspice 45 can stop a transient with "Timestep too small" on a rounding remainder next to a breakpoint (seen at
+# the ramp's start of an aged controlled-source netlist, 4.8e-25 s); the same point with a 10 % smaller largest step
+# runs. The reference is then taken at a finer step than the tables, never a coarser one.
+STEP_RETRY_SCALE = 0.9
+STEP_RETRIES = 2
+RETRIED = ("SpiceError", "WindowShort")
+
+
 def run_direct(points, hdr: kit.Header, cells: dict[str, kit.Cell], params: dict, models: Path,
                netlists: dict[tuple[str, str], Path], build: Path, workers: int | None = None) -> dict[str, dict]:
-    """Run the points' decks in the runner's pool and cache, and reduce them (reduce_direct). A failed run is an
-    error."""
+    """Run the points' decks in the runner's pool and cache, and reduce them (reduce_direct). A run that fails is
+    run again with every largest step STEP_RETRY_SCALE times smaller, at most STEP_RETRIES times; a run that still
+    fails is an error."""
     jobs = direct_jobs(points, hdr, cells, params, models, netlists)
-    results = run_jobs(jobs, Path(build), workers)
+    results = run_jobs(jobs, Path(build), workers, tolerate=RETRIED)
+    scale = 1.0
+    for _ in range(STEP_RETRIES):
+        again = [k for k, r in enumerate(results) if "_error" in r]
+        if not again:
+            break
+        scale *= STEP_RETRY_SCALE
+        retry = [direct_jobs([p for p in points if p.id in {q["id"] for q in jobs[k].spec["points"]}], hdr, cells,
+                             params, models, netlists, scale) for k in again]
+        retry = [next(j for j in js if j.spec["state"] == jobs[k].spec["state"]) for k, js in zip(again, retry)]
+        for k, job, r in zip(again, retry, run_jobs(retry, Path(build), workers, tolerate=RETRIED)):
+            jobs[k], results[k] = job, r
+    failed = [f"{jobs[k].name}: {r['_error']}" for k, r in enumerate(results) if "_error" in r]
+    if failed:
+        raise SpiceError(f"{len(failed)} of {len(jobs)} runs failed after {STEP_RETRIES} tries with smaller "
+                         "steps:\n" + "\n".join(failed))
     return reduce_direct(points, jobs, results, hdr.slew_derate)

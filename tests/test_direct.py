@@ -266,3 +266,60 @@ def test_a_point_that_is_no_driver_and_pi_net_fails(xnor, field, value):
         _jobs(xnor, [replace(_point(), **{field: value})], xnor["net"])
     # c1 of exactly 0 is the collapsed net of the second simulation, and stands
     assert _jobs(xnor, [replace(_point(), c1_pF=0.0)], xnor["net"])
+
+
+# --------------------------------------------------------------------------------------------------
+# A run that fails is run again with smaller steps
+# --------------------------------------------------------------------------------------------------
+
+def _tran_steps(deck: str) -> list[float]:
+    return [float(m.group(1)) for m in re.finditer(r"^tran (\S+) \S+ 0 \S+$", deck, re.M)]
+
+
+def test_a_step_scale_scales_every_point_s_largest_step_only(xnor):
+    points = [_point(0), _point(1, "B=0")]
+    points[1] = replace(points[1], slew_ns=1.2)
+    (plain,) = _jobs(xnor, points, xnor["net"])
+    (finer,) = direct.direct_jobs(points, xnor["hdr"], xnor["cells"], xnor["params"], xnor["models"],
+                                  {(CORNER, XNOR): xnor["net"]}, 0.9)
+    assert len(_tran_steps(plain.deck)) == 2
+    assert _tran_steps(finer.deck) == pytest.approx([0.9 * s for s in _tran_steps(plain.deck)], rel=1e-5)
+    assert [line for line in plain.deck.splitlines() if not line.startswith("tran")] == \
+        [line for line in finer.deck.splitlines() if not line.startswith("tran")]
+
+
+def _fake_runs(monkeypatch, fails: int):
+    """run_jobs replaced: the first `fails` calls fail every job with a window error, later calls give complete
+    results at the jobs' own input crossings."""
+    calls = []
+
+    def run_jobs(jobs, build, workers=None, tolerate=()):
+        calls.append(jobs)
+        if len(calls) <= fails:
+            assert "WindowShort" in tolerate
+            return [{"_error": "WindowShort: measure out of interval", "_error_type": "WindowShort"} for _ in jobs]
+        return [{"files": {}, "measures": {k: v for p in j.spec["points"] for k, v in
+                                           ((f"tin{p['i']}", p["t_in_threshold_s"]), (f"delay{p['i']}", 1e-10),
+                                            (f"trans{p['i']}", 2e-10))}} for j in jobs]
+
+    monkeypatch.setattr(direct, "run_jobs", run_jobs)
+    return calls
+
+
+@pytest.mark.parametrize("fails", [1, 2])
+def test_a_failed_run_is_run_again_with_a_smaller_step(xnor, monkeypatch, fails):
+    calls = _fake_runs(monkeypatch, fails)
+    points = [_point(0)]
+    out = direct.run_direct(points, xnor["hdr"], xnor["cells"], xnor["params"], xnor["models"],
+                            {(CORNER, XNOR): xnor["net"]}, xnor["build"])
+    assert out[points[0].id]["delay_s"] == 1e-10
+    first, last = _tran_steps(calls[0][0].deck)[0], _tran_steps(calls[-1][0].deck)[0]
+    assert len(calls) == fails + 1 and last == pytest.approx(first * direct.STEP_RETRY_SCALE ** fails, rel=1e-5)
+
+
+def test_a_run_that_fails_every_try_is_an_error(xnor, monkeypatch):
+    calls = _fake_runs(monkeypatch, direct.STEP_RETRIES + 1)
+    with pytest.raises(SpiceError, match="1 of 1 runs failed after 2 tries"):
+        direct.run_direct([_point(0)], xnor["hdr"], xnor["cells"], xnor["params"], xnor["models"],
+                          {(CORNER, XNOR): xnor["net"]}, xnor["build"])
+    assert len(calls) == direct.STEP_RETRIES + 1

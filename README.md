@@ -10,9 +10,12 @@ gate, and the model card's threshold parameter). The stress coefficients are ass
 Every number in a written library comes from the project's own ngspice runs. The kit's Liberty is read only for
 its header, grids, arcs, pins, functions, areas and each output's `max_capacitance` and `max_transition`.
 
-Built so far is the sample set (inv_1, nand2_1, nor2_1, xnor2_1, clkbuf_8) at eight corners: `tt_025C_1v80`,
-`tt_125C_1v80` and `tt_125C_1v80_10y_MODEL_METHOD` with MODEL `logtime`, `powerlaw` or `dcworst` and METHOD
-`source` or `card`. The release set adds a221oi_1, mux2i_2, fa_1 and o21ai_4, which have not been characterised yet.
+Built so far are seven cells at eight corners: `tt_025C_1v80`, `tt_125C_1v80` and `tt_125C_1v80_10y_MODEL_METHOD`
+with MODEL `logtime`, `powerlaw` or `dcworst` and METHOD `source` or `card`. The sample set, which CI builds, holds
+inv_1, nand2_1, nor2_1, xnor2_1, clkbuf_8 and o21ai_4, and the release set adds a221oi_1. An arc that the kit
+writes without `when` holds the slowest of its side states point by point, and the states are screened at five
+points of each table first. mux2i_2 and fa_1, the rest of the specification's list, have arcs that are not unate
+and are not built yet.
 
 The `ccs_sta` gate times every CCS group through OpenSTA's `ccs_ceff` and `prima` calculators at points the tables
 never saw, eight points a group (one in each corner cell of the grid) beside two fixed review points. 140 of the 160
@@ -36,14 +39,14 @@ The machine needs ngspice, OpenSTA's `sta`, Yosys, `signoff` and the sky130A kit
     make test     # the unit tests beside the sample build, then `overtime check all`
 
 Both create `.venv` on first use (Python 3.11 or later, the packages of `pyproject.toml`). `.ci/run` calls
-`make test`, screens `signoff/pending` and runs `signoff`. `make SET=release` takes all nine cells.
+`make test`, screens `signoff/pending` and runs `signoff`. `make SET=release` takes the release set.
 
 ## Sign-off
 
 `signoff` is a tool of this machine that the project needs, not part of the project. Only a run whose last line
 is `SIGNOFF PASS` is signed off.
 
-    signoff run signoff/ageing.toml       # the sample set; -D set=release for all nine cells
+    signoff run signoff/ageing.toml       # the sample set; -D set=release for the release set
 
 `signoff/ageing.limits.toml` is the locked part of the specification, a copy of the shared lock, and
 `signoff/ageing.toml` adds the built corners' Liberty files, the cell set and the netlists simulated.
@@ -59,11 +62,11 @@ The `overtime` sub-commands, in flow order. Most take `--set`, `--corner` and `-
 | command | step | writes |
 |---|---|---|
 | `overtime age` | ageing steps 1 to 3 for the aged corners | `build/netlists/CORNER/CELL.sp`, `build/ageing/CORNER/shifts.json` |
-| `overtime refine` | grid refinement of every table (not run in CI) | `params/axes.toml` |
-| `overtime characterise` | netlists (aged ones through `age`), one deck per table, Liberty | `build/lib/SET/CORNER/` (`CELL.lib`, `thinning.csv`, `points.csv`, `receiver.csv`), `build/lib/SET/merged/CORNER.lib`, `build/lib/SET/merged_full/CORNER.lib` (every group, for the checks) |
+| `overtime refine` | grid refinement of every table, or of some cells with `--cell` (not run in CI) | `params/axes.toml` |
+| `overtime characterise` | netlists (aged ones through `age`), the side-state screen, one deck per table and kept state, Liberty | `build/lib/SET/CORNER/` (`CELL.lib`, `thinning.csv`, `points.csv`, `receiver.csv`, `screen.csv`), `build/lib/SET/merged/CORNER.lib`, `build/lib/SET/merged_full/CORNER.lib` (every group, for the checks) |
 | `overtime unseen` | draw the unseen points of the `ccs_sta` gate (not run in CI) | `tests/cases/unseen/points.toml` |
 | `overtime check charge\|idvg\|map\|ccs_sta\|receiver\|all\|pending` | the project's own checks | stdout, `build/map/`, `build/sta/` |
-| `overtime report devices\|methods` | shifts per device, card minus source delay | `reports/` |
+| `overtime report devices\|methods\|screening\|reference` | shifts per device, card minus source delay, the side-state screen against every state on one arc, kit median per cell (after `signoff run`) | `reports/` |
 | `overtime converge` | convergence study of the simulation settings | stdout, kept in `reports/convergence.md` |
 | `overtime bench` | overhead benchmark on one table | stdout |
 
