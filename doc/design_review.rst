@@ -9,8 +9,12 @@ is put here in short, with what the project did about it. The first review's fin
    no step runs ``signoff run`` or the project's checks. A bad arc of one of them would ship unseen, and refinement,
    which looks only at interval midpoints, would not see it either. Rule for the release run, which comes with
    side-state screening: it runs ``signoff run -D set=release`` and every project check on all nine cells at all
-   corners, and writes no release library unless both pass. Status: not built yet; listed as
-   ``overtime:release:signoff-release-set`` in ``signoff/pending``, and the four cells as ``overtime:cells:*``.
+   corners, and writes no release library unless both pass. Status: partly built. a221oi_1 and o21ai_4 are built
+   at all eight corners, and o21ai_4 is in the CI sample. On the release build of commit 70fc50f,
+   ``signoff run signoff/ageing.toml -D set=release`` ended ``SIGNOFF PASS`` and ``overtime check all --set release``
+   passed on the seven cells of the release set. mux2i_2 and fa_1 are not built, and no step yet gates a release
+   library on both runs: ``overtime:release:signoff-release-set`` and two ``overtime:cells:*`` rows in
+   ``signoff/pending``.
 
 2. A wider bound for a class of arcs lets a missed bound pass
    A rule that allows a class of arcs a bound up to twice the specification's, given a measured reason, lets the
@@ -40,7 +44,8 @@ is put here in short, with what the project did about it. The first review's fin
    (*overtime-ccs: method*, "Reports"): both methods are compared in the same side state at each point (the fresh
    corner's slowest, simulated where missing); the Liberty tables keep each corner's slowest state. Status: partly
    built. The first comparison (``overtime report methods``, ``reports/methods_logtime.md``) subtracts delays only at
-   points where both corners took the same side state and counts the others (none on the sample set, whose arcs each
-   have one sensitising state); simulating the fresh corner's state where they differ, the currents and the report's
-   histograms are not built yet, listed as ``overtime:report``
+   points where both corners took the same side state and counts the others (none on the release build of commit
+   f18e189, where the screen keeps the same one state of every multi-state table at all six aged corners);
+   simulating the fresh corner's state where they differ, the currents and the report's histograms are not built
+   yet, listed as ``overtime:report``
    (``tests/test_report.py::test_points_of_different_side_states_are_not_compared``).

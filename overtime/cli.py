@@ -131,8 +131,7 @@ def cmd_report(a) -> int:
         rows = report.read_reference(build / "signoff" / f"ageing-{a.set}" / "models" / f"reference.{corner}.csv")
         every = report.kit_median_per_cell([dict(r, cell="all") for r in rows])["all"]
         text = report.reference_text(report.kit_median_per_cell(rows), every, corner,
-                                     f"overtime report reference --set {a.set}, after `signoff run "
-                                     f"signoff/ageing.toml -D set={a.set}`")
+                                     f"overtime report reference --set {a.set}", a.set)
         out = ROOT / "reports" / f"reference_{a.set}.md"
     else:
         lib = build / "lib" / a.set

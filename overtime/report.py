@@ -340,10 +340,11 @@ def kit_median_per_cell(rows: list[dict]) -> dict[str, dict]:
             for cell, e in sorted(errors.items())}
 
 
-def reference_text(per_cell: dict[str, dict], every: dict, corner: str, command: str) -> str:
+def reference_text(per_cell: dict[str, dict], every: dict, corner: str, command: str, set_name: str = "sample") -> str:
     lines = ["# Kit median per cell", "", _stamp(command), "",
              f"Our delays and slews (`cell_rise`, `cell_fall`, `rise_transition`, `fall_transition`) against the "
-             f"kit's tables at `{corner}`, entry by entry as signoff's `reference` check compared them, "
+             f"kit's tables at `{corner}`, entry by entry as `signoff run signoff/ageing.toml -D set={set_name}` "
+             "compared them in its `reference` check on the same build, "
              "|ours - kit| / |kit|. The plain netlists are characterised, and signoff's bound on the corner's median "
              "is 25 %.", "",
              "| cell | entries | median % | largest % |", "|---|---|---|---|"]

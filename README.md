@@ -18,13 +18,14 @@ points of each table first. mux2i_2 and fa_1, the rest of the specification's li
 and are not built yet.
 
 The `ccs_sta` gate times every CCS group through OpenSTA's `ccs_ceff` and `prima` calculators at points the tables
-never saw, eight points a group (one in each corner cell of the grid) beside two fixed review points. 140 of the 160
-`output_current` groups of the sample build miss it, 138 of them under `prima`, and are left out of the written
-libraries, which keep their NLDM tables (`params/ccs_left_out.toml`, `signoff/pending`).
+never saw, eight points a group and side state (one in each corner cell of the grid) beside two fixed review points.
+187 of the 208 `output_current` groups of the sample build miss it, 184 of them under `prima`, and so do 77 of
+a221oi_1's 80. They are left out of the written libraries, which keep their NLDM tables (`params/ccs_left_out.toml`,
+`signoff/pending`).
 
 The receiver half of CCS (`receiver_capacitance1/2_rise/fall`, at pin and timing level) is extracted for every input
 pin and played back in ngspice against the transistor pin, behind a series resistance that makes the pin's lag at
-least 20 ps. None of the 128 receiver models of the sample build (16 input pins and edges at eight corners) keeps
+least 20 ps. None of the 256 receiver models of the release build (32 input pins and edges at eight corners) keeps
 its lag within 2 %, so none is written, and all are listed (`params/receiver_left_out.toml`, `signoff/pending`).
 
 The method is described in *overtime-ccs: method* (`doc/method.md`), and the review findings with what became of
@@ -97,18 +98,25 @@ The `overtime` sub-commands, in flow order. Most take `--set`, `--corner` and `-
 ## Current figures
 
 All runs are on this machine (8 cores) with ngspice-45. "The build" is the sample build of commit 0259815
-(`make`, then `overtime check all --set sample` and `signoff run signoff/ageing.toml`, 8 workers, 2026-12-20).
-Later commits end each point early and move modules, but no value: the sample build of commit 6150ee0 wrote every
-Liberty file, `points.csv`, `thinning.csv`, aged netlist and `shifts.json` byte for byte as the build of commit
-b4470d9 (whose tables are the 0259815 build's), apart from the commit stamp. The method gives the bounds.
+(`make`, then `overtime check all --set sample` and `signoff run signoff/ageing.toml`, 8 workers, 2026-12-20), when
+the sample set had five cells. Later commits end each point early and move modules, but no value: the sample build of
+commit 6150ee0 wrote every Liberty file, `points.csv`, `thinning.csv`, aged netlist and `shifts.json` byte for byte as
+the build of commit b4470d9 (whose tables are the 0259815 build's), apart from the commit stamp. "The release build"
+is `overtime characterise --set release` at commit 70fc50f, with `overtime check all --set release` and
+`signoff run signoff/ageing.toml -D set=release` on it (6 workers, 2026-12-21). The method gives the bounds.
 
 | figure | value | run |
 |---|---|---|
+| release build: seven cells at eight corners | `SIGNOFF PASS` (arcs 1292 of 1292, logic 56 of 56, faults 4 of 4); every own check passes (`ccs_sta` 312 items, `receiver` 256, `charge` 1478, `idvg` 444, `map` 32); its first build, `overtime characterise --set release` at commit 2c3b22f, took 805.6 s for the eight corners on 6 workers with the five older cells' tables from the cache | the release build |
+| kit median error at tt_025C_1v80, release set | 11.84 % over 7674 delay and slew entries of 7 cells; per cell a221oi_1 13.81 %, o21ai_4 15.12 %, clkbuf_8 18.01 %, inv_1 10.78 %, xnor2_1 10.62 %, nor2_1 7.38 %, nand2_1 6.87 % (signoff's bound 25 %) | signoff on the release build, per cell by `overtime report reference --set release` (`reports/reference_release.md`) |
+| side-state screen | a221oi_1 C1->Y at tt_025C_1v80 against all nine states at every point: no point where the screen's pick is faster than the slowest state (205 points), 763 state points run against 1845; the screen keeps 17 of 48 states at tt_025C_1v80 and 12 at each 125 C corner | `overtime report screening --set release` on the release build (`reports/screening.md`) |
+| card minus source and ageing shift of the new cells, largest delay difference | a221oi_1: card minus source up to +6.09 ps (log-time), +10.97 ps (power law), +12.67 ps (baseline); aged minus fresh up to +64.32 / +65.08 ps (log-time, source / card), +115.85 / +118.51 ps (power law), +135.67 / +139.47 ps (baseline). o21ai_4: +5.30, +9.17, +10.02 ps; +51.15 / +51.07, +86.61 / +87.47, +94.13 / +95.34 ps | `overtime report methods --set release --model M` at commit f18e189 on the release build (`reports/methods_M.md`) |
+| `ccs_sta` and `receiver`, release build | `ccs_ceff` 277 and `prima` 25 of 288 groups within max(5 %, 2 ps) at every point (4610 points); 264 groups left out and listed, 261 under `prima`. 0 of 256 receiver models within 2 % of the lag; all listed | `overtime check all --set release` on the release build |
 | kit median error at tt_025C_1v80 (signoff `reference`) | 9.36 % over the delays and slews of 5 cells (signoff's bound 25 %) | `signoff run signoff/ageing.toml` on the build |
 | signoff | `SIGNOFF PASS`, with arcs 704 of 704 and faults 3 of 3 (4 of 4 with the receiver fault in the CI of commit fb2714a) | the same run |
 | Id-Vg, worst error of 240 devices | 0.0001 mV through the controlled source at every model, 0.0951 mV through the model card (log-time, clkbuf_8 X5) | `overtime check idvg` on the build |
 | requested shift, pMOS and nMOS | log-time 13.7 to 30.9 and 3.4 to 7.7 mV, power law 29.5 to 47.8 and 8.1 to 14.3 mV, baseline 50.1 and 15.0 mV | `overtime report devices --set sample` at commit f425c1e on the build (`reports/devices.md`) |
-| card minus source, aged delay, median of 2252 points | log-time +0.202 ps, power law +0.383 ps, baseline +0.463 ps | `overtime report methods --set sample --model M` at commit f425c1e on the build (`reports/methods_M.md`) |
+| card minus source, aged delay, median of 2252 points (five cells) | log-time +0.202 ps, power law +0.383 ps, baseline +0.463 ps | `overtime report methods --set sample --model M` at commit f425c1e on the build (`reports/methods_M.md`) |
 | charge of the output-current vectors | 1243 vectors written (20 groups at eight corners), errors from -0.186 % to +0.147 % of C_load x VDD | `overtime check charge` on the sample build of commit f45c17a with the left-out list of commit 3e5c9d6 |
 | vector thinning | none of the 1243 written vectors past either target (largest 1.000 % of peak and 0.200 % of the charge), at most 37 points | the same command |
 | `ccs_sta`, OpenSTA against ngspice at 1282 unseen points (160 a corner and 2 review points) | `ccs_ceff` 1275 points within max(5 %, 2 ps), median -0.15 %, and 154 of 160 groups; `prima` 959 points, median +0.67 %, and 21 groups. 140 groups left out and listed, 138 under `prima` and two under `ccs_ceff`; at 133 of the 138 `prima` misses its own grid point against the table by more than the bound (table below) | `overtime check ccs_sta` on the same build (listed groups timed on `merged_full`) |

@@ -270,6 +270,29 @@ grid points in the states that the screen keeps on the kit's grid. The `ccs_sta`
 unseen points, not only the kept ones, so a state that the screen dropped and that is slower between the screened
 points shows there as a miss.
 
+### What the screen saves and risks
+
+`overtime report screening` runs every state of one arc at every point of its grid and compares the slowest of
+them with what the screen kept (`reports/screening.md`). On a221oi_1's C1 arc at tt_025C_1v80, on the release build
+of commit f18e189, the nine states spread by 0.48 to 13.48 ps over the five screen points of the falling output and
+by 73 to 521 ps over those of the rising one. The screen kept four states of the falling table and one of the
+rising table. At none of the 156 and 49 grid points was the slowest kept state faster than the slowest of all nine,
+and the screen ran 669 and 94 state points against 1404 and 441. The same study on A1->Y at both fresh corners
+(`--arc A1_Y_negative_unate --print-only`, the same build), whose falling output has two states within 0.6 ps at
+the lightest loads, found no such point either. At tt_125C_1v80 the screen kept one state of each edge there.
+
+Over the release build the screen runs 240 state points a corner on the 12 tables with more than one state. At
+tt_025C_1v80 it keeps 17 of their 48 states, which fill 1909 state points against 4701 for every state, and at the
+125 C corners it keeps one state a table (1157 state points). The sample set's o21ai_4 adds 30 screened state points
+a corner and keeps one state of B1 on both edges.
+
+The state can switch between neighbouring points, and the transition follows the state. a221oi_1's A1->Y fall at
+tt_025C_1v80 keeps two states whose delays lie within 0.6 ps at the lightest loads. At slew 0.01 ns the state with
+B1 high is the slowest at 0.5 fF with a 34.17 ps transition, and the state with B1 low from 0.574 fF on with
+28.05 ps. Interpolation between those loads misses the fall_transition at the midpoint by 3.39 ps, past the 2 ps
+bound. A2->Y fall does the same. Both stand on `signoff/pending` as `overtime:interpolation:...` rows, because a
+split of the interval only moves the step.
+
 ## Written libraries
 
 The libraries are written per cell and corner to `build/lib/SET/CORNER/CELL.lib`, and all cells of a corner

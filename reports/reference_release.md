@@ -1,0 +1,16 @@
+# Kit median per cell
+
+Made by `overtime report reference --set release, after `signoff run signoff/ageing.toml -D set=release`` at commit 70fc50f+changes on 2026-12-21.
+
+Our delays and slews (`cell_rise`, `cell_fall`, `rise_transition`, `fall_transition`) against the kit's tables at `tt_025C_1v80`, entry by entry as signoff's `reference` check compared them, |ours - kit| / |kit|. The plain netlists are characterised, and signoff's bound on the corner's median is 25 %.
+
+| cell | entries | median % | largest % |
+|---|---|---|---|
+| a221oi_1 | 1762 | 13.81 | 172.23 |
+| clkbuf_8 | 340 | 18.01 | 37.76 |
+| inv_1 | 624 | 10.78 | 297.99 |
+| nand2_1 | 1152 | 6.87 | 182.54 |
+| nor2_1 | 1140 | 7.38 | 830.96 |
+| o21ai_4 | 1408 | 15.12 | 487.18 |
+| xnor2_1 | 1248 | 10.62 | 114.59 |
+| all | 7674 | 11.84 | 830.96 |
