@@ -1,6 +1,6 @@
 # Side-state screen
 
-Made by `overtime report screening --set release --corner tt_025C_1v80 --cell sky130_fd_sc_hd__a221oi_1 --arc C1_Y_negative_unate` at commit f18e189+changes on 2026-12-21.
+Made by `overtime report screening --set release --corner tt_025C_1v80 --cell sky130_fd_sc_hd__a221oi_1 --arc C1_Y_negative_unate` at commit defb66b on 2026-12-21.
 
 Every side state of `sky130_fd_sc_hd__a221oi_1` C1_Y_negative_unate was run at every point of its grid at `tt_025C_1v80` and compared with the screen, which runs every state at the grid's four corners and centre and fills the grid only with the states slowest there or within 0.2 ps of the slowest at one of those points. A miss is a point where the slowest kept state is faster than the slowest of all states.
 
