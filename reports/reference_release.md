@@ -1,8 +1,8 @@
 # Kit median per cell
 
-Made by `overtime report reference --set release, after `signoff run signoff/ageing.toml -D set=release`` at commit 70fc50f+changes on 2026-12-21.
+Made by `overtime report reference --set release` at commit d7f8747+changes on 2026-12-21.
 
-Our delays and slews (`cell_rise`, `cell_fall`, `rise_transition`, `fall_transition`) against the kit's tables at `tt_025C_1v80`, entry by entry as signoff's `reference` check compared them, |ours - kit| / |kit|. The plain netlists are characterised, and signoff's bound on the corner's median is 25 %.
+Our delays and slews (`cell_rise`, `cell_fall`, `rise_transition`, `fall_transition`) against the kit's tables at `tt_025C_1v80`, entry by entry as `signoff run signoff/ageing.toml -D set=release` compared them in its `reference` check on the same build, |ours - kit| / |kit|. The plain netlists are characterised, and signoff's bound on the corner's median is 25 %.
 
 | cell | entries | median % | largest % |
 |---|---|---|---|
