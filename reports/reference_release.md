@@ -1,6 +1,6 @@
 # Kit median per cell
 
-Made by `overtime report reference --set release` at commit d7f8747+changes on 2026-12-21.
+Made by `overtime report reference --set release` at commit c9e7c05 on 2026-12-21.
 
 Our delays and slews (`cell_rise`, `cell_fall`, `rise_transition`, `fall_transition`) against the kit's tables at `tt_025C_1v80`, entry by entry as `signoff run signoff/ageing.toml -D set=release` compared them in its `reference` check on the same build, |ours - kit| / |kit|. The plain netlists are characterised, and signoff's bound on the corner's median is 25 %.
 
