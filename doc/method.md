@@ -274,7 +274,7 @@ points shows there as a miss.
 
 `overtime report screening` runs every state of one arc at every point of its grid and compares the slowest of
 them with what the screen kept (`reports/screening.md`). On a221oi_1's C1 arc at tt_025C_1v80, on the release build
-of commit f18e189, the nine states spread by 0.48 to 13.48 ps over the five screen points of the falling output and
+of commit 70fc50f, the nine states spread by 0.48 to 13.48 ps over the five screen points of the falling output and
 by 73 to 521 ps over those of the rising one. The screen kept four states of the falling table and one of the
 rising table. At none of the 156 and 49 grid points was the slowest kept state faster than the slowest of all nine,
 and the screen ran 669 and 94 state points against 1404 and 441. The same study on A1->Y at both fresh corners
