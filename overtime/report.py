@@ -123,27 +123,35 @@ def device_table(build: Path, cells: list[str], command: str, alphas: dict | Non
     return "\n".join(lines) + "\n"
 
 
-def read_points(path: Path) -> dict[tuple, dict]:
-    """The points.csv the characteriser writes beside a corner's Liberty: {(cell, pin, related_pin, sense, when,
-    edge, index_1, index_2): row}. A missing file, a wrong header or a repeated key is an error."""
+def csv_rows(path: Path, columns: list[str], missing: str = "") -> list[tuple[int, dict]]:
+    """(line number, row) of a CSV file with exactly this header; a missing file, another header or a row with
+    another number of fields is an error (`missing` is added to the first one's message)."""
     if not Path(path).is_file():
-        raise FileNotFoundError(f"{path} missing")
+        raise FileNotFoundError(f"{path} missing{missing}")
     with open(path, newline="") as f:
         rd = csv.reader(f)
         head = next(rd, None)
-        if head != liberty.POINTS_COLUMNS:
-            raise ValueError(f"{path}: header {head} is not {liberty.POINTS_COLUMNS}")
-        out = {}
+        if head != columns:
+            raise ValueError(f"{path}: header {head} is not {columns}")
+        rows = []
         for n, row in enumerate(rd, 2):
             if len(row) != len(head):
                 raise ValueError(f"{path}:{n}: {len(row)} fields, not {len(head)}")
-            r = dict(zip(head, row))
-            key = tuple(r[k] for k in head[:8])
-            if key in out:
-                raise ValueError(f"{path}:{n}: point repeated")
-            r["delay_s"] = float(r["delay_s"])
-            r["transition_s"] = float(r["transition_s"])
-            out[key] = r
+            rows.append((n, dict(zip(head, row))))
+    return rows
+
+
+def read_points(path: Path) -> dict[tuple, dict]:
+    """The points.csv the characteriser writes beside a corner's Liberty: {(cell, pin, related_pin, sense, when,
+    edge, index_1, index_2): row}. A missing file, a wrong header or a repeated key is an error."""
+    out = {}
+    for n, r in csv_rows(path, liberty.POINTS_COLUMNS):
+        key = tuple(r[k] for k in liberty.POINTS_COLUMNS[:8])
+        if key in out:
+            raise ValueError(f"{path}:{n}: point repeated")
+        r["delay_s"] = float(r["delay_s"])
+        r["transition_s"] = float(r["transition_s"])
+        out[key] = r
     if not out:
         raise ValueError(f"{path}: no point")
     return out
@@ -231,21 +239,14 @@ def screen_risk(delays: dict[str, np.ndarray], kept: list[str], screen_points: i
 
 
 def read_screen(path: Path) -> list[dict]:
-    """The screen.csv beside a corner's Liberty; a missing file, a wrong header or a short row is an error."""
-    if not Path(path).is_file():
-        raise FileNotFoundError(f"{path} missing")
-    with open(path, newline="") as f:
-        rd = csv.reader(f)
-        head = next(rd, None)
-        if head != liberty.SCREEN_COLUMNS:
-            raise ValueError(f"{path}: header {head} is not {liberty.SCREEN_COLUMNS}")
-        rows = []
-        for n, row in enumerate(rd, 2):
-            if len(row) != len(head) or row[-1] not in ("yes", "no"):
-                raise ValueError(f"{path}:{n}: not a screen row: {row}")
-            r = dict(zip(head, row))
-            r["delay_s"] = float(r["delay_s"])
-            rows.append(r)
+    """The screen.csv beside a corner's Liberty; a missing file, a wrong header, a short row or a kept field other
+    than yes or no is an error."""
+    rows = []
+    for n, r in csv_rows(path, liberty.SCREEN_COLUMNS):
+        if r["kept"] not in ("yes", "no"):
+            raise ValueError(f"{path}:{n}: not a screen row: {list(r.values())}")
+        r["delay_s"] = float(r["delay_s"])
+        rows.append(r)
     return rows
 
 
@@ -305,23 +306,13 @@ def read_reference(path: Path) -> list[dict]:
     """The delay and slew entries that signoff's `reference` check compared with the kit's tables
     (models/reference.CORNER.csv of its run folder). A missing file, another header, a short row or a value that
     is not a number is an error, and so is a file without entries."""
-    if not Path(path).is_file():
-        raise FileNotFoundError(f"{path} missing: run `signoff run` on the build first")
-    with open(path, newline="") as f:
-        rd = csv.reader(f)
-        head = next(rd, None)
-        if head != REFERENCE_COLUMNS:
-            raise ValueError(f"{path}: header {head} is not {REFERENCE_COLUMNS}")
-        rows = []
-        for n, row in enumerate(rd, 2):
-            if len(row) != len(head):
-                raise ValueError(f"{path}:{n}: {len(row)} fields, not {len(head)}")
-            r = dict(zip(head, row))
-            try:
-                r["own_ps"], r["kit_ps"] = float(r["own_ps"]), float(r["kit_ps"])
-            except ValueError as e:
-                raise ValueError(f"{path}:{n}: {e}") from e
-            rows.append(r)
+    rows = []
+    for n, r in csv_rows(path, REFERENCE_COLUMNS, ": run `signoff run` on the build first"):
+        try:
+            r["own_ps"], r["kit_ps"] = float(r["own_ps"]), float(r["kit_ps"])
+        except ValueError as e:
+            raise ValueError(f"{path}:{n}: {e}") from e
+        rows.append(r)
     if not rows:
         raise ValueError(f"{path}: no entry")
     return rows

@@ -91,7 +91,7 @@ def test_screen_file_missing_or_garbled_fails(tmp_path):
     with pytest.raises(ValueError, match="header"):
         report.read_screen(_write(tmp_path / "head.csv", liberty.SCREEN_COLUMNS[:-1], [good[:-1]]))
     # the delay left out, so that the row still ends in a kept field
-    with pytest.raises(ValueError, match="not a screen row"):
+    with pytest.raises(ValueError, match="7 fields, not 8"):
         report.read_screen(_write(tmp_path / "short.csv", liberty.SCREEN_COLUMNS, [good[:6] + ["yes"]]))
     for kept in ("1", "Yes", ""):
         with pytest.raises(ValueError, match="not a screen row"):
