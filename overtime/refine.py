@@ -268,10 +268,15 @@ def axes_text(tables: dict[tuple, TableState], corners: list[str], command: str,
                      f"simulated {worst[3] * 1e12:.2f} ps")
     lines.append("")
     for ts in sorted(tables.values(), key=lambda t: t.key):
-        lines += ["[[table]]", f'cell = "{ts.cell}"', f'arc = "{ts.arc.key}"', f'edge = "{ts.edge}"',
-                  "index_1 = [" + ", ".join(f"{x:.{DIGITS}g}" for x in ts.i1) + "]",
-                  "index_2 = [" + ", ".join(f"{x:.{DIGITS}g}" for x in ts.i2) + "]", ""]
+        lines += table_lines(ts.cell, ts.arc.key, ts.edge, ts.i1, ts.i2)
     return "\n".join(lines)
+
+
+def table_lines(cell: str, arc: str, edge: str, index_1, index_2) -> list[str]:
+    """One [[table]] entry of the axes file."""
+    return ["[[table]]", f'cell = "{cell}"', f'arc = "{arc}"', f'edge = "{edge}"',
+            "index_1 = [" + ", ".join(f"{x:.{DIGITS}g}" for x in index_1) + "]",
+            "index_2 = [" + ", ".join(f"{x:.{DIGITS}g}" for x in index_2) + "]", ""]
 
 
 def merge_axes(text: str, old: Path, refined_cells: list[str]) -> str:
@@ -293,9 +298,7 @@ def merge_axes(text: str, old: Path, refined_cells: list[str]) -> str:
     tables = tomllib.loads("[[table]]" + new_tables).get("table", []) + kept
     lines.append("")
     for t in sorted(tables, key=lambda t: (t["cell"], t["arc"], t["edge"])):
-        lines += ["[[table]]", f'cell = "{t["cell"]}"', f'arc = "{t["arc"]}"', f'edge = "{t["edge"]}"',
-                  "index_1 = [" + ", ".join(f"{x:.{DIGITS}g}" for x in t["index_1"]) + "]",
-                  "index_2 = [" + ", ".join(f"{x:.{DIGITS}g}" for x in t["index_2"]) + "]", ""]
+        lines += table_lines(t["cell"], t["arc"], t["edge"], t["index_1"], t["index_2"])
     return "\n".join(lines)
 
 
