@@ -19,14 +19,15 @@ and are not built yet.
 
 The `ccs_sta` gate times every CCS group through OpenSTA's `ccs_ceff` and `prima` calculators at points the tables
 never saw, eight points a group and side state (one in each corner cell of the grid) beside two fixed review points.
-187 of the 208 `output_current` groups of the sample build miss it, 184 of them under `prima`, and so do 77 of
-a221oi_1's 80. They are left out of the written libraries, which keep their NLDM tables (`params/ccs_left_out.toml`,
-`signoff/pending`).
+187 of the 208 `output_current` groups of the sample build of commit 7f1058b miss it, 184 of them under `prima`, and
+so do 77 of a221oi_1's 80 on the release build of commit f18e189. They are left out of the written libraries, which
+keep their NLDM tables (`params/ccs_left_out.toml`, `signoff/pending`).
 
 The receiver half of CCS (`receiver_capacitance1/2_rise/fall`, at pin and timing level) is extracted for every input
 pin and played back in ngspice against the transistor pin, behind a series resistance that makes the pin's lag at
-least 20 ps. None of the 256 receiver models of the release build (32 input pins and edges at eight corners) keeps
-its lag within 2 %, so none is written, and all are listed (`params/receiver_left_out.toml`, `signoff/pending`).
+least 20 ps. None of the 256 receiver models of the release build of commit 70fc50f (32 input pins and edges at
+eight corners) keeps its lag within 2 %, so none is written, and all are listed (`params/receiver_left_out.toml`,
+`signoff/pending`).
 
 The method is described in *overtime-ccs: method* (`doc/method.md`), and the review findings with what became of
 them in the review tables (`doc/review.md`).
@@ -123,7 +124,7 @@ is `overtime characterise --set release` at commit 70fc50f, with `overtime check
 | `receiver`, receiver model against the transistor pin at 864 playback points (108 a corner) | 0 of 128 models and 150 of 864 points within 2 % of the lag at both crossings; median point error -3.8 % to -4.4 % per corner; worst clkbuf_8 A rising, +56.1 % at the far threshold at tt_025C_1v80 (pin slew 1.205 ns behind 11.8 kohm). All 128 left out and listed | `overtime check receiver --draft-left-out FILE` on the sample build of commit 8d0f5bb; the CI of commit fb2714a found every listed error within its move tolerance |
 | `overtime converge` | largest move 0.064 ps over 100 points | `overtime converge` at commit 8996315 (`reports/convergence.md`), rerun at commits 0259815 and bb46810 with every row the same |
 | `overtime bench` | 8.29 s CPU for 49 points (0.169 s a point), 1.102x ngspice's 7.52 s of analysis; 20.67 s (0.422 s a point) on the same machine when every point ran its whole window | `taskset -c 7 overtime bench` at commit bb46810; `taskset -c 0 overtime bench` at commit 3f9a218 |
-| CI on 2 cores (clean clone) | 1678 s at commit eea3cb4 (`receiver` 163.2 s), green with `SIGNOFF PASS` and faults 4 of 4; 1617 s at commit fb2714a (build 1156.4 s with the 694 tests beside it; `ccs_sta` 92.4 s of direct ngspice runs and 23.3 s of OpenSTA for 1282 points; `receiver` 169.6 s for 864 playback points), green with `SIGNOFF PASS` and faults 4 of 4; 1679 s at commit 378c628 before the receiver check (build 1377.6 s), the difference in the build being machine variance; 1460 s at commit b0da20f with four points a group; the project's 25 min target is not met | `HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run` in fresh clones of commits eea3cb4, fb2714a, 378c628 and b0da20f |
+| CI on 2 cores (clean clone) | 3176 s at commit f18e189, the first with o21ai_4 in the sample (build 2176.4 s, `ccs_sta` 380.9 s of direct ngspice runs and 54.4 s of OpenSTA for 1922 points, `receiver` 307.1 s for 1152 playback points), green with `SIGNOFF PASS` and faults 4 of 4: inside the hour, past the project's 25 min target and the 30 min asked for when o21ai_4 joined. Before it, with five cells: 1678 s at commit eea3cb4 (`receiver` 163.2 s), green with `SIGNOFF PASS` and faults 4 of 4; 1617 s at commit fb2714a (build 1156.4 s with the 694 tests beside it; `ccs_sta` 92.4 s of direct ngspice runs and 23.3 s of OpenSTA for 1282 points; `receiver` 169.6 s for 864 playback points), green with `SIGNOFF PASS` and faults 4 of 4; 1679 s at commit 378c628 before the receiver check (build 1377.6 s), the difference in the build being machine variance; 1460 s at commit b0da20f with four points a group; the project's 25 min target is not met | `HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run` in fresh clones of commits f18e189, eea3cb4, fb2714a, 378c628 and b0da20f |
 
 Worst delay error of each calculator per corner, OpenSTA minus ngspice at the driver pin, over the corner's 160
 unseen points and its review points (the arc edge and the point's slew, c2, rpi and c1), on the build of commit

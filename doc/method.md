@@ -460,13 +460,17 @@ The refined axes are committed in `params/axes.toml`, which is generated and nam
 tables still past half the bound. Every build, CI's included, characterises on them. Refinement itself is not run in
 CI.
 
-The committed axes came from `overtime refine --set sample` on the four corners built then (tt_025C_1v80,
-tt_125C_1v80 and the two log-time corners), 2030 s on 8 cores, as the header of `params/axes.toml` records. 17 of the
-20 sample tables were refined, to 7 to 14 points per axis, which gives 2252 grid points against the kit's 980. One
-table stays past half the bound after three rounds. This is inv_1 A->Y fall at tt_025C_1v80, slew 1.39384 ns and
-load 0.00189271 pF, with 2.73 ps interpolated against 4.03 ps simulated (1.3 ps off, inside the bound itself). The
-power-law and baseline corners are characterised on the same axes without being refined at them, and the four
-release-only cells keep the kit's grids. Both stand on `signoff/pending`.
+The committed axes of the first five sample cells came from `overtime refine --set sample` on the four corners
+built then (tt_025C_1v80, tt_125C_1v80 and the two log-time corners), 2030 s on 8 cores, as the header of
+`params/axes.toml` records. 17 of their 20 tables were refined, to 7 to 14 points per axis, which gives 2252 grid
+points against the kit's 980. One table stays past half the bound after three rounds. This is inv_1 A->Y fall at
+tt_025C_1v80, slew 1.39384 ns and load 0.00189271 pF, with 2.73 ps interpolated against 4.03 ps simulated (1.3 ps
+off, inside the bound itself). The axes of a221oi_1 and o21ai_4 came from `overtime refine --set release --cell ...`
+at the two fresh corners, which keeps the other cells' tables of the file as they were and records both headers.
+11 of their 16 tables were refined, to 1585 grid points against the kit's 784. Two a221oi_1 tables stay past the
+bound itself, because their slowest side state switches between two neighbouring loads (see "Side states"). The
+aged corners are characterised on the same axes without being refined at them, and mux2i_2 and fa_1 have no axes
+yet. All of this stands on `signoff/pending`.
 
 ## The ageing flow
 
