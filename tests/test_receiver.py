@@ -312,3 +312,44 @@ def test_model_deck_holds_c1_first_in_time_on_both_edges(tmp_path, edge):
     lags = receiver.job_lags(jobs, run_jobs(jobs, tmp_path, 1, progress=False), {p.id: p}, hdr, params)[p.id]
     assert lags.threshold_s == pytest.approx(20e-12, rel=0.01)
     assert lags.far_s == pytest.approx(60e-12, rel=0.01)
+
+
+def test_the_check_judges_the_listed_models_of_its_corners_and_cells_only(tmp_path, monkeypatch):
+    """Three listed models: one of the run's corner and set, one at a corner not run, one of a cell outside the set.
+    With no playback point (the libraries and ngspice are replaced by stand-ins), only the first is judged, as a
+    listed model without points, and only it is kept out of the published library."""
+    from overtime import corners, liberty, spice
+
+    corner, cell, other = "tt_025C_1v80", "sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__a221oi_1"
+    cells = corners.cell_set("sample")
+    libdir = f"lib/sample/{corner}"
+    for name in ("models/tt.spice", f"lib/sample/merged/{corner}.lib", f"lib/sample/merged_full/{corner}.lib",
+                 f"{libdir}/{liberty.RECEIVER_FILE}", f"{libdir}/{liberty.POINTS_FILE}",
+                 *(f"netlists/{corner}/{c}.sp" for c in cells)):
+        (tmp_path / name).parent.mkdir(parents=True, exist_ok=True)
+        (tmp_path / name).write_text("* stand-in\n")
+    keys = [(corner, cell, "A", "rise"), ("tt_125C_1v80", cell, "A", "fall"), (corner, other, "C1", "rise")]
+    (tmp_path / "left_out.toml").write_text("".join(
+        f'[[model]]\ncorner = "{c}"\ncell = "{x}"\npin = "{p}"\nedge = "{e}"\nerror_pct = 3.0\npoint = "{c}/{x}/p"\n\n'
+        for c, x, p, e in keys))
+    (tmp_path / "pending").write_text("".join(f"{receiver.pending_key(k)}   receiver model left out\n" for k in keys))
+
+    published = {}
+
+    def published_problems(full, pub, left_out, c):
+        published[c] = left_out
+        return []
+
+    monkeypatch.setattr(receiver, "library_receivers", lambda path: {"caps": {}, "pin": {}, "timing": {}})
+    monkeypatch.setattr(receiver, "coverage_problems", lambda *args: [])
+    monkeypatch.setattr(receiver, "published_problems", published_problems)
+    monkeypatch.setattr(receiver, "plan", lambda *args: [])
+    monkeypatch.setattr(receiver, "read_pin_rows", lambda *args: {})
+    monkeypatch.setattr(receiver, "read_states", lambda *args: {})
+    monkeypatch.setattr(receiver, "pin_jobs", lambda *args: [])
+    monkeypatch.setattr(receiver, "model_jobs", lambda *args: [])
+    monkeypatch.setattr(receiver, "job_lags", lambda *args: {})
+    monkeypatch.setattr(spice, "run_jobs", lambda jobs, *args, **kw: [])
+    rep = receiver.run("sample", [corner], tmp_path, tmp_path / "pending", left_out_path=tmp_path / "left_out.toml")
+    assert published == {corner: {(cell, "A", "rise")}}
+    assert rep.errors == [f"left-out receiver model {corner}/{cell}/A/rise has no playback point"], rep.text()

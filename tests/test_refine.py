@@ -225,3 +225,64 @@ def test_refinement_without_a_cell_s_netlist_is_refused(tmp_path, monkeypatch):
     nets = {"tt_025C_1v80": {inv: tmp_path / f"{inv}.sp"}}
     with pytest.raises(ValueError, match="no netlist"):
         refine.refine(["tt_025C_1v80"], [inv, nand], tmp_path, nets, 1, log=lambda line: None)
+
+
+def test_each_corner_is_simulated_in_the_side_states_its_screen_kept(tmp_path, monkeypatch):
+    """Two corners whose screens keep a made-up state of their own per table: every simulation of a corner (the
+    grid, the round and the last judgement of the bent table) gets that corner's states."""
+    cool, hot = "tt_025C_1v80", "tt_125C_1v80"
+    kept, calls = {}, []
+
+    def screen(groups, *args):
+        kept.update({key: [{"A": n}] for n, key in enumerate(groups)})
+        return kept, []
+
+    def simulate(points, tables, corner, hdr, cells, params, models, netlists, build, workers, states):
+        calls.append((corner, states))
+        return {key: {(x, y): (1e-12 * (10 + 20 * x + 100 * y + (40.0 * x * x if key == BENT else 0.0)),
+                               1e-12 * (10 + 30 * x)) for x, y in pts} for key, pts in points.items()}
+
+    monkeypatch.setattr(refine, "MAX_ROUNDS", 1)
+    monkeypatch.setattr(ch, "screen", screen)
+    monkeypatch.setattr(refine, "_simulate", simulate)
+    monkeypatch.setattr(refine, "write_models", lambda build, cells: build / "tt.spice")
+    nets = {cn: {cell: tmp_path / cn / f"{cell}.sp" for cell in (INV, NAND)} for cn in (cool, hot)}
+    tables, _ = refine.refine([cool, hot], [INV, NAND], tmp_path, nets, 1, log=lambda line: None)
+    assert tables[BENT].missed
+    assert {key[0] for key in kept} == {cool, hot} and len(kept) == 2 * len(tables)
+    assert [corner for corner, _ in calls] == [cool, hot] * 3
+    for corner, states in calls:
+        assert states == {key[1:]: st for key, st in kept.items() if key[0] == corner}
+
+
+def test_the_refine_command_refines_only_the_cells_asked_for(tmp_path, monkeypatch):
+    from overtime import cli
+
+    got = {}
+
+    def netlists(params, corners, cells, *args):
+        got["nets"] = cells
+        return {}
+
+    def run(corners, cells, *args, **kw):
+        got["refine"] = cells
+        return {}, []
+
+    def merge(text, old, cells):
+        got["merge"] = (text, cells)
+        return text
+
+    monkeypatch.setattr(cli, "corner_netlists", netlists)
+    monkeypatch.setattr(refine, "refine", run)
+    monkeypatch.setattr(refine, "axes_text", lambda tables, corners, command, rounds: command)
+    monkeypatch.setattr(refine, "merge_axes", merge)
+    monkeypatch.setattr(refine, "write_axes", lambda text, out, candidate, cells: got.update(write=cells))
+    argv = ["refine", "--set", "sample", "--out", str(tmp_path / "axes.toml"), "--build", str(tmp_path)]
+    assert cli.main(argv + ["--cell", NAND, "--cell", INV]) == 0
+    # in the set's order
+    assert got["nets"] == got["refine"] == got["write"] == [INV, NAND]
+    assert got["merge"] == (f"overtime refine --set sample --cell {NAND} --cell {INV}", [INV, NAND])
+
+    got.clear()
+    assert cli.main(argv + ["--cell", INV, "--cell", "sky130_fd_sc_hd__nokit_1"]) == 1
+    assert got == {}

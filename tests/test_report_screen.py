@@ -49,6 +49,7 @@ def test_keeping_every_state_misses_nothing():
 
 @pytest.mark.parametrize("change, kept, match", [
     ({}, ["x"], "not all among"),
+    ({}, ["a", "x"], "not all among"),
     ({}, [], "not all among"),
     ({"b": np.full((3, 4), np.nan)}, ["a"], "not finite"),
     ({"b": np.zeros((4, 3))}, ["a"], None),
