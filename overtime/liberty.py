@@ -387,6 +387,26 @@ def write_thinning(path: Path, cells: list[kit.Cell], results: dict[str, dict], 
         f"{p['thin_error_of_peak']:.6g}", f"{p['thin_error_of_charge']:.6g}"], left_out)
 
 
+def csv_rows(path: Path, columns: list[str], missing: str = "") -> list[tuple[int, dict]]:
+    """(line number, row) of a CSV file with exactly this header; a missing file, another header or a row with
+    another number of fields is an error (`missing` is added to the first one's message)."""
+    import csv
+
+    if not Path(path).is_file():
+        raise FileNotFoundError(f"{path} missing{missing}")
+    with open(path, newline="") as f:
+        rd = csv.reader(f)
+        head = next(rd, None)
+        if head != columns:
+            raise ValueError(f"{path}: header {head} is not {columns}")
+        rows = []
+        for n, row in enumerate(rd, 2):
+            if len(row) != len(head):
+                raise ValueError(f"{path}:{n}: {len(row)} fields, not {len(head)}")
+            rows.append((n, dict(zip(head, row))))
+    return rows
+
+
 POINTS_FILE = "points.csv"              # beside each corner's per-cell Liberty files
 POINTS_COLUMNS = ["cell", "pin", "related_pin", "timing_sense", "when", "edge", "index_1", "index_2", "state",
                   "delay_s", "transition_s"]

@@ -3,7 +3,6 @@ stress models) and the card-minus-source comparison of aged delays per model. Ev
 and says that the stress coefficients are assumed and not calibrated to sky130."""
 from __future__ import annotations
 
-import csv
 import datetime as dt
 import json
 import math
@@ -123,29 +122,11 @@ def device_table(build: Path, cells: list[str], command: str, alphas: dict | Non
     return "\n".join(lines) + "\n"
 
 
-def csv_rows(path: Path, columns: list[str], missing: str = "") -> list[tuple[int, dict]]:
-    """(line number, row) of a CSV file with exactly this header; a missing file, another header or a row with
-    another number of fields is an error (`missing` is added to the first one's message)."""
-    if not Path(path).is_file():
-        raise FileNotFoundError(f"{path} missing{missing}")
-    with open(path, newline="") as f:
-        rd = csv.reader(f)
-        head = next(rd, None)
-        if head != columns:
-            raise ValueError(f"{path}: header {head} is not {columns}")
-        rows = []
-        for n, row in enumerate(rd, 2):
-            if len(row) != len(head):
-                raise ValueError(f"{path}:{n}: {len(row)} fields, not {len(head)}")
-            rows.append((n, dict(zip(head, row))))
-    return rows
-
-
 def read_points(path: Path) -> dict[tuple, dict]:
     """The points.csv the characteriser writes beside a corner's Liberty: {(cell, pin, related_pin, sense, when,
     edge, index_1, index_2): row}. A missing file, a wrong header or a repeated key is an error."""
     out = {}
-    for n, r in csv_rows(path, liberty.POINTS_COLUMNS):
+    for n, r in liberty.csv_rows(path, liberty.POINTS_COLUMNS):
         key = tuple(r[k] for k in liberty.POINTS_COLUMNS[:8])
         if key in out:
             raise ValueError(f"{path}:{n}: point repeated")
@@ -242,7 +223,7 @@ def read_screen(path: Path) -> list[dict]:
     """The screen.csv beside a corner's Liberty; a missing file, a wrong header, a short row or a kept field other
     than yes or no is an error."""
     rows = []
-    for n, r in csv_rows(path, liberty.SCREEN_COLUMNS):
+    for n, r in liberty.csv_rows(path, liberty.SCREEN_COLUMNS):
         if r["kept"] not in ("yes", "no"):
             raise ValueError(f"{path}:{n}: not a screen row: {list(r.values())}")
         r["delay_s"] = float(r["delay_s"])
@@ -307,7 +288,7 @@ def read_reference(path: Path) -> list[dict]:
     (models/reference.CORNER.csv of its run folder). A missing file, another header, a short row or a value that
     is not a number is an error, and so is a file without entries."""
     rows = []
-    for n, r in csv_rows(path, REFERENCE_COLUMNS, ": run `signoff run` on the build first"):
+    for n, r in liberty.csv_rows(path, REFERENCE_COLUMNS, ": run `signoff run` on the build first"):
         try:
             r["own_ps"], r["kit_ps"] = float(r["own_ps"]), float(r["kit_ps"])
         except ValueError as e:

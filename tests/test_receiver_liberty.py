@@ -327,12 +327,15 @@ def test_receiver_rows_read_back_and_two_arcs_for_one_model_are_an_error(tmp_pat
     lines = path.read_text().splitlines()
     bad = tmp_path / "bad.csv"
     bad.write_text("\n".join([lines[0].replace("arc,out_edge", "out_edge,arc")] + lines[1:]) + "\n")
-    with pytest.raises(ValueError, match="columns"):
+    with pytest.raises(ValueError, match="header"):
         receiver.read_pin_rows(bad, hdr.cap_f)
     assert lines[2].count(f",{c.arcs[0].key},") == 1
     bad.write_text("\n".join(lines[:2] + [lines[2].replace(f",{c.arcs[0].key},", ",A_Y_positive_unate,")]
                              + lines[3:]) + "\n")
     with pytest.raises(ValueError, match="two arc tables"):
+        receiver.read_pin_rows(bad, hdr.cap_f)
+    bad.write_text("\n".join(lines[:2] + [lines[2].rsplit(",", 1)[0]] + lines[3:]) + "\n")
+    with pytest.raises(ValueError, match="7 fields, not 8"):
         receiver.read_pin_rows(bad, hdr.cap_f)
 
 
@@ -345,7 +348,7 @@ def test_points_rows_map_to_slew_and_load_indices(tmp_path):
     assert receiver.read_states(path) == {("x", "A_Y_negative_unate_when_B", "fall"): {
         (1, 1): "B=1", (0, 0): "B=0", (1, 0): "B=1;x", (0, 1): "B=0;x"}}
     path.write_text(head.replace("index_1,index_2", "index_2,index_1") + "\n")
-    with pytest.raises(ValueError, match="columns"):
+    with pytest.raises(ValueError, match="header"):
         receiver.read_states(path)
 
 

@@ -3,7 +3,6 @@ transistor input pin, both behind one ramp source and series resistance, compare
 (*overtime-ccs: method*, "Receiver playback")."""
 from __future__ import annotations
 
-import csv
 import math
 import tomllib
 from dataclasses import dataclass
@@ -587,17 +586,13 @@ def read_pin_rows(path: Path, cap_f: float) -> dict[tuple[str, str, str], tuple[
     from .. import liberty
 
     out: dict[tuple, tuple] = {}
-    with open(path, newline="") as f:
-        r = csv.DictReader(f)
-        if r.fieldnames != liberty.RECEIVER_COLUMNS:
-            raise ValueError(f"{path}: columns {r.fieldnames}, not {liberty.RECEIVER_COLUMNS}")
-        for row in r:
-            key = (row["cell"], row["pin"], row["edge"])
-            load = float(row["load"]) * cap_f
-            arc, ld, states = out.setdefault(key, (row["arc"], load, []))
-            if (arc, ld) != (row["arc"], load):
-                raise ValueError(f"{path}: {'/'.join(key)} taken from two arc tables or loads")
-            states.append(row["state"])
+    for _, row in liberty.csv_rows(path, liberty.RECEIVER_COLUMNS):
+        key = (row["cell"], row["pin"], row["edge"])
+        load = float(row["load"]) * cap_f
+        arc, ld, states = out.setdefault(key, (row["arc"], load, []))
+        if (arc, ld) != (row["arc"], load):
+            raise ValueError(f"{path}: {'/'.join(key)} taken from two arc tables or loads")
+        states.append(row["state"])
     return out
 
 
@@ -606,14 +601,10 @@ def read_states(path: Path) -> dict[tuple[str, str, str], dict[tuple[int, int], 
     from .. import kit, liberty
 
     rows: dict[tuple, list[tuple[float, float, str]]] = {}
-    with open(path, newline="") as f:
-        r = csv.DictReader(f)
-        if r.fieldnames != liberty.POINTS_COLUMNS:
-            raise ValueError(f"{path}: columns {r.fieldnames}, not {liberty.POINTS_COLUMNS}")
-        for row in r:
-            key = kit.Arc(row["related_pin"], row["pin"], row["timing_sense"], "", row["when"] or None, None, None).key
-            rows.setdefault((row["cell"], key, row["edge"]), []).append(
-                (float(row["index_1"]), float(row["index_2"]), row["state"]))
+    for _, row in liberty.csv_rows(path, liberty.POINTS_COLUMNS):
+        key = kit.Arc(row["related_pin"], row["pin"], row["timing_sense"], "", row["when"] or None, None, None).key
+        rows.setdefault((row["cell"], key, row["edge"]), []).append(
+            (float(row["index_1"]), float(row["index_2"]), row["state"]))
     out = {}
     for key, pts in rows.items():
         i1, i2 = sorted({p[0] for p in pts}), sorted({p[1] for p in pts})
