@@ -47,6 +47,7 @@ def cmd_characterise(a) -> int:
     outs = ch.characterise_corners(corners, cells, build, netlists, a.jobs, params)
     print(f"[characterise] {len(corners)} corner(s) in {time.time() - t0:.1f} s", file=sys.stderr)
     left_out = liberty.load_left_out()
+    edges_left_out = liberty.load_edges_left_out()
     receiver_left_out = liberty.load_receiver_left_out()
     for cn in corners:
         out = outs[cn]
@@ -57,12 +58,14 @@ def cmd_characterise(a) -> int:
             f.unlink()
         cobj = out["corner"]
         dropped = liberty.left_out_at(left_out, cn)
+        edges_dropped = liberty.left_out_at(edges_left_out, cn)
         receivers_dropped = liberty.receiver_left_out_at(receiver_left_out, cn)
         for name in cells:
             liberty.write_library(libdir / f"{name}.lib", liberty.library_name(cn, name), out["header"], cobj,
-                                  [out["cells"][name]], out["results"], comment, dropped, receivers_dropped)
+                                  [out["cells"][name]], out["results"], comment, dropped, receivers_dropped,
+                                  edges_dropped)
         liberty.write_thinning(libdir / liberty.THINNING_FILE, [out["cells"][n] for n in cells], out["results"],
-                               out["header"], dropped)
+                               out["header"], dropped | edges_dropped)
         liberty.write_points(libdir / liberty.POINTS_FILE, [out["cells"][n] for n in cells], out["results"],
                              out["header"])
         liberty.write_receiver(libdir / liberty.RECEIVER_FILE, [out["cells"][n] for n in cells], out["results"],
@@ -70,12 +73,18 @@ def cmd_characterise(a) -> int:
         liberty.write_screen(libdir / liberty.SCREEN_FILE, out["screen"])
         liberty.write_library(build / "lib" / a.set / "merged" / f"{cn}.lib", liberty.library_name(cn),
                               out["header"], cobj, [out["cells"][n] for n in cells], out["results"], comment,
-                              dropped, receivers_dropped)
-        # the checks measure a left-out group on a library that still has it
+                              dropped, receivers_dropped, edges_dropped)
+
+        # the checks measure a left-out group or edge on a library that still has it
         liberty.write_library(build / "lib" / a.set / "merged_full" / f"{cn}.lib", liberty.library_name(cn),
                               out["header"], cobj, [out["cells"][n] for n in cells], out["results"],
                               comment + "; every output_current and receiver group, for the ccs_sta and receiver "
                               "checks only")
+        every_group = frozenset((n, ar, e) for n in cells for ar in out["results"][n]["arcs"] for e in ("rise", "fall"))
+        liberty.write_library(build / "lib" / a.set / "merged_nldm" / f"{cn}.lib", liberty.library_name(cn),
+                              out["header"], cobj, [out["cells"][n] for n in cells], out["results"],
+                              comment + "; every arc edge and no output_current group, for the ccs_sta check only",
+                              every_group, receivers_dropped)
         screened = {(r.cell, r.arc, r.out_edge) for r in out["screen"]}
         print(f"[characterise] {cn}: {len(cells)} cells, {out['cache']['runs']} state tables "
               f"({out['cache']['hits']} from cache) -> {libdir}; {len(screened)} tables screened at "
@@ -262,7 +271,7 @@ def cmd_check(a) -> int:
         files = [f for cn in corners for f in sorted((build / "lib" / a.set / cn).glob("*.lib"))]
         from . import liberty
         rep = charge.check_files(files, expected_cells=len(cell_set(a.set)) * len(corners),
-                                 left_out=liberty.load_left_out())
+                                 left_out=liberty.load_left_out() + liberty.load_edges_left_out())
         print(rep.text(a.verbose))
         rc |= 0 if rep.ok else 1
     if "idvg" in wanted:

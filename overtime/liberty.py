@@ -109,10 +109,12 @@ def _vectors(kind: str, table: dict, hdr: kit.Header, ind: str) -> list[str]:
 
 
 def cell_text(cell: kit.Cell, res: dict, hdr: kit.Header, left_out: frozenset = frozenset(),
-              receiver_left_out: frozenset = frozenset()) -> str:
+              receiver_left_out: frozenset = frozenset(), edges_left_out: frozenset = frozenset()) -> str:
     """A cell's Liberty group; left_out holds (arc key, output edge) pairs whose output_current group is not
     written (their NLDM tables are), receiver_left_out (input pin, input edge) pairs whose receiver capacitances
-    are written at neither level."""
+    are written at neither level, and edges_left_out (arc key, output edge) pairs written not at all: no cell_EDGE,
+    EDGE_transition, output_current_EDGE or receiver table of that edge. An arc with both edges left out has no
+    timing group."""
     ind = "  "
     L = [f'{ind}cell ("{cell.name}") {{', f"{ind}  area : {_n(cell.area)};"]
     for pg in cell.pg_pins:
@@ -142,6 +144,9 @@ def cell_text(cell: kit.Cell, res: dict, hdr: kit.Header, left_out: frozenset = 
                 arc = ar["arc"]
                 if arc.pin != pin.name:
                     continue
+                edges = [e for e in ("rise", "fall") if (akey, e) not in edges_left_out]
+                if not edges:
+                    continue
                 i2 = ind + "    "
                 L.append(f"{ind}    timing () {{")
                 L.append(f'{i2}related_pin : "{arc.related_pin}";')
@@ -149,7 +154,7 @@ def cell_text(cell: kit.Cell, res: dict, hdr: kit.Header, left_out: frozenset = 
                 L.append(f'{i2}timing_type : "{arc.timing_type}";')
                 if arc.when:
                     L.append(f'{i2}when : "{arc.when}";')
-                for edge in ("rise", "fall"):
+                for edge in edges:
                     tb = ar[edge]
                     grid = arc.rise if edge == "rise" else arc.fall
                     tm = template_name(grid)
@@ -191,14 +196,16 @@ def receiver_templates_of(cells: list[kit.Cell], results: dict[str, dict],
 
 def write_library(path: Path, libname: str, hdr: kit.Header, corner: dict, cells: list[kit.Cell],
                   results: dict[str, dict], comment: str, left_out: frozenset = frozenset(),
-                  receiver_left_out: frozenset = frozenset()) -> Path:
+                  receiver_left_out: frozenset = frozenset(), edges_left_out: frozenset = frozenset()) -> Path:
     """left_out: (cell, arc key, output edge) of the output_current groups to leave out; receiver_left_out: (cell,
-    input pin, input edge) of the receiver models to leave out."""
+    input pin, input edge) of the receiver models to leave out; edges_left_out: (cell, arc key, output edge) of the
+    arc edges to leave out whole."""
     text = header_text(libname, hdr, corner, templates_of(cells), comment,
                        receiver_templates_of(cells, results, receiver_left_out))
     for c in cells:
         text += cell_text(c, results[c.name], hdr, frozenset((a, e) for cn, a, e in left_out if cn == c.name),
-                          frozenset((p, e) for cn, p, e in receiver_left_out if cn == c.name))
+                          frozenset((p, e) for cn, p, e in receiver_left_out if cn == c.name),
+                          frozenset((a, e) for cn, a, e in edges_left_out if cn == c.name))
     text += "}\n"
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(text)
@@ -244,15 +251,38 @@ def _load_rows(path: Path, what: str, group: str, keys: dict[str, type], name: t
     return rows
 
 
-def load_left_out(path: Path = LEFT_OUT) -> list[dict]:
-    """The committed rows of output_current groups that the `ccs_sta` gate found missing: the writer leaves each
-    out of its corner's library. Beside the errors of _load_rows, a calculator other than ccs_ceff or prima (the
-    group would never be judged) is an error."""
-    rows = _load_rows(path, "CCS groups", "group", LEFT_OUT_KEYS, ("corner", "cell", "arc", "edge"))
+def _check_calculators(path: Path, group: str, rows: list[dict]) -> list[dict]:
     for n, r in enumerate(rows):
         if r["calculator"] not in LEFT_OUT_CALCULATORS:
-            raise ValueError(f"{path}: group {n}: calculator {r['calculator']!r}, not one of "
+            raise ValueError(f"{path}: {group} {n}: calculator {r['calculator']!r}, not one of "
                              f"{', '.join(LEFT_OUT_CALCULATORS)}")
+    return rows
+
+
+def load_left_out(path: Path = LEFT_OUT) -> list[dict]:
+    """The committed [[group]] rows of output_current groups that the `ccs_sta` gate found missing, one per group
+    and calculator that misses: the writer leaves the group out of its corner's libraries when any calculator has
+    a row. Beside the errors of _load_rows, a calculator other than ccs_ceff or prima (the row would never be
+    judged) is an error."""
+    return _check_calculators(path, "group", _load_rows(path, "CCS groups", "group", LEFT_OUT_KEYS,
+                                                        ("corner", "cell", "arc", "edge", "calculator")))
+
+
+EDGE_LEFT_OUT_KEYS = dict(LEFT_OUT_KEYS, lumped_table_ps=float, lumped_spice_ps=float, misses=str)
+EDGE_MISSES = ("table", "reduction")    # what a written-library miss comes from, by the lumped-load run
+
+
+def load_edges_left_out(path: Path = LEFT_OUT) -> list[dict]:
+    """The committed [[edge]] rows of arc edges whose written library (NLDM where the output_current group is left
+    out) missed the `ccs_sta` gate, one per edge and calculator that misses: the writer leaves cell_EDGE,
+    EDGE_transition and output_current_EDGE of the arc out of its corner's libraries. `misses` says whether the
+    table itself misses at the lumped total load (table) or the effective-capacitance reduction of the pi net
+    (reduction)."""
+    rows = _check_calculators(path, "edge", _load_rows(path, "arc edges", "edge", EDGE_LEFT_OUT_KEYS,
+                                                       ("corner", "cell", "arc", "edge", "calculator")))
+    for n, r in enumerate(rows):
+        if r["misses"] not in EDGE_MISSES:
+            raise ValueError(f"{path}: edge {n}: misses {r['misses']!r}, not one of {', '.join(EDGE_MISSES)}")
     return rows
 
 

@@ -15,6 +15,7 @@ from . import kit
 ROOT = Path(__file__).resolve().parent.parent
 POINT_TCL = ROOT / "sta" / "ccs_point.tcl"
 CALCULATORS = ("ccs_ceff", "prima")
+NLDM_CALCULATOR = "dmp_ceff_elmore"          # timed and reported beside the CCS ones, never judged
 TIMEOUT_S = 300.0
 INSTANCE = "u0"
 EDGE_SYMBOL = {"rise": "^", "fall": "v"}
@@ -207,9 +208,10 @@ def run_corner(points, cells: dict[str, kit.Cell], library: Path, workdir: Path,
         raise StaError(f"library missing: {library}")
     if not POINT_TCL.is_file():
         raise StaError(f"point script missing: {POINT_TCL}")
-    unknown = [c for c in calculators if c not in CALCULATORS]
+    known = CALCULATORS + (NLDM_CALCULATOR,)
+    unknown = [c for c in calculators if c not in known]
     if unknown or not calculators:
-        raise StaError(f"calculators {list(calculators)}: only {list(CALCULATORS)} are read")
+        raise StaError(f"calculators {list(calculators)}: only {list(known)} are read")
     points = list(points)
     if not points:
         return {}

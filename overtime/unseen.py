@@ -38,6 +38,7 @@ class Point:
     rpi_ohm: float
     c1_pF: float
     review: bool = False    # a fixed review point, not drawn
+    lumped: bool = False    # the point's total load on one capacitor at the driver pin
 
     @property
     def group(self) -> tuple[str, str, str, str, str]:
@@ -45,7 +46,8 @@ class Point:
 
     @property
     def id(self) -> str:
-        return "/".join(self.group) + (f"/review{self.index}" if self.review else f"/{self.index}")
+        return ("/".join(self.group) + (f"/review{self.index}" if self.review else f"/{self.index}")
+                + ("/lumped" if self.lumped else ""))
 
     @property
     def side(self) -> dict[str, int]:

@@ -1,5 +1,6 @@
 """The ccs_sta gate's judgement, its left-out list and the writer that honours it."""
 import math
+from pathlib import Path
 
 import numpy as np
 
@@ -84,21 +85,63 @@ def row(**kw):
     return r
 
 
+def judge_each(spice_ps, sta_ps, left_out=()):
+    """One point, OpenSTA's delay per calculator ({calculator: ps})."""
+    points, spice, sta = results([(pt(0), spice_ps, 0.0)])
+    for calc, ps in sta_ps.items():
+        sta[(calc, pt(0).id)]["delay_s"] = ps * 1e-12
+    return ccs_sta.judge(points, spice, sta, list(left_out), [CORNER])
+
+
+def failed(rep):
+    return sorted(item for item, ok, _ in rep.items if not ok)
+
+
 def test_a_listed_group_passes_only_while_it_still_misses_by_the_listed_error():
-    assert judge([(pt(0), 100.0, 108.0)], [row()]).ok
+    both = [row(), row(calculator="ccs_ceff")]
+    assert judge([(pt(0), 100.0, 108.0)], both).ok
     # now within the bound: the list is stale
-    rep = judge([(pt(0), 100.0, 104.0)], [row(error_pct=4.0, error_ps=4.0)])
+    rep = judge([(pt(0), 100.0, 104.0)], [row(error_pct=4.0, error_ps=4.0), row(calculator="ccs_ceff", error_pct=4.0,
+                                                                                 error_ps=4.0)])
     assert not rep.ok and "take it off the list" in rep.text()
     # moved by more than 0.1 ps, or by more than 0.1 % of the listed per cent
-    assert not judge([(pt(0), 100.0, 108.0)], [row(error_ps=7.89)]).ok
-    assert judge([(pt(0), 100.0, 108.0)], [row(error_ps=7.91)]).ok
-    assert not judge([(pt(0), 100.0, 108.0)], [row(error_pct=7.99)]).ok
-    assert judge([(pt(0), 100.0, 108.0)], [row(error_pct=7.9925)]).ok
-    assert not judge([(pt(0), 100.0, 108.0)], [row(error_pct=8.01, error_ps=8.0)]).ok
-    # the other calculator of a listed group is a figure, not an item
-    rep = judge([(pt(0), 100.0, 108.0)], [row()])
-    assert [item.split(":")[0] for item, _, _ in rep.items] == ["prima"]
-    assert any(n.startswith("ccs_ceff:") and "left out under prima" in n for n in rep.notes)
+    for bad in (row(error_ps=7.89), row(error_pct=7.99), row(error_pct=8.01, error_ps=8.0)):
+        rep = judge([(pt(0), 100.0, 108.0)], [bad, row(calculator="ccs_ceff")])
+        assert failed(rep) == [f"prima:{CORNER}/{CELL}/{ARC}/rise"], rep.text(True)
+    assert judge([(pt(0), 100.0, 108.0)], [row(error_ps=7.91), row(calculator="ccs_ceff")]).ok
+    assert judge([(pt(0), 100.0, 108.0)], [row(error_pct=7.9925), row(calculator="ccs_ceff")]).ok
+
+
+def test_each_calculator_of_a_group_is_judged_against_its_own_row():
+    item = f"{CORNER}/{CELL}/{ARC}/rise"
+    ceff, prima = row(calculator="ccs_ceff", error_pct=12.0, error_ps=12.0), row()
+    for rows in ([ceff, prima], [prima, ceff]):
+        assert judge_each(100.0, {"ccs_ceff": 112.0, "prima": 108.0}, rows).ok
+        # the two rows swapped: each calculator now meets the other's error
+        swapped = [dict(ceff, calculator="prima"), dict(prima, calculator="ccs_ceff")]
+        rep = judge_each(100.0, {"ccs_ceff": 112.0, "prima": 108.0}, swapped)
+        assert failed(rep) == [f"ccs_ceff:{item}", f"prima:{item}"], rep.text(True)
+    # one row moved: that calculator's item alone fails
+    rep = judge_each(100.0, {"ccs_ceff": 112.0, "prima": 108.2}, [ceff, prima])
+    assert failed(rep) == [f"prima:{item}"], rep.text(True)
+    rep = judge_each(100.0, {"ccs_ceff": 111.8, "prima": 108.0}, [ceff, prima])
+    assert failed(rep) == [f"ccs_ceff:{item}"], rep.text(True)
+
+
+def test_a_calculator_without_its_own_row_must_pass_on_a_group_listed_under_the_other():
+    item = f"{CORNER}/{CELL}/{ARC}/rise"
+    for listed, other in (("prima", "ccs_ceff"), ("ccs_ceff", "prima")):
+        rows = [row(calculator=listed)]
+        # the other calculator just past its bound with no row of its own fails
+        rep = judge_each(100.0, {listed: 108.0, other: 105.01}, rows)
+        assert failed(rep) == [f"{other}:{item}"], rep.text(True)
+        detail = dict((i, d) for i, _, d in rep.items)[f"{other}:{item}"]
+        assert f"misses with no row of its own (listed under {listed})" in detail
+        assert not any("left out under" in n for n in rep.notes)
+        # within its bound it passes, and once it has its own row its miss is listed
+        assert judge_each(100.0, {listed: 108.0, other: 104.99}, rows).ok
+        assert judge_each(100.0, {listed: 108.0, other: 105.01},
+                          rows + [row(calculator=other, error_pct=5.01, error_ps=5.01)]).ok
 
 
 def test_a_listed_group_at_exactly_its_bound_now_passes_and_is_stale():
@@ -127,14 +170,26 @@ def test_the_gate_fails_on_a_build_without_its_libraries(tmp_path):
     from overtime.corners import cell_set
     (tmp_path / "models").mkdir()
     (tmp_path / "models" / "tt.spice").write_text("* models\n")
-    for cell in cell_set("sample"):
-        net = tmp_path / "netlists" / CORNER / f"{cell}.sp"
-        net.parent.mkdir(parents=True, exist_ok=True)
-        net.write_text(f".subckt {cell}\n.ends\n")
+    for corner in (CORNER, "tt_125C_1v80"):
+        for cell in cell_set("sample"):
+            net = tmp_path / "netlists" / corner / f"{cell}.sp"
+            net.parent.mkdir(parents=True, exist_ok=True)
+            net.write_text(f".subckt {cell}\n.ends\n")
     pending = tmp_path / "pending"
     pending.write_text("\n# a comment\n\n")
-    rep = ccs_sta.run("sample", [CORNER], tmp_path, pending, left_out_path=write_rows(tmp_path, "# none\n"))
-    assert not rep.ok and any("1 file(s) missing" in e and f"merged/{CORNER}.lib" in e for e in rep.errors), rep.text()
+    rows = write_rows(tmp_path, "# none\n")
+    rep = ccs_sta.run("sample", [CORNER], tmp_path, pending, left_out_path=rows)
+    assert not rep.ok and any("3 file(s) missing" in e and f"merged/{CORNER}.lib" in e for e in rep.errors), rep.text()
+
+    # the sample set times the written library at tt_025C_1v80, so its merged_nldm library is wanted there alone
+    for kind in ("merged", "merged_full"):
+        for corner in (CORNER, "tt_125C_1v80"):
+            (tmp_path / "lib" / "sample" / kind).mkdir(parents=True, exist_ok=True)
+            (tmp_path / "lib" / "sample" / kind / f"{corner}.lib").write_text("/* stand-in */\n")
+    rep = ccs_sta.run("sample", [CORNER], tmp_path, pending, left_out_path=rows)
+    assert any("1 file(s) missing" in e and f"merged_nldm/{CORNER}.lib" in e for e in rep.errors), rep.text()
+    rep = ccs_sta.run("sample", ["tt_125C_1v80"], tmp_path, pending, left_out_path=rows)
+    assert not any("file(s) missing" in e for e in rep.errors), rep.text()
 
 
 def test_a_listed_group_without_points_is_an_error():
@@ -143,12 +198,39 @@ def test_a_listed_group_without_points_is_an_error():
 
 
 def test_listed_groups_and_pending_rows_match_one_to_one():
-    key = f"overtime:ccs:{CORNER}/{CELL}/{ARC}/rise"
+    key = f"overtime:ccs:{CORNER}/{CELL}/{ARC}/rise/prima"
     assert ccs_sta.pending_problems([row()], f"# c\n\n{key}   prima +8 %\n") == []
     assert ccs_sta.pending_problems([row()], "overtime:cells:x   y\n") == [f"{key} is left out but has no row on "
                                                                           "signoff/pending"]
     assert ccs_sta.pending_problems([], f"{key}   prima +8 %\n") == [f"signoff/pending row {key} names no "
-                                                                     "left-out group"]
+                                                                     "left-out row"]
+    # one line per calculator: a row under ccs_ceff is not covered by the prima line
+    ceff = key.replace("/prima", "/ccs_ceff")
+    assert ccs_sta.pending_problems([row(), row(calculator="ccs_ceff")], f"{key}   prima +8 %\n") == [
+        f"{ceff} is left out but has no row on signoff/pending"]
+    assert ccs_sta.pending_problems([row(calculator="ccs_ceff")], f"{key}   prima +8 %\n") == [
+        f"{ceff} is left out but has no row on signoff/pending", f"signoff/pending row {key} names no left-out row"]
+    # a line without its calculator names no row
+    old = key.removesuffix("/prima")
+    assert ccs_sta.pending_problems([row()], f"{old}   prima +8 %\n") == [
+        f"{key} is left out but has no row on signoff/pending", f"signoff/pending row {old} names no left-out row"]
+
+
+def test_listed_edges_and_pending_rows_match_one_to_one():
+    edge = f"overtime:arc_edge:{CORNER}/{CELL}/{ARC}/fall/prima"
+    group = f"overtime:ccs:{CORNER}/{CELL}/{ARC}/rise/prima"
+    text = f"{group}   prima +8 %\n{edge}   written library -9 %\n"
+    assert ccs_sta.pending_problems([row()], text, [row(edge="fall")]) == []
+    # an edge row missing from pending
+    assert ccs_sta.pending_problems([row()], f"{group}   prima +8 %\n", [row(edge="fall")]) == [
+        f"{edge} is left out but has no row on signoff/pending"]
+    # a pending edge row that names no row
+    assert ccs_sta.pending_problems([row()], text) == [f"signoff/pending row {edge} names no left-out row"]
+    # the two prefixes do not stand in for each other
+    as_group = f"overtime:ccs:{CORNER}/{CELL}/{ARC}/fall/prima"
+    assert ccs_sta.pending_problems([], f"{as_group}   written library -9 %\n", [row(edge="fall")]) == [
+        f"{edge} is left out but has no row on signoff/pending",
+        f"signoff/pending row {as_group} names no left-out row"]
 
 
 def test_a_left_out_group_must_fall_back_on_the_published_library():
@@ -179,6 +261,11 @@ def toml_row(**kw):
 def test_the_list_reads_and_refuses_a_garbled_row(tmp_path):
     assert liberty.load_left_out(write_rows(tmp_path, toml_row())) == [row()]
     assert liberty.load_left_out(write_rows(tmp_path, "# none\n")) == []
+    # one group under both calculators is two rows; the same calculator twice is one row too many
+    both = toml_row() + toml_row(calculator="ccs_ceff")
+    assert liberty.load_left_out(write_rows(tmp_path, both)) == [row(), row(calculator="ccs_ceff")]
+    with pytest.raises(ValueError, match="listed twice"):
+        liberty.load_left_out(write_rows(tmp_path, both + toml_row(calculator="ccs_ceff", error_pct=9.0)))
     with pytest.raises(FileNotFoundError):
         liberty.load_left_out(tmp_path / "absent.toml")
     for bad in (toml_row(edge="both"), toml_row().replace('calculator = "prima"\n', ""),
@@ -190,10 +277,9 @@ def test_the_list_reads_and_refuses_a_garbled_row(tmp_path):
 
 
 def test_the_committed_list_reads_and_matches_signoff_pending():
-    from pathlib import Path
     root = Path(__file__).resolve().parent.parent
-    rows = liberty.load_left_out()
-    assert ccs_sta.pending_problems(rows, (root / "signoff" / "pending").read_text()) == []
+    rows, edges = liberty.load_left_out(), liberty.load_edges_left_out()
+    assert ccs_sta.pending_problems(rows, (root / "signoff" / "pending").read_text(), edges) == []
 
 
 def _cell_and_results():
@@ -226,21 +312,42 @@ def test_the_writer_leaves_out_exactly_the_listed_output_current_group():
     assert text == whole
 
 
-def test_the_draft_lists_each_missing_group_once_under_its_worse_calculator():
-    def err(calc, index, edge, spice_ps, sta_ps):
-        return ccs_sta.PointError(pt(index, edge), calc, sta_ps * 1e-12, spice_ps * 1e-12, 1, 1, True)
+def draft_err(calc, index, edge, spice_ps, sta_ps):
+    return ccs_sta.PointError(pt(index, edge), calc, sta_ps * 1e-12, spice_ps * 1e-12, 1, 1, True)
+
+
+def test_the_draft_lists_every_calculator_that_misses_a_group(tmp_path):
+    from overtime.checks import pending
     rise = (CORNER, CELL, ARC, "rise")
     fall = (CORNER, CELL, ARC, "fall")
     for a, b in (((100.0, 107.0), (100.0, 112.0)), ((100.0, 112.0), (100.0, 107.0))):
-        errors = {("ccs_ceff", rise): [err("ccs_ceff", 0, "rise", *a)], ("prima", rise): [err("prima", 0, "rise", *b)],
-                  ("ccs_ceff", fall): [err("ccs_ceff", 0, "fall", 100.0, 104.0)],
-                  ("prima", fall): [err("prima", 0, "fall", 100.0, 96.0)]}
+        errors = {("ccs_ceff", rise): [draft_err("ccs_ceff", 0, "rise", *a)],
+                  ("prima", rise): [draft_err("prima", 0, "rise", *b)],
+                  ("ccs_ceff", fall): [draft_err("ccs_ceff", 0, "fall", 100.0, 104.0)],
+                  ("prima", fall): [draft_err("prima", 0, "fall", 100.0, 96.0)]}
         rows = ccs_sta.draft_rows(errors)
-        assert len(rows) == 1 and rows[0]["edge"] == "rise"
-        assert rows[0]["calculator"] == ("prima" if b[1] > a[1] else "ccs_ceff") and rows[0]["error_pct"] == 12.0
-        toml, pending = ccs_sta.draft_text(rows, errors)
-        assert pending.startswith(f"overtime:ccs:{CORNER}/{CELL}/{ARC}/rise   ")
-        assert "+12.00 %" in pending and "worst +7.00 %" in pending
+        assert [(r["edge"], r["calculator"], r["error_pct"]) for r in rows] == [
+            ("rise", "ccs_ceff", a[1] - 100.0), ("rise", "prima", b[1] - 100.0)]
+        toml, text = ccs_sta.draft_text(rows, [], {pt(0).id: pt(0)})
+        lines = text.splitlines()
+        assert [line.split()[0] for line in lines] == [f"overtime:ccs:{CORNER}/{CELL}/{ARC}/rise/{c}"
+                                                       for c in ("ccs_ceff", "prima")]
+        assert f"{a[1] - 100.0:+.2f} %" in lines[0] and f"{b[1] - 100.0:+.2f} %" in lines[1]
+        assert all("unseen point 0 (slew 0.0321 ns, c2 1 fF, rpi 300 ohm, c1 2 fF)" in line for line in lines)
+
+        # the draft reads back as the list and its pending lines pass the screen
+        assert liberty.load_left_out(write_rows(tmp_path, toml)) == rows
+        assert ccs_sta.pending_problems(rows, text) == []
+        (tmp_path / "pending").write_text(text)
+        assert pending.check(tmp_path / "pending", [CELL]).ok
+
+
+def test_a_group_missed_under_one_calculator_alone_is_drafted_under_it_alone():
+    rise = (CORNER, CELL, ARC, "rise")
+    for calc, other in (("ccs_ceff", "prima"), ("prima", "ccs_ceff")):
+        errors = {(calc, rise): [draft_err(calc, 0, "rise", 100.0, 105.01)],
+                  (other, rise): [draft_err(other, 0, "rise", 100.0, 104.99)]}
+        assert [r["calculator"] for r in ccs_sta.draft_rows(errors)] == [calc]
 
 
 def test_the_thinning_file_has_no_row_for_a_left_out_group(tmp_path):
@@ -361,17 +468,21 @@ def test_the_table_at_the_grid_point_is_read_from_the_written_library(tmp_path):
         ccs_sta.library_tables(tmp_path / "absent.lib", {(CELL, ARC, "rise")})
 
 
-def _fake_build(tmp_path, monkeypatch, published_ccs_of_listed=False, grid_ccs=True, release_only_row=False):
+def _fake_build(tmp_path, monkeypatch, published_ccs_of_listed=False, grid_ccs=True, release_only_row=False,
+                written_miss=False, edge=None, fall_table_ps=104.0, edge_still_written=False, calls=None,
+                nldm_ccs=False):
     """A build folder with the files the gate looks for, the sample cells' drawn points at one corner, inv_1's
     A->Y rise listed under prima at +10 %, and ngspice, OpenSTA and the library reader replaced by stand-ins.
-    Returns run()'s arguments after the build folder."""
+    With edge ({key: value} of an [[edge]] row), inv_1's A->Y fall is listed as an arc edge under prima, and the
+    library with every edge under NLDM misses by +10 % at its first point (and with nldm_ccs, prima takes CCS on
+    it). Returns run()'s arguments after the build folder."""
     from overtime import direct, sta
     from overtime.characterise import load_cells
     from overtime.corners import cell_set
 
     cells = load_cells(cell_set("sample"))[1]
     for name in ("models/tt.spice", f"lib/sample/merged/{CORNER}.lib", f"lib/sample/merged_full/{CORNER}.lib",
-                 *(f"netlists/{CORNER}/{c}.sp" for c in cells)):
+                 f"lib/sample/merged_nldm/{CORNER}.lib", *(f"netlists/{CORNER}/{c}.sp" for c in cells)):
         (tmp_path / name).parent.mkdir(parents=True, exist_ok=True)
         (tmp_path / name).write_text("* stand-in\n")
     points = unseen.draw(cells, [CORNER], unseen.load_settings())
@@ -380,14 +491,21 @@ def _fake_build(tmp_path, monkeypatch, published_ccs_of_listed=False, grid_ccs=T
     (tmp_path / "review.toml").write_text(unseen.points_text(
         [unseen.Point("tt_125C_1v80", CELL, ARC, "fall", "none", 0, 1.3, 0.002, 70.0, 0.001)], ["case"]))
     listed = [p for p in points if (p.cell, p.arc, p.edge) == (CELL, ARC, "rise")]
+    falls = [p for p in points if (p.cell, p.arc, p.edge) == (CELL, ARC, "fall")]
     rows = toml_row(error_pct=10.0, error_ps=10.0, point=listed[0].id)
     rows += toml_row(corner="tt_125C_1v80", edge="fall", error_pct=9.0, error_ps=9.0)
-    pending = (f"overtime:ccs:{CORNER}/{CELL}/{ARC}/rise   prima +10 %\n"
-               f"overtime:ccs:tt_125C_1v80/{CELL}/{ARC}/fall   prima +9 %\n")
+    pending = (f"overtime:ccs:{CORNER}/{CELL}/{ARC}/rise/prima   prima +10 %\n"
+               f"overtime:ccs:tt_125C_1v80/{CELL}/{ARC}/fall/prima   prima +9 %\n")
     if release_only_row:
         other = "sky130_fd_sc_hd__a221oi_1"
         rows += toml_row(cell=other, arc="C1_Y_negative_unate", point=f"{CORNER}/{other}/C1_Y_negative_unate/rise/x/0")
-        pending += f"overtime:ccs:{CORNER}/{other}/C1_Y_negative_unate/rise   prima +8 %\n"
+        pending += f"overtime:ccs:{CORNER}/{other}/C1_Y_negative_unate/rise/prima   prima +8 %\n"
+    if edge is not None:
+        r = dict(row(edge="fall", error_pct=10.0, error_ps=10.0, point=falls[0].id), lumped_table_ps=104.0,
+                 lumped_spice_ps=100.0, misses="reduction")
+        r.update(edge)
+        rows += "[[edge]]\n" + "".join(f"{k} = {v!r}\n".replace("'", '"') for k, v in r.items())
+        pending += f"overtime:arc_edge:{CORNER}/{CELL}/{ARC}/fall/prima   written library +10 %\n"
     (tmp_path / "pending").write_text(pending)
     left_out = write_rows(tmp_path, rows)
 
@@ -395,22 +513,40 @@ def _fake_build(tmp_path, monkeypatch, published_ccs_of_listed=False, grid_ccs=T
         return {p.id: {"delay_s": 100e-12, "slew_s": 50e-12} for p in pts}
 
     def run_corner(pts, cells, library, workdir, calculators=("ccs_ceff", "prima"), timeout_s=0, lumped=False):
+        kind = Path(library).parent.name
+        if calls is not None:
+            calls.extend((kind, c, p.id) for p in pts for c in calculators)
         out = {}
         for p in pts:
             mine = (p.cell, p.arc, p.edge) == (CELL, ARC, "rise")
-            full = "merged_full" in str(library)
             for c in calculators:
-                delay = 110e-12 if mine and c == "prima" and (p.id == listed[0].id or lumped) else 101e-12
-                ccs = grid_ccs if lumped else (full or not mine or published_ccs_of_listed)
-                out[(c, p.id)] = {"delay_s": delay, "slew_s": 50e-12, "load_F": 0.0, "ccs": ccs}
+                miss = mine and c == "prima" and (p.id == listed[0].id or lumped) and (
+                    kind == "merged_full" or written_miss)
+                miss |= edge is not None and kind == "merged_nldm" and c == "prima" and p.id == falls[0].id
+                if kind == "merged_nldm":
+                    ccs = nldm_ccs and c == "prima"
+                elif lumped:
+                    ccs = grid_ccs
+                else:
+                    ccs = kind == "merged_full" or not mine or published_ccs_of_listed
+                out[(c, p.id)] = {"delay_s": 110e-12 if miss else 101e-12, "slew_s": 50e-12, "load_F": 0.0,
+                                  "ccs": ccs}
         return out
 
     monkeypatch.setattr(direct, "run_direct", run_direct)
     monkeypatch.setattr(sta, "run_corner", run_corner)
     arc = cells[CELL].arcs[0]
-    monkeypatch.setattr(ccs_sta, "library_tables", lambda path, wanted: {
-        (CELL, ARC, "rise"): (arc.rise.index_1, arc.rise.index_2,
-                              np.full((len(arc.rise.index_1), len(arc.rise.index_2)), 104e-12))})
+    shape = (len(arc.rise.index_1), len(arc.rise.index_2))
+    value = {"rise": 104e-12, "fall": fall_table_ps * 1e-12}
+
+    def library_tables(path, wanted):
+        # a listed group or edge is read from the library that still has it
+        if Path(path).parent.name != "merged_full":
+            raise liberty.LibertyReadError(f"{path}: the stand-in has tables in merged_full alone")
+        return {k: (arc.rise.index_1, arc.rise.index_2, np.full(shape, value[k[2]])) for k in wanted}
+
+    monkeypatch.setattr(ccs_sta, "library_tables", library_tables)
+    monkeypatch.setattr(ccs_sta, "edges_present", lambda path, wanted: set(wanted) if edge_still_written else set())
     return dict(points_path=tmp_path / "points.toml", review_path=tmp_path / "review.toml", left_out_path=left_out)
 
 
@@ -419,6 +555,8 @@ def test_the_gate_on_one_corner_judges_its_listed_group_and_times_prima_at_its_g
     rep = ccs_sta.run("sample", [CORNER], tmp_path, tmp_path / "pending", **kw)
     assert rep.ok, rep.text()
     assert not any("has no unseen point" in e for e in rep.errors)          # the tt_125C_1v80 row is not judged
+    # the written library is timed at tt_025C_1v80 too
+    assert any(item == f"written:prima:{CORNER}/{CELL}/{ARC}/rise" for item, _, _ in rep.items)
     grid = [n for n in rep.notes if n.startswith("prima at the grid point")]
     assert len(grid) == 1 and "prima 110.00 ps, cell_rise 104.00 ps, prima minus table +6.00 ps" in grid[0], grid
 

@@ -42,21 +42,34 @@ def test_reference_corner_rows_fail(tmp_path):
     assert run(tmp_path, "ageing:liberty:sky130_fd_sc_hd__inv_1/tt_125C_1v80/present   missed by 7 %\n").ok
 
 
-def test_a_left_out_ccs_group_may_stand_at_the_reference_corner(tmp_path):
-    # it keeps its cell and NLDM tables there, so the kit median still sees every cell
-    key = "overtime:ccs:tt_025C_1v80/sky130_fd_sc_hd__inv_1/A_Y_negative_unate/fall"
-    assert run(tmp_path, f"{key}   prima -6.1 %\n").ok
+def test_a_left_out_ccs_group_or_arc_edge_may_stand_at_the_reference_corner(tmp_path):
+    # it keeps its cell there, so the kit median still sees every cell
+    for kind in ("ccs", "arc_edge"):
+        for calculator in ("prima", "ccs_ceff"):
+            key = f"overtime:{kind}:tt_025C_1v80/sky130_fd_sc_hd__inv_1/A_Y_negative_unate/fall/{calculator}"
+            rep = run(tmp_path, f"{key}   {calculator} -6.1 %\n")
+            assert rep.ok, rep.text()
     # any other row naming a cell at the reference corner is still refused
     assert not run(tmp_path, "overtime:cells:tt_025C_1v80/sky130_fd_sc_hd__inv_1   dropped\n").ok
     assert not run(tmp_path, "ageing:liberty:tt_025C_1v80/sky130_fd_sc_hd__inv_1   dropped\n").ok
+    assert not run(tmp_path, "overtime:arc:tt_025C_1v80/sky130_fd_sc_hd__inv_1/A_Y_negative_unate/fall   dropped\n").ok
 
 
-def test_a_ccs_row_must_name_one_group(tmp_path):
-    for key in ("overtime:ccs:tt_025C_1v80/sky130_fd_sc_hd__inv_1", "overtime:ccs:tt_025C_1v80/*/A_Y/fall",
-                "overtime:ccs:tt_025C_1v80/sky130_fd_sc_hd__inv_1/A_Y_negative_unate/both",
-                "overtime:ccs:tt_025C_1v80/sky130_fd_sc_hd__inv_1/A_Y_negative_unate/fall/x"):
+@pytest.mark.parametrize("kind", ["ccs", "arc_edge"])
+def test_a_ccs_or_arc_edge_row_must_name_one_group_and_calculator(tmp_path, kind):
+    head = f"overtime:{kind}:tt_025C_1v80"
+    for key in (f"{head}/sky130_fd_sc_hd__inv_1", f"{head}/*/A_Y/fall/prima",
+                f"{head}/sky130_fd_sc_hd__inv_1/A_Y_negative_unate/both/prima",
+                f"{head}/sky130_fd_sc_hd__inv_1/A_Y_negative_unate/fall",
+                f"{head}/sky130_fd_sc_hd__inv_1/A_Y_negative_unate/fall/x",
+                f"{head}/sky130_fd_sc_hd__inv_1/A_Y_negative_unate/fall/dmp_ceff_elmore",
+                f"{head}/sky130_fd_sc_hd__inv_1/A_Y_negative_unate/fall/Prima",
+                f"{head}/sky130_fd_sc_hd__inv_1/A_Y_negative_unate/fall/*",
+                f"{head}/sky130_fd_sc_hd__inv_1/A_Y_negative_unate/fall/prima/x",
+                f"{head}/sky130_fd_sc_hd__inv_1/A_Y_negative_unate/fall/prima*",
+                f"{head}/sky130_fd_sc_hd__inv_1/A_Y_negative_unate/fall/xprima"):
         rep = run(tmp_path, f"{key}   reason\n")
-        assert not rep.ok and "not overtime:ccs:" in rep.items[0][2], key
+        assert not rep.ok and f"not overtime:{kind}:CORNER/CELL/ARC/EDGE/CALCULATOR" in rep.items[0][2], key
 
 
 def test_a_left_out_receiver_model_may_stand_at_the_reference_corner(tmp_path):

@@ -514,3 +514,23 @@ def test_an_input_pin_without_its_pin_table_in_the_full_library_is_reported(tmp_
     problems = receiver.coverage_problems(part, {cell.name: ["A"]}, CORNER)
     assert len(problems) == 1 and f"{cell.name}/A fall" in problems[0]
     assert len(receiver.coverage_problems(full, {cell.name: ["A", "B"]}, CORNER)) == 2
+
+
+def test_a_timing_level_table_of_an_edge_left_out_whole_must_be_gone_from_the_published_library(tmp_path, kit_inv):
+    hdr, c = kit_inv
+    res = inv_results(hdr, c)
+    key = c.arcs[0].key
+    full = receiver.library_receivers(write(tmp_path, hdr, c, res, name="full.lib"))
+    corner = {"name": CORNER, "temp_C": 25.0, "vdd_V": 1.8}
+
+    # inv_1 is negative unate: its falling output edge carries the rising input's timing-level table
+    path = liberty.write_library(tmp_path / "edge.lib", "overtime_test", hdr, corner, [c], {c.name: res},
+                                 "test library", frozenset(), frozenset(), frozenset({(INV, key, "fall")}))
+    published = receiver.library_receivers(path)
+    gone = {(INV, key, "rise")}
+    assert receiver.published_problems(full, published, set(), "c", gone) == []
+    assert receiver.published_problems(full, published, set(), "c") == \
+        [f"c/{INV}/{key}/rise (timing level): not written as in the full library"]
+    assert receiver.published_problems(full, full, set(), "c", gone) == \
+        [f"c/{INV}/{key}/rise (timing level): left out but written in the published library"]
+    assert receiver.published_problems(full, published, set(), "c", {(INV, key, "fall")}) != []

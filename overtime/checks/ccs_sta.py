@@ -70,10 +70,6 @@ def group_key(p: Point) -> tuple[str, str, str, str]:
     return p.corner, p.cell, p.arc, p.edge
 
 
-def pending_key(key: tuple[str, str, str, str]) -> str:
-    return PENDING_PREFIX + "/".join(key)
-
-
 def listed_moved(row: dict, e: PointError) -> list[str]:
     """How a listed group's worst error differs from its row: more than MOVE_S in ps or MOVE_FRAC of the listed
     per cent."""
@@ -107,46 +103,155 @@ def collect(points: list[Point], spice: dict[str, dict], sta: dict[tuple[str, st
     return errors, missing
 
 
+def row_key(r: dict) -> tuple[str, str, str, str]:
+    return r["corner"], r["cell"], r["arc"], r["edge"]
+
+
+def judge_listed(rep: Report, item: str, errs: list[PointError], row: dict | None, others: list[str]) -> None:
+    """One item for a calculator and group, judged against its own row of a left-out list: with no row the worst
+    point must be within the bound; with a row it must still miss and its error must not have moved. others names
+    the calculators listed for the group without a row for this one."""
+    w = worst(errs)
+    if row is None:
+        why = f"; misses with no row of its own (listed under {', '.join(others)})" if others and w.ratio > 1 else ""
+        rep.add(item, w.ratio <= 1, f"worst {w.text()}{why}")
+        return
+    moved = listed_moved(row, w)
+    why = (["now within max(5 %, 2 ps): take it off the list"] if w.ratio <= 1 else []) + moved
+    rep.add(item, not why, f"left out, listed; worst {w.text()}" + (f"; {'; '.join(why)}" if why else ""))
+
+
 def judge(points: list[Point], spice: dict[str, dict], sta: dict[tuple[str, str], dict], left_out: list[dict],
           corners: list[str], calculators: tuple[str, ...] = CALCULATORS) -> Report:
-    """One item per calculator and (corner, cell, arc, output edge): every point took the CCS branch and the worst
-    delay error is within max(5 %, 2 ps); for a group on the left-out list (measured on a library that still has
-    it), the listed calculator still misses and the error has not moved. Only the rows of the corners run are
-    judged. A point without its ngspice or OpenSTA result is an error."""
+    """One item per calculator and (corner, cell, arc, output edge): every point took the CCS branch, and the worst
+    delay error is within max(5 %, 2 ps), or, for a calculator with its own row on the left-out list (measured on a
+    library that still has the group), still misses and has not moved. A calculator that misses on a group listed
+    under the other calculator alone fails. Only the rows of the corners run are judged. A point without its
+    ngspice or OpenSTA result is an error."""
     rep = Report("ccs_sta")
-    rows = {(r["corner"], r["cell"], r["arc"], r["edge"]): r for r in left_out if r["corner"] in corners}
+    rows = {(*row_key(r), r["calculator"]): r for r in left_out if r["corner"] in corners}
     errors, rep.errors = collect(points, spice, sta, calculators)
     for (calc, key), errs in sorted(errors.items()):
-        w = worst(errs)
         fell = [e.point.id for e in errs if not e.ccs]
         item = f"{calc}:{'/'.join(key)}"
-        row = rows.get(key)
         if fell:
             rep.add(item, False, f"{len(fell)} of {len(errs)} points fell back to the NLDM tables: {fell[0]}")
-        elif row is None:
-            rep.add(item, w.ratio <= 1, f"worst {w.text()}")
-        elif row["calculator"] == calc:
-            moved = listed_moved(row, w)
-            why = (["now within max(5 %, 2 ps): take it off the list"] if w.ratio <= 1 else []) + moved
-            rep.add(item, not why, f"left out, listed; worst {w.text()}" + (f"; {'; '.join(why)}" if why else ""))
-        else:
-            rep.notes.append(f"{item}: left out under {row['calculator']}; worst here {w.text()}")
+            continue
+        others = [c for c in calculators if c != calc and (*key, c) in rows]
+        judge_listed(rep, item, errs, rows.get((*key, calc)), others)
 
     # the figures per calculator and corner
     for calc in calculators:
         mine = [errs for (c, _), errs in errors.items() if c == calc]
         kept = sum(1 for errs in mine if worst(errs).ratio <= 1 and all(e.ccs for e in errs))
         rep.notes.append(f"{calc}: {kept} of {len(mine)} groups within {bound_text()} on CCS at every point")
+    corner_notes(rep, errors, calculators)
+    unknown = sorted({k[:4] for k in rows} - {k for _, k in errors})
+    rep.errors += [f"left-out group {'/'.join(k)} has no unseen point" for k in unknown]
+    return rep
+
+
+def corner_notes(rep: Report, errors: dict[tuple, list[PointError]], calculators, prefix: str = "") -> None:
     for calc in calculators:
         for corner in sorted({k[0] for c, k in errors if c == calc}):
             errs = [e for (c, k), es in errors.items() if c == calc and k[0] == corner for e in es]
             w = worst(errs)
             ws = max(errs, key=lambda e: abs(e.slew_frac))
-            rep.notes.append(f"{calc} {corner}: {len(errs)} points, worst delay error {w.text()}; largest slew "
-                             f"error {ws.slew_frac:+.2%} at {ws.point.id}")
-    unknown = sorted(set(rows) - {k for _, k in errors})
-    rep.errors += [f"left-out group {'/'.join(k)} has no unseen point" for k in unknown]
+            within = sum(1 for e in errs if e.ratio <= 1)
+            rep.notes.append(f"{prefix}{calc} {corner}: {within} of {len(errs)} points within {bound_text()}, worst "
+                             f"delay error {w.text()}; largest slew error {ws.slew_frac:+.2%} at {ws.point.id}")
+
+
+# --------------------------------------------------------------------------------------------------
+# The written library at every point
+# --------------------------------------------------------------------------------------------------
+
+WRITTEN = "written"
+
+
+@dataclass
+class Lumped:
+    """The table's own value at a point's slew and total load against ngspice with that load on one capacitor."""
+    point: Point
+    table_s: float
+    spice_s: float
+
+    @property
+    def misses(self) -> str:
+        """'table' when the table misses ngspice at the lumped load, else 'reduction' (the pi net's reduction to an
+        effective capacitance)."""
+        return "table" if abs(self.table_s - self.spice_s) > bound(self.spice_s) else "reduction"
+
+    def text(self) -> str:
+        return (f"at the lumped total load {self.point.load_pF * 1e3:.4g} fF the table gives {self.table_s * 1e12:.2f} "
+                f"ps and ngspice {self.spice_s * 1e12:.2f} ps ({self.table_s - self.spice_s:+.3g} s), so the "
+                + ("table misses" if self.misses == "table" else "effective-capacitance reduction misses"))
+
+
+def lumped_point(p: Point) -> Point:
+    return dataclasses.replace(p, c2_pF=p.load_pF, c1_pF=0.0, lumped=True)
+
+
+def lumped_figure(p: Point, tables: dict[tuple, tuple], spice: dict[str, dict]) -> Lumped:
+    """The table value (the project's bilinear interpolation of cell_EDGE) at p's slew and total load, against the
+    ngspice run of lumped_point(p); a missing table or run is an error."""
+    from ..interp import bilinear
+
+    if (p.cell, p.arc, p.edge) not in tables:
+        raise KeyError(f"{p.id}: no cell_{p.edge} table")
+    lp = lumped_point(p)
+    if lp.id not in spice:
+        raise KeyError(f"{lp.id}: no ngspice result at the lumped load")
+    i1, i2, values = tables[(p.cell, p.arc, p.edge)]
+    return Lumped(lp, bilinear(i1, i2, values, p.slew_ns, p.load_pF), float(spice[lp.id]["delay_s"]))
+
+
+def judge_written(points: list[Point], spice: dict[str, dict], sta: dict[tuple[str, str], dict],
+                  edge_rows: list[dict], lumped: dict[str, Lumped], corners: list[str],
+                  calculators: tuple[str, ...] = CALCULATORS) -> Report:
+    """The written library (NLDM where the output_current group is left out) at every point: one item per
+    calculator and (corner, cell, arc, output edge), whose worst delay error must be within max(5 %, 2 ps), or,
+    for a calculator with its own [[edge]] row (measured on a library that still has the edge), still miss with
+    the error listed and the lumped-load finding listed (lumped: {point id: Lumped} of each row's point)."""
+    rep = Report("ccs_sta")
+    rows = {(*row_key(r), r["calculator"]): r for r in edge_rows if r["corner"] in corners}
+    errors, rep.errors = collect(points, spice, sta, calculators)
+    for (calc, key), errs in sorted(errors.items()):
+        item = f"{WRITTEN}:{calc}:{'/'.join(key)}"
+        row = rows.get((*key, calc))
+        others = [c for c in calculators if c != calc and (*key, c) in rows]
+        judge_listed(rep, item, errs, row, others)
+        if row is None:
+            continue
+        got = lumped.get(row["point"])
+        if got is None:
+            rep.errors.append(f"{item}: no lumped-load figure at the listed point {row['point']}")
+            continue
+        moved = [f"{name} {value * 1e12:.3f} ps, listed {row[key]:.3f} ps"
+                 for name, key, value in (("table", "lumped_table_ps", got.table_s),
+                                          ("ngspice", "lumped_spice_ps", got.spice_s))
+                 if abs(value - row[key] * 1e-12) > MOVE_S]
+        if got.misses != row["misses"] or moved:
+            rep.add(f"{item}:lumped", False, f"listed as a {row['misses']} miss; {got.text()}"
+                    + (f"; moved: {'; '.join(moved)}" if moved else ""))
+    corner_notes(rep, errors, calculators, f"{WRITTEN} ")
+    unknown = sorted({k[:4] for k in rows} - {k for _, k in errors})
+    rep.errors += [f"left-out edge {'/'.join(k)} has no unseen point" for k in unknown]
     return rep
+
+
+def edges_present(path: Path, wanted: set[tuple[str, str, str]]) -> set[tuple[str, str, str]]:
+    """The (cell, arc key, output edge) of wanted that have a cell_EDGE table in the library."""
+    from .. import kit, liberty
+
+    lib = liberty.read(path)
+    out = set()
+    for cname, pname, rel, sense, when, tg in liberty.timing_groups(lib):
+        key = kit.Arc(rel, pname, sense, "", when or None, None, None).key
+        for edge in ("rise", "fall"):
+            if (cname, key, edge) in wanted and tg.get_groups(f"cell_{edge}"):
+                out.add((cname, key, edge))
+    return out
 
 
 # --------------------------------------------------------------------------------------------------
@@ -251,45 +356,82 @@ def grid_evidence(rows: list[dict], errors: dict[tuple, list[PointError]], table
 
 
 def draft_rows(errors: dict[tuple, list[PointError]]) -> list[dict]:
-    """The left-out rows that a measurement asks for: every group that misses under a calculator, listed under the
-    calculator whose worst point is furthest past its bound. A draft to read and commit, never written by CI."""
-    worst_by_group: dict[tuple, PointError] = {}
+    """The left-out rows that a measurement asks for: one per calculator and group whose worst point misses. A
+    draft to read and commit, never written by CI."""
+    out = []
     for (calc, key), errs in sorted(errors.items()):
         w = worst(errs)
-        if w.ratio > 1 and (key not in worst_by_group or w.ratio > worst_by_group[key].ratio):
-            worst_by_group[key] = w
-    return [{"corner": k[0], "cell": k[1], "arc": k[2], "edge": k[3], "calculator": w.calculator,
-             "error_pct": round(100 * w.error_frac, 3), "error_ps": round(w.error_s * 1e12, 3), "point": w.point.id}
-            for k, w in sorted(worst_by_group.items())]
+        if w.ratio > 1:
+            out.append({"corner": key[0], "cell": key[1], "arc": key[2], "edge": key[3], "calculator": calc,
+                        "error_pct": round(100 * w.error_frac, 3), "error_ps": round(w.error_s * 1e12, 3),
+                        "point": w.point.id})
+    return out
 
 
-def draft_text(rows: list[dict], errors: dict[tuple, list[PointError]]) -> tuple[str, str]:
-    """The [[group]] rows for params/ccs_left_out.toml and their signoff/pending lines."""
+def draft_edge_rows(errors: dict[tuple, list[PointError]], lumped: dict[str, Lumped]) -> list[dict]:
+    """The [[edge]] rows asked for by the written library's errors, with the lumped-load finding of each row's
+    worst point (lumped by point id; a row without one is an error)."""
+    out = []
+    for r in draft_rows(errors):
+        got = lumped.get(r["point"])
+        if got is None:
+            raise KeyError(f"{r['point']}: no lumped-load figure for the edge row")
+        out.append(dict(r, lumped_table_ps=round(got.table_s * 1e12, 3), lumped_spice_ps=round(got.spice_s * 1e12, 3),
+                        misses=got.misses))
+    return out
+
+
+def pi_text(p: Point) -> str:
+    return (f"slew {p.slew_ns:g} ns, c2 {p.c2_pF * 1e3:.4g} fF, rpi {p.rpi_ohm:g} ohm, "
+            f"c1 {p.c1_pF * 1e3:.4g} fF")
+
+
+def draft_text(rows: list[dict], edge_rows: list[dict], points: dict[str, Point]) -> tuple[str, str]:
+    """The [[group]] and [[edge]] rows for params/ccs_left_out.toml and their signoff/pending lines (points: the
+    run's points by id, for the pi net of each row)."""
     toml, pending = [], []
-    for r in rows:
-        toml += ["", "[[group]]"] + [f'{k} = "{r[k]}"' for k in ("corner", "cell", "arc", "edge", "calculator")]
-        toml += [f"error_pct = {r['error_pct']}", f"error_ps = {r['error_ps']}", f'point = "{r["point"]}"']
-        key = (r["corner"], r["cell"], r["arc"], r["edge"])
-        others = [f"{c} worst {100 * worst(errs).error_frac:+.2f} %" for (c, k), errs in sorted(errors.items())
-                  if k == key and c != r["calculator"]]
-        pending.append(f"{pending_key(key)}   output_current group left out (NLDM kept): OpenSTA "
-                       f"{r['calculator']} misses ngspice by {r['error_pct']:+.2f} % ({r['error_ps']:+.2f} ps) at "
-                       f"unseen point {r['point'].rsplit('/', 1)[1]}, bound {bound_text()}; " + "; ".join(others))
+    for table, kind in ((rows, "group"), (edge_rows, "edge")):
+        for r in table:
+            toml += ["", f"[[{kind}]]"] + [f'{k} = "{r[k]}"' for k in ("corner", "cell", "arc", "edge", "calculator")]
+            toml += [f"error_pct = {r['error_pct']}", f"error_ps = {r['error_ps']}", f'point = "{r["point"]}"']
+            where = f"{r['point'].rsplit('/', 1)[1]} ({pi_text(points[r['point']])})"
+            if kind == "group":
+                pending.append(f"{pending_key(row_key(r), r['calculator'])}   output_current group left out (NLDM "
+                               f"kept): OpenSTA {r['calculator']} misses ngspice by {r['error_pct']:+.2f} % "
+                               f"({r['error_ps']:+.2f} ps) at unseen point {where}, bound {bound_text()}")
+                continue
+            toml += [f"lumped_table_ps = {r['lumped_table_ps']}", f"lumped_spice_ps = {r['lumped_spice_ps']}",
+                     f'misses = "{r["misses"]}"']
+            cause = "the table misses" if r["misses"] == "table" else "the effective-capacitance reduction misses"
+            e = r["edge"]
+            pending.append(f"{pending_key(row_key(r), r['calculator'], EDGE_PREFIX)}   cell_{e}, {e}_transition and "
+                           f"output_current_{e} left out: on the written library OpenSTA {r['calculator']} misses "
+                           f"ngspice by {r['error_pct']:+.2f} % ({r['error_ps']:+.2f} ps) at unseen point {where}, "
+                           f"bound {bound_text()}; at the lumped total load the table gives {r['lumped_table_ps']:.2f} "
+                           f"ps against ngspice {r['lumped_spice_ps']:.2f} ps, so {cause}")
     return "\n".join(toml) + "\n", "\n".join(pending) + "\n"
 
 
-def pending_problems(left_out: list[dict], pending_text: str) -> list[str]:
-    """Every left-out group must stand on signoff/pending as overtime:ccs:CORNER/CELL/ARC/EDGE, and every such row
-    must be a listed group."""
-    listed = {pending_key((r["corner"], r["cell"], r["arc"], r["edge"])) for r in left_out}
+EDGE_PREFIX = "overtime:arc_edge:"
+
+
+def pending_key(key: tuple[str, str, str, str], calculator: str, prefix: str = PENDING_PREFIX) -> str:
+    return prefix + "/".join((*key, calculator))
+
+
+def pending_problems(left_out: list[dict], pending_text: str, edge_rows: list[dict] = ()) -> list[str]:
+    """Every left-out row must stand on signoff/pending, a group as overtime:ccs:CORNER/CELL/ARC/EDGE/CALCULATOR
+    and an edge as overtime:arc_edge:CORNER/CELL/ARC/EDGE/CALCULATOR, and every such row must be a listed one."""
+    listed = {pending_key(row_key(r), r["calculator"]) for r in left_out}
+    listed |= {pending_key(row_key(r), r["calculator"], EDGE_PREFIX) for r in edge_rows}
     rows = set()
     for line in pending_text.splitlines():
         if line.strip() and not line.lstrip().startswith("#"):
             key = line.split()[0]
-            if key.startswith(PENDING_PREFIX):
+            if key.startswith((PENDING_PREFIX, EDGE_PREFIX)):
                 rows.add(key)
     out = [f"{k} is left out but has no row on signoff/pending" for k in sorted(listed - rows)]
-    out += [f"signoff/pending row {k} names no left-out group" for k in sorted(rows - listed)]
+    out += [f"signoff/pending row {k} names no left-out row" for k in sorted(rows - listed)]
     return out
 
 
@@ -297,7 +439,7 @@ def published_problems(points: list[Point], sta_published: dict[tuple[str, str],
                        calculators: tuple[str, ...] = CALCULATORS) -> list[str]:
     """A left-out group's points must fall back to the NLDM tables on the published library (proof that its
     output_current group is not there)."""
-    keys = {(r["corner"], r["cell"], r["arc"], r["edge"]) for r in left_out}
+    keys = {row_key(r) for r in left_out}
     out = []
     for p in points:
         if group_key(p) not in keys:
@@ -319,11 +461,31 @@ def bound_text() -> str:
 # The whole gate on a build
 # --------------------------------------------------------------------------------------------------
 
+def written_corners(settings: dict, set_name: str, corners: list[str], known: list[str]) -> list[str]:
+    """The corners run at which the written library is timed too, from the settings' written_corners entry of the
+    set: a list of corner names, or "every". A set without an entry, or a corner the project does not have, is an
+    error."""
+    table = settings.get("written_corners")
+    if not isinstance(table, dict) or set_name not in table:
+        raise ValueError(f"params/unseen.toml: no written_corners entry for the set {set_name!r}")
+    chosen = table[set_name]
+    if chosen == "every":
+        return list(corners)
+    if not isinstance(chosen, list) or not chosen or not all(isinstance(c, str) for c in chosen):
+        raise ValueError(f"params/unseen.toml: written_corners.{set_name} is neither \"every\" nor a list of corners")
+    strays = [c for c in chosen if c not in known]
+    if strays:
+        raise ValueError(f"params/unseen.toml: written_corners.{set_name} names no corner {strays[0]!r}")
+    return [c for c in corners if c in chosen]
+
+
 def run(set_name: str, corners: list[str], build: Path, pending_path: Path, workers: int | None = None,
         points_path: Path | None = None, left_out_path: Path | None = None, draft: Path | None = None,
         review_path: Path | None = None) -> Report:
-    """The gate on a build, at the corners given. With draft, the rows that this measurement asks to leave out are
-    written to draft (TOML) and draft.pending (signoff/pending lines), to read and commit by hand."""
+    """The gate on a build, at the corners given: every calculator on every group's CCS model, and at the set's
+    written corners the written library at every point. With draft, the written library is timed at every corner
+    given, and the rows that this measurement asks to leave out are written to draft (TOML) and draft.pending
+    (signoff/pending lines), to read and commit by hand."""
     from .. import direct, liberty, sta, unseen
     from ..characterise import load_cells
     from ..corners import cell_set, load_params
@@ -333,17 +495,23 @@ def run(set_name: str, corners: list[str], build: Path, pending_path: Path, work
     try:
         settings = unseen.load_settings()
         hdr, cells = load_cells(cell_set(set_name))
+        known = [c["name"] for c in load_params()["corner"]]
         every = unseen.read_all(points_path or unseen.POINTS, review_path or unseen.REVIEW_POINTS)
-        rep.errors += unseen.review_problems(every, [c["name"] for c in load_params()["corner"]],
-                                             cell_set("release"))
+        rep.errors += unseen.review_problems(every, known, cell_set("release"))
         points = unseen.select(every, cells, corners, settings)
+        writ = list(corners) if draft is not None else written_corners(settings, set_name, corners, known)
         left_out = liberty.load_left_out(left_out_path or liberty.LEFT_OUT)
+        edge_rows = liberty.load_edges_left_out(left_out_path or liberty.LEFT_OUT)
         pending_text = Path(pending_path).read_text()
     except (OSError, ValueError, KeyError) as e:
         rep.errors.append(str(e))
         return rep
-    rep.errors += pending_problems(left_out, pending_text)
+    rep.errors += pending_problems(left_out, pending_text, edge_rows)
+    groups_listed = {row_key(r) for r in left_out}
+    rep.errors += [f"left-out edge {'/'.join(row_key(r))} under {r['calculator']} has no [[group]] row, so its "
+                   f"written library would carry CCS" for r in edge_rows if row_key(r) not in groups_listed]
     left_out_run = liberty.rows_of_run(left_out, corners, cells)
+    edges_run = liberty.rows_of_run(edge_rows, corners, cells)
 
     # the netlists and model include the libraries came from
     models = build.resolve() / "models" / "tt.spice"
@@ -351,8 +519,10 @@ def run(set_name: str, corners: list[str], build: Path, pending_path: Path, work
     missing = [str(f) for f in [models, *netlists.values()] if not f.is_file()]
     libs = {c: build / "lib" / set_name / "merged" / f"{c}.lib" for c in corners}
     fulls = {c: build / "lib" / set_name / "merged_full" / f"{c}.lib" for c in corners}
+    nldms = {c: build / "lib" / set_name / "merged_nldm" / f"{c}.lib" for c in corners}
     missing += [str(f) for f in libs.values() if not f.is_file()]
-    missing += [str(fulls[r["corner"]]) for r in left_out_run if not fulls[r["corner"]].is_file()]
+    missing += [str(fulls[c]) for c in corners if not fulls[c].is_file()]
+    missing += [str(nldms[c]) for c in writ if not nldms[c].is_file()]
     if missing:
         rep.errors.append(f"{len(missing)} file(s) missing, first {missing[0]}: run `overtime characterise`")
         return rep
@@ -365,24 +535,85 @@ def run(set_name: str, corners: list[str], build: Path, pending_path: Path, work
         return rep
     t1 = time.monotonic()
     results: dict[tuple[str, str], dict] = {}
+    written: dict[tuple[str, str], dict] = {}
+    nldm: dict[tuple[str, str], dict] = {}
     problems = []
     work = build / "sta" / set_name
     for c in corners:
         pts = [p for p in points if p.corner == c]
         dropped = liberty.left_out_at(left_out_run, c)
+        edges = liberty.left_out_at(edges_run, c)
+        on_full = [p for p in pts if (p.cell, p.arc, p.edge) in dropped | edges]
+        on_written = [p for p in pts if (p.cell, p.arc, p.edge) not in edges]
         try:
-            published = sta.run_corner(pts, cells, libs[c], work / "published")
-            if dropped:
-                measured = sta.run_corner([p for p in pts if (p.cell, p.arc, p.edge) in dropped], cells, fulls[c],
-                                          work / "full")
-                problems += published_problems(pts, published, [r for r in left_out_run if r["corner"] == c])
-                published.update(measured)
-        except sta.StaError as e:
+            # a listed edge must be gone from the written library, and OpenSTA must read that library as it is
+            if edges:
+                kept = edges_present(libs[c], set(edges))
+                problems += [f"{c}/{'/'.join(k)}: left out but its cell_{k[2]} table is in {libs[c]}"
+                             for k in sorted(kept)]
+            published = sta.run_corner(on_written, cells, libs[c], work / "published")
+            problems += published_problems(on_written, published, [r for r in left_out_run if r["corner"] == c])
+            measured = sta.run_corner(on_full, cells, fulls[c], work / "full")
+            full_ids = {p.id for p in on_full}
+            results.update({k: v for k, v in published.items() if k[1] not in full_ids})
+            results.update(measured)
+            if c in writ:
+                nldm_points = pts if draft is not None else [p for p in pts if (p.cell, p.arc, p.edge) in edges]
+                got = sta.run_corner(nldm_points, cells, nldms[c], work / "nldm")
+                got.update(sta.run_corner(pts, cells, nldms[c], work / "nldm_dmp", (sta.NLDM_CALCULATOR,)))
+                problems += [f"{k[1]}: took CCS under {k[0]} on {nldms[c]}, which has no output_current group"
+                             for k, v in got.items() if v["ccs"]]
+                nldm.update(got)
+                written.update(published)
+                gone = {p.id for p in pts} - {p.id for p in on_written}
+                written.update({k: v for k, v in got.items() if k[0] in CALCULATORS and k[1] in gone})
+        except (sta.StaError, liberty.LibertyReadError) as e:
             rep.errors.append(f"{c}: {e}")
             continue
-        results.update(published)
     judged = judge(points, spice, results, left_out_run, corners)
     errors, _ = collect(points, spice, results)
+
+    # the written library at its corners, with the lumped-load run at each listed or drafted edge's worst point
+    wpoints = [p for p in points if p.corner in writ]
+    wjudged = Report("ccs_sta")
+    lumped: dict[str, Lumped] = {}
+    try:
+        if draft is not None:
+            drafted = {row_key(r) for r in draft_rows(errors)}
+            written = {k: (nldm[k] if group_key(p) in drafted else results[k])
+                       for p in wpoints for k in ((c, p.id) for c in CALCULATORS)}
+        werrors, _ = collect(wpoints, spice, written)
+        wanted = {r["point"] for r in edges_run if r["corner"] in writ}
+        if draft is not None:
+            wanted |= {r["point"] for r in draft_rows(werrors)}
+        by_id = {p.id: p for p in wpoints}
+        strays = sorted(wanted - set(by_id))
+        if strays:
+            raise KeyError(f"listed edge point {strays[0]} is not a point of this run")
+        if wanted:
+            lp = [lumped_point(by_id[i]) for i in sorted(wanted)]
+            lspice = direct.run_direct(lp, hdr, cells, load_params(), models, netlists, build, workers)
+            for c in sorted({by_id[i].corner for i in wanted}):
+                mine = [by_id[i] for i in sorted(wanted) if by_id[i].corner == c]
+                tables = library_tables(fulls[c], {(p.cell, p.arc, p.edge) for p in mine})
+                lumped.update({p.id: lumped_figure(p, tables, lspice) for p in mine})
+        wjudged = judge_written(wpoints, spice, written, edges_run, lumped, writ)
+        wdmp, _ = collect(wpoints, spice, nldm, (sta.NLDM_CALCULATOR,))
+        corner_notes(wjudged, wdmp, (sta.NLDM_CALCULATOR,), "not judged: ")
+    except (SpiceError, KeyError, liberty.LibertyReadError) as e:
+        problems.append(f"the written library: {e}")
+    judged.items += wjudged.items
+    judged.notes += wjudged.notes
+    problems += wjudged.errors
+    unjudged = sorted({r["corner"] for r in edges_run} - set(writ))
+    if unjudged:
+        judged.notes.append(f"listed edges at {', '.join(unjudged)} not timed here (the written library is timed at "
+                            f"{', '.join(writ) or 'no corner'} for the set {set_name})")
+    for c in corners:
+        groups = {(p.cell, p.arc, p.edge) for p in points if p.corner == c}
+        edges = liberty.left_out_at(edges_run, c)
+        judged.notes.append(f"{c}: the written libraries keep {len(groups - edges)} of {len(groups)} arc edges and "
+                            f"{len(groups - edges - liberty.left_out_at(left_out_run, c))} output_current groups")
 
     # prima at the grid point nearest the worst point of each group left out under it, on merged_full
     for c in corners:
@@ -404,7 +635,8 @@ def run(set_name: str, corners: list[str], build: Path, pending_path: Path, work
     judged.notes.append(f"cost: {len(points)} points, direct ngspice runs {t1 - t0:.1f} s and OpenSTA "
                         f"{time.monotonic() - t1:.1f} s wall time (ngspice runs from the cache count as none)")
     if draft is not None:
-        toml, pending = draft_text(draft_rows(errors), errors)
+        werrors, _ = collect(wpoints, spice, written)
+        toml, pending = draft_text(draft_rows(errors), draft_edge_rows(werrors, lumped), {p.id: p for p in points})
         Path(draft).write_text(toml)
         Path(f"{draft}.pending").write_text(pending)
     return judged

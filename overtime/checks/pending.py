@@ -58,16 +58,22 @@ def check(path: Path, cells: list[str]) -> Report:
         named = sorted(set(parts[1:]) & GATES)
         if named:
             problems.append(f"names a gate ({', '.join(named)})")
-        # a left-out CCS group or receiver model keeps its cell and NLDM tables, so it may stand at the reference
-        # corner too
+        # a left-out CCS group, arc edge or receiver model keeps its cell, so it may stand at the reference corner
+        # too
         ccs_group = key.startswith("overtime:ccs:")
+        arc_edge = key.startswith("overtime:arc_edge:")
         receiver_model = key.startswith("overtime:receiver_capacitance:")
-        if ccs_group and not re.fullmatch(r"overtime:ccs:[^/:*\s]+/[^/:*\s]+/[^/:*\s]+/(rise|fall)", key):
-            problems.append("not overtime:ccs:CORNER/CELL/ARC/EDGE")
+        if ccs_group and not re.fullmatch(r"overtime:ccs:[^/:*\s]+/[^/:*\s]+/[^/:*\s]+/(rise|fall)/(ccs_ceff|prima)",
+                                          key):
+            problems.append("not overtime:ccs:CORNER/CELL/ARC/EDGE/CALCULATOR")
+        elif arc_edge and not re.fullmatch(
+                r"overtime:arc_edge:[^/:*\s]+/[^/:*\s]+/[^/:*\s]+/(rise|fall)/(ccs_ceff|prima)", key):
+            problems.append("not overtime:arc_edge:CORNER/CELL/ARC/EDGE/CALCULATOR")
         elif receiver_model and not re.fullmatch(
                 r"overtime:receiver_capacitance:[^/:*\s]+/[^/:*\s]+/[^/:*\s]+/(rise|fall)", key):
             problems.append("not overtime:receiver_capacitance:CORNER/CELL/PIN/EDGE")
-        elif not (ccs_group or receiver_model) and (REFERENCE_CORNER in parts or (parts[0] == "ageing" and "*" in key)):
+        elif not (ccs_group or arc_edge or receiver_model) and (REFERENCE_CORNER in parts
+                                                               or (parts[0] == "ageing" and "*" in key)):
             if "present" in parts or any(c in parts for c in cells) or "*" in key:
                 problems.append(f"leaves a cell or the whole of {REFERENCE_CORNER} out")
         rep.add(f"line {n}: {key}", not problems, "; ".join(problems) or "a cell, arc, corner or project row")

@@ -397,15 +397,17 @@ def judge(results: list[Result], left_out: list[dict], corners: list[str]) -> Re
 # Published against full library, pending rows, drafts
 # --------------------------------------------------------------------------------------------------
 
-def published_problems(full: dict, published: dict, left_out: set[tuple[str, str, str]], corner: str) -> list[str]:
-    """A listed model (cell, pin, edge) must be written at neither level in the published library; every other
-    table of the full library must be there with the same values."""
+def published_problems(full: dict, published: dict, left_out: set[tuple[str, str, str]], corner: str,
+                       edges_gone: set[tuple[str, str, str]] = frozenset()) -> list[str]:
+    """A listed model (cell, pin, edge) must be written at neither level in the published library, nor must a
+    timing-level table of an arc edge left out whole (edges_gone: cell, arc key, input edge); every other table of
+    the full library must be there with the same values."""
     out = []
     for level in ("pin", "timing"):
         for key, t in full[level].items():
             cell, edge = key[0], key[2]
             pin = key[1] if level == "pin" else full["related"][(cell, key[1])]
-            gone = (cell, pin, edge) in left_out
+            gone = (cell, pin, edge) in left_out or (level == "timing" and key in edges_gone)
             got = published[level].get(key)
             name = f"{corner}/{'/'.join(key)} ({level} level)"
             if gone and got is not None:
@@ -622,7 +624,7 @@ def run(set_name: str, corners: list[str], build: Path, pending_path: Path, work
     bound are written to draft (TOML) and draft.pending (signoff/pending lines), to read and commit by hand."""
     import time
 
-    from .. import liberty
+    from .. import liberty, sta
     from ..characterise import load_cells
     from ..corners import cell_set, load_params
     from ..spice import SpiceError, run_jobs
@@ -633,12 +635,14 @@ def run(set_name: str, corners: list[str], build: Path, pending_path: Path, work
         params = load_params()
         hdr, cells = load_cells(cell_set(set_name))
         left_out = liberty.load_receiver_left_out(left_out_path or liberty.RECEIVER_LEFT_OUT)
+        edge_rows = liberty.load_edges_left_out()
         pending_text = Path(pending_path).read_text()
     except (OSError, ValueError, KeyError) as e:
         rep.errors.append(str(e))
         return rep
     rep.errors += pending_problems(left_out, pending_text)
     left_run = liberty.rows_of_run(left_out, corners, cells)
+    edges_run = liberty.rows_of_run(edge_rows, corners, cells)
 
     build = Path(build)
     models = build.resolve() / "models" / "tt.spice"
@@ -662,8 +666,10 @@ def run(set_name: str, corners: list[str], build: Path, pending_path: Path, work
             tables[c] = library_receivers(fulls[c])
             published = library_receivers(libdir / "merged" / f"{c}.lib")
             problems += coverage_problems(tables[c], {name: cell.inputs for name, cell in cells.items()}, c)
+            gone = {(cell, key, sta.input_edge(arcs[(cell, key)].sense, edge))
+                    for cell, key, edge in liberty.left_out_at(edges_run, c)}
             problems += published_problems(tables[c], published, {(r["cell"], r["pin"], r["edge"]) for r in left_run
-                                                                  if r["corner"] == c}, c)
+                                                                  if r["corner"] == c}, c, gone)
             points += plan(c, tables[c], read_pin_rows(libdir / c / liberty.RECEIVER_FILE, hdr.cap_f),
                            read_states(libdir / c / liberty.POINTS_FILE), arcs, settings)
         except (liberty.LibertyReadError, OSError, ValueError, KeyError) as e:

@@ -1,8 +1,11 @@
-# Review points of the `ccs_sta` gate. A held-out draw of 48 pi-net points over the eight corners, timed on the
-# written libraries of commit 29b2359, found OpenSTA's prima beyond max(5 %, 2 ps) at these two, on groups that the
-# gate's own points had kept (ngspice 236.61 ps against prima 259.01 ps at the first, 256.73 ps against 271.22 ps
-# at the second). They are judged with the drawn points of their group. They keep the axis and pi-net rules but
-# not the off-grid rule (overtime.unseen.select), because they cannot be drawn again.
+# Review points of the `ccs_sta` gate, judged with the drawn points of their group. They keep the axis and pi-net
+# rules but not the off-grid rule (overtime.unseen.select), because they cannot be drawn again.
+# The first two: a held-out draw of 48 pi-net points over the eight corners, timed on the written libraries of
+# commit 29b2359, found OpenSTA's prima beyond max(5 %, 2 ps) at them, on groups that the gate's own points had kept
+# (ngspice 236.61 ps against prima 259.01 ps at the first, 256.73 ps against 271.22 ps at the second).
+# The third: a held-out draw of 56 pi-net points on the release build of commit 1793c57 found the written library
+# beyond the bound there (ngspice 35.76 ps in side state A1=1,A2=0; 38.73 ps under every calculator, whose
+# output_current group was left out), at a point the gate did not time on the written library then.
 # slew_ns is the input_net_transition; c2_pF sits at the driver pin, c1_pF at the far end of rpi_ohm.
 
 [[group]]
@@ -23,4 +26,14 @@ edge = "fall"
 state = "A=0"
 points = [
   { slew_ns = 0.3431260, c2_pF = 0.02960144, rpi_ohm = 89.19153, c1_pF = 0.003398903 },
+]
+
+[[group]]
+corner = "tt_025C_1v80"
+cell = "sky130_fd_sc_hd__o21ai_4"
+arc = "B1_Y_negative_unate"
+edge = "rise"
+state = "A1=1,A2=0"
+points = [
+  { slew_ns = 0.010551097, c2_pF = 0.003578968, rpi_ohm = 1349.974, c1_pF = 0.009388508 },
 ]

@@ -305,9 +305,12 @@ the side state that made it, its delay and its transition.
 
 Groups on the left-out list `params/ccs_left_out.toml` (see "CCS timing at unseen points") are not written into
 the corner's per-cell and merged libraries, and `thinning.csv` has no rows for them. The NLDM tables of those arcs
-stay. Receiver models on `params/receiver_left_out.toml` (see "Receiver playback") are written at neither level.
-`build/lib/SET/merged_full/CORNER.lib` holds every group of the corner, for the `ccs_sta` and `receiver` checks
-alone.
+stay, unless the same file lists the arc edge itself. Such an edge loses its `cell_rise` and `rise_transition` (or
+the fall pair), its `output_current` group and its receiver tables, and an arc with both edges listed has no
+`timing` group at all. Receiver models on `params/receiver_left_out.toml` (see "Receiver playback") are written at
+neither level. Two more merged libraries serve the checks alone. `build/lib/SET/merged_full/CORNER.lib` holds every
+group and edge of the corner (`ccs_sta` and `receiver`), and `build/lib/SET/merged_nldm/CORNER.lib` every edge with
+no `output_current` group (`ccs_sta`).
 
 ## CCS timing at unseen points
 
@@ -333,8 +336,11 @@ Four points a group (first slew interval, last slew with last load, and two anyw
 load unsampled. A held-out draw of 48 pi-net points over the eight corners, timed on the libraries of commit
 29b2359, found `prima` outside the bound at two points on groups that the gate had kept: inv_1's rise at
 tt_125C_1v80 (1.453 ns, c2 1.70 fF, 67.4 ohm, c1 1.06 fF, +9.5 %) and nor2_1's B fall with A = 0 at
-tt_125C_1v80_10y_powerlaw_source (0.343 ns, 29.6 fF, 89.2 ohm, 3.40 fF, +5.6 %). They stand in
-`tests/cases/unseen/review.toml` as fixed review points, judged with their group's drawn points. Review points keep
+tt_125C_1v80_10y_powerlaw_source (0.343 ns, 29.6 fF, 89.2 ohm, 3.40 fF, +5.6 %). A held-out draw of 56 points on
+the release build of commit 1793c57 found the written library outside the bound at o21ai_4's B1 rise at
+tt_025C_1v80 (0.01055 ns, 3.58 fF, 1350 ohm, 9.39 fF), where the group was left out and the NLDM tables gave
++8.3 %. The three stand in `tests/cases/unseen/review.toml` as fixed review points, judged with their group's drawn
+points. Review points keep
 the axis and pi-net rules but not the off-grid rule, because a later refinement may put a midpoint beside them and
 they cannot be drawn again. A review point that names a corner, cell or group the project does not have is an
 error, so that a misspelt one cannot drop out of the gate.
@@ -366,15 +372,43 @@ sensitising states, and the reference is the slowest of them, which is the table
 measured from the input's 50 % crossing to the driver pin's, and slew between the slew thresholds at the driver pin.
 
 For each calculator and (corner, cell, arc, output edge), the worst point, the one furthest past its bound, must be
-within max(5 %, 2 ps) of ngspice. The output slew's error is printed beside it and not judged. An arc and edge that
-misses under either calculator is a committed decision in `params/ccs_left_out.toml`, one row with the calculator,
-the worst error in per cent and picoseconds, and the point. `overtime check ccs_sta --draft-left-out FILE` writes
-such rows from a run to read and commit, and CI never writes them. The writer leaves that `output_current` group
-out of the corner's libraries, and the row also stands on `signoff/pending` as `overtime:ccs:CORNER/CELL/ARC/EDGE`.
-The gate measures a listed group on `merged_full`, and fails when it now passes, when its error has moved by more
-than 0.1 ps or 0.1 % of the value listed, or when it still takes the CCS branch on the written library. A row's
-calculator must be `ccs_ceff` or `prima`, since a group listed under any other name would never be judged again.
-With `--corner`, only the rows of the corners run are judged.
+within max(5 %, 2 ps) of ngspice. The output slew's error is printed beside it and not judged. Where a calculator
+misses, the decision is committed in `params/ccs_left_out.toml` as a `[[group]]` row of that group and calculator,
+with the worst error in per cent and picoseconds and the point. A group that misses under both calculators has two
+rows, each with its own figure, so each calculator of a listed group is judged against its own row. A calculator
+without a row must pass, also on a group listed under the other one. `overtime check ccs_sta --draft-left-out FILE`
+writes the rows of a run to read and commit, and CI never writes them. The writer leaves a group with any row out
+of the corner's libraries, and each row stands on `signoff/pending` as
+`overtime:ccs:CORNER/CELL/ARC/EDGE/CALCULATOR`. The gate measures a listed group on `merged_full`. It fails when a
+listed calculator now passes, when its error has moved by more than 0.1 ps or 0.1 % of the value listed, or when the
+group still takes the CCS branch on the written library. A row's calculator must be `ccs_ceff` or `prima`, since a
+row under any other name would never be judged again. With `--corner`, only the rows of the corners run are judged.
+
+### The written library at unseen points
+
+A group that is left out makes OpenSTA fall back to the NLDM tables, and the tables must then meet the same bound
+on the same pi nets. So the gate also times the written library (`merged`) at every point of the corner under
+`ccs_ceff` and `prima`. Where the group is kept, the written figure is the CCS one above. Where it is left out, both
+calculators reduce the pi net to an effective capacitance on the NLDM tables. `dmp_ceff_elmore`, which reads the
+NLDM tables alone, is timed on `merged_nldm` at every point and printed beside them, not judged. CI times the
+written library at tt_025C_1v80 and tt_125C_1v80_10y_logtime_card (`[written_corners]` in `params/unseen.toml`),
+and the release set and every draft at every corner run.
+
+A calculator whose worst point on the written library misses is a miss of its arc edge. It is committed as an
+`[[edge]]` row of `params/ccs_left_out.toml` with the calculator, the error, the point and a second ngspice run
+at that point with the whole load on one capacitor at the driver pin (`lumped_spice_ps`). Beside it stands the
+table's own value there by the project's bilinear interpolation (`lumped_table_ps`). When the two differ by more than
+max(5 %, 2 ps), the table itself misses (`misses = "table"`). Otherwise the effective-capacitance reduction of the
+pi net misses (`"reduction"`). The writer leaves the edge out of the per-cell and merged libraries, and the row
+stands on `signoff/pending` as `overtime:arc_edge:CORNER/CELL/ARC/EDGE/CALCULATOR` with the pi net. A listed edge is
+timed on `merged_nldm` and judged like a listed group, and its lumped finding must not have changed. The gate also
+fails when the written library still has a listed edge's `cell_rise` or `cell_fall`, and OpenSTA must read the
+written library with the edge gone with no warning, as at every point. `signoff` notes a missing arc in a library of
+its models kind and does not fail on it.
+
+A draft times every point on `merged_nldm` under both calculators too. For each group that the draft would leave
+out, the written figure is then the one without that group, so a removal that makes a new miss of its edge shows in
+the same draft.
 
 For every group left out under `prima`, the gate also times `prima` at the grid point nearest the group's worst
 point (nearest on a log scale in slew and in total load), on `merged_full`, with the grid load as one capacitor at
