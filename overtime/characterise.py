@@ -1,6 +1,6 @@
 """Characterisation on the netlists the caller gives: one arc-table deck per (corner, cell, arc, output edge, side
-state), side states screened at five points of each table, the slowest kept state per grid point, pin capacitance by
-charge over swing, receiver capacitances."""
+state), side states screened at five points of each table, the largest delay and the largest transition of the
+kept states per grid point, pin capacitance by charge over swing, receiver capacitances."""
 from __future__ import annotations
 
 import tomllib
@@ -281,15 +281,23 @@ def table_job(task: TableTask, hdr: kit.Header, cell: kit.Cell, params: dict, mo
 # Slowest side state
 # --------------------------------------------------------------------------------------------------
 
-def pick_slowest(delays: list[np.ndarray]) -> np.ndarray:
-    """Per grid point, the index of the state with the largest delay (the first of equal ones).
-    A NaN delay is an error, never a fast or slow value."""
-    if not delays:
+def pick_slowest(values: list[np.ndarray], quantity: str = "delay") -> np.ndarray:
+    """Per grid point, the index of the state with the largest value (the first of equal ones). A NaN is an
+    error, never a fast or slow value."""
+    if not values:
         raise ValueError("no side state to pick from")
-    stack = np.stack([np.asarray(d, dtype=float) for d in delays])
+    stack = np.stack([np.asarray(v, dtype=float) for v in values])
     if not np.all(np.isfinite(stack)):
-        raise ValueError("a side state's delay is not finite")
+        raise ValueError(f"a side state's {quantity} is not finite")
     return np.argmax(stack, axis=0)
+
+
+def point_values(task_name: str, points: list[dict], key: str) -> list[float]:
+    """One measured quantity of every point of a run; a point without it is an error."""
+    lost = [tuple(p["at"]) for p in points if key not in p]
+    if lost:
+        raise SpiceError(f"{task_name}: no {key} at {lost[:3]}")
+    return [float(p[key]) for p in points]
 
 
 def screen_points(grid: kit.Table) -> list[tuple[int, int]]:
@@ -300,19 +308,28 @@ def screen_points(grid: kit.Table) -> list[tuple[int, int]]:
     return list(dict.fromkeys(pts))
 
 
-def kept_states(delays: dict[str, np.ndarray], keep_within_s: float) -> list[str]:
-    """The states a screen keeps, {state: its delays at the screen points, in one order}: each state that is the
-    slowest at some screened point, or within keep_within_s of the slowest there, in the order given. A missing or
-    non-finite delay, or states screened at different numbers of points, is an error."""
+def kept_states(delays: dict[str, np.ndarray], transitions: dict[str, np.ndarray],
+                keep_within_s: float) -> list[str]:
+    """The states a screen keeps ({state: its values at the screen points, in one order}, delays and written
+    transitions): each state whose delay or transition is the largest at some screened point, or within
+    keep_within_s of the largest there, in the order of `delays`. A state without transitions, a missing or
+    non-finite value, or states screened at different numbers of points, is an error."""
     if not delays:
         raise ValueError("no side state to screen")
-    stack = np.stack([np.asarray(d, dtype=float) for d in delays.values()])
-    if stack.ndim != 2 or stack.shape[1] == 0:
-        raise ValueError("the side states were not screened at one set of points")
-    if not np.all(np.isfinite(stack)):
-        raise ValueError("a side state's screened delay is not finite")
-    near = stack >= stack.max(axis=0) - keep_within_s
-    return [label for label, keep in zip(delays, near.any(axis=1)) if keep]
+    if set(transitions) != set(delays):
+        raise ValueError(f"transitions of states {list(transitions)}, delays of {list(delays)}")
+    near = []
+    for quantity, values in (("delay", delays), ("transition", transitions)):
+        stack = np.stack([np.asarray(values[label], dtype=float) for label in delays])
+        if stack.ndim != 2 or stack.shape[1] == 0:
+            raise ValueError("the side states were not screened at one set of points")
+        if not np.all(np.isfinite(stack)):
+            raise ValueError(f"a side state's screened {quantity} is not finite")
+        near.append(stack >= stack.max(axis=0) - keep_within_s)
+    if near[0].shape != near[1].shape:
+        raise ValueError("the delays and transitions were screened at different points")
+    keep = near[0].any(axis=1) | near[1].any(axis=1)
+    return [label for label, k in zip(delays, keep) if k]
 
 
 @dataclass(frozen=True)
@@ -327,6 +344,7 @@ class ScreenRow:
     slew: float                # library units, as index_1
     load: float                # as index_2
     delay_s: float
+    trans_s: float             # as written: the measured time over the slew derate
     kept: bool
 
 
@@ -346,29 +364,38 @@ def screen(groups: dict[tuple, tuple[kit.Arc, list[dict[str, int]]]], hdr: kit.H
             tasks.append(TableTask(key[0], key[1], arc, key[3], st, only=screen_points(grid)))
             owners.append(key)
     results = run_tables(tasks, hdr, cells, params, models, netlists, build, workers) if tasks else []
-    delays: dict[tuple, dict[str, list[tuple[tuple[int, int], float]]]] = {}
+
+    # (point, delay, written transition) of every state screened
+    got_all: dict[tuple, dict[str, list[tuple[tuple[int, int], float, float]]]] = {}
     for key, t, r in zip(owners, tasks, results):
-        delays.setdefault(key, {})[t.state_label] = [(tuple(p["at"]), float(p["delay_s"])) for p in r["points"]]
+        delays = point_values(t.name, r["points"], "delay_s")
+        trans = [x / hdr.slew_derate for x in point_values(t.name, r["points"], "trans_s")]
+        got_all.setdefault(key, {})[t.state_label] = [(tuple(p["at"]), d, tr)
+                                                      for p, d, tr in zip(r["points"], delays, trans)]
     kept, rows = {}, []
     for key, (arc, states) in groups.items():
         if len(states) < 2:
             kept[key] = list(states)
             continue
-        got = delays.get(key, {})
+        got = got_all.get(key, {})
         lost = [kit.state_label(st) for st in states if kit.state_label(st) not in got]
         if lost:
             raise SpiceError(f"{'/'.join(key)}: no screen result for state {', '.join(lost)}")
-        ats = [at for at, _ in next(iter(got.values()))]
+        ats = [p[0] for p in next(iter(got.values()))]
         for label, pts in got.items():
-            if [at for at, _ in pts] != ats:
-                raise SpiceError(f"{'/'.join(key)}: state {label} was screened at {[at for at, _ in pts]}, "
+            if [p[0] for p in pts] != ats:
+                raise SpiceError(f"{'/'.join(key)}: state {label} was screened at {[p[0] for p in pts]}, "
                                  f"not {ats}")
-        labels = kept_states({label: [d for _, d in pts] for label, pts in got.items()}, keep_s)
+        try:
+            labels = kept_states({label: [p[1] for p in pts] for label, pts in got.items()},
+                                 {label: [p[2] for p in pts] for label, pts in got.items()}, keep_s)
+        except ValueError as e:
+            raise SpiceError(f"{'/'.join(key)}: {e}") from e
         kept[key] = [st for st in states if kit.state_label(st) in labels]
         grid = arc.rise if key[3] == "rise" else arc.fall
         for label, pts in got.items():
-            rows += [ScreenRow(*key, label, at, float(grid.index_1[at[0]]), float(grid.index_2[at[1]]), d,
-                               label in labels) for at, d in pts]
+            rows += [ScreenRow(*key, label, at, float(grid.index_1[at[0]]), float(grid.index_2[at[1]]), d, tr,
+                               label in labels) for at, d, tr in pts]
     return kept, rows
 
 
@@ -378,8 +405,11 @@ def screen(groups: dict[tuple, tuple[kit.Arc, list[dict[str, int]]]], hdr: kit.H
 
 def assemble(tasks: list[TableTask], results: list[dict], hdr: kit.Header, cells: dict[str, kit.Cell],
              cell_names: list[str], vdd: float, cap_cfg: dict) -> dict[str, dict]:
-    """The tables of each arc and output edge (the slowest side state per grid point, with its current) and the
-    input pins' capacitances, from the reduced results of the table runs (tasks[k] gave results[k])."""
+    """The tables of each arc and output edge and the input pins' capacitances, from the reduced results of the
+    table runs (tasks[k] gave results[k]). Per grid point, cell_rise/cell_fall take the state with the largest
+    delay and rise/fall_transition the state with the largest transition, which can be another one; the output
+    current, C1 and C2 come with the delay's state (the point's "state", the transition's is
+    "transition_state")."""
     if len(tasks) != len(results):
         raise ValueError(f"{len(tasks)} tasks but {len(results)} results")
     per_cell: dict[str, dict] = {cn: {"arcs": {}, "q_in": {}} for cn in cell_names}
@@ -390,17 +420,21 @@ def assemble(tasks: list[TableTask], results: list[dict], hdr: kit.Header, cells
         arc = items[0][0].arc
         grid = arc.rise if edge == "rise" else arc.fall
         shape = (len(grid.index_1), len(grid.index_2))
-        delays = [np.array([p["delay_s"] for p in r["points"]]).reshape(shape) for _, r in items]
-        pick = pick_slowest(delays)
+        delays = [np.array(point_values(t.name, r["points"], "delay_s")).reshape(shape) for t, r in items]
+        trans = [np.array(point_values(t.name, r["points"], "trans_s")).reshape(shape) / hdr.slew_derate
+                 for t, r in items]
+        by_delay = pick_slowest(delays).ravel()
+        by_trans = pick_slowest(trans, "transition").ravel()
+        every_trans = np.stack(trans).reshape(len(items), -1)
         pts = []
         for n, _ in enumerate(items[0][1]["points"]):
-            k = int(pick.ravel()[n])
+            k, m = int(by_delay[n]), int(by_trans[n])
             p = dict(items[k][1]["points"][n])
-            p["state"] = items[k][0].state_label
+            p["state"], p["transition_state"] = items[k][0].state_label, items[m][0].state_label
             pts.append(p)
         table = {"index_1": grid.index_1, "index_2": grid.index_2, "in_edge": items[0][0].in_edge,
                  "delay_s": np.array([p["delay_s"] for p in pts]).reshape(shape),
-                 "trans_s": np.array([p["trans_s"] / hdr.slew_derate for p in pts]).reshape(shape),
+                 "trans_s": every_trans[by_trans, np.arange(by_trans.size)].reshape(shape),
                  "c1_F": np.array([p["c1_F"] for p in pts]).reshape(shape),
                  "c2_F": np.array([p["c2_F"] for p in pts]).reshape(shape),
                  "points": pts, "states": sorted({t.state_label for t, _ in items})}

@@ -154,56 +154,96 @@ def cmd_report(a) -> int:
 
 
 def screening_study(a, build: Path) -> str:
-    """Every side state of one arc at every grid point of one corner against the screen, and the screen counts of
-    every corner of the set's build."""
+    """Every side state at every grid point of the table with the most states of each multi-state cell of the set
+    (or of the arc given with --arc) at the corners asked for, against the tables and screens of the set's build,
+    and the screen counts of those corners."""
     import numpy as np
 
     from . import characterise as ch
     from . import kit, liberty, report
-    from .corners import cell_set, load_params
+    from .corners import cell_set, corner, load_params
     from .netlist import write_models
 
     params = load_params()
-    hdr, cells = ch.load_cells([a.cell])
-    arc = next((x for x in cells[a.cell].arcs if x.key == a.arc), None)
-    if arc is None:
-        raise SystemExit(f"ERROR {a.cell} has no arc {a.arc}")
-    states = kit.side_states(cells[a.cell], arc)
-    if len(states) < 2:
-        raise SystemExit(f"ERROR {a.cell} {a.arc} has one side state: there is nothing to screen")
-    netlist = build / "netlists" / a.corner / f"{a.cell}.sp"
-    if not netlist.is_file():
-        raise SystemExit(f"ERROR {netlist} missing: run `overtime characterise --set {a.set}` first")
-    nets = {(a.corner, a.cell): netlist.resolve()}
+    names = cell_set(a.set)
+    strays = sorted(set(a.cell or []) - set(names))
+    if strays:
+        raise SystemExit(f"ERROR {', '.join(strays)} not in the {a.set} set")
+    corners = a.corner or [c["name"] for c in params["corner"]]
+    for cn in corners:
+        try:
+            corner(params, cn)
+        except KeyError as e:
+            raise SystemExit(f"ERROR {e.args[0]}") from e
+    hdr, cells = ch.load_cells(names)
+    chosen = [n for n in names if not a.cell or n in a.cell]
+    if a.arc:
+        if len(chosen) != 1:
+            raise SystemExit("ERROR --arc goes with exactly one --cell")
+        arcs = {chosen[0]: a.arc}
+    else:
+        arcs = report.largest_tables({n: [(x.key, len(kit.side_states(cells[n], x))) for x in cells[n].arcs]
+                                      for n in chosen})
+        if not arcs:
+            raise SystemExit(f"ERROR no cell of {', '.join(chosen)} has an arc with more than one side state")
+    tables = {}
+    for name, key in arcs.items():
+        arc = next((x for x in cells[name].arcs if x.key == key), None)
+        if arc is None:
+            raise SystemExit(f"ERROR {name} has no arc {key}")
+        states = kit.side_states(cells[name], arc)
+        if len(states) < 2:
+            raise SystemExit(f"ERROR {name} {key} has one side state: there is nothing to screen")
+        tables[name] = (arc, states)
+
+    # every state on the whole grid, every corner in one pool
+    nets = {}
+    for cn in corners:
+        for name in tables:
+            netlist = build / "netlists" / cn / f"{name}.sp"
+            if not netlist.is_file():
+                raise SystemExit(f"ERROR {netlist} missing: run `overtime characterise --set {a.set}` first")
+            nets[(cn, name)] = netlist.resolve()
     models = write_models(build, cells)
     edges = ("rise", "fall")
-    groups = {(a.corner, a.cell, arc.key, e): (arc, states) for e in edges}
-    kept, rows = ch.screen(groups, hdr, cells, params, models, nets, build, a.jobs)
-    tasks = [ch.TableTask(a.corner, a.cell, arc, e, st) for e in edges for st in states]
+    tasks = [ch.TableTask(cn, name, arc, e, st) for cn in corners for name, (arc, states) in tables.items()
+             for e in edges for st in states]
     results = ch.run_tables(tasks, hdr, cells, params, models, nets, build, a.jobs)
-    study, spread = {}, {}
-    for e in edges:
-        grid = getattr(arc, e)
-        shape = (len(grid.index_1), len(grid.index_2))
-        delays = {t.state_label: np.array([p["delay_s"] for p in r["points"]]).reshape(shape)
-                  for t, r in zip(tasks, results) if t.out_edge == e}
-        study[e] = report.screen_risk(delays, [kit.state_label(st) for st in kept[(a.corner, a.cell, arc.key, e)]],
-                                      len(ch.screen_points(grid)))
-        at_points: dict[tuple, list[float]] = {}
-        for r in rows:
-            if r.out_edge == e:
-                at_points.setdefault(r.at, []).append(r.delay_s)
-        gaps = [max(v) - min(v) for v in at_points.values()]
-        spread[e] = (min(gaps), max(gaps))
-    set_cells = ch.load_cells(cell_set(a.set))[1]
+
+    # each table against the build's screen and written values
+    keep_s = float(params["side_states"]["keep_within_ps"]) * 1e-12
+    lib = build / "lib" / a.set
+    studies, screens = [], {}
+    for cn in corners:
+        screens[cn] = report.read_screen(lib / cn / liberty.SCREEN_FILE)
+        written = report.read_points(lib / cn / liberty.POINTS_FILE)
+        for name, (arc, _) in tables.items():
+            for e in edges:
+                grid = getattr(arc, e)
+                shape = (len(grid.index_1), len(grid.index_2))
+                runs = {}
+                for t, r in zip(tasks, results):
+                    if (t.corner, t.cell, t.out_edge) != (cn, name, e):
+                        continue
+                    trans = np.array(ch.point_values(t.name, r["points"], "trans_s")) / hdr.slew_derate
+                    runs[t.state_label] = {"delay_s": np.array(ch.point_values(t.name, r["points"], "delay_s"))
+                                           .reshape(shape), "transition_s": trans.reshape(shape)}
+                try:
+                    kept = report.kept_of(screens[cn], name, arc.key, e, list(runs))
+                    table = report.written_table(written, name, arc, e, grid.index_1, grid.index_2)
+                    study = report.screen_study(runs, kept, table, keep_s, len(ch.screen_points(grid)))
+                except ValueError as err:
+                    raise SystemExit(f"ERROR {cn}: {err}") from err
+                studies.append({"corner": cn, "cell": name, "arc": arc.key, "edge": e,
+                                "index_1": grid.index_1, "index_2": grid.index_2, **study})
+
+    # the screen's counts over the set's every table
     grid_points = {(c.name, x.key, e): len(getattr(x, e).index_1) * len(getattr(x, e).index_2)
-                   for c in set_cells.values() for x in c.arcs for e in edges}
-    counts = {}
-    for c in params["corner"]:
-        counts[c["name"]] = report.screen_counts(
-            report.read_screen(build / "lib" / a.set / c["name"] / liberty.SCREEN_FILE), grid_points)
-    command = (f"overtime report screening --set {a.set} --corner {a.corner} --cell {a.cell} --arc {a.arc}")
-    return report.screening_text(study, a.cell, a.arc, a.corner, counts, spread, command,
+                   for c in cells.values() for x in c.arcs for e in edges}
+    counts = {cn: report.screen_counts(screens[cn], grid_points) for cn in corners}
+    command = (f"overtime report screening --set {a.set}" + "".join(f" --corner {c}" for c in (a.corner or []))
+               + "".join(f" --cell {c}" for c in (a.cell or [])) + (f" --arc {a.arc}" if a.arc else ""))
+    return report.screening_text(studies, counts, command, a.set, bool(a.arc), len(tasks),
                                  float(params["side_states"]["keep_within_ps"]))
 
 
@@ -419,9 +459,10 @@ def main(argv=None) -> int:
                             "reports/screening.md or reports/reference_SET.md from the build")
     p.add_argument("what", choices=["devices", "methods", "screening", "reference"])
     p.add_argument("--set", default="sample")
-    p.add_argument("--corner", default="tt_025C_1v80", help="the corner of `screening`")
-    p.add_argument("--cell", default="sky130_fd_sc_hd__a221oi_1", help="the cell of `screening`")
-    p.add_argument("--arc", default="C1_Y_negative_unate", help="the arc of `screening`")
+    p.add_argument("--corner", action="append",
+                   help="screening: a corner of the study (repeat; default: every corner of the parameters)")
+    p.add_argument("--cell", action="append", help="screening: a cell of the set to study (repeat; default: all)")
+    p.add_argument("--arc", help="screening: with one --cell, this arc instead of the one with the most states")
     p.add_argument("-j", "--jobs", type=int, default=None)
     p.add_argument("--model", default="logtime", choices=["logtime", "powerlaw", "dcworst"],
                    help="the stress model of `methods`")

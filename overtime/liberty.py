@@ -409,17 +409,18 @@ def csv_rows(path: Path, columns: list[str], missing: str = "") -> list[tuple[in
 
 POINTS_FILE = "points.csv"              # beside each corner's per-cell Liberty files
 POINTS_COLUMNS = ["cell", "pin", "related_pin", "timing_sense", "when", "edge", "index_1", "index_2", "state",
-                  "delay_s", "transition_s"]
+                  "delay_s", "transition_s", "transition_state"]
 
 
 def write_points(path: Path, cells: list[kit.Cell], results: dict[str, dict], hdr: kit.Header) -> Path:
-    """One row per written table point: the side state that gave it (the slowest) and its delay and transition
-    (the cell_rise/cell_fall and rise/fall_transition values, in seconds). The method comparison reads it, so that
-    two corners are compared only where the same side state made the point."""
+    """One row per written table point: its delay and transition (the cell_rise/cell_fall and rise/fall_transition
+    values, in seconds), `state`, the side state with the largest delay, which also gave the point's output current
+    and receiver capacitances, and `transition_state`, the one with the largest transition. The method comparison
+    reads it, so that two corners are compared only where the same side state made the delay."""
     def row(t, p):
         i, j = (int(x) for x in p["at"])
         return [_n(t["index_1"][i]), _n(t["index_2"][j]), p["state"], f"{float(t['delay_s'][i, j]):.9g}",
-                f"{float(t['trans_s'][i, j]):.9g}"]
+                f"{float(t['trans_s'][i, j]):.9g}", p["transition_state"]]
     return _write_rows(path, POINTS_COLUMNS, cells, results, row)
 
 
@@ -445,12 +446,12 @@ def write_receiver(path: Path, cells: list[kit.Cell], results: dict[str, dict], 
 
 
 SCREEN_FILE = "screen.csv"              # beside each corner's per-cell Liberty files
-SCREEN_COLUMNS = ["cell", "arc", "edge", "state", "index_1", "index_2", "delay_s", "kept"]
+SCREEN_COLUMNS = ["cell", "arc", "edge", "state", "index_1", "index_2", "delay_s", "transition_s", "kept"]
 
 
 def write_screen(path: Path, rows: list) -> Path:
     """One row per side state and screened point of every table with more than one state (characterise.ScreenRow):
-    its delay and whether the screen kept the state for the whole grid."""
+    its delay, its transition as written and whether the screen kept the state for the whole grid."""
     import csv
 
     path.parent.mkdir(parents=True, exist_ok=True)
@@ -459,5 +460,5 @@ def write_screen(path: Path, rows: list) -> Path:
         w.writerow(SCREEN_COLUMNS)
         for r in rows:
             w.writerow([r.cell, r.arc, r.out_edge, r.state, _n(r.slew), _n(r.load), f"{r.delay_s:.9g}",
-                        "yes" if r.kept else "no"])
+                        f"{r.trans_s:.9g}", "yes" if r.kept else "no"])
     return path

@@ -198,37 +198,114 @@ def methods_text(stats: dict, per_cell: dict[str, dict], card_corner: str, sourc
 # Side-state screen: what it saves and what it risks
 # --------------------------------------------------------------------------------------------------
 
-def screen_risk(delays: dict[str, np.ndarray], kept: list[str], screen_points: int) -> dict:
-    """The screen against every state at every point of one table ({state: delays on the whole grid}): the points
-    where the slowest kept state is not the slowest of all, and by how much it is faster there. A kept state that
-    was not run, no kept state, grids of different shapes or a non-finite delay is an error."""
-    if not kept or any(k not in delays for k in kept):
-        raise ValueError(f"kept states {kept} are not all among the states run ({sorted(delays)})")
-    labels = list(delays)
-    stack = np.stack([np.asarray(delays[k], dtype=float) for k in labels])
-    if not np.all(np.isfinite(stack)):
-        raise ValueError("a state's delay is not finite")
-    slowest = stack.max(axis=0)
-    mine = stack[[labels.index(k) for k in kept]].max(axis=0)
-    short = slowest - mine
-    worst = np.unravel_index(int(np.argmax(short)), short.shape)
-    return {"states": len(labels), "kept": list(kept), "points": int(short.size),
-            "missed_points": int(np.count_nonzero(short > 0)), "largest_miss_s": float(short.max()),
-            "largest_at": tuple(int(x) for x in worst),
-            "state_points_screened": screen_points * len(labels) + int(short.size) * len(kept),
-            "state_points_full": int(short.size) * len(labels)}
+QUANTITIES = {"delay_s": "delay", "transition_s": "transition"}
+
+
+def index_text(x: float) -> str:
+    """An axis value as points.csv and screen.csv spell it (six significant digits, as Liberty's own)."""
+    return f"{float(x):.6g}"
+
+
+def largest_tables(arcs: dict[str, list[tuple[str, int]]]) -> dict[str, str]:
+    """The arc with the most side states of each cell ({cell: [(arc key, states)] in the cell's order}), the first
+    of equal ones, for every cell whose largest has more than one state."""
+    out = {}
+    for cell, counts in arcs.items():
+        best = None
+        for key, n in counts:
+            if best is None or n > best[1]:
+                best = (key, n)
+        if best is not None and best[1] > 1:
+            out[cell] = best[0]
+    return out
+
+
+def screen_study(runs: dict[str, dict[str, np.ndarray]], kept: list[str], table: dict[str, np.ndarray],
+                 limit_s: float, screen_points: int) -> dict:
+    """The screen against every state at every point of one table. runs: {state: {"delay_s", "transition_s"}} on
+    the whole grid, kept: the states the screen kept, table: the written "delay_s" and "transition_s". For each
+    quantity, the points where a dropped state exceeds the table and by how much at most, and the list of
+    (quantity, (i, j), state, state's value, table's value) where one exceeds it by more than limit_s. The table
+    must be the largest of the kept states point by point (to 1e-8, the nine digits of points.csv), or it was not
+    built from these runs. A kept state that was not run, no kept state, a missing quantity, another grid shape
+    or a non-finite value is an error."""
+    labels = list(runs)
+    if not kept or any(k not in runs for k in kept):
+        raise ValueError(f"kept states {kept} are not all among the states run ({labels})")
+    dropped = [k for k in labels if k not in kept]
+    out = {"states": len(labels), "kept": list(kept), "points": 0, "listed": []}
+    for key, quantity in QUANTITIES.items():
+        lost = [k for k in labels if key not in runs[k]]
+        if lost or key not in table:
+            raise ValueError(f"no {quantity} of {', '.join(lost) or 'the table'}")
+        stack = np.stack([np.asarray(runs[k][key], dtype=float) for k in labels])
+        written = np.asarray(table[key], dtype=float)
+        if stack.shape[1:] != written.shape:
+            raise ValueError(f"the {quantity} runs are on a {stack.shape[1:]} grid, the table on {written.shape}")
+        if not (np.all(np.isfinite(stack)) and np.all(np.isfinite(written))):
+            raise ValueError(f"a {quantity} is not finite")
+        mine = stack[[labels.index(k) for k in kept]].max(axis=0)
+        off = ~np.isclose(mine, written, rtol=1e-8, atol=0)
+        if off.any():
+            at = tuple(int(x) for x in np.argwhere(off)[0])
+            raise ValueError(f"the written {quantity} at {at} is {written[at] * 1e12:.6g} ps, the largest kept "
+                             f"state gives {mine[at] * 1e12:.6g} ps: the build was not made from these runs")
+        # a kept state never exceeds the table, so its excess counts as none
+        excess = np.zeros(written.shape)
+        for label in dropped:
+            value = stack[labels.index(label)]
+            excess = np.maximum(excess, value - written)
+            out["listed"] += [(quantity, at, label, float(value[at]), float(written[at]))
+                              for at in np.ndindex(written.shape) if value[at] > written[at] + limit_s]
+        out[quantity] = {"missed_points": int(np.count_nonzero(excess > 0)), "largest_miss_s": float(excess.max())}
+        out["points"] = int(written.size)
+    out["state_points_screened"] = screen_points * len(labels) + out["points"] * len(kept)
+    out["state_points_full"] = out["points"] * len(labels)
+    return out
 
 
 def read_screen(path: Path) -> list[dict]:
-    """The screen.csv beside a corner's Liberty; a missing file, a wrong header, a short row or a kept field other
-    than yes or no is an error."""
+    """The screen.csv beside a corner's Liberty; a missing file, a wrong header, a short row, a delay or
+    transition that is not a finite number, or a kept field other than yes or no is an error."""
     rows = []
     for n, r in liberty.csv_rows(path, liberty.SCREEN_COLUMNS):
         if r["kept"] not in ("yes", "no"):
             raise ValueError(f"{path}:{n}: not a screen row: {list(r.values())}")
-        r["delay_s"] = float(r["delay_s"])
+        for key in QUANTITIES:
+            try:
+                r[key] = float(r[key])
+            except ValueError as e:
+                raise ValueError(f"{path}:{n}: {key}: {e}") from e
+            if not math.isfinite(r[key]):
+                raise ValueError(f"{path}:{n}: {key} is not finite")
         rows.append(r)
     return rows
+
+
+def kept_of(rows: list[dict], cell: str, arc: str, edge: str, states: list[str]) -> list[str]:
+    """The states that the screen of screen.csv kept for one table, in the order of `states`, the states run. A
+    table without rows, or one screened in other states than those run, is an error."""
+    mine = {r["state"]: r["kept"] == "yes" for r in rows if (r["cell"], r["arc"], r["edge"]) == (cell, arc, edge)}
+    if not mine:
+        raise ValueError(f"{cell} {arc} {edge}: not in screen.csv")
+    if set(mine) != set(states):
+        raise ValueError(f"{cell} {arc} {edge}: screened in {sorted(mine)}, run in {sorted(states)}")
+    return [s for s in states if mine[s]]
+
+
+def written_table(points: dict[tuple, dict], cell: str, arc, edge: str, index_1, index_2) -> dict[str, np.ndarray]:
+    """The written delay and transition of one table on its grid, from read_points(); a point missing from the
+    file is an error."""
+    out = {key: np.empty((len(index_1), len(index_2))) for key in QUANTITIES}
+    for i, a in enumerate(index_1):
+        for j, b in enumerate(index_2):
+            k = (cell, arc.pin, arc.related_pin, arc.sense, arc.when or "", edge, index_text(a), index_text(b))
+            if k not in points:
+                raise ValueError(f"{cell} {arc.key} {edge}: no written point at ({index_text(a)}, "
+                                 f"{index_text(b)}) in points.csv")
+            for key in QUANTITIES:
+                out[key][i, j] = points[k][key]
+    return out
 
 
 def screen_counts(rows: list[dict], grid_points: dict[tuple[str, str, str], int]) -> dict:
@@ -245,26 +322,48 @@ def screen_counts(rows: list[dict], grid_points: dict[tuple[str, str, str], int]
             "every_points": sum(grid_points[k[:3]] for k in states)}
 
 
-def screening_text(study: dict[str, dict], cell: str, arc: str, corner: str, counts: dict[str, dict],
-                   spread: dict[str, tuple[float, float]], command: str, keep_within_ps: float = 0.2) -> str:
-    """reports/screening.md: the study on one arc (per output edge) and the screen's counts per corner."""
+def screening_text(studies: list[dict], counts: dict[str, dict], command: str, set_name: str, arc_given: bool,
+                   state_tables: int, keep_within_ps: float = 0.2) -> str:
+    """reports/screening.md: the study of each table (screen_study() with its "corner", "cell", "arc", "edge",
+    "index_1" and "index_2"), the points where a dropped state exceeds the table by more than keep_within_ps, and
+    the screen's counts per corner."""
+    corners = list(dict.fromkeys(s["corner"] for s in studies))
+    if arc_given:
+        which = "the arc asked for, both output edges"
+    else:
+        which = (f"for each cell of the set `{set_name}` with more than one side state on some arc, the arc with "
+                 "the most states (the first of equal ones in the cell's order), both output edges")
     lines = ["# Side-state screen", "", _stamp(command), "",
-             f"Every side state of `{cell}` {arc} was run at every point of its grid at `{corner}` and compared "
-             "with the screen, which runs every state at the grid's four corners and centre and fills the grid "
-             f"only with the states slowest there or within {keep_within_ps:g} ps of the slowest at one of those "
-             "points. A miss "
-             "is a point where the slowest kept state is faster than the slowest of all states.", "",
-             "| output edge | states | kept | spread at the screen points ps | points | missed points | largest miss "
-             "ps | state points run (screen / every state) |",
-             "|---|---|---|---|---|---|---|---|"]
-    for edge, s in study.items():
-        lo, hi = spread[edge]
-        lines.append(f"| {edge} | {s['states']} | {len(s['kept'])} ({'; '.join(s['kept'])}) | "
-                     f"{lo * 1e12:.2f} to {hi * 1e12:.2f} | {s['points']} | {s['missed_points']} | "
-                     f"{s['largest_miss_s'] * 1e12:.3f} | {s['state_points_screened']} / {s['state_points_full']} |")
-    lines += ["", "The spread is the slowest minus the fastest state's delay at each screen point, least and most "
-              "over the five points.", "",
-              "Screen counts of the build, from each corner's `screen.csv`:", "",
+             f"Every side state of the tables below was run at every point of its grid at {', '.join(corners)} "
+             f"({state_tables} state tables) and compared with the table as the build wrote it (`points.csv`). "
+             f"The tables are {which}. The screen runs every state at the grid's four corners and centre and fills "
+             "the grid with the states whose delay or transition is the largest there, or within "
+             f"{keep_within_ps:g} ps of the largest at one of those points. The table takes the largest delay of "
+             "the kept states at each point and, apart from it, their largest transition. A miss is a point where "
+             "a state that the screen dropped exceeds the written table.", "",
+             "| corner | cell | arc | edge | states | kept | points | delay missed points | largest delay miss ps | "
+             "transition missed points | largest transition miss ps | state points run (screen / every state) |",
+             "|---|---|---|---|---|---|---|---|---|---|---|---|"]
+    for s in studies:
+        d, t = s["delay"], s["transition"]
+        lines.append(f"| {s['corner']} | {s['cell'].removeprefix('sky130_fd_sc_hd__')} | {s['arc']} | {s['edge']} | "
+                     f"{s['states']} | {len(s['kept'])} ({'; '.join(s['kept'])}) | {s['points']} | "
+                     f"{d['missed_points']} | {d['largest_miss_s'] * 1e12:.3f} | {t['missed_points']} | "
+                     f"{t['largest_miss_s'] * 1e12:.3f} | {s['state_points_screened']} / {s['state_points_full']} |")
+    listed = [(s, item) for s in studies for item in s["listed"]]
+    lines.append("")
+    if listed:
+        lines += [f"Points where a dropped state exceeds the table by more than {keep_within_ps:g} ps:", "",
+                  "| corner | cell | arc | edge | quantity | index_1 | index_2 | state | state ps | table ps | "
+                  "excess ps |", "|---|---|---|---|---|---|---|---|---|---|---|"]
+        for s, (quantity, (i, j), state, value, written) in listed:
+            lines.append(f"| {s['corner']} | {s['cell'].removeprefix('sky130_fd_sc_hd__')} | {s['arc']} | "
+                         f"{s['edge']} | {quantity} | {index_text(s['index_1'][i])} | "
+                         f"{index_text(s['index_2'][j])} | {state} | {value * 1e12:.3f} | {written * 1e12:.3f} | "
+                         f"{(value - written) * 1e12:.3f} |")
+    else:
+        lines.append(f"No dropped state exceeds the table by more than {keep_within_ps:g} ps at any point studied.")
+    lines += ["", "Screen counts of the build, from each corner's `screen.csv`:", "",
               "| corner | tables screened | state points screened | states screened | states kept | state points "
               "of their grids (kept states / every state) |",
               "|---|---|---|---|---|---|"]

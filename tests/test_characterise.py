@@ -13,9 +13,17 @@ def test_pick_slowest_both_orders():
     np.testing.assert_array_equal(ch.pick_slowest([b, a]), [[0, 1], [0, 1]])
 
 
+def test_pick_slowest_takes_the_first_of_equal_values():
+    a = np.array([1.0, 5.0])
+    np.testing.assert_array_equal(ch.pick_slowest([a, a.copy(), a + 1.0]), [2, 2])
+    np.testing.assert_array_equal(ch.pick_slowest([a, a.copy()], "transition"), [0, 0])
+
+
 def test_pick_slowest_rejects_nan_and_empty():
-    with pytest.raises(ValueError):
+    with pytest.raises(ValueError, match="delay is not finite"):
         ch.pick_slowest([np.array([1.0, np.nan]), np.array([1.0, 2.0])])
+    with pytest.raises(ValueError, match="transition is not finite"):
+        ch.pick_slowest([np.array([1.0, 2.0]), np.array([np.inf, 2.0])], "transition")
     with pytest.raises(ValueError):
         ch.pick_slowest([])
 

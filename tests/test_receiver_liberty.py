@@ -343,7 +343,7 @@ def test_points_rows_map_to_slew_and_load_indices(tmp_path):
     head = ",".join(liberty.POINTS_COLUMNS)
     rows = [("0.5", "0.01", "B=1"), ("0.01", "0.002", "B=0"), ("0.5", "0.002", "B=1;x"), ("0.01", "0.01", "B=0;x")]
     path = tmp_path / "points.csv"
-    path.write_text(head + "\n" + "".join(f"x,Y,A,negative_unate,B,fall,{s},{ld},{st},1e-10,1e-10\n"
+    path.write_text(head + "\n" + "".join(f"x,Y,A,negative_unate,B,fall,{s},{ld},{st},1e-10,1e-10,{st}\n"
                                           for s, ld, st in rows))
     assert receiver.read_states(path) == {("x", "A_Y_negative_unate_when_B", "fall"): {
         (1, 1): "B=1", (0, 0): "B=0", (1, 0): "B=1;x", (0, 1): "B=0;x"}}

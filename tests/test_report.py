@@ -19,7 +19,7 @@ def _write(path, rows):
 
 def _row(cell, edge, i1, i2, state, delay_ps, trans_ps=20.0):
     return [cell, "Y", "A", "negative_unate", "", edge, i1, i2, state, f"{delay_ps * 1e-12:.9g}",
-            f"{trans_ps * 1e-12:.9g}"]
+            f"{trans_ps * 1e-12:.9g}", state]
 
 
 def _pts(tmp_path, name, delays, states=None):
@@ -97,7 +97,7 @@ def test_points_written_by_the_characteriser_read_back_at_their_grid_point(tmp_p
         n1, n2 = len(g.index_1), len(g.index_2)
         # every value differs: delay = 1 ps x (10 i + j) (+ 500 ps on fall), transition = 2 x delay
         d = (np.add.outer(10.0 * np.arange(n1), np.arange(n2)) + (500.0 if e == "fall" else 0.0)) * 1e-12
-        pts = [{"at": [i, j], "state": "none"} for i in range(n1) for j in range(n2)]
+        pts = [{"at": [i, j], "state": "none", "transition_state": "none"} for i in range(n1) for j in range(n2)]
         ar[e] = {"index_1": g.index_1, "index_2": g.index_2, "delay_s": d, "trans_s": 2 * d, "points": pts}
     res = {c.name: {"arcs": {arc.key: ar}}}
     pts = report.read_points(liberty.write_points(tmp_path / liberty.POINTS_FILE, [c], res, hdr))

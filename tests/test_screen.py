@@ -1,6 +1,7 @@
-"""Side-state screen (*overtime-ccs: method*, "Side states"): the screened points, the states kept within
-keep_within_ps of the slowest, the table taking the slowest kept state per point, screen.csv, and refined axes of
-some cells merged into an earlier axes file."""
+"""Side-state screen (*overtime-ccs: method*, "Side states"): the screened points, the states kept by delay or
+transition within keep_within_ps of the largest, the tables taking the largest delay and the largest transition of
+the kept states per point, points.csv and screen.csv, and refined axes of some cells merged into an earlier axes
+file."""
 import copy
 import csv
 import tomllib
@@ -31,36 +32,79 @@ def test_screen_points_are_the_corners_and_the_lower_middle_centre():
     assert ch.screen_points(_grid(2, 2)) == [(0, 0), (0, 1), (1, 0), (1, 1)]
 
 
-def test_a_state_just_inside_the_limit_is_kept_and_one_just_past_it_is_dropped():
+def _far(values: dict[str, np.ndarray], lead: str) -> dict[str, np.ndarray]:
+    """Every state but `lead` 5 ps below it, so that the other quantity keeps none of them."""
+    return {k: values[lead] - (0.0 if k == lead else 5.0) * PS for k in values}
+
+
+@pytest.mark.parametrize("by", ["delay", "transition"])
+def test_a_state_just_inside_the_limit_is_kept_and_one_just_past_it_is_dropped(by):
     keep = 0.2 * PS
     slow = np.array([50.0, 80.0]) * PS
-    got = ch.kept_states({"a": slow, "in": slow - 0.19 * PS, "at": slow - keep, "out": slow - 0.21 * PS}, keep)
-    assert got == ["a", "in", "at"]
+    near = {"a": slow, "in": slow - 0.19 * PS, "at": slow - keep, "out": slow - 0.21 * PS}
+    delays, trans = (near, _far(near, "a")) if by == "delay" else (_far(near, "a"), near)
+    assert ch.kept_states(delays, trans, keep) == ["a", "in", "at"]
 
 
-def test_a_state_slowest_at_one_screened_point_is_kept():
-    got = ch.kept_states({"a": np.array([50.0, 40.0]) * PS, "b": np.array([45.0, 41.0]) * PS,
-                          "c": np.array([44.0, 39.0]) * PS}, 0.2 * PS)
-    assert got == ["a", "b"]
+@pytest.mark.parametrize("by", ["delay", "transition"])
+def test_a_state_slowest_at_one_screened_point_is_kept(by):
+    values = {"a": np.array([50.0, 40.0]) * PS, "b": np.array([45.0, 41.0]) * PS, "c": np.array([44.0, 39.0]) * PS}
+    other = {k: np.array([30.0, 30.0]) * PS - (0.0 if k == "a" else 5.0) * PS for k in values}
+    delays, trans = (values, other) if by == "delay" else (other, values)
+    assert ch.kept_states(delays, trans, 0.2 * PS) == ["a", "b"]
 
 
-def test_kept_states_both_orders_and_a_tie():
+def test_a_state_is_kept_by_its_transition_where_its_delay_would_drop_it():
+    # b is 1 ps behind a in delay at both points, and 0.19, 0.2 or 0.21 ps behind it in transition at the second
+    delays = {"a": np.array([50.0, 60.0]) * PS, "b": np.array([49.0, 59.0]) * PS}
+    for behind, kept in ((0.19, ["a", "b"]), (0.2, ["a", "b"]), (0.21, ["a"])):
+        trans = {"a": np.array([30.0, 40.0]) * PS, "b": np.array([20.0 * PS, 40.0 * PS - behind * PS])}
+        assert ch.kept_states(delays, trans, 0.2 * PS) == kept, behind
+
+
+@pytest.mark.parametrize("by", ["delay", "transition"])
+def test_kept_states_both_orders_and_a_tie(by):
     slow, fast = np.array([50.0, 60.0]) * PS, np.array([49.0, 59.0]) * PS
-    assert ch.kept_states({"slow": slow, "fast": fast}, 0.2 * PS) == ["slow"]
-    assert ch.kept_states({"fast": fast, "slow": slow}, 0.2 * PS) == ["slow"]
-    assert ch.kept_states({"b": slow, "a": slow.copy()}, 0.2 * PS) == ["b", "a"]
+    # the other quantity: the slow state leads it by 5 ps, so that it keeps the fast one in neither order
+    other = {"slow": np.array([10.0, 10.0]) * PS, "fast": np.array([5.0, 5.0]) * PS}
+
+    def kept(values: dict[str, np.ndarray]) -> list[str]:
+        both = (values, {k: other[k] for k in values})
+        return ch.kept_states(*(both if by == "delay" else both[::-1]), 0.2 * PS)
+
+    assert kept({"slow": slow, "fast": fast}) == ["slow"]
+    assert kept({"fast": fast, "slow": slow}) == ["slow"]
+    tie = {"b": slow, "a": slow.copy()}
+    assert ch.kept_states(tie, tie, 0.2 * PS) == ["b", "a"]
 
 
-@pytest.mark.parametrize("delays, match", [
-    ({"a": [50e-12, np.nan], "b": [50e-12, 50e-12]}, "not finite"),
-    ({"a": [50e-12, np.inf], "b": [50e-12, 50e-12]}, "not finite"),
-    ({}, "no side state"),
-    ({"a": [50e-12, 60e-12], "b": [50e-12]}, None),
-    ({"a": [], "b": []}, "not screened at one set of points"),
+def test_transitions_are_matched_to_delays_by_state_not_by_order():
+    delays = {"a": np.array([50.0]) * PS, "b": np.array([40.0]) * PS}
+    trans = {"b": np.array([30.0]) * PS, "a": np.array([20.0]) * PS}
+    assert ch.kept_states(delays, trans, 0.2 * PS) == ["a", "b"]
+    assert ch.kept_states(delays, {"b": trans["a"], "a": trans["b"]}, 0.2 * PS) == ["a"]
+
+
+GOOD = {"a": [50e-12, 60e-12], "b": [50e-12, 50e-12]}
+
+
+@pytest.mark.parametrize("delays, trans, match", [
+    ({"a": [50e-12, np.nan], "b": [50e-12, 50e-12]}, GOOD, "delay is not finite"),
+    ({"a": [50e-12, np.inf], "b": [50e-12, 50e-12]}, GOOD, "delay is not finite"),
+    (GOOD, {"a": [50e-12, np.nan], "b": [50e-12, 50e-12]}, "transition is not finite"),
+    (GOOD, {"a": [50e-12, 60e-12], "b": [-np.inf, 50e-12]}, "transition is not finite"),
+    (GOOD, {"a": [50e-12, 60e-12]}, "transitions of states"),
+    (GOOD, {**GOOD, "c": [50e-12, 50e-12]}, "transitions of states"),
+    (GOOD, {"a": [50e-12], "b": [50e-12]}, "different points"),
+    ({}, {}, "no side state"),
+    ({"a": [50e-12, 60e-12], "b": [50e-12]}, GOOD, None),
+    (GOOD, {"a": [50e-12, 60e-12], "b": [50e-12]}, None),
+    ({"a": [], "b": []}, {"a": [], "b": []}, "not screened at one set of points"),
 ])
-def test_kept_states_refuses_missing_or_garbled_delays(delays, match):
+def test_kept_states_refuses_missing_or_garbled_values(delays, trans, match):
     with pytest.raises(ValueError, match=match):
-        ch.kept_states({k: np.array(v) for k, v in delays.items()}, 0.2 * PS)
+        ch.kept_states({k: np.array(v) for k, v in delays.items()}, {k: np.array(v) for k, v in trans.items()},
+                       0.2 * PS)
 
 
 # --------------------------------------------------------------------------------------------------
@@ -89,9 +133,21 @@ def _delay(label: str, at) -> float:
     return base
 
 
-def _fake_run(monkeypatch, drop: tuple = (), moved: str | None = None) -> list:
+def _transition(label: str, at, behind: float = 1.0) -> float:
+    """The written transition: the first state's is the largest everywhere, the others 1 ps behind it, but the
+    third only `behind` ps behind it at slew index 6 and load index 0."""
+    base = (20.0 + 5.0 * at[0] + at[1]) * PS
+    if label == "A1=1,A2=1" and tuple(at) == (6, 0):
+        return base - behind * PS
+    return base if label == "A1=1,A2=0" else base - 1.0 * PS
+
+
+def _fake_run(monkeypatch, drop: tuple = (), moved: str | None = None, derate: float = 1.0, behind: float = 1.0,
+              bad: dict | None = None) -> list:
     """run_tables replaced: each task's screened points in deck order (a whole-grid task gets none); the states in
-    `drop` give no result, the state `moved` is screened one load index off."""
+    `drop` give no result, the state `moved` is screened one load index off, and the measured transition is the
+    written one times the slew derate. bad: {state: value} puts that trans_s (None: no trans_s) on a state's
+    points."""
     calls = []
 
     def run_tables(tasks, *args):
@@ -104,7 +160,15 @@ def _fake_run(monkeypatch, drop: tuple = (), moved: str | None = None) -> list:
                 out.append({"points": []})
                 continue
             ats = [(i, j + (t.state_label == moved)) for i, j in sorted(t.only)]
-            out.append({"points": [{"at": [i, j], "delay_s": _delay(t.state_label, (i, j))} for i, j in ats]})
+            pts = [{"at": [i, j], "delay_s": _delay(t.state_label, (i, j)),
+                    "trans_s": _transition(t.state_label, (i, j), behind) * derate} for i, j in ats]
+            if bad and t.state_label in bad:
+                for p in pts:
+                    if bad[t.state_label] is None:
+                        del p["trans_s"]
+                    else:
+                        p["trans_s"] = bad[t.state_label]
+            out.append({"points": pts})
         return out
 
     monkeypatch.setattr(ch, "run_tables", run_tables)
@@ -138,9 +202,37 @@ def test_screen_keeps_the_states_within_the_limit_and_records_each_point(monkeyp
     assert all((t.corner, t.cell, t.out_edge) == (CORNER, O21AI, "fall") for t in calls[0])
     g = b1.fall
     want = [ch.ScreenRow(CORNER, O21AI, b1.key, "fall", kit.state_label(st), at, float(g.index_1[at[0]]),
-                         float(g.index_2[at[1]]), _delay(kit.state_label(st), at), n < 2)
+                         float(g.index_2[at[1]]), _delay(kit.state_label(st), at),
+                         _transition(kit.state_label(st), at), n < 2)
             for n, st in enumerate(three) for at in [(0, 0), (0, 4), (3, 2), (6, 0), (6, 4)]]
     assert rows == want
+
+
+@pytest.mark.parametrize("behind, kept", [(0.19, True), (0.2, True), (0.21, False)])
+def test_screen_keeps_a_state_by_its_transition_alone(monkeypatch, behind, kept):
+    """The third state is 0.3 ps behind in delay at every screened point, so only its transition can keep it. The
+    derate of 0.5 makes the written transition twice the measured one."""
+    hdr, cells, a1, b1, one, three = _o21ai()
+    hdr = replace(hdr, slew_derate=0.5)
+    _fake_run(monkeypatch, derate=0.5, behind=behind)
+    key = (CORNER, O21AI, b1.key, "fall")
+    got, rows = _screen({key: (b1, three)}, hdr, cells)
+    assert got == {key: three if kept else three[:2]}
+    third = [r for r in rows if r.state == "A1=1,A2=1"]
+    assert [r.kept for r in third] == [kept] * 5
+    assert [r.trans_s for r in third] == [_transition("A1=1,A2=1", r.at, behind) for r in third]
+
+
+@pytest.mark.parametrize("bad, match", [
+    ({"A1=0,A2=1": None}, "A1=0,A2=1: no trans_s at"),
+    ({"A1=1,A2=1": np.nan}, "transition is not finite"),
+    ({"A1=1,A2=0": np.inf}, "transition is not finite"),
+])
+def test_screen_refuses_a_missing_or_non_finite_transition(monkeypatch, bad, match):
+    hdr, cells, a1, b1, one, three = _o21ai()
+    _fake_run(monkeypatch, bad=bad)
+    with pytest.raises(ch.SpiceError, match=match):
+        _screen({(CORNER, O21AI, b1.key, "rise"): (b1, three)}, hdr, cells)
 
 
 @pytest.mark.parametrize("drop, moved, match", [
@@ -174,13 +266,15 @@ def test_characterise_corners_runs_the_kept_states_on_the_whole_grid(monkeypatch
 
 
 # --------------------------------------------------------------------------------------------------
-# The table takes the slowest kept state per point
+# The tables take the largest delay and the largest transition of the kept states per point
 # --------------------------------------------------------------------------------------------------
 
 def _two_states(tmp_path):
-    """inv_1's tables in two made-up side states: S=1 is 1 ps slower than S=0 below the diagonal, 1 ps faster above
-    it and equal on it, with its own transition, C1 and current."""
+    """inv_1's tables in two made-up side states. S=1 is 1 ps slower than S=0 in delay below the diagonal, 1 ps
+    faster above it and equal on it; its written transition goes the other way (1 ps smaller below the diagonal,
+    1 ps larger above it, equal on it). It has its own C1, C2 and current. The kit copy's slew derate is 0.5."""
     hdr, c, params, tasks, results = _runs(tmp_path, "inv_1_thresholds_differ.lib")
+    assert hdr.slew_derate == 0.5
     zero = [replace(t, state={"S": 0}) for t in tasks]
     one = [replace(t, state={"S": 1}) for t in tasks]
     other = copy.deepcopy(results)
@@ -188,14 +282,14 @@ def _two_states(tmp_path):
         for p in r["points"]:
             i, j = p["at"]
             p["delay_s"] += np.sign(i - j) * PS
-            p["trans_s"] = 3 * p["delay_s"]
-            p["c1_F"] = 4e-15
+            p["trans_s"] -= np.sign(i - j) * PS * hdr.slew_derate
+            p["c1_F"], p["c2_F"] = 4e-15, 5e-15
             p["i_a"] = 2 * p["i_a"]
     return hdr, c, params, (zero, results), (one, other)
 
 
 @pytest.mark.parametrize("one_first", [False, True])
-def test_assemble_takes_the_slowest_state_per_point_and_the_first_of_a_tie(tmp_path, one_first):
+def test_assemble_takes_delay_and_transition_from_their_own_slowest_state(tmp_path, one_first):
     hdr, c, params, zero, one = _two_states(tmp_path)
     first, second = (one, zero) if one_first else (zero, one)
     out = ch.assemble(first[0] + second[0], first[1] + second[1], hdr, {INV: c}, [INV], 1.8, params["capacitance"])
@@ -204,14 +298,55 @@ def test_assemble_takes_the_slowest_state_per_point_and_the_first_of_a_tie(tmp_p
         assert tb["states"] == ["S=0", "S=1"]
         for n, p in enumerate(tb["points"]):
             i, j = p["at"]
-            pick = one if i > j or (i == j and one_first) else zero
-            src = pick[1][k]["points"][n]
-            assert p["state"] == kit.state_label(pick[0][k].state)
+            by_delay = one if i > j or (i == j and one_first) else zero
+            by_trans = one if i < j or (i == j and one_first) else zero
+            src, trans_src = by_delay[1][k]["points"][n], by_trans[1][k]["points"][n]
+            assert p["state"] == kit.state_label(by_delay[0][k].state)
+            assert p["transition_state"] == kit.state_label(by_trans[0][k].state)
             assert tb["delay_s"][i, j] == src["delay_s"]
-            assert tb["trans_s"][i, j] == src["trans_s"] / hdr.slew_derate
-            assert tb["c1_F"][i, j] == src["c1_F"]
+            assert tb["trans_s"][i, j] == trans_src["trans_s"] / hdr.slew_derate
+            assert (tb["c1_F"][i, j], tb["c2_F"][i, j]) == (src["c1_F"], src["c2_F"])
             np.testing.assert_array_equal(p["i_a"], src["i_a"])
-        assert {p["state"] for p in tb["points"]} == {"S=0", "S=1"}
+        # off the diagonal the two tables come from different states
+        assert {p["state"] for p in tb["points"]} == {p["transition_state"] for p in tb["points"]} == {"S=0", "S=1"}
+        assert all(p["state"] != p["transition_state"] for p in tb["points"] if p["at"][0] != p["at"][1])
+
+
+@pytest.mark.parametrize("value", [None, np.nan, np.inf])
+def test_assemble_refuses_a_missing_or_non_finite_transition(tmp_path, value):
+    hdr, c, params, zero, one = _two_states(tmp_path)
+    p = one[1][1]["points"][5]
+    if value is None:
+        del p["trans_s"]
+    else:
+        p["trans_s"] = value
+    with pytest.raises((ch.SpiceError, ValueError), match="no trans_s at|transition is not finite"):
+        ch.assemble(zero[0] + one[0], zero[1] + one[1], hdr, {INV: c}, [INV], 1.8, params["capacitance"])
+
+
+def test_assemble_refuses_a_missing_delay(tmp_path):
+    hdr, c, params, zero, one = _two_states(tmp_path)
+    del zero[1][0]["points"][3]["delay_s"]
+    with pytest.raises(ch.SpiceError, match="no delay_s at"):
+        ch.assemble(zero[0] + one[0], zero[1] + one[1], hdr, {INV: c}, [INV], 1.8, params["capacitance"])
+
+
+def test_points_file_records_the_delay_s_and_the_transition_s_state(tmp_path):
+    hdr, c, params, zero, one = _two_states(tmp_path)
+    out = ch.assemble(zero[0] + one[0], zero[1] + one[1], hdr, {INV: c}, [INV], 1.8, params["capacitance"])
+    path = liberty.write_points(tmp_path / liberty.POINTS_FILE, [c], out, hdr)
+    rows = list(csv.DictReader(path.open()))
+    assert list(rows[0]) == liberty.POINTS_COLUMNS
+    assert liberty.POINTS_COLUMNS[8:] == ["state", "delay_s", "transition_s", "transition_state"]
+    for edge in ("rise", "fall"):
+        tb = out[INV]["arcs"][c.arcs[0].key][edge]
+        mine = [r for r in rows if r["edge"] == edge]
+        assert len(mine) == len(tb["points"])
+        for r, p in zip(mine, tb["points"]):
+            i, j = p["at"]
+            assert (r["state"], r["transition_state"]) == (p["state"], p["transition_state"])
+            assert float(r["transition_s"]) == pytest.approx(tb["trans_s"][i, j], rel=1e-8, abs=0)
+        assert {r["state"] + "/" + r["transition_state"] for r in mine} == {"S=0/S=0", "S=0/S=1", "S=1/S=0"}
 
 
 # --------------------------------------------------------------------------------------------------
@@ -220,16 +355,16 @@ def test_assemble_takes_the_slowest_state_per_point_and_the_first_of_a_tie(tmp_p
 
 def test_write_screen_writes_one_row_per_state_and_point(tmp_path):
     rows = [ch.ScreenRow(CORNER, O21AI, "B1_Y_negative_unate", "fall", "A1=1,A2=0", (0, 6), 0.01, 0.224314,
-                         5.1234567891e-11, True),
+                         5.1234567891e-11, 3.3e-11, True),
             ch.ScreenRow(CORNER, O21AI, "B1_Y_negative_unate", "fall", "A1=1,A2=1", (3, 3), 0.122474, 0.0105904,
-                         4.2e-11, False)]
+                         4.2e-11, 2.7654321987e-11, False)]
     path = liberty.write_screen(tmp_path / "sub" / "screen.csv", rows)
-    assert path.read_text().splitlines()[0] == "cell,arc,edge,state,index_1,index_2,delay_s,kept"
+    assert path.read_text().splitlines()[0] == "cell,arc,edge,state,index_1,index_2,delay_s,transition_s,kept"
     assert list(csv.reader(path.open())) == [liberty.SCREEN_COLUMNS,
                                              [O21AI, "B1_Y_negative_unate", "fall", "A1=1,A2=0", "0.01", "0.224314",
-                                              "5.12345679e-11", "yes"],
+                                              "5.12345679e-11", "3.3e-11", "yes"],
                                              [O21AI, "B1_Y_negative_unate", "fall", "A1=1,A2=1", "0.122474",
-                                              "0.0105904", "4.2e-11", "no"]]
+                                              "0.0105904", "4.2e-11", "2.7654322e-11", "no"]]
 
 
 # --------------------------------------------------------------------------------------------------
