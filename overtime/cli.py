@@ -248,7 +248,7 @@ def screening_study(a, build: Path) -> str:
 
 
 def cmd_refine(a) -> int:
-    """Grid refinement -> params/axes.toml."""
+    """Grid refinement -> params/axes.toml; with --check-only, the between-point check of its axes as they stand."""
     from . import refine
     from .corners import cell_set, load_params
 
@@ -262,10 +262,15 @@ def cmd_refine(a) -> int:
     cells = [c for c in cells if c in a.cell] if a.cell else cells
     t0 = time.time()
     nets = corner_netlists(params, corners, cells, Path(a.build), a.jobs)
-    tables, rounds = refine.refine(corners, cells, Path(a.build), nets, a.jobs,
-                                   log=lambda m: print(m, file=sys.stderr))
     cmd = (f"overtime refine --set {a.set}" + "".join(f" --corner {c}" for c in (a.corner or []))
            + "".join(f" --cell {c}" for c in (a.cell or [])))
+    if a.check_only:
+        tables, ran = refine.check_axes(corners, cells, Path(a.build), nets, a.jobs, AXES)
+        text, ok = refine.check_text(tables, corners, cmd + " --check-only", AXES, ran)
+        print(text + f"in {time.time() - t0:.0f} s")
+        return 0 if ok else 1
+    tables, rounds = refine.refine(corners, cells, Path(a.build), nets, a.jobs,
+                                   log=lambda m: print(m, file=sys.stderr))
     out = Path(a.out)
     text = refine.axes_text(tables, corners, cmd, rounds)
     if a.cell:
@@ -452,6 +457,9 @@ def main(argv=None) -> int:
     p.add_argument("--cell", action="append",
                    help="refine only this cell of the set (repeat); the other tables of --out are kept")
     p.add_argument("--out", default=str(ROOT / "params" / "axes.toml"))
+    p.add_argument("--check-only", action="store_true",
+                   help="judge the between points of params/axes.toml as they stand and print the misses; "
+                        "nothing is refined or written")
     p.add_argument("--build", default=str(ROOT / "build"))
     p.set_defaults(fn=cmd_refine)
     p = sub.add_parser("report",

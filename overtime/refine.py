@@ -2,8 +2,8 @@
 delay and slew bound, the interval is split at its midpoint.
 
 For each table (cell, arc, output edge) at each corner asked for, the points between the grid points are simulated
-with the same deck as the table (in the side states its screen keeps on the kit's grid, the slowest per point, as the
-table takes it):
+with the same deck as the table, in the side states its screen keeps on the kit's grid, taking the largest delay and
+the largest transition of those states per point apart, as the table takes them:
   * the midpoint of every slew interval at every grid load, and of every load interval at every grid slew;
   * the centre of every grid cell (the midpoint in both axes).
 Each is compared with bilinear interpolation of the table's delay (cell_rise / cell_fall) and transition. An error
@@ -153,7 +153,8 @@ def _simulate(points: dict[tuple, list[tuple[float, float]]], tables: dict[tuple
               build: Path, workers: int | None,
               states: dict[tuple, list[dict[str, int]]]) -> dict[tuple, dict[tuple[float, float], tuple[float, float]]]:
     """Simulate the given (slew, load) points of each table in the side states the screen kept for it (states:
-    {(cell, arc key, output edge): states}); the slowest state's delay and its transition per point."""
+    {(cell, arc key, output edge): states}); per point the largest delay and, apart from it, the largest
+    transition of those states, as the table takes them."""
     tasks, owners = [], []
     for key, pts in points.items():
         if not pts:
@@ -177,9 +178,33 @@ def _simulate(points: dict[tuple, list[tuple[float, float]]], tables: dict[tuple
             if not (np.isfinite(d) and np.isfinite(tr)):
                 raise SpiceError(f"{t.name}: a non-finite delay or transition at {xy}")
             cur = out.setdefault(key, {}).get(xy)
-            if cur is None or d > cur[0]:
-                out[key][xy] = (d, tr)
+            out[key][xy] = (d, tr) if cur is None else (max(cur[0], d), max(cur[1], tr))
     return out
+
+
+def _start(corners: list[str], cell_names: list[str], build: Path, nets: dict[str, dict[str, Path]],
+           workers: int | None, hdr: kit.Header, cells: dict[str, kit.Cell]) -> tuple[dict, Path, dict, dict]:
+    """The tables of the cells on the cells' axes, their kept side states per corner (the characteriser's screen
+    on those axes) and their grid values at every corner; with the parameters and models."""
+    params = load_params()
+    models = write_models(build, cells)
+    ch.check_netlists(nets, corners, cell_names)
+    tables = start_tables([cells[name] for name in cell_names])
+    groups = {(cn, *key): (ts.arc, kit.side_states(cells[ts.cell], ts.arc)) for cn in corners
+              for key, ts in tables.items()}
+    kept, _ = ch.screen(groups, hdr, cells, params, models,
+                        {(cn, cell): Path(nets[cn][cell]).resolve() for cn in corners for cell in cell_names},
+                        build, workers)
+    states = {cn: {key[1:]: st for key, st in kept.items() if key[0] == cn} for cn in corners}
+
+    # the grid values: the tables as built (from the cache when the corner was characterised on these axes)
+    for cn in corners:
+        grid_pts = {k: [(a, b) for a in ts.i1 for b in ts.i2] for k, ts in tables.items()}
+        got = _simulate(grid_pts, tables, cn, hdr, cells, params, models, nets[cn], build, workers, states[cn])
+        for k, vals in got.items():
+            for xy, v in vals.items():
+                tables[k].values.setdefault(xy, {})[cn] = v
+    return params, models, tables, states
 
 
 def refine(corners: list[str], cell_names: list[str], build: Path, nets: dict[str, dict[str, Path]],
@@ -187,25 +212,8 @@ def refine(corners: list[str], cell_names: list[str], build: Path, nets: dict[st
     """Refine every table of the cells over the corners (a split at any corner splits the shared axes), on the
     netlists {corner: {cell: path}} that the caller wrote. Starts from the kit's axes. Returns the tables and the
     text of the rounds."""
-    params = load_params()
     hdr, cells = kit.load_cells(cell_names)
-    models = write_models(build, cells)
-    ch.check_netlists(nets, corners, cell_names)
-    tables = start_tables([cells[name] for name in cell_names])
-    # the side states of each table and corner: the characteriser's screen on the kit's grid
-    groups = {(cn, *key): (ts.arc, kit.side_states(cells[ts.cell], ts.arc)) for cn in corners
-              for key, ts in tables.items()}
-    kept, _ = ch.screen(groups, hdr, cells, params, models,
-                        {(cn, cell): Path(nets[cn][cell]).resolve() for cn in corners for cell in cell_names},
-                        build, workers)
-    states = {cn: {key[1:]: st for key, st in kept.items() if key[0] == cn} for cn in corners}
-    # the grid values: the tables as built (from the cache when the corner was characterised on the kit's axes)
-    for cn in corners:
-        grid_pts = {k: [(a, b) for a in ts.i1 for b in ts.i2] for k, ts in tables.items()}
-        got = _simulate(grid_pts, tables, cn, hdr, cells, params, models, nets[cn], build, workers, states[cn])
-        for k, vals in got.items():
-            for xy, v in vals.items():
-                tables[k].values.setdefault(xy, {})[cn] = v
+    params, models, tables, states = _start(corners, cell_names, build, nets, workers, hdr, cells)
     text = []
     for rnd in range(1, MAX_ROUNDS + 1):
         open_tables = [ts for ts in tables.values() if not ts.done]
@@ -250,6 +258,58 @@ def refine(corners: list[str], cell_names: list[str], build: Path, nets: dict[st
                 ts.values.setdefault(xy, {})[cn] = v
         ts.done, ts.missed = True, judge(ts, corners)
     return tables, text
+
+
+def check_axes(corners: list[str], cell_names: list[str], build: Path, nets: dict[str, dict[str, Path]],
+               workers: int | None = None, axes: Path = ch.AXES) -> tuple[dict[tuple, TableState], dict[str, int]]:
+    """Refinement's between-point check of the axes in `axes` as they stand (the kit's where the file has none),
+    in the states that the characteriser's screen keeps on them: every table of the cells is judged once at every
+    corner, and nothing is split or written. Returns the tables, each with its points past half the bound
+    (judge()), and the state points simulated per corner, grid and between points."""
+    hdr, cells = ch.load_cells(cell_names, axes)
+    params, models, tables, states = _start(corners, cell_names, build, nets, workers, hdr, cells)
+    ran = {}
+    for cn in corners:
+        want = {k: list(dict.fromkeys((a, b) for a, b, _ in between_points(ts.i1, ts.i2)))
+                for k, ts in tables.items()}
+        ran[cn] = sum((len(ts.i1) * len(ts.i2) + len(want[k])) * len(states[cn][k]) for k, ts in tables.items())
+        got = _simulate(want, tables, cn, hdr, cells, params, models, nets[cn], build, workers, states[cn])
+        for k, vals in got.items():
+            for xy, v in vals.items():
+                tables[k].values.setdefault(xy, {})[cn] = v
+    for ts in tables.values():
+        ts.done, ts.missed = True, judge(ts, corners)
+    return tables, ran
+
+
+def check_text(tables: dict[tuple, TableState], corners: list[str], command: str, axes: Path,
+               ran: dict[str, int]) -> tuple[str, bool]:
+    """The check's printout: what it ran, then every point past half the bound by table, marked where it is past
+    the bound itself; and whether every point is within the bound."""
+    axes = Path(axes)
+    first = axes.read_text().splitlines()[0] if axes.is_file() else "no file: the kit's axes"
+    lines = [f"{command}: between-point check of {axes} ({first}) at {', '.join(corners)}, "
+             f"{len(tables)} tables, nothing written",
+             "state points simulated (grid and between points, kept states): "
+             + ", ".join(f"{cn} {n}" for cn, n in ran.items()),
+             f"bound: max({100 * BOUND_FRAC:g} %, {BOUND_S * 1e12:g} ps) of the simulated value; refinement splits "
+             f"at {SPLIT_FRACTION:g} of it"]
+    past = 0
+    for ts in sorted(tables.values(), key=lambda t: t.key):
+        if not ts.missed:
+            continue
+        over = [m for m in ts.missed if abs(m[3] - m[4]) > bound(m[3])]
+        past += bool(over)
+        lines.append(f"{ts.cell} {ts.arc.key} {ts.edge}: {len(ts.missed)} points past half the bound, "
+                     f"{len(over)} past the bound")
+        for m in sorted(ts.missed, key=lambda m: (m[5], m[6], m[0], m[1])):
+            x1, x2, what, sim, ip, cn, quantity = m
+            lines.append(f"  {cn} {quantity} slew {x1:g} load {x2:g} ({what[0]}): simulated {sim * 1e12:.2f} ps, "
+                         f"interpolated {ip * 1e12:.2f} ps, off {abs(sim - ip) * 1e12:.2f} ps, bound "
+                         f"{bound(sim) * 1e12:.2f} ps" + (", PAST THE BOUND" if m in over else ""))
+    lines.append(f"{past} tables past the bound, {sum(1 for t in tables.values() if t.missed) - past} past half of "
+                 f"it only, {sum(1 for t in tables.values() if not t.missed)} within half of it")
+    return "\n".join(lines) + "\n", past == 0
 
 
 def axes_text(tables: dict[tuple, TableState], corners: list[str], command: str, rounds: list[str]) -> str:
