@@ -252,46 +252,83 @@ when a listed model now meets the bound, or when its worst error moves by more t
 
 An arc is simulated in every state of the other inputs that sensitises it with its `timing_sense` and, for an arc
 with `when`, satisfies the `when`. The kit writes the arcs of its multi-input cells without `when`, so such an arc
-holds the slowest of its states, the one with the largest delay, point by point. a221oi_1 has three states for each
-of A1, A2, B1 and B2 and nine for C1. o21ai_4 has three for B1 and one each for A1 and A2.
+holds the slowest of its states, point by point. a221oi_1 has three states for each of A1, A2, B1 and B2 and nine
+for C1. o21ai_4 has three for B1 and one each for A1 and A2.
+
+Each NLDM table takes its own largest over the states at every grid point. `cell_rise` and `cell_fall` take the
+largest delay, and `rise_transition` and `fall_transition` take the largest transition, which can belong to another
+state. Each table is then the maximum of one smooth surface per state, so it does not step where two states of
+nearly equal delay but different transitions swap places. The `output_current` vectors, the
+timing-level C1 and C2 and the pin-level receiver tables come from the state with the largest delay at that point,
+because a vector, its reference time and its receiver model describe one simulated edge and cannot be pieced
+together from two. Note that where the two states differ, the NLDM transition can be larger than the slew of the
+edge that the vector describes. Of equal values the first state in the cell's order is taken.
 
 Running every state on the whole grid would cost a221oi_1 42 state tables a corner, so the states are screened
 first (`overtime/characterise.py::screen`). Every state of a table with more than one state runs at the grid's four
-corner points and its centre (the lower middle index of an axis with an even count). The states that are the
-slowest at one of those points, or within 0.2 ps of the slowest there, fill the whole grid. The 0.2 ps is the
+corner points and its centre (the lower middle index of an axis with an even count). A state is kept when its delay
+or its transition is the largest at one of those points, or within 0.2 ps of the largest there. The 0.2 ps is the
 convergence limit of the step study (`[side_states] keep_within_ps`), because a smaller gap is within the
-simulation's own resolution. A table with one state is not screened. For each grid point we take the slowest kept
-state (the first of equal ones), with its transition and its output current. A delay that is not a number, or a
+simulation's own resolution. The kept states fill the whole grid, and the tables take their largest values from
+them alone. A table with one state is not screened. A delay or transition that is missing or not a number, or a
 state without a screen result, is an error. Arcs that are not unate are not built yet.
 
-Beside each corner's libraries, `points.csv` records the state that made each point and `screen.csv` every state's
-delay at every screened point, with whether the screen kept it. Grid refinement simulates its points between the
-grid points in the states that the screen keeps on the kit's grid. The `ccs_sta` gate runs every state at its
-unseen points, not only the kept ones, so a state that the screen dropped and that is slower between the screened
-points shows there as a miss.
+Each corner's folder holds two files that record the choice, beside the arc's own columns (cell, pin,
+related_pin, timing_sense, when, edge):
+
+| file | one row per | columns |
+|---|---|---|
+| `points.csv` | written table point | index_1, index_2, state (largest delay, also the state of the vector and of C1 and C2), delay_s, transition_s, transition_state (largest transition) |
+| `screen.csv` | state and screened point of a table with more than one state | arc, state, index_1, index_2, delay_s, transition_s (as written, over the slew derate), kept (yes or no, for the whole grid) |
+
+The screen sees five points. A state that is the slowest only between them, in delay or in transition, by more
+than 0.2 ps over every kept state, is not caught by the screen, and the table is then too fast there. Grid
+refinement simulates its points between the grid points in the kept states too, so it cannot find such a state. The
+`ccs_sta` gate runs every state at its unseen points, not only the kept ones, so a dropped state that is slower in
+delay between the screened points shows there as a miss. The gate prints the slew error without judging it, so a
+dropped state with a larger transition does not fail it. The release study below looks for both on a few tables.
 
 ### What the screen saves and risks
 
-`overtime report screening` runs every state of one arc at every point of its grid and compares the slowest of
-them with what the screen kept (`reports/screening.md`). On a221oi_1's C1 arc at tt_025C_1v80, on the release build
-of commit 70fc50f, the nine states spread by 0.48 to 13.48 ps over the five screen points of the falling output and
-by 73 to 521 ps over those of the rising one. The screen kept four states of the falling table and one of the
-rising table. At none of the 156 and 49 grid points was the slowest kept state faster than the slowest of all nine,
-and the screen ran 669 and 94 state points against 1404 and 441. The same study on A1->Y at both fresh corners
-(`--arc A1_Y_negative_unate --print-only`, the same build), whose falling output has two states within 0.6 ps at
-the lightest loads, found no such point either. At tt_125C_1v80 the screen kept one state of each edge there.
+`overtime report screening --set release` writes `reports/screening.md`. For each multi-state cell of the set it
+takes the table with the most states (the first such arc in the cell's order, both output edges), which in the
+release set is a221oi_1's C1->Y with nine states and o21ai_4's B1->Y with three. It runs every state at every point
+of those grids at every corner of `params/characterise.toml`, and compares each state's delay and transition with
+the table's own value as the build wrote it in `points.csv`. It lists every point where a state that the screen
+dropped exceeds the table by more than 0.2 ps, with its corner, cell, arc, edge, point, state and excess, and it
+counts the points where a dropped state exceeds the table at all. It also gives each corner's screen counts from
+`screen.csv`. A build whose written table is not the largest of its kept states was made by another rule, and the
+study stops on it. `--corner` narrows the corners, and `--cell CELL --arc ARC` studies one arc instead. The study
+covers only those tables. The other multi-state tables (a221oi_1's A1, A2, B1 and B2 arcs) rest on the screen
+alone for the transition and on the screen and the `ccs_sta` gate for the delay.
 
-Over the release build the screen runs 240 state points a corner on the 12 tables with more than one state. At
-tt_025C_1v80 it keeps 17 of their 48 states, which fill 1909 state points against 4701 for every state, and at the
-125 C corners it keeps one state a table (1157 state points). The sample set's o21ai_4 adds 30 screened state points
-a corner and keeps one state of B1 on both edges.
+The figures that follow were measured on the old rule, which kept states by their delay alone and took every table
+from the state with the largest delay. They come from the release build of commit 70fc50f and its study on one arc
+at one corner (`reports/screening.md` as made at commit defb66b). The study has not been run on the new rule yet,
+and its kept counts will change.
 
-The state can switch between neighbouring points, and the transition follows the state. a221oi_1's A1->Y fall at
-tt_025C_1v80 keeps two states whose delays lie within 0.6 ps at the lightest loads. At slew 0.01 ns the state with
-B1 high is the slowest at 0.5 fF with a 34.17 ps transition, and the state with B1 low from 0.574 fF on with
-28.05 ps. Interpolation between those loads misses the fall_transition at the midpoint by 3.39 ps, past the 2 ps
-bound. A2->Y fall does the same. Both stand on `signoff/pending` as `overtime:interpolation:...` rows, because a
-split of the interval only moves the step.
+On a221oi_1's C1 arc at tt_025C_1v80 the nine states spread by 0.48 to 13.48 ps in delay over the five screen
+points of the falling output and by 73 to 521 ps over those of the rising one. The old screen kept four states of
+the falling table and one of the rising table. At none of the 156 and 49 grid points was the slowest kept state
+faster than the slowest of all nine, and the screen ran 669 and 94 state points against 1404 and 441. The same
+study on A1->Y at both fresh corners, whose falling output has two states within 0.6 ps at the lightest loads, found
+no such point either. At tt_125C_1v80 the old screen kept one state of each edge there. Over the release build the
+screen runs 240 state points a corner on the 12 tables with more than one state, which the new rule does not
+change. At tt_025C_1v80 the old screen kept 17 of their 48 states, which filled 1909 state points against 4701 for
+every state, and at the 125 C corners it kept one state a table (1157 state points).
+
+The old rule made some transition tables step. a221oi_1's A1->Y fall at tt_025C_1v80 kept two states whose delays
+lie within 0.6 ps at the lightest loads. At slew 0.01 ns the state with B1 high had the largest delay at 0.5 fF
+with a 34.17 ps transition, and the state with B1 low from 0.574 fF on with 28.05 ps, so the transition table
+followed the delay's state from one to the other. Interpolation between those loads missed the fall_transition at
+the midpoint by 3.39 ps, past the 2 ps bound. A2->Y fall did the same. These figures are from `overtime refine` at
+commit 7db98af, and both tables still stand on `signoff/pending` as `overtime:interpolation:...` rows. Under the
+new rule the fall_transition takes the larger of the two at every point. Whether the two tables now meet the bound
+has not been run yet. This command judges them on the committed axes (see "Grid refinement"):
+
+```
+overtime refine --set release --cell sky130_fd_sc_hd__a221oi_1 --corner tt_025C_1v80 --corner tt_125C_1v80 --check-only
+```
 
 ## Written libraries
 
@@ -301,7 +338,7 @@ takes the kit's units, thresholds, slew derate and `default_max_transition` and 
 Beside VPWR, VGND, VPB and VNB, the `voltage_map` also names `VDD`, because OpenSTA's CCS delay calculators look
 the supply up by that name. Output pins carry the kit's `max_capacitance` and `max_transition`. Each corner's
 folder also holds `thinning.csv`, one row per output-current vector, and `points.csv`, one row per table point with
-the side state that made it, its delay and its transition.
+its delay and transition and the side states they came from (see "Side states").
 
 Groups on the left-out list `params/ccs_left_out.toml` (see "CCS timing at unseen points") are not written into
 the corner's per-cell and merged libraries, and `thinning.csv` has no rows for them. The NLDM tables of those arcs
@@ -444,7 +481,8 @@ was not run.
 Tables start on the kit's index axes, and `overtime refine` adds points where bilinear interpolation between them
 misses. The specification bounds the delay and the transition between grid points at 5 % or 2 ps of the simulated
 value, whichever is larger. For every table at every corner asked for, refinement simulates three kinds of points
-with the table's own deck, every side state and the slowest per point:
+with the table's own deck, in the side states that the screen keeps on the kit's grid. At each point it takes the
+largest delay and, apart from it, the largest transition of those states, as the tables take them:
 
 - the midpoint of every slew interval at every grid load
 - the midpoint of every load interval at every grid slew
@@ -460,6 +498,13 @@ The refined axes are committed in `params/axes.toml`, which is generated and nam
 tables still past half the bound. Every build, CI's included, characterises on them. Refinement itself is not run in
 CI.
 
+`overtime refine --check-only` (with the same `--set`, `--corner` and `--cell` options) runs the test once on the
+committed axes as they stand, splits nothing and writes no file. It screens on those axes, as the characteriser
+does, so its kept states can differ from refinement's where a refined axis moves the grid's centre. It prints what
+it ran (the axes file's first line, the corners, the tables and the state points simulated) and then every table
+with a point past half the bound, each such point with its corner, quantity, slew, load, simulated and interpolated
+value and bound, marking those past the bound itself. It exits with 1 when a point is past the bound itself.
+
 The committed axes of the first five sample cells came from `overtime refine --set sample` on the four corners
 built then (tt_025C_1v80, tt_125C_1v80 and the two log-time corners), 2030 s on 8 cores, as the header of
 `params/axes.toml` records. 17 of their 20 tables were refined, to 7 to 14 points per axis, which gives 2252 grid
@@ -467,8 +512,9 @@ points against the kit's 980. One table stays past half the bound after three ro
 tt_025C_1v80, slew 1.39384 ns and load 0.00189271 pF, with 2.73 ps interpolated against 4.03 ps simulated (1.3 ps
 off, inside the bound itself). The axes of a221oi_1 and o21ai_4 came from `overtime refine --set release --cell ...`
 at the two fresh corners, which keeps the other cells' tables of the file as they were and records both headers.
-11 of their 16 tables were refined, to 1585 grid points against the kit's 784. Two a221oi_1 tables stay past the
-bound itself, because their slowest side state switches between two neighbouring loads (see "Side states"). The
+11 of their 16 tables were refined, to 1585 grid points against the kit's 784. Two a221oi_1 tables stayed past the
+bound itself under the old delay-only rule of that commit, because their transition followed the state of the
+largest delay, which switches between two neighbouring loads (see "Side states"). The
 aged corners are characterised on the same axes without being refined at them, and mux2i_2 and fa_1 have no axes
 yet. All of this stands on `signoff/pending`.
 
