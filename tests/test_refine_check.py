@@ -143,6 +143,7 @@ def _table(key, missed):
     ([_missed(100.0, 94.99), _missed(100.0, 95.01)], 1),
     ([_missed(10.0, 12.01, "delay"), _missed(10.0, 11.99)], 1),  # and 2 ps under 40 ps
     ([_missed(10.0, 11.99), _missed(100.0, 104.99)], 0),
+    ([_missed(0.0, 2.0), _missed(0.0, -1.5)], 0),                # exactly at the bound is within it
 ])
 def test_the_check_marks_the_points_past_the_bound_itself(tmp_path, missed, past):
     tables = {FALL: _table(FALL, missed), (NAND, "A_Y_negative_unate", "rise"):

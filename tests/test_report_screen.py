@@ -194,8 +194,10 @@ def test_written_table_reads_its_points_and_refuses_a_missing_one(tmp_path):
     rows = [[NAND, "Y", "B1", "negative_unate", "", "fall", liberty._n(a), liberty._n(b), "s",
              f"{(10 * i + j) * 1e-12:.9g}", f"{(100 + 10 * i + j) * 1e-12:.9g}", "t"]
             for i, a in enumerate(i1) for j, b in enumerate(i2)]
-    assert [report.index_text(x) for x in (0.000537142, 1.5, 0.0105904)] == \
-        [liberty._n(x) for x in (0.000537142, 1.5, 0.0105904)] == ["0.000537142", "1.5", "0.0105904"]
+    # an axis value past six digits is spelt as the Liberty writer spells it
+    values = (0.000537142, 1.5, 0.0105904, 0.1224744871, 1 / 3)
+    assert [report.index_text(x) for x in values] == [liberty._n(x) for x in values] == \
+        ["0.000537142", "1.5", "0.0105904", "0.122474", "0.333333"]
     points = report.read_points(_write(tmp_path / "points.csv", liberty.POINTS_COLUMNS, rows))
     got = report.written_table(points, NAND, arc, "fall", i1, i2)
     np.testing.assert_allclose(got["delay_s"], np.array([[0.0, 1.0, 2.0], [10.0, 11.0, 12.0]]) * 1e-12, rtol=1e-9)
@@ -328,13 +330,14 @@ def test_constraint_entries_do_not_enter_the_kit_median():
 
 O21AI = "sky130_fd_sc_hd__o21ai_4"
 STATES = ["A1=1,A2=0", "A1=0,A2=1", "A1=1,A2=1"]
-# (edge, quantity, point): how far the dropped state A1=1,A2=1 exceeds the written table there, ps
-EXCESS = {("rise", "delay_s", (1, 1)): 0.21, ("fall", "transition_s", (2, 2)): 0.21,
-          ("fall", "transition_s", (3, 3)): 0.2, ("rise", "delay_s", (0, 0)): 0.19}
+# (edge, quantity, point): how far A1=1,A2=1, which the screen keeps on the rise table and drops on the fall table,
+# exceeds the written fall table there, ps
+EXCESS = {("fall", "delay_s", (1, 1)): 0.21, ("fall", "transition_s", (2, 2)): 0.21,
+          ("fall", "transition_s", (3, 3)): 0.2, ("fall", "delay_s", (0, 0)): 0.19}
 
 
 def _kept_value(state: str, edge: str, quantity: str, at) -> float:
-    """The two kept states: A1=1,A2=0 has the larger delay everywhere, A1=0,A2=1 the larger transition above the
+    """The first two states: A1=1,A2=0 has the larger delay everywhere, A1=0,A2=1 the larger transition above the
     diagonal. Nine digits, as points.csv holds them."""
     i, j = at
     base = (50.0 + 10.0 * i + j + (3.0 if edge == "fall" else 0.0)) * (1.0 if quantity == "delay_s" else 0.6)
@@ -355,9 +358,9 @@ def _value(state, edge, quantity, at) -> float:
 
 
 def _build(tmp_path, corner=CORNER, stale=False, screen_rows=None):
-    """A build of the sample set at one corner holding o21ai_4's B1 tables: its netlist, screen.csv (the first two
-    states kept) and points.csv (the kept states' largest delay and transition; with `stale`, the transition of the
-    delay's state, as the delay-only rule wrote it)."""
+    """A build of the sample set at one corner holding o21ai_4's B1 tables: its netlist, screen.csv (every state kept
+    on the rise table, the first two on the fall table) and points.csv (the kept states' largest delay and
+    transition; with `stale`, the transition of the delay's state, as the delay-only rule wrote it)."""
     _, cells = ch.load_cells([O21AI])
     arc = next(a for a in cells[O21AI].arcs if a.related_pin == "B1")
     (tmp_path / "netlists" / corner).mkdir(parents=True)
@@ -375,20 +378,28 @@ def _build(tmp_path, corner=CORNER, stale=False, screen_rows=None):
                                f"{_written(edge, 'delay_s', (i, j)):.9g}", f"{trans:.9g}", STATES[0]])
         for n, state in enumerate(STATES):
             screen.append([O21AI, arc.key, edge, state, liberty._n(g.index_1[0]), liberty._n(g.index_2[0]),
-                           "5e-11", "3e-11", "yes" if n < 2 else "no"])
+                           "5e-11", "3e-11", "yes" if n < 2 or edge == "rise" else "no"])
     _write(lib / liberty.POINTS_FILE, liberty.POINTS_COLUMNS, points)
     _write(lib / liberty.SCREEN_FILE, liberty.SCREEN_COLUMNS, screen_rows if screen_rows is not None else screen)
     return arc
 
 
 def _fake_tables(monkeypatch) -> list:
+    """run_tables replaced by _value() at every grid point, and the kit's slew derate by 0.5, so that a measured
+    transition is half the written one."""
+    from dataclasses import replace
+
     from overtime import netlist
 
     calls = []
+    load_cells = ch.load_cells
+    monkeypatch.setattr(ch, "load_cells", lambda *args: (replace(load_cells(*args)[0], slew_derate=0.5),
+                                                         load_cells(*args)[1]))
 
     def run_tables(tasks, hdr, cells, params, models, nets, build, workers):
         calls.append(list(tasks))
         out = []
+        assert hdr.slew_derate == 0.5
         for t in tasks:
             assert t.only is None and nets[(t.corner, t.cell)].is_file()
             g = getattr(t.arc, t.out_edge)
@@ -420,20 +431,21 @@ def test_the_study_runs_every_state_of_the_largest_table_and_lists_what_passes_t
     lines = capsys.readouterr().out.splitlines()
     n_rise, n_fall = (len(g.index_1) * len(g.index_2) for g in (arc.rise, arc.fall))
     assert f"({len(tasks)} state tables)" in lines[4]
-    assert f"| {CORNER} | o21ai_4 | {arc.key} | rise | 3 | 2 ({STATES[0]}; {STATES[1]}) | {n_rise} | 2 | 0.210 | " \
-           f"0 | 0.000 | {5 * 3 + 2 * n_rise} / {3 * n_rise} |" in lines
-    assert f"| {CORNER} | o21ai_4 | {arc.key} | fall | 3 | 2 ({STATES[0]}; {STATES[1]}) | {n_fall} | 0 | 0.000 | " \
+    assert f"| {CORNER} | o21ai_4 | {arc.key} | rise | 3 | 3 ({'; '.join(STATES)}) | {n_rise} | 0 | 0.000 | " \
+           f"0 | 0.000 | {5 * 3 + 3 * n_rise} / {3 * n_rise} |" in lines
+    assert f"| {CORNER} | o21ai_4 | {arc.key} | fall | 3 | 2 ({STATES[0]}; {STATES[1]}) | {n_fall} | 2 | 0.210 | " \
            f"2 | 0.210 | {5 * 3 + 2 * n_fall} / {3 * n_fall} |" in lines
     listed = [x for x in lines if "| delay |" in x or "| transition |" in x]
     assert listed == [
-        f"| {CORNER} | o21ai_4 | {arc.key} | rise | delay | {liberty._n(arc.rise.index_1[1])} | "
-        f"{liberty._n(arc.rise.index_2[1])} | {STATES[2]} | {_value(STATES[2], 'rise', 'delay_s', (1, 1)) * 1e12:.3f} | "
-        f"{_written('rise', 'delay_s', (1, 1)) * 1e12:.3f} | 0.210 |",
+        f"| {CORNER} | o21ai_4 | {arc.key} | fall | delay | {liberty._n(arc.fall.index_1[1])} | "
+        f"{liberty._n(arc.fall.index_2[1])} | {STATES[2]} | "
+        f"{_value(STATES[2], 'fall', 'delay_s', (1, 1)) * 1e12:.3f} | "
+        f"{_written('fall', 'delay_s', (1, 1)) * 1e12:.3f} | 0.210 |",
         f"| {CORNER} | o21ai_4 | {arc.key} | fall | transition | {liberty._n(arc.fall.index_1[2])} | "
         f"{liberty._n(arc.fall.index_2[2])} | {STATES[2]} | "
         f"{_value(STATES[2], 'fall', 'transition_s', (2, 2)) * 1e12:.3f} | "
         f"{_written('fall', 'transition_s', (2, 2)) * 1e12:.3f} | 0.210 |"]
-    assert f"| {CORNER} | 2 | 6 | 6 | 4 | {2 * n_rise + 2 * n_fall} / {3 * n_rise + 3 * n_fall} |" in lines
+    assert f"| {CORNER} | 2 | 6 | 6 | 5 | {3 * n_rise + 2 * n_fall} / {3 * n_rise + 3 * n_fall} |" in lines
 
     # the one-arc form runs the same tables
     assert _study(tmp_path, "--corner", CORNER, "--cell", O21AI, "--arc", arc.key) == 0
