@@ -443,10 +443,11 @@ POINTS_COLUMNS = ["cell", "pin", "related_pin", "timing_sense", "when", "edge", 
 
 
 def write_points(path: Path, cells: list[kit.Cell], results: dict[str, dict], hdr: kit.Header) -> Path:
-    """One row per written table point: its delay and transition (the cell_rise/cell_fall and rise/fall_transition
-    values, in seconds), `state`, the side state with the largest delay, which also gave the point's output current
-    and receiver capacitances, and `transition_state`, the one with the largest transition. The method comparison
-    reads it, so that two corners are compared only where the same side state made the delay."""
+    """One row per table point, also of an arc edge left out of the written libraries: its delay and transition
+    (the cell_rise/cell_fall and rise/fall_transition values, in seconds), `state`, the side state with the largest
+    delay, which also gave the point's output current and receiver capacitances, and `transition_state`, the one
+    with the largest transition. The method comparison reads it, so that two corners are compared only where the
+    same side state made the delay."""
     def row(t, p):
         i, j = (int(x) for x in p["at"])
         return [_n(t["index_1"][i]), _n(t["index_2"][j]), p["state"], f"{float(t['delay_s'][i, j]):.9g}",

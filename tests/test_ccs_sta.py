@@ -470,12 +470,13 @@ def test_the_table_at_the_grid_point_is_read_from_the_written_library(tmp_path):
 
 def _fake_build(tmp_path, monkeypatch, published_ccs_of_listed=False, grid_ccs=True, release_only_row=False,
                 written_miss=False, edge=None, fall_table_ps=104.0, edge_still_written=False, calls=None,
-                nldm_ccs=False):
+                nldm_ccs=False, edge_group=True):
     """A build folder with the files the gate looks for, the sample cells' drawn points at one corner, inv_1's
     A->Y rise listed under prima at +10 %, and ngspice, OpenSTA and the library reader replaced by stand-ins.
-    With edge ({key: value} of an [[edge]] row), inv_1's A->Y fall is listed as an arc edge under prima, and the
-    library with every edge under NLDM misses by +10 % at its first point (and with nldm_ccs, prima takes CCS on
-    it). Returns run()'s arguments after the build folder."""
+    With edge ({key: value} of an [[edge]] row), inv_1's A->Y fall is listed as an arc edge under prima, and both
+    the library with every edge under NLDM and the full library miss by +10 % at its first point (and with
+    nldm_ccs, prima takes CCS on the former); with edge_group, the edge's group is listed under prima too. Returns
+    run()'s arguments after the build folder."""
     from overtime import direct, sta
     from overtime.characterise import load_cells
     from overtime.corners import cell_set
@@ -506,6 +507,9 @@ def _fake_build(tmp_path, monkeypatch, published_ccs_of_listed=False, grid_ccs=T
         r.update(edge)
         rows += "[[edge]]\n" + "".join(f"{k} = {v!r}\n".replace("'", '"') for k, v in r.items())
         pending += f"overtime:arc_edge:{CORNER}/{CELL}/{ARC}/fall/prima   written library +10 %\n"
+        if edge_group:
+            rows += toml_row(edge="fall", error_pct=10.0, error_ps=10.0, point=falls[0].id)
+            pending += f"overtime:ccs:{CORNER}/{CELL}/{ARC}/fall/prima   prima +10 %\n"
     (tmp_path / "pending").write_text(pending)
     left_out = write_rows(tmp_path, rows)
 
@@ -522,7 +526,8 @@ def _fake_build(tmp_path, monkeypatch, published_ccs_of_listed=False, grid_ccs=T
             for c in calculators:
                 miss = mine and c == "prima" and (p.id == listed[0].id or lumped) and (
                     kind == "merged_full" or written_miss)
-                miss |= edge is not None and kind == "merged_nldm" and c == "prima" and p.id == falls[0].id
+                miss |= (edge is not None and kind in ("merged_nldm", "merged_full") and not lumped and c == "prima"
+                         and p.id == falls[0].id)
                 if kind == "merged_nldm":
                     ccs = nldm_ccs and c == "prima"
                 elif lumped:
@@ -604,3 +609,15 @@ def test_the_rows_of_a_run_are_those_of_its_corners_and_cells():
     assert liberty.rows_of_run(rows, [CORNER], {CELL: None}) == [rows[0]]
     assert liberty.rows_of_run(rows, [CORNER, "tt_125C_1v80"], [CELL, "sky130_fd_sc_hd__a221oi_1"]) == rows
     assert liberty.rows_of_run(rows, [], [CELL]) == []
+
+
+def test_a_listed_error_moved_by_exactly_0_1_ps_passes_and_one_just_past_it_fails():
+    # ngspice at 0 ps keeps the difference exact in floating point
+    point = pt(0)
+    at = ccs_sta.PointError(point, "prima", ccs_sta.MOVE_S, 0.0, 1, 1, True)
+    listed = row(error_ps=0.0, error_pct=math.inf)
+    assert at.error_s == ccs_sta.MOVE_S
+    assert ccs_sta.listed_moved(listed, at) == []
+    for sign in (1, -1):
+        past = ccs_sta.PointError(point, "prima", sign * ccs_sta.MOVE_S * (1 + 1e-9), 0.0, 1, 1, True)
+        assert any(" ps, listed +0.000 ps" in m for m in ccs_sta.listed_moved(listed, past))

@@ -3,6 +3,7 @@ library at unseen points")."""
 import argparse
 import csv
 import dataclasses
+import math
 import re
 
 import numpy as np
@@ -151,12 +152,46 @@ def test_on_the_written_library_a_calculator_without_its_own_edge_row_must_pass(
 def test_an_edge_row_whose_misses_disagrees_with_the_lumped_figure_fails():
     for listed, table_ps, ok in (("reduction", 104.0, True), ("table", 104.0, False), ("table", 106.0, True),
                                  ("reduction", 106.0, False)):
-        r = edge_row(misses=listed)
+        r = edge_row(misses=listed, lumped_table_ps=table_ps)
         rep = judge_written({"ccs_ceff": 101.0, "prima": 108.0}, [r], {r["point"]: figure(pt(0), table_ps, 100.0)})
         assert rep.ok is ok, (listed, table_ps, rep.text(True))
         if not ok:
             assert failed(rep) == [f"written:prima:{GROUP}/rise:lumped"]
             assert f"listed as a {listed} miss" in rep.text()
+
+
+@pytest.mark.parametrize("name, key", [("table", "lumped_table_ps"), ("ngspice", "lumped_spice_ps")])
+def test_an_edge_row_whose_lumped_figure_moved_by_more_than_0_1_ps_fails(name, key):
+    item = f"written:prima:{GROUP}/rise:lumped"
+    for sign in (1, -1):
+        for step_ps, ok in ((0.09, True), (0.11, False)):
+            r = edge_row()
+            figures = {"lumped_table_ps": r["lumped_table_ps"], "lumped_spice_ps": r["lumped_spice_ps"]}
+            figures[key] += sign * step_ps
+            got = figure(pt(0), figures["lumped_table_ps"], figures["lumped_spice_ps"])
+            assert got.misses == r["misses"]
+            rep = judge_written({"ccs_ceff": 101.0, "prima": 108.0}, [r], {r["point"]: got})
+            assert rep.ok is ok, (name, sign, step_ps, rep.text(True))
+            if not ok:
+                assert failed(rep) == [item]
+                detail = dict((i, d) for i, _, d in rep.items)[item]
+                assert detail.endswith(f"; moved: {name} {figures[key]:.3f} ps, listed {r[key]:.3f} ps"), detail
+
+
+@pytest.mark.parametrize("name, key", [("table", "lumped_table_ps"), ("ngspice", "lumped_spice_ps")])
+def test_a_lumped_figure_moved_by_exactly_0_1_ps_passes_and_one_just_past_fails(name, key):
+    # from a listed 0 ps the move is exactly MOVE_S in floating point
+    item = f"written:prima:{GROUP}/rise:lumped"
+    for sign in (1, -1):
+        for move_s, ok in ((ccs_sta.MOVE_S, True), (math.nextafter(ccs_sta.MOVE_S, 1.0), False)):
+            r = edge_row(misses="table", **{key: 0.0})
+            table_s, spice_s = (sign * move_s, 100e-12) if name == "table" else (104e-12, sign * move_s)
+            got = ccs_sta.Lumped(ccs_sta.lumped_point(pt(0)), table_s, spice_s)
+            assert abs(sign * move_s - r[key] * 1e-12) == move_s and got.misses == "table"
+            rep = judge_written({"ccs_ceff": 101.0, "prima": 108.0}, [r], {r["point"]: got})
+            assert rep.ok is ok, (name, sign, move_s, rep.text(True))
+            if not ok:
+                assert failed(rep) == [item] and f"; moved: {name} " in rep.text(True)
 
 
 def test_an_edge_row_without_its_lumped_figure_is_an_error():
@@ -409,7 +444,8 @@ def test_the_library_leaves_out_the_edges_of_its_own_cell_only_and_the_reader_se
 
 def _characterised(hdr, cell, res):
     for edge in ("rise", "fall"):
-        res["arcs"][ARC][edge]["points"] = [dict(p, at=(0, 0), state="none") for p in res["arcs"][ARC][edge]["points"]]
+        res["arcs"][ARC][edge]["points"] = [dict(p, at=(0, 0), state="none", transition_state="none")
+                                            for p in res["arcs"][ARC][edge]["points"]]
     for (pin, edge), rt in res["receiver"].items():
         rt.update(states=["none", "none"], arc=ARC, out_edge="fall" if edge == "rise" else "rise", load_F=1e-15)
     return {CORNER: {"header": hdr, "cells": {CELL: cell}, "corner": CASE_CORNER, "results": {CELL: res},
@@ -563,11 +599,22 @@ def test_the_gate_judges_a_listed_edge_on_the_library_that_still_has_it(tmp_path
 @pytest.mark.parametrize("listed, table_ps, ok", [("reduction", 104.0, True), ("table", 104.0, False),
                                                   ("table", 106.0, True), ("reduction", 106.0, False)])
 def test_the_gate_compares_a_listed_edge_s_cause_with_its_lumped_run(tmp_path, monkeypatch, listed, table_ps, ok):
-    kw = _fake_build(tmp_path, monkeypatch, edge={"misses": listed}, fall_table_ps=table_ps)
+    kw = _fake_build(tmp_path, monkeypatch, edge={"misses": listed, "lumped_table_ps": table_ps},
+                     fall_table_ps=table_ps)
     rep = ccs_sta.run("sample", [CORNER], tmp_path, tmp_path / "pending", **kw)
     assert rep.ok is ok, rep.text()
     if not ok:
         assert failed(rep) == [f"written:prima:{GROUP}/fall:lumped"], rep.text()
+
+
+def test_an_edge_row_without_its_group_row_is_an_error_of_the_gate(tmp_path, monkeypatch):
+    # the group rows of the other edge at this corner and of this edge at tt_125C_1v80 do not stand for it
+    kw = _fake_build(tmp_path, monkeypatch, edge={}, edge_group=False)
+    rep = ccs_sta.run("sample", [CORNER], tmp_path, tmp_path / "pending", **kw)
+    assert rep.errors == [f"left-out edge {GROUP}/fall under prima has no [[group]] row, so its written library "
+                          "would carry CCS"], rep.text()
+    kw = _fake_build(tmp_path, monkeypatch, edge={})
+    assert ccs_sta.run("sample", [CORNER], tmp_path, tmp_path / "pending", **kw).ok
 
 
 def test_a_listed_edge_still_in_the_published_library_fails_the_gate(tmp_path, monkeypatch):

@@ -317,7 +317,8 @@ def test_model_deck_holds_c1_first_in_time_on_both_edges(tmp_path, edge):
 def test_the_check_judges_the_listed_models_of_its_corners_and_cells_only(tmp_path, monkeypatch):
     """Three listed models: one of the run's corner and set, one at a corner not run, one of a cell outside the set.
     With no playback point (the libraries and ngspice are replaced by stand-ins), only the first is judged, as a
-    listed model without points, and only it is kept out of the published library."""
+    listed model without points, and only it is kept out of the published library. Of three arc edges left out
+    likewise, only the first's timing-level table is kept out, under its input edge."""
     from overtime import corners, liberty, spice
 
     corner, cell, other = "tt_025C_1v80", "sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__a221oi_1"
@@ -334,12 +335,16 @@ def test_the_check_judges_the_listed_models_of_its_corners_and_cells_only(tmp_pa
         for c, x, p, e in keys))
     (tmp_path / "pending").write_text("".join(f"{receiver.pending_key(k)}   receiver model left out\n" for k in keys))
 
-    published = {}
+    edge_rows = [{"corner": c, "cell": x, "arc": a, "edge": "rise", "calculator": "prima"}
+                 for c, x, a in ((corner, cell, "A_Y_negative_unate"), ("tt_125C_1v80", cell, "A_Y_negative_unate"),
+                                 (corner, other, "C1_Y_negative_unate"))]
+    published, gone = {}, {}
 
-    def published_problems(full, pub, left_out, c):
-        published[c] = left_out
+    def published_problems(full, pub, left_out, c, edges_gone):
+        published[c], gone[c] = left_out, edges_gone
         return []
 
+    monkeypatch.setattr(liberty, "load_edges_left_out", lambda: edge_rows)
     monkeypatch.setattr(receiver, "library_receivers", lambda path: {"caps": {}, "pin": {}, "timing": {}})
     monkeypatch.setattr(receiver, "coverage_problems", lambda *args: [])
     monkeypatch.setattr(receiver, "published_problems", published_problems)
@@ -352,4 +357,5 @@ def test_the_check_judges_the_listed_models_of_its_corners_and_cells_only(tmp_pa
     monkeypatch.setattr(spice, "run_jobs", lambda jobs, *args, **kw: [])
     rep = receiver.run("sample", [corner], tmp_path, tmp_path / "pending", left_out_path=tmp_path / "left_out.toml")
     assert published == {corner: {(cell, "A", "rise")}}
+    assert gone == {corner: {(cell, "A_Y_negative_unate", "fall")}}
     assert rep.errors == [f"left-out receiver model {corner}/{cell}/A/rise has no playback point"], rep.text()

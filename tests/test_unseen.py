@@ -186,9 +186,13 @@ def test_the_committed_review_points_read_as_review_points():
     pts = unseen.read_points(unseen.REVIEW_POINTS, review=True)
     assert [p.id for p in pts] == [
         "tt_125C_1v80/sky130_fd_sc_hd__inv_1/A_Y_negative_unate/rise/none/review0",
-        "tt_125C_1v80_10y_powerlaw_source/sky130_fd_sc_hd__nor2_1/B_Y_negative_unate/fall/A=0/review0"]
+        "tt_125C_1v80_10y_powerlaw_source/sky130_fd_sc_hd__nor2_1/B_Y_negative_unate/fall/A=0/review0",
+        "tt_025C_1v80/sky130_fd_sc_hd__o21ai_4/B1_Y_negative_unate/rise/A1=1,A2=0/review0"]
     assert (pts[0].slew_ns, pts[0].c2_pF, pts[0].rpi_ohm, pts[0].c1_pF) == (1.452803, 0.001701938, 67.37265,
                                                                           0.001058244)
+    assert (pts[2].slew_ns, pts[2].c2_pF, pts[2].rpi_ohm, pts[2].c1_pF) == (0.010551097, 0.003578968, 1349.974,
+                                                                          0.009388508)
+    assert pts[2].side == {"A1": 1, "A2": 0}
     assert all(p.review for p in pts) and not any(p.review for p in unseen.read_points())
 
 
@@ -198,7 +202,7 @@ def test_the_committed_points_serve_every_built_corner_and_sample_cell():
     settings = unseen.load_settings()
     pts = unseen.select(unseen.read_all(), cells, corners, settings)
     drawn = [p for p in pts if not p.review]
-    assert len(drawn) == 8 * len(unseen.groups(cells, corners)) and len(pts) == len(drawn) + 2
+    assert len(drawn) == 8 * len(unseen.groups(cells, corners)) and len(pts) == len(drawn) + 3
     # drawn by its command with today's settings: drawing again gives the same points
     assert sorted(drawn, key=lambda p: p.id) == sorted(unseen.draw(cells, corners, settings), key=lambda p: p.id)
 

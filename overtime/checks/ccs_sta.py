@@ -184,7 +184,7 @@ class Lumped:
 
     def text(self) -> str:
         return (f"at the lumped total load {self.point.load_pF * 1e3:.4g} fF the table gives {self.table_s * 1e12:.2f} "
-                f"ps and ngspice {self.spice_s * 1e12:.2f} ps ({self.table_s - self.spice_s:+.3g} s), so the "
+                f"ps and ngspice {self.spice_s * 1e12:.2f} ps ({(self.table_s - self.spice_s) * 1e12:+.2f} ps), so the "
                 + ("table misses" if self.misses == "table" else "effective-capacitance reduction misses"))
 
 
@@ -212,7 +212,8 @@ def judge_written(points: list[Point], spice: dict[str, dict], sta: dict[tuple[s
     """The written library (NLDM where the output_current group is left out) at every point: one item per
     calculator and (corner, cell, arc, output edge), whose worst delay error must be within max(5 %, 2 ps), or,
     for a calculator with its own [[edge]] row (measured on a library that still has the edge), still miss with
-    the error listed and the lumped-load finding listed (lumped: {point id: Lumped} of each row's point)."""
+    the error listed, and the lumped-load run at the row's point must give the finding listed with neither figure
+    moved by more than MOVE_S (lumped: {point id: Lumped} of each row's point)."""
     rep = Report("ccs_sta")
     rows = {(*row_key(r), r["calculator"]): r for r in edge_rows if r["corner"] in corners}
     errors, rep.errors = collect(points, spice, sta, calculators)

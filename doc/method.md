@@ -322,13 +322,15 @@ lie within 0.6 ps at the lightest loads. At slew 0.01 ns the state with B1 high 
 with a 34.17 ps transition, and the state with B1 low from 0.574 fF on with 28.05 ps, so the transition table
 followed the delay's state from one to the other. Interpolation between those loads missed the fall_transition at
 the midpoint by 3.39 ps, past the 2 ps bound. A2->Y fall did the same. These figures are from `overtime refine` at
-commit 7db98af, and both tables still stand on `signoff/pending` as `overtime:interpolation:...` rows. Under the
-new rule the fall_transition takes the larger of the two at every point. Whether the two tables now meet the bound
-has not been run yet. This command judges them on the committed axes (see "Grid refinement"):
+commit 7db98af. Under the new rule the fall_transition takes the larger of the two at every point, and the step is
+gone. The between-point check on the committed axes of all ten a221oi_1 tables at both fresh corners,
 
 ```
 overtime refine --set release --cell sky130_fd_sc_hd__a221oi_1 --corner tt_025C_1v80 --corner tt_125C_1v80 --check-only
 ```
+
+found no point past half the bound in any of them (5935 and 4210 state points, 274 s on 8 cores, on the release
+build of commit 40bfd0b), so the two tables left the pending list.
 
 ## Written libraries
 
@@ -438,7 +440,9 @@ table's own value there by the project's bilinear interpolation (`lumped_table_p
 max(5 %, 2 ps), the table itself misses (`misses = "table"`). Otherwise the effective-capacitance reduction of the
 pi net misses (`"reduction"`). The writer leaves the edge out of the per-cell and merged libraries, and the row
 stands on `signoff/pending` as `overtime:arc_edge:CORNER/CELL/ARC/EDGE/CALCULATOR` with the pi net. A listed edge is
-timed on `merged_nldm` and judged like a listed group, and its lumped finding must not have changed. The gate also
+timed on `merged_nldm` and judged like a listed group, and its lumped run must give the listed finding with neither
+figure moved by more than 0.1 ps. An `[[edge]]` row needs a `[[group]]` row of its group, because the written library
+would otherwise carry the group's CCS model, and a row without one is an error. The gate also
 fails when the written library still has a listed edge's `cell_rise` or `cell_fall`, and OpenSTA must read the
 written library with the edge gone with no warning, as at every point. `signoff` notes a missing arc in a library of
 its models kind and does not fail on it.
@@ -548,7 +552,8 @@ off, inside the bound itself). The axes of a221oi_1 and o21ai_4 came from `overt
 at the two fresh corners, which keeps the other cells' tables of the file as they were and records both headers.
 11 of their 16 tables were refined, to 1585 grid points against the kit's 784. Two a221oi_1 tables stayed past the
 bound itself under the old delay-only rule of that commit, because their transition followed the state of the
-largest delay, which switches between two neighbouring loads (see "Side states"). The
+largest delay, which switches between two neighbouring loads. Under the rule of today no a221oi_1 table is past
+half the bound at either fresh corner (see "Side states"). The
 aged corners are characterised on the same axes without being refined at them, and mux2i_2 and fa_1 have no axes
 yet. All of this stands on `signoff/pending`.
 

@@ -79,3 +79,16 @@ and the test or run that shows it.
 | G6 | 66 references pointed at a plan that users of the project do not have | fixed | Comments, docstrings, decks, tests, parameter files and pending rows cite *overtime-ccs: method* by section or state the fact in place; the generated `tests/cases/idvg/*.sp` were written again by their generator. |
 | G7 | The specification's later items had no pending row | fixed | `signoff/pending` rows `overtime:later:hci`, `overtime:later:nbti_variability_mc`, `overtime:later:kit_ihp-sg13g2`, `overtime:later:c_extracted_netlists` and `overtime:later:scale_out`; `tests/test_pending.py::test_the_specification_s_later_items_stand_on_the_committed_list_until_built`. |
 | G8 | Five survivors of a random one-token draw, two more that looked equivalent | fixed or named | device length: `tests/test_idvg.py::test_criterion_current_of_a_device_without_a_positive_finite_size_is_refused`, and `overtime/profile.py::devices` now refuses a zero, negative or infinite w or l (`tests/test_profile.py::test_devices_of_a_kit_subckt_and_lines_it_refuses`); a finished table refined again: `tests/test_refine.py::test_a_finished_table_is_not_refined_again`; a garbled `thinning.csv`: `tests/test_charge.py::test_thinning_csv_with_text_after_a_closing_quote_fails`; the vector-point limit: `tests/test_measure.py::test_thin_of_a_polyline_at_and_just_past_max_points`, `test_vector_that_cannot_meet_its_targets_stops_at_max_points`, `tests/test_charge.py::test_row_of_two_points_passes_and_of_one_point_fails`; the Id-Vg sweep's end: `tests/test_idvg.py::test_shift_of_a_unit_without_positive_current_at_full_gate_drive_is_refused`, `test_vth_with_zero_current_just_below_the_crossing_is_an_error`. The first `output_current` group of an edge and a vector's single `index_1` cannot differ from the last, because the charge check refuses an edge with any other number of groups and a vector with more than one index value before it reads them; those refusals now have cases (`tests/test_charge.py::test_two_output_current_groups_of_one_edge_fail`, `test_vector_with_two_index_values_fails`). |
+
+## Review of the accuracy design (commit 1793c57)
+
+One row per fault that review found, and the design review's case of the written library, with the change made and
+the test or run that shows it.
+
+| # | Finding (short) | Status | Shown by |
+|---|---|---|---|
+| V1 | The written library missed where the gate never looked: o21ai_4 B1 rise at tt_025C_1v80, whose group was left out under `prima`, gave +8.29 % under every calculator on the NLDM tables | fixed | `overtime check ccs_sta` times the written library (`merged`, and `merged_nldm` for a listed edge) at every point of its corners under `ccs_ceff` and `prima`, with `dmp_ceff_elmore` reported beside them (`overtime/checks/ccs_sta.py::judge_written`, `run`); an arc edge that misses is left out whole and listed as an `[[edge]]` row with a lumped-load run (`tests/test_ccs_written.py::test_a_written_library_point_that_misses_fails_unless_its_edge_has_a_row`, `test_the_gate_compares_a_listed_edge_s_cause_with_its_lumped_run`, `test_an_edge_left_out_loses_its_tables_and_the_other_edge_keeps_its_own`, `test_opensta_reads_a_library_with_an_edge_left_out_and_times_the_edge_kept`). The point is the third review point of `tests/cases/unseen/review.toml`, and the release draft lists its edge under both calculators (+8.30 %, the table 42.70 ps against ngspice 42.75 ps at the lumped load, so the effective-capacitance reduction misses). |
+| V2 | One calculator of a listed group was never judged: clkbuf_8's fall at tt_125C_1v80_10y_logtime_card listed under `prima` had `ccs_ceff` at +14.68 % | fixed | A `[[group]]` row per group and calculator, each judged on its own, and a calculator without its own row must pass (`overtime/checks/ccs_sta.py::judge`; `tests/test_ccs_sta.py::test_each_calculator_of_a_group_is_judged_against_its_own_row`, `test_a_calculator_without_its_own_row_must_pass_on_a_group_listed_under_the_other`). The list was drafted again on the release build, so every `ccs_ceff` miss now has its own row and figure. |
+| V3 | Side-state tables stepped between points: a221oi_1 A1 and A2 fall_transition at tt_025C_1v80 followed the delay's state (3.39 and 3.38 ps against 2 ps) | fixed | The screen keeps a state by its delay or its transition, and each NLDM table takes its own largest over the kept states (`overtime/characterise.py::kept_states`, `assemble`; `tests/test_screen.py::test_a_state_is_kept_by_its_transition_where_its_delay_would_drop_it`, `test_assemble_takes_delay_and_transition_from_their_own_slowest_state`); refinement does the same between points (`tests/test_refine_check.py::test_refinement_takes_the_largest_delay_and_the_largest_transition_apart`). `overtime refine --check-only` on all ten a221oi_1 tables at both fresh corners found no point past half the bound, so the two `overtime:interpolation` rows left `signoff/pending`. |
+| V4 | The screen's cover was claimed, not run: `ccs_sta` does not catch a dropped state on a listed group, and no run compared the screen with every state outside one arc | fixed | `overtime report screening --set release` runs every state at every grid point of the table with the most states of each multi-state cell at every corner, delay and transition against the written table (`overtime/report.py::screen_study`; `tests/test_report_screen.py::test_a_dropped_state_just_past_the_limit_is_listed_and_one_at_or_inside_it_is_not`, `test_the_study_runs_every_state_of_the_largest_table_and_lists_what_passes_the_limit`); *overtime-ccs: method*, "Side states", says what the screen and the study cover and what they do not. |
+| L18 | (design review) A written library that misses at an unseen point kept the arc | fixed | As V1: the edge is left out of the per-cell and merged libraries and listed with the written library's error, calculator and pi net, and a draft times the library without each group it would leave out (`merged_nldm` at every point), so a removal that makes a new miss shows in the same draft (`tests/test_ccs_written.py::test_an_edge_row_is_drafted_with_the_lumped_figure_of_its_worst_point`). |
