@@ -601,6 +601,13 @@ def run(set_name: str, corners: list[str], build: Path, pending_path: Path, work
         wjudged = judge_written(wpoints, spice, written, edges_run, lumped, writ)
         wdmp, _ = collect(wpoints, spice, nldm, (sta.NLDM_CALCULATOR,))
         corner_notes(wjudged, wdmp, (sta.NLDM_CALCULATOR,), "not judged: ")
+
+        # the same figures over the arc edges that the written libraries keep
+        listed = {row_key(r) for r in edges_run}
+        kept = [p for p in wpoints if group_key(p) not in listed]
+        for calcs, results_of, prefix in ((CALCULATORS, written, f"{WRITTEN}, edges kept: "),
+                                          ((sta.NLDM_CALCULATOR,), nldm, "not judged, edges kept: ")):
+            corner_notes(wjudged, collect(kept, spice, results_of, calcs)[0], calcs, prefix)
     except (SpiceError, KeyError, liberty.LibertyReadError) as e:
         problems.append(f"the written library: {e}")
     judged.items += wjudged.items

@@ -13,15 +13,20 @@ its header, grids, arcs, pins, functions, areas and each output's `max_capacitan
 Built so far are seven cells at eight corners: `tt_025C_1v80`, `tt_125C_1v80` and `tt_125C_1v80_10y_MODEL_METHOD`
 with MODEL `logtime`, `powerlaw` or `dcworst` and METHOD `source` or `card`. The sample set, which CI builds, holds
 inv_1, nand2_1, nor2_1, xnor2_1, clkbuf_8 and o21ai_4, and the release set adds a221oi_1. An arc that the kit
-writes without `when` holds the slowest of its side states point by point, and the states are screened at five
-points of each table first. mux2i_2 and fa_1, the rest of the specification's list, have arcs that are not unate
-and are not built yet.
+writes without `when` holds the slowest of its side states point by point, delay and transition apart, and the
+states are screened at five points of each table first. mux2i_2 and fa_1, the rest of the specification's list,
+have arcs that are not unate and are not built yet.
 
 The `ccs_sta` gate times every CCS group through OpenSTA's `ccs_ceff` and `prima` calculators at points the tables
-never saw, eight points a group and side state (one in each corner cell of the grid) beside two fixed review points.
-187 of the 208 `output_current` groups of the sample build of commit 7f1058b miss it, 184 of them under `prima`, and
-so do 77 of a221oi_1's 80 on the release build of commit f18e189. They are left out of the written libraries, which
-keep their NLDM tables (`params/ccs_left_out.toml`, `signoff/pending`).
+never saw, eight points a group and side state (one in each corner cell of the grid) beside three fixed review
+points, and judges each calculator on its own. On the release build of commit 40bfd0b, 274 group and calculator
+pairs miss it (264 groups, 263 pairs under `prima` and 11 under `ccs_ceff`). Those groups are left out of the
+written libraries, which
+keep their NLDM tables. The gate then times the written libraries themselves at every point, where OpenSTA falls
+back to the NLDM tables for a group left out. Seven arc edges (five of o21ai_4's B1 arc, two of clkbuf_8) miss there under
+both calculators, all because the effective-capacitance reduction of the pi net misses (the table at the lumped
+load agrees with ngspice within 0.05 ps), and they are left out whole (`params/ccs_left_out.toml`,
+`signoff/pending`).
 
 The receiver half of CCS (`receiver_capacitance1/2_rise/fall`, at pin and timing level) is extracted for every input
 pin and played back in ngspice against the transistor pin, behind a series resistance that makes the pin's lag at
@@ -110,9 +115,9 @@ is `overtime characterise --set release` at commit 70fc50f, with `overtime check
 |---|---|---|
 | release build: seven cells at eight corners | `SIGNOFF PASS` (arcs 1292 of 1292, logic 56 of 56, faults 4 of 4); every own check passes (`ccs_sta` 312 items, `receiver` 256, `charge` 1478, `idvg` 444, `map` 32); its first build, `overtime characterise --set release` at commit 2c3b22f, took 805.6 s for the eight corners on 6 workers with the five older cells' tables from the cache | the release build |
 | kit median error at tt_025C_1v80, release set | 11.84 % over 7674 delay and slew entries of 7 cells; per cell a221oi_1 13.81 %, o21ai_4 15.12 %, clkbuf_8 18.01 %, inv_1 10.78 %, xnor2_1 10.62 %, nor2_1 7.38 %, nand2_1 6.87 % (signoff's bound 25 %) | signoff on the release build, per cell by `overtime report reference --set release` (`reports/reference_release.md`) |
-| side-state screen | a221oi_1 C1->Y at tt_025C_1v80 against all nine states at every point: no point where the screen's pick is faster than the slowest state (205 points), 763 state points run against 1845; the screen keeps 17 of 48 states at tt_025C_1v80 and 12 at each 125 C corner | `overtime report screening --set release` on the release build (`reports/screening.md`) |
+| side-state screen | a221oi_1 C1->Y and o21ai_4 B1->Y, both edges, at all eight corners against every state at every point: no dropped state above the written table, in delay or transition (481 points a corner); the screen keeps 17 of 48 states at tt_025C_1v80 and 14 at each 125 C corner. `overtime refine --check-only` on all ten a221oi_1 tables at both fresh corners: no point past half the bound | `overtime report screening --set release` at commit 913da2e and `overtime refine --set release --cell sky130_fd_sc_hd__a221oi_1 --corner tt_025C_1v80 --corner tt_125C_1v80 --check-only`, both on the release build of commit 40bfd0b (`reports/screening.md`) |
 | card minus source and ageing shift of the new cells, largest delay difference | a221oi_1: card minus source up to +6.09 ps (log-time), +10.97 ps (power law), +12.67 ps (baseline); aged minus fresh up to +64.32 / +65.08 ps (log-time, source / card), +115.85 / +118.51 ps (power law), +135.67 / +139.47 ps (baseline). o21ai_4: +5.30, +9.17, +10.02 ps; +51.15 / +51.07, +86.61 / +87.47, +94.13 / +95.34 ps | `overtime report methods --set release --model M` at commit f18e189 on the release build (`reports/methods_M.md`) |
-| `ccs_sta` and `receiver`, release build | `ccs_ceff` 277 and `prima` 25 of 288 groups within max(5 %, 2 ps) at every point (4610 points); 264 groups left out and listed, 261 under `prima`. 0 of 256 receiver models within 2 % of the lag; all listed | `overtime check all --set release` on the release build |
+| `ccs_sta` and `receiver`, release build | `ccs_ceff` 277 and `prima` 25 of 288 groups within max(5 %, 2 ps) at every point (4611 points); 274 rows of group and calculator listed. Written libraries at every corner: 14 edge and calculator rows (7 edges), 34 to 36 of 36 arc edges and 0 to 4 of 36 `output_current` groups kept a corner; `dmp_ceff_elmore` misses at the same points. 0 of 256 receiver models within 2 % of the lag; all listed. `overtime check all --set release` passes (`ccs_sta` 1152 items, `receiver` 256, `charge` 1478, `idvg` 444, `map` 32) | `overtime check ccs_sta --set release --draft-left-out` and `overtime check all --set release` on the release build of commit 40bfd0b, the latter with the list of commit 913da2e |
 | kit median error at tt_025C_1v80 (signoff `reference`) | 9.36 % over the delays and slews of 5 cells (signoff's bound 25 %) | `signoff run signoff/ageing.toml` on the build |
 | signoff | `SIGNOFF PASS`, with arcs 704 of 704 and faults 3 of 3 (4 of 4 with the receiver fault in the CI of commit fb2714a) | the same run |
 | Id-Vg, worst error of 240 devices | 0.0001 mV through the controlled source at every model, 0.0951 mV through the model card (log-time, clkbuf_8 X5) | `overtime check idvg` on the build |

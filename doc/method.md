@@ -302,20 +302,15 @@ study stops on it. `--corner` narrows the corners, and `--cell CELL --arc ARC` s
 covers only those tables. The other multi-state tables (a221oi_1's A1, A2, B1 and B2 arcs) rest on the screen
 alone for the transition and on the screen and the `ccs_sta` gate for the delay.
 
-The figures that follow were measured on the old rule, which kept states by their delay alone and took every table
-from the state with the largest delay. They come from the release build of commit 70fc50f and its study on one arc
-at one corner (`reports/screening.md` as made at commit defb66b). The study has not been run on the new rule yet,
-and its kept counts will change.
-
-On a221oi_1's C1 arc at tt_025C_1v80 the nine states spread by 0.48 to 13.48 ps in delay over the five screen
-points of the falling output and by 73 to 521 ps over those of the rising one. The old screen kept four states of
-the falling table and one of the rising table. At none of the 156 and 49 grid points was the slowest kept state
-faster than the slowest of all nine, and the screen ran 669 and 94 state points against 1404 and 441. The same
-study on A1->Y at both fresh corners, whose falling output has two states within 0.6 ps at the lightest loads, found
-no such point either. At tt_125C_1v80 the old screen kept one state of each edge there. Over the release build the
-screen runs 240 state points a corner on the 12 tables with more than one state, which the new rule does not
-change. At tt_025C_1v80 the old screen kept 17 of their 48 states, which filled 1909 state points against 4701 for
-every state, and at the 125 C corners it kept one state a table (1157 state points).
+On the release build of commit 40bfd0b (`reports/screening.md`), the study ran 192 state tables over the eight
+corners: a221oi_1's C1 arc with 49 points on the rising output and 156 on the falling one, and o21ai_4's B1 arc with
+144 and 132. No dropped state exceeded the written table at any point, in delay or in transition, so none is
+listed. The screen kept four of C1's nine states on the falling output at tt_025C_1v80 and one state in every other
+table studied, and it ran 669 state points there against 1404 for every state. Over the release build the screen
+runs 240 state points a corner on the 12 tables with more than one state. It keeps 17 of their 48 states at
+tt_025C_1v80, which fill 1909 state points against 4701 for every state, and 14 at each 125 C corner (1441 state
+points). The old rule, which kept states by their delay alone, kept 17 and 12 on the release build of commit
+70fc50f, so at the 125 C corners two states a corner are kept for their transition alone.
 
 The old rule made some transition tables step. a221oi_1's A1->Y fall at tt_025C_1v80 kept two states whose delays
 lie within 0.6 ps at the lightest loads. At slew 0.01 ns the state with B1 high had the largest delay at 0.5 fF
