@@ -69,11 +69,11 @@ The `overtime` sub-commands, in flow order. Most take `--set`, `--corner` and `-
 | command | step | writes |
 |---|---|---|
 | `overtime age` | ageing steps 1 to 3 for the aged corners | `build/netlists/CORNER/CELL.sp`, `build/ageing/CORNER/shifts.json` |
-| `overtime refine` | grid refinement of every table, or of some cells with `--cell` (not run in CI) | `params/axes.toml` |
-| `overtime characterise` | netlists (aged ones through `age`), the side-state screen, one deck per table and kept state, Liberty | `build/lib/SET/CORNER/` (`CELL.lib`, `thinning.csv`, `points.csv`, `receiver.csv`, `screen.csv`), `build/lib/SET/merged/CORNER.lib`, `build/lib/SET/merged_full/CORNER.lib` (every group, for the checks) |
+| `overtime refine` | grid refinement of every table, or of some cells with `--cell`; `--check-only` judges the committed axes and writes nothing (not run in CI) | `params/axes.toml` |
+| `overtime characterise` | netlists (aged ones through `age`), the side-state screen, one deck per table and kept state, Liberty | `build/lib/SET/CORNER/` (`CELL.lib`, `thinning.csv`, `points.csv`, `receiver.csv`, `screen.csv`), `build/lib/SET/merged/CORNER.lib`, `build/lib/SET/merged_full/CORNER.lib` (every group and edge) and `build/lib/SET/merged_nldm/CORNER.lib` (every edge, no `output_current`), both for the checks |
 | `overtime unseen` | draw the unseen points of the `ccs_sta` gate (not run in CI) | `tests/cases/unseen/points.toml` |
 | `overtime check charge\|idvg\|map\|ccs_sta\|receiver\|all\|pending` | the project's own checks | stdout, `build/map/`, `build/sta/` |
-| `overtime report devices\|methods\|screening\|reference` | shifts per device, card minus source delay, the side-state screen against every state on one arc, kit median per cell (after `signoff run`) | `reports/` |
+| `overtime report devices\|methods\|screening\|reference` | shifts per device, card minus source delay, the side-state screen against every state on the table with the most states of each multi-state cell at every corner, kit median per cell (after `signoff run`) | `reports/` |
 | `overtime converge` | convergence study of the simulation settings | stdout, kept in `reports/convergence.md` |
 | `overtime bench` | overhead benchmark on one table | stdout |
 

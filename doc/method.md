@@ -284,9 +284,13 @@ related_pin, timing_sense, when, edge):
 The screen sees five points. A state that is the slowest only between them, in delay or in transition, by more
 than 0.2 ps over every kept state, is not caught by the screen, and the table is then too fast there. Grid
 refinement simulates its points between the grid points in the kept states too, so it cannot find such a state. The
-`ccs_sta` gate runs every state at its unseen points, not only the kept ones, so a dropped state that is slower in
-delay between the screened points shows there as a miss. The gate prints the slew error without judging it, so a
-dropped state with a larger transition does not fail it. The release study below looks for both on a few tables.
+`ccs_sta` gate runs every state at its unseen points, not only the kept ones, and takes the slowest as its
+reference. A dropped state that is slower in delay at one of those points by more than the gate's own bound shows
+there as a miss, on the CCS model where the group is kept and on the written library's NLDM tables where it is left
+out. The written library is timed at two corners in CI and at every corner in the release run, so at the other
+corners CI sees such a state only on groups that keep their CCS model. The gate prints the slew error without
+judging it, so a dropped state with a larger transition does not fail it. The release study below looks for both on
+a few tables.
 
 ### What the screen saves and risks
 
@@ -402,8 +406,11 @@ The direct runs (`decks/unseen.sp`, `overtime/direct.py`) use the arc deck's sup
 and early stop, with the load at the driver replaced by the pi net. One ngspice process runs all points of a (corner,
 cell, arc, output edge, side state) with `alter`. An arc without `when` holds the slowest side state's table at
 every grid point, and OpenSTA uses it whatever the side inputs are. So every point of such an arc runs in all its
-sensitising states, and the reference is the slowest of them, which is the table's own definition. Delay is
+sensitising states, and the reference is the slowest of them, which is the delay table's own definition. Delay is
 measured from the input's 50 % crossing to the driver pin's, and slew between the slew thresholds at the driver pin.
+The reference slew is that of the state with the largest delay, while the transition table takes the largest
+transition of the kept states, so where the two states differ the printed slew error is not against the table's
+own definition. The slew is not judged.
 
 For each calculator and (corner, cell, arc, output edge), the worst point, the one furthest past its bound, must be
 within max(5 %, 2 ps) of ngspice. The output slew's error is printed beside it and not judged. Where a calculator

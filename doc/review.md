@@ -14,7 +14,7 @@ cases are in `doc/design_review.rst`.
 | R6 | CCS vectors that start at 1 % of the swing bias every OpenSTA delay | fixed | `overtime/measure.py::current_vector` starts each vector where the output, after the input's feed-through dip, is back at its level at the ramp's start (0 % moved; at the ramp's start, where the output must have moved < 0.1 %, when there is no dip) and ends it at >= 99.9 %; `tests/test_measure.py`; `overtime check charge` compares every vector with C_load x VDD (2 %) in CI (every vector, bound 2 %; extremes in the README's figures table); `tests/test_charge.py`, `tests/test_second_simulation.py` (charge by hand). |
 | R7 | Fresh corners had no netlist at the path signoff simulates | fixed | `build/netlists/CORNER/CELL.sp` is the kit's subckt copied unchanged and is the file the decks include; `tests/test_characterise.py::test_deck_for_negative_unate_fall` asserts it equals the kit's text; `signoff/ageing.toml` sets `netlist = "build/netlists/{corner}/{cell}.sp"`, and signoff's logic and arcs checks pass on it. |
 | R8 | The alpha hand check at 1e-9 cannot pass on a simulated duty cycle | fixed | The hand value is built from the stimulus's own ramps (`overtime/profile.py::ramp_alpha`, each ramp's crossing of VDD - V_stress in closed form) on the periodic stimulus, and the simulated alpha of inv_1's pMOS X1 (gate A, the 0.2 pin, source VPWR) is compared with it to 1e-4: `tests/test_profile.py::test_alpha_hand_check_on_the_0_2_pin` (and the nMOS X0 against 1 - ramp_alpha in `test_alpha_of_the_nmos_on_the_0_2_pin`); the pure formulas at 1e-9: `tests/test_profile.py::test_duty_cycle_trapezoid_by_hand`, `test_ramp_alpha_by_hand`, `tests/test_logtime.py::test_pmos_by_hand`, `test_nmos_by_hand`. The planted fault `tests/faults/alpha_complement.patch` (alpha replaced by 1 - alpha) fails that hand check in `signoff run`'s `faults` group. |
-| R9 | The release run cannot fit 2 h on 8 cores with every side state on the full grid | fixed | `overtime/characterise.py::screen`: every state of a table with more than one runs at the grid's four corners and centre, and only the states slowest there or within 0.2 ps of the slowest (`[side_states] keep_within_ps`, the convergence limit) fill the grid; refinement runs the kept states too. `tests/test_screen.py` (a state just inside and just past 0.2 ps, unequal values in both orders, a tie, a state missing from the results, a table whose slowest state changes across the grid). The release build of the seven cells at eight corners took 805.6 s on 6 workers (`overtime characterise --set release` at commit 2c3b22f); what the screen saves and risks is in `reports/screening.md` (*overtime-ccs: method*, "Side states"). |
+| R9 | The release run cannot fit 2 h on 8 cores with every side state on the full grid | fixed | `overtime/characterise.py::screen`: every state of a table with more than one runs at the grid's four corners and centre, and only the states whose delay or transition is the largest there, or within 0.2 ps of it (`[side_states] keep_within_ps`, the convergence limit), fill the grid (by delay alone before the review of commit 1793c57, row V3 below); refinement runs the kept states too. `tests/test_screen.py` (a state just inside and just past 0.2 ps, unequal values in both orders, a tie, a state missing from the results, a table whose slowest state changes across the grid). The release build of the seven cells at eight corners took 805.6 s on 6 workers (`overtime characterise --set release` at commit 2c3b22f); what the screen saves and risks is in `reports/screening.md`, which since row V4 below covers the table with the most states of each multi-state cell at every corner (*overtime-ccs: method*, "Side states"). |
 | R10 | Grid refinement and fault rebuilds in CI cost more than the CI budget | fixed for refinement and the two ageing faults | `overtime refine` runs outside CI and commits `params/axes.toml`, on which every build characterises (`tests/test_refine.py`); it was run on the first five sample cells at four corners and on a221oi_1 and o21ai_4 at the two fresh corners (`overtime refine --cell`); mux2i_2 and fa_1 have no axes yet (`overtime:axes` in `signoff/pending`). The `[[fault]]` builds redo only their step: `pmos_shift_sign` runs `overtime age` for one corner (its profile transient from the cache) and `overtime check idvg`; `alpha_complement` runs one test; `receiver_c1_c2_swap` rewrites tt_025C_1v80's libraries from the cache and runs `overtime check receiver` at that corner, whose transistor runs come from the cache too (the project's root enters the cache key as a placeholder, `tests/test_spice.py::test_the_cache_key_does_not_depend_on_where_the_project_sits`). |
 | R11 | Committed samples over budget | fixed | `samples/` holds xnor2_1 at tt_125C_1v80 and at tt_125C_1v80_10y_logtime_source (`make samples`; under 1 MB together), each a `[[rebuilt]]` entry of `signoff/ageing.toml`, so `signoff run`'s `rebuilt` check fails when a sample goes stale. |
 
