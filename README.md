@@ -113,8 +113,8 @@ is `overtime characterise --set release` at commit 70fc50f, with `overtime check
 
 | figure | value | run |
 |---|---|---|
-| release build: seven cells at eight corners | `SIGNOFF PASS` (arcs 1292 of 1292, logic 56 of 56, faults 4 of 4); every own check passes (`ccs_sta` 312 items, `receiver` 256, `charge` 1478, `idvg` 444, `map` 32); its first build, `overtime characterise --set release` at commit 2c3b22f, took 805.6 s for the eight corners on 6 workers with the five older cells' tables from the cache | the release build |
-| kit median error at tt_025C_1v80, release set | 11.84 % over 7674 delay and slew entries of 7 cells; per cell a221oi_1 13.81 %, o21ai_4 15.12 %, clkbuf_8 18.01 %, inv_1 10.78 %, xnor2_1 10.62 %, nor2_1 7.38 %, nand2_1 6.87 % (signoff's bound 25 %) | signoff on the release build, per cell by `overtime report reference --set release` (`reports/reference_release.md`) |
+| release build: seven cells at eight corners | `SIGNOFF PASS` (liberty 200 of 200, logic 56 of 56, arcs 1252 of 1252, faults 4 of 4; liberty notes the seven arc edges left out) on the release build of commit fb85685, and every own check passes (`ccs_sta` 1152 items, `receiver` 256, `charge` 1478, `idvg` 444, `map` 32) on a release build of the same tables and lists at commit 913da2e (the tables of both are those of commit 40bfd0b). The first build of the seven cells, `overtime characterise --set release` at commit 2c3b22f, took 805.6 s for the eight corners on 6 workers with the five older cells' tables from the cache | `signoff run signoff/ageing.toml -D set=release` (3 cores) and `overtime check all --set release` |
+| kit median error at tt_025C_1v80, release set | 11.08 % over 7122 delay and slew entries of 7 cells; per cell a221oi_1 12.06 %, o21ai_4 16.71 % (856 entries: its B1 edges are left out there), clkbuf_8 18.01 %, inv_1 10.78 %, xnor2_1 10.62 %, nor2_1 7.38 %, nand2_1 6.87 % (signoff's bound 25 %). At commit 70fc50f, before the transitions were taken apart and the two edges left out, it was 11.84 % over 7674 entries | signoff on the release build of commit fb85685, per cell by `overtime report reference --set release` (`reports/reference_release.md`) |
 | side-state screen | a221oi_1 C1->Y and o21ai_4 B1->Y, both edges, at all eight corners against every state at every point: no dropped state above the written table, in delay or transition (481 points a corner); the screen keeps 17 of 48 states at tt_025C_1v80 and 14 at each 125 C corner. `overtime refine --check-only` on all ten a221oi_1 tables at both fresh corners: no point past half the bound | `overtime report screening --set release` at commit 913da2e and `overtime refine --set release --cell sky130_fd_sc_hd__a221oi_1 --corner tt_025C_1v80 --corner tt_125C_1v80 --check-only`, both on the release build of commit 40bfd0b (`reports/screening.md`) |
 | card minus source and ageing shift of the new cells, largest delay difference | a221oi_1: card minus source up to +6.09 ps (log-time), +10.97 ps (power law), +12.67 ps (baseline); aged minus fresh up to +64.32 / +65.08 ps (log-time, source / card), +115.85 / +118.51 ps (power law), +135.67 / +139.47 ps (baseline). o21ai_4: +5.30, +9.17, +10.02 ps; +51.15 / +51.07, +86.61 / +87.47, +94.13 / +95.34 ps | `overtime report methods --set release --model M` at commit f18e189 on the release build (`reports/methods_M.md`) |
 | `ccs_sta` and `receiver`, release build | `ccs_ceff` 277 and `prima` 25 of 288 groups within max(5 %, 2 ps) at every point (4611 points); 274 rows of group and calculator listed. Written libraries at every corner: 14 edge and calculator rows (7 edges), 34 to 36 of 36 arc edges and 0 to 4 of 36 `output_current` groups kept a corner; `dmp_ceff_elmore` misses at the same points. 0 of 256 receiver models within 2 % of the lag; all listed. `overtime check all --set release` passes (`ccs_sta` 1152 items, `receiver` 256, `charge` 1478, `idvg` 444, `map` 32) | `overtime check ccs_sta --set release --draft-left-out` and `overtime check all --set release` on the release build of commit 40bfd0b, the latter with the list of commit 913da2e |
