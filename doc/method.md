@@ -465,6 +465,19 @@ point outside it (0.05 ns on a 0.05 to 0.5 ns CCS axis falls back to the tables,
 
 ### What the gate found
 
+On the release build of commit 40bfd0b (4611 points: eight a group and side state and the three review points),
+`ccs_ceff` kept 277 of the 288 groups within the bound and `prima` 25. The list holds 274 rows, 263 under `prima`
+and 11 under `ccs_ceff`, for 264 groups, so the written libraries keep 0 to 4 of the 36 `output_current` groups of
+a corner. On the written libraries seven arc edges miss under both calculators, where the NLDM tables stand in for
+a group left out: o21ai_4's B1 rise at tt_025C_1v80, tt_125C_1v80 and tt_125C_1v80_10y_dcworst_source, its B1 fall
+at tt_025C_1v80 and tt_125C_1v80_10y_logtime_source, and both clkbuf_8 edges at tt_125C_1v80_10y_logtime_card. All
+seven come out 5.6 to 11.2 % late on pi nets with rpi from 1150 to 1986 ohm, while the table at the point's total
+load agrees with a lumped ngspice run within 0.05 ps, so the effective-capacitance reduction of the resistively
+shielded load misses, not the table. `dmp_ceff_elmore` gives the same delays there. Over the edges the libraries
+keep, the written library's worst point in the CI run of commit fb85685 is +2.05 % under `ccs_ceff` and +4.36 %
+under `prima` at tt_025C_1v80 (clkbuf_8), and +4.21 % under both at tt_125C_1v80_10y_logtime_card (o21ai_4 A1 fall).
+The paragraphs below are from the sample build of commit f45c17a, when each group had one row.
+
 On the sample build of commit f45c17a (1282 points: eight per group and the two review points), `ccs_ceff` kept 154
 of the 160 arc edges within the bound and `prima` 21. With four points a group (640 points, the build of commit
 c2cbc42) they had kept 159 and 49. An arc edge that misses under either calculator is left out, so the written
