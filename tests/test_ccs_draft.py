@@ -4,8 +4,8 @@ import tomllib
 
 from overtime import liberty, unseen
 from overtime.checks import ccs_sta, pending
-from tests.test_ccs_sta import ARC, CELL, CORNER, _cell_and_results, _fake_build, pt, row
-from tests.test_ccs_written import _characterised, _header, figure
+from tests.test_ccs_sta import ARC, CELL, CORNER, _fake_build, pt, row
+from tests.test_ccs_written import figure, stub_characterise
 
 GROUP = f"{CORNER}/{CELL}/{ARC}"
 OTHER = "tt_125C_1v80"                  # a corner of the parameters that the fake build's rows already name
@@ -88,15 +88,8 @@ def test_an_indented_arc_edge_row_at_the_reference_corner_is_still_an_arc_edge_r
 def test_characterise_leaves_a_listed_receiver_model_out_of_the_merged_library_too(tmp_path, monkeypatch):
     """A receiver row for inv_1 pin A rise at tt_025C_1v80: the per-cell and the merged library both lose the
     pin-level rise model and keep the fall one; merged_full keeps both."""
-    from overtime import characterise, cli, corners
-    cell, res, hdr = _cell_and_results()
-    out = _characterised(_header(hdr), cell, res)
-    monkeypatch.setattr(cli, "corner_netlists", lambda *args: {})
-    monkeypatch.setattr(characterise, "characterise_corners", lambda *args: out)
-    monkeypatch.setattr(corners, "cell_set", lambda name: [CELL])
-    monkeypatch.setattr(liberty, "load_left_out", lambda: [])
-    monkeypatch.setattr(liberty, "load_edges_left_out", lambda: [])
-    monkeypatch.setattr(liberty, "load_receiver_left_out", lambda: [
+    from overtime import cli
+    stub_characterise(monkeypatch, receivers=[
         {"corner": CORNER, "cell": CELL, "pin": "A", "edge": "rise", "error_pct": 3.0, "point": "x"}])
     args = argparse.Namespace(set="sample", corner=[CORNER], build=str(tmp_path), jobs=1)
     assert cli.cmd_characterise(args) == 0

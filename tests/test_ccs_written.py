@@ -452,8 +452,8 @@ def _characterised(hdr, cell, res):
                      "screen": [], "cache": {"hits": 0, "runs": 0}}}
 
 
-def test_characterise_writes_no_table_or_thinning_row_of_a_left_out_edge_and_the_nldm_library_has_them_all(
-        tmp_path, monkeypatch):
+def stub_characterise(monkeypatch, edges=(), receivers=()):
+    """cmd_characterise on inv_1's stand-in results, with these edge and receiver rows and no group row."""
     from overtime import characterise, cli, corners
     cell, res, hdr = _cell_and_results()
     out = _characterised(_header(hdr), cell, res)
@@ -461,9 +461,15 @@ def test_characterise_writes_no_table_or_thinning_row_of_a_left_out_edge_and_the
     monkeypatch.setattr(characterise, "characterise_corners", lambda *args: out)
     monkeypatch.setattr(corners, "cell_set", lambda name: [CELL])
     monkeypatch.setattr(liberty, "load_left_out", lambda: [])
-    monkeypatch.setattr(liberty, "load_receiver_left_out", lambda: [])
-    monkeypatch.setattr(liberty, "load_edges_left_out", lambda: [edge_row(), edge_row(corner="tt_125C_1v80",
-                                                                                       edge="fall")])
+    monkeypatch.setattr(liberty, "load_receiver_left_out", lambda: list(receivers))
+    monkeypatch.setattr(liberty, "load_edges_left_out", lambda: list(edges))
+    return cell, res, hdr
+
+
+def test_characterise_writes_no_table_or_thinning_row_of_a_left_out_edge_and_the_nldm_library_has_them_all(
+        tmp_path, monkeypatch):
+    from overtime import cli
+    cell, res, hdr = stub_characterise(monkeypatch, [edge_row(), edge_row(corner="tt_125C_1v80", edge="fall")])
     args = argparse.Namespace(set="sample", corner=[CORNER], build=str(tmp_path), jobs=1)
     assert cli.cmd_characterise(args) == 0
 
