@@ -113,3 +113,20 @@ def test_an_edge_row_carries_both_lumped_figures_to_a_thousandth_of_a_ps():
     rows = ccs_sta.draft_edge_rows(errors, {p.id: figure(p, 106.1234, 100.1234)})
     assert rows == [dict(row(edge="fall", error_pct=10.0, error_ps=10.0, point=p.id), lumped_table_ps=106.123,
                          lumped_spice_ps=100.123, misses="table")]
+
+
+def test_no_draft_is_written_when_the_written_library_cannot_be_judged(tmp_path, monkeypatch):
+    kw = _fake_build(tmp_path, monkeypatch, written_miss=True)
+
+    def no_run(p, tables, spice):
+        raise KeyError(f"{p.id}: no ngspice result at the lumped load")
+    monkeypatch.setattr(ccs_sta, "lumped_figure", no_run)
+    draft = tmp_path / "draft.toml"
+    rep = ccs_sta.run("sample", [CORNER], tmp_path, tmp_path / "pending", draft=draft, **kw)
+    assert not rep.ok and not draft.exists() and not (tmp_path / "draft.toml.pending").exists()
+    assert any("no draft written" in e for e in rep.errors) and any("lumped load" in e for e in rep.errors)
+
+    monkeypatch.undo()
+    kw = _fake_build(tmp_path, monkeypatch, written_miss=True)
+    ccs_sta.run("sample", [CORNER], tmp_path, tmp_path / "pending", draft=draft, **kw)
+    assert "[[edge]]" in draft.read_text()

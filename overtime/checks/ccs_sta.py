@@ -578,9 +578,11 @@ def run(set_name: str, corners: list[str], build: Path, pending_path: Path, work
     wpoints = [p for p in points if p.corner in writ]
     wjudged = Report("ccs_sta")
     lumped: dict[str, Lumped] = {}
+    drafted_groups = draft_rows(errors) if draft is not None else []
+    drafted_edges: list[dict] | None = None
     try:
         if draft is not None:
-            drafted = {row_key(r) for r in draft_rows(errors)}
+            drafted = {row_key(r) for r in drafted_groups}
             written = {k: (nldm[k] if group_key(p) in drafted else results[k])
                        for p in wpoints for k in ((c, p.id) for c in CALCULATORS)}
         werrors, _ = collect(wpoints, spice, written)
@@ -598,6 +600,8 @@ def run(set_name: str, corners: list[str], build: Path, pending_path: Path, work
                 mine = [by_id[i] for i in sorted(wanted) if by_id[i].corner == c]
                 tables = library_tables(fulls[c], {(p.cell, p.arc, p.edge) for p in mine})
                 lumped.update({p.id: lumped_figure(p, tables, lspice) for p in mine})
+        if draft is not None:
+            drafted_edges = draft_edge_rows(werrors, lumped)
         wjudged = judge_written(wpoints, spice, written, edges_run, lumped, writ)
         wdmp, _ = collect(wpoints, spice, nldm, (sta.NLDM_CALCULATOR,))
         corner_notes(wjudged, wdmp, (sta.NLDM_CALCULATOR,), "not judged: ")
@@ -642,9 +646,10 @@ def run(set_name: str, corners: list[str], build: Path, pending_path: Path, work
     judged.errors = rep.errors + problems + judged.errors
     judged.notes.append(f"cost: {len(points)} points, direct ngspice runs {t1 - t0:.1f} s and OpenSTA "
                         f"{time.monotonic() - t1:.1f} s wall time (ngspice runs from the cache count as none)")
-    if draft is not None:
-        werrors, _ = collect(wpoints, spice, written)
-        toml, pending = draft_text(draft_rows(errors), draft_edge_rows(werrors, lumped), {p.id: p for p in points})
+    if draft is not None and drafted_edges is None:
+        judged.errors.append(f"no draft written to {draft}: the written library could not be judged")
+    elif draft is not None:
+        toml, pending = draft_text(drafted_groups, drafted_edges, {p.id: p for p in points})
         Path(draft).write_text(toml)
         Path(f"{draft}.pending").write_text(pending)
     return judged
