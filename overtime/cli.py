@@ -387,8 +387,11 @@ def cmd_unseen(a) -> int:
               f"{provenance.commit()}; do not edit by hand.",
               f"Seed {settings['seed']} and {settings['points_per_arc']} points per (corner, cell, arc, output edge, "
               f"side state), from params/unseen.toml: one in each",
-              "corner cell of the grid, the rest anywhere. Each group draws from its own generator keyed by its names,",
-              "so adding a cell or corner moves no other group.",
+              "corner cell of the grid, the rest anywhere. Then the group's shielded points "
+              f"({settings['shielded_points_per_arc']}): a slew in the",
+              "first slew interval, a total load in the last load interval, c2 at c2_share_min of it and rpi at",
+              "rpi_max_ohm. Each group draws from its own generator keyed by its names, so adding a cell or corner",
+              "moves no other group.",
               "slew_ns is the input_net_transition; c2_pF sits at the driver pin, c1_pF at the far end of rpi_ohm.",
               "These points are never used to build or refine a table (overtime.unseen.select refuses a point on a",
               "grid index or an interval midpoint of today's axes)."]

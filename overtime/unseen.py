@@ -23,6 +23,8 @@ FIELDS = ("slew_ns", "c2_pF", "rpi_ohm", "c1_pF")
 # the four corner cells of a grid: (slew interval, load interval), 0 the first and -1 the last
 CORNER_CELLS = ((0, 0), (0, -1), (-1, 0), (-1, -1))
 MIN_POINTS = 2 * len(CORNER_CELLS)
+# c2's share of a shielded point may differ from c2_share_min by this much, from rounding c2 and c1 to DIGITS
+SHARE_ROUNDING = 1e-5
 
 
 @dataclass(frozen=True)
@@ -78,7 +80,15 @@ def load_settings(path: Path = SETTINGS) -> dict:
         raise ValueError("rpi_min_ohm must be positive and below rpi_max_ohm")
     if not 0 < s["c2_share_min"] < s["c2_share_max"] <= s["c2_share_max_light"] < 1:
         raise ValueError("c2 shares must satisfy 0 < c2_share_min < c2_share_max <= c2_share_max_light < 1")
+    shielded = s.get("shielded_points_per_arc")
+    if isinstance(shielded, bool) or not isinstance(shielded, int) or shielded < 1:
+        raise ValueError(f"shielded_points_per_arc {shielded!r} is not a count of at least 1")
     return s
+
+
+def points_of_group(settings: dict) -> int:
+    """The drawn points of every group: points_per_arc, then the shielded ones."""
+    return int(settings["points_per_arc"]) + int(settings["shielded_points_per_arc"])
 
 
 # --------------------------------------------------------------------------------------------------
@@ -162,7 +172,59 @@ def draw_group(group: tuple[str, str, str, str, str], grid: kit.Table, settings:
         else:
             where = f"in corner cell {cell}" if cell else "off the grid"
             raise ValueError(f"{name}: no point {k} {where} after 1000 draws")
+    return points + draw_shielded(group, grid, settings, rng, len(points))
+
+
+def shielded_loads(grid: kit.Table, settings: dict) -> tuple[float, float]:
+    """The total loads of a shielded point: the last load interval, above the load at which c2 at c2_share_min
+    reaches index_2[0]."""
+    i2 = np.asarray(grid.index_2, float)
+    return max(i2[-2], i2[0] / float(settings["c2_share_min"])), i2[-1]
+
+
+def draw_shielded(group: tuple[str, str, str, str, str], grid: kit.Table, settings: dict, rng, first: int
+                  ) -> list[Point]:
+    """The shielded points of a group, indices from first on: the slew in the first slew interval, the total load
+    in the last load interval, c2 at c2_share_min of it and rpi at rpi_max_ohm. There the far capacitance sits
+    furthest behind rpi, where a reduction of the net to one capacitance is hardest."""
+    i1 = np.asarray(grid.index_1, float)
+    share = float(settings["c2_share_min"])
+    rpi = float(settings["rpi_max_ohm"])
+    loads = shielded_loads(grid, settings)
+    name = "/".join(group)
+    if not loads[0] < loads[1]:
+        raise ValueError(f"{name}: the last load interval cannot hold a shielded point (c2 at {share} of the total "
+                         f"below index_2[0] up to {loads[1]:.6g} pF)")
+    points = []
+    for k in range(first, first + int(settings["shielded_points_per_arc"])):
+        for _ in range(1000):
+            slew = _round(_log_uniform(rng, i1[0], i1[1]))
+            total = _log_uniform(rng, *loads)
+            c2 = _round(share * total)
+            p = Point(*group, k, slew, c2, rpi, _round(total - c2))
+            if not point_problems(p, grid, settings) and not shielded_problems(p, grid, settings):
+                points.append(p)
+                break
+        else:
+            raise ValueError(f"{name}: no shielded point {k} off the grid after 1000 draws")
     return points
+
+
+def shielded_problems(p: Point, grid: kit.Table, settings: dict) -> list[str]:
+    """Why a point is not a shielded one: a slew outside the first slew interval, a total load outside
+    shielded_loads, c2 not at c2_share_min of the total, or rpi not at rpi_max_ohm."""
+    i1 = np.asarray(grid.index_1, float)
+    lo, hi = shielded_loads(grid, settings)
+    out = []
+    if not i1[0] < p.slew_ns < i1[1]:
+        out.append(f"slew {p.slew_ns} outside the first slew interval")
+    if not lo < p.load_pF <= hi:
+        out.append(f"load {p.load_pF:.6g} pF outside the last load interval ({lo:.6g}, {hi:.6g}]")
+    if abs(p.c2_pF / p.load_pF - settings["c2_share_min"]) > SHARE_ROUNDING:
+        out.append(f"c2 share {p.c2_pF / p.load_pF:.6g}, not c2_share_min {settings['c2_share_min']}")
+    if p.rpi_ohm != settings["rpi_max_ohm"]:
+        out.append(f"rpi {p.rpi_ohm} ohm, not rpi_max_ohm {settings['rpi_max_ohm']}")
+    return out
 
 
 def point_problems(p: Point, grid: kit.Table, settings: dict, grid_rule: bool = True) -> list[str]:
@@ -265,7 +327,7 @@ def review_problems(points: list[Point], corner_names: list[str], cell_names: li
 
 def select(points: list[Point], cells: dict[str, kit.Cell], corners: list[str], settings: dict) -> list[Point]:
     """The points of the given cells and corners. Every group needs points_per_arc drawn points, one in each
-    corner cell of its grid, and every drawn point still off the grid of today's axes. A review point keeps the
+    corner cell of its grid, then its shielded points, and every drawn point still off the grid of today's axes. A review point keeps the
     axis and pi-net rules but not the grid rule, since it cannot be drawn again, and must name a group of the
     cells. A group without its points or a point that no longer serves is an error (the file is drawn again by
     its command, never by the check)."""
@@ -278,14 +340,16 @@ def select(points: list[Point], cells: dict[str, kit.Cell], corners: list[str], 
     out = []
     for group, grid in wanted.items():
         pts = have.get(group, [])
-        if len(pts) < int(settings["points_per_arc"]):
-            problems.append(f"{'/'.join(group)}: {len(pts)} points, fewer than {settings['points_per_arc']}")
+        if len(pts) < points_of_group(settings):
+            problems.append(f"{'/'.join(group)}: {len(pts)} points, fewer than {points_of_group(settings)}")
             continue
         empty = [cell for cell in CORNER_CELLS if not any(in_cell(p, grid, cell) for p in pts)]
         if empty:
             problems.append(f"{'/'.join(group)}: no point in corner cell {empty[0]} (slew interval, load interval)")
         for p in pts:
             problems += [f"{p.id}: {why}" for why in point_problems(p, grid, settings)]
+            if p.index >= int(settings["points_per_arc"]):
+                problems += [f"{p.id}: not shielded: {why}" for why in shielded_problems(p, grid, settings)]
         out += pts
     for p in points:
         if not p.review or p.corner not in corners or p.cell not in cells:

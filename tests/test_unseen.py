@@ -10,7 +10,8 @@ from overtime.corners import cell_set, load_params
 
 GRID = kit.Table(np.array([0.01, 0.05, 0.2, 1.5]), np.array([0.0005, 0.002, 0.01, 0.08]))
 SETTINGS = {"points_per_arc": 8, "seed": 7, "rpi_min_ohm": 50.0, "rpi_max_ohm": 2000.0, "c2_share_min": 0.2,
-            "c2_share_max": 0.8, "c2_share_max_light": 0.95, "off_grid_fraction": 0.02}
+            "c2_share_max": 0.8, "c2_share_max_light": 0.95, "off_grid_fraction": 0.02,
+            "shielded_points_per_arc": 1}
 GROUP = ("tt_025C_1v80", "sky130_fd_sc_hd__inv_1", "A_Y_negative_unate", "rise", "none")
 
 
@@ -22,8 +23,8 @@ def point(**kw):
 
 
 def test_a_group_draws_one_point_in_each_corner_cell_then_anywhere_off_the_grid():
-    pts = unseen.draw_group(GROUP, GRID, SETTINGS)
-    assert len(pts) == 8 and [p.index for p in pts] == list(range(8))
+    pts = unseen.draw_group(GROUP, GRID, SETTINGS)[:8]
+    assert [p.index for p in pts] == list(range(8))
     i1, i2 = GRID.index_1, GRID.index_2
     first_slew, last_slew = (i1[0], i1[1]), (i1[-2], i1[-1])
     first_load, last_load = (i2[0], i2[1]), (i2[-2], i2[-1])
@@ -33,6 +34,45 @@ def test_a_group_draws_one_point_in_each_corner_cell_then_anywhere_off_the_grid(
     for p in pts:
         assert unseen.point_problems(p, GRID, SETTINGS) == []
         assert p.c2_pF >= GRID.index_2[0] and p.c1_pF > 0 and 50 <= p.rpi_ohm <= 2000
+
+
+def test_the_shielded_points_follow_with_a_fast_input_a_last_interval_load_c2_at_its_least_share_and_rpi_at_most():
+    pts = unseen.draw_group(GROUP, GRID, {**SETTINGS, "shielded_points_per_arc": 2})
+    assert [p.index for p in pts] == list(range(10))
+    # the first eight are those of a draw with one shielded point, so adding shielded points moves no other point
+    assert pts[:9] == unseen.draw_group(GROUP, GRID, SETTINGS)
+    for p in pts[8:]:
+        assert 0.01 < p.slew_ns < 0.05 and 0.01 < p.load_pF <= 0.08, p
+        assert p.rpi_ohm == 2000.0 and abs(p.c2_pF / p.load_pF - 0.2) < 1e-5, p
+        assert unseen.point_problems(p, GRID, SETTINGS) == [] and unseen.shielded_problems(p, GRID, SETTINGS) == []
+    # a last load interval whose top is below index_2[0] / c2_share_min holds no shielded point
+    low = kit.Table(GRID.index_1, np.array([0.0005, 0.001, 0.0015, 0.0024]))
+    with pytest.raises(ValueError, match=r"sky130_fd_sc_hd__inv_1/A_Y_negative_unate/rise/none: the last load "
+                                         r"interval cannot hold a shielded point"):
+        unseen.draw_group(GROUP, low, SETTINGS)
+    # above that load it does: 0.0005 / 0.2 = 0.0025 pF
+    assert unseen.draw_group(GROUP, kit.Table(GRID.index_1, np.array([0.0005, 0.001, 0.0015, 0.0026])),
+                             SETTINGS)[8].load_pF > 0.0025
+
+
+def test_a_shielded_point_off_its_corner_is_named():
+    good = point(index=8, slew_ns=0.032, c2_pF=0.008, rpi_ohm=2000.0, c1_pF=0.032)
+    assert unseen.shielded_problems(good, GRID, SETTINGS) == []
+    for bad, why in ((dataclasses.replace(good, slew_ns=0.0511), "slew"),             # second slew interval
+                     (dataclasses.replace(good, slew_ns=0.0099), "slew"),
+                     (dataclasses.replace(good, c2_pF=0.0016, c1_pF=0.0064), "load"),   # 8 fF, the interval before
+                     (dataclasses.replace(good, c2_pF=0.0164, c1_pF=0.0656), "load"),   # 82 fF, past index_2[-1]
+                     (dataclasses.replace(good, c2_pF=0.00801), "share"),               # 0.2002 of the total
+                     (dataclasses.replace(good, c2_pF=0.00799), "share"),               # 0.1998
+                     (dataclasses.replace(good, rpi_ohm=1999.0), "rpi")):
+        problems = unseen.shielded_problems(bad, GRID, SETTINGS)
+        assert problems and why in " ".join(problems), (bad, problems)
+    # within the rounding of c2 and c1 to six digits
+    assert unseen.shielded_problems(dataclasses.replace(good, c2_pF=0.0080002), GRID, SETTINGS) == []
+    # the top of the last interval is in it, its bottom is not
+    assert unseen.shielded_problems(dataclasses.replace(good, c2_pF=0.016, c1_pF=0.064), GRID, SETTINGS) == []
+    assert "load" in " ".join(unseen.shielded_problems(dataclasses.replace(good, c2_pF=0.002, c1_pF=0.008), GRID,
+                                                        SETTINGS))
 
 
 def test_a_light_load_cell_takes_c2_up_to_its_own_share_and_a_cell_too_narrow_is_an_error_naming_the_group():
@@ -134,16 +174,30 @@ def _moved(p, grid, cell):
 def test_select_refuses_a_missing_group_a_short_group_and_a_point_on_the_grid():
     hdr, cells = load_cells(["sky130_fd_sc_hd__inv_1"])
     pts = unseen.draw(cells, ["tt_025C_1v80"], SETTINGS)
-    assert len(unseen.select(pts, cells, ["tt_025C_1v80"], SETTINGS)) == 16
-    with pytest.raises(ValueError, match="fewer than 8"):
+    assert len(unseen.select(pts, cells, ["tt_025C_1v80"], SETTINGS)) == 18
+    with pytest.raises(ValueError, match="fewer than 9"):
         unseen.select(pts[1:], cells, ["tt_025C_1v80"], SETTINGS)
-    with pytest.raises(ValueError, match="fewer than 8"):
+    with pytest.raises(ValueError, match="fewer than 9"):
         unseen.select(pts, cells, ["tt_025C_1v80", "tt_125C_1v80"], SETTINGS)
+    # a group that lost its shielded point
+    with pytest.raises(ValueError, match="fewer than 9"):
+        unseen.select([p for p in pts if not (p.index == 8 and p.edge == "fall")], cells, ["tt_025C_1v80"], SETTINGS)
     grid = cells["sky130_fd_sc_hd__inv_1"].arcs[0].rise
     on_grid = [dataclasses.replace(p, slew_ns=float(grid.index_1[3])) if p.index == 5 and p.edge == "rise" else p
                for p in pts]
     with pytest.raises(ValueError, match="grid index or midpoint"):
         unseen.select(on_grid, cells, ["tt_025C_1v80"], SETTINGS)
+
+
+def test_select_refuses_a_shielded_point_that_is_no_longer_shielded():
+    cells = load_cells(["sky130_fd_sc_hd__inv_1"])[1]
+    pts = unseen.draw(cells, ["tt_025C_1v80"], SETTINGS)
+    softer = [dataclasses.replace(p, rpi_ohm=1000.0) if p.index == 8 and p.edge == "rise" else p for p in pts]
+    with pytest.raises(ValueError, match="rise/none/8: not shielded: rpi 1000.0 ohm"):
+        unseen.select(softer, cells, ["tt_025C_1v80"], SETTINGS)
+    # the same rpi on a point drawn anywhere is no fault
+    anywhere = [dataclasses.replace(p, rpi_ohm=2000.0) if p.index == 7 and p.edge == "rise" else p for p in pts]
+    assert len(unseen.select(anywhere, cells, ["tt_025C_1v80"], SETTINGS)) == 18
 
 
 @pytest.mark.parametrize("cell, axis", [((0, 0), (0, None)), ((0, 0), (None, 0)), ((0, -1), (0, None)),
@@ -167,7 +221,7 @@ def test_a_review_point_keeps_the_axis_and_pi_net_rules_but_not_the_grid_rule():
                     review=True)
     assert on_grid.id.endswith("/rise/none/review0")
     got = unseen.select(drawn + [on_grid], cells, ["tt_025C_1v80"], SETTINGS)
-    assert got[-1] == on_grid and len(got) == 17
+    assert got[-1] == on_grid and len(got) == 19
     # outside the slew axis, c2 below index_2[0], a total past index_2[-1]
     for bad in (dataclasses.replace(on_grid, slew_ns=float(grid.index_1[-1]) * 1.01),
                 dataclasses.replace(on_grid, c2_pF=float(grid.index_2[0]) * 0.99),
@@ -187,12 +241,22 @@ def test_the_committed_review_points_read_as_review_points():
     assert [p.id for p in pts] == [
         "tt_125C_1v80/sky130_fd_sc_hd__inv_1/A_Y_negative_unate/rise/none/review0",
         "tt_125C_1v80_10y_powerlaw_source/sky130_fd_sc_hd__nor2_1/B_Y_negative_unate/fall/A=0/review0",
-        "tt_025C_1v80/sky130_fd_sc_hd__o21ai_4/B1_Y_negative_unate/rise/A1=1,A2=0/review0"]
+        "tt_025C_1v80/sky130_fd_sc_hd__o21ai_4/B1_Y_negative_unate/rise/A1=1,A2=0/review0",
+        "tt_025C_1v80/sky130_fd_sc_hd__clkbuf_8/A_X_positive_unate/rise/none/review0",
+        "tt_125C_1v80/sky130_fd_sc_hd__clkbuf_8/A_X_positive_unate/rise/none/review0",
+        "tt_125C_1v80_10y_logtime_source/sky130_fd_sc_hd__clkbuf_8/A_X_positive_unate/rise/none/review0",
+        "tt_125C_1v80_10y_logtime_source/sky130_fd_sc_hd__clkbuf_8/A_X_positive_unate/fall/none/review0",
+        "tt_125C_1v80_10y_dcworst_card/sky130_fd_sc_hd__clkbuf_8/A_X_positive_unate/rise/none/review0",
+        "tt_125C_1v80_10y_logtime_card/sky130_fd_sc_hd__o21ai_4/B1_Y_negative_unate/rise/A1=1,A2=0/review0"]
     assert (pts[0].slew_ns, pts[0].c2_pF, pts[0].rpi_ohm, pts[0].c1_pF) == (1.452803, 0.001701938, 67.37265,
                                                                           0.001058244)
     assert (pts[2].slew_ns, pts[2].c2_pF, pts[2].rpi_ohm, pts[2].c1_pF) == (0.010551097, 0.003578968, 1349.974,
                                                                           0.009388508)
     assert pts[2].side == {"A1": 1, "A2": 0}
+    # the shielded ones: c2 at 0.2 of the total load, rpi from 1.5 to 2 kohm, a slew below 20 ps
+    assert (pts[3].slew_ns, pts[3].c2_pF, pts[3].rpi_ohm, pts[3].c1_pF) == (0.0138, 0.0924, 1553, 0.3694)
+    assert all(abs(p.c2_pF / p.load_pF - 0.2) < 1e-3 and 1500 <= p.rpi_ohm <= 2000 and p.slew_ns < 0.02
+               for p in pts[3:])
     assert all(p.review for p in pts) and not any(p.review for p in unseen.read_points())
 
 
@@ -202,14 +266,14 @@ def test_the_committed_points_serve_every_built_corner_and_sample_cell():
     settings = unseen.load_settings()
     pts = unseen.select(unseen.read_all(), cells, corners, settings)
     drawn = [p for p in pts if not p.review]
-    assert len(drawn) == 8 * len(unseen.groups(cells, corners)) and len(pts) == len(drawn) + 3
+    assert len(drawn) == 9 * len(unseen.groups(cells, corners)) and len(pts) == len(drawn) + 9
     # drawn by its command with today's settings: drawing again gives the same points
     assert sorted(drawn, key=lambda p: p.id) == sorted(unseen.draw(cells, corners, settings), key=lambda p: p.id)
 
 
 def test_settings_out_of_range_fail(tmp_path):
     base = ("points_per_arc = 8\nseed = 1\nrpi_min_ohm = 50.0\nrpi_max_ohm = 2000.0\nc2_share_min = 0.2\n"
-            "c2_share_max = 0.8\nc2_share_max_light = 0.95\noff_grid_fraction = 0.02\n")
+            "c2_share_max = 0.8\nc2_share_max_light = 0.95\noff_grid_fraction = 0.02\nshielded_points_per_arc = 1\n")
     f = tmp_path / "unseen.toml"
     f.write_text(base)
     assert unseen.load_settings(f)["points_per_arc"] == 8
@@ -219,7 +283,11 @@ def test_settings_out_of_range_fail(tmp_path):
                      ("rpi_min_ohm = 50.0", "rpi_min_ohm = 0.0"), ("c2_share_max = 0.8", "c2_share_max = 1.0"),
                      ("c2_share_min = 0.2", "c2_share_min = 0.0"), ("c2_share_min = 0.2", "c2_share_min = 0.8"),
                      ("c2_share_max_light = 0.95", "c2_share_max_light = 0.79"),
-                     ("c2_share_max_light = 0.95", "c2_share_max_light = 1.0")):
+                     ("c2_share_max_light = 0.95", "c2_share_max_light = 1.0"),
+                     ("shielded_points_per_arc = 1", "shielded_points_per_arc = 0"),
+                     ("shielded_points_per_arc = 1", "shielded_points_per_arc = 1.0"),
+                     ("shielded_points_per_arc = 1", "shielded_points_per_arc = true"),
+                     ("shielded_points_per_arc = 1", "")):
         f.write_text(base.replace(old, new))
         with pytest.raises(ValueError):
             unseen.load_settings(f)

@@ -37,3 +37,69 @@ state = "A1=1,A2=0"
 points = [
   { slew_ns = 0.010551097, c2_pF = 0.003578968, rpi_ohm = 1349.974, c1_pF = 0.009388508 },
 ]
+
+# The next six: a review on the sample build of commit a89d81f found the written libraries beyond the bound at these
+# resistively shielded pi nets inside the gate's range (a fast input, a heavy load, c2 at 0.2 of it, rpi from 1.5 to
+# 2 kohm), where the drawn points then seldom went: clkbuf_8's output_current_rise under ccs_ceff at four corners,
+# its output_current_fall at tt_125C_1v80_10y_logtime_source, and o21ai_4's B1 rise on its NLDM tables at
+# tt_125C_1v80_10y_logtime_card. Their figures are the gate's own runs.
+
+[[group]]
+corner = "tt_025C_1v80"
+cell = "sky130_fd_sc_hd__clkbuf_8"
+arc = "A_X_positive_unate"
+edge = "rise"
+state = "none"
+points = [
+  { slew_ns = 0.0138, c2_pF = 0.0924, rpi_ohm = 1553, c1_pF = 0.3694 },
+]
+
+[[group]]
+corner = "tt_125C_1v80"
+cell = "sky130_fd_sc_hd__clkbuf_8"
+arc = "A_X_positive_unate"
+edge = "rise"
+state = "none"
+points = [
+  { slew_ns = 0.0129, c2_pF = 0.0897, rpi_ohm = 1921, c1_pF = 0.3589 },
+]
+
+[[group]]
+corner = "tt_125C_1v80_10y_logtime_source"
+cell = "sky130_fd_sc_hd__clkbuf_8"
+arc = "A_X_positive_unate"
+edge = "rise"
+state = "none"
+points = [
+  { slew_ns = 0.0168, c2_pF = 0.1359, rpi_ohm = 1921, c1_pF = 0.5437 },
+]
+
+[[group]]
+corner = "tt_125C_1v80_10y_logtime_source"
+cell = "sky130_fd_sc_hd__clkbuf_8"
+arc = "A_X_positive_unate"
+edge = "fall"
+state = "none"
+points = [
+  { slew_ns = 0.0152, c2_pF = 0.1056, rpi_ohm = 1538, c1_pF = 0.4223 },
+]
+
+[[group]]
+corner = "tt_125C_1v80_10y_dcworst_card"
+cell = "sky130_fd_sc_hd__clkbuf_8"
+arc = "A_X_positive_unate"
+edge = "rise"
+state = "none"
+points = [
+  { slew_ns = 0.0123, c2_pF = 0.1044, rpi_ohm = 1645, c1_pF = 0.4177 },
+]
+
+[[group]]
+corner = "tt_125C_1v80_10y_logtime_card"
+cell = "sky130_fd_sc_hd__o21ai_4"
+arc = "B1_Y_negative_unate"
+edge = "rise"
+state = "A1=1,A2=0"
+points = [
+  { slew_ns = 0.0127, c2_pF = 0.0221, rpi_ohm = 1892, c1_pF = 0.0882 },
+]

@@ -364,7 +364,11 @@ never above `index_2[-1]`, because OpenSTA's CCS calculators fall back to the NL
 two light-load cells c2 may take up to 0.95 of the total load, since refinement can narrow the first load interval
 until c2 >= `index_2[0]` no longer fits at 0.8 (inv_1's first interval runs from 0.5 to 0.918 fF). A corner cell that
 still cannot hold a point is a draw error that names the group, and the point is never drawn elsewhere. rpi is
-log-uniform from 50 ohm to 2 kohm. A slew or total load within 2 % of a grid index or an interval midpoint is drawn
+log-uniform from 50 ohm to 2 kohm. After them every group gets `shielded_points_per_arc` shielded points, at the
+end of that range where the far capacitance is most shielded from the driver: a slew in the first slew interval, a
+total load in the last load interval, c2 at `c2_share_min` of it and rpi at `rpi_max_ohm`. The drawn points seldom
+put a fast input, a heavy load, a small c2 share and a large rpi together, and there a reduction of the net to one
+effective capacitance is hardest. A slew or total load within 2 % of a grid index or an interval midpoint is drawn
 again, so that no point is one that a table or grid refinement simulated. The check refuses a committed point that
 has come onto today's grid, and `overtime refine` selects the points on its new axes before it writes
 `params/axes.toml`, so a refinement never leaves a drawn point on the grid. When the selection fails, refinement
@@ -386,6 +390,7 @@ error, so that a misspelt one cannot drop out of the gate.
 | parameter (`params/unseen.toml`) | value | use |
 |---|---|---|
 | `points_per_arc` | 8 | points per group, at least 8 (four corner cells and four anywhere) |
+| `shielded_points_per_arc` | 1 | shielded points per group, after the others |
 | `seed` | 20261220 | seed of every group's generator |
 | `rpi_min_ohm`, `rpi_max_ohm` | 50, 2000 | range of rpi |
 | `c2_share_min`, `c2_share_max` | 0.2, 0.8 | range of c2 / (c2 + c1) |
