@@ -50,6 +50,10 @@ def test_the_shielded_points_follow_with_a_fast_input_a_last_interval_load_c2_at
     with pytest.raises(ValueError, match=r"sky130_fd_sc_hd__inv_1/A_Y_negative_unate/rise/none: the last load "
                                          r"interval cannot hold a shielded point"):
         unseen.draw_group(GROUP, low, SETTINGS)
+    # nor one that ends exactly there
+    edge = kit.Table(GRID.index_1, np.array([0.0005, 0.001, 0.0015, 0.0005 / 0.2]))
+    with pytest.raises(ValueError, match="cannot hold a shielded point"):
+        unseen.draw_group(GROUP, edge, SETTINGS)
     # above that load it does: 0.0005 / 0.2 = 0.0025 pF
     assert unseen.draw_group(GROUP, kit.Table(GRID.index_1, np.array([0.0005, 0.001, 0.0015, 0.0026])),
                              SETTINGS)[8].load_pF > 0.0025
@@ -67,8 +71,9 @@ def test_a_shielded_point_off_its_corner_is_named():
                      (dataclasses.replace(good, rpi_ohm=1999.0), "rpi")):
         problems = unseen.shielded_problems(bad, GRID, SETTINGS)
         assert problems and why in " ".join(problems), (bad, problems)
-    # within the rounding of c2 and c1 to six digits
+    # within the rounding of c2 and c1 to six digits, and just past it (a share of 0.200012)
     assert unseen.shielded_problems(dataclasses.replace(good, c2_pF=0.0080002), GRID, SETTINGS) == []
+    assert "share" in " ".join(unseen.shielded_problems(dataclasses.replace(good, c2_pF=0.0080008), GRID, SETTINGS))
     # the top of the last interval is in it, its bottom is not
     assert unseen.shielded_problems(dataclasses.replace(good, c2_pF=0.016, c1_pF=0.064), GRID, SETTINGS) == []
     assert "load" in " ".join(unseen.shielded_problems(dataclasses.replace(good, c2_pF=0.002, c1_pF=0.008), GRID,

@@ -381,9 +381,11 @@ tt_125C_1v80 (1.453 ns, c2 1.70 fF, 67.4 ohm, c1 1.06 fF, +9.5 %) and nor2_1's B
 tt_125C_1v80_10y_powerlaw_source (0.343 ns, 29.6 fF, 89.2 ohm, 3.40 fF, +5.6 %). A held-out draw of 56 points on
 the release build of commit 1793c57 found the written library outside the bound at o21ai_4's B1 rise at
 tt_025C_1v80 (0.01055 ns, 3.58 fF, 1350 ohm, 9.39 fF), where the group was left out and the NLDM tables gave
-+8.3 %. The three stand in `tests/cases/unseen/review.toml` as fixed review points, judged with their group's drawn
-points. Review points keep
-the axis and pi-net rules but not the off-grid rule, because a later refinement may put a midpoint beside them and
++8.3 %. A review on the sample build of commit a89d81f found the written libraries outside the bound on six shielded
+nets (c2 at 0.2 of the load, rpi from 1.5 to 2 kohm, inputs below 20 ps): clkbuf_8's `output_current_rise` under
+`ccs_ceff` at four corners, its `output_current_fall` at tt_125C_1v80_10y_logtime_source, and o21ai_4's B1 rise on
+its NLDM tables at tt_125C_1v80_10y_logtime_card. These nine stand in `tests/cases/unseen/review.toml` as fixed
+review points, judged with their group's drawn points. Review points keep the axis and pi-net rules but not the off-grid rule, because a later refinement may put a midpoint beside them and
 they cannot be drawn again. A review point that names a corner, cell or group the project does not have is an
 error, so that a misspelt one cannot drop out of the gate.
 
@@ -470,31 +472,46 @@ point outside it (0.05 ns on a 0.05 to 0.5 ns CCS axis falls back to the tables,
 
 ### What the gate found
 
-On the release build of commit 40bfd0b (4611 points: eight a group and side state and the three review points),
-`ccs_ceff` kept 277 of the 288 groups within the bound and `prima` 25. The list holds 274 rows, 263 under `prima`
-and 11 under `ccs_ceff`, for 264 groups, so the written libraries keep 0 to 4 of the 36 `output_current` groups of
-a corner. On the written libraries seven arc edges miss under both calculators, where the NLDM tables stand in for
-a group left out: o21ai_4's B1 rise at tt_025C_1v80, tt_125C_1v80 and tt_125C_1v80_10y_dcworst_source, its B1 fall
-at tt_025C_1v80 and tt_125C_1v80_10y_logtime_source, and both clkbuf_8 edges at tt_125C_1v80_10y_logtime_card. All
-seven come out 5.6 to 11.2 % late on pi nets with rpi from 1150 to 1986 ohm, while the table at the point's total
-load agrees with a lumped ngspice run within 0.05 ps, so the effective-capacitance reduction of the resistively
-shielded load misses, not the table. `dmp_ceff_elmore` gives the same delays there. Over the edges the libraries
-keep, the written library's worst point in the CI run of commit fb85685 is +2.05 % under `ccs_ceff` and +4.36 %
-under `prima` at tt_025C_1v80 (clkbuf_8), and +4.21 % under both at tt_125C_1v80_10y_logtime_card (o21ai_4 A1 fall).
-The paragraphs below are from the sample build of commit f45c17a, when each group had one row.
+On the release build of commit a89d81f with the points of commit 31c4aac (5193 points: eight a group and side
+state, one shielded point a group and the nine review points), `ccs_ceff` kept 240 of the 288 groups within the bound
+and `prima` 24. The list holds 312 rows, 264 under `prima` and 48 under `ccs_ceff`, for 269 groups, so the written
+libraries keep 0 to 4 of the 36 `output_current` groups of a corner. On the written libraries 42 arc edges miss under
+both calculators, where the NLDM tables stand in for a group left out: o21ai_4's A1 and A2 falls and both B1 edges
+and clkbuf_8's rise at every corner, and clkbuf_8's fall at the two log-time corners. They come out 5.4 to 20.7 %
+late, 41 of them at a shielded point or a review point on a shielded net, while the table at the point's total load
+agrees with a lumped ngspice run within 0.14 ps. So the effective-capacitance reduction of the resistively shielded
+load misses, not the table, and `dmp_ceff_elmore` gives the same delays there. Over the edges the libraries keep,
+the written library's worst point at every corner is within the bound, at most +4.78 % under `ccs_ceff` and -4.90 %
+under `prima` (`overtime check all --set release` with the list of commit cdd20fd).
 
-On the sample build of commit f45c17a (1282 points: eight per group and the two review points), `ccs_ceff` kept 154
-of the 160 arc edges within the bound and `prima` 21. With four points a group (640 points, the build of commit
-c2cbc42) they had kept 159 and 49. An arc edge that misses under either calculator is left out, so the written
-libraries now carry 20 `output_current` groups of 160, against 48 before. The worst errors per corner are in the
-README.
+All 48 `ccs_ceff` rows are clkbuf_8 and o21ai_4 groups, 30.7 to 55.6 % late at their shielded point or a review
+point. A sweep of rpi on clkbuf_8's rising output at tt_025C_1v80 (13.3 ps into 580 fF, c2 116 fF) shows the
+onset, with `prima` on the same vectors within 1.2 % (within 4.0 % on the same sweep at tt_125C_1v80):
 
-All six `ccs_ceff` misses are clkbuf_8 edges at heavy, resistively shielded loads, 5.6 to 14.7 % late: for example
-its falling output at tt_125C_1v80, +13.22 % at slew 1.12 ns with c2 117 fF, rpi 1099 ohm and c1 410 fF. The same
-effect showed on four points a group as clkbuf_8's rising output at tt_125C_1v80_10y_logtime_card, +10.43 % at
-0.81 ns with c2 236 fF, rpi 878 ohm and c1 577 fF. That pi net at tt_025C_1v80 and tt_125C_1v80 gives +8.5 % and
-+10.9 %, and with rpi at 100 ohm -0.5 % and -0.6 %, so this is `ccs_ceff`'s effective capacitance under strong
-resistive shielding of a strong driver, not an ageing effect.
+| rpi (ohm) | 50 | 300 | 600 | 1000 | 1500 | 2000 |
+|---|---|---|---|---|---|---|
+| ngspice (ps) | 596.40 | 518.85 | 418.74 | 302.22 | 243.79 | 223.06 |
+| `ccs_ceff` | -0.04 % | -2.23 % | +1.97 % | +26.51 % | +47.16 % | +55.58 % |
+| `prima` | +0.59 % | +0.11 % | +0.37 % | -0.88 % | -0.12 % | +0.57 % |
+| `dmp_ceff_elmore` (NLDM) | +0.15 % | +0.53 % | +2.98 % | +10.89 % | +11.98 % | +9.23 % |
+
+The vectors do not set this. At the same points a library whose vectors were not thinned moves `ccs_ceff` by at most
+1.4 points, a vector started at the input ramp's start or where the output has moved 0.5 % by at most 1.9 points, and
+`reference_time` moved by 10 ps moves every delay by exactly 10 ps. `ccs_ceff` splits the edge into voltage regions
+and gives each an effective capacitance from the pi net's charge under a piecewise ramp, with the far node taken
+as a one-pole response to that ramp. We re-implemented that algorithm as we read it in OpenSTA's source (a later
+version than the installed 3.1.0). At the six points of the sweep and at one more net at each fresh corner (14
+points) it reproduces the installed `sta`'s delays within 0.01 ps. Its one-pole response is 1 - 2^(-t/tau), not the
+1 - e^(-t/tau) of a resistor into a capacitor, so the far node moves too early and the early regions count too much
+of c1. At 1.5 kohm the first region's effective capacitance is 0.275 pF, where the charge of an ngspice run of the
+same net gives 0.134 pF. With e^(-t/tau) the re-implementation gives -2.4 to +1.2 % at 1.5 and 2 kohm, but still
+-7.3 % and -5.6 % at 600 ohm and 1 kohm. Iterating to a fixed point instead of at most five times moves the result at
+1 kohm and above by less than half a point. The vectors stay as they are, and the groups are left out and listed.
+These single-point figures are from the build of commit a89d81f, and the re-implementation and the library variants
+are scratch scripts that are not committed.
+
+The `prima` figures below were measured on the sample build of commit f45c17a, when each group had one row. The
+worst `prima` point of every corner in the release run above is the same point with the same figure.
 
 `prima` misses in two patterns. With slow inputs and heavy loads it comes out 5 to 19 % late, and near the
 smallest loads it comes out tens to hundreds of picoseconds early, down to negative delays. The new corner cell of
