@@ -39,7 +39,7 @@ def test_a_group_draws_one_point_in_each_corner_cell_then_anywhere_off_the_grid(
 def test_the_shielded_points_follow_with_a_fast_input_a_last_interval_load_c2_at_its_least_share_and_rpi_at_most():
     pts = unseen.draw_group(GROUP, GRID, {**SETTINGS, "shielded_points_per_arc": 2})
     assert [p.index for p in pts] == list(range(10))
-    # the first eight are those of a draw with one shielded point, so adding shielded points moves no other point
+    # the first nine are a draw with one shielded point, so a second shielded point moves no other point
     assert pts[:9] == unseen.draw_group(GROUP, GRID, SETTINGS)
     for p in pts[8:]:
         assert 0.01 < p.slew_ns < 0.05 and 0.01 < p.load_pF <= 0.08, p

@@ -42,7 +42,7 @@ points = [
 # resistively shielded pi nets inside the gate's range (a fast input, a heavy load, c2 at 0.2 of it, rpi from 1.5 to
 # 2 kohm), where the drawn points then seldom went: clkbuf_8's output_current_rise under ccs_ceff at four corners,
 # its output_current_fall at tt_125C_1v80_10y_logtime_source, and o21ai_4's B1 rise on its NLDM tables at
-# tt_125C_1v80_10y_logtime_card. Their figures are the gate's own runs.
+# tt_125C_1v80_10y_logtime_card. The figures quoted for them come from the gate's own runs.
 
 [[group]]
 corner = "tt_025C_1v80"

@@ -130,7 +130,7 @@ is `overtime characterise --set release` at commit 70fc50f, with `overtime check
 | `receiver`, receiver model against the transistor pin at 864 playback points (108 a corner) | 0 of 128 models and 150 of 864 points within 2 % of the lag at both crossings; median point error -3.8 % to -4.4 % per corner; worst clkbuf_8 A rising, +56.1 % at the far threshold at tt_025C_1v80 (pin slew 1.205 ns behind 11.8 kohm). All 128 left out and listed | `overtime check receiver --draft-left-out FILE` on the sample build of commit 8d0f5bb; the CI of commit fb2714a found every listed error within its move tolerance |
 | `overtime converge` | largest move 0.064 ps over 100 points | `overtime converge` at commit 8996315 (`reports/convergence.md`), rerun at commits 0259815 and bb46810 with every row the same |
 | `overtime bench` | 8.29 s CPU for 49 points (0.169 s a point), 1.102x ngspice's 7.52 s of analysis; 20.67 s (0.422 s a point) on the same machine when every point ran its whole window | `taskset -c 7 overtime bench` at commit bb46810; `taskset -c 0 overtime bench` at commit 3f9a218 |
-| CI on 2 cores (clean clone) | 1595 s at commit cdd20fd, green with `SIGNOFF PASS` and faults 4 of 4: characterisation 1142.7 s with the 854 unit tests beside it (81 s), `ccs_sta` 189.8 s of direct ngspice runs and 24.2 s of OpenSTA for 2169 points (one shielded point a group added), `receiver` 145.3 s. The characteriser and the sample set are those of commit fb85685, whose build took 2523.4 s, so most of the difference is the machine's. Before: 3326 s at commit fb85685, green with `SIGNOFF PASS` and faults 4 of 4: characterisation 2523.4 s with the 844 unit tests beside it (207 s), `ccs_sta` 337.4 s of direct ngspice runs and 39.9 s of OpenSTA for 1923 points (the written library timed at two corners), `receiver` 253.1 s; inside the hour, past the project's 50 min aim. Before: 3728 s at commit e93f7b9, past the hour (build 2653.7 s; listed as `overtime:ci:time`); 3180 s at commit f4dde71; 3176 s at commit f18e189, the first with o21ai_4 in the sample (build 2176.4 s, `ccs_sta` 380.9 s of direct ngspice runs and 54.4 s of OpenSTA for 1922 points, `receiver` 307.1 s for 1152 playback points), green with `SIGNOFF PASS` and faults 4 of 4: inside the hour, past the project's 25 min target and the 30 min asked for when o21ai_4 joined. Before it, with five cells: 1678 s at commit eea3cb4 (`receiver` 163.2 s), green with `SIGNOFF PASS` and faults 4 of 4; 1617 s at commit fb2714a (build 1156.4 s with the 694 tests beside it; `ccs_sta` 92.4 s of direct ngspice runs and 23.3 s of OpenSTA for 1282 points; `receiver` 169.6 s for 864 playback points), green with `SIGNOFF PASS` and faults 4 of 4; 1679 s at commit 378c628 before the receiver check (build 1377.6 s), the difference in the build being machine variance; 1460 s at commit b0da20f with four points a group; the project's 25 min target is not met | `HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run` in fresh clones of commits cdd20fd, fb85685, e93f7b9, f4dde71, f18e189, eea3cb4, fb2714a, 378c628 and b0da20f |
+| CI on 2 cores (clean clone) | 1579 s at commit 11c5f87, green with `SIGNOFF PASS` and faults 4 of 4: characterisation 1133.2 s with the 854 unit tests beside it (81 s), `ccs_sta` 185.4 s of direct ngspice runs and 22.7 s of OpenSTA for 2169 points (one shielded point a group added), `receiver` 138.5 s. The characteriser and the sample set are those of commit fb85685, whose clean clone took 3326 s (build 2523.4 s, `ccs_sta` 337.4 s for 1923 points), so most of the difference is the machine's. Earlier runs are in git log | `HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run` in fresh clones of commits 11c5f87 and fb85685 |
 
 Worst delay error of each calculator per corner, OpenSTA minus ngspice at the driver pin, over the corner's 648 to
 650 points (the arc edge and the point's slew, c2, rpi and c1), by `overtime check all --set release` on the release
