@@ -28,7 +28,10 @@ calculators on resistively shielded nets: o21ai_4's A1 and A2 falls and both B1 
 corner, and clkbuf_8's fall at the two log-time corners. The table at the point's total load agrees with a lumped
 ngspice run within 0.14 ps, so the effective-capacitance reduction of the pi net misses, and these edges are left
 out whole (`params/ccs_left_out.toml`, `signoff/pending`). What the libraries keep is within the bound at every
-point.
+point. The bound is judged, and claimed, only for pi nets inside the table's axes with rpi up to 2 kohm and c2 at
+least 0.2 of the total load. On more strongly shielded nets the written libraries can miss it, for example under
+`ccs_ceff` with rpi at 4 kohm, and they carry no claim there (*overtime-ccs: method*, "CCS timing at unseen
+points").
 
 The receiver half of CCS (`receiver_capacitance1/2_rise/fall`, at pin and timing level) is extracted for every input
 pin and played back in ngspice against the transistor pin, behind a series resistance that makes the pin's lag at

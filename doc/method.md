@@ -354,7 +354,10 @@ no `output_current` group (`ccs_sta`).
 
 The `ccs_sta` gate times a driver with OpenSTA at points the tables never saw and compares its delay at the driver
 pin with a direct ngspice run of the netlist the library came from. A point is an input slew off the table grid and
-a pi net on the output: c2 at the driver pin, rpi, and c1 at the far end. `overtime unseen` draws the points once
+a pi net on the output: c2 at the driver pin, rpi, and c1 at the far end. The bound is judged, and claimed, for pi
+nets inside the table's axes with rpi up to 2 kohm and c2 at least 0.2 of the total load, the range the points are
+drawn from (`rpi_max_ohm`, `c2_share_min`). On more strongly shielded nets the written libraries can miss it, for
+example under `ccs_ceff`, and carry no claim (see "What the gate found"). `overtime unseen` draws the points once
 into `tests/cases/unseen/points.toml`, with the settings of `params/unseen.toml`. Every (corner, cell, arc, output
 edge, side state) gets `points_per_arc` points from its own generator, seeded by the settings' seed and the group's
 names, so adding a cell or a corner moves no other group. The first four lie one in each corner cell of the grid:
@@ -483,6 +486,17 @@ agrees with a lumped ngspice run within 0.14 ps. So the effective-capacitance re
 load misses, not the table, and `dmp_ceff_elmore` gives the same delays there. Over the edges the libraries keep,
 the written library's worst point at every corner is within the bound, at most +4.78 % under `ccs_ceff` and -4.90 %
 under `prima` (`overtime check all --set release` with the list of commit cdd20fd).
+
+Outside the range the points are drawn from, the written libraries miss at some points. We moved the shielded point
+of every group and side state on the edges kept at three corners (63 points a corner) to a more shielded net with the
+same slew and total load, and timed the written libraries there: c2 at 0.1 or 0.05 of the load with rpi at 2 kohm,
+or c2 at 0.2 with rpi at 4 kohm. At c2 0.1 and 0.05, one point each misses at tt_025C_1v80 (a221oi_1's C1 fall at
++5.30 % and inv_1's fall at -7.03 %, both on NLDM tables and under both calculators) and none at tt_125C_1v80 and
+tt_125C_1v80_10y_powerlaw_source. At 4 kohm 25, 14 and 14 points miss under `ccs_ceff` (24, 13 and 14 under
+`prima`), most of them on the NLDM tables of a group left out, up to +18.21 %, +24.71 % and +16.12 %. The +24.71 % is
+o21ai_4's A1 rise on its CCS model at tt_125C_1v80 under `ccs_ceff`. These runs are on the release build of commit
+a89d81f with the libraries written with the list of commit cdd20fd, and the script that moved the points is a
+scratch script that is not committed.
 
 All 48 `ccs_ceff` rows are clkbuf_8 and o21ai_4 groups, 30.7 to 55.6 % late at their shielded point or a review
 point. A sweep of rpi on clkbuf_8's rising output at tt_025C_1v80 (13.3 ps into 580 fF, c2 116 fF) shows the

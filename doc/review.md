@@ -94,3 +94,4 @@ the test or run that shows it.
 | L18 | (design review) A written library that misses at an unseen point kept the arc | fixed | As V1: the edge is left out of the per-cell and merged libraries and listed with the written library's error, calculator and pi net, and a draft times the library without each group it would leave out (`merged_nldm` at every point), so a removal that makes a new miss shows in the same draft (`tests/test_ccs_written.py::test_an_edge_row_is_drafted_with_the_lumped_figure_of_its_worst_point`). |
 | V5 | Six survivors of a seeded one-token draw (seed 20261221, 30 changes over the code added since commit 1793c57) | fixed | `tests/test_ccs_draft.py`: the draft's written figure of a drafted group (`test_the_draft_times_a_drafted_group_on_the_nldm_library_and_every_other_group_on_its_ccs_model`), a draft at two corners (`test_the_draft_at_two_corners_lists_the_first_corner_s_edge_with_its_lumped_figure`), the note on listed edges at corners not timed, an indented arc-edge row at the reference corner, a receiver row in the merged library, the rounding of the lumped figures. The other 24 changes failed a test. |
 | V6 | The draw seldom reached the shielded end of its range: `ccs_ceff` missed clkbuf_8 and o21ai_4 there by up to 56 %, their NLDM edges by 21 % | fixed | One shielded point a group (`overtime/unseen.py::draw_shielded`); misses listed |
+| V7 | The documents did not name the pi nets that the CCS timing claim covers | fixed | README and method ("CCS timing at unseen points") claim rpi up to 2 kohm with c2 at least 0.2 of the load |
