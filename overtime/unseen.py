@@ -329,8 +329,8 @@ def select(points: list[Point], cells: dict[str, kit.Cell], corners: list[str], 
     """The points of the given cells and corners. Every group needs points_per_arc drawn points, one in each
     corner cell of its grid, then its shielded points, and every drawn point still off the grid of today's axes. A
     review point keeps the axis and pi-net rules but not the grid rule, since it cannot be drawn again, and must
-    name a group of the cells. A group without its points or a point that no longer serves is an error (the file is drawn again by
-    its command, never by the check)."""
+    name a group of the cells. A group without its points or a point that no longer serves is an error (the file
+    is drawn again by its command, never by the check)."""
     wanted = dict(groups(cells, corners))
     have: dict[tuple, list[Point]] = {}
     for p in points:
