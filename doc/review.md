@@ -6,12 +6,12 @@ cases are in `doc/design_review.rst`.
 
 | # | Finding (short) | Status | Shown by |
 |---|---|---|---|
-| R1 | One ngspice process per transient breaks every time budget | fixed | One process fills one table: `decks/arc.sp` holds all 49 points of a 7x7 table, each set with `alter` (no re-parse); `tests/test_characterise.py::test_deck_for_negative_unate_fall` (49 points in one deck). `overtime bench` (README, figures): CPU 1.10x ngspice's analysis time; the per-point full-model-load way, which runs every point's whole window, takes about 47x more CPU. |
+| R1 | One ngspice process per transient breaks every time budget | fixed | One process fills one table: `decks/arc.sp` holds all 49 points of a 7x7 table, each set with `alter` (no re-parse); `tests/test_characterise.py::test_deck_for_negative_unate_fall` (49 points in one deck). `overtime bench` (method, "Current figures"): CPU 1.10x ngspice's analysis time; the per-point full-model-load way, which runs every point's whole window, takes about 47x more CPU. |
 | R2 | OpenSTA's `ccs_ceff` falls back to NLDM on the check's own nets | fixed | `overtime check ccs_sta` in CI: the unseen points of `tests/cases/unseen/points.toml` are pi nets with `index_2[0] <= c2` and `c2 + c1 <= index_2[-1]` (`overtime/unseen.py::point_problems`, `tests/test_unseen.py`), written as a SPEF `*D_NET` per point, and a point whose calculator did not print its CCS debug lines fails (`tests/test_sta.py::test_fallback_to_the_tables_comes_back_without_ccs`, `tests/test_ccs_sta.py::test_a_point_that_fell_back_to_the_tables_fails_even_when_its_delay_agrees`). At commit 5a9c9ea no point of the 640 fell back under either calculator. |
 | R3 | Receiver playback not mirrored for falling inputs | fixed | C1 is the first part of the edge in time on both edges (`overtime/measure.py::receiver_caps`: `tests/test_receiver.py::test_c1_c2_of_a_stepped_capacitor_by_hand`, a 1 fF / 3 fF capacitor gives (1, 3) fF on a rise and (3, 1) fF on a fall; the far threshold is the upper slew threshold on a rising input and the lower one on a falling input, `tests/test_characterise.py::test_the_far_threshold_of_the_receiver_capacitances_is_the_input_edge_s_last_slew_threshold`). `overtime check receiver` in CI plays the model (C1 until the node crosses the delay threshold, C2 after) and the transistor pin through one ramp source and Rs and compares the lag at 50 % and at the far slew threshold within 2 % (`tests/test_receiver.py::test_bound_just_past_two_percent_of_the_lag_both_ways`, `test_model_deck_with_equal_c1_c2_gives_the_rc_lag_by_hand` on both edges). The fault `receiver_c1_c2_swap` fails the check and passes on a clean copy (`signoff run`, faults); its model, nor2_1 B rising at tt_025C_1v80, was chosen by playing the swapped library first (a crossing moved by 24.7 % of the lag). On the sample build of commit 8d0f5bb no model meets the bound, so all 128 are left out and listed (*overtime-ccs: method*, "Receiver playback"). |
 | R4 | The Yosys mapping check cannot pass on the CI sample | fixed | inv_1, nand2_1, nor2_1 are in `signoff/cells-sample.toml`; `build/lib/sample/merged/CORNER.lib` is written beside the per-cell files; `overtime check map` maps `tests/cases/map/adder4.v` and `mux4.v` at both fresh corners in every CI run; `tests/test_map.py`. |
 | R5 | An accuracy miss could turn CI green through pending rows | fixed for the rows | `overtime check pending` in `.ci/run` fails on a row naming a gate or leaving a cell (or the corner) out of tt_025C_1v80; `tests/test_pending.py`. Of the gates, `idvg` (`overtime check idvg` in `make test`) and `formulas` (the hand-calculation tests of `tests/test_logtime.py`, `tests/test_powerlaw.py` and `tests/test_profile.py`, in `make test`) are built, and so is `ccs_sta` (`overtime check ccs_sta`, issue 10); so is `receiver` (`overtime check receiver`); `paths` is not; a row `overtime:ccs:CORNER/CELL/ARC/EDGE` may name tt_025C_1v80, because a left-out CCS group keeps its cell and NLDM tables there (`tests/test_pending.py::test_a_left_out_ccs_group_may_stand_at_the_reference_corner`, `test_a_ccs_row_must_name_one_group`); `tests/test_pending.py` refuses a row naming any of the eight gates, and `overtime check pending` prints the gates with no check yet under their own heading after the rows (`overtime/checks/pending.py::unbuilt`). |
-| R6 | CCS vectors that start at 1 % of the swing bias every OpenSTA delay | fixed | `overtime/measure.py::current_vector` starts each vector where the output, after the input's feed-through dip, is back at its level at the ramp's start (0 % moved; at the ramp's start, where the output must have moved < 0.1 %, when there is no dip) and ends it at >= 99.9 %; `tests/test_measure.py`; `overtime check charge` compares every vector with C_load x VDD (2 %) in CI (every vector, bound 2 %; extremes in the README's figures table); `tests/test_charge.py`, `tests/test_second_simulation.py` (charge by hand). |
+| R6 | CCS vectors that start at 1 % of the swing bias every OpenSTA delay | fixed | `overtime/measure.py::current_vector` starts each vector where the output, after the input's feed-through dip, is back at its level at the ramp's start (0 % moved; at the ramp's start, where the output must have moved < 0.1 %, when there is no dip) and ends it at >= 99.9 %; `tests/test_measure.py`; `overtime check charge` compares every vector with C_load x VDD (2 %) in CI (every vector, bound 2 %; extremes in the method's "Current figures"); `tests/test_charge.py`, `tests/test_second_simulation.py` (charge by hand). |
 | R7 | Fresh corners had no netlist at the path signoff simulates | fixed | `build/netlists/CORNER/CELL.sp` is the kit's subckt copied unchanged and is the file the decks include; `tests/test_characterise.py::test_deck_for_negative_unate_fall` asserts it equals the kit's text; `signoff/ageing.toml` sets `netlist = "build/netlists/{corner}/{cell}.sp"`, and signoff's logic and arcs checks pass on it. |
 | R8 | The alpha hand check at 1e-9 cannot pass on a simulated duty cycle | fixed | The hand value is built from the stimulus's own ramps (`overtime/profile.py::ramp_alpha`, each ramp's crossing of VDD - V_stress in closed form) on the periodic stimulus, and the simulated alpha of inv_1's pMOS X1 (gate A, the 0.2 pin, source VPWR) is compared with it to 1e-4: `tests/test_profile.py::test_alpha_hand_check_on_the_0_2_pin` (and the nMOS X0 against 1 - ramp_alpha in `test_alpha_of_the_nmos_on_the_0_2_pin`); the pure formulas at 1e-9: `tests/test_profile.py::test_duty_cycle_trapezoid_by_hand`, `test_ramp_alpha_by_hand`, `tests/test_logtime.py::test_pmos_by_hand`, `test_nmos_by_hand`. The planted fault `tests/faults/alpha_complement.patch` (alpha replaced by 1 - alpha) fails that hand check in `signoff run`'s `faults` group. |
 | R9 | The release run cannot fit 2 h on 8 cores with every side state on the full grid | fixed | `overtime/characterise.py::screen`: every state of a table with more than one runs at the grid's four corners and centre, and only the states whose delay or transition is the largest there, or within 0.2 ps of it (`[side_states] keep_within_ps`, the convergence limit), fill the grid (by delay alone before the review of commit 1793c57, row V3 below); refinement runs the kept states too. `tests/test_screen.py` (a state just inside and just past 0.2 ps, unequal values in both orders, a tie, a state missing from the results, a table whose slowest state changes across the grid). The release build of the seven cells at eight corners took 805.6 s on 6 workers (`overtime characterise --set release` at commit 2c3b22f); what the screen saves and risks is in `reports/screening.md`, which since row V4 below covers the table with the most states of each multi-state cell at every corner (*overtime-ccs: method*, "Side states"). |
@@ -29,7 +29,7 @@ One row per finding of that review, with the change made and the test or run tha
 | F3 | Interpolation tests could not fail | fixed | `tests/test_interp.py` on a 5 x 4 table bilinear in no cell, points in the first, a middle and the last interval and past each end, hand values from the four corners; the mutations "always the last interval", "always the first", `side="left"`, axes swapped, fractions swapped each fail a test. |
 | F4 | The charge check passed with vectors missing | fixed | `overtime/checks/charge.py`: one vector per (index_1, index_2) of the sibling `cell_rise`/`cell_fall`; `tests/test_charge.py` (empty group, missing, extra, duplicated vector, no `cell_rise`). |
 | F5 | The pending screen let `formulas` and `map` rows through | fixed | `overtime/checks/pending.py::GATES`; `tests/test_pending.py` (a row for each of the eight gates). |
-| F6 | Stale and contradicting figures | fixed | every figure in the README names its run; R6 above now points to the README's figure instead of quoting its own. |
+| F6 | Stale and contradicting figures | fixed | every figure in the method's "Current figures" names its run; R6 above points to that table instead of quoting its own. |
 | F7 | Values stood in for kit data | fixed | `default_max_transition` and `max_capacitance` from the kit or a `KitError`; `tests/test_kit_cases.py` on the garbled copies in `tests/cases/kit/` (generated by `tests/cases/kit/make_cases.py`). |
 | F8 | The thinning budget was not reported | fixed | `overtime check charge` prints the largest current and running-charge thinning errors with their vectors and the counts past the targets, from `build/lib/SET/CORNER/thinning.csv`; the thinning itself now splits where the running-charge error swings inside a segment (`tests/test_measure.py::test_thin_splits_where_the_running_charge_error_swings_inside_a_segment`). Vectors past 0.2 % stood on `signoff/pending` as `overtime:vectors:thinning` until the vectors past it were all in groups that the `ccs_sta` gate leaves out: on the sample build of commit f45c17a with the list of G1 below, none of the 1243 written vectors is past either target, and the row is gone. `peak_A`, `q_raw_C`, `t_end_s` are gone. |
 | F9 | `cli` and `bench` imported each other; two document folders | fixed | `overtime/provenance.py::commit`; both review tables in `doc/`. |
@@ -62,7 +62,7 @@ brief README, with the change made and the test or run that shows it.
 |---|---|---|---|
 | A11 | Six modules imported each other in a loop, and private names crossed module borders | fixed | Corner definitions, cell sets and parameter loading are in `overtime/corners.py`; fresh netlists and the trimmed model include in `overtime/netlist.py` (with `number_text`, which was `inject.source._num`); the Id-Vg bench and threshold extraction in `overtime/idvg.py`, which the card method's dvto search and the `idvg` check both call (the check only judges). `overtime characterise` and `overtime refine` write every corner's netlists (`overtime/cli.py::corner_netlists`: the kit's subckt at a fresh corner, the ageing steps at an aged one) and hand them to the characteriser, which imports nothing of the ageing flow. `tests/test_imports.py` builds the import graph from the source with `ast` (function-level imports included) and fails on a cycle, on a path from `characterise` to an ageing module and on an imported underscore name; its cases `tests/cases/imports/cyclic`, `acyclic` and `private` show each. No value moved: the sample build after the change hit the cache for every ngspice run (decks unchanged) and wrote every Liberty file, `points.csv`, `thinning.csv`, aged netlist, `shifts.json`, `overtime check idvg` and `check charge` output and report byte for byte as before, apart from commit stamps. |
 | A12 | CI took half its hour before the open gates were built | fixed | Every point but the pin-capacitance point ends at its own `stop when` condition, after its ramp, once the output has moved 99.95 % of its swing (`decks/arc_point.sp`; `params/characterise.toml` `stop_moved_frac`), with four windows as its ceiling (`stop_ceiling_windows`), so that the lightest loads of two-stage cells need no retry round. Each point deletes the previous point's condition first; the pin-capacitance point keeps its one window. A pause of ngspice is a failure unless a stop condition was met (`overtime/spice.py::_failed`). Tests: `tests/test_stop.py` (a 0.01 ns point then a 1.5 ns point in one process, the slow one past its 2.5 ns ramp and equal to its run alone; the capacitance point after a stopped point, with its whole window and the same pin charge as alone; the deck's stop lines; a stop level outside the vector's end and the swing; the pause rule; clkbuf_8 A fall, where a stop at 99.95 % would leave the pin 0.59 % short of its settled 6.151 fC); `tests/test_measure.py` (a stopped point that ends at or before its ramp's end, a capacitance point that ends 1 fs before its window's end). The thinning scores its segments with one `reduceat` (the same points as a plain loop, `tests/test_measure.py`). Set-up installs no unused package and compiles nothing at install time, and `make test` runs the unit tests beside the sample build. Figures: `overtime bench` at commit bb46810 took 8.29 s of CPU for its 49 points (0.169 s a point) against 20.67 s (0.422 s a point) at commit 3f9a218, where every point ran its whole window, both on one idle core of this machine; `overtime converge` at commit 250fde8 gave every one of its 100 rows as before (largest move 0.064 ps); the sample build of commit 6150ee0 was byte for byte the build of b4470d9 apart from commit stamps; clean-clone CI on 2 cores (`HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run`) took 1473 s at commit 6e5b6cf, 1460 s at 9ec8983 and 1437 s at f47bed3 (the same tables), against 1592 s at 250fde8 (early end only) and 2918 s at 6b53ccd (README's figures). |
-| A13 | The README was 31 kB, a design document and a changelog | fixed | The README is a page: what the project makes, the two set-up commands, sign-off, the flow steps, where things are, and one table of current figures, each naming its run. The method is *overtime-ccs: method* (`doc/method.md`), without history; the commit log keeps the history. |
+| A13 | The README was 31 kB, a design document and a changelog | fixed | The README is a page: what the project makes, the two set-up commands, sign-off, the flow steps and where things are. The table of current figures, each naming its run, is the method's last section. The commit log keeps the history. |
 
 ## Review of the CCS gate (commit 29b2359)
 
