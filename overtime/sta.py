@@ -244,6 +244,10 @@ _PROBLEM = re.compile(r"^\s*(Warning|Error)\b")
 _DEBUG_CELL = re.compile(rf"^ccs_dcalc: (\S+) {_EDGE}$")
 _DEBUG_NODE = re.compile(r"^ccs_dcalc: pin (\S+) node (\d+)$")
 _DEBUG_STEP = re.compile(rf"^ccs_dcalc: time step {_NUM}$")
+# ccs_ceff prints this line when its root search for the delay threshold at the far end of the net (the output port)
+# fails, and then takes the Elmore delay as the wire delay. The cell delay at the driver pin, the one figure read
+# here, is set before that search (CcsCeffDelayCalc::makeResult in OpenSTA's source), so the point stands.
+_LOAD_FAILED = "delay_calc: CCS failed - load delay threshold crossing"
 _START = re.compile(r"^Startpoint: (\S+) \(input port\)$")
 _END = re.compile(r"^Endpoint: (\S+) \(output port\)$")
 _FIXED = {"Path Group: unconstrained", "Path Type: max", "(Path is unconstrained)"}
@@ -277,7 +281,8 @@ def sections(text: str) -> dict[tuple[str, str], list[str]]:
 
 
 def parse_section(lines: list[str], job: Job, calculator: str) -> dict:
-    """Cap, Slew and Delay at the driver pin, checked edges, and whether the CCS branch ran for the output edge."""
+    """Cap, Slew and Delay at the driver pin, checked edges, whether the CCS branch ran for the output edge, and
+    whether ccs_ceff's search for the far end's delay failed on that edge (load_failed)."""
     where = f"{calculator} {job.point.id}"
     in_sym, out_sym = EDGE_SYMBOL[job.in_edge], EDGE_SYMBOL[job.out_edge]
     found: dict[str, tuple] = {}
@@ -301,7 +306,12 @@ def parse_section(lines: list[str], job: Job, calculator: str) -> dict:
         if m := _DEBUG_CELL.match(text):
             if m.group(1) != job.cell:
                 raise StaError(f"{where}: debug line for another cell: {text!r}")
-            blocks.append({"edge": m.group(2), "nodes": 0, "step": False})
+            blocks.append({"edge": m.group(2), "nodes": 0, "step": False, "load_failed": False})
+        elif text == _LOAD_FAILED:
+            if calculator != "ccs_ceff" or not blocks:
+                raise StaError(f"{where}: {text!r} " + ("under another calculator than ccs_ceff"
+                                                        if calculator != "ccs_ceff" else "before any cell line"))
+            blocks[-1]["load_failed"] = True
         elif m := _DEBUG_NODE.match(text):
             if not blocks:
                 raise StaError(f"{where}: node line before any cell line: {text!r}")
@@ -350,7 +360,8 @@ def parse_section(lines: list[str], job: Job, calculator: str) -> dict:
         ccs = any(b["edge"] == out_sym and b["nodes"] > 0 and b["step"] for b in blocks)
     else:
         ccs = any(b["edge"] == out_sym for b in blocks)
-    return {"delay_s": delay * NS, "slew_s": slew * NS, "load_F": cap * PF, "ccs": ccs}
+    load_failed = any(b["edge"] == out_sym and b["load_failed"] for b in blocks)
+    return {"delay_s": delay * NS, "slew_s": slew * NS, "load_F": cap * PF, "ccs": ccs, "load_failed": load_failed}
 
 
 def parse_output(text: str, jobs: list[Job], calculators=CALCULATORS) -> dict[tuple[str, str], dict]:

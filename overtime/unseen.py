@@ -83,11 +83,30 @@ def load_settings(path: Path = SETTINGS) -> dict:
     shielded = s.get("shielded_points_per_arc")
     if isinstance(shielded, bool) or not isinstance(shielded, int) or shielded < 1:
         raise ValueError(f"shielded_points_per_arc {shielded!r} is not a count of at least 1")
+    top = s.get("top_rpi_ohm")
+    if (not isinstance(top, list) or len(top) < 2 or len(set(top)) != len(top)
+            or not all(_number(r) and s["rpi_min_ohm"] <= r <= s["rpi_max_ohm"] for r in top)):
+        raise ValueError(f"top_rpi_ohm {top!r} is not a list of at least two distinct resistances in "
+                         f"[rpi_min_ohm, rpi_max_ohm]")
+    fraction = s.get("top_load_fraction")
+    if not _number(fraction) or not 0 < fraction < 1 - s["off_grid_fraction"]:
+        raise ValueError(f"top_load_fraction {fraction!r} is not a number between 0 and 1 - off_grid_fraction "
+                         f"({1 - s['off_grid_fraction']:g}), both excluded")
     return s
 
 
+def _number(x) -> bool:
+    return isinstance(x, (int, float)) and not isinstance(x, bool) and math.isfinite(x)
+
+
 def points_of_group(settings: dict) -> int:
-    """The drawn points of every group: points_per_arc, then the shielded ones."""
+    """The drawn points of every group: points_per_arc, then the shielded ones, then one top point per rpi of
+    top_rpi_ohm."""
+    return int(settings["points_per_arc"]) + int(settings["shielded_points_per_arc"]) + len(settings["top_rpi_ohm"])
+
+
+def first_top(settings: dict) -> int:
+    """The index of a group's first top point."""
     return int(settings["points_per_arc"]) + int(settings["shielded_points_per_arc"])
 
 
@@ -172,7 +191,8 @@ def draw_group(group: tuple[str, str, str, str, str], grid: kit.Table, settings:
         else:
             where = f"in corner cell {cell}" if cell else "off the grid"
             raise ValueError(f"{name}: no point {k} {where} after 1000 draws")
-    return points + draw_shielded(group, grid, settings, rng, len(points))
+    points += draw_shielded(group, grid, settings, rng, len(points))
+    return points + draw_top(group, grid, settings, rng, len(points))
 
 
 def shielded_loads(grid: kit.Table, settings: dict) -> tuple[float, float]:
@@ -224,6 +244,58 @@ def shielded_problems(p: Point, grid: kit.Table, settings: dict) -> list[str]:
         out.append(f"c2 share {p.c2_pF / p.load_pF:.6g}, not c2_share_min {settings['c2_share_min']}")
     if p.rpi_ohm != settings["rpi_max_ohm"]:
         out.append(f"rpi {p.rpi_ohm} ohm, not rpi_max_ohm {settings['rpi_max_ohm']}")
+    return out
+
+
+def top_load(grid: kit.Table, settings: dict) -> float:
+    """The total load of a top point: top_load_fraction of index_2[-1]."""
+    return float(settings["top_load_fraction"]) * float(np.asarray(grid.index_2, float)[-1])
+
+
+def draw_top(group: tuple[str, str, str, str, str], grid: kit.Table, settings: dict, rng, first: int
+             ) -> list[Point]:
+    """The top points of a group, indices from first on, one per rpi of top_rpi_ohm in its order: the slew in the
+    first slew interval, the total load at top_load, c2 at c2_share_min of it. The shielded points draw their load
+    over the last load interval at rpi_max_ohm alone; a strong driver's reduction error can grow up to the top of
+    the interval and peak below rpi_max_ohm. A top load that is not off the grid in the last load interval is an
+    error naming the group."""
+    i1, i2 = np.asarray(grid.index_1, float), np.asarray(grid.index_2, float)
+    share = float(settings["c2_share_min"])
+    total = top_load(grid, settings)
+    name = "/".join(group)
+    frac = float(settings["off_grid_fraction"])
+    if not (i2[-2] < total and off_grid(total, i2, frac) and share * total >= i2[0]):
+        raise ValueError(f"{name}: the top load {total:.6g} pF is not off the grid inside the last load interval "
+                         f"({i2[-2]:.6g}, {i2[-1]:.6g}] with c2 at {share} of it at or above index_2[0]")
+    points = []
+    for k, rpi in enumerate(settings["top_rpi_ohm"], start=first):
+        for _ in range(1000):
+            slew = _round(_log_uniform(rng, i1[0], i1[1]))
+            c2 = _round(share * total)
+            p = Point(*group, k, slew, c2, float(rpi), _round(total - c2))
+            if not point_problems(p, grid, settings) and not top_problems(p, grid, settings, float(rpi)):
+                points.append(p)
+                break
+        else:
+            raise ValueError(f"{name}: no top point {k} off the grid after 1000 draws")
+    return points
+
+
+def top_problems(p: Point, grid: kit.Table, settings: dict, rpi: float) -> list[str]:
+    """Why a point is not the top point of rpi: a slew outside the first slew interval, a total load not at
+    top_load, c2 not at c2_share_min of the total, or another rpi (the loads and the share within the rounding of
+    c2 and c1)."""
+    i1 = np.asarray(grid.index_1, float)
+    total = top_load(grid, settings)
+    out = []
+    if not i1[0] < p.slew_ns < i1[1]:
+        out.append(f"slew {p.slew_ns} outside the first slew interval")
+    if abs(p.load_pF / total - 1) > SHARE_ROUNDING:
+        out.append(f"load {p.load_pF:.6g} pF, not the top load {total:.6g} pF")
+    if abs(p.c2_pF / p.load_pF - settings["c2_share_min"]) > SHARE_ROUNDING:
+        out.append(f"c2 share {p.c2_pF / p.load_pF:.6g}, not c2_share_min {settings['c2_share_min']}")
+    if p.rpi_ohm != rpi:
+        out.append(f"rpi {p.rpi_ohm} ohm, not {rpi} ohm")
     return out
 
 
@@ -327,7 +399,8 @@ def review_problems(points: list[Point], corner_names: list[str], cell_names: li
 
 def select(points: list[Point], cells: dict[str, kit.Cell], corners: list[str], settings: dict) -> list[Point]:
     """The points of the given cells and corners. Every group needs points_per_arc drawn points, one in each
-    corner cell of its grid, then its shielded points, and every drawn point still off the grid of today's axes. A
+    corner cell of its grid, then its shielded points and its top points, no more, and every drawn point still off
+    the grid of today's axes. A
     review point keeps the axis and pi-net rules but not the grid rule, since it cannot be drawn again, and must
     name a group of the cells. A group without its points or a point that no longer serves is an error (the file
     is drawn again by its command, never by the check)."""
@@ -346,9 +419,15 @@ def select(points: list[Point], cells: dict[str, kit.Cell], corners: list[str], 
         empty = [cell for cell in CORNER_CELLS if not any(in_cell(p, grid, cell) for p in pts)]
         if empty:
             problems.append(f"{'/'.join(group)}: no point in corner cell {empty[0]} (slew interval, load interval)")
+        top = first_top(settings)
         for p in pts:
             problems += [f"{p.id}: {why}" for why in point_problems(p, grid, settings)]
-            if p.index >= int(settings["points_per_arc"]):
+            if p.index >= points_of_group(settings):
+                problems.append(f"{p.id}: beyond the group's {points_of_group(settings)} points")
+            elif p.index >= top:
+                rpi = float(settings["top_rpi_ohm"][p.index - top])
+                problems += [f"{p.id}: not a top point: {why}" for why in top_problems(p, grid, settings, rpi)]
+            elif p.index >= int(settings["points_per_arc"]):
                 problems += [f"{p.id}: not shielded: {why}" for why in shielded_problems(p, grid, settings)]
         out += pts
     for p in points:

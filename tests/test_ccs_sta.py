@@ -62,6 +62,18 @@ def test_a_point_that_fell_back_to_the_tables_fails_even_when_its_delay_agrees()
     assert not rep.ok and "fell back to the NLDM tables" in rep.items[0][2]
 
 
+def test_a_point_whose_far_end_search_failed_is_judged_on_its_driver_pin_delay_and_noted():
+    points, spice, sta = results([(pt(0), 100.0, 104.0), (pt(1), 100.0, 106.0)])
+    sta[("ccs_ceff", pt(1).id)]["load_failed"] = True
+    rep = ccs_sta.judge(points, spice, sta, [], [CORNER])
+    assert not rep.ok and all(pt(1).id in detail for _, _, detail in rep.items)
+    assert [n for n in rep.notes if "far end" in n] == [
+        "ccs_ceff: at 1 point(s) the search for the far end's delay threshold failed and OpenSTA took the Elmore "
+        "delay for the wire; the cell delay at the driver pin is set before that search and is judged (first "
+        f"{pt(1).id})"]
+    assert not any("far end" in n for n in judge([(pt(0), 100.0, 104.0)]).notes)
+
+
 def test_a_missing_result_is_an_error():
     points, spice, sta = results([(pt(0), 100.0, 100.0), (pt(1), 100.0, 100.0)])
     del sta[("prima", pt(1).id)]

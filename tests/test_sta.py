@@ -272,6 +272,33 @@ def test_ccs_needs_the_output_edges_debug_line(log):
     assert got[("ccs_ceff", rise.point.id)]["ccs"] is True
 
 
+def test_ccs_ceff_s_failed_far_end_search_marks_its_own_edge_and_nothing_else_passes(log):
+    jobs, text = log
+    rise, fall = jobs
+    line = "delay_calc: CCS failed - load delay threshold crossing"
+
+    def after(symbol, what=line):
+        return lambda ls: [y for s in ls for y in ([s, what] if s == f"ccs_dcalc: case_inv {symbol}" else [s])]
+
+    # on the rising output's own calculation: that point is marked, its figures stand
+    got = sta.parse_output(edit(text, "ccs_ceff", rise, after("^")), jobs)
+    clean = sta.parse_output(text, jobs)
+    assert got[("ccs_ceff", rise.point.id)]["load_failed"] is True
+    assert got[("ccs_ceff", rise.point.id)]["delay_s"] == clean[("ccs_ceff", rise.point.id)]["delay_s"]
+    assert not any(v["load_failed"] for k, v in got.items() if k != ("ccs_ceff", rise.point.id))
+    # on the other edge's calculation, printed inside the falling point's section: not the fall's own
+    got = sta.parse_output(edit(text, "ccs_ceff", fall, after("^")), jobs)
+    assert got[("ccs_ceff", fall.point.id)]["load_failed"] is False
+    assert not any(v["load_failed"] for v in clean.values())
+    # under prima, before any cell line, or with another reason: an error
+    with pytest.raises(sta.StaError, match="under another calculator than ccs_ceff"):
+        sta.parse_output(edit(text, "prima", rise, after("^")), jobs)
+    with pytest.raises(sta.StaError, match="before any cell line"):
+        sta.parse_output(edit(text, "ccs_ceff", rise, lambda ls: [line] + ls), jobs)
+    with pytest.raises(sta.StaError, match="line not understood"):
+        sta.parse_output(edit(text, "ccs_ceff", rise, after("^", "delay_calc: CCS failed - no waveform")), jobs)
+
+
 def test_a_missing_output_current_group_falls_back_for_its_own_edge_only(tmp_path):
     # prima computes both edges of the arc, so the other edge's debug lines are there and must not count
     text = LIB.read_text()

@@ -11,7 +11,7 @@ from overtime.corners import cell_set, load_params
 GRID = kit.Table(np.array([0.01, 0.05, 0.2, 1.5]), np.array([0.0005, 0.002, 0.01, 0.08]))
 SETTINGS = {"points_per_arc": 8, "seed": 7, "rpi_min_ohm": 50.0, "rpi_max_ohm": 2000.0, "c2_share_min": 0.2,
             "c2_share_max": 0.8, "c2_share_max_light": 0.95, "off_grid_fraction": 0.02,
-            "shielded_points_per_arc": 1}
+            "shielded_points_per_arc": 1, "top_rpi_ohm": [1000.0, 1500.0, 2000.0], "top_load_fraction": 0.975}
 GROUP = ("tt_025C_1v80", "sky130_fd_sc_hd__inv_1", "A_Y_negative_unate", "rise", "none")
 
 
@@ -38,10 +38,10 @@ def test_a_group_draws_one_point_in_each_corner_cell_then_anywhere_off_the_grid(
 
 def test_the_shielded_points_follow_with_a_fast_input_a_last_interval_load_c2_at_its_least_share_and_rpi_at_most():
     pts = unseen.draw_group(GROUP, GRID, {**SETTINGS, "shielded_points_per_arc": 2})
-    assert [p.index for p in pts] == list(range(10))
-    # the first nine are a draw with one shielded point, so a second shielded point moves no other point
-    assert pts[:9] == unseen.draw_group(GROUP, GRID, SETTINGS)
-    for p in pts[8:]:
+    assert [p.index for p in pts] == list(range(13))
+    # the first nine are a draw with one shielded point, so a second shielded point moves none of them
+    assert pts[:9] == unseen.draw_group(GROUP, GRID, SETTINGS)[:9]
+    for p in pts[8:10]:
         assert 0.01 < p.slew_ns < 0.05 and 0.01 < p.load_pF <= 0.08, p
         assert p.rpi_ohm == 2000.0 and abs(p.c2_pF / p.load_pF - 0.2) < 1e-5, p
         assert unseen.point_problems(p, GRID, SETTINGS) == [] and unseen.shielded_problems(p, GRID, SETTINGS) == []
@@ -57,6 +57,56 @@ def test_the_shielded_points_follow_with_a_fast_input_a_last_interval_load_c2_at
     # above that load it does: 0.0005 / 0.2 = 0.0025 pF
     assert unseen.draw_group(GROUP, kit.Table(GRID.index_1, np.array([0.0005, 0.001, 0.0015, 0.0026])),
                              SETTINGS)[8].load_pF > 0.0025
+
+
+def test_the_top_points_follow_one_per_rpi_at_the_top_of_the_last_load_interval():
+    pts = unseen.draw_group(GROUP, GRID, SETTINGS)
+    assert [p.index for p in pts] == list(range(12))
+    top = pts[9:]
+    assert [p.rpi_ohm for p in top] == [1000.0, 1500.0, 2000.0]
+    for p in top:
+        # 0.975 of index_2[-1] = 0.08 pF, c2 at 0.2 of it, a slew in the first slew interval
+        assert 0.01 < p.slew_ns < 0.05 and (p.c2_pF, p.c1_pF) == (0.0156, 0.0624), p
+        assert unseen.point_problems(p, GRID, SETTINGS) == []
+        assert unseen.top_problems(p, GRID, SETTINGS, p.rpi_ohm) == []
+    # each draws its own slew
+    assert len({p.slew_ns for p in top}) == 3
+    # the rpi list's order is the points' order
+    other = unseen.draw_group(GROUP, GRID, {**SETTINGS, "top_rpi_ohm": [2000.0, 1000.0]})
+    assert [p.rpi_ohm for p in other[9:]] == [2000.0, 1000.0] and other[:9] == pts[:9]
+
+
+@pytest.mark.parametrize("last", [0.076,     # the last interval's midpoint is at the top load, 0.078 pF
+                                  0.0735,    # the midpoint, 0.07675 pF, within 2 % of it
+                                  0.0766,    # index_2[-2] within 2 % of it
+                                  0.0785])   # above it, so the top load is not in the last interval
+def test_a_top_load_that_is_not_off_the_grid_in_the_last_interval_is_named(last):
+    # the top points alone: so narrow a last interval holds no other point off the grid
+    grid = kit.Table(GRID.index_1, np.array([0.0005, 0.002, last, 0.08]))
+    with pytest.raises(ValueError, match=r"inv_1/A_Y_negative_unate/rise/none: the top load 0.078 pF is not off "
+                                         r"the grid"):
+        unseen.draw_top(GROUP, grid, SETTINGS, np.random.default_rng(1), 9)
+    # just clear of the midpoint (index_2[-2] 0.0725 pF, the midpoint 0.07625 pF)
+    got = unseen.draw_top(GROUP, kit.Table(GRID.index_1, np.array([0.0005, 0.002, 0.0725, 0.08])), SETTINGS,
+                          np.random.default_rng(1), 9)
+    assert [p.index for p in got] == [9, 10, 11]
+
+
+def test_a_top_point_off_its_place_is_named():
+    good = point(index=9, slew_ns=0.032, c2_pF=0.0156, rpi_ohm=1500.0, c1_pF=0.0624)
+    assert unseen.top_problems(good, GRID, SETTINGS, 1500.0) == []
+    for bad, why in ((dataclasses.replace(good, slew_ns=0.0511), "slew"),             # second slew interval
+                     (dataclasses.replace(good, slew_ns=0.0099), "slew"),
+                     (dataclasses.replace(good, c2_pF=0.0152, c1_pF=0.0608), "load"),   # 76 fF, in the interval
+                     (dataclasses.replace(good, c2_pF=0.016, c1_pF=0.064), "load"),     # 80 fF, index_2[-1]
+                     (dataclasses.replace(good, c2_pF=0.01561), "share"),
+                     (dataclasses.replace(good, rpi_ohm=2000.0), "rpi")):
+        problems = unseen.top_problems(bad, GRID, SETTINGS, 1500.0)
+        assert problems and why in " ".join(problems), (bad, problems)
+    # within the rounding of c2 and c1 to six digits, and just past it
+    assert unseen.top_problems(dataclasses.replace(good, c1_pF=0.0624005), GRID, SETTINGS, 1500.0) == []
+    assert "load" in " ".join(unseen.top_problems(dataclasses.replace(good, c1_pF=0.0624012), GRID, SETTINGS,
+                                                  1500.0))
 
 
 def test_a_shielded_point_off_its_corner_is_named():
@@ -179,13 +229,13 @@ def _moved(p, grid, cell):
 def test_select_refuses_a_missing_group_a_short_group_and_a_point_on_the_grid():
     hdr, cells = load_cells(["sky130_fd_sc_hd__inv_1"])
     pts = unseen.draw(cells, ["tt_025C_1v80"], SETTINGS)
-    assert len(unseen.select(pts, cells, ["tt_025C_1v80"], SETTINGS)) == 18
-    with pytest.raises(ValueError, match="fewer than 9"):
+    assert len(unseen.select(pts, cells, ["tt_025C_1v80"], SETTINGS)) == 24
+    with pytest.raises(ValueError, match="fewer than 12"):
         unseen.select(pts[1:], cells, ["tt_025C_1v80"], SETTINGS)
-    with pytest.raises(ValueError, match="fewer than 9"):
+    with pytest.raises(ValueError, match="fewer than 12"):
         unseen.select(pts, cells, ["tt_025C_1v80", "tt_125C_1v80"], SETTINGS)
     # a group that lost its shielded point
-    with pytest.raises(ValueError, match="fewer than 9"):
+    with pytest.raises(ValueError, match="fewer than 12"):
         unseen.select([p for p in pts if not (p.index == 8 and p.edge == "fall")], cells, ["tt_025C_1v80"], SETTINGS)
     grid = cells["sky130_fd_sc_hd__inv_1"].arcs[0].rise
     on_grid = [dataclasses.replace(p, slew_ns=float(grid.index_1[3])) if p.index == 5 and p.edge == "rise" else p
@@ -202,7 +252,21 @@ def test_select_refuses_a_shielded_point_that_is_no_longer_shielded():
         unseen.select(softer, cells, ["tt_025C_1v80"], SETTINGS)
     # the same rpi on a point drawn anywhere is no fault
     anywhere = [dataclasses.replace(p, rpi_ohm=2000.0) if p.index == 7 and p.edge == "rise" else p for p in pts]
-    assert len(unseen.select(anywhere, cells, ["tt_025C_1v80"], SETTINGS)) == 18
+    assert len(unseen.select(anywhere, cells, ["tt_025C_1v80"], SETTINGS)) == 24
+
+
+def test_select_refuses_a_top_point_at_another_rpi_and_a_point_beyond_the_group():
+    cells = load_cells(["sky130_fd_sc_hd__inv_1"])[1]
+    pts = unseen.draw(cells, ["tt_025C_1v80"], SETTINGS)
+    # the 1000 and 1500 ohm points swapped
+    swapped = [dataclasses.replace(p, rpi_ohm={1000.0: 1500.0, 1500.0: 1000.0}[p.rpi_ohm])
+               if p.index in (9, 10) and p.edge == "fall" else p for p in pts]
+    with pytest.raises(ValueError, match=r"fall/none/9: not a top point: rpi 1500.0 ohm, not 1000.0 ohm"):
+        unseen.select(swapped, cells, ["tt_025C_1v80"], SETTINGS)
+    # a thirteenth point, a copy of a drawn one
+    extra = [p for p in pts if p.edge == "rise" and p.index == 5][0]
+    with pytest.raises(ValueError, match=r"rise/none/12: beyond the group's 12 points"):
+        unseen.select(pts + [dataclasses.replace(extra, index=12)], cells, ["tt_025C_1v80"], SETTINGS)
 
 
 @pytest.mark.parametrize("cell, axis", [((0, 0), (0, None)), ((0, 0), (None, 0)), ((0, -1), (0, None)),
@@ -226,7 +290,7 @@ def test_a_review_point_keeps_the_axis_and_pi_net_rules_but_not_the_grid_rule():
                     review=True)
     assert on_grid.id.endswith("/rise/none/review0")
     got = unseen.select(drawn + [on_grid], cells, ["tt_025C_1v80"], SETTINGS)
-    assert got[-1] == on_grid and len(got) == 19
+    assert got[-1] == on_grid and len(got) == 25
     # outside the slew axis, c2 below index_2[0], a total past index_2[-1]
     for bad in (dataclasses.replace(on_grid, slew_ns=float(grid.index_1[-1]) * 1.01),
                 dataclasses.replace(on_grid, c2_pF=float(grid.index_2[0]) * 0.99),
@@ -243,7 +307,7 @@ def test_a_review_point_keeps_the_axis_and_pi_net_rules_but_not_the_grid_rule():
 
 def test_the_committed_review_points_read_as_review_points():
     pts = unseen.read_points(unseen.REVIEW_POINTS, review=True)
-    assert [p.id for p in pts] == [
+    assert [p.id for p in pts[:9]] == [
         "tt_125C_1v80/sky130_fd_sc_hd__inv_1/A_Y_negative_unate/rise/none/review0",
         "tt_125C_1v80_10y_powerlaw_source/sky130_fd_sc_hd__nor2_1/B_Y_negative_unate/fall/A=0/review0",
         "tt_025C_1v80/sky130_fd_sc_hd__o21ai_4/B1_Y_negative_unate/rise/A1=1,A2=0/review0",
@@ -262,6 +326,17 @@ def test_the_committed_review_points_read_as_review_points():
     assert (pts[3].slew_ns, pts[3].c2_pF, pts[3].rpi_ohm, pts[3].c1_pF) == (0.0138, 0.0924, 1553, 0.3694)
     assert all(abs(p.c2_pF / p.load_pF - 0.2) < 1e-3 and 1500 <= p.rpi_ohm <= 2000 and p.slew_ns < 0.02
                for p in pts[3:])
+    # then four on clkbuf_8's falling output at each of six corners: 909.128 fF (index_2[-1]) at 1.5 and 2 kohm,
+    # 0.85 and 0.5 of it at 1.5 kohm
+    corners = ["tt_025C_1v80", "tt_125C_1v80", "tt_125C_1v80_10y_powerlaw_source", "tt_125C_1v80_10y_powerlaw_card",
+               "tt_125C_1v80_10y_dcworst_source", "tt_125C_1v80_10y_dcworst_card"]
+    assert [p.id for p in pts[9:]] == [f"{c}/sky130_fd_sc_hd__clkbuf_8/A_X_positive_unate/fall/none/review{k}"
+                                       for c in corners for k in range(4)]
+    got = [(p.rpi_ohm, round(p.load_pF * 1e3, 3)) for p in pts[9:13]]
+    assert got == [(1500, 909.128), (2000, 909.128), (1500, 772.759), (1500, 454.564)]
+    assert all(p.slew_ns == 0.0152 and abs(p.c2_pF / p.load_pF - 0.2) < 1e-6 for p in pts[9:])
+    assert all((q.slew_ns, q.c2_pF, q.rpi_ohm, q.c1_pF) == (p.slew_ns, p.c2_pF, p.rpi_ohm, p.c1_pF)
+               for p, q in zip(pts[9:13] * 6, pts[9:]))
     assert all(p.review for p in pts) and not any(p.review for p in unseen.read_points())
 
 
@@ -271,19 +346,25 @@ def test_the_committed_points_serve_every_built_corner_and_sample_cell():
     settings = unseen.load_settings()
     pts = unseen.select(unseen.read_all(), cells, corners, settings)
     drawn = [p for p in pts if not p.review]
-    assert len(drawn) == 9 * len(unseen.groups(cells, corners)) and len(pts) == len(drawn) + 9
+    assert len(drawn) == 12 * len(unseen.groups(cells, corners)) and len(pts) == len(drawn) + 33
     # drawn by its command with today's settings: drawing again gives the same points
     assert sorted(drawn, key=lambda p: p.id) == sorted(unseen.draw(cells, corners, settings), key=lambda p: p.id)
 
 
 def test_settings_out_of_range_fail(tmp_path):
     base = ("points_per_arc = 8\nseed = 1\nrpi_min_ohm = 50.0\nrpi_max_ohm = 2000.0\nc2_share_min = 0.2\n"
-            "c2_share_max = 0.8\nc2_share_max_light = 0.95\noff_grid_fraction = 0.02\nshielded_points_per_arc = 1\n")
+            "c2_share_max = 0.8\nc2_share_max_light = 0.95\noff_grid_fraction = 0.02\nshielded_points_per_arc = 1\n"
+            "top_rpi_ohm = [1000.0, 1500.0, 2000.0]\ntop_load_fraction = 0.975\n")
     f = tmp_path / "unseen.toml"
     f.write_text(base)
     assert unseen.load_settings(f)["points_per_arc"] == 8
     f.write_text(base.replace("c2_share_max_light = 0.95", "c2_share_max_light = 0.8"))
     assert unseen.load_settings(f)["c2_share_max_light"] == 0.8
+    # both ends of the rpi range are inside it, and a fraction just below 1 - off_grid_fraction is allowed
+    f.write_text(base.replace("top_rpi_ohm = [1000.0, 1500.0, 2000.0]", "top_rpi_ohm = [50.0, 2000.0]"))
+    assert unseen.load_settings(f)["top_rpi_ohm"] == [50.0, 2000.0]
+    f.write_text(base.replace("top_load_fraction = 0.975", "top_load_fraction = 0.9799"))
+    assert unseen.load_settings(f)["top_load_fraction"] == 0.9799
     for old, new in (("points_per_arc = 8", "points_per_arc = 7"), ("rpi_min_ohm = 50.0", "rpi_min_ohm = 2000.0"),
                      ("rpi_min_ohm = 50.0", "rpi_min_ohm = 0.0"), ("c2_share_max = 0.8", "c2_share_max = 1.0"),
                      ("c2_share_min = 0.2", "c2_share_min = 0.0"), ("c2_share_min = 0.2", "c2_share_min = 0.8"),
@@ -292,7 +373,19 @@ def test_settings_out_of_range_fail(tmp_path):
                      ("shielded_points_per_arc = 1", "shielded_points_per_arc = 0"),
                      ("shielded_points_per_arc = 1", "shielded_points_per_arc = 1.0"),
                      ("shielded_points_per_arc = 1", "shielded_points_per_arc = true"),
-                     ("shielded_points_per_arc = 1", "")):
+                     ("shielded_points_per_arc = 1", ""),
+                     # one rpi, a repeated one, one past either end of the range, a name, no list
+                     ("top_rpi_ohm = [1000.0, 1500.0, 2000.0]", "top_rpi_ohm = [1000.0]"),
+                     ("top_rpi_ohm = [1000.0, 1500.0, 2000.0]", "top_rpi_ohm = [1000.0, 1000.0]"),
+                     ("top_rpi_ohm = [1000.0, 1500.0, 2000.0]", "top_rpi_ohm = [1000.0, 2000.01]"),
+                     ("top_rpi_ohm = [1000.0, 1500.0, 2000.0]", "top_rpi_ohm = [49.99, 1000.0]"),
+                     ("top_rpi_ohm = [1000.0, 1500.0, 2000.0]", 'top_rpi_ohm = [1000.0, "2000"]'),
+                     ("top_rpi_ohm = [1000.0, 1500.0, 2000.0]", ""),
+                     # at 1 - off_grid_fraction the load is on the grid's margin
+                     ("top_load_fraction = 0.975", "top_load_fraction = 0.98"),
+                     ("top_load_fraction = 0.975", "top_load_fraction = 0.0"),
+                     ("top_load_fraction = 0.975", "top_load_fraction = true"),
+                     ("top_load_fraction = 0.975", "")):
         f.write_text(base.replace(old, new))
         with pytest.raises(ValueError):
             unseen.load_settings(f)

@@ -146,6 +146,11 @@ def judge(points: list[Point], spice: dict[str, dict], sta: dict[tuple[str, str]
         kept = sum(1 for errs in mine if worst(errs).ratio <= 1 and all(e.ccs for e in errs))
         rep.notes.append(f"{calc}: {kept} of {len(mine)} groups within {bound_text()} on CCS at every point")
     corner_notes(rep, errors, calculators)
+    failed = sorted(k[1] for k, v in sta.items() if k[0] in calculators and v.get("load_failed"))
+    if failed:
+        rep.notes.append(f"ccs_ceff: at {len(failed)} point(s) the search for the far end's delay threshold failed "
+                         f"and OpenSTA took the Elmore delay for the wire; the cell delay at the driver pin is set "
+                         f"before that search and is judged (first {failed[0]})")
     unknown = sorted({k[:4] for k in rows} - {k for _, k in errors})
     rep.errors += [f"left-out group {'/'.join(k)} has no unseen point" for k in unknown]
     return rep

@@ -103,3 +103,87 @@ state = "A1=1,A2=0"
 points = [
   { slew_ns = 0.0127, c2_pF = 0.0221, rpi_ohm = 1892, c1_pF = 0.0882 },
 ]
+
+# The next 24, four at each of six corners: a review on the sample build of commit e898e73 found clkbuf_8's fall on
+# its NLDM tables beyond the bound at the first of each four, a 15.2 ps input into c2 at 0.2 of index_2[-1] behind
+# 1.5 kohm, inside the gate's range but above the total loads that its shielded point then drew. Beside it stand the
+# same net at 2 kohm, and 0.85 and 0.5 of that total load at 1.5 kohm. The figures quoted for them come from the
+# gate's own runs.
+
+[[group]]
+corner = "tt_025C_1v80"
+cell = "sky130_fd_sc_hd__clkbuf_8"
+arc = "A_X_positive_unate"
+edge = "fall"
+state = "none"
+points = [
+  { slew_ns = 0.0152, c2_pF = 0.1818256, rpi_ohm = 1500, c1_pF = 0.7273024 },
+  { slew_ns = 0.0152, c2_pF = 0.1818256, rpi_ohm = 2000, c1_pF = 0.7273024 },
+  { slew_ns = 0.0152, c2_pF = 0.1545518, rpi_ohm = 1500, c1_pF = 0.618207 },
+  { slew_ns = 0.0152, c2_pF = 0.0909128, rpi_ohm = 1500, c1_pF = 0.3636512 },
+]
+
+[[group]]
+corner = "tt_125C_1v80"
+cell = "sky130_fd_sc_hd__clkbuf_8"
+arc = "A_X_positive_unate"
+edge = "fall"
+state = "none"
+points = [
+  { slew_ns = 0.0152, c2_pF = 0.1818256, rpi_ohm = 1500, c1_pF = 0.7273024 },
+  { slew_ns = 0.0152, c2_pF = 0.1818256, rpi_ohm = 2000, c1_pF = 0.7273024 },
+  { slew_ns = 0.0152, c2_pF = 0.1545518, rpi_ohm = 1500, c1_pF = 0.618207 },
+  { slew_ns = 0.0152, c2_pF = 0.0909128, rpi_ohm = 1500, c1_pF = 0.3636512 },
+]
+
+[[group]]
+corner = "tt_125C_1v80_10y_powerlaw_source"
+cell = "sky130_fd_sc_hd__clkbuf_8"
+arc = "A_X_positive_unate"
+edge = "fall"
+state = "none"
+points = [
+  { slew_ns = 0.0152, c2_pF = 0.1818256, rpi_ohm = 1500, c1_pF = 0.7273024 },
+  { slew_ns = 0.0152, c2_pF = 0.1818256, rpi_ohm = 2000, c1_pF = 0.7273024 },
+  { slew_ns = 0.0152, c2_pF = 0.1545518, rpi_ohm = 1500, c1_pF = 0.618207 },
+  { slew_ns = 0.0152, c2_pF = 0.0909128, rpi_ohm = 1500, c1_pF = 0.3636512 },
+]
+
+[[group]]
+corner = "tt_125C_1v80_10y_powerlaw_card"
+cell = "sky130_fd_sc_hd__clkbuf_8"
+arc = "A_X_positive_unate"
+edge = "fall"
+state = "none"
+points = [
+  { slew_ns = 0.0152, c2_pF = 0.1818256, rpi_ohm = 1500, c1_pF = 0.7273024 },
+  { slew_ns = 0.0152, c2_pF = 0.1818256, rpi_ohm = 2000, c1_pF = 0.7273024 },
+  { slew_ns = 0.0152, c2_pF = 0.1545518, rpi_ohm = 1500, c1_pF = 0.618207 },
+  { slew_ns = 0.0152, c2_pF = 0.0909128, rpi_ohm = 1500, c1_pF = 0.3636512 },
+]
+
+[[group]]
+corner = "tt_125C_1v80_10y_dcworst_source"
+cell = "sky130_fd_sc_hd__clkbuf_8"
+arc = "A_X_positive_unate"
+edge = "fall"
+state = "none"
+points = [
+  { slew_ns = 0.0152, c2_pF = 0.1818256, rpi_ohm = 1500, c1_pF = 0.7273024 },
+  { slew_ns = 0.0152, c2_pF = 0.1818256, rpi_ohm = 2000, c1_pF = 0.7273024 },
+  { slew_ns = 0.0152, c2_pF = 0.1545518, rpi_ohm = 1500, c1_pF = 0.618207 },
+  { slew_ns = 0.0152, c2_pF = 0.0909128, rpi_ohm = 1500, c1_pF = 0.3636512 },
+]
+
+[[group]]
+corner = "tt_125C_1v80_10y_dcworst_card"
+cell = "sky130_fd_sc_hd__clkbuf_8"
+arc = "A_X_positive_unate"
+edge = "fall"
+state = "none"
+points = [
+  { slew_ns = 0.0152, c2_pF = 0.1818256, rpi_ohm = 1500, c1_pF = 0.7273024 },
+  { slew_ns = 0.0152, c2_pF = 0.1818256, rpi_ohm = 2000, c1_pF = 0.7273024 },
+  { slew_ns = 0.0152, c2_pF = 0.1545518, rpi_ohm = 1500, c1_pF = 0.618207 },
+  { slew_ns = 0.0152, c2_pF = 0.0909128, rpi_ohm = 1500, c1_pF = 0.3636512 },
+]

@@ -371,7 +371,12 @@ log-uniform from 50 ohm to 2 kohm. After them every group gets `shielded_points_
 end of that range where the far capacitance is most shielded from the driver: a slew in the first slew interval, a
 total load in the last load interval, c2 at `c2_share_min` of it and rpi at `rpi_max_ohm`. The drawn points seldom
 put a fast input, a heavy load, a small c2 share and a large rpi together, and there a reduction of the net to one
-effective capacitance is hardest. A slew or total load within 2 % of a grid index or an interval midpoint is drawn
+effective capacitance is hardest. Then come the top points, one for each rpi of `top_rpi_ohm` (1, 1.5 and 2 kohm):
+a slew in the first slew interval, a total load of `top_load_fraction` (0.975) of `index_2[-1]`, and c2 at
+`c2_share_min` of it. The shielded point draws its load over the whole last interval at one rpi, but a strong
+driver's reduction error grows with the load up to the top of the interval and can peak below `rpi_max_ohm`
+(clkbuf_8's fall in "What the gate found"). At 0.975 the load stays clear of the 2 % around `index_2[-1]`, and a top
+load that is not off the grid inside the last interval is a draw error that names the group. A slew or total load within 2 % of a grid index or an interval midpoint is drawn
 again, so that no point is one that a table or grid refinement simulated. The check refuses a committed point that
 has come onto today's grid, and `overtime refine` selects the points on its new axes before it writes
 `params/axes.toml`, so a refinement never leaves a drawn point on the grid. When the selection fails, refinement
@@ -387,15 +392,20 @@ tt_025C_1v80 (0.01055 ns, 3.58 fF, 1350 ohm, 9.39 fF), where the group was left 
 +8.3 %. A review on the sample build of commit a89d81f found the written libraries outside the bound on six shielded
 nets (c2 at 0.2 of the load, rpi from 1.5 to 2 kohm, inputs below 20 ps): clkbuf_8's `output_current_rise` under
 `ccs_ceff` at four corners, its `output_current_fall` at tt_125C_1v80_10y_logtime_source, and o21ai_4's B1 rise on
-its NLDM tables at tt_125C_1v80_10y_logtime_card. These nine stand in `tests/cases/unseen/review.toml` as fixed
-review points, judged with their group's drawn points. Review points keep the axis and pi-net rules but not the off-grid rule, because a later refinement may put a midpoint beside them and
-they cannot be drawn again. A review point that names a corner, cell or group the project does not have is an
+its NLDM tables at tt_125C_1v80_10y_logtime_card. A review on the sample build of commit e898e73 found clkbuf_8's
+fall on its NLDM tables outside the bound at the six corners that wrote it, at a 15.2 ps input into c2 at 0.2 of
+`index_2[-1]` behind 1.5 kohm. That net, the same net at 2 kohm, and 0.85 and 0.5 of its load at 1.5 kohm make four
+points at each of the six corners. These 33 stand in `tests/cases/unseen/review.toml` as fixed review points, judged
+with their group's drawn points. Review points keep the axis and pi-net rules but not the off-grid rule, because a
+later refinement may put a midpoint beside them and they cannot be drawn again. A review point that names a corner, cell or group the project does not have is an
 error, so that a misspelt one cannot drop out of the gate.
 
 | parameter (`params/unseen.toml`) | value | use |
 |---|---|---|
 | `points_per_arc` | 8 | points per group, at least 8 (four corner cells and four anywhere) |
 | `shielded_points_per_arc` | 1 | shielded points per group, after the others |
+| `top_rpi_ohm` | 1000, 1500, 2000 | rpi of the top points, one point each, after the shielded ones |
+| `top_load_fraction` | 0.975 | total load of a top point over `index_2[-1]`, below 1 - `off_grid_fraction` |
 | `seed` | 20261220 | seed of every group's generator |
 | `rpi_min_ohm`, `rpi_max_ohm` | 50, 2000 | range of rpi |
 | `c2_share_min`, `c2_share_max` | 0.2, 0.8 | range of c2 / (c2 + c1) |
@@ -410,7 +420,17 @@ edge. We disable the other edges because OpenSTA keeps one slew per pin and edge
 pin, and does not prune arcs without `when` by case analysis. `report_dcalc` is not used because it ends in a
 segfault under `ccs_ceff` in OpenSTA 3.1.0. With `sta::set_debug ccs_dcalc 1`, the CCS branch of either calculator
 prints the cell and the output edge, and `prima` also prints its network. A point without these lines fell back to
-the tables and fails. Any warning, error, unparsed line, missing point, crash or time-out fails the corner.
+the tables and fails. Any warning, error, unparsed line, missing point, crash or time-out fails the corner. One
+line is read and does not fail: `delay_calc: CCS failed - load delay threshold crossing` under `ccs_ceff`, after the
+cell line of an edge. `ccs_ceff` prints it when its search for the delay threshold at the far end of the net fails,
+and then takes the Elmore delay for the wire. In OpenSTA's source the cell delay at the driver pin is set before
+that search, and the gate reads that delay alone, so such a point is judged as any other and the gate counts them
+in a note. On clkbuf_8's rising output at tt_125C_1v80 (18.3 ps into 886.4 fF, c2 at 0.2 of it), a sweep of rpi
+from 600 ohm to 2.4 kohm in 25 ohm steps printed the line at 1150, 1500 and 1525 ohm. Into 1150 and 1525 ohm the
+driver-pin delay stepped in line with the steps beside them (-1.67 ps between -1.75 and -1.60 ps, -0.90 ps before
+-0.87 ps). Into 1500 ohm it stepped by -1.62 ps between -0.99 and -0.90 ps, a kink of about 0.7 ps, smaller than the
+kinks at 725 and 900 ohm (+4.35 and -9.46 ps), where no line was printed. That sweep is a scratch script on the
+release build of commit e898e73, not committed.
 
 The direct runs (`decks/unseen.sp`, `overtime/direct.py`) use the arc deck's supplies, options, ramp, step rule
 and early stop, with the load at the driver replaced by the pi net. One ngspice process runs all points of a (corner,
