@@ -24,7 +24,10 @@ of the written libraries and listed with its error (`params/ccs_left_out.toml`, 
 out keeps its NLDM tables. The bound is judged, and claimed, only for pi nets inside the table's axes with rpi up to
 2 kohm and c2 at least 0.2 of the total load. On more strongly shielded nets the written libraries can miss it, for
 example under `ccs_ceff` with rpi at 4 kohm, and they carry no claim there (*overtime-ccs: method*, "CCS timing
-at unseen points").
+at unseen points"). On shielded nets inside that range OpenSTA misses the bound on clkbuf_8's A->X, both edges at
+every corner, on its CCS model and on its NLDM tables alike (the tables agree with ngspice at the lumped load; the
+reduction of the net to an effective capacitance misses). So the written libraries carry clkbuf_8 without timing
+arcs, and o21ai_4 without its A1 and A2 falls and its B1 edges.
 
 The receiver half of CCS (`receiver_capacitance1/2_rise/fall`) is extracted for every input pin and played back in
 ngspice against the transistor pin. No receiver model keeps the pin's lag within 2 % yet, so none is written and all
@@ -47,7 +50,7 @@ Both create `.venv` on first use (Python 3.11 or later, the packages of `pyproje
 ## Sign-off
 
 `signoff` is a tool of this machine that the project needs, not part of the project. Only a run whose last line
-is `SIGNOFF PASS` is signed off. The release build of commit a89d81f, with its listed groups and edges left out,
+is `SIGNOFF PASS` is signed off. The release build of commit e898e73, with its listed groups and edges left out,
 ends `SIGNOFF PASS` (*overtime-ccs: method*, "Current figures").
 
     signoff run signoff/ageing.toml       # the sample set; -D set=release for the release set

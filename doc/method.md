@@ -362,43 +362,44 @@ into `tests/cases/unseen/points.toml`, with the settings of `params/unseen.toml`
 edge, side state) gets `points_per_arc` points from its own generator, seeded by the settings' seed and the group's
 names, so adding a cell or a corner moves no other group. The first four lie one in each corner cell of the grid:
 the first or the last slew interval, with the total load in the first or the last load interval. The others lie
-anywhere inside the axes. Slew and total load are log-uniform. c2 is never below `index_2[0]` and c2 + c1
-never above `index_2[-1]`, because OpenSTA's CCS calculators fall back to the NLDM tables outside the axes. In the
-two light-load cells c2 may take up to 0.95 of the total load, since refinement can narrow the first load interval
-until c2 >= `index_2[0]` no longer fits at 0.8 (inv_1's first interval runs from 0.5 to 0.918 fF). A corner cell that
+anywhere inside the axes. Slew and total load are log-uniform. c2 is never below `index_2[0]` and c2 + c1 never
+above `index_2[-1]`, because OpenSTA's CCS calculators fall back to the NLDM tables outside the axes. In the two
+light-load cells c2 may take up to 0.95 of the total load, since refinement can narrow the first load interval until
+c2 >= `index_2[0]` no longer fits at 0.8 (inv_1's first interval runs from 0.5 to 0.918 fF). A corner cell that
 still cannot hold a point is a draw error that names the group, and the point is never drawn elsewhere. rpi is
-log-uniform from 50 ohm to 2 kohm. After them every group gets `shielded_points_per_arc` shielded points, at the
-end of that range where the far capacitance is most shielded from the driver: a slew in the first slew interval, a
-total load in the last load interval, c2 at `c2_share_min` of it and rpi at `rpi_max_ohm`. The drawn points seldom
-put a fast input, a heavy load, a small c2 share and a large rpi together, and there a reduction of the net to one
-effective capacitance is hardest. Then come the top points, one for each rpi of `top_rpi_ohm` (1, 1.5 and 2 kohm):
-a slew in the first slew interval, a total load of `top_load_fraction` (0.975) of `index_2[-1]`, and c2 at
+log-uniform from 50 ohm to 2 kohm. After them every group gets `shielded_points_per_arc` shielded points, at the end
+of that range where the far capacitance is most shielded from the driver: a slew in the first slew interval, a total
+load in the last load interval, c2 at `c2_share_min` of it and rpi at `rpi_max_ohm`. The drawn points seldom put a
+fast input, a heavy load, a small c2 share and a large rpi together, and there a reduction of the net to one
+effective capacitance is hardest. Then come the top points, one for each rpi of `top_rpi_ohm` (1, 1.5 and 2 kohm): a
+slew in the first slew interval, a total load of `top_load_fraction` (0.975) of `index_2[-1]`, and c2 at
 `c2_share_min` of it. The shielded point draws its load over the whole last interval at one rpi, but a strong
 driver's reduction error grows with the load up to the top of the interval and can peak below `rpi_max_ohm`
 (clkbuf_8's fall in "What the gate found"). At 0.975 the load stays clear of the 2 % around `index_2[-1]`, and a top
-load that is not off the grid inside the last interval is a draw error that names the group. A slew or total load within 2 % of a grid index or an interval midpoint is drawn
-again, so that no point is one that a table or grid refinement simulated. The check refuses a committed point that
-has come onto today's grid, and `overtime refine` selects the points on its new axes before it writes
-`params/axes.toml`, so a refinement never leaves a drawn point on the grid. When the selection fails, refinement
-writes nothing and names the command that draws the points on the new axes.
+load that is not off the grid inside the last interval is a draw error that names the group. A slew or total load
+within 2 % of a grid index or an interval midpoint is drawn again, so that no point is one that a table or grid
+refinement simulated. The check refuses a committed point that has come onto today's grid, and `overtime refine`
+selects the points on its new axes before it writes `params/axes.toml`, so a refinement never leaves a drawn point
+on the grid. When the selection fails, refinement writes nothing and names the command that draws the points on the
+new axes.
 
 Four points a group (first slew interval, last slew with last load, and two anywhere) left a slow input into a light
 load unsampled. A held-out draw of 48 pi-net points over the eight corners, timed on the libraries of commit
 29b2359, found `prima` outside the bound at two points on groups that the gate had kept: inv_1's rise at
 tt_125C_1v80 (1.453 ns, c2 1.70 fF, 67.4 ohm, c1 1.06 fF, +9.5 %) and nor2_1's B fall with A = 0 at
-tt_125C_1v80_10y_powerlaw_source (0.343 ns, 29.6 fF, 89.2 ohm, 3.40 fF, +5.6 %). A held-out draw of 56 points on
-the release build of commit 1793c57 found the written library outside the bound at o21ai_4's B1 rise at
-tt_025C_1v80 (0.01055 ns, 3.58 fF, 1350 ohm, 9.39 fF), where the group was left out and the NLDM tables gave
-+8.3 %. A review on the sample build of commit a89d81f found the written libraries outside the bound on six shielded
-nets (c2 at 0.2 of the load, rpi from 1.5 to 2 kohm, inputs below 20 ps): clkbuf_8's `output_current_rise` under
-`ccs_ceff` at four corners, its `output_current_fall` at tt_125C_1v80_10y_logtime_source, and o21ai_4's B1 rise on
-its NLDM tables at tt_125C_1v80_10y_logtime_card. A review on the sample build of commit e898e73 found clkbuf_8's
-fall on its NLDM tables outside the bound at the six corners that wrote it, at a 15.2 ps input into c2 at 0.2 of
-`index_2[-1]` behind 1.5 kohm. That net, the same net at 2 kohm, and 0.85 and 0.5 of its load at 1.5 kohm make four
-points at each of the six corners. These 33 stand in `tests/cases/unseen/review.toml` as fixed review points, judged
-with their group's drawn points. Review points keep the axis and pi-net rules but not the off-grid rule, because a
-later refinement may put a midpoint beside them and they cannot be drawn again. A review point that names a corner, cell or group the project does not have is an
-error, so that a misspelt one cannot drop out of the gate.
+tt_125C_1v80_10y_powerlaw_source (0.343 ns, 29.6 fF, 89.2 ohm, 3.40 fF, +5.6 %). A held-out draw of 56 points on the
+release build of commit 1793c57 found the written library outside the bound at o21ai_4's B1 rise at tt_025C_1v80
+(0.01055 ns, 3.58 fF, 1350 ohm, 9.39 fF), where the group was left out and the NLDM tables gave +8.3 %. A review on
+the sample build of commit a89d81f found the written libraries outside the bound on six shielded nets (c2 at 0.2 of
+the load, rpi from 1.5 to 2 kohm, inputs below 20 ps): clkbuf_8's `output_current_rise` under `ccs_ceff` at four
+corners, its `output_current_fall` at tt_125C_1v80_10y_logtime_source, and o21ai_4's B1 rise on its NLDM tables at
+tt_125C_1v80_10y_logtime_card. A review on the sample build of commit e898e73 found clkbuf_8's fall on its NLDM
+tables outside the bound at the six corners that wrote it, at a 15.2 ps input into c2 at 0.2 of `index_2[-1]` behind
+1.5 kohm. That net, the same net at 2 kohm, and 0.85 and 0.5 of its load at 1.5 kohm make four points at each of the
+six corners. These 33 stand in `tests/cases/unseen/review.toml` as fixed review points, judged with their group's
+drawn points. Review points keep the axis and pi-net rules but not the off-grid rule, because a later refinement may
+put a midpoint beside them and they cannot be drawn again. A review point that names a corner, cell or group the
+project does not have is an error, so that a misspelt one cannot drop out of the gate.
 
 | parameter (`params/unseen.toml`) | value | use |
 |---|---|---|
@@ -495,17 +496,20 @@ point outside it (0.05 ns on a 0.05 to 0.5 ns CCS axis falls back to the tables,
 
 ### What the gate found
 
-On the release build of commit a89d81f with the points of commit 31c4aac (5193 points: eight a group and side
-state, one shielded point a group and the nine review points), `ccs_ceff` kept 240 of the 288 groups within the bound
-and `prima` 24. The list holds 312 rows, 264 under `prima` and 48 under `ccs_ceff`, for 269 groups, so the written
-libraries keep 0 to 4 of the 36 `output_current` groups of a corner. On the written libraries 42 arc edges miss under
-both calculators, where the NLDM tables stand in for a group left out: o21ai_4's A1 and A2 falls and both B1 edges
-and clkbuf_8's rise at every corner, and clkbuf_8's fall at the two log-time corners. They come out 5.4 to 20.7 %
-late, 41 of them at a shielded point or a review point on a shielded net, while the table at the point's total load
-agrees with a lumped ngspice run within 0.14 ps. So the effective-capacitance reduction of the resistively shielded
-load misses, not the table, and `dmp_ceff_elmore` gives the same delays there. Over the edges the libraries keep,
-the written library's worst point at every corner is within the bound, at most +4.78 % under `ccs_ceff` and -4.90 %
-under `prima` (`overtime check all --set release` with the list of commit cdd20fd).
+On the release build of commit e898e73 with the points of commit dd04e41 (6945 points: eight a group and side state,
+one shielded point and three top points a group, and the 33 review points), `ccs_ceff` kept 240 of the 288 groups
+within the bound and `prima` 23. The list holds 313 rows, 265 under `prima` and 48 under `ccs_ceff`, for 269 groups,
+so the written libraries keep 0 to 4 of the 36 `output_current` groups of a corner. On the written libraries 48 arc
+edges miss under both calculators, where the NLDM tables stand in for a group left out: o21ai_4's A1 and A2 falls
+and both B1 edges, and clkbuf_8's rise and fall, at every corner. So no written library times a clkbuf_8 arc. The
+edges come out 8.0 to 21.4 % late, 47 of them at a shielded or top point and one (o21ai_4's B1 rise at
+tt_125C_1v80_10y_logtime_card) at its review point, while the table at the point's total load agrees with a lumped
+ngspice run within 0.13 ps. So the effective-capacitance reduction of the resistively shielded load misses, not the
+table, and `dmp_ceff_elmore` gives the same delays there. clkbuf_8's fall misses most at its 1 kohm top point, by
++8.02 % at tt_025C_1v80 to +9.81 % at tt_125C_1v80: for this strong driver the error grows with the load up to the
+top of the last interval and peaks below 2 kohm, which the shielded point alone does not reach. Over the edges the
+libraries keep, the written library's worst point at every corner is within the bound, at most +4.70 % under
+`ccs_ceff` and -4.90 % under `prima` (`overtime check all --set release` with the list of commit b050794).
 
 Outside the range the points are drawn from, the written libraries miss at some points. We moved the shielded point
 of every group and side state on the edges kept at three corners (63 points a corner) to a more shielded net with the
@@ -518,9 +522,10 @@ o21ai_4's A1 rise on its CCS model at tt_125C_1v80 under `ccs_ceff`. These runs 
 a89d81f with the libraries written with the list of commit cdd20fd, and the script that moved the points is a
 scratch script that is not committed.
 
-All 48 `ccs_ceff` rows are clkbuf_8 and o21ai_4 groups, 30.7 to 55.6 % late at their shielded point or a review
-point. A sweep of rpi on clkbuf_8's rising output at tt_025C_1v80 (13.3 ps into 580 fF, c2 116 fF) shows the
-onset, with `prima` on the same vectors within 1.2 % (within 4.0 % on the same sweep at tt_125C_1v80):
+All 48 `ccs_ceff` rows are clkbuf_8 and o21ai_4 groups, 32.3 to 62.8 % late, 41 of them at the 2 kohm top point, six
+at a review point and one at the shielded point. A sweep of rpi on clkbuf_8's rising output at tt_025C_1v80 (13.3 ps
+into 580 fF, c2 116 fF) shows the onset, with `prima` on the same vectors within 1.2 % (within 4.0 % on the same
+sweep at tt_125C_1v80):
 
 | rpi (ohm) | 50 | 300 | 600 | 1000 | 1500 | 2000 |
 |---|---|---|---|---|---|---|
@@ -834,11 +839,11 @@ is `overtime characterise --set release` at commit 70fc50f, with `overtime check
 
 | figure | value | run |
 |---|---|---|
-| release build: seven cells at eight corners | `SIGNOFF PASS` (liberty 200 of 200, logic 56 of 56, arcs 1112 of 1112, faults 4 of 4; liberty notes the 42 arc edges left out), and every own check passes (`ccs_sta` 1152 items, `receiver` 256, `charge` 1063, `idvg` 444, `map` 32), both on the release build of commit a89d81f with its libraries written again with the list of commit cdd20fd. That build, `overtime characterise --set release` at commit a89d81f from an empty cache, took 735.6 s for the eight corners on 8 workers | `signoff run signoff/ageing.toml -D set=release` (8 cores) and `overtime check all --set release` |
-| kit median error at tt_025C_1v80, release set | 10.44 % over 6432 delay and slew entries of 7 cells; per cell a221oi_1 12.06 %, o21ai_4 20.36 % (326 entries: its A1 and A2 falls and both B1 edges are left out there), clkbuf_8 13.20 % (180 entries: its rise is left out), inv_1 10.78 %, xnor2_1 10.62 %, nor2_1 7.38 %, nand2_1 6.87 % (signoff's bound 25 %). With the seven edges left out at commit fb85685 it was 11.08 % over 7122 entries | signoff on the same release build, per cell by `overtime report reference --set release` at commit cdd20fd (`reports/reference_release.md`) |
+| release build: seven cells at eight corners | `SIGNOFF PASS` (liberty 200 of 200, logic 56 of 56, arcs 1088 of 1088, faults 4 of 4; liberty notes the arc edges left out, among them both clkbuf_8 edges), and every own check passes (`ccs_sta` 1152 items, `receiver` 256, `charge` 1063, `idvg` 444, `map` 32), both on the release build of commit e898e73 with its libraries written again with the list of commit b050794. The build of commit a89d81f, `overtime characterise --set release` from an empty cache, took 735.6 s for the eight corners on 8 workers | `signoff run signoff/ageing.toml -D set=release` (8 cores) and `overtime check all --set release` (`idvg` in a second run of `overtime check idvg --set release`) |
+| kit median error at tt_025C_1v80, release set | 10.23 % over 6252 delay and slew entries of 6 cells; per cell a221oi_1 12.06 %, o21ai_4 20.36 % (326 entries: its A1 and A2 falls and both B1 edges are left out there), inv_1 10.78 %, xnor2_1 10.62 %, nor2_1 7.38 %, nand2_1 6.87 % (signoff's bound 25 %); clkbuf_8 is not compared, since both its edges are left out | signoff on the same release build, per cell by `overtime report reference --set release` at commit b050794 (`reports/reference_release.md`) |
 | side-state screen | a221oi_1 C1->Y and o21ai_4 B1->Y, both edges, at all eight corners against every state at every point: no dropped state above the written table, in delay or transition (481 points a corner); the screen keeps 17 of 48 states at tt_025C_1v80 and 14 at each 125 C corner. `overtime refine --check-only` on all ten a221oi_1 tables at both fresh corners: no point past half the bound | `overtime report screening --set release` at commit 913da2e and `overtime refine --set release --cell sky130_fd_sc_hd__a221oi_1 --corner tt_025C_1v80 --corner tt_125C_1v80 --check-only`, both on the release build of commit 40bfd0b (`reports/screening.md`) |
 | card minus source and ageing shift of the new cells, largest delay difference | a221oi_1: card minus source up to +6.09 ps (log-time), +10.97 ps (power law), +12.67 ps (baseline); aged minus fresh up to +64.32 / +65.08 ps (log-time, source / card), +115.85 / +118.51 ps (power law), +135.67 / +139.47 ps (baseline). o21ai_4: +5.30, +9.17, +10.02 ps; +51.15 / +51.07, +86.61 / +87.47, +94.13 / +95.34 ps | `overtime report methods --set release --model M` at commit f18e189 on the release build (`reports/methods_M.md`) |
-| `ccs_sta` and `receiver`, release build | `ccs_ceff` 240 and `prima` 24 of 288 groups within max(5 %, 2 ps) at every point (5193 points); 312 rows of group and calculator listed. Written libraries at every corner: 84 edge and calculator rows (42 edges), 30 or 31 of 36 arc edges and 0 to 4 of 36 `output_current` groups kept a corner; over the edges kept the worst point is +4.78 % under `ccs_ceff` and -4.90 % under `prima`, and `dmp_ceff_elmore` on the NLDM tables is within the bound there too (not judged). 0 of 256 receiver models within 2 % of the lag; all listed | `overtime check ccs_sta --set release --draft-left-out` at commit 31c4aac and `overtime check all --set release` with the list of commit cdd20fd, both on the release build of commit a89d81f |
+| `ccs_sta` and `receiver`, release build | `ccs_ceff` 240 and `prima` 23 of 288 groups within max(5 %, 2 ps) at every point (6945 points); 313 rows of group and calculator listed. Written libraries at every corner: 96 edge and calculator rows (48 edges), 30 of 36 arc edges and 0 to 4 of 36 `output_current` groups kept a corner; over the edges kept the worst point is +4.70 % under `ccs_ceff` and -4.90 % under `prima`, and `dmp_ceff_elmore` on the NLDM tables is within the bound there too (not judged). 0 of 256 receiver models within 2 % of the lag; all listed | `overtime check ccs_sta --set release --draft-left-out` at commit dd04e41 and `overtime check all --set release` with the list of commit b050794, both on the release build of commit e898e73 |
 | kit median error at tt_025C_1v80 (signoff `reference`) | 9.36 % over the delays and slews of 5 cells (signoff's bound 25 %) | `signoff run signoff/ageing.toml` on the build |
 | signoff | `SIGNOFF PASS`, with arcs 704 of 704 and faults 3 of 3 (4 of 4 with the receiver fault in the CI of commit fb2714a) | the same run |
 | Id-Vg, worst error of 240 devices | 0.0001 mV through the controlled source at every model, 0.0951 mV through the model card (log-time, clkbuf_8 X5) | `overtime check idvg` on the build |
@@ -851,19 +856,20 @@ is `overtime characterise --set release` at commit 70fc50f, with `overtime check
 | `overtime bench` | 8.29 s CPU for 49 points (0.169 s a point), 1.102x ngspice's 7.52 s of analysis; 20.67 s (0.422 s a point) on the same machine when every point ran its whole window | `taskset -c 7 overtime bench` at commit bb46810; `taskset -c 0 overtime bench` at commit 3f9a218 |
 | CI on 2 cores (clean clone) | 1660 s at commit 0e565f2, green with `SIGNOFF PASS` and faults 4 of 4: characterisation 1194.4 s with the 854 unit tests beside it (83 s), `ccs_sta` 200.6 s of direct ngspice runs and 27.2 s of OpenSTA for 2169 points, `receiver` 143.7 s. The characteriser and the sample set are those of commit fb85685, whose clean clone took 3326 s (build 2523.4 s, `ccs_sta` 337.4 s for 1923 points), so most of the difference is the machine's. Earlier runs are in git log | `HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run` in fresh clones of commits 0e565f2 and fb85685 |
 
-Worst delay error of each calculator per corner, OpenSTA minus ngspice at the driver pin, over the corner's 648 to
-650 points (the arc edge and the point's slew, c2, rpi and c1), by `overtime check all --set release` on the release
-build of commit a89d81f with the points of commit 31c4aac. The groups left out are measured too, and every worst
-point below is in one. "CCS timing at unseen points" explains why `prima` misses near the smallest loads and why
-`ccs_ceff` misses on shielded nets.
+Worst delay error of each calculator per corner, OpenSTA minus ngspice at the driver pin, over the corner's 865 to
+870 points (the arc edge and the point's slew, c2, rpi and c1), by `overtime check all --set release` on the release
+build of commit e898e73 with the points of commit dd04e41. The groups left out are measured too, and every worst
+point below is in one. Every `ccs_ceff` worst is clkbuf_8's rise at its 2 kohm top point (c2 177.3 fF, c1 709.1
+fF). "CCS timing at unseen points" explains why `prima` misses near the smallest loads and why `ccs_ceff` misses on
+shielded nets.
 
 | corner | `ccs_ceff` | `prima` |
 |---|---|---|
-| tt_025C_1v80 | +52.60 % (+107.74 ps), clkbuf_8 rise, 0.0144 ns, 101 fF, 2000 ohm, 404 fF | -1237.38 % (-218.02 ps), nor2_1 A->Y fall, 1.349 ns, 0.51 fF, 75 ohm, 0.07 fF |
-| tt_125C_1v80 | +46.57 % (+85.63 ps), clkbuf_8 rise, 0.0129 ns, 89.7 fF, 1921 ohm, 359 fF | -1236.20 % (-317.89 ps), inv_1 fall |
-| tt_125C_1v80_10y_logtime_source | +55.61 % (+132.94 ps), clkbuf_8 rise, 0.0168 ns, 136 fF, 1921 ohm, 544 fF | -1012.02 % (-300.52 ps), nor2_1 A->Y fall |
-| tt_125C_1v80_10y_logtime_card | +47.86 % (+91.18 ps), clkbuf_8 rise | -1529.23 % (-348.78 ps), nor2_1 A->Y fall |
-| tt_125C_1v80_10y_powerlaw_source | +52.19 % (+124.84 ps), clkbuf_8 fall | -1021.49 % (-301.79 ps), nor2_1 A->Y fall |
-| tt_125C_1v80_10y_powerlaw_card | +52.10 % (+111.86 ps), clkbuf_8 rise | -1154.11 % (-323.01 ps), nor2_1 A->Y fall |
-| tt_125C_1v80_10y_dcworst_source | +40.50 % (+48.71 ps), o21ai_4 A2->Y fall | -1129.09 % (-329.69 ps), nor2_1 A->Y fall |
-| tt_125C_1v80_10y_dcworst_card | +46.50 % (+99.72 ps), clkbuf_8 fall | -905.92 % (-300.81 ps), nor2_1 A->Y fall |
+| tt_025C_1v80 | +62.85 % (+189.48 ps), clkbuf_8 rise, 0.0199 ns | -1237.38 % (-218.02 ps), nor2_1 A->Y fall, 1.349 ns, 0.51 fF, 75 ohm, 0.07 fF |
+| tt_125C_1v80 | +62.49 % (+172.16 ps), clkbuf_8 rise, 0.0111 ns | -1236.20 % (-317.89 ps), inv_1 fall |
+| tt_125C_1v80_10y_logtime_source | +61.66 % (+174.70 ps), clkbuf_8 rise, 0.0203 ns | -1012.02 % (-300.52 ps), nor2_1 A->Y fall |
+| tt_125C_1v80_10y_logtime_card | +61.97 % (+175.43 ps), clkbuf_8 rise, 0.0157 ns | -1529.23 % (-348.78 ps), nor2_1 A->Y fall |
+| tt_125C_1v80_10y_powerlaw_source | +61.37 % (+178.39 ps), clkbuf_8 rise, 0.0198 ns | -1021.49 % (-301.79 ps), nor2_1 A->Y fall |
+| tt_125C_1v80_10y_powerlaw_card | +61.69 % (+180.27 ps), clkbuf_8 rise, 0.0150 ns | -1154.11 % (-323.01 ps), nor2_1 A->Y fall |
+| tt_125C_1v80_10y_dcworst_source | +61.52 % (+180.96 ps), clkbuf_8 rise, 0.0139 ns | -1129.09 % (-329.69 ps), nor2_1 A->Y fall |
+| tt_125C_1v80_10y_dcworst_card | +61.45 % (+183.52 ps), clkbuf_8 rise, 0.0137 ns | -905.92 % (-300.81 ps), nor2_1 A->Y fall |

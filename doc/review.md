@@ -95,3 +95,4 @@ the test or run that shows it.
 | V5 | Six survivors of a seeded one-token draw (seed 20261221, 30 changes over the code added since commit 1793c57) | fixed | `tests/test_ccs_draft.py`: the draft's written figure of a drafted group (`test_the_draft_times_a_drafted_group_on_the_nldm_library_and_every_other_group_on_its_ccs_model`), a draft at two corners (`test_the_draft_at_two_corners_lists_the_first_corner_s_edge_with_its_lumped_figure`), the note on listed edges at corners not timed, an indented arc-edge row at the reference corner, a receiver row in the merged library, the rounding of the lumped figures. The other 24 changes failed a test. |
 | V6 | The draw seldom reached the shielded end of its range: `ccs_ceff` missed clkbuf_8 and o21ai_4 there by up to 56 %, their NLDM edges by 21 % | fixed | One shielded point a group (`overtime/unseen.py::draw_shielded`); misses listed |
 | V7 | The documents did not name the pi nets that the CCS timing claim covers | fixed | README and method ("CCS timing at unseen points") claim rpi up to 2 kohm with c2 at least 0.2 of the load |
+| V8 | The shielded point, at 2 kohm alone, missed clkbuf_8's fall, whose error peaks at the top load below 2 kohm | fixed | Top points at 1, 1.5 and 2 kohm (`overtime/unseen.py::draw_top`); the edge left out and listed |
