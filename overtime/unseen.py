@@ -267,11 +267,11 @@ def draw_top(group: tuple[str, str, str, str, str], grid: kit.Table, settings: d
     if not (i2[-2] < total and off_grid(total, i2, frac) and share * total >= i2[0]):
         raise ValueError(f"{name}: the top load {total:.6g} pF is not off the grid inside the last load interval "
                          f"({i2[-2]:.6g}, {i2[-1]:.6g}] with c2 at {share} of it at or above index_2[0]")
+    c2 = _round(share * total)
     points = []
     for k, rpi in enumerate(settings["top_rpi_ohm"], start=first):
         for _ in range(1000):
             slew = _round(_log_uniform(rng, i1[0], i1[1]))
-            c2 = _round(share * total)
             p = Point(*group, k, slew, c2, float(rpi), _round(total - c2))
             if not point_problems(p, grid, settings) and not top_problems(p, grid, settings, float(rpi)):
                 points.append(p)
@@ -400,10 +400,9 @@ def review_problems(points: list[Point], corner_names: list[str], cell_names: li
 def select(points: list[Point], cells: dict[str, kit.Cell], corners: list[str], settings: dict) -> list[Point]:
     """The points of the given cells and corners. Every group needs points_per_arc drawn points, one in each
     corner cell of its grid, then its shielded points and its top points, no more, and every drawn point still off
-    the grid of today's axes. A
-    review point keeps the axis and pi-net rules but not the grid rule, since it cannot be drawn again, and must
-    name a group of the cells. A group without its points or a point that no longer serves is an error (the file
-    is drawn again by its command, never by the check)."""
+    the grid of today's axes. A review point keeps the axis and pi-net rules but not the grid rule, since it cannot
+    be drawn again, and must name a group of the cells. A group without its points or a point that no longer serves
+    is an error (the file is drawn again by its command, never by the check)."""
     wanted = dict(groups(cells, corners))
     have: dict[tuple, list[Point]] = {}
     for p in points:
