@@ -25,9 +25,9 @@ out keeps its NLDM tables. The bound is judged, and claimed, only for pi nets in
 2 kohm and c2 at least 0.2 of the total load. On more strongly shielded nets the written libraries can miss it, for
 example under `ccs_ceff` with rpi at 4 kohm, and they carry no claim there (*overtime-ccs: method*, "CCS timing
 at unseen points"). On shielded nets inside that range OpenSTA misses the bound on clkbuf_8's A->X, both edges at
-every corner, on its CCS model and on its NLDM tables alike (the tables agree with ngspice at the lumped load; the
-reduction of the net to an effective capacitance misses). So the written libraries carry clkbuf_8 without timing
-arcs, and o21ai_4 without its A1 and A2 falls and its B1 edges.
+every corner, on its CCS model under `ccs_ceff` and on its NLDM tables under both calculators (the tables agree with
+ngspice at the lumped load; the reduction of the net to an effective capacitance misses). So the written libraries
+carry clkbuf_8 without timing arcs, and o21ai_4 without its A1 and A2 falls and its B1 edges.
 
 The receiver half of CCS (`receiver_capacitance1/2_rise/fall`) is extracted for every input pin and played back in
 ngspice against the transistor pin. No receiver model keeps the pin's lag within 2 % yet, so none is written and all

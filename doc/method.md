@@ -509,7 +509,10 @@ table, and `dmp_ceff_elmore` gives the same delays there. clkbuf_8's fall misses
 +8.02 % at tt_025C_1v80 to +9.81 % at tt_125C_1v80: for this strong driver the error grows with the load up to the
 top of the last interval and peaks below 2 kohm, which the shielded point alone does not reach. Over the edges the
 libraries keep, the written library's worst point at every corner is within the bound, at most +4.70 % under
-`ccs_ceff` and -4.90 % under `prima` (`overtime check all --set release` with the list of commit b050794).
+`ccs_ceff` and -4.90 % under `prima` (`overtime check all --set release` with the list of commit b050794). Below the
+top points' least rpi, each kept edge's 1 kohm top point moved to 500, 700 and 850 ohm with the same slew and load
+stays within 1.32 % of ngspice on the written libraries at tt_025C_1v80, tt_125C_1v80 and
+tt_125C_1v80_10y_powerlaw_card under both calculators (a scratch script on the same build and list, not committed).
 
 Outside the range the points are drawn from, the written libraries miss at some points. We moved the shielded point
 of every group and side state on the edges kept at three corners (63 points a corner) to a more shielded net with the
@@ -854,7 +857,7 @@ is `overtime characterise --set release` at commit 70fc50f, with `overtime check
 | `receiver`, receiver model against the transistor pin at 864 playback points (108 a corner) | 0 of 128 models and 150 of 864 points within 2 % of the lag at both crossings; median point error -3.8 % to -4.4 % per corner; worst clkbuf_8 A rising, +56.1 % at the far threshold at tt_025C_1v80 (pin slew 1.205 ns behind 11.8 kohm). All 128 left out and listed | `overtime check receiver --draft-left-out FILE` on the sample build of commit 8d0f5bb; the CI of commit fb2714a found every listed error within its move tolerance |
 | `overtime converge` | largest move 0.064 ps over 100 points | `overtime converge` at commit 8996315 (`reports/convergence.md`), rerun at commits 0259815 and bb46810 with every row the same |
 | `overtime bench` | 8.29 s CPU for 49 points (0.169 s a point), 1.102x ngspice's 7.52 s of analysis; 20.67 s (0.422 s a point) on the same machine when every point ran its whole window | `taskset -c 7 overtime bench` at commit bb46810; `taskset -c 0 overtime bench` at commit 3f9a218 |
-| CI on 2 cores (clean clone) | 1660 s at commit 0e565f2, green with `SIGNOFF PASS` and faults 4 of 4: characterisation 1194.4 s with the 854 unit tests beside it (83 s), `ccs_sta` 200.6 s of direct ngspice runs and 27.2 s of OpenSTA for 2169 points, `receiver` 143.7 s. The characteriser and the sample set are those of commit fb85685, whose clean clone took 3326 s (build 2523.4 s, `ccs_sta` 337.4 s for 1923 points), so most of the difference is the machine's. Earlier runs are in git log | `HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run` in fresh clones of commits 0e565f2 and fb85685 |
+| CI on 2 cores (clean clone) | 1746 s at commit 1734f46, green with `SIGNOFF PASS` and faults 4 of 4: characterisation 1222.0 s with the 863 unit tests beside it (86 s), `ccs_sta` 245.3 s of direct ngspice runs and 28.9 s of OpenSTA for 2913 points, `receiver` 143.4 s. The clean clone of commit 0e565f2, before the top points, took 1660 s (`ccs_sta` 200.6 s of ngspice for 2169 points). Earlier runs are in git log | `HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run` in fresh clones of commits 1734f46 and 0e565f2 |
 
 Worst delay error of each calculator per corner, OpenSTA minus ngspice at the driver pin, over the corner's 865 to
 870 points (the arc edge and the point's slew, c2, rpi and c1), by `overtime check all --set release` on the release
