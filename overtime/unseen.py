@@ -84,8 +84,9 @@ def load_settings(path: Path = SETTINGS) -> dict:
     if isinstance(shielded, bool) or not isinstance(shielded, int) or shielded < 1:
         raise ValueError(f"shielded_points_per_arc {shielded!r} is not a count of at least 1")
     top = s.get("top_rpi_ohm")
-    if (not isinstance(top, list) or len(top) < 2 or len(set(top)) != len(top)
-            or not all(_number(r) and s["rpi_min_ohm"] <= r <= s["rpi_max_ohm"] for r in top)):
+    if (not isinstance(top, list) or len(top) < 2
+            or not all(_number(r) and s["rpi_min_ohm"] <= r <= s["rpi_max_ohm"] for r in top)
+            or len(set(top)) != len(top)):
         raise ValueError(f"top_rpi_ohm {top!r} is not a list of at least two distinct resistances in "
                          f"[rpi_min_ohm, rpi_max_ohm]")
     fraction = s.get("top_load_fraction")

@@ -380,6 +380,7 @@ def test_settings_out_of_range_fail(tmp_path):
                      ("top_rpi_ohm = [1000.0, 1500.0, 2000.0]", "top_rpi_ohm = [1000.0, 2000.01]"),
                      ("top_rpi_ohm = [1000.0, 1500.0, 2000.0]", "top_rpi_ohm = [49.99, 1000.0]"),
                      ("top_rpi_ohm = [1000.0, 1500.0, 2000.0]", 'top_rpi_ohm = [1000.0, "2000"]'),
+                     ("top_rpi_ohm = [1000.0, 1500.0, 2000.0]", "top_rpi_ohm = [1000.0, { ohm = 2000.0 }]"),
                      ("top_rpi_ohm = [1000.0, 1500.0, 2000.0]", ""),
                      # at 1 - off_grid_fraction the load is on the grid's margin
                      ("top_load_fraction = 0.975", "top_load_fraction = 0.98"),
